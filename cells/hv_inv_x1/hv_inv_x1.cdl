@@ -1,0 +1,5 @@
+.SUBCKT hv_inv_x1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos m=1 w=1.5u l=450.00n ng=1
+MP0 Y A VDD VDD sg13_hv_pmos m=1 w=1.5u l=450.00n ng=1
+.ENDS

@@ -1,0 +1,30 @@
+from pathlib import Path
+
+from . import UsageError
+
+CELLS_DIR = Path("cells")
+
+# RIVALS OF THE STUDY
+FAMILIES = {
+    "nand3": ["hv_nand3_x1", "hv_nand3_x4", "bc_nand3_conv", "bc_nand3_qc", "bc_nand3_fcepd"],
+}
+
+
+def cells(root="."):
+    base = Path(root) / CELLS_DIR
+    return sorted(p.name for p in base.iterdir() if p.is_dir() and not p.name.startswith("."))
+
+
+def resolve(name, root="."):
+    """Cell names for a cell, a variant, a family or all."""
+    present = cells(root)
+    if name == "all":
+        return present
+    if name in FAMILIES:
+        return [c for c in FAMILIES[name] if c in present]
+    if name in present:
+        return [name]
+    for prefix in ("hv_", "bc_"):
+        if prefix + name in present:
+            return [prefix + name]
+    raise UsageError(f"unknown cell or variant: {name} (known: all, {', '.join(sorted(FAMILIES))}, {', '.join(present)})")

@@ -1,0 +1,162 @@
+import klayout.db as db
+
+from . import NabixError
+
+SUPPLIES = ("VDD", "VSS")
+
+
+def layer(layout, pair):
+    return layout.layer(pair[0], pair[1])
+
+
+def save(layout, path):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
+def template_layers(layout, cell, width, tech, psd=True):
+    """NWell, pSD and ThickGateOx bands of the row template, and the boundary."""
+    height = tech.row_height
+    cell.shapes(layer(layout, tech.prboundary)).insert(db.Box(0, 0, width, height))
+    cell.shapes(layer(layout, tech.thickgateox)).insert(
+        db.Box(-tech.tgo_overhang, -tech.tgo_overhang, width + tech.tgo_overhang, height + tech.tgo_overhang))
+    cell.shapes(layer(layout, tech.nwell)).insert(
+        db.Box(-tech.nwell_overhang, tech.well_edge, width + tech.nwell_overhang, height + tech.nwell_top))
+    if psd:
+        cell.shapes(layer(layout, tech.psd)).insert(db.Box(0, tech.well_edge, width, height + tech.psd_top))
+    if tech.use_digibnd:
+        cell.shapes(layer(layout, tech.digibnd)).insert(db.Box(0, 0, width, height))
+
+
+def on_grid(region, tech):
+    """Track crossings (Metal2 column, Metal1 row) where a Via1 lands wholly on REGION."""
+    half = tech.minimum_pin_width // 2
+    box = region.bbox()
+    points = []
+    x = (box.left // tech.site_width) * tech.site_width
+    while x <= box.right:
+        y = (box.bottom // tech.metal1_pitch) * tech.metal1_pitch
+        while y <= box.top:
+            probe = db.Region(db.Box(x - half, y - half, x + half, y + half))
+            if (probe - region).is_empty():
+                points.append(db.Point(x, y))
+            y += tech.metal1_pitch
+        x += tech.site_width
+    return points
+
+
+def label_ports(layout, cell, ports, tech, seeds):
+    """One pin shape and one text on Metal1 for each port; SEEDS maps a signal port to a point on its metal."""
+    metal = db.Region(cell.shapes(layer(layout, tech.metal1)))
+    metal.merge()
+    pins = cell.shapes(layer(layout, tech.metal1_pin))
+    texts = cell.shapes(layer(layout, tech.metal1_text))
+    width = cell.bbox_per_layer(layer(layout, tech.prboundary)).width()
+    height = tech.row_height
+    half_rail = tech.rail_width // 2
+
+    for name in ports:
+        if name in SUPPLIES:
+            y = height if name == "VDD" else 0
+            rail = db.Box(0, y - half_rail, width, y + half_rail)
+            if not (db.Region(rail) - metal).is_empty():
+                raise NabixError(f"{cell.name}: no Metal1 rail for {name}")
+            pins.insert(rail)
+            texts.insert(db.Text(name, db.Trans(db.Point(width // 2, y))))
+            continue
+
+        if name not in seeds:
+            raise NabixError(f"{cell.name}: port {name} has no metal")
+        seed = seeds[name]
+        touch = db.Region(db.Box(seed.x - 1, seed.y - 1, seed.x + 1, seed.y + 1))
+        piece = metal.interacting(touch)
+        if piece.count() != 1:
+            raise NabixError(f"{cell.name}: port {name} has no Metal1 under its point {seed}")
+        points = on_grid(piece, tech)
+        if not points:
+            raise NabixError(f"{cell.name}: port {name} has no Metal1 on a track crossing")
+        centre = piece.bbox().center()
+        point = min(points, key=lambda p: (abs(p.y - height // 2), abs(p.x - centre.x), p.x, p.y))
+        pins.insert(piece)
+        texts.insert(db.Text(name, db.Trans(point)))
+
+
+def mend_metal1_area(layout, cell, tech):
+    """Stretch Metal1 islands under M1.d along their long side, as far as the spacing rule allows."""
+    index = layer(layout, tech.metal1)
+    metal = db.Region(cell.shapes(index))
+    metal.merge()
+    need = tech.min_area[tech.l_metal1]
+    space = tech.min_spacing[(tech.l_metal1, tech.l_metal1)]
+    mended = db.Region()
+    for polygon in metal.each():
+        if polygon.area() >= need:
+            continue
+        box = polygon.bbox()
+        others = metal - db.Region(polygon)
+        grown = None
+        vertical = box.height() >= box.width()
+        length = (need + box.width() - 1) // box.width() if vertical else (need + box.height() - 1) // box.height()
+        extra = length - (box.height() if vertical else box.width())
+        for share in (extra // 2, 0, extra):
+            low, high = share, extra - share
+            if vertical:
+                trial = db.Box(box.left, box.bottom - low, box.right, box.top + high)
+            else:
+                trial = db.Box(box.left - low, box.bottom, box.right + high, box.top)
+            keep = db.Region(trial).sized(space - 1)
+            if (keep & others).is_empty():
+                grown = trial
+                break
+        if grown is None:
+            raise NabixError(f"{cell.name}: Metal1 island at {box} is under M1.d and cannot grow")
+        mended.insert(grown)
+    cell.shapes(index).insert(mended)
+    return mended.count()
+
+
+def finish_row_cell(source, name, ports, tech):
+    """Post-step on lclayout's GDS: template layers, no stray texts, one label per port, M1.d."""
+    raw = db.Layout()
+    raw.read(str(source))
+    top = raw.cell(name)
+    if top is None:
+        raise NabixError(f"{source}: no cell {name}")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    keep = [tech.activ, tech.gatpoly, tech.cont, tech.metal1]
+    seeds = {}
+    for index in raw.layer_indexes():
+        info = raw.get_info(index)
+        pair = (info.layer, info.datatype)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                if pair == tech.metal1_text and shape.text_string not in seeds:
+                    seeds[shape.text_string] = shape.text_pos
+                continue
+            if pair in keep:
+                cell.shapes(layer(layout, pair)).insert(shape.polygon if not shape.is_box() else shape.box)
+
+    # lclayout's float arithmetic leaves some edges a few nm off the 5 nm drawing grid
+    for pair in keep:
+        index = layer(layout, pair)
+        snapped = db.Region(cell.shapes(index)).snapped(tech.drawing_grid, tech.drawing_grid)
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(snapped)
+
+    boundary = top.bbox_per_layer(raw.layer(*tech.prboundary))
+    if boundary.empty():
+        raise NabixError(f"{source}: lclayout wrote no abutment box")
+    merged = db.Region(cell.shapes(layer(layout, tech.metal1)))
+    merged.merge()
+    cell.shapes(layer(layout, tech.metal1)).clear()
+    cell.shapes(layer(layout, tech.metal1)).insert(merged)
+    mended = mend_metal1_area(layout, cell, tech)
+
+    template_layers(layout, cell, boundary.width(), tech)
+    label_ports(layout, cell, ports, tech, seeds)
+    return layout, mended

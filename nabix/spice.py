@@ -1,0 +1,94 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import NabixError
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def number(text):
+    """A SPICE number with an optional suffix, such as 0.2p or 1.56u."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
+
+
+@dataclass
+class Device:
+    name: str
+    nets: list
+    model: str
+    params: dict = field(default_factory=dict)
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    devices: list
+
+
+def _lines(path):
+    text = Path(path).read_text()
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def read_subckt(path, name, models):
+    """The MOS subcircuit NAME of a layout netlist; every device must use one of MODELS."""
+    path = Path(path)
+    if not path.is_file():
+        raise NabixError(f"{path}: layout netlist not found (it is written by hand for each lclayout cell)")
+
+    found = None
+    for number_, line in enumerate(_lines(path), 1):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2:
+                raise NabixError(f"{path}: .subckt without a name")
+            if words[1] == name:
+                found = Subckt(name, words[2:], [])
+            continue
+        if head == ".ends":
+            if found is not None:
+                break
+            continue
+        if found is None:
+            continue
+        if head[0] != "m" or len(words) < 6:
+            raise NabixError(f"{path}: cannot read device line '{line}'")
+        params = {}
+        for word in words[6:]:
+            if "=" not in word:
+                raise NabixError(f"{path}: cannot read parameter '{word}' in '{line}'")
+            key, value = word.split("=", 1)
+            try:
+                params[key.lower()] = number(value)
+            except ValueError as err:
+                raise NabixError(f"{path}: {err} in '{line}'") from err
+        if words[5] not in models:
+            raise NabixError(f"{path}: model {words[5]} of {words[0]} is not one of {', '.join(models)}")
+        if "w" not in params or "l" not in params:
+            raise NabixError(f"{path}: {words[0]} needs W and L")
+        found.devices.append(Device(words[0], words[1:5], words[5], params))
+    else:
+        if found is None:
+            raise NabixError(f"{path}: no .subckt {name}")
+        raise NabixError(f"{path}: .subckt {name} has no .ends")
+
+    if not found.devices:
+        raise NabixError(f"{path}: .subckt {name} has no devices")
+    if "VDD" not in found.ports or "VSS" not in found.ports:
+        raise NabixError(f"{path}: .subckt {name} needs ports VDD and VSS")
+    return found
