@@ -40,7 +40,7 @@ def prepare(cell, root):
     elif (folder / "layout.py").exists():
         job["kind"] = "drawn"
     else:
-        raise NabixError(f"{folder}: no layout.sp (lclayout) or layout.py (klayout.db) for {cell}")
+        raise NabixError(f"{folder / 'layout.sp'}: layout netlist not found, and no klayout.db script layout.py beside it")
     return job
 
 
@@ -80,10 +80,11 @@ def run_drawn(job, tech):
     return layout, getattr(module, "REASON", "")
 
 
-def generate(cells, tech, root=".", log=print):
+def generate(cells, tech, root=".", build=None, log=print):
     root = Path(root)
+    build = Path(build) if build else root / BUILD
     jobs = [prepare(cell, root) for cell in cells]
-    gds_dir, lef_dir = root / BUILD / "gds", root / BUILD / "lef"
+    gds_dir, lef_dir = build / "gds", build / "lef"
     gds_dir.mkdir(parents=True, exist_ok=True)
     lef_dir.mkdir(parents=True, exist_ok=True)
     (lef_dir / "hv_site.lef").write_text(lef.site(SITE, tech.site_width, tech.row_height))
@@ -92,7 +93,7 @@ def generate(cells, tech, root=".", log=print):
         cell = job["cell"]
         gds = gds_dir / f"{cell}.gds"
         if job["kind"] == "lclayout":
-            rundir = root / BUILD / "gen" / cell
+            rundir = build / "gen" / cell
             if rundir.exists():
                 shutil.rmtree(rundir)
             rundir.mkdir(parents=True)

@@ -7,7 +7,10 @@ from . import NabixError, UsageError
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise UsageError("PDK_ROOT is not set")
+    return Path(root)
 
 
 def load(path):

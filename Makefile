@@ -1,0 +1,57 @@
+# nabix: thick-oxide NAND3 rivals and their row cells on IHP SG13G2
+
+PYTHON ?= python3
+VENV := build/venv
+NABIX := $(VENV)/bin/nabix
+PYTEST := $(VENV)/bin/pytest
+TECH := tech/sg13g2_hv.py
+CONFIG := signoff/hvlib.toml
+CELLS := $(notdir $(wildcard cells/*))
+
+# STAGE TIMER: prints the wall time of a recipe line and keeps its exit code
+timed = start=$$(date +%s); $(2); rc=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s$(3)"; exit $$rc
+
+.PHONY: all study test venv gen views extract signoff pytest pending clean check-lef
+
+all: study
+
+$(VENV)/.done: pyproject.toml
+	@$(call timed,setup,$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q --upgrade pip && $(VENV)/bin/pip install -q -e '.[test]' && touch $@)
+
+venv: $(VENV)/.done
+
+gen: venv
+	@$(call timed,gen,$(NABIX) gen all --tech $(TECH),$(comma) $(words $(CELLS)) cells)
+
+# the committed LEF views are copies of the built ones; signoff's rebuilt check compares them
+views: gen
+	cp build/lef/*.lef lef/
+
+extract: gen
+	@$(call timed,extract,for cell in $(CELLS); do signoff extract $(CONFIG) $$cell || exit 1; done,$(comma) $(words $(CELLS)) cells)
+
+signoff: gen
+	@$(call timed,signoff,signoff run $(CONFIG))
+
+pytest: venv
+	@$(call timed,pytest,$(PYTEST) -q tests)
+
+pending:
+	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
+
+test: pytest
+	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pending
+
+study: extract
+	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build
+
+comma := ,
+
+# the LEF writer's own tests, on this tree's sources (also the command of its planted fault)
+check-lef: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_lef.py

@@ -1,0 +1,54 @@
+import os
+import subprocess
+import sys
+
+from conftest import CASES
+
+
+def nabix(cwd, *args):
+    return subprocess.run([sys.executable, "-m", "nabix", *args], cwd=cwd, capture_output=True, text=True,
+                          env=dict(os.environ))
+
+
+def test_unknown_name_exits_2_and_writes_nothing(project):
+    result = nabix(project, "gen", "nand7_x9")
+    assert result.returncode == 2
+    assert "unknown cell or variant: nand7_x9" in result.stderr
+    assert not (project / "build").exists()
+
+
+def test_unknown_option_exits_2(project):
+    result = nabix(project, "gen", "all", "--corner", "typ")
+    assert result.returncode == 2
+
+
+def test_kit_not_on_this_machine_exits_2(project):
+    result = nabix(project, "gen", "hv_inv_x1", "--tech", str(CASES / "nokit_tech.py"))
+    assert result.returncode == 2
+    assert "kit nokit is not installed" in result.stderr
+    assert not (project / "build").exists()
+
+
+def test_missing_layout_netlist_names_the_file(project):
+    (project / "cells" / "hv_inv_x1" / "layout.sp").unlink()
+    result = nabix(project, "gen", "hv_inv_x1")
+    assert result.returncode == 1
+    assert "cells/hv_inv_x1/layout.sp: layout netlist not found" in result.stderr
+    assert not (project / "build").exists()
+
+
+def test_garbled_layout_netlist_names_the_file(project):
+    (project / "cells" / "hv_inv_x1" / "layout.sp").write_text((CASES / "garbled" / "layout.sp").read_text())
+    result = nabix(project, "gen", "hv_inv_x1")
+    assert result.returncode == 1
+    assert "cells/hv_inv_x1/layout.sp:" in result.stderr
+    assert not (project / "build").exists()
+
+
+def test_variant_and_family_names(project):
+    from nabix import library
+
+    assert library.resolve("nand3_x4", project) == ["hv_nand3_x4"]
+    assert library.resolve("inv_x1", project) == ["hv_inv_x1"]
+    assert library.resolve("nand3", project) == ["hv_nand3_x4"]
+    assert library.resolve("all", project) == ["hv_inv_x1", "hv_nand3_x4", "hv_tap"]

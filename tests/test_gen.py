@@ -1,0 +1,49 @@
+import pytest
+
+from nabix import gen, library
+from conftest import ROOT, read, texts
+
+PORTS = {"hv_inv_x1": ["A", "Y", "VDD", "VSS"], "hv_nand3_x4": ["A", "B", "C", "Y", "VDD", "VSS"],
+         "hv_tap": ["VDD", "VSS"]}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, tech):
+    out = tmp_path_factory.mktemp("build")
+    gen.generate(library.resolve("all", ROOT), tech, root=ROOT, build=out, log=lambda text: None)
+    return out
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_only_port_labels_are_left(built, tech, cell):
+    layout, top = read(built / "gds" / f"{cell}.gds")
+    found = texts(layout, top)
+    assert {layer for layer, _, _ in found} == {tech.metal1_text}
+    assert sorted(name for _, name, _ in found) == sorted(PORTS[cell])
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_each_label_sits_on_its_pin_and_metal(built, tech, cell):
+    import klayout.db as db
+
+    layout, top = read(built / "gds" / f"{cell}.gds")
+    pins = db.Region(top.shapes(layout.layer(*tech.metal1_pin)))
+    metal = db.Region(top.shapes(layout.layer(*tech.metal1)))
+    assert (pins - metal).is_empty()
+    for _, name, point in texts(layout, top):
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert pins.interacting(probe).count() == 1, name
+        if name not in ("VDD", "VSS"):
+            assert point.x % tech.site_width == 0 and point.y % tech.metal1_pitch == 0, name
+
+
+def test_two_gens_give_the_same_bytes(built, tech, tmp_path):
+    gen.generate(library.resolve("all", ROOT), tech, root=ROOT, build=tmp_path, log=lambda text: None)
+    for cell in PORTS:
+        assert (tmp_path / "gds" / f"{cell}.gds").read_bytes() == (built / "gds" / f"{cell}.gds").read_bytes(), cell
+        assert (tmp_path / "lef" / f"{cell}.lef").read_text() == (built / "lef" / f"{cell}.lef").read_text(), cell
+
+
+def test_committed_lef_equals_the_built(built):
+    for path in (built / "lef").glob("*.lef"):
+        assert (ROOT / "lef" / path.name).read_text() == path.read_text(), path.name

@@ -1,0 +1,78 @@
+import klayout.db as db
+import pytest
+
+from nabix import NabixError, post
+
+
+def cell_with(tech, *boxes):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("t")
+    for box in boxes:
+        cell.shapes(layout.layer(*tech.metal1)).insert(box)
+    return layout, cell
+
+
+def islands(layout, cell, tech):
+    region = db.Region(cell.shapes(layout.layer(*tech.metal1)))
+    region.merge()
+    return sorted(region.each(), key=lambda p: p.bbox().left)
+
+
+def test_island_at_the_area_limit_is_left(tech):
+    layout, cell = cell_with(tech, db.Box(0, 0, 200, 450))
+    assert post.mend_metal1_area(layout, cell, tech) == 0
+
+
+def test_island_just_under_the_limit_grows(tech):
+    layout, cell = cell_with(tech, db.Box(0, 0, 200, 445))
+    assert post.mend_metal1_area(layout, cell, tech) == 1
+    grown = islands(layout, cell, tech)[0]
+    assert grown.area() >= 90000
+    assert grown.bbox().width() == 200
+
+
+def test_island_grows_away_from_a_neighbour(tech):
+    small = db.Box(0, 0, 160, 200)
+    above = db.Box(0, 500, 200, 1000)
+    layout, cell = cell_with(tech, small, above)
+    assert post.mend_metal1_area(layout, cell, tech) == 1
+    region = db.Region(cell.shapes(layout.layer(*tech.metal1)))
+    region.merge()
+    grown = [p for p in region.each() if p.bbox().bottom < 0][0]
+    assert grown.area() >= 90000
+    assert 500 - grown.bbox().top >= 180
+
+
+def test_boxed_in_island_fails(tech):
+    layout, cell = cell_with(tech, db.Box(0, 0, 160, 200), db.Box(0, 440, 160, 900), db.Box(0, -740, 160, -240))
+    with pytest.raises(NabixError, match="cannot grow"):
+        post.mend_metal1_area(layout, cell, tech)
+
+
+@pytest.mark.parametrize("tall, short", [(480, 960), (960, 480)])
+def test_label_takes_the_crossing_nearest_mid_row(tech, tall, short):
+    # the tall leg reaches mid height; it lies first in the scan in one case and last in the other
+    layout, cell = cell_with(tech, db.Box(tall - 80, 340, tall + 80, 2600), db.Box(short - 80, 340, short + 80, 500),
+                             db.Box(400, 340, 1040, 500), db.Box(0, -150, 1920, 150),
+                             db.Box(0, tech.row_height - 150, 1920, tech.row_height + 150))
+    cell.shapes(layout.layer(*tech.prboundary)).insert(db.Box(0, 0, 1920, tech.row_height))
+    post.label_ports(layout, cell, ["Y", "VDD", "VSS"], tech, {"Y": db.Point(short, 420)})
+    labels = {s.text_string: s.text_pos for s in cell.shapes(layout.layer(*tech.metal1_text)).each()}
+    assert labels["Y"] == db.Point(tall, 2520)
+
+
+def test_port_without_metal_fails(tech):
+    layout, cell = cell_with(tech, db.Box(0, -150, 1920, 150), db.Box(0, 4890, 1920, 5190))
+    cell.shapes(layout.layer(*tech.prboundary)).insert(db.Box(0, 0, 1920, tech.row_height))
+    with pytest.raises(NabixError, match="port A has no Metal1"):
+        post.label_ports(layout, cell, ["A", "VDD", "VSS"], tech, {"A": db.Point(960, 2520)})
+    with pytest.raises(NabixError, match="port B has no metal"):
+        post.label_ports(layout, cell, ["B"], tech, {})
+
+
+def test_missing_rail_fails(tech):
+    layout, cell = cell_with(tech, db.Box(0, -150, 1920, 150))
+    cell.shapes(layout.layer(*tech.prboundary)).insert(db.Box(0, 0, 1920, tech.row_height))
+    with pytest.raises(NabixError, match="no Metal1 rail for VDD"):
+        post.label_ports(layout, cell, ["VDD"], tech, {})
