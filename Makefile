@@ -15,8 +15,10 @@ timed = start=$$(date +%s); $(2); rc=$$?; echo "stage $(1): $$(( $$(date +%s) - 
 
 all: study
 
+# pip's own chatter goes to build/setup.log, which is printed only when the install fails
 $(VENV)/.done: pyproject.toml
-	@$(call timed,setup,$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q --upgrade pip && $(VENV)/bin/pip install -q -e '.[test]' && touch $@)
+	@mkdir -p build
+	@$(call timed,setup,{ $(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q --upgrade pip && $(VENV)/bin/pip install -q -e '.[test]'; } > build/setup.log 2>&1 && touch $@ || { cat build/setup.log; false; })
 
 venv: $(VENV)/.done
 

@@ -42,8 +42,3 @@ def test_two_gens_give_the_same_bytes(built, tech, tmp_path):
     for cell in PORTS:
         assert (tmp_path / "gds" / f"{cell}.gds").read_bytes() == (built / "gds" / f"{cell}.gds").read_bytes(), cell
         assert (tmp_path / "lef" / f"{cell}.lef").read_text() == (built / "lef" / f"{cell}.lef").read_text(), cell
-
-
-def test_committed_lef_equals_the_built(built):
-    for path in (built / "lef").glob("*.lef"):
-        assert (ROOT / "lef" / path.name).read_text() == path.read_text(), path.name

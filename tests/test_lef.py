@@ -2,7 +2,6 @@ import klayout.db as db
 import pytest
 
 from nabix import NabixError, lef
-from conftest import ROOT
 
 
 def write(tmp_path, boundary=True, pin_metal=True, labels=("A", "VDD"), extra=True):
@@ -68,8 +67,3 @@ def test_missing_boundary_fails(tmp_path):
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(Exception):
         lef.macro(tmp_path / "none.gds", "c", [("A", "input")], "HvSite")
-
-
-def test_committed_sizes_match_the_boundary():
-    for name, width in (("hv_inv_x1", "1.920"), ("hv_tap", "0.960"), ("hv_nand3_x4", "13.440")):
-        assert f"  SIZE {width} BY 5.040 ;" in (ROOT / "lef" / f"{name}.lef").read_text()

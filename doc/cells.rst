@@ -1,0 +1,68 @@
+Row cells
+=========
+
+The first row cells are an inverter, a tie cell and the static NAND3 rival at four times unit drive.
+Every device is ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with L = 0.45 um, in fingers of 1.50 um, the
+widest finger the 5.04 um row holds (row template). The figures below come from
+``signoff run signoff/hvlib.toml`` (areas, drc, lvs, extracted delay) and
+``signoff sim signoff/hvlib.toml BENCH --schematic --corner typ`` (schematic figures), run on the
+commit that adds this note.
+
+=============  ===================  ===============  ==========  ===================================
+cell           function             size (um)        area (um2)  layout
+=============  ===================  ===============  ==========  ===================================
+hv_inv_x1      Y = !A               1.92 x 5.04      9.68        lclayout, then the post-step
+hv_tap         NWell and substrate  0.96 x 5.04      4.84        klayout.db (``layout.py``)
+               ties
+hv_nand3_x4    Y = !(A&B&C)         13.44 x 5.04     67.74       klayout.db (``layout.py``)
+=============  ===================  ===============  ==========  ===================================
+
+For scale, the kit's thin-oxide ``sg13g2_inv_1`` is 1.44 x 3.78 (5.44 um2) and ``sg13g2_nand3_1``
+2.40 x 3.78 (9.07 um2).
+
+hv_inv_x1
+---------
+
+One finger of each device. It is the receiver and the general inverter of the block. lclayout places
+and routes it from ``layout.sp``; ``placement.json`` holds its placement so that rebuilds are
+identical.
+
+hv_tap
+------
+
+An N+ tie under the VDD rail in the NWell and a P+ tie with its own pSD above the VSS rail, each a
+column of four contacts strapped to its rail. The row template gives its clearances and the tap
+pitch.
+
+hv_nand3_x4
+-----------
+
+Rival 1b of the study. Each input drives four nMOS fingers in the series stack and four pMOS fingers
+in parallel (schematic: three series nMOS and three parallel pMOS, each 6 um with ng = 4). The gates
+of one input sit side by side and a poly bar in the channel between the device rows joins them, so
+Metal1 alone can carry the output bus over the bars. The A group has its own diffusion island
+because its shared node (VSS) differs from the B group's (N2).
+
+lclayout's placer found no placement for these 24 devices in 10 minutes. From a written placement
+file its router took 1 to 3 minutes and either failed its own LVS or left Metal1 0.14 um from the
+VSS rail. The cell is
+therefore drawn by klayout.db in ``layout.py``, as the plan allows, and ``nabix gen`` says so when
+it builds it.
+
+Sizing. The study loads each rival with 0.2 pF at 2.5 V. One finger per device (x1) would give about
+0.18 mA of pull-up current and, by the estimate below, a rising delay near 1.4 ns, so the rival that
+drives the load is the x4. The output currents at the start of each edge, and the delays they
+predict as C (VDD/2) / I, are:
+
+==============  ===========================  ==================  ======================
+edge            current at start of edge     C (VDD/2) / I       schematic delay
+==============  ===========================  ==================  ======================
+falling         914 uA (stack, Y at VDD)     274 ps              352 ps (tpHL)
+rising          728 uA (C low, Y at 0)       343 ps              484 ps (tpLH)
+==============  ===========================  ==================  ======================
+
+The currents are from bench ``nand3_x4_stack``, the delays from bench ``nand3_x4_drive`` (each input
+switched in turn with the others high, 100 ps 10-90% ramps, slowest input), both on the schematic at
+typ. The starting current overstates the mean current of an edge, so the simulated delays are 1.3
+to 1.4 times the hand values. The mean delay is 418 ps on the schematic, and 418 ps (typ) and 675 ps
+(slow) on the extracted netlist, where it is the stretch row ``nand3_x4_tpd``.

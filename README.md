@@ -1,0 +1,59 @@
+# nabix
+
+nabix is a layout study on IHP SG13G2. One function, a 3-input NAND driving a heavy load, is built in
+rival topologies on thick-oxide rows (static CMOS at two drives and three BiCMOS variants), and every
+rival goes through the same extraction and benches. The row cells that the study needs form a small
+library, `hv_*`, with its own template, site (`HvSite`) and views.
+
+## Set-up and use
+
+On a machine with the tools below, these two commands do all the set-up (a Python environment in
+`build/venv`) and the work:
+
+    make study    # build every cell, extract it, and run sign-off
+    make test     # what CI runs: pytest, a rebuild of every cell from source, and sign-off
+
+The machine must provide:
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: `signoff run signoff/hvlib.toml` judges drc, abutment, lvs, pex, lef, original, logic, the spec rows and the faults. Only a last line of `SIGNOFF PASS` is signed off. |
+| ngspice, Magic, Netgen, KLayout | called by `signoff` |
+| IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | rules, models and PCells |
+| Python 3.11 or newer, make | the build |
+
+The environment pins lclayout 0.0.18 with klayout 0.29.12, because klayout 0.30.x breaks lclayout's
+notch filler.
+
+`nabix gen NAME --tech tech/sg13g2_hv.py` builds `build/gds/CELL.gds` and `build/lef/CELL.lef` for a
+cell, a variant (`nand3_x4`), a family (`nand3`) or `all`. `make views` copies the built LEF into
+`lef/`, where sign-off's rebuilt check holds the committed copy to the built one.
+
+## State
+
+The last `signoff run signoff/hvlib.toml` ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef,
+original, logic, rebuilt and faults pass for the three cells, and routed, liberty and arcs stand in
+`signoff/pending` with the rest of the plan that is not built yet. CI prints that list.
+
+| cell | function | size (um) | area (um2) | layout |
+|---|---|---|---|---|
+| hv_inv_x1 | Y = !A | 1.92 x 5.04 | 9.68 | lclayout |
+| hv_tap | NWell and substrate ties | 0.96 x 5.04 | 4.84 | klayout.db |
+| hv_nand3_x4 | Y = !(A&B&C), rival 1b | 13.44 x 5.04 | 67.74 | klayout.db, because lclayout gave no clean layout |
+
+Areas are sign-off's `CELL.area_um2` figures from `make test` on the commit that adds this table.
+The template is in `doc/template.rst`, the cells in `doc/cells.rst` and the review findings in
+`doc/design_review.rst`.
+
+## CI time
+
+CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
+wall time of each stage. Measured in a fresh clone with `taskset -c 0,1 bash .ci/run`:
+
+| stage | wall time (s) | budget on 2 cores (s) |
+|---|---|---|
+| setup (venv, pip) | 73 | 180 |
+| pytest | 8 | 180 |
+| gen, 3 cells | 3 | 120 |
+| signoff run, with faults | 67 | 1200 |
+| whole of .ci/run | 151 | 3600 |
