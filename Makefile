@@ -1,6 +1,7 @@
 # nabix: thick-oxide NAND3 rivals and their row cells on IHP SG13G2
 
-PYTHON ?= python3
+# lclayout routes the same way twice only where hash(None) is fixed, which is Python 3.12 and newer
+PYTHON ?= /usr/bin/python3
 VENV := build/venv
 NABIX := $(VENV)/bin/nabix
 PYTEST := $(VENV)/bin/pytest
@@ -11,19 +12,24 @@ CELLS := $(notdir $(wildcard cells/*))
 # STAGE TIMER: prints the wall time of a recipe line and keeps its exit code
 timed = start=$$(date +%s); $(2); rc=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s$(3)"; exit $$rc
 
-.PHONY: all study test venv gen views extract signoff pytest pending clean check-lef
+.PHONY: all study test venv gen cell views extract signoff pytest pending clean check-lef
 
 all: study
 
 # pip's own chatter goes to build/setup.log, which is printed only when the install fails
 $(VENV)/.done: pyproject.toml
 	@mkdir -p build
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 12))' || { echo "$(PYTHON) is older than 3.12"; false; }
 	@$(call timed,setup,{ $(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q --upgrade pip && $(VENV)/bin/pip install -q -e '.[test]'; } > build/setup.log 2>&1 && touch $@ || { cat build/setup.log; false; })
 
 venv: $(VENV)/.done
 
 gen: venv
 	@$(call timed,gen,$(NABIX) gen all --tech $(TECH),$(comma) $(words $(CELLS)) cells)
+
+# one cell, as a fault's build remakes it
+cell: venv
+	PYTHONPATH=$(CURDIR) $(NABIX) gen $(CELL) --tech $(TECH)
 
 # the committed LEF views are copies of the built ones; signoff's rebuilt check compares them
 views: gen

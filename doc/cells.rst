@@ -18,7 +18,24 @@ hv_nand3_x4    Y = !(A&B&C)         13.44 x 5.04     67.74       klayout.db (``l
 =============  ===================  ===============  ==========  ===================================
 
 For scale, the kit's thin-oxide ``sg13g2_inv_1`` is 1.44 x 3.78 (5.44 um2) and ``sg13g2_nand3_1``
-2.40 x 3.78 (9.07 um2).
+2.40 x 3.78 (9.07 um2). The HBT block ``bc_nand3_fcepd`` has its own note.
+
+Generation
+----------
+
+``nabix gen`` runs lclayout on ``layout.sp`` with the technology in ``tech/sg13g2_hv.py``, then one
+post-step in klayout.db.
+
+- lclayout draws Metal1 flush with each contact. Its router spaces wires by their own width, and with
+  0.26 pads around the contacts it set wires 0.16 from a pad. The post-step adds the 0.05 endcap of
+  M1.c1 on whichever axis of a contact adds no M1.b fault.
+- lclayout's float arithmetic leaves some edges a few nanometres off the 5 nm grid, and the post-step
+  snaps them.
+- The post-step adds the template bands and prBoundary, drops lclayout's net-name texts, labels each
+  port once on Metal1 at a track crossing, and stretches any Metal1 island under M1.d.
+- The venv runs Python 3.12 or newer. Under 3.11, ``hash(None)`` follows the object's address and
+  lclayout's transistor keys hold a None, so the routing of the same placement changed from run to
+  run.
 
 hv_inv_x1
 ---------

@@ -22,9 +22,11 @@ Findings of the first review
      - gen and LVS read the same netlist, so a fault planted in it changes layout and schematic
        alike and LVS still passes
      - high
-     - gen reads ``layout.sp`` or ``layout.py``; LVS reads the hand-written ``CELL.cdl``. The row
-       cells already keep the two apart.
-     - later: the MN3 and Nx faults of ``bc_nand3_fcepd`` (``plan:fault:*`` rows)
+     - gen reads ``layout.sp``, ``layout.py`` and ``hbt.py``; LVS reads the hand-written
+       ``CELL.cdl``
+     - covered: in ``signoff run signoff/hvlib.toml`` the faults ``fcepd_mn3_removed`` (MN3 out of
+       ``layout.sp``) and ``fcepd_nx_changed`` (Q2 with Nx = 3 in ``hbt.py``) each fail lvs with
+       the schematic unchanged
    * - D2
      - no figure fails when Q2 stays saturated or FBI1's output is cut
      - high
@@ -34,9 +36,9 @@ Findings of the first review
      - row cells under DigiBnd and HBT blocks without it need different NWell spacings
      - high
      - one rule set, no DigiBnd anywhere (row template, DigiBnd section)
-     - covered for the row cells: ``signoff run signoff/hvlib.toml`` passes drc and abutment for
-       hv_inv_x1, hv_tap and hv_nand3_x4 with the full NW.c1/NW.d1 values; the HBT block's drc
-       comes with ``bc_nand3_fcepd``
+     - covered: ``signoff run signoff/hvlib.toml`` passes drc and abutment for hv_inv_x1, hv_tap
+       and hv_nand3_x4, and drc for ``bc_nand3_fcepd``, whose MOS subcells carry the same template
+       bands, all with the full NW.c1/NW.d1 values
    * - D4
      - conventional and QC rivals swing between about Vbe and VDD - Vbe, so 10-90% figures and
        the toggle rate see no crossing
@@ -81,7 +83,9 @@ Findings of the first review
      - ``at`` lists and whole-library fault builds multiply sign-off time
      - medium
      - single-point spec rows; a fault rebuilds one cell or runs an own test
-     - partly: the one fault so far (``lef_drops_obs``) runs the LEF writer's tests only
+     - partly: ``lef_drops_obs`` runs the LEF writer's tests only, and the two layout-side faults
+       rebuild ``bc_nand3_fcepd`` alone (``make cell``); the faults stage took 34 s in the
+       sign-off run on the commit that adds this row
    * - D12
      - a block sized for a long net fills with tens of thousands of one-site cells
      - medium
@@ -91,8 +95,8 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-Both cases concern parts that are not drawn yet. Each rule is written into the pending row of its
-part, and will be checked by a simulation when the part is built.
+R1 is built into ``bc_nand3_fcepd``. R2 concerns a part that is not written yet, and its rule
+stands in the pending row of that part.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +113,9 @@ part, and will be checked by a simulation when the part is built.
        falls, so it would not see this.
      - MN2 from NB2 to VSS with its gate on X, as in the other two rivals; ``fcepd_q2_off``
        limits V(NB2) after Y falls, after Y rises and through a long high hold
-     - not built yet (``plan:cell:bc_nand3_fcepd``, ``plan:spec:fcepd_q2_off``)
+     - fixed: MN2 is in ``bc_nand3_fcepd``, and bench ``nand3_fcepd_drive`` reads V(NB2) at most
+       10 mV while Y is held high for 10 ns (schematic, typ); the long-hold limit waits for the
+       spec row (``plan:spec:fcepd_q2_off``)
    * - R2
      - For conventional and QC, Y creeps towards its static level for microseconds after each
        edge, so the own-swing toggle rate depends on whether the static level comes from an

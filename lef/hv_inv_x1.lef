@@ -14,9 +14,7 @@ MACRO hv_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.830 1.970 1.090 2.230 ;
-        RECT 0.880 2.230 1.040 2.810 ;
-        RECT 0.830 2.810 1.090 3.070 ;
+        RECT 0.880 1.970 1.040 3.070 ;
     END
   END A
   PIN Y
@@ -24,9 +22,7 @@ MACRO hv_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.350 1.540 0.610 1.800 ;
-        RECT 0.400 1.800 0.560 3.240 ;
-        RECT 0.350 3.240 0.610 3.500 ;
+        RECT 1.360 1.540 1.520 3.500 ;
     END
   END Y
   PIN VDD
@@ -49,10 +45,8 @@ MACRO hv_inv_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.360 0.150 1.520 0.340 ;
-      RECT 1.310 0.340 1.570 0.600 ;
-      RECT 1.310 4.440 1.570 4.700 ;
-      RECT 1.360 4.700 1.520 4.890 ;
+      RECT 0.400 0.150 0.560 0.600 ;
+      RECT 0.400 4.440 0.560 4.890 ;
   END
 END hv_inv_x1
 

@@ -117,6 +117,33 @@ def mend_metal1_area(layout, cell, tech):
     return mended.count()
 
 
+def add_endcaps(layout, cell, tech):
+    """M1.c1: each contact gets 0.05 of Metal1 on two opposite sides, on the axis where it adds no M1.b fault."""
+    index = layer(layout, tech.metal1)
+    metal = db.Region(cell.shapes(index))
+    metal.merge()
+    space = tech.metal1_space
+    cap = tech.contact_endcap
+    added = 0
+    for shape in cell.shapes(layer(layout, tech.cont)).each():
+        contact = shape.bbox()
+        options = [contact.enlarged(cap, 0), contact.enlarged(0, cap)]
+        if any((db.Region(box) - metal).is_empty() for box in options):
+            continue
+        faults = metal.space_check(space).count()
+        for box in sorted(options, key=lambda b: (db.Region(b) - metal).area()):
+            trial = (metal + db.Region(box)).merged()
+            if trial.space_check(space).count() <= faults:
+                metal = trial
+                added += 1
+                break
+        else:
+            raise NabixError(f"{cell.name}: no room for a Metal1 endcap on the contact at {contact}")
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(metal)
+    return added
+
+
 def finish_row_cell(source, name, ports, tech):
     """Post-step on lclayout's GDS: template layers, no stray texts, one label per port, M1.d."""
     raw = db.Layout()
@@ -151,10 +178,7 @@ def finish_row_cell(source, name, ports, tech):
     boundary = top.bbox_per_layer(raw.layer(*tech.prboundary))
     if boundary.empty():
         raise NabixError(f"{source}: lclayout wrote no abutment box")
-    merged = db.Region(cell.shapes(layer(layout, tech.metal1)))
-    merged.merge()
-    cell.shapes(layer(layout, tech.metal1)).clear()
-    cell.shapes(layer(layout, tech.metal1)).insert(merged)
+    add_endcaps(layout, cell, tech)
     mended = mend_metal1_area(layout, cell, tech)
 
     template_layers(layout, cell, boundary.width(), tech)

@@ -25,6 +25,8 @@ prboundary = (189, 0)
 # TEMPLATE
 site_width = 480 * nm            # Metal2 pitch
 metal1_pitch = 420 * nm
+metal1_space = 180 * nm           # M1.b
+contact_endcap = 50 * nm         # M1.c1
 row_tracks = 12
 row_height = row_tracks * metal1_pitch
 gate_pitch = 2 * site_width
@@ -51,8 +53,8 @@ transistor_offset_y = mos_offset
 power_rail_width = rail_width
 gate_length = 450 * nm
 gate_extension = 180 * nm
-minimum_gate_width_nfet = 450 * nm
-minimum_gate_width_pfet = 450 * nm
+minimum_gate_width_nfet = 310 * nm
+minimum_gate_width_pfet = 310 * nm
 minimum_pin_width = 160 * nm
 
 output_map = {
@@ -135,14 +137,16 @@ minimum_width = {
     l_pwell: 620 * nm,
 }
 
-# lclayout's own taps are kept out with an enclosure no well can meet, because row cells are tapless
+# lclayout's own taps are kept out with an enclosure no well can meet, because row cells are tapless.
+# Metal1 meets contacts flush: the router spaces wires by their width and would set a wire 0.16 from a
+# wider pad, so the post-step adds the M1.c1 endcaps where they fit.
 minimum_enclosure = {
     (l_ndiffusion, l_ndiff_contact): 70 * nm,
     (l_pdiffusion, l_pdiff_contact): 70 * nm,
     (l_poly, l_poly_contact): 70 * nm,
-    (l_metal1, l_pdiff_contact): 50 * nm,
-    (l_metal1, l_ndiff_contact): 50 * nm,
-    (l_metal1, l_poly_contact): 50 * nm,
+    (l_metal1, l_pdiff_contact): 0,
+    (l_metal1, l_ndiff_contact): 0,
+    (l_metal1, l_poly_contact): 0,
     (l_nwell, l_pdiffusion): 620 * nm,
     (l_pwell, l_ndiffusion): 620 * nm,
     (l_nwell, l_nplus): 100000 * nm,

@@ -3,7 +3,7 @@ import pytest
 from nabix import gen, library
 from conftest import ROOT, read, texts
 
-PORTS = {"hv_inv_x1": ["A", "Y", "VDD", "VSS"], "hv_nand3_x4": ["A", "B", "C", "Y", "VDD", "VSS"],
+PORTS = {"bc_nand3_fcepd": ["A", "B", "C", "Y", "VDD", "VSS"], "hv_inv_x1": ["A", "Y", "VDD", "VSS"], "hv_nand3_x4": ["A", "B", "C", "Y", "VDD", "VSS"],
          "hv_tap": ["VDD", "VSS"]}
 
 
@@ -14,11 +14,15 @@ def built(tmp_path_factory, tech):
     return out
 
 
+# row cells are labelled on Metal1, HBT blocks on Metal2 at their lower edge
+LEVEL = {"bc_nand3_fcepd": 10}
+
+
 @pytest.mark.parametrize("cell", sorted(PORTS))
 def test_only_port_labels_are_left(built, tech, cell):
     layout, top = read(built / "gds" / f"{cell}.gds")
     found = texts(layout, top)
-    assert {layer for layer, _, _ in found} == {tech.metal1_text}
+    assert {layer for layer, _, _ in found} == {(LEVEL.get(cell, 8), 25)}
     assert sorted(name for _, name, _ in found) == sorted(PORTS[cell])
 
 
@@ -26,15 +30,18 @@ def test_only_port_labels_are_left(built, tech, cell):
 def test_each_label_sits_on_its_pin_and_metal(built, tech, cell):
     import klayout.db as db
 
+    level = LEVEL.get(cell, 8)
     layout, top = read(built / "gds" / f"{cell}.gds")
-    pins = db.Region(top.shapes(layout.layer(*tech.metal1_pin)))
-    metal = db.Region(top.shapes(layout.layer(*tech.metal1)))
+    pins = db.Region(top.shapes(layout.layer(level, 2)))
+    metal = db.Region(top.begin_shapes_rec(layout.layer(level, 0)))
     assert (pins - metal).is_empty()
     for _, name, point in texts(layout, top):
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         assert pins.interacting(probe).count() == 1, name
-        if name not in ("VDD", "VSS"):
+        if level == 8 and name not in ("VDD", "VSS"):
             assert point.x % tech.site_width == 0 and point.y % tech.metal1_pitch == 0, name
+        if level == 10:
+            assert point.x % tech.site_width == 0 and point.y < tech.metal1_pitch, name
 
 
 def test_two_gens_give_the_same_bytes(built, tech, tmp_path):

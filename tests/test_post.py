@@ -76,3 +76,30 @@ def test_missing_rail_fails(tech):
     cell.shapes(layout.layer(*tech.prboundary)).insert(db.Box(0, 0, 1920, tech.row_height))
     with pytest.raises(NabixError, match="no Metal1 rail for VDD"):
         post.label_ports(layout, cell, ["VDD"], tech, {})
+
+
+def contact_cell(tech, contact, *metal):
+    layout, cell = cell_with(tech, *metal)
+    cell.shapes(layout.layer(*tech.cont)).insert(contact)
+    return layout, cell
+
+
+def test_contact_inside_a_wire_needs_no_endcap(tech):
+    layout, cell = contact_cell(tech, db.Box(0, 0, 160, 160), db.Box(-500, 0, 660, 160))
+    assert post.add_endcaps(layout, cell, tech) == 0
+
+
+def test_contact_at_a_wire_end_gets_caps_on_the_free_axis(tech):
+    # the wire leaves upwards and another net's wire lies 0.21 below, so the cap goes sideways
+    layout, cell = contact_cell(tech, db.Box(0, 0, 160, 160), db.Box(0, 0, 160, 900), db.Box(-500, -370, 660, -210))
+    assert post.add_endcaps(layout, cell, tech) == 1
+    metal = db.Region(cell.shapes(layout.layer(*tech.metal1)))
+    assert (db.Region(db.Box(-50, 0, 210, 160)) - metal).is_empty()
+    assert metal.space_check(180).is_empty()
+
+
+def test_contact_with_no_room_for_a_cap_fails(tech):
+    layout, cell = contact_cell(tech, db.Box(0, 0, 160, 160), db.Box(0, 0, 160, 900),
+                                db.Box(-500, -370, 660, -210), db.Box(370, -100, 530, 900), db.Box(-370, -100, -210, 900))
+    with pytest.raises(NabixError, match="no room for a Metal1 endcap"):
+        post.add_endcaps(layout, cell, tech)

@@ -1,0 +1,37 @@
+* bc_nand3_fcepd layout side: the MOS part as three row subcells, placed and routed by lclayout
+
+* LOGIC UNIT: X = !(A&B&C), two fingers per device
+.subckt bc_nand3_fcepd_lu A B C X VDD VSS
+MPA1 X A VDD VDD pmos W=1.5u L=0.45u
+MPA2 X A VDD VDD pmos W=1.5u L=0.45u
+MPB1 X B VDD VDD pmos W=1.5u L=0.45u
+MPB2 X B VDD VDD pmos W=1.5u L=0.45u
+MPC1 X C VDD VDD pmos W=1.5u L=0.45u
+MPC2 X C VDD VDD pmos W=1.5u L=0.45u
+MNA1 X A N1 VSS nmos W=1.5u L=0.45u
+MNA2 X A N1 VSS nmos W=1.5u L=0.45u
+MNB1 N1 B N2 VSS nmos W=1.5u L=0.45u
+MNB2 N1 B N2 VSS nmos W=1.5u L=0.45u
+MNC1 N2 C VSS VSS nmos W=1.5u L=0.45u
+MNC2 N2 C VSS VSS nmos W=1.5u L=0.45u
+.ends
+
+* BASE DRIVE OF Q2: MP3 and MP2 feed NB2 from VDD, MN3 and MN2 discharge it
+.subckt bc_nand3_fcepd_nb X F NB2 VDD VSS
+MP3A N3 X VDD VDD pmos W=1.5u L=0.45u
+MP3B N3 X VDD VDD pmos W=1.5u L=0.45u
+MP3C N3 X VDD VDD pmos W=1.5u L=0.45u
+MP2A NB2 F N3 VDD pmos W=1.5u L=0.45u
+MP2B NB2 F N3 VDD pmos W=1.5u L=0.45u
+MP2C NB2 F N3 VDD pmos W=1.5u L=0.45u
+MN3 NB2 F VSS VSS nmos W=1.04u L=0.45u
+MN2 NB2 X VSS VSS nmos W=0.52u L=0.45u
+.ends
+
+* FEEDBACK INVERTERS: FBI1 makes F from Y, the weak FBI2 drives Y from F
+.subckt bc_nand3_fcepd_fb Y F VDD VSS
+MF1P F Y VDD VDD pmos W=1.04u L=0.45u
+MF1N F Y VSS VSS nmos W=0.52u L=0.45u
+MF2P Y F VDD VDD pmos W=0.52u L=0.45u
+MF2N Y F VSS VSS nmos W=0.31u L=0.45u
+.ends

@@ -1,0 +1,44 @@
+import pytest
+
+from nabix import NabixError, hbt
+
+
+@pytest.mark.parametrize("nx", [1, 10])
+def test_nx_at_the_limits_is_taken(nx):
+    hbt.check_devices({"Q1": nx})
+
+
+@pytest.mark.parametrize("nx", [0, 11, 2.5, "4", True])
+def test_nx_outside_the_range_is_refused(nx):
+    with pytest.raises(NabixError, match="outside 1 to 10"):
+        hbt.check_devices({"Q1": 2, "Q2": nx})
+
+
+def test_missing_pcell_library_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(NabixError, match="PCell library SG13_dev"):
+        hbt.pcell_path()
+
+
+def test_pcell_run_without_the_library_fails(tmp_path):
+    with pytest.raises(NabixError, match="npn13G2 PCell failed"):
+        hbt.make_npn({"Q1": 2}, tmp_path / "npn.gds", klayout_path=tmp_path)
+
+
+def test_pcell_gives_one_cell_per_emitter_count(tmp_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(hbt.make_npn({"Q1": 2, "Q2": 4, "Q3": 2}, tmp_path / "npn.gds")))
+    assert sorted(c.name for c in layout.each_cell()) == ["npn13G2_nx2", "npn13G2_nx4"]
+    widths = {c.name: c.bbox().width() for c in layout.each_cell()}
+    assert widths["npn13G2_nx4"] - widths["npn13G2_nx2"] == 2 * 1850
+
+
+def test_crooked_wire_is_refused():
+    import klayout.db as db
+
+    layout = db.Layout()
+    wiring = hbt.Wiring(layout, layout.create_cell("t"))
+    with pytest.raises(NabixError, match="not straight"):
+        wiring.wire(2, (0, 0), (100, 100))

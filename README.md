@@ -20,19 +20,20 @@ The machine must provide:
 | `signoff` | the project's sign-off: `signoff run signoff/hvlib.toml` judges drc, abutment, lvs, pex, lef, original, logic, the spec rows and the faults. Only a last line of `SIGNOFF PASS` is signed off. |
 | ngspice, Magic, Netgen, KLayout | called by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | rules, models and PCells |
-| Python 3.11 or newer, make | the build |
+| Python 3.12 or newer (`/usr/bin/python3` unless `PYTHON` says otherwise), make | the build; lclayout's routing repeats only from 3.12 on |
 
 The environment pins lclayout 0.0.18 with klayout 0.29.12, because klayout 0.30.x breaks lclayout's
 notch filler.
 
 `nabix gen NAME --tech tech/sg13g2_hv.py` builds `build/gds/CELL.gds` and `build/lef/CELL.lef` for a
 cell, a variant (`nand3_x4`), a family (`nand3`) or `all`. `make views` copies the built LEF into
-`lef/`, where sign-off's rebuilt check holds the committed copy to the built one.
+`lef/`, where sign-off's rebuilt check holds the committed copy to the built one. `nabix check NAME`
+runs `signoff run signoff/hvlib.toml --only drc,lvs` and passes its output and exit code through.
 
 ## State
 
 The last `signoff run signoff/hvlib.toml` ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef,
-original, logic, rebuilt and faults pass for the three cells, and routed, liberty and arcs stand in
+original, logic, rebuilt and faults pass for the four cells, and routed, liberty and arcs stand in
 `signoff/pending` with the rest of the plan that is not built yet. CI prints that list.
 
 | cell | function | size (um) | area (um2) | layout |
@@ -40,10 +41,14 @@ original, logic, rebuilt and faults pass for the three cells, and routed, libert
 | hv_inv_x1 | Y = !A | 1.92 x 5.04 | 9.68 | lclayout |
 | hv_tap | NWell and substrate ties | 0.96 x 5.04 | 4.84 | klayout.db |
 | hv_nand3_x4 | Y = !(A&B&C), rival 1b | 13.44 x 5.04 | 67.74 | klayout.db, because lclayout gave no clean layout |
+| bc_nand3_fcepd | Y = !(A&B&C), rival 4, HBT block | 22.08 x 13.86 | 306.03 | lclayout subcells, npn13G2 PCells, wired in `hbt.py` |
+
+The mean delay into 0.2 pF at 2.5 V, slowest input, on the extracted netlist (sign-off's stretch
+rows) is 418 ps for hv_nand3_x4 and 316 ps for bc_nand3_fcepd at typ, and 675 ps and 505 ps at slow.
 
 Areas are sign-off's `CELL.area_um2` figures from `make test` on the commit that adds this table.
-The template is in `doc/template.rst`, the cells in `doc/cells.rst` and the review findings in
-`doc/design_review.rst`.
+The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the FC-EPD block in
+`doc/bc_nand3_fcepd.rst` and the review findings in `doc/design_review.rst`.
 
 ## CI time
 
