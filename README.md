@@ -57,8 +57,8 @@ wall time of each stage. Measured in a fresh clone with `taskset -c 0,1 bash .ci
 
 | stage | wall time (s) | budget on 2 cores (s) |
 |---|---|---|
-| setup (venv, pip) | 73 | 180 |
-| pytest | 8 | 180 |
-| gen, 3 cells | 3 | 120 |
-| signoff run, with faults | 67 | 1200 |
-| whole of .ci/run | 151 | 3600 |
+| setup (venv, pip) | 70 | 180 |
+| pytest | 58 | 180 |
+| gen, 4 cells | 24 | 120 |
+| signoff run, with 3 faults | 194 | 1200 |
+| whole of .ci/run | 346 | 3600 |
