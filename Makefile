@@ -12,7 +12,7 @@ CELLS := $(notdir $(wildcard cells/*))
 # STAGE TIMER: prints the wall time of a recipe line and keeps its exit code
 timed = start=$$(date +%s); $(2); rc=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s$(3)"; exit $$rc
 
-.PHONY: all study test venv gen cell views extract signoff pytest pending clean check-lef
+.PHONY: all study test venv gen cell views extract block signoff pytest pending clean check-lef
 
 all: study
 
@@ -38,7 +38,12 @@ views: gen
 extract: gen
 	@$(call timed,extract,for cell in $(CELLS); do signoff extract $(CONFIG) $$cell || exit 1; done,$(comma) $(words $(CELLS)) cells)
 
-signoff: gen
+# the routed test block; OpenROAD's placement here draws no random numbers, so no seed is set
+block: gen
+	@$(call timed,block,openroad -exit block/block.tcl > build/block.log 2>&1 && $(VENV)/bin/python block/stream.py || { tail -20 build/block.log; false; })
+	@grep -E 'TAP-000|DPL-0001|GRT-0240|^die |^(hv|bc)_' build/block.log | sed 's/^/  /'
+
+signoff: gen block
 	@$(call timed,signoff,signoff run $(CONFIG))
 
 pytest: venv

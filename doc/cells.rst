@@ -12,8 +12,9 @@ commit that adds this note.
 cell           function             size (um)        area (um2)  layout
 =============  ===================  ===============  ==========  ===================================
 hv_inv_x1      Y = !A               1.92 x 5.04      9.68        lclayout, then the post-step
-hv_tap         NWell and substrate  0.96 x 5.04      4.84        klayout.db (``layout.py``)
+hv_tap         NWell and substrate  1.44 x 5.04      7.26        klayout.db (``layout.py``)
                ties
+hv_fill        none                 0.48 x 5.04      2.42        klayout.db (``layout.py``)
 hv_nand3_x4    Y = !(A&B&C)         13.44 x 5.04     67.74       klayout.db (``layout.py``)
 =============  ===================  ===============  ==========  ===================================
 
@@ -47,9 +48,13 @@ identical.
 hv_tap
 ------
 
-An N+ tie under the VDD rail in the NWell and a P+ tie with its own pSD above the VSS rail, each a
-column of four contacts strapped to its rail. The row template gives its clearances and the tap
-pitch.
+An N+ tie in the NWell and a P+ tie with its own pSD, each a column of four contacts strapped to its
+rail. The row template gives its clearances, the reason for its width and the tap pitch.
+
+hv_fill
+-------
+
+One site with the rails and the template bands, for the gaps that the block leaves.
 
 hv_nand3_x4
 -----------

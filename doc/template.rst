@@ -78,23 +78,36 @@ HBT block with no halo beyond the routing keep-out.
 Taps
 ----
 
-Row cells are tapless. ``hv_tap`` (two sites) holds an N+ tie in the NWell and a P+ tie under pSD,
-each a column of four contacts strapped to its rail. The ties keep these distances to neighbours.
+Row cells are tapless. ``hv_tap`` (three sites, 1.44) holds an N+ tie in the NWell and a P+ tie under
+its own pSD, each a column of four contacts strapped to its rail. Above the NWell edge the tap draws
+the pSD band too, with a hole around the N+ tie. Without it, the 0.13 pSD overhang of a flipped row
+above would end over the tap as a strip narrower than pSD.a, which is why the tap is three sites
+wide rather than two. The ties keep these distances.
 
 =========================  ======  =====================================================  =====
 distance                   value   set by                                                 slack
 =========================  ======  =====================================================  =====
 P+ tie to NWell            0.70    NW.f1 (0.62)                                           0.08
+N+ tie inside NWell        0.62    NW.e1 (0.62) at the VDD edge, with the 0.35 overhang   0
+                                   and 0.86 at the sides
 tie pSD to the flipped     0.54    pSD.j1 (0.40) and pSD.d (0.18), the tie's pSD ends     0.14
 row's nMOS gate                    0.22 above the VSS edge
-tie pSD to a neighbour's   0.965   pSD.j1 (0.40), sideways                                0.565
+tie pSD to a neighbour's   1.205   pSD.j1 (0.40), sideways                                0.805
 nMOS gate
-N+ tie to a neighbour's    0.33    pSD.d1 (0.03), sideways                                0.30
-pSD
-N+ tie to the flipped      0.19    pSD.d1 (0.03); that row's pSD reaches 0.13 below       0.16
-row's pSD                          the VDD edge
+N+ tie to the pSD hole     0.10    pSD.d1 (0.03)                                          0.07
+pSD beside the hole        0.47    pSD.a (0.31)                                           0.16
+pSD above the hole         0.35    pSD.a (0.31)                                           0.04
 =========================  ======  =====================================================  =====
 
-LU.a and LU.b allow 20 um from any P+ or N+ Activ to its tie. A block places ``hv_tap`` in every row
-every 30.72 um (64 sites) centre to centre, so no device is farther than 15.21 um from a tie. That
-leaves 4.79 um of margin.
+LU.a and LU.b allow 20 um from any P+ or N+ Activ to its tie. The block places ``hv_tap`` with
+OpenROAD's ``tapcell -distance 15.36`` in a checkerboard and at both ends of every row. In the
+block of ``make block`` the taps of a row lie 14.4 to 30.24 um apart, and the two rows that share an
+NWell are offset by half that pitch, so no device is farther than 15.2 um from a tie in its own row.
+That leaves 4.8 um of margin, and sign-off's routed check runs the kit's LU rules on the whole
+block.
+
+Fill
+----
+
+``hv_fill`` is one site wide and holds only the rails and the bands. Alone it is clean through the
+overhangs given above, and sign-off's abutment check places it beside every row cell in every flip.

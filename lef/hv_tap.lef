@@ -6,7 +6,7 @@ MACRO hv_tap
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN hv_tap 0 0 ;
-  SIZE 0.960 BY 5.040 ;
+  SIZE 1.440 BY 5.040 ;
   SYMMETRY X Y ;
   SITE HvSite ;
   PIN VDD
@@ -15,7 +15,7 @@ MACRO hv_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.890 0.960 5.190 ;
+        RECT 0.000 4.890 1.440 5.190 ;
     END
   END VDD
   PIN VSS
@@ -24,13 +24,13 @@ MACRO hv_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.150 0.960 0.150 ;
+        RECT 0.000 -0.150 1.440 0.150 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.400 0.150 0.560 1.620 ;
-      RECT 0.400 3.240 0.560 4.890 ;
+      RECT 0.640 0.150 0.800 1.620 ;
+      RECT 0.640 3.240 0.800 4.890 ;
   END
 END hv_tap
 

@@ -13,8 +13,8 @@ SCRIPT = Path(__file__).with_name("npn_pcell.py")
 # METAL STACK OF THE BLOCK WIRING
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
-PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
 VIA_SIZE = 190
 WIRE = 200            # Mn.a
 END = 145             # half a via plus the 0.05 endcap (V1.c1, Vn.c1)

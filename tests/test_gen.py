@@ -3,7 +3,7 @@ import pytest
 from nabix import gen, library
 from conftest import ROOT, read, texts
 
-PORTS = {"bc_nand3_fcepd": ["A", "B", "C", "Y", "VDD", "VSS"], "hv_inv_x1": ["A", "Y", "VDD", "VSS"], "hv_nand3_x4": ["A", "B", "C", "Y", "VDD", "VSS"],
+PORTS = {"bc_nand3_fcepd": ["A", "B", "C", "Y", "VDD", "VSS"], "hv_fill": ["VDD", "VSS"], "hv_inv_x1": ["A", "Y", "VDD", "VSS"], "hv_nand3_x4": ["A", "B", "C", "Y", "VDD", "VSS"],
          "hv_tap": ["VDD", "VSS"]}
 
 
@@ -14,33 +14,37 @@ def built(tmp_path_factory, tech):
     return out
 
 
-# row cells are labelled on Metal1, HBT blocks on Metal2 at their lower edge
-LEVEL = {"bc_nand3_fcepd": 10}
+# row cells are labelled on Metal1; HBT blocks have signal pins on Metal2 at their lower edge and
+# supply stripes on Metal4
+LEVEL = {"bc_nand3_fcepd": {"A": 10, "B": 10, "C": 10, "Y": 10, "VDD": 50, "VSS": 50}}
+
+
+def level_of(cell, port):
+    return LEVEL.get(cell, {}).get(port, 8)
 
 
 @pytest.mark.parametrize("cell", sorted(PORTS))
 def test_only_port_labels_are_left(built, tech, cell):
     layout, top = read(built / "gds" / f"{cell}.gds")
     found = texts(layout, top)
-    assert {layer for layer, _, _ in found} == {(LEVEL.get(cell, 8), 25)}
-    assert sorted(name for _, name, _ in found) == sorted(PORTS[cell])
+    assert sorted((name, layer) for layer, name, _ in found) == sorted((p, (level_of(cell, p), 25)) for p in PORTS[cell])
 
 
 @pytest.mark.parametrize("cell", sorted(PORTS))
 def test_each_label_sits_on_its_pin_and_metal(built, tech, cell):
     import klayout.db as db
 
-    level = LEVEL.get(cell, 8)
     layout, top = read(built / "gds" / f"{cell}.gds")
-    pins = db.Region(top.shapes(layout.layer(level, 2)))
-    metal = db.Region(top.begin_shapes_rec(layout.layer(level, 0)))
-    assert (pins - metal).is_empty()
     for _, name, point in texts(layout, top):
+        level = level_of(cell, name)
+        pins = db.Region(top.shapes(layout.layer(level, 2)))
+        metal = db.Region(top.begin_shapes_rec(layout.layer(level, 0)))
+        assert (pins - metal).is_empty()
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         assert pins.interacting(probe).count() == 1, name
         if level == 8 and name not in ("VDD", "VSS"):
             assert point.x % tech.site_width == 0 and point.y % tech.metal1_pitch == 0, name
-        if level == 10:
+        if level > 8:
             assert point.x % tech.site_width == 0 and point.y < tech.metal1_pitch, name
 
 

@@ -1,5 +1,7 @@
 import klayout.db as db
 
+from nabix.hbt import METAL
+
 # NPN13G2 DEVICES AND THEIR EMITTER COUNT
 DEVICES = {"Q1": 2, "Q2": 4}
 
@@ -10,6 +12,8 @@ HBT_GAP = 460          # row's VSS edge to the HBT pSD: pSD.j1 to the flipped nM
 DEVICE_GAP = 500
 TRACK = {"X": 840, "NB2": 1260, "F": 1680, "Y": 3360}
 VDD_TRACK = 13000      # above both HBTs
+VSS_LINK = 6000        # between the VSS rail and Q2's base strip
+STRIPE = 800           # Metal4 supply stripes, the block's power pins
 EDGE = (-480, -420)    # lower left corner of the boundary, on the Metal2 and Metal1 grids
 TOP = 13440
 RING = 500             # width of the PCell's substrate ring
@@ -149,12 +153,22 @@ def build(layout, top, parts, devices, tech, wiring):
     w.via(2, (c1[0], VDD_TRACK))
     w.wire(3, (vdd_x, VDD_TRACK), (c1[0], VDD_TRACK))
     w.via(2, (vdd_x, VDD_TRACK))
-    w.wire(2, (vdd_x, bottom + 145), (vdd_x, VDD_TRACK))
+    w.wire(2, (vdd_x, 0), (vdd_x, VDD_TRACK))
     w.via(1, (vdd_x, 0))
 
-    # VSS: Q2'S EMITTER DOWN TO THE RAIL AND ON TO THE PIN
-    w.wire(2, (vss_x, bottom + 145), (vss_x, term["Q2"]["E"].center().y))
+    # VSS: Q2'S EMITTER DOWN TO THE RAIL
+    w.wire(2, (vss_x, height), (vss_x, term["Q2"]["E"].center().y))
     w.via(1, (vss_x, height))
+
+    # SUPPLY STRIPES ON METAL4 OVER THE FULL HEIGHT, FOR THE BLOCK'S POWER GRID
+    w.via(3, (vdd_x, VDD_TRACK))
+    w.via(2, (vss_x, VSS_LINK))
+    w.wire(3, (vss_x - 300, VSS_LINK), (vss_x + 300, VSS_LINK))
+    w.via(3, (vss_x, VSS_LINK))
+    for port, x in (("VDD", vdd_x), ("VSS", vss_x)):
+        stripe = db.Box(x - STRIPE // 2, bottom, x + STRIPE // 2, TOP)
+        w.shapes(METAL[4]).insert(stripe)
+        w.label(4, port, (x, bottom + 210), stripe)
 
     # PINS ON METAL2 AT THE LOWER EDGE
     for port, part in (("A", "lu"), ("B", "lu"), ("C", "lu")):
@@ -162,7 +176,7 @@ def build(layout, top, parts, devices, tech, wiring):
         w.stack(point, 1, 2)
         w.wire(2, (point[0], bottom + 145), point)
     for port, px in (("A", pins[("lu", "A")][0]), ("B", pins[("lu", "B")][0]), ("C", pins[("lu", "C")][0]),
-                     ("Y", y_pin[0]), ("VDD", vdd_x), ("VSS", vss_x)):
+                     ("Y", y_pin[0])):
         w.label(2, port, (px, bottom + 210), db.Box(px - 100, bottom, px + 100, bottom + 420))
 
     # BOUNDARY, THEN THE LOWER LEFT CORNER TO THE ORIGIN

@@ -1,14 +1,14 @@
 import klayout.db as db
 
 # NWELL TIE AND SUBSTRATE TIE, EACH A CONTACT COLUMN UNDER ITS RAIL
-SITES = 2
+SITES = 3
 TIE_WIDTH = 300
 CONTACT = 160
 CONTACT_SPACE = 180
 ENCLOSURE = 70
 PSD_MARGIN = 100
 END_CAP = 50
-PSD_BAND = False            # the NWell tie must stay N+, so only the substrate tie gets pSD
+PSD_BAND = False            # drawn here, with a hole that keeps the NWell tie N+
 
 
 def contacts(shapes, x, bottom, top):
@@ -42,6 +42,9 @@ def draw(layout, cell, tech):
 
     low, high = height - tech.mos_offset - tech.channel_width, height - tech.mos_offset
     activ.insert(db.Box(left, low, right, high))
+    band = db.Region(db.Box(0, tech.well_edge, width, height + tech.psd_top))
+    band -= db.Region(db.Box(left - PSD_MARGIN, low - PSD_MARGIN, right + PSD_MARGIN, high + PSD_MARGIN))
+    psd.insert(band)
     first, last = contacts(cont, x, low, high)
     metal.insert(db.Box(0, height - half_rail, width, height + half_rail))
     metal.insert(db.Box(x - CONTACT // 2, first - END_CAP, x + CONTACT // 2, height))

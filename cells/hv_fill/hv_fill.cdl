@@ -1,0 +1,3 @@
+.SUBCKT hv_fill VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

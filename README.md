@@ -33,13 +33,15 @@ runs `signoff run signoff/hvlib.toml --only drc,lvs` and passes its output and e
 ## State
 
 The last `signoff run signoff/hvlib.toml` ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef,
-original, logic, rebuilt and faults pass for the four cells, and routed, liberty and arcs stand in
-`signoff/pending` with the rest of the plan that is not built yet. CI prints that list.
+original, logic, rebuilt and faults pass for the five cells, routed passes for the block, and
+liberty and arcs stand in `signoff/pending` with the rest of the plan that is not built yet. CI
+prints that list.
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
 | hv_inv_x1 | Y = !A | 1.92 x 5.04 | 9.68 | lclayout |
-| hv_tap | NWell and substrate ties | 0.96 x 5.04 | 4.84 | klayout.db |
+| hv_tap | NWell and substrate ties | 1.44 x 5.04 | 7.26 | klayout.db |
+| hv_fill | none | 0.48 x 5.04 | 2.42 | klayout.db |
 | hv_nand3_x4 | Y = !(A&B&C), rival 1b | 13.44 x 5.04 | 67.74 | klayout.db, because lclayout gave no clean layout |
 | bc_nand3_fcepd | Y = !(A&B&C), rival 4, HBT block | 22.08 x 13.86 | 306.03 | lclayout subcells, npn13G2 PCells, wired in `hbt.py` |
 
@@ -49,6 +51,21 @@ rows) is 418 ps for hv_nand3_x4 and 316 ps for bc_nand3_fcepd at typ, and 675 ps
 Areas are sign-off's `CELL.area_um2` figures from `make test` on the commit that adds this table.
 The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the FC-EPD block in
 `doc/bc_nand3_fcepd.rst` and the review findings in `doc/design_review.rst`.
+
+## Block
+
+`make block` runs OpenROAD on `block/block.v` with `block/block.tcl` and streams the GDS with
+`block/stream.py` from the DEF and the cells' own GDS. Three inverters and hv_nand3_x4 feed
+bc_nand3_fcepd, which sits at the left end of the die and drives the net `far_y` to an inverter at
+the right end. The run on the commit that adds this section gave:
+
+| figure | value |
+|---|---|
+| die | 309.6 x 40.32 um, six rows of HvSite |
+| cells | 1 bc_nand3_fcepd, 1 hv_nand3_x4, 5 hv_inv_x1, 97 hv_tap, 3207 hv_fill |
+| routed length of `far_y` | 270.9 um |
+
+Sign-off's routed check passes the block's DRC and LVS.
 
 ## CI time
 
