@@ -165,7 +165,7 @@ def run_block(job, tech, rundir, log, root):
     tap = load_module(Path(root) / "cells" / "hv_tap" / "layout.py", "nabix_block_tap")
     tap_cell = layout.create_cell(f"{cell}_tap")
     width = tap.draw(layout, tap_cell, tech)
-    post.template_layers(layout, tap_cell, width, tech, psd=False)
+    post.template_layers(layout, tap_cell, width, tech, psd=getattr(tap, "PSD_BAND", True))
     parts["tap"] = {"cell": tap_cell, "pins": {}, "width": width}
 
     npn_gds = hbt.make_npn(recipe.DEVICES, rundir / "npn13G2.gds")
@@ -193,19 +193,16 @@ def generate(cells, tech, root=".", build=None, log=print):
     for job in jobs:
         cell = job["cell"]
         gds = gds_dir / f"{cell}.gds"
-        if job["kind"] == "lclayout":
-            rundir = build / "gen" / cell
+        rundir = build / "gen" / cell
+        if job["kind"] in ("lclayout", "block"):
             if rundir.exists():
                 shutil.rmtree(rundir)
             rundir.mkdir(parents=True)
+        if job["kind"] == "lclayout":
             raw = run_row_cell(job, tech, rundir, log)
             layout, mended = post.finish_row_cell(raw, cell, [n for n, _ in job["ports"]], tech)
             note = f"lclayout, {mended} Metal1 islands mended for M1.d" if mended else "lclayout"
         elif job["kind"] == "block":
-            rundir = build / "gen" / cell
-            if rundir.exists():
-                shutil.rmtree(rundir)
-            rundir.mkdir(parents=True)
             layout = run_block(job, tech, rundir, log, root)
             note = "HBT block: lclayout subcells, npn13G2 PCells, wired by hbt.py"
         else:

@@ -76,6 +76,7 @@ wall time of each stage. Measured in a fresh clone with `taskset -c 0,1 bash .ci
 |---|---|---|
 | setup (venv, pip) | 70 | 180 |
 | pytest | 58 | 180 |
-| gen, 4 cells | 24 | 120 |
-| signoff run, with 3 faults | 194 | 1200 |
-| whole of .ci/run | 346 | 3600 |
+| gen, 5 cells | 23 | 120 |
+| block (OpenROAD and stream) | 5 | 300 |
+| signoff run, with routed and 3 faults | 218 | 1200 |
+| whole of .ci/run | 374 | 3600 |
