@@ -7,9 +7,10 @@ file mkdir $out
 
 # LIBRARY AND NETLIST
 read_lef $kit_lef
-read_lef lef/hv_site.lef
-foreach lef [lsort [glob lef/hv_*.lef lef/bc_*.lef]] {
-  if {$lef ne "lef/hv_site.lef"} { read_lef $lef }
+# the views gen has just built; sign-off's rebuilt check holds the committed lef/ to them
+read_lef build/lef/hv_site.lef
+foreach lef [lsort [glob build/lef/hv_*.lef build/lef/bc_*.lef]] {
+  if {$lef ne "build/lef/hv_site.lef"} { read_lef $lef }
 }
 read_verilog block/block.v
 link_design nabix_block

@@ -18,7 +18,8 @@ def main():
     config.map_file = os.path.join(kit, "libs.tech", "klayout", "tech", "sg13g2.map")
     config.read_lef_with_def = False
     config.lef_files = [os.path.join(kit, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef"),
-                        os.path.abspath("lef/hv_site.lef")] + sorted(os.path.abspath(f) for f in glob.glob("lef/*.lef") if not f.endswith("hv_site.lef"))
+                        os.path.abspath("build/lef/hv_site.lef")]
+    config.lef_files += sorted(os.path.abspath(f) for f in glob.glob("build/lef/*.lef") if not f.endswith("hv_site.lef"))
     config.macro_layout_files = [os.path.abspath(f) for f in cells]
     config.macro_resolution_mode = 2      # the cells' own GDS (FOREIGN), never LEF outlines
     options.lefdef_config = config

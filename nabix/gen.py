@@ -177,7 +177,7 @@ def run_block(job, tech, rundir, log, root):
         target.copy_tree(source.cell(f"npn13G2_nx{nx}"))
         devices[name] = target
 
-    recipe.build(layout, top, parts, devices, tech, hbt.Wiring(layout, top))
+    recipe.build(layout, top, parts, devices, tech, hbt.Wiring(layout, top, tech))
     return layout
 
 

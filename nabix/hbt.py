@@ -19,7 +19,6 @@ VIA_SIZE = 190
 WIRE = 200            # Mn.a
 END = 145             # half a via plus the 0.05 endcap (V1.c1, Vn.c1)
 M1_PAD = (210, 290)   # V1.c across a Metal1 wire, V1.c1 along it
-M1_SPACE = 180        # M1.b
 
 
 def check_devices(devices):
@@ -51,28 +50,26 @@ def make_npn(devices, out, klayout_path=None):
     return Path(out)
 
 
-GRID = 5
-
-
-def snap(value):
-    return int(round(value / GRID)) * GRID
-
-
 class Wiring:
     """Manhattan wires and via stacks on Metal1 to Metal4, in database units, snapped to the 5 nm grid.
 
     Metal2 and Metal4 run vertically and Metal3 horizontally, and via pads follow that direction.
     """
 
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, tech):
         self.layout = layout
         self.cell = cell
+        self.grid = tech.drawing_grid
+        self.metal1_space = tech.metal1_space
+
+    def snap(self, point):
+        return tuple(int(round(v / self.grid)) * self.grid for v in point)
 
     def shapes(self, pair):
         return self.cell.shapes(self.layout.layer(*pair))
 
     def wire(self, level, start, end, width=WIRE, extend=END):
-        (x1, y1), (x2, y2) = [(snap(x), snap(y)) for x, y in (start, end)]
+        (x1, y1), (x2, y2) = self.snap(start), self.snap(end)
         if x1 != x2 and y1 != y2:
             raise NabixError(f"wire on Metal{level} from {start} to {end} is not straight")
         half = width // 2
@@ -84,13 +81,9 @@ class Wiring:
             box = db.Box(left - half, bottom - extend, right + half, top + extend)
         self.shapes(METAL[level]).insert(box)
 
-    def path(self, level, *points, width=WIRE):
-        for start, end in zip(points, points[1:]):
-            self.wire(level, start, end, width)
-
     def via(self, level, point):
         """Via from Metal(level) to Metal(level + 1) with both metals around it."""
-        x, y = snap(point[0]), snap(point[1])
+        x, y = self.snap(point)
         half = VIA_SIZE // 2
         self.shapes(VIA[level]).insert(db.Box(x - half, y - half, x + half, y + half))
         for metal in (level, level + 1):
@@ -104,7 +97,7 @@ class Wiring:
 
     def m1_pad(self, point):
         """A Metal1 landing for Via1, laid along the Metal1 wire that it sits on."""
-        x, y = snap(point[0]), snap(point[1])
+        x, y = self.snap(point)
         across, along = M1_PAD
         metal = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*METAL[1])))
         pads = [db.Box(x - across // 2, y - along // 2, x + across // 2, y + along // 2),
@@ -116,10 +109,10 @@ class Wiring:
         for side in (-1, 1):
             if vertical:
                 edge = pad.top if side > 0 else pad.bottom
-                band = db.Box(pad.left, edge, pad.right, edge + side * M1_SPACE)
+                band = db.Box(pad.left, edge, pad.right, edge + side * self.metal1_space)
             else:
                 edge = pad.right if side > 0 else pad.left
-                band = db.Box(edge, pad.bottom, edge + side * M1_SPACE, pad.top)
+                band = db.Box(edge, pad.bottom, edge + side * self.metal1_space, pad.top)
             wide = [p.bbox() for p in (metal & db.Region(band)).each()
                     if (vertical and p.bbox().left <= pad.left and p.bbox().right >= pad.right)
                     or (not vertical and p.bbox().bottom <= pad.bottom and p.bbox().top >= pad.top)]

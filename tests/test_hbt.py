@@ -35,10 +35,10 @@ def test_pcell_gives_one_cell_per_emitter_count(tmp_path):
     assert widths["npn13G2_nx4"] - widths["npn13G2_nx2"] == 2 * 1850
 
 
-def test_crooked_wire_is_refused():
+def test_crooked_wire_is_refused(tech):
     import klayout.db as db
 
     layout = db.Layout()
-    wiring = hbt.Wiring(layout, layout.create_cell("t"))
+    wiring = hbt.Wiring(layout, layout.create_cell("t"), tech)
     with pytest.raises(NabixError, match="not straight"):
         wiring.wire(2, (0, 0), (100, 100))

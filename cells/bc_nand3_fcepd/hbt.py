@@ -1,6 +1,7 @@
 import klayout.db as db
 
-from nabix.hbt import METAL
+from nabix import NabixError
+from nabix.hbt import END, METAL
 
 # NPN13G2 DEVICES AND THEIR EMITTER COUNT
 DEVICES = {"Q1": 2, "Q2": 4}
@@ -22,17 +23,17 @@ CONTACT, CONTACT_PITCH = 160, 340
 
 def terminals(layout, device, trans):
     """C, B and E of an npn13G2 cell: the top and bottom Metal1 strips and the Metal2 emitter."""
-    strips = sorted(db.Region(device.shapes(layout.layer(8, 0))).each(), key=lambda p: p.bbox().width())[-2:]
+    strips = sorted(db.Region(device.shapes(layout.layer(*METAL[1]))).each(), key=lambda p: p.bbox().width())[-2:]
     strips = sorted((p.bbox() for p in strips), key=lambda b: b.bottom)
-    emitter = db.Region(device.shapes(layout.layer(10, 0))).bbox()
+    emitter = db.Region(device.shapes(layout.layer(*METAL[2]))).bbox()
     return {"B": strips[0].transformed(trans), "C": strips[1].transformed(trans), "E": emitter.transformed(trans)}
 
 
-def ring_ties(layout, top, device, trans, rail_y):
+def ring_ties(layout, top, device, trans, rail_y, tech):
     """Contacts along the bottom side of an HBT's substrate ring, strapped on Metal1 to the VSS rail."""
-    box = device.bbox_per_layer(layout.layer(1, 0)).transformed(trans)
+    box = device.bbox_per_layer(layout.layer(*tech.activ)).transformed(trans)
     y = box.bottom + RING // 2
-    cont, metal = top.shapes(layout.layer(6, 0)), top.shapes(layout.layer(8, 0))
+    cont, metal = top.shapes(layout.layer(*tech.cont)), top.shapes(layout.layer(*tech.metal1))
     x = box.left + RING
     while x + CONTACT <= box.right - RING:
         cont.insert(db.Box(x, y - CONTACT // 2, x + CONTACT, y + CONTACT // 2))
@@ -66,7 +67,7 @@ def build(layout, top, parts, devices, tech, wiring):
         trans = db.Trans(left - box.left, height + HBT_GAP - box.bottom)
         top.insert(db.CellInstArray(device.cell_index(), trans))
         term[name] = terminals(layout, device, trans)
-        ring_ties(layout, top, device, trans, height)
+        ring_ties(layout, top, device, trans, height, tech)
         left += box.width() + DEVICE_GAP
     right = left - DEVICE_GAP
 
@@ -89,7 +90,7 @@ def build(layout, top, parts, devices, tech, wiring):
         first = -(-(strip.left + 300) // pitch) * pitch
         options = [x for x in range(first, strip.right - 300, pitch) if all(abs(x - o) >= pitch for o in others)]
         if not options:
-            raise ValueError(f"no free Metal2 column for {net} over {strip}")
+            raise NabixError(f"bc_nand3_fcepd: no free Metal2 column for {net} over {strip}")
         x = min(options, key=lambda x: (abs(x - near), x))
         taken[net].append(x)
         return x
@@ -130,7 +131,7 @@ def build(layout, top, parts, devices, tech, wiring):
     # Y: FBI2, Q1'S EMITTER, Q2'S COLLECTOR AND THE PIN
     y_pin = pins[("fb", "Y")]
     w.stack(y_pin, 1, 2)
-    w.wire(2, (y_pin[0], bottom + 145), (y_pin[0], TRACK["Y"]))
+    w.wire(2, (y_pin[0], bottom + END), (y_pin[0], TRACK["Y"]))
     w.via(2, (y_pin[0], TRACK["Y"]))
     upper = term["Q2"]["C"].center().y
     w.wire(3, (min(link_x, y_pin[0]), TRACK["Y"]), (max(link_x, y_pin[0]), TRACK["Y"]))
@@ -174,7 +175,7 @@ def build(layout, top, parts, devices, tech, wiring):
     for port, part in (("A", "lu"), ("B", "lu"), ("C", "lu")):
         point = pins[(part, port)]
         w.stack(point, 1, 2)
-        w.wire(2, (point[0], bottom + 145), point)
+        w.wire(2, (point[0], bottom + END), point)
     for port, px in (("A", pins[("lu", "A")][0]), ("B", pins[("lu", "B")][0]), ("C", pins[("lu", "C")][0]),
                      ("Y", y_pin[0])):
         w.label(2, port, (px, bottom + 210), db.Box(px - 100, bottom, px + 100, bottom + 420))
