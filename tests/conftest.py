@@ -1,4 +1,7 @@
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -18,9 +21,24 @@ def tech():
 @pytest.fixture
 def project(tmp_path):
     """A copy of the sources that a command may write beside."""
-    for part in ("cells", "tech"):
+    for part in ("cells", "tech", "signoff"):
         shutil.copytree(ROOT / part, tmp_path / part)
     return tmp_path
+
+
+def nabix(cwd, *args, path=None):
+    """The command line, as a user in folder CWD runs it; PATH replaces the search path."""
+    env = dict(os.environ)
+    if path is not None:
+        env["PATH"] = path
+    return subprocess.run([sys.executable, "-m", "nabix", *args], cwd=cwd, capture_output=True, text=True, env=env)
+
+
+def fake_signoff(folder):
+    """A search path whose signoff only echoes its arguments."""
+    folder.mkdir()
+    shutil.copy(CASES / "fake_signoff", folder / "signoff")
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
 
 
 def texts(layout, cell):
