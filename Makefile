@@ -12,7 +12,7 @@ CELLS := $(notdir $(wildcard cells/*))
 # STAGE TIMER: prints the wall time of a recipe line and keeps its exit code
 timed = start=$$(date +%s); $(2); rc=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s$(3)"; exit $$rc
 
-.PHONY: all study test venv gen cell views extract block signoff pytest pending clean check-lef
+.PHONY: all study test venv gen cell views placements extract block signoff pytest pending clean check-lef check-gen
 
 all: study
 
@@ -24,16 +24,24 @@ $(VENV)/.done: pyproject.toml
 
 venv: $(VENV)/.done
 
-gen: venv
-	@$(call timed,gen,$(NABIX) gen all --tech $(TECH),$(comma) $(words $(CELLS)) cells)
+# one build of every cell per make run, however many targets need it; a failed gen leaves no stamp
+SOURCES := $(wildcard cells/*/* tech/*.py nabix/*.py)
+build/gen.done: $(VENV)/.done $(SOURCES)
+	@rm -f $@
+	@$(call timed,gen,$(NABIX) gen all --tech $(TECH) && touch $@,$(comma) $(words $(CELLS)) cells)
+
+gen: build/gen.done
 
 # one cell, as a fault's build remakes it
 cell: venv
 	PYTHONPATH=$(CURDIR) $(NABIX) gen $(CELL) --tech $(TECH)
 
-# the committed LEF views are copies of the built ones; signoff's rebuilt check compares them
+# committed copies of built views; signoff's rebuilt check compares them
 views: gen
 	cp build/lef/*.lef lef/
+
+placements: gen
+	for file in build/placements/*/placement.json; do cp $$file cells/$$(basename $$(dirname $$file))/; done
 
 extract: gen
 	@$(call timed,extract,for cell in $(CELLS); do signoff extract $(CONFIG) $$cell || exit 1; done,$(comma) $(words $(CELLS)) cells)
@@ -65,6 +73,9 @@ clean:
 
 comma := ,
 
-# the LEF writer's own tests, on this tree's sources (also the command of its planted fault)
+# own tests on this tree's sources, each the command of a planted fault
 check-lef: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_lef.py
+
+check-gen: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_views.py

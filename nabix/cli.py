@@ -1,5 +1,8 @@
 import argparse
+import os
 import sys
+import tomllib
+from pathlib import Path
 
 from . import NabixError, UsageError, library, techfile
 
@@ -23,34 +26,100 @@ def build_parser():
     return parser
 
 
-def run_gen(args):
+def project_root(start):
+    """The nearest folder at or above START that holds cells/ and tech/."""
+    for folder in [start, *start.parents]:
+        if (folder / "cells").is_dir() and (folder / "tech").is_dir():
+            return folder
+    raise UsageError(f"{start} is not inside the nabix project (no cells/ and tech/ here or above); "
+                     "run nabix from the project's root")
+
+
+def given_path(value, start, root):
+    """A path argument: as given from the folder nabix was started in, else from the project's root."""
+    path = Path(value)
+    if path.is_absolute():
+        return path
+    if (start / path).exists() and start != root:
+        return (start / path).resolve()
+    return path
+
+
+def cells_of(name, log):
+    cells = library.resolve(name)
+    missing = library.not_drawn(name)
+    if missing:
+        log(f"nabix: {name}: not drawn yet: {', '.join(missing)}")
+    if not cells:
+        raise UsageError(f"{name}: none of its cells is drawn yet")
+    return cells
+
+
+def run_gen(args, log):
     from . import gen
 
-    cells = library.resolve(args.name)
-    if not cells:
-        raise UsageError(f"{args.name}: none of its cells is drawn yet")
+    cells = cells_of(args.name, log)
     tech = techfile.load(args.tech)
-    gen.generate(cells, tech, log=lambda text: print(text, file=sys.stderr))
-    return 0
+    failed = gen.generate(cells, tech, log=log)
+    for cell, reason in failed.items():
+        log(f"nabix: {cell}: {reason}")
+    if len(cells) > 1:
+        built = [c for c in cells if c not in failed]
+        log(f"nabix: built {len(built)} of {len(cells)} cells" + (f"; failed: {', '.join(failed)}" if failed else ""))
+    return 1 if failed else 0
 
 
-def run_check(args):
+def listed_cells(config):
+    """Every cell that a signoff configuration lists, in [library] and in [[cell]]."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except FileNotFoundError:
+        raise NabixError(f"{config}: signoff configuration not found") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
+        raise NabixError(f"{config}: cannot read ({err})") from None
+    names = list(data.get("library", {}).get("cells", []))
+    names += [entry["name"] for entry in data.get("cell", []) if "name" in entry and entry["name"] not in names]
+    if not names:
+        raise NabixError(f"{config}: lists no cell")
+    return names
+
+
+def run_check(args, log):
     import shutil
     import subprocess
 
-    cells = library.resolve(args.name)
-    if not cells:
-        raise UsageError(f"{args.name}: none of its cells is drawn yet")
+    from . import gen
+
+    cells_of(args.name, log)
+    listed = listed_cells(args.config)
+    stale = {cell: gen.stale(cell) for cell in listed}
+    stale = {cell: reason for cell, reason in stale.items() if reason}
+    for cell, reason in stale.items():
+        log(f"nabix: {cell}: {reason}; run nabix gen {cell}")
+    if stale:
+        return 1
+
     signoff = shutil.which("signoff")
     if not signoff:
         raise NabixError("signoff is not on PATH")
-    return subprocess.run([signoff, "run", args.config, "--only", "drc,lvs"]).returncode
+    print(f"nabix check: signoff checks drc and lvs of every cell in {args.config} ({', '.join(listed)})",
+          flush=True)
+    return subprocess.run([signoff, "run", str(args.config), "--only", "drc,lvs"]).returncode
 
 
 def main(argv=None):
+    def log(text):
+        print(text, file=sys.stderr)
+
     try:
         args = build_parser().parse_args(argv)
-        return {"gen": run_gen, "check": run_check}[args.command](args)
+        start = Path.cwd()
+        root = project_root(start)
+        for key in ("tech", "config"):
+            if hasattr(args, key):
+                setattr(args, key, given_path(getattr(args, key), start, root))
+        os.chdir(root)
+        return {"gen": run_gen, "check": run_check}[args.command](args, log)
     except NabixError as err:
         print(f"nabix: {err}", file=sys.stderr)
         return err.exit_code

@@ -1,27 +1,81 @@
-import importlib.machinery
+import hashlib
 import json
 import os
 import shutil
 import subprocess
 import sys
+import traceback
 import types
 from pathlib import Path
 
 import klayout.db as db
 
-from . import NabixError, hbt, lef, post, spice, verilog
+from . import NabixError, hbt, lef, post, spice, text_of, verilog
 
 BUILD = Path("build")
 MOS_MODELS = ("nmos", "pmos")
 SITE = "HvSite"
+PACKAGE = Path(__file__).resolve().parent
+GENERATOR = ["gen.py", "hbt.py", "lef.py", "npn_pcell.py", "post.py", "spice.py", "verilog.py"]
+TAP_SCRIPT = Path("cells") / "hv_tap" / "layout.py"
 
 
 def lclayout_command():
+    # only the venv's lclayout 0.0.18 runs with klayout 0.29.12; one on PATH may be another version
     beside = Path(sys.executable).parent / "lclayout"
-    found = str(beside) if beside.exists() else shutil.which("lclayout")
-    if not found:
-        raise NabixError("lclayout is not installed (make venv installs it)")
-    return [found]
+    if not beside.is_file():
+        raise NabixError(f"lclayout is not installed beside {sys.executable} (make venv installs it)")
+    return [str(beside)]
+
+
+# CELL SCRIPTS
+def script_error(err, path):
+    """One line for an error raised in a cell script: its file, its line and the exception."""
+    if isinstance(err, SyntaxError) and err.filename == str(path):
+        return f"{path}:{err.lineno}: syntax error: {err.msg}"
+    frames = [f for f in traceback.extract_tb(err.__traceback__) if f.filename == str(path)]
+    where = f"{path}:{frames[-1].lineno}" if frames else str(path)
+    return f"{where}: {type(err).__name__}: {err}"
+
+
+def load_module(path, name):
+    module = types.ModuleType(name)
+    module.__file__ = str(path)
+    try:
+        exec(compile(text_of(path), str(path), "exec"), module.__dict__)
+    except NabixError:
+        raise
+    except Exception as err:
+        raise NabixError(script_error(err, path)) from None
+    return module
+
+
+def call_script(path, function, *args):
+    try:
+        return function(*args)
+    except NabixError:
+        raise
+    except Exception as err:
+        raise NabixError(script_error(err, path)) from None
+
+
+def needs(module, path, *names):
+    for name in names:
+        if not hasattr(module, name):
+            raise NabixError(f"{path}: no {name}")
+
+
+# SOURCES OF A CELL
+def check_directions(folder, cell, ports):
+    """The Verilog model and the CDL's PININFO must give the same ports, in order, with the same directions."""
+    model, schematic = folder / f"{cell}.v", folder / f"{cell}.cdl"
+    pins = spice.pininfo(schematic, cell)
+    if [n for n, _ in pins] != [n for n, _ in ports]:
+        raise NabixError(f"{model}: ports {' '.join(n for n, _ in ports)} differ from "
+                         f"{' '.join(n for n, _ in pins)} in {schematic}")
+    for (name, direction), (_, given) in zip(ports, pins):
+        if direction != given:
+            raise NabixError(f"{model}: {name} is {direction}, but {schematic} gives it as {given} in PININFO")
 
 
 def prepare(cell, root):
@@ -32,100 +86,140 @@ def prepare(cell, root):
     for supply in post.SUPPLIES:
         if supply not in names:
             raise NabixError(f"{folder / f'{cell}.v'}: {cell} has no {supply} port")
-    job = {"cell": cell, "folder": folder, "ports": ports}
+    check_directions(folder, cell, ports)
+    job = {"cell": cell, "folder": folder, "ports": ports, "root": Path(root)}
     if (folder / "hbt.py").exists():
+        path = folder / "hbt.py"
         job["kind"] = "block"
-        job["recipe"] = load_module(folder / "hbt.py", f"nabix_hbt_{cell}")
-        hbt.check_devices(job["recipe"].DEVICES)
+        job["recipe"] = load_module(path, f"nabix_hbt_{cell}")
+        needs(job["recipe"], path, "DEVICES", "SUBCELLS", "build")
+        devices = job["recipe"].DEVICES
+        if not isinstance(devices, dict) or not devices:
+            raise NabixError(f"{path}: DEVICES names no npn13G2")
+        try:
+            hbt.check_devices(devices)
+        except NabixError as err:
+            raise NabixError(f"{path}: {err}") from None
         job["parts"] = {}
         for name in job["recipe"].SUBCELLS:
             subckt = spice.read_subckt(folder / "layout.sp", f"{cell}_{name}", MOS_MODELS)
             job["parts"][name] = subckt.ports
+        job["placements"] = read_placements(folder)
     elif (folder / "layout.sp").exists():
         subckt = spice.read_subckt(folder / "layout.sp", cell, MOS_MODELS)
         if sorted(subckt.ports) != sorted(names):
             raise NabixError(f"{folder / 'layout.sp'}: ports {' '.join(subckt.ports)} differ from the Verilog model's")
         job["kind"] = "lclayout"
+        job["placements"] = read_placements(folder)
     elif (folder / "layout.py").exists():
         job["kind"] = "drawn"
+        job["script"] = load_module(folder / "layout.py", f"nabix_cell_{cell}")
+        needs(job["script"], folder / "layout.py", "draw")
     else:
         raise NabixError(f"{folder / 'layout.sp'}: layout netlist not found, and no klayout.db script layout.py beside it")
     return job
 
 
-def load_module(path, name):
-    loader = importlib.machinery.SourceFileLoader(name, str(path))
-    module = types.ModuleType(loader.name)
-    loader.exec_module(module)
-    return module
+def source_files(cell, root, tech_path):
+    """Every file that the views of CELL are built from."""
+    folder = Path(root) / "cells" / cell
+    if not folder.is_dir():
+        return [folder]
+    files = sorted(p for p in folder.iterdir() if p.is_file() and not p.name.startswith("."))
+    if (folder / "hbt.py").exists():
+        files.append(Path(root) / TAP_SCRIPT)
+    return files + [Path(tech_path)] + [PACKAGE / name for name in GENERATOR]
+
+
+def digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError:
+        return None
+
+
+def shown(path, root):
+    path = Path(path).absolute()
+    for base in (Path(root).absolute(), PACKAGE.parent):
+        if path.is_relative_to(base):
+            return str(path.relative_to(base))
+    return str(path)
+
+
+def sources(cell, root, tech_path):
+    return {shown(p, root): digest(p) for p in source_files(cell, root, tech_path)}
+
+
+# PLACEMENTS
+def read_placements(folder):
+    path = folder / "placement.json"
+    if not path.exists():
+        return {}
+    advice = "restore it from git, or delete it to let lclayout place the cell afresh"
+    try:
+        data = json.loads(text_of(path))
+    except json.JSONDecodeError as err:
+        raise NabixError(f"{path}: not a placement (line {err.lineno}: {err.msg}); {advice}") from None
+
+    def single(value):
+        return (isinstance(value, dict) and isinstance(value.get("cell_name"), str)
+                and isinstance(value.get("transistor_nets"), dict)
+                and all(isinstance(n, list) and len(n) == 3 for n in value["transistor_nets"].values()))
+
+    if single(data):
+        return {data["cell_name"]: data}
+    if isinstance(data, dict) and data and all(single(v) and v["cell_name"] == k for k, v in data.items()):
+        return data
+    raise NabixError(f"{path}: not a placement of lclayout (no cell_name and transistor_nets); {advice}")
+
+
+def placement_text(placements):
+    data = next(iter(placements.values())) if len(placements) == 1 else placements
+    return json.dumps(data, sort_keys=True) + "\n"
 
 
 def matches(placement, subckt):
     """True when a stored placement holds exactly the devices and nets of the subcircuit."""
     devices = {d.name[1:]: (d.nets[2], d.nets[1], d.nets[0]) for d in subckt.devices}
-    stored = placement.get("transistor_nets", {})
+    stored = placement["transistor_nets"]
     if set(stored) != set(devices):
         return False
     return all(nets[1] == devices[name][1] and {nets[0], nets[2]} == {devices[name][0], devices[name][2]}
                for name, nets in stored.items())
 
 
-def run_lclayout(folder, cell, tech, rundir, log, placements=None):
+def run_lclayout(folder, cell, tech, rundir, log, placements):
     """lclayout on subcircuit CELL of FOLDER/layout.sp; PLACEMENTS holds the committed placement, if any."""
     placement = rundir / f"{cell}.placement.json"
-    if placements is not None and cell in placements:
+    if cell in placements:
         subckt = spice.read_subckt(folder / "layout.sp", cell, MOS_MODELS)
         if not matches(placements[cell], subckt):
             del placements[cell]
-            log(f"{cell}: the stored placement no longer fits layout.sp")
+            log(f"{cell}: the stored placement no longer fits layout.sp, so lclayout places it afresh")
     command = lclayout_command() + ["--output-dir", str(rundir), "--tech", str(tech.path),
                "--netlist", str(folder / "layout.sp"), "--cell", cell, "--placement-file", str(placement)]
-    if placements is not None and cell in placements:
+    if cell in placements:
         placement.write_text(json.dumps(placements[cell], sort_keys=True) + "\n")
     env = dict(os.environ, PYTHONHASHSEED="0")
     with open(rundir / f"{cell}.lclayout.log", "w") as out:
         result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env)
     if result.returncode != 0:
         raise NabixError(f"lclayout failed on {cell} (exit {result.returncode}); see {rundir / f'{cell}.lclayout.log'}")
-    if placements is not None and cell not in placements:
+    if cell not in placements:
         placements[cell] = json.loads(placement.read_text())
         log(f"{cell}: lclayout placed it")
     return rundir / f"{cell}.gds"
 
 
-def read_placements(folder):
-    path = folder / "placement.json"
-    if not path.exists():
-        return {}
-    data = json.loads(path.read_text())
-    if "cell_name" in data:
-        return {data["cell_name"]: data}
-    return data
-
-
-def write_placements(folder, placements):
-    path = folder / "placement.json"
-    data = next(iter(placements.values())) if len(placements) == 1 else placements
-    text = json.dumps(data, sort_keys=True) + "\n"
-    if not path.exists() or path.read_text() != text:
-        path.write_text(text)
-
-
-def run_row_cell(job, tech, rundir, log):
-    placements = read_placements(job["folder"])
-    raw = run_lclayout(job["folder"], job["cell"], tech, rundir, log, placements)
-    write_placements(job["folder"], placements)
-    return raw
-
-
+# LAYOUT OF EACH KIND
 def run_drawn(job, tech):
-    cell = job["cell"]
-    module = load_module(job["folder"] / "layout.py", f"nabix_cell_{cell}")
+    cell, module = job["cell"], job["script"]
+    script = job["folder"] / "layout.py"
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
-    drawn = module.draw(layout, top, tech)
+    drawn = call_script(script, module.draw, layout, top, tech)
     width, seeds = drawn if isinstance(drawn, tuple) else (drawn, {})
     post.template_layers(layout, top, width, tech, psd=getattr(module, "PSD_BAND", True))
     post.label_ports(layout, top, [n for n, _ in job["ports"]], tech, seeds)
@@ -142,7 +236,7 @@ def strip_labels(layout, cell, tech):
     return points
 
 
-def run_block(job, tech, rundir, log, root):
+def run_block(job, tech, rundir, log):
     """An HBT block: lclayout subcells on the row template, npn13G2 from the PCell, placed and wired by hbt.py."""
     cell, folder, recipe = job["cell"], job["folder"], job["recipe"]
     layout = db.Layout()
@@ -150,21 +244,20 @@ def run_block(job, tech, rundir, log, root):
     top = layout.create_cell(cell)
     parts = {}
 
-    placements = read_placements(folder)
     for name, ports in job["parts"].items():
         sub = f"{cell}_{name}"
-        raw = run_lclayout(folder, sub, tech, rundir, log, placements)
+        raw = run_lclayout(folder, sub, tech, rundir, log, job["placements"])
         finished, _ = post.finish_row_cell(raw, sub, ports, tech)
         target = layout.create_cell(sub)
         target.copy_tree(finished.cell(sub))
         pins = strip_labels(layout, target, tech)
         width = target.bbox_per_layer(layout.layer(*tech.prboundary)).width()
         parts[name] = {"cell": target, "pins": pins, "width": width}
-    write_placements(folder, placements)
 
-    tap = load_module(Path(root) / "cells" / "hv_tap" / "layout.py", "nabix_block_tap")
+    tap_script = job["root"] / TAP_SCRIPT
+    tap = load_module(tap_script, "nabix_block_tap")
     tap_cell = layout.create_cell(f"{cell}_tap")
-    width = tap.draw(layout, tap_cell, tech)
+    width = call_script(tap_script, tap.draw, layout, tap_cell, tech)
     post.template_layers(layout, tap_cell, width, tech, psd=getattr(tap, "PSD_BAND", True))
     parts["tap"] = {"cell": tap_cell, "pins": {}, "width": width}
 
@@ -177,37 +270,205 @@ def run_block(job, tech, rundir, log, root):
         target.copy_tree(source.cell(f"npn13G2_nx{nx}"))
         devices[name] = target
 
-    recipe.build(layout, top, parts, devices, tech, hbt.Wiring(layout, top, tech))
+    call_script(folder / "hbt.py", recipe.build, layout, top, parts, devices, tech, hbt.Wiring(layout, top, tech))
     return layout
 
 
-def generate(cells, tech, root=".", build=None, log=print):
-    root = Path(root)
-    build = Path(build) if build else root / BUILD
-    jobs = [prepare(cell, root) for cell in cells]
-    gds_dir, lef_dir = build / "gds", build / "lef"
-    gds_dir.mkdir(parents=True, exist_ok=True)
-    lef_dir.mkdir(parents=True, exist_ok=True)
-    (lef_dir / "hv_site.lef").write_text(lef.site(SITE, tech.site_width, tech.row_height))
+# VIEWS
+class Views:
+    """The files that a cell's build leaves in BUILD, written under temporary names and moved in together."""
 
-    for job in jobs:
-        cell = job["cell"]
-        gds = gds_dir / f"{cell}.gds"
-        rundir = build / "gen" / cell
-        if job["kind"] in ("lclayout", "block"):
-            if rundir.exists():
-                shutil.rmtree(rundir)
-            rundir.mkdir(parents=True)
+    def __init__(self, build, cell):
+        self.cell = cell
+        self.gds = build / "gds" / f"{cell}.gds"
+        self.lef = build / "lef" / f"{cell}.lef"
+        self.placement = build / "placements" / cell / "placement.json"
+        self.record = build / "gds" / f"{cell}.sources.json"
+        self.finals = [self.gds, self.lef, self.placement, self.record]
+
+    def temporary(self, path):
+        return path.with_name(f".{path.name}.part")
+
+    def remove(self):
+        # the record goes first, so that a build stopped here never leaves views that look current
+        for path in [self.record, self.gds, self.lef, self.placement]:
+            try:
+                path.unlink(missing_ok=True)
+            except OSError as err:
+                raise NabixError(f"{path}: cannot remove the old view ({err.strerror})") from None
+
+    def write(self, path, text):
+        part = self.temporary(path)
+        try:
+            part.parent.mkdir(parents=True, exist_ok=True)
+            part.write_text(text)
+        except OSError as err:
+            raise NabixError(f"{path}: cannot write ({err.strerror})") from None
+        return part
+
+    def discard(self):
+        for path in self.finals:
+            self.temporary(path).unlink(missing_ok=True)
+
+    def commit(self, parts):
+        """Move every written part into place, the record last; on any failure none stays."""
+        moved = []
+        try:
+            for final in self.finals:
+                if final in parts:
+                    os.replace(parts[final], final)
+                    moved.append(final)
+        except OSError as err:
+            for final in moved:
+                final.unlink(missing_ok=True)
+            raise NabixError(f"{final}: cannot write ({err.strerror})") from None
+
+
+def save_gds(layout, path):
+    """Write the GDS and read it back: a full disk leaves a short file without an error from the writer."""
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        post.save(layout, path)
+    except (OSError, RuntimeError) as err:
+        raise NabixError(f"{path}: cannot write ({err})") from None
+    written = db.Layout()
+    try:
+        written.read(str(path))
+    except RuntimeError as err:
+        raise NabixError(f"{path}: the written GDS does not read back ({str(err).split(',')[0]})") from None
+    if not same_shapes(layout, written):
+        raise NabixError(f"{path}: the written GDS differs from the layout in memory")
+
+
+def same_shapes(layout, written):
+    """Each layer of the top cell, flattened, covers the same area and holds the same texts."""
+    top = layout.top_cell()
+    other = written.cell(top.name)
+    if other is None or written.top_cell().name != top.name:
+        return False
+    pairs = {(written.get_info(i).layer, written.get_info(i).datatype) for i in written.layer_indexes()}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        found = written.find_layer(info.layer, info.datatype)
+        pairs.discard((info.layer, info.datatype))
+        mine = db.Region(top.begin_shapes_rec(index))
+        theirs = db.Region(other.begin_shapes_rec(found)) if found is not None else db.Region()
+        if not (mine ^ theirs).is_empty():
+            return False
+        texts = sorted(str(t) for t in db.Texts(top.begin_shapes_rec(index)).each())
+        if found is not None and texts != sorted(str(t) for t in db.Texts(other.begin_shapes_rec(found)).each()):
+            return False
+    return all(other.bbox_per_layer(written.layer(*pair)).empty() for pair in pairs)
+
+
+def build_cell(job, tech, build, log):
+    cell = job["cell"]
+    views = Views(build, cell)
+    views.remove()
+    rundir = build / "gen" / cell
+    try:
+        if rundir.exists():
+            shutil.rmtree(rundir)
+        rundir.mkdir(parents=True)
+    except OSError as err:
+        raise NabixError(f"{rundir}: cannot make the run folder ({err.strerror})") from None
+
+    parts = {}
+    try:
         if job["kind"] == "lclayout":
-            raw = run_row_cell(job, tech, rundir, log)
+            raw = run_lclayout(job["folder"], cell, tech, rundir, log, job["placements"])
             layout, mended = post.finish_row_cell(raw, cell, [n for n, _ in job["ports"]], tech)
             note = f"lclayout, {mended} Metal1 islands mended for M1.d" if mended else "lclayout"
         elif job["kind"] == "block":
-            layout = run_block(job, tech, rundir, log, root)
+            layout = run_block(job, tech, rundir, log)
             note = "HBT block: lclayout subcells, npn13G2 PCells, wired by hbt.py"
         else:
             layout, reason = run_drawn(job, tech)
             note = f"klayout.db: {reason}" if reason else "klayout.db"
-        post.save(layout, gds)
-        (lef_dir / f"{cell}.lef").write_text(lef.macro(gds, cell, job["ports"], SITE, block=job["kind"] == "block"))
-        log(f"{cell}: {gds} ({note})")
+
+        parts[views.gds] = views.temporary(views.gds)
+        save_gds(layout, parts[views.gds])
+        abstract = lef.macro(parts[views.gds], cell, job["ports"], SITE, block=job["kind"] == "block")
+        parts[views.lef] = views.write(views.lef, abstract)
+        if "placements" in job:
+            parts[views.placement] = views.write(views.placement, placement_text(job["placements"]))
+        record = {"cell": cell, "tech": shown(tech.path, job["root"]),
+                  "sources": sources(cell, job["root"], tech.path),
+                  "views": {shown(final, build): digest(part) for final, part in parts.items()}}
+        parts[views.record] = views.write(views.record, json.dumps(record, indent=1, sort_keys=True) + "\n")
+        views.commit(parts)
+    finally:
+        views.discard()
+    log(f"{cell}: {views.gds} ({note})")
+
+
+def write_shared(build, tech):
+    """The site LEF that every row cell names."""
+    path = build / "lef" / "hv_site.lef"
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(lef.site(SITE, tech.site_width, tech.row_height))
+    except OSError as err:
+        raise NabixError(f"{path}: cannot write ({err.strerror})") from None
+
+
+def generate(cells, tech, root=".", build=None, log=print):
+    """Build the views of CELLS; returns the failed cells with their reasons, and raises nothing for a cell."""
+    root = Path(root)
+    build = Path(build) if build else root / BUILD
+    jobs, failed = [], {}
+    for cell in cells:
+        try:
+            jobs.append(prepare(cell, root))
+        except NabixError as err:
+            failed[cell] = str(err)
+
+    if build.exists() or jobs:
+        for cell in failed:
+            try:
+                Views(build, cell).remove()
+            except NabixError as err:
+                failed[cell] += f"; {err}"
+    if jobs:
+        try:
+            build.mkdir(parents=True, exist_ok=True)
+        except OSError as err:
+            raise NabixError(f"{build}: cannot make the build folder ({err.strerror})") from None
+        write_shared(build, tech)
+
+    for job in jobs:
+        try:
+            build_cell(job, tech, build, log)
+        except NabixError as err:
+            failed[job["cell"]] = str(err)
+        except Exception as err:
+            frame = traceback.extract_tb(err.__traceback__)[-1]
+            failed[job["cell"]] = f"{frame.filename}:{frame.lineno}: {type(err).__name__}: {err}"
+    return failed
+
+
+def stale(cell, root=".", build=None):
+    """Why the views of CELL in BUILD are not those of its current sources, or None when they are."""
+    root = Path(root)
+    views = Views(Path(build) if build else root / BUILD, cell)
+    if not views.record.exists():
+        return f"no finished views in {views.gds.parent.parent}"
+    try:
+        record = json.loads(views.record.read_text())
+        built_from, written, tech = record["sources"], record["views"], record["tech"]
+    except (OSError, ValueError, KeyError, TypeError):
+        return f"{views.record} cannot be read"
+    build = views.gds.parent.parent
+    for path in (views.gds, views.lef):
+        if shown(path, build) not in written:
+            return f"{views.record} does not record {path}"
+    for name, value in written.items():
+        path = build / name
+        if digest(path) != value:
+            return f"{path} is not the file that gen wrote"
+    tech_path = Path(tech) if Path(tech).is_absolute() else root / tech
+    now = sources(cell, root, tech_path)
+    changed = sorted(name for name in now.keys() | built_from.keys() if now.get(name) != built_from.get(name))
+    if changed:
+        return f"its views were built from other sources ({', '.join(changed)} changed)"
+    return None

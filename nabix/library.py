@@ -15,6 +15,12 @@ def cells(root="."):
     return sorted(p.name for p in base.iterdir() if p.is_dir() and not p.name.startswith("."))
 
 
+def not_drawn(name, root="."):
+    """Members of family NAME that have no cell folder yet."""
+    present = cells(root)
+    return [c for c in FAMILIES.get(name, []) if c not in present]
+
+
 def resolve(name, root="."):
     """Cell names for a cell, a variant, a family or all."""
     present = cells(root)

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import NabixError
+from . import NabixError, text_of
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -31,7 +31,7 @@ class Subckt:
 
 
 def _lines(path):
-    text = Path(path).read_text()
+    text = text_of(Path(path))
     joined = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -92,3 +92,35 @@ def read_subckt(path, name, models):
     if "VDD" not in found.ports or "VSS" not in found.ports:
         raise NabixError(f"{path}: .subckt {name} needs ports VDD and VSS")
     return found
+
+
+PININFO = {"I": "input", "O": "output", "B": "inout"}
+
+
+def pininfo(path, name):
+    """Ports of CDL subcircuit NAME in order, with the directions of its *.PININFO lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise NabixError(f"{path}: schematic not found")
+    ports, directions, inside = None, {}, False
+    for raw in text_of(path).splitlines():
+        line = raw.strip()
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = words[2:], True
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and line.startswith("+") and not directions:
+            ports += line[1:].split()
+        elif inside and line.upper().startswith("*.PININFO"):
+            for item in words[1:]:
+                port, _, kind = item.partition(":")
+                if kind.upper() not in PININFO:
+                    raise NabixError(f"{path}: cannot read PININFO entry '{item}'")
+                directions[port] = PININFO[kind.upper()]
+    if ports is None:
+        raise NabixError(f"{path}: no .SUBCKT {name}")
+    missing = [p for p in ports if p not in directions]
+    if missing:
+        raise NabixError(f"{path}: no PININFO direction for {', '.join(missing)}")
+    return [(p, directions[p]) for p in ports]

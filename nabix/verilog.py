@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from . import NabixError
+from . import NabixError, text_of
 
 
 def ports(path, module):
@@ -9,7 +9,7 @@ def ports(path, module):
     path = Path(path)
     if not path.is_file():
         raise NabixError(f"{path}: Verilog model not found")
-    text = re.sub(r"//[^\n]*", "", path.read_text())
+    text = re.sub(r"//[^\n]*", "", text_of(path))
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
 
     header = re.search(r"\bmodule\s+" + re.escape(module) + r"\s*\((.*?)\)\s*;", text, re.S)

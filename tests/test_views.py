@@ -47,3 +47,26 @@ def test_failed_lclayout_run_leaves_no_view(project, tmp_path):
     assert "Traceback" not in result.stderr
     assert views(project, "hv_inv_x1") == []
     refused_by_check(project, tmp_path, "hv_inv_x1")
+
+
+# PLACEMENTS LAND IN BUILD
+def tree(folder):
+    return {str(p.relative_to(folder)): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}
+
+
+def test_faulted_copy_places_afresh_into_build(project):
+    import subprocess
+
+    from conftest import ROOT
+
+    patch = ROOT / "tests" / "faults" / "fcepd_mn3_removed.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=project, check=True)
+    before = tree(project / "cells")
+    result = nabix(project, "gen", "bc_nand3_fcepd")
+    assert result.returncode == 0, result.stderr
+    assert "bc_nand3_fcepd_nb: the stored placement no longer fits layout.sp" in result.stderr
+    assert tree(project / "cells") == before
+    built = (project / "build" / "placements" / "bc_nand3_fcepd" / "placement.json").read_text()
+    assert '"MN3"' not in built and '"MN2"' in built
+    assert built != before["bc_nand3_fcepd/placement.json"].decode()
+    assert len(views(project, "bc_nand3_fcepd")) == 2

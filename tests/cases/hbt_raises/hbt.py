@@ -1,0 +1,9 @@
+import klayout.db as db
+
+DEVICES = {"Q1": 2, "Q2": 4}
+SUBCELLS = ["lu", "nb", "fb"]
+
+
+def build(layout, top, parts, devices, tech, wiring):
+    row = parts["row"]
+    return row
