@@ -1,4 +1,5 @@
 bc_nand3_fcepd drive into 0.2 pF, each input switched in turn with the other two high
+* signoff supplies vdd, the models of the corner and the cell (extracted, or the schematic with --schematic)
 
 .param cload=0.2p tramp=125p
 Xdut A B C Y VDD VSS bc_nand3_fcepd

@@ -1,4 +1,5 @@
 hv_nand3_x4 output currents at the start of each edge, for the hand estimate of delay
+* signoff supplies vdd, the models of the corner and the cell (extracted, or the schematic with --schematic)
 
 * FALLING EDGE: ALL INPUTS HIGH, Y STILL AT VDD
 Xfall VDD VDD VDD YF VDD VSS hv_nand3_x4

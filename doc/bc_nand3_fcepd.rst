@@ -1,8 +1,9 @@
 bc_nand3_fcepd
 ==============
 
-``bc_nand3_fcepd`` is rival 4 of the study, the FC-EPD-BiCMOS three-input NAND of the reference
-paper (section II). It is an HBT block (LEF ``CLASS BLOCK``) with its wells and substrate tied
+``bc_nand3_fcepd`` is rival 4 of the study, the FC-EPD-BiCMOS three-input NAND of Y.-K. Tseng,
+K.-H. Cheng and C.-Y. Wu, "Feedback-Controlled Enhance-Pull-Down BiCMOS for Sub-3-V Digital
+Circuit" (section II). It is an HBT block (LEF ``CLASS BLOCK``) with its wells and substrate tied
 inside, and ports ``A B C Y VDD VSS``.
 
 Circuit

@@ -42,8 +42,9 @@ hv_inv_x1
 ---------
 
 One finger of each device. It is the receiver and the general inverter of the block. lclayout places
-and routes it from ``layout.sp``; ``placement.json`` holds its placement so that rebuilds are
-identical.
+and routes it from ``layout.sp``, and ``placement.json`` holds its placement so that rebuilds are
+identical. gen writes the placement it used to ``build/placements``, and ``make placements`` copies
+a new one into the cell's folder.
 
 hv_tap
 ------
@@ -67,8 +68,7 @@ because its shared node (VSS) differs from the B group's (N2).
 
 lclayout's placer found no placement for these 24 devices in 10 minutes. From a written placement
 file its router took 1 to 3 minutes and either failed its own LVS or left Metal1 0.14 um from the
-VSS rail. The cell is
-therefore drawn by klayout.db in ``layout.py``, as the plan allows, and ``nabix gen`` says so when
+VSS rail. The cell is therefore drawn by klayout.db in ``layout.py``, and ``nabix gen`` says so when
 it builds it.
 
 Sizing. The study loads each rival with 0.2 pF at 2.5 V. One finger per device (x1) would give about

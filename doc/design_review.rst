@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was read against its requirements before the project started, and twelve findings came
-out of it (D1 to D12). A second reading of the plan added two cases (R1, R2). This table keeps each
-finding with its fix and the test or run that shows it. A finding whose part is not built yet names
-the issue that brings it, and its part stands in ``signoff/pending``.
+out of it (D1 to D12). A second reading of the plan added two cases (R1, R2), and a reading of its
+revised parts for lib, sweep, the spec rows and the other rivals found five more (E1 to E5). These
+tables keep each finding with its fix and the test or run that shows it. A finding whose part is not
+built yet names that part, which stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -31,7 +32,9 @@ Findings of the first review
      - no figure fails when Q2 stays saturated or FBI1's output is cut
      - high
      - spec rows ``fcepd_q2_off`` and ``static_current``
-     - later: with ``bc_nand3_fcepd`` (``plan:spec:*`` rows)
+     - later: the rows ``nand3_*_static``, ``nand3_fcepd_q2_off_fall`` and
+       ``nand3_fcepd_q2_off_hold`` are in the locked specification, and each stands in
+       ``signoff/pending`` until its bench is written
    * - D3
      - row cells under DigiBnd and HBT blocks without it need different NWell spacings
      - high
@@ -115,8 +118,8 @@ stands in the pending row of that part.
      - MN2 from NB2 to VSS with its gate on X, as in the other two rivals; ``fcepd_q2_off``
        limits V(NB2) after Y falls, after Y rises and through a long high hold
      - fixed: MN2 is in ``bc_nand3_fcepd``, and bench ``nand3_fcepd_drive`` reads V(NB2) at most
-       10 mV while Y is held high for 10 ns (schematic, typ); the long-hold limit waits for the
-       spec row (``plan:spec:fcepd_q2_off``)
+       10 mV while Y is held high for 10 ns (schematic, typ); the 10 us hold of spec row
+       ``nand3_fcepd_q2_off_hold`` waits for its bench (``hvlib:spec:nand3_fcepd_q2_off_hold``)
    * - R2
      - For conventional and QC, Y creeps towards its static level for microseconds after each
        edge, so the own-swing toggle rate depends on whether the static level comes from an
@@ -124,3 +127,61 @@ stands in the pending row of that part.
      - own levels are those reached a fixed time after each edge (10 ns at 0.2 pF), the same
        for every rival, and are printed beside the figure
      - not built yet (``plan:command:sweep``)
+
+Findings on lib, sweep, the spec rows and the other rivals
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - the conventional pull-down never takes Y below 0.1 VDD, so sizing conv and QC for the
+       rail-to-rail toggle rate finds no size at all, and a band of 10% of VDD around a small own
+       swing would call a weak stack settled at any frequency
+     - high
+     - each rival is sized for the toggle rate it reports (rail to rail where Y reaches both
+       rails, else at own swing); the own-swing band is 10% of that swing; one 20 um gate-width
+       budget holds for the differing devices of every rival; the sizing table records the mean
+       50% delay too
+     - later: with ``nabix sweep`` (``plan:command:sweep``) and the sizing tables of
+       ``bc_nand3_conv`` and ``bc_nand3_qc`` (``plan:cell:*``)
+   * - E2
+     - Q2's state taken 2 ns after Y falls through 0.1 VDD needs a crossing that conv and QC never
+       make, and the missing measure stops the sweep
+     - high
+     - the sweep takes Q2's state 2 ns after Y falls through 50% of VDD and reports a fall that
+       never crosses; FC-EPD's spec row keeps 0.1 VDD, which FC-EPD reaches
+     - later: the sweep test with a fall that never crosses (``plan:command:sweep``); the row
+       ``nand3_fcepd_q2_off_fall`` waits for its bench
+   * - E3
+     - if gen refused a placement that no longer fits a patched ``layout.sp``, the MN3 and FBI1
+       faults would leave no layout and could look caught
+     - medium
+     - sign-off already counts a fault whose build fails as no catch; gen places such a cell
+       afresh into ``build/placements``, says so, and never writes into ``cells/``
+     - covered: ``test_faulted_copy_places_afresh_into_build`` (tests/test_views.py) applies the
+       MN3 patch to a copy, and gen builds the block, says that the stored placement of
+       ``bc_nand3_fcepd_nb`` no longer fits, and leaves ``cells/`` unchanged; in
+       ``signoff run signoff/hvlib.toml`` the fault ``fcepd_mn3_removed`` builds and fails lvs
+   * - E4
+     - "the sweep shows Q2 saturated" under the MN3 fault is never run, because ``signoff
+       extract`` refuses the faulted layout and the full sweep is not in CI
+     - medium
+     - the sweep's one-point mode also runs as a sign-off bench on ``$SIGNOFF_NETLIST``, and a
+       fault entry with the MN3 patch fails its row
+     - later: with ``nabix sweep`` (``plan:command:sweep``, ``plan:fault:fcepd_mn3_on_spec``)
+   * - E5
+     - specify delays that ``nabix lib`` writes into ``cells/CELL/CELL.v`` in CI's work tree are
+       never compared with the committed models, so a stale model passes
+     - medium
+     - ``nabix lib`` writes ``build/verilog``, ``make views`` copies, and a ``[[rebuilt]]`` entry
+       compares the committed models with the built ones
+     - later: with ``nabix lib`` (``plan:command:lib``); the same rule holds now for
+       ``placement.json``, which gen writes to ``build/placements`` and a ``[[rebuilt]]`` entry
+       holds the committed copies to
