@@ -1,6 +1,9 @@
 # OpenROAD run of the test block: floorplan on HvSite, the FC-EPD macro, taps, power grid, place,
 # route, fill. Run from the project root: openroad -exit block/block.tcl
 
+# ROW TEMPLATE, WRITTEN BY NABIX GEN FROM THE TECHNOLOGY FILE
+source build/gen/template.tcl
+
 set out build/block
 set kit_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 file mkdir $out
@@ -16,16 +19,13 @@ read_verilog block/block.v
 link_design nabix_block
 
 # FLOORPLAN: SIX ROWS, LONG ENOUGH FOR A 250 UM NET
-set row_height 5.04
-set site 0.48
-initialize_floorplan -site HvSite \
-  -die_area [list 0 0 [expr 645 * $site] [expr 8 * $row_height]] \
-  -core_area [list [expr 10 * $site] $row_height [expr 635 * $site] [expr 7 * $row_height]]
-make_tracks Metal1 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal2 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal3 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal4 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal5 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+initialize_floorplan -site $site_name \
+  -die_area [list 0 0 [expr 645 * $site_width] [expr 8 * $row_height]] \
+  -core_area [list [expr 10 * $site_width] $row_height [expr 635 * $site_width] [expr 7 * $row_height]]
+dict for {layer track} $tracks {
+  make_tracks $layer -x_offset [dict get $track x_offset] -x_pitch [dict get $track x_pitch] \
+    -y_offset [dict get $track y_offset] -y_pitch [dict get $track y_pitch]
+}
 
 # MACRO AT THE LEFT END, RECEIVER AT THE RIGHT END OF THE LONG NET
 proc fix {name x y orient} {
@@ -34,12 +34,12 @@ proc fix {name x y orient} {
   $inst setLocation [ord::microns_to_dbu $x] [ord::microns_to_dbu $y]
   $inst setPlacementStatus FIRM
 }
-fix u_fcepd [expr 10 * $site] $row_height R0
+fix u_fcepd [expr 10 * $site_width] $row_height R0
 cut_rows -halo_width_x 2.4 -halo_width_y 2.52
-fix u_recv [expr 600 * $site] $row_height R0
+fix u_recv [expr 600 * $site_width] $row_height R0
 
-# TAPS: A CHECKERBOARD 15.36 UM APART AND ONE AT EACH ROW END (LU.a, LU.b)
-tapcell -distance 15.36 -tapcell_master hv_tap -endcap_master hv_tap
+# TAPS: A CHECKERBOARD AND ONE AT EACH ROW END (LU.a, LU.b)
+tapcell -distance $tap_distance -tapcell_master hv_tap -endcap_master hv_tap
 
 # POWER GRID: METAL1 RAILS, METAL4 AND METAL5 STRAPS, THE MACRO'S METAL4 STRIPES
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
@@ -47,7 +47,7 @@ add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -pins Metal5
-add_pdn_stripe -grid core -layer Metal1 -width 0.30 -followpins
+add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
 add_pdn_stripe -grid core -layer Metal4 -width 1.2 -pitch 38.4 -offset 19.2
 add_pdn_stripe -grid core -layer Metal5 -width 1.2 -pitch 10.08 -offset 2.52
 add_pdn_connect -grid core -layers {Metal1 Metal4}

@@ -4,7 +4,9 @@ Row template
 The hv rows hold thick-oxide devices (``sg13_hv_nmos`` and ``sg13_hv_pmos``, L = 0.45 um) between a
 VSS rail at the bottom and a VDD rail at the top. Every number below lives once, in
 ``tech/sg13g2_hv.py``; this note gives the rule of the SG13G2 Layout Rules that sets each one and the
-slack left against it. Dimensions are in um.
+slack left against it. Dimensions are in um. Rule values carry the name of their rule there (``Cnt_a``
+for Cnt.a, ``M1_c1`` for M1.c1), and the block flow reads the template from ``build/gen/template.tcl``,
+which ``nabix gen`` writes from the same file.
 
 The template does not abut ``sg13g2_stdcell``: the kit's rows are 3.78 high and thin-oxide, so the hv
 cells have their own site, ``HvSite``, in ``lef/hv_site.lef``.
@@ -100,11 +102,11 @@ pSD above the hole         0.35    pSD.a (0.31)                                 
 =========================  ======  =====================================================  =====
 
 LU.a and LU.b allow 20 um from any P+ or N+ Activ to its tie. The block places ``hv_tap`` with
-OpenROAD's ``tapcell -distance 15.36`` in a checkerboard and at both ends of every row. In the
-block of ``make block`` the taps of a row lie 14.4 to 30.24 um apart, and the two rows that share an
-NWell are offset by half that pitch, so no device is farther than 15.2 um from a tie in its own row.
-That leaves 4.8 um of margin, and sign-off's routed check runs the kit's LU rules on the whole
-block.
+OpenROAD's ``tapcell`` at a distance of 15.36 (``tap_distance``) in a checkerboard and at both ends
+of every row. In the block of ``make block`` the taps of a row lie 14.4 to 30.24 um apart, and the
+two rows that share an NWell are offset by half that pitch, so no device is farther than 15.2 um from
+a tie in its own row. That leaves 4.8 um of margin, and sign-off's routed check runs the kit's LU
+rules on the whole block.
 
 Fill
 ----

@@ -5,18 +5,17 @@ import shutil
 import subprocess
 import sys
 import traceback
-import types
 from pathlib import Path
 
 import klayout.db as db
 
-from . import NabixError, hbt, lef, post, spice, text_of, verilog
+from . import NabixError, hbt, lef, post, spice, template, text_of, verilog
+from .script import call_script, load_module
 
 BUILD = Path("build")
 MOS_MODELS = ("nmos", "pmos")
-SITE = "HvSite"
 PACKAGE = Path(__file__).resolve().parent
-GENERATOR = ["gen.py", "hbt.py", "lef.py", "npn_pcell.py", "post.py", "spice.py", "verilog.py"]
+GENERATOR = ["gen.py", "hbt.py", "lef.py", "npn_pcell.py", "post.py", "script.py", "spice.py", "verilog.py"]
 TAP_SCRIPT = Path("cells") / "hv_tap" / "layout.py"
 
 
@@ -29,36 +28,6 @@ def lclayout_command():
 
 
 # CELL SCRIPTS
-def script_error(err, path):
-    """One line for an error raised in a cell script: its file, its line and the exception."""
-    if isinstance(err, SyntaxError) and err.filename == str(path):
-        return f"{path}:{err.lineno}: syntax error: {err.msg}"
-    frames = [f for f in traceback.extract_tb(err.__traceback__) if f.filename == str(path)]
-    where = f"{path}:{frames[-1].lineno}" if frames else str(path)
-    return f"{where}: {type(err).__name__}: {err}"
-
-
-def load_module(path, name):
-    module = types.ModuleType(name)
-    module.__file__ = str(path)
-    try:
-        exec(compile(text_of(path), str(path), "exec"), module.__dict__)
-    except NabixError:
-        raise
-    except Exception as err:
-        raise NabixError(script_error(err, path)) from None
-    return module
-
-
-def call_script(path, function, *args):
-    try:
-        return function(*args)
-    except NabixError:
-        raise
-    except Exception as err:
-        raise NabixError(script_error(err, path)) from None
-
-
 def needs(module, path, *names):
     for name in names:
         if not hasattr(module, name):
@@ -388,7 +357,8 @@ def build_cell(job, tech, build, log):
 
         parts[views.gds] = views.temporary(views.gds)
         save_gds(layout, parts[views.gds])
-        abstract = lef.macro(parts[views.gds], cell, job["ports"], SITE, block=job["kind"] == "block")
+        abstract = lef.macro(parts[views.gds], cell, job["ports"], tech.site_name, block=job["kind"] == "block",
+                              tech=tech)
         parts[views.lef] = views.write(views.lef, abstract)
         if "placements" in job:
             parts[views.placement] = views.write(views.placement, placement_text(job["placements"]))
@@ -403,13 +373,15 @@ def build_cell(job, tech, build, log):
 
 
 def write_shared(build, tech):
-    """The site LEF that every row cell names."""
-    path = build / "lef" / "hv_site.lef"
-    try:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(lef.site(SITE, tech.site_width, tech.row_height))
-    except OSError as err:
-        raise NabixError(f"{path}: cannot write ({err.strerror})") from None
+    """The site LEF that every row cell names, and the template numbers that the block flow reads."""
+    files = {build / "lef" / "hv_site.lef": lef.site(tech.site_name, tech.site_width, tech.row_height),
+             build / "gen" / "template.tcl": template.tcl(tech)}
+    for path, text in files.items():
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+        except OSError as err:
+            raise NabixError(f"{path}: cannot write ({err.strerror})") from None
 
 
 def generate(cells, tech, root=".", build=None, log=print):

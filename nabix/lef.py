@@ -2,11 +2,6 @@ import klayout.db as db
 
 from . import NabixError
 
-METALS = [("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Metal3", (30, 0)), ("Metal4", (50, 0)), ("Metal5", (67, 0)),
-          ("TopMetal1", (126, 0)), ("TopMetal2", (134, 0))]
-PIN_PURPOSE = 2
-TEXT_PURPOSE = 25
-BOUNDARY = (189, 0)
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
@@ -33,7 +28,7 @@ def site(name, width, height, dbu=0.001):
             f"  SIZE {um(width, dbu)} BY {um(height, dbu)} ;\nEND {name}\n\nEND LIBRARY\n")
 
 
-def macro(gds, name, ports, site_name=None, block=False):
+def macro(gds, name, ports, site_name=None, block=False, *, tech):
     """A LEF MACRO from a finished GDS: SIZE from prBoundary, a PIN per port, OBS over all other metal.
 
     PORTS is a list of (name, direction) as the Verilog model gives them, VDD and VSS included.
@@ -45,20 +40,21 @@ def macro(gds, name, ports, site_name=None, block=False):
         raise NabixError(f"{gds}: no cell {name}")
     dbu = layout.dbu
 
-    bound = cell.bbox_per_layer(layout.layer(*BOUNDARY))
+    bound = cell.bbox_per_layer(layout.layer(*tech.prboundary))
     if bound.empty():
         raise NabixError(f"{gds}: {name} has no prBoundary")
     if bound.left != 0 or bound.bottom != 0:
         raise NabixError(f"{gds}: {name} prBoundary does not start at the origin")
 
+    metals = {layer_name: (drawing, pin, text) for layer_name, drawing, pin, text in tech.metals}
     labels = {}
-    for layer_name, (number, _) in METALS:
-        index = layout.find_layer(number, TEXT_PURPOSE)
+    for layer_name, (_, _, text) in metals.items():
+        index = layout.find_layer(*text)
         if index is None:
             continue
         for shape in cell.shapes(index).each():
             if shape.is_text():
-                labels.setdefault(shape.text_string, []).append((layer_name, number, shape.text_pos))
+                labels.setdefault(shape.text_string, []).append((layer_name, shape.text_pos))
 
     lines = [HEADER, f"MACRO {name}", f"  CLASS {'BLOCK' if block else 'CORE'} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;", f"  SIZE {um(bound.width(), dbu)} BY {um(bound.height(), dbu)} ;"]
@@ -66,21 +62,22 @@ def macro(gds, name, ports, site_name=None, block=False):
         lines.append("  SYMMETRY X Y ;")
         lines.append(f"  SITE {site_name} ;")
 
-    pinned = {number: db.Region() for _, (number, _) in METALS}
+    pinned = {layer_name: db.Region() for layer_name in metals}
     for port, direction in ports:
         found = labels.get(port, [])
         if len(found) != 1:
             raise NabixError(f"{gds}: port {port} of {name} has {len(found)} labels, not one")
-        layer_name, number, point = found[0]
-        index = layout.find_layer(number, PIN_PURPOSE)
+        layer_name, point = found[0]
+        drawing, pin_layer, _ = metals[layer_name]
+        index = layout.find_layer(*pin_layer)
         shapes = db.Region(cell.shapes(index)) if index is not None else db.Region()
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         pin = shapes.interacting(probe)
-        metal_index = layout.find_layer(number, 0)
+        metal_index = layout.find_layer(*drawing)
         metal = db.Region(cell.shapes(metal_index)) if metal_index is not None else db.Region()
         if pin.is_empty() or not (pin - metal).is_empty():
             raise NabixError(f"{gds}: port {port} of {name} has no pin shape on its metal")
-        pinned[number] += pin
+        pinned[layer_name] += pin
 
         lines.append(f"  PIN {port}")
         lines.append(f"    DIRECTION {DIRECTIONS[direction]} ;")
@@ -98,11 +95,11 @@ def macro(gds, name, ports, site_name=None, block=False):
         lines.append(f"  END {port}")
 
     obstruction = []
-    for layer_name, (number, datatype) in METALS:
-        index = layout.find_layer(number, datatype)
+    for layer_name, (drawing, _, _) in metals.items():
+        index = layout.find_layer(*drawing)
         if index is None:
             continue
-        rest = db.Region(cell.begin_shapes_rec(index)) - pinned[number]
+        rest = db.Region(cell.begin_shapes_rec(index)) - pinned[layer_name]
         if rest.is_empty():
             continue
         obstruction.append(f"    LAYER {layer_name} ;")

@@ -26,8 +26,6 @@ def template_layers(layout, cell, width, tech, psd=True):
         db.Box(-tech.nwell_overhang, tech.well_edge, width + tech.nwell_overhang, height + tech.nwell_top))
     if psd:
         cell.shapes(layer(layout, tech.psd)).insert(db.Box(0, tech.well_edge, width, height + tech.psd_top))
-    if tech.use_digibnd:
-        cell.shapes(layer(layout, tech.digibnd)).insert(db.Box(0, 0, width, height))
 
 
 def on_grid(region, tech):
@@ -122,8 +120,8 @@ def add_endcaps(layout, cell, tech):
     index = layer(layout, tech.metal1)
     metal = db.Region(cell.shapes(index))
     metal.merge()
-    space = tech.metal1_space
-    cap = tech.contact_endcap
+    space = tech.M1_b
+    cap = tech.M1_c1
     added = 0
     for shape in cell.shapes(layer(layout, tech.cont)).each():
         contact = shape.bbox()

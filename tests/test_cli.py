@@ -25,7 +25,7 @@ def test_unknown_option_exits_2(project):
 def test_kit_not_on_this_machine_exits_2(project):
     result = nabix(project, "gen", "hv_inv_x1", "--tech", str(CASES / "nokit_tech.py"))
     assert result.returncode == 2
-    assert "kit nokit is not installed" in result.stderr
+    assert "kit nokit is not supported" in result.stderr
     assert not (project / "build").exists()
 
 

@@ -8,9 +8,9 @@ def test_nx_at_the_limits_is_taken(nx):
     hbt.check_devices({"Q1": nx})
 
 
-@pytest.mark.parametrize("nx", [0, 11, 2.5, "4", True])
+@pytest.mark.parametrize("nx", [0, 11, 2.5, 2.0, "4", True])
 def test_nx_outside_the_range_is_refused(nx):
-    with pytest.raises(NabixError, match="outside 1 to 10"):
+    with pytest.raises(NabixError, match="must be a whole number from 1 to 10"):
         hbt.check_devices({"Q1": 2, "Q2": nx})
 
 
@@ -21,8 +21,20 @@ def test_missing_pcell_library_is_refused(monkeypatch, tmp_path):
 
 
 def test_pcell_run_without_the_library_fails(tmp_path):
-    with pytest.raises(NabixError, match="npn13G2 PCell failed"):
+    with pytest.raises(NabixError, match="npn13G2 PCell failed .*PCell library SG13_dev of technology sg13g2 is not loaded"):
         hbt.make_npn({"Q1": 2}, tmp_path / "npn.gds", klayout_path=tmp_path)
+
+
+def test_pcell_run_that_fails_silently_says_so(monkeypatch, tmp_path):
+    import shutil
+
+    from conftest import CASES
+
+    (tmp_path / "bin").mkdir()
+    shutil.copy(CASES / "silent_klayout", tmp_path / "bin" / "klayout")
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(NabixError, match=r"npn13G2 PCell failed \(exit 1, it printed nothing\); see .*npn.log"):
+        hbt.make_npn({"Q1": 2}, tmp_path / "npn.gds")
 
 
 def test_pcell_gives_one_cell_per_emitter_count(tmp_path):

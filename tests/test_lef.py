@@ -34,14 +34,14 @@ def covered(boxes):
     return region.merged()
 
 
-def test_size_is_the_boundary(tmp_path):
-    text = lef.macro(write(tmp_path), "c", [("A", "input"), ("VDD", "inout")], "HvSite")
+def test_size_is_the_boundary(tmp_path, tech):
+    text = lef.macro(write(tmp_path), "c", [("A", "input"), ("VDD", "inout")], "HvSite", tech=tech)
     assert "  SIZE 1.920 BY 5.040 ;" in text
     assert "  SITE HvSite ;" in text
 
 
-def test_all_metal_is_under_a_pin_or_obs(tmp_path):
-    text = lef.macro(write(tmp_path), "c", [("A", "input"), ("VDD", "inout")], "HvSite")
+def test_all_metal_is_under_a_pin_or_obs(tmp_path, tech):
+    text = lef.macro(write(tmp_path), "c", [("A", "input"), ("VDD", "inout")], "HvSite", tech=tech)
     boxes = [tuple(float(v) for v in line.split()[1:5]) for line in text.splitlines() if line.strip().startswith("RECT")]
     metal1 = covered([b for b in boxes if b != (0.9, 0.1, 1.1, 4.9)])
     expect = covered([(0, 4.89, 1.92, 5.19), (0.4, 1.5, 0.56, 3.5), (1.3, 0.3, 1.56, 0.7)])
@@ -49,21 +49,21 @@ def test_all_metal_is_under_a_pin_or_obs(tmp_path):
     assert "    LAYER Metal2 ;\n      RECT 0.900 0.100 1.100 4.900 ;" in text
 
 
-def test_pin_without_metal_fails(tmp_path):
+def test_pin_without_metal_fails(tmp_path, tech):
     with pytest.raises(NabixError, match="port A of c has no pin shape on its metal"):
-        lef.macro(write(tmp_path, pin_metal=False), "c", [("A", "input"), ("VDD", "inout")], "HvSite")
+        lef.macro(write(tmp_path, pin_metal=False), "c", [("A", "input"), ("VDD", "inout")], "HvSite", tech=tech)
 
 
-def test_port_without_label_fails(tmp_path):
+def test_port_without_label_fails(tmp_path, tech):
     with pytest.raises(NabixError, match="port A of c has 0 labels"):
-        lef.macro(write(tmp_path, labels=("VDD",)), "c", [("A", "input"), ("VDD", "inout")], "HvSite")
+        lef.macro(write(tmp_path, labels=("VDD",)), "c", [("A", "input"), ("VDD", "inout")], "HvSite", tech=tech)
 
 
-def test_missing_boundary_fails(tmp_path):
+def test_missing_boundary_fails(tmp_path, tech):
     with pytest.raises(NabixError, match="no prBoundary"):
-        lef.macro(write(tmp_path, boundary=False), "c", [("A", "input"), ("VDD", "inout")], "HvSite")
+        lef.macro(write(tmp_path, boundary=False), "c", [("A", "input"), ("VDD", "inout")], "HvSite", tech=tech)
 
 
-def test_missing_gds_fails(tmp_path):
+def test_missing_gds_fails(tmp_path, tech):
     with pytest.raises(Exception):
-        lef.macro(tmp_path / "none.gds", "c", [("A", "input")], "HvSite")
+        lef.macro(tmp_path / "none.gds", "c", [("A", "input")], "HvSite", tech=tech)

@@ -1,3 +1,4 @@
+import json
 import shutil
 
 from conftest import CASES, fake_signoff, nabix
@@ -66,7 +67,8 @@ def test_faulted_copy_places_afresh_into_build(project):
     assert result.returncode == 0, result.stderr
     assert "bc_nand3_fcepd_nb: the stored placement no longer fits layout.sp" in result.stderr
     assert tree(project / "cells") == before
-    built = (project / "build" / "placements" / "bc_nand3_fcepd" / "placement.json").read_text()
-    assert '"MN3"' not in built and '"MN2"' in built
-    assert built != before["bc_nand3_fcepd/placement.json"].decode()
+    built = json.loads((project / "build" / "placements" / "bc_nand3_fcepd" / "placement.json").read_text())
+    devices = built["bc_nand3_fcepd_nb"]["transistor_nets"]
+    assert "N3" not in devices and "N2" in devices
+    assert built != json.loads(before["bc_nand3_fcepd/placement.json"])
     assert len(views(project, "bc_nand3_fcepd")) == 2

@@ -1,7 +1,6 @@
 import klayout.db as db
 
 from nabix import NabixError
-from nabix.hbt import END, METAL
 
 # NPN13G2 DEVICES AND THEIR EMITTER COUNT
 DEVICES = {"Q1": 2, "Q2": 4}
@@ -15,32 +14,33 @@ TRACK = {"X": 840, "NB2": 1260, "F": 1680, "Y": 3360}
 VDD_TRACK = 13000      # above both HBTs
 VSS_LINK = 6000        # between the VSS rail and Q2's base strip
 STRIPE = 800           # Metal4 supply stripes, the block's power pins
-EDGE = (-480, -420)    # lower left corner of the boundary, on the Metal2 and Metal1 grids
 TOP = 13440
-RING = 500             # width of the PCell's substrate ring
-CONTACT, CONTACT_PITCH = 160, 340
+STRAP_INSET = 500      # VSS straps of a ring, in from its inner corners
 
 
-def terminals(layout, device, trans):
+def terminals(layout, device, trans, tech):
     """C, B and E of an npn13G2 cell: the top and bottom Metal1 strips and the Metal2 emitter."""
-    strips = sorted(db.Region(device.shapes(layout.layer(*METAL[1]))).each(), key=lambda p: p.bbox().width())[-2:]
+    strips = sorted(db.Region(device.shapes(layout.layer(*tech.metal1))).each(), key=lambda p: p.bbox().width())[-2:]
     strips = sorted((p.bbox() for p in strips), key=lambda b: b.bottom)
-    emitter = db.Region(device.shapes(layout.layer(*METAL[2]))).bbox()
+    emitter = db.Region(device.shapes(layout.layer(*tech.metal2))).bbox()
     return {"B": strips[0].transformed(trans), "C": strips[1].transformed(trans), "E": emitter.transformed(trans)}
 
 
 def ring_ties(layout, top, device, trans, rail_y, tech):
     """Contacts along the bottom side of an HBT's substrate ring, strapped on Metal1 to the VSS rail."""
+    ring, size, cap = tech.npn_ring_width, tech.Cnt_a, tech.M1_c1
+    pitch = size + tech.Cnt_b
     box = device.bbox_per_layer(layout.layer(*tech.activ)).transformed(trans)
-    y = box.bottom + RING // 2
+    y = box.bottom + ring // 2
     cont, metal = top.shapes(layout.layer(*tech.cont)), top.shapes(layout.layer(*tech.metal1))
-    x = box.left + RING
-    while x + CONTACT <= box.right - RING:
-        cont.insert(db.Box(x, y - CONTACT // 2, x + CONTACT, y + CONTACT // 2))
-        x += CONTACT_PITCH
-    metal.insert(db.Box(box.left + RING - 50, y - 130, x - CONTACT_PITCH + CONTACT + 50, y + 130))
-    for strap in (box.left + RING + 500, box.right - RING - 500):
-        metal.insert(db.Box(strap - 150, rail_y, strap + 150, y))
+    x = box.left + ring
+    while x + size <= box.right - ring:
+        cont.insert(db.Box(x, y - size // 2, x + size, y + size // 2))
+        x += pitch
+    metal.insert(db.Box(box.left + ring - cap, y - size // 2 - cap, x - pitch + size + cap, y + size // 2 + cap))
+    half_strap = tech.rail_width // 2
+    for strap in (box.left + ring + STRAP_INSET, box.right - ring - STRAP_INSET):
+        metal.insert(db.Box(strap - half_strap, rail_y, strap + half_strap, y))
 
 
 def build(layout, top, parts, devices, tech, wiring):
@@ -66,13 +66,14 @@ def build(layout, top, parts, devices, tech, wiring):
         box = device.bbox()
         trans = db.Trans(left - box.left, height + HBT_GAP - box.bottom)
         top.insert(db.CellInstArray(device.cell_index(), trans))
-        term[name] = terminals(layout, device, trans)
+        term[name] = terminals(layout, device, trans, tech)
         ring_ties(layout, top, device, trans, height, tech)
         left += box.width() + DEVICE_GAP
     right = left - DEVICE_GAP
 
     w = wiring
-    bottom = EDGE[1]
+    edge = (-tech.site_width, -tech.metal1_pitch)     # lower left corner of the boundary, on both grids
+    bottom = edge[1]
     pitch = tech.site_width
     vdd_x = pitch
     vss_x = row_right - pitch
@@ -131,7 +132,7 @@ def build(layout, top, parts, devices, tech, wiring):
     # Y: FBI2, Q1'S EMITTER, Q2'S COLLECTOR AND THE PIN
     y_pin = pins[("fb", "Y")]
     w.stack(y_pin, 1, 2)
-    w.wire(2, (y_pin[0], bottom + END), (y_pin[0], TRACK["Y"]))
+    w.wire(2, (y_pin[0], bottom + w.reach), (y_pin[0], TRACK["Y"]))
     w.via(2, (y_pin[0], TRACK["Y"]))
     upper = term["Q2"]["C"].center().y
     w.wire(3, (min(link_x, y_pin[0]), TRACK["Y"]), (max(link_x, y_pin[0]), TRACK["Y"]))
@@ -168,19 +169,21 @@ def build(layout, top, parts, devices, tech, wiring):
     w.via(3, (vss_x, VSS_LINK))
     for port, x in (("VDD", vdd_x), ("VSS", vss_x)):
         stripe = db.Box(x - STRIPE // 2, bottom, x + STRIPE // 2, TOP)
-        w.shapes(METAL[4]).insert(stripe)
-        w.label(4, port, (x, bottom + 210), stripe)
+        w.shapes(tech.metal4).insert(stripe)
+        w.label(4, port, (x, bottom + tech.metal1_pitch // 2), stripe)
 
     # PINS ON METAL2 AT THE LOWER EDGE
     for port, part in (("A", "lu"), ("B", "lu"), ("C", "lu")):
         point = pins[(part, port)]
         w.stack(point, 1, 2)
-        w.wire(2, (point[0], bottom + END), point)
+        w.wire(2, (point[0], bottom + w.reach), point)
+    half = tech.Mn_a // 2
     for port, px in (("A", pins[("lu", "A")][0]), ("B", pins[("lu", "B")][0]), ("C", pins[("lu", "C")][0]),
                      ("Y", y_pin[0])):
-        w.label(2, port, (px, bottom + 210), db.Box(px - 100, bottom, px + 100, bottom + 420))
+        pin = db.Box(px - half, bottom, px + half, bottom + tech.metal1_pitch)
+        w.label(2, port, (px, bottom + tech.metal1_pitch // 2), pin)
 
     # BOUNDARY, THEN THE LOWER LEFT CORNER TO THE ORIGIN
     edge_right = -(-max(right, row_right + tech.nwell_overhang) // tech.site_width) * tech.site_width
-    top.shapes(layout.layer(*tech.prboundary)).insert(db.Box(EDGE[0], EDGE[1], edge_right, TOP))
-    top.transform(db.Trans(-EDGE[0], -EDGE[1]))
+    top.shapes(layout.layer(*tech.prboundary)).insert(db.Box(edge[0], edge[1], edge_right, TOP))
+    top.transform(db.Trans(-edge[0], -edge[1]))

@@ -7,13 +7,6 @@ GATES = "AAAA-BBBBCCCC"
 NMOS_NETS = ["VSS", "N1", "VSS", "N1", "VSS", "N2", "N1", "N2", "N1", "N2", "Y", "N2", "Y", "N2"]
 PMOS_NETS = ["VDD", "Y", "VDD", "Y", "VDD", "VDD", "Y", "VDD", "Y", "VDD", "Y", "VDD", "Y", "VDD"]
 
-GATE_LENGTH = 450
-GATE_END = 180
-CONTACT = 160
-CONTACT_SPACE = 180
-ENCLOSURE = 70
-END_CAP = 50
-WIRE = 160
 POLY_BAR = (1950, 2250)     # joins the gates of one input, clear of both device rows
 INPUT_Y = 2100              # Metal1 track of the input pins
 OUTPUT_Y = 2940             # Metal1 track of the output bus
@@ -32,14 +25,16 @@ def draw(layout, cell, tech):
     poly = cell.shapes(layout.layer(*tech.gatpoly))
     cont = cell.shapes(layout.layer(*tech.cont))
     metal = cell.shapes(layout.layer(*tech.metal1))
-    half = WIRE // 2
+    contact, enclosure, cap = tech.Cnt_a, tech.Cnt_c, tech.M1_c1
+    gate_half = tech.gate_length // 2
+    half = tech.M1_a // 2
     gate_x = [(slot + 1) * pitch for slot in range(len(GATES))]
     sd_x = [x - pitch // 2 for x in gate_x] + [gate_x[-1] + pitch // 2]
     rows = {"n": (tech.mos_offset, tech.mos_offset + tech.channel_width),
             "p": (height - tech.mos_offset - tech.channel_width, height - tech.mos_offset)}
 
     # DIFFUSION, ONE ISLAND ON EACH SIDE OF THE EMPTY SLOT
-    reach = pitch // 2 + CONTACT // 2 + ENCLOSURE
+    reach = pitch // 2 + contact // 2 + enclosure
     runs = [(0, 3), (5, 12)]
     for first, last in runs:
         for low, high in rows.values():
@@ -49,18 +44,18 @@ def draw(layout, cell, tech):
     for x, name in zip(gate_x, GATES):
         if name == "-":
             continue
-        box(poly, x - GATE_LENGTH // 2, rows["n"][0] - GATE_END, x + GATE_LENGTH // 2, rows["p"][1] + GATE_END)
+        box(poly, x - gate_half, rows["n"][0] - tech.Gat_c, x + gate_half, rows["p"][1] + tech.Gat_c)
     for name in "ABC":
         columns = [x for x, g in zip(gate_x, GATES) if g == name]
-        box(poly, columns[0] - GATE_LENGTH // 2, POLY_BAR[0], columns[-1] + GATE_LENGTH // 2, POLY_BAR[1])
+        box(poly, columns[0] - gate_half, POLY_BAR[0], columns[-1] + gate_half, POLY_BAR[1])
 
     # SOURCE AND DRAIN CONTACTS; N1 ON THE UPPER PAIR, N2 AND VSS ON THE LOWER PAIR
     def contact_rows(low, high, which):
         ys = []
-        y = low + ENCLOSURE
-        while y + CONTACT <= high - ENCLOSURE:
+        y = low + enclosure
+        while y + contact <= high - enclosure:
             ys.append(y)
-            y += CONTACT + CONTACT_SPACE
+            y += contact + tech.Cnt_b
         return {"all": ys, "low": ys[:2], "high": ys[-2:]}[which]
 
     placement = {"VSS": "low", "N2": "low", "N1": "high", "Y": "high", "VDD": "all"}
@@ -70,8 +65,8 @@ def draw(layout, cell, tech):
         for x, net in zip(sd_x, nets):
             ys = contact_rows(low, high, "all" if row == "p" else placement[net])
             for y in ys:
-                box(cont, x - CONTACT // 2, y, x + CONTACT // 2, y + CONTACT)
-            spans[(row, x)] = (net, ys[0] - END_CAP, ys[-1] + CONTACT + END_CAP)
+                box(cont, x - contact // 2, y, x + contact // 2, y + contact)
+            spans[(row, x)] = (net, ys[0] - cap, ys[-1] + contact + cap)
 
     # METAL1: RAIL STRAPS, N1 AND N2 BUSES, OUTPUT COLUMNS AND BUS
     half_rail = tech.rail_width // 2
@@ -88,8 +83,8 @@ def draw(layout, cell, tech):
     for net in ("N1", "N2"):
         xs = [x for (row, x), (n, _, _) in spans.items() if row == "n" and n == net]
         ys = [(b, t) for (row, x), (n, b, t) in spans.items() if row == "n" and n == net]
-        level = ys[0][1] - END_CAP - CONTACT if net == "N1" else ys[0][0] + END_CAP
-        box(metal, min(xs) - half, level, max(xs) + half, level + WIRE)
+        level = ys[0][1] - cap - contact if net == "N1" else ys[0][0] + cap
+        box(metal, min(xs) - half, level, max(xs) + half, level + tech.M1_a)
     ys_out = [x for (row, x), (n, _, _) in spans.items() if n == "Y"]
     box(metal, min(ys_out) - half, OUTPUT_Y - half, max(ys_out) + half, OUTPUT_Y + half)
 
@@ -98,9 +93,9 @@ def draw(layout, cell, tech):
     for name, (first, last) in PIN_SPAN.items():
         for slot in (first, last):
             x = gate_x[slot]
-            box(cont, x - CONTACT // 2, INPUT_Y - CONTACT // 2, x + CONTACT // 2, INPUT_Y + CONTACT // 2)
-        box(metal, gate_x[first] - CONTACT // 2 - END_CAP, INPUT_Y - half,
-            gate_x[last] + CONTACT // 2 + END_CAP, INPUT_Y + half)
+            box(cont, x - contact // 2, INPUT_Y - contact // 2, x + contact // 2, INPUT_Y + contact // 2)
+        box(metal, gate_x[first] - contact // 2 - cap, INPUT_Y - half,
+            gate_x[last] + contact // 2 + cap, INPUT_Y + half)
         seeds[name] = db.Point((gate_x[first] + gate_x[last]) // 2, INPUT_Y)
     seeds["Y"] = db.Point(ys_out[0], OUTPUT_Y)
     return width, seeds

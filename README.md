@@ -26,9 +26,20 @@ The environment pins lclayout 0.0.18 with klayout 0.29.12, because klayout 0.30.
 notch filler.
 
 `nabix gen NAME --tech tech/sg13g2_hv.py` builds `build/gds/CELL.gds` and `build/lef/CELL.lef` for a
-cell, a variant (`nand3_x4`), a family (`nand3`) or `all`. `make views` copies the built LEF into
-`lef/`, where sign-off's rebuilt check holds the committed copy to the built one. `nabix check NAME`
-runs `signoff run signoff/hvlib.toml --only drc,lvs` and passes its output and exit code through.
+cell, a variant (`nand3_x4`), a family (`nand3`, which also names its rivals that are not drawn yet)
+or `all`. A cell's two views are written under temporary names and moved into place together, only
+when the whole cell has built, and its old views are removed when its build starts, so a failed cell
+leaves neither. Beside them, `build/gds/CELL.sources.json` records a digest of every source the views
+were built from. `gen all` goes on past a failed cell, names it, and exits 1. The Verilog model's
+port directions must equal the CDL's PININFO. gen never writes into `cells/`: the placement that
+lclayout used lands in `build/placements/CELL/`, and `make placements` copies a new one into the
+cell's folder, where sign-off's rebuilt check holds the committed copy to the built one. `make views`
+likewise copies the built LEF into `lef/`.
+
+`nabix check NAME` refuses to call sign-off while a cell of `signoff/hvlib.toml` has no views or views
+built from other sources, and names the cell. Otherwise its first line says that sign-off checks
+every cell of the configuration, and it runs `signoff run signoff/hvlib.toml --only drc,lvs` and
+passes its output and exit code through. nabix finds the project's root from any folder inside it.
 
 ## State
 
