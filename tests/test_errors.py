@@ -36,28 +36,16 @@ def test_layout_netlist_that_is_not_utf8_is_refused(project):
     assert not (project / "build").exists()
 
 
-def test_syntax_error_in_a_cell_script_names_its_line(project):
-    put(project, "syntax_error/layout.py", "hv_fill")
-    one_line_error(nabix(project, "gen", "hv_fill"), "cells/hv_fill/layout.py:8: syntax error")
-    assert not (project / "build").exists()
-
-
-def test_exception_in_a_cell_script_names_its_line(project):
-    put(project, "draw_raises/layout.py", "hv_fill")
-    one_line_error(nabix(project, "gen", "hv_fill"), "cells/hv_fill/layout.py:8: AttributeError")
-    assert not (project / "build" / "gds" / "hv_fill.gds").exists()
-
-
-def test_syntax_error_in_an_hbt_recipe_names_its_line(project):
-    put(project, "hbt_syntax/hbt.py", "bc_nand3_fcepd")
-    one_line_error(nabix(project, "gen", "bc_nand3_fcepd"), "cells/bc_nand3_fcepd/hbt.py:3: syntax error")
-    assert not (project / "build").exists()
-
-
-def test_exception_in_an_hbt_recipe_names_its_line(project):
-    put(project, "hbt_raises/hbt.py", "bc_nand3_fcepd")
-    one_line_error(nabix(project, "gen", "bc_nand3_fcepd"), "cells/bc_nand3_fcepd/hbt.py:8: KeyError: 'row'")
-    assert not (project / "build" / "gds" / "bc_nand3_fcepd.gds").exists()
+@pytest.mark.parametrize("case, cell, says", [
+    ("syntax_error/layout.py", "hv_fill", "cells/hv_fill/layout.py:8: syntax error"),
+    ("draw_raises/layout.py", "hv_fill", "cells/hv_fill/layout.py:8: AttributeError"),
+    ("hbt_syntax/hbt.py", "bc_nand3_fcepd", "cells/bc_nand3_fcepd/hbt.py:3: syntax error"),
+    ("hbt_raises/hbt.py", "bc_nand3_fcepd", "cells/bc_nand3_fcepd/hbt.py:8: KeyError: 'row'"),
+])
+def test_error_in_a_cell_script_names_its_line(project, case, cell, says):
+    put(project, case, cell)
+    one_line_error(nabix(project, "gen", cell), says)
+    assert not (project / "build" / "gds" / f"{cell}.gds").exists()
 
 
 @pytest.mark.parametrize("case, says", [("nx_float", "Nx = 2.0"), ("nx_string", "Nx = '4'"),

@@ -1,5 +1,6 @@
 import json
 import shutil
+from pathlib import Path
 
 from conftest import CASES, fake_signoff, nabix
 
@@ -27,27 +28,25 @@ def test_flipped_direction_in_the_verilog_model_is_refused(project):
     assert views(project, "hv_inv_x1") == []
 
 
-def test_rejected_layout_leaves_no_view(project, tmp_path):
-    assert nabix(project, "gen", "hv_tap").returncode == 0
-    assert len(views(project, "hv_tap")) == 2
-    shutil.copy(CASES / "second_vss_label" / "layout.py", project / "cells" / "hv_tap" / "layout.py")
-    result = nabix(project, "gen", "hv_tap")
+def rebuilt_from(project, tmp_path, cell, case, says):
+    """A cell built once, then rebuilt from CASE, which fails: neither view may stay, and check refuses."""
+    assert nabix(project, "gen", cell).returncode == 0
+    assert len(views(project, cell)) == 2
+    shutil.copy(CASES / case, project / "cells" / cell / Path(case).name)
+    result = nabix(project, "gen", cell)
     assert result.returncode == 1
-    assert "port VSS of hv_tap has 2 labels" in result.stderr
+    assert says in result.stderr
     assert "Traceback" not in result.stderr
-    assert views(project, "hv_tap") == []
-    refused_by_check(project, tmp_path, "hv_tap")
+    assert views(project, cell) == []
+    refused_by_check(project, tmp_path, cell)
+
+
+def test_rejected_layout_leaves_no_view(project, tmp_path):
+    rebuilt_from(project, tmp_path, "hv_tap", "second_vss_label/layout.py", "port VSS of hv_tap has 2 labels")
 
 
 def test_failed_lclayout_run_leaves_no_view(project, tmp_path):
-    assert nabix(project, "gen", "hv_inv_x1").returncode == 0
-    shutil.copy(CASES / "inv_m2" / "layout.sp", project / "cells" / "hv_inv_x1" / "layout.sp")
-    result = nabix(project, "gen", "hv_inv_x1")
-    assert result.returncode == 1
-    assert "hv_inv_x1" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert views(project, "hv_inv_x1") == []
-    refused_by_check(project, tmp_path, "hv_inv_x1")
+    rebuilt_from(project, tmp_path, "hv_inv_x1", "inv_m2/layout.sp", "lclayout failed on hv_inv_x1")
 
 
 # PLACEMENTS LAND IN BUILD
