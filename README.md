@@ -45,8 +45,9 @@ passes its output and exit code through. nabix finds the project's root from any
 
 The last `signoff run signoff/hvlib.toml` ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef,
 original, logic, rebuilt and faults pass for the five cells, routed passes for the block, and
-liberty and arcs stand in `signoff/pending` with the rest of the plan that is not built yet. CI
-prints that list.
+liberty, arcs and the locked spec rows whose benches are not written yet (static current of every
+rival, V(NB2) of FC-EPD) stand in `signoff/pending` with the rest of the plan that is not built
+yet. CI prints that list.
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
@@ -57,7 +58,8 @@ prints that list.
 | bc_nand3_fcepd | Y = !(A&B&C), rival 4, HBT block | 22.08 x 13.86 | 306.03 | lclayout subcells, npn13G2 PCells, wired in `hbt.py` |
 
 The mean delay into 0.2 pF at 2.5 V, slowest input, on the extracted netlist (sign-off's stretch
-rows) is 418 ps for hv_nand3_x4 and 316 ps for bc_nand3_fcepd at typ, and 675 ps and 505 ps at slow.
+rows in the CI run below) is 418 ps for hv_nand3_x4 and 315 ps for bc_nand3_fcepd at typ, and
+675 ps and 503 ps at slow.
 
 Areas are sign-off's `CELL.area_um2` figures from `make test` on the commit that adds this table.
 The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the FC-EPD block in
@@ -66,9 +68,10 @@ The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the FC-
 ## Block
 
 `make block` runs OpenROAD on `block/block.v` with `block/block.tcl` and streams the GDS with
-`block/stream.py` from the DEF and the cells' own GDS. Three inverters and hv_nand3_x4 feed
-bc_nand3_fcepd, which sits at the left end of the die and drives the net `far_y` to an inverter at
-the right end. The run on the commit that adds this section gave:
+`block/stream.py` from the DEF and the cells' own GDS. The site, row height, tracks, rail width and
+tap distance come from `build/gen/template.tcl`, which gen writes from the technology file. Three
+inverters and hv_nand3_x4 feed bc_nand3_fcepd, which sits at the left end of the die and drives the
+net `far_y` to an inverter at the right end. The run on the commit that adds this section gave:
 
 | figure | value |
 |---|---|
@@ -81,13 +84,14 @@ Sign-off's routed check passes the block's DRC and LVS.
 ## CI time
 
 CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
-wall time of each stage. Measured in a fresh clone with `taskset -c 0,1 bash .ci/run`:
+wall time of each stage. Measured in a fresh clone with `taskset -c 0,1 bash .ci/run`, on the
+commit that adds the template file of the block flow:
 
 | stage | wall time (s) | budget on 2 cores (s) |
 |---|---|---|
-| setup (venv, pip) | 70 | 180 |
-| pytest | 58 | 180 |
-| gen, 5 cells | 23 | 120 |
-| block (OpenROAD and stream) | 5 | 300 |
-| signoff run, with routed and 3 faults | 218 | 1200 |
-| whole of .ci/run | 374 | 3600 |
+| setup (venv, pip) | 53 | 180 |
+| pytest, 119 tests | 97 | 180 |
+| gen, 5 cells | 21 | 120 |
+| block (OpenROAD and stream) | 3 | 300 |
+| signoff run, with routed and 4 faults | 225 | 1200 |
+| whole of .ci/run | 399 | 3600 |
