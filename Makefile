@@ -12,7 +12,8 @@ CELLS := $(notdir $(wildcard cells/*))
 # STAGE TIMER: prints the wall time of a recipe line and keeps its exit code
 timed = start=$$(date +%s); $(2); rc=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s$(3)"; exit $$rc
 
-.PHONY: all study test venv gen cell views placements extract block signoff pytest pending clean check-lef check-gen
+.PHONY: all study test venv gen cell views placements extract lib block signoff pytest pending clean check-lef check-gen \
+	check-lib
 
 all: study
 
@@ -37,24 +38,40 @@ cell: venv
 	PYTHONPATH=$(CURDIR) $(NABIX) gen $(CELL) --tech $(TECH)
 
 # committed copies of built views; signoff's rebuilt check compares them
-views: gen
+views: gen lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	for file in build/verilog/*.v; do cp $$file cells/$$(basename $$file .v)/; done
 
 placements: gen
 	for file in build/placements/*/placement.json; do cp $$file cells/$$(basename $$(dirname $$file))/; done
 
-extract: gen
-	@$(call timed,extract,for cell in $(CELLS); do signoff extract $(CONFIG) $$cell || exit 1; done,$(comma) $(words $(CELLS)) cells)
+build/extract.done: build/gen.done
+	@rm -f $@
+	@$(call timed,extract,for cell in $(CELLS); do signoff extract $(CONFIG) $$cell || exit 1; done && touch $@,$(comma) $(words $(CELLS)) cells)
+
+extract: build/extract.done
+
+# both locked corners on the extracted netlists, one ngspice session per cell and corner at a time on each core;
+# the progress lines go to build/lib.log
+JOBS ?= $(shell nproc)
+build/lib.done: build/extract.done signoff/hvlib.limits.toml
+	@rm -f $@
+	@$(call timed,lib,$(NABIX) lib all --corners typ$(comma)slow --jobs $(JOBS) 2> build/lib.log && touch $@ || { grep -v ': point ' build/lib.log | tail -20; false; },$(comma) $(JOBS) jobs)
+	@grep -E '^nabix lib: [0-9]' build/lib.log | sed 's/^/  /'
+
+lib: build/lib.done
 
 # the routed test block; OpenROAD's placement here draws no random numbers, so no seed is set
 block: gen
 	@$(call timed,block,openroad -exit block/block.tcl > build/block.log 2>&1 && $(VENV)/bin/python block/stream.py || { tail -20 build/block.log; false; })
 	@grep -E 'TAP-000|DPL-0001|GRT-0240|^die |^(hv|bc)_' build/block.log | sed 's/^/  /'
 
-signoff: gen block
+signoff: gen block lib
 	@$(call timed,signoff,signoff run $(CONFIG))
 
-pytest: venv
+# some tests read the extracted netlists and the Liberty that the stages before build
+pytest: lib
 	@$(call timed,pytest,$(PYTEST) -q tests)
 
 pending:
@@ -79,3 +96,6 @@ check-lef: venv
 
 check-gen: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_views.py
+
+check-lib: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_libwriter.py

@@ -182,6 +182,7 @@ Findings on lib, sweep, the spec rows and the other rivals
      - medium
      - ``nabix lib`` writes ``build/verilog``, ``make views`` copies, and a ``[[rebuilt]]`` entry
        compares the committed models with the built ones
-     - later: with ``nabix lib`` (``plan:command:lib``); the same rule holds now for
-       ``placement.json``, which gen writes to ``build/placements`` and a ``[[rebuilt]]`` entry
-       holds the committed copies to
+     - covered: the ``[[rebuilt]]`` entry with ``cells/*/*.v`` against ``build/verilog/*.v``
+       in ``signoff/hvlib.toml``, and ``test_verilog_delays_are_the_typical_entries``
+       (tests/test_models.py) for the rule that picks each delay; the same holds for
+       ``placement.json``, which gen writes to ``build/placements``

@@ -20,6 +20,11 @@ def build_parser():
     gen.add_argument("name", help="a cell, a variant, a family (nand3) or all")
     gen.add_argument("--tech", default="tech/sg13g2_hv.py", help="technology and template file")
 
+    lib = commands.add_parser("lib", help="Liberty at the locked corners, and the Verilog specify delays")
+    lib.add_argument("name", nargs="?", default="all", help="a cell, a variant, a family (nand3) or all")
+    lib.add_argument("--corners", default="typ,slow", help="locked corners, with commas between them")
+    lib.add_argument("--jobs", type=int, default=1, help="ngspice sessions at once")
+
     check = commands.add_parser("check", help="the kit's DRC and LVS by signoff, passed through")
     check.add_argument("name", help="a cell, a variant, a family (nand3) or all")
     check.add_argument("--config", default="signoff/hvlib.toml", help="signoff configuration")
@@ -67,6 +72,21 @@ def run_gen(args, log):
         built = [c for c in cells if c not in failed]
         log(f"nabix: built {len(built)} of {len(cells)} cells" + (f"; failed: {', '.join(failed)}" if failed else ""))
     return 1 if failed else 0
+
+
+def run_lib(args, log):
+    from . import lib
+
+    cells = cells_of(args.name, log)
+    names = [c for c in args.corners.split(",") if c]
+    if args.jobs < 1:
+        raise UsageError("--jobs takes 1 or more")
+    written, counts = lib.build_views(cells, names, jobs=args.jobs, log=log)
+    for path in written:
+        log(f"nabix lib: {path}")
+    log(f"nabix lib: {counts['transient']} transient runs and {counts['op']} operating points "
+        f"in {counts['sessions']} ngspice sessions")
+    return 0
 
 
 def listed_cells(config):
@@ -119,7 +139,7 @@ def main(argv=None):
             if hasattr(args, key):
                 setattr(args, key, given_path(getattr(args, key), start, root))
         os.chdir(root)
-        return {"gen": run_gen, "check": run_check}[args.command](args, log)
+        return {"gen": run_gen, "lib": run_lib, "check": run_check}[args.command](args, log)
     except NabixError as err:
         print(f"nabix: {err}", file=sys.stderr)
         return err.exit_code

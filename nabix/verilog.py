@@ -25,3 +25,24 @@ def ports(path, module):
     if missing:
         raise NabixError(f"{path}: no direction for {', '.join(missing)}")
     return [(n, directions[n]) for n in names]
+
+
+SPECIFY = re.compile(r"\n\s*// specify delays[^\n]*\n\s*specify\b.*?\bendspecify\n", re.S)
+
+
+def with_specify(path, module, delays, source):
+    """The model text with a specify block of DELAYS, {(input, output): (rise, fall)} in ns, before endmodule."""
+    path = Path(path)
+    text = SPECIFY.sub("\n", text_of(path))
+    if not re.search(r"\bmodule\s+" + re.escape(module) + r"\b", text):
+        raise NabixError(f"{path}: no module {module}")
+    if not delays:
+        return text
+    lines = [f"  // specify delays written by nabix lib from {source}", "  specify"]
+    for (pin, output), (rise, fall) in delays.items():
+        lines.append(f"    ({pin} => {output}) = ({rise:.4f}, {fall:.4f});")
+    lines.append("  endspecify")
+    head, found, tail = text.rpartition("endmodule")
+    if not found:
+        raise NabixError(f"{path}: no endmodule")
+    return head.rstrip("\n") + "\n\n" + "\n".join(lines) + "\nendmodule" + tail

@@ -16,5 +16,12 @@ module bc_nand3_fcepd (A, B, C, Y
 `endif
 
   nand (Y, A, B, C);
+
+  // specify delays written by nabix lib from lib/nabix_hv_typ.lib
+  specify
+    (A => Y) = (0.2201, 0.3164);
+    (B => Y) = (0.2639, 0.3365);
+    (C => Y) = (0.2924, 0.3434);
+  endspecify
 endmodule
 `endcelldefine

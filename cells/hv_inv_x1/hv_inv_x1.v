@@ -14,5 +14,10 @@ module hv_inv_x1 (A, Y
 `endif
 
   not (Y, A);
+
+  // specify delays written by nabix lib from lib/nabix_hv_typ.lib
+  specify
+    (A => Y) = (0.2024, 0.0865);
+  endspecify
 endmodule
 `endcelldefine

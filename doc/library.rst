@@ -1,0 +1,91 @@
+Library views
+=============
+
+``nabix lib`` characterises every cell on the netlist that ``signoff extract`` writes
+(``build/extracted/CELL.spice``), with the kit's models at the two locked corners, and writes one
+Liberty file per corner and the Verilog models with their delays. ``make views`` copies them to
+``lib/`` and ``cells/CELL/``, where sign-off's rebuilt check holds them to the built ones.
+
+=====  =======  ======  =====  ============================================
+corner process  VDD     temp   resistors, capacitors, HBTs
+=====  =======  ======  =====  ============================================
+typ    tt       2.5 V   25 C   typical
+slow   ss       2.25 V  125 C  worst case (``res_wcs``, ``cap_wcs``, ``hbt_wcs``)
+=====  =======  ======  =====  ============================================
+
+The corners are read from the locked specification, so the characteriser and sign-off cannot
+disagree on them.
+
+Tables
+------
+
+Delays are taken from 50% of VDD at the input to 50% at the output, and transitions from 10% to
+90%. The input is a straight ramp, as sign-off simulates, and the index of input transition is its
+10-90% time. Each table is 5 x 5 over input transition and output load, with loads scaled to the
+drive.
+
+===============================  =========================================  ==========
+cells                            load index (pF)                            typical
+===============================  =========================================  ==========
+hv_inv_x1                        0.005, 0.01, 0.02, 0.05, 0.1               0.02
+hv_nand3_x4, bc_nand3_fcepd      0.01, 0.05, 0.2, 0.5, 1.0                  0.2
+===============================  =========================================  ==========
+
+Input transitions are 0.02, 0.05, 0.1, 0.2 and 0.5 ns for every cell. Each point is one transient in
+which the switching input rises and then falls, so both output edges come from one run. The other
+inputs sit at the state that lets the pin switch the output. Where more than one such state exists,
+each table entry is that of the slowest state. A NAND3 and an inverter have one state per pin.
+
+Each edge has a window of its own, taken from a first estimate at the largest transition and load:
+1.5 times the time the slowest edge needs to settle within 1% of VDD, plus 1 ns. The output must
+have settled within 2% of its rail by the end of each window, or the cell fails. FC-EPD's rising
+edge is slow to finish, because FBI2 lifts Y from VDD - Vbe to VDD, so its rise transition at 1 pF
+is about 15 ns at typ and its window 64 ns.
+
+Power and capacitance
+---------------------
+
+- Internal energy (``rise_power``, ``fall_power``, in pJ) is the energy drawn from VDD during the
+  edge, less the leakage over the window and, on a rising output, less C_L VDD^2. An entry can be
+  negative, because the input's charge flows back into VDD through the pMOS gates.
+- Leakage is the VDD current at an operating point in each input state, times VDD, in pW. The
+  operating point must hold the output at its rail, which also catches FC-EPD's Y and F latch
+  settling at its balance point.
+- Pin capacitance is the charge drawn from the input source over the rising (falling) edge at
+  0.1 ns and the typical load, divided by VDD, so it contains the Miller charge of the output edge.
+
+Tap and fill carry area and their supply pins, and nothing else.
+
+Verilog delays
+--------------
+
+The specify delay of each arc is the typ entry at an input transition of 0.1 ns and the cell's
+typical load (rise, fall). ``tests/test_models.py`` holds the committed models to the committed
+typ Liberty by this rule.
+
+Checks of our own
+-----------------
+
+Sign-off simulates delays, transitions, pin capacitance, leakage and the sum of rise and fall
+energy again. Besides that:
+
+- The energy of hv_nand3_x4 at 0.1 ns and 0.2 pF plus the load's C_L VDD^2 must lie between
+  C_L VDD^2 and 1.5 times that. It is 1.19 times C_L VDD^2 at typ (``make test`` on the commit that
+  adds this note).
+- The leakage of hv_nand3_x4 with every input high must equal, within 1%, an operating point of a
+  deck written apart from the characteriser.
+- Yosys reads both files, and ABC reads three cells with a function from each. A netlist mapped
+  by reading the design is proved equal to it by Yosys's equivalence check, and one with two
+  outputs crossed is refused.
+- ABC itself finds no mapping yet ("Mapping has failed") on an inverter and NAND3 cells alone. The
+  test stays in as a listed miss (``plan:test:abc_mapping``) until hv_tie and a two-input cell
+  exist.
+
+Runs
+----
+
+``nabix lib`` runs one ngspice session per cell and corner for the tables, after one for the
+estimate, with as many sessions at once as ``--jobs`` allows (``make`` passes the number of cores
+it may use). Every session is single-threaded in its own folder under ``build/lib/run``, saves only
+what its measures read, and frees each plot after its point. Progress goes to stderr. Any ngspice
+error or missing measure stops the command with the deck's name, and is never a table entry.

@@ -1,0 +1,487 @@
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import NabixError, UsageError, text_of, verilog
+from .techfile import pdk_root
+
+BUILD = Path("build")
+LIMITS = Path("signoff") / "hvlib.limits.toml"
+
+# GRID: INPUT SLEW (10-90%, ns) AND LOAD (pF), LOADS SCALED TO THE DRIVE
+SLEWS = [0.02, 0.05, 0.1, 0.2, 0.5]
+LOADS = {"x1": [0.005, 0.01, 0.02, 0.05, 0.1], "x4": [0.01, 0.05, 0.2, 0.5, 1.0]}
+TYPICAL_SLEW = 0.1
+TYPICAL_LOAD = {"x1": 0.02, "x4": 0.2}
+
+# THRESHOLDS OF THE LIBRARY, SHARE OF VDD
+DELAY_AT = 0.5
+SLEW_LOW, SLEW_HIGH = 0.1, 0.9
+
+# TRANSIENT SETTINGS
+LEAD_NS = 2.0                  # inputs hold still before the first edge
+ESTIMATE_NS = 400.0            # window of each edge in the first estimate
+SETTLED = 0.01                 # an edge has settled within 1% of VDD of its rail
+MAX_STEP_NS = 0.2
+OPTIONS = "method=gear reltol=1e-4 trtol=1"
+
+MODELS = [("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"), ("cornerRES.lib", "res_{res}"),
+          ("cornerCAP.lib", "cap_{cap}"), ("cornerHBT.lib", "hbt_{hbt}"), ("cornerDIO.lib", "dio_{process}")]
+ERROR = re.compile(r"^\s*(error|fatal)\b|failed!|simulation\(s\) aborted|interrupted due to error|"
+                   r"timestep too small|no such (command|variable)|unable to (open|find)", re.I | re.M)
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+def corners(root="."):
+    """The locked corners of the specification, by name."""
+    path = Path(root) / LIMITS
+    try:
+        data = tomllib.loads(text_of(path))
+    except tomllib.TOMLDecodeError as err:
+        raise NabixError(f"{path}: {err}") from None
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                          entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"))
+        except (KeyError, TypeError, ValueError) as err:
+            raise NabixError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {err}") from None
+    if not found:
+        raise NabixError(f"{path}: no corner")
+    return found
+
+
+def header(corner):
+    models = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    lines = [f".lib {models / name} {section.format(**vars(corner))}" for name, section in MODELS]
+    lines += [f".include {models / 'sg13g2_bondpad.lib'}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+              f".option {OPTIONS}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    """Start-up lines for ngspice: one thread, and the kit's compiled device models."""
+    folder = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = sorted(folder.glob("*.osdi"))
+    if not models:
+        raise NabixError(f"{folder}: no compiled device models (*.osdi)")
+    return "\n".join(["set num_threads=1"] + [f"osdi {path}" for path in models]) + "\n"
+
+
+# CELLS AND THEIR ARCS
+@dataclass
+class Cell:
+    name: str
+    ports: list                        # (name, direction) in port order
+    gate: str = ""                     # Verilog primitive of the output, "" for a cell without logic
+    inputs: list = field(default_factory=list)
+    output: str = ""
+    drive: str = "x1"
+
+    def value(self, state):
+        """The output for STATE, a dict of input values."""
+        bits = [state[pin] for pin in self.inputs]
+        result = {"not": lambda: not bits[0], "buf": lambda: bits[0], "and": lambda: all(bits),
+                  "nand": lambda: not all(bits), "or": lambda: any(bits), "nor": lambda: not any(bits)}[self.gate]()
+        return int(result)
+
+    def function(self):
+        join = {"and": "&", "nand": "&", "or": "|", "nor": "|"}
+        if self.gate in ("not", "buf"):
+            return ("!" if self.gate == "not" else "") + self.inputs[0]
+        body = f"({join[self.gate].join(self.inputs)})"
+        return "!" + body if self.gate in ("nand", "nor") else body
+
+    def sides(self, pin):
+        """Side states under which PIN alone switches the output, and the sense of that arc."""
+        others = [p for p in self.inputs if p != pin]
+        found = []
+        for values in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, values))
+            low, high = self.value({**state, pin: 0}), self.value({**state, pin: 1})
+            if low != high:
+                found.append((state, "positive_unate" if high else "negative_unate"))
+        return found
+
+    def states(self):
+        return [dict(zip(self.inputs, values)) for values in itertools.product((0, 1), repeat=len(self.inputs))]
+
+
+PRIMITIVE = re.compile(r"^\s*(not|buf|and|nand|or|nor)\s*\(([^)]*)\)\s*;", re.M)
+
+
+def read_cell(name, root="."):
+    path = Path(root) / "cells" / name / f"{name}.v"
+    ports = verilog.ports(path, name)
+    text = re.sub(r"//[^\n]*", "", text_of(path))
+    gates = PRIMITIVE.findall(text)
+    outputs = [p for p, d in ports if d == "output"]
+    inputs = [p for p, d in ports if d == "input"]
+    if not outputs and not gates:
+        return Cell(name, ports)
+    if len(gates) != 1 or len(outputs) != 1:
+        raise NabixError(f"{path}: nabix lib reads one gate primitive that drives the one output")
+    terminals = [t.strip() for t in gates[0][1].split(",")]
+    if terminals[0] != outputs[0] or sorted(terminals[1:]) != sorted(inputs):
+        raise NabixError(f"{path}: the {gates[0][0]} gate does not join the output to every input")
+    drive = "x1" if name.endswith("_x1") else "x4"
+    return Cell(name, ports, gates[0][0], terminals[1:], outputs[0], drive)
+
+
+# DECKS
+def circuit(cell, corner, netlist):
+    """The cell in its testbench: an ideal supply, a straight ramp on each input, a load on the output."""
+    names = [p for p, _ in cell.ports]
+    nodes = " ".join(n.lower() for n in names)
+    params = ["ramp=0.1n", "cl=10f", "t1=1n", "t2=2n"] + [f"{p.lower()}0=0 {p.lower()}1=0" for p in cell.inputs]
+    lines = [f".include {netlist}", f".param {' '.join(params)}", f"xdut {nodes} {cell.name}",
+             "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    for pin in cell.inputs:
+        low, high = f"{{{pin.lower()}0}}", f"{{{pin.lower()}1}}"
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {low} {{t1}} {low} {{t1+ramp}} {high} {{t2}} {high} "
+                     f"{{t2+ramp}} {low})")
+    lines.append(f"cl {cell.output.lower()} 0 {{cl}}")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Point:
+    pin: str
+    side: dict
+    sense: str
+    slew: float          # ns, 10-90%
+    load: float          # pF
+    window: float = 0.0  # ns, each edge
+
+
+def ramp_ns(slew):
+    """Rail-to-rail time of the straight ramp whose 10-90% time is SLEW."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def point_lines(cell, corner, point, index):
+    """Control lines of one transient: the pin rises then falls, and both output edges are measured."""
+    vdd = corner.vdd
+    pin, out = point.pin.lower(), cell.output.lower()
+    ramp = ramp_ns(point.slew)
+    t1 = LEAD_NS
+    t2 = t1 + ramp + point.window
+    end = t2 + ramp + point.window
+    first = "rise" if point.sense == "positive_unate" else "fall"
+    second = "fall" if first == "rise" else "rise"
+    lines = [f"alterparam ramp={ramp:.6g}n", f"alterparam cl={point.load:.6g}p", f"alterparam t1={t1:.6g}n",
+             f"alterparam t2={t2:.6g}n", f"alterparam {pin}0=0", f"alterparam {pin}1={vdd:g}"]
+    for side, level in point.side.items():
+        lines += [f"alterparam {side.lower()}0={level * vdd:g}", f"alterparam {side.lower()}1={level * vdd:g}"]
+    lines += ["reset", f"tran 1p {end:.6g}n 0 {MAX_STEP_NS}n"]
+
+    # each crossing is searched from its own input edge on, so that a glitch of the other edge is never taken
+    def crossing(name, share, edge, start):
+        lines.append(f"meas tran {name} when v({out})={share * vdd:.6g} td={start:.6g}n {edge}=1")
+
+    for label, edge, start, stop, trig in (("a", first, t1, t2, "rise"), ("b", second, t2, end, "fall")):
+        lines.append(f"meas tran d{label} trig v({pin}) val={DELAY_AT * vdd:.6g} td={start:.6g}n {trig}=1 "
+                     f"targ v({out}) val={DELAY_AT * vdd:.6g} td={start:.6g}n {edge}=1")
+        crossing(f"lo{label}", SLEW_LOW, edge, start)
+        crossing(f"hi{label}", SLEW_HIGH, edge, start)
+        lines.append(f"meas tran q{label} integ i(vvdd) from={start:.6g}n to={stop:.6g}n")
+        lines.append(f"meas tran c{label} integ i(v{pin}) from={start:.6g}n to={stop:.6g}n")
+        lines.append(f"meas tran y{label} find v({out}) at={stop - 0.001:.6g}n")
+        rail = (1 - SETTLED) if edge == "rise" else SETTLED
+        crossing(f"s{label}", rail, edge, start)
+    names = [f"{k}{label}" for label in "ab" for k in ("d", "lo", "hi", "q", "c", "y", "s")]
+    lines.append(f'echo "nabix point {index} ' + " ".join(f"{n}=$&{n}" for n in names) + '"')
+    lines.append("destroy all")
+    return lines
+
+
+def leakage_lines(cell, corner, states):
+    lines = []
+    for index, state in enumerate(states):
+        for pin, level in state.items():
+            lines += [f"alterparam {pin.lower()}0={level * corner.vdd:g}", f"alterparam {pin.lower()}1={level * corner.vdd:g}"]
+        lines += ["reset", "op", f'echo "nabix state {index} i=$&i(vvdd) y=$&v({cell.output.lower()})"', "destroy all"]
+    return lines
+
+
+def deck(cell, corner, netlist, control):
+    saved = [f"v({p.lower()})" for p in cell.inputs + [cell.output]]
+    saved += ["i(vvdd)"] + [f"i(v{p.lower()})" for p in cell.inputs]
+    return (f"* nabix lib: {cell.name} at {corner.name}\n{header(corner)}{circuit(cell, corner, netlist)}"
+            f".control\nset noaskquit\nsave {' '.join(saved)}\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+# NGSPICE RUNS
+def run_deck(text, folder, name, progress=None):
+    """One ngspice session in FOLDER; returns the nabix lines of its output, or fails naming the deck."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    output, found = [], []
+    try:
+        with subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, env=env) as session:
+            for line in session.stdout:
+                output.append(line)
+                if line.startswith("nabix "):
+                    found.append(line.strip())
+                    if progress:
+                        progress(line)
+    except FileNotFoundError:
+        raise NabixError("ngspice is not on PATH") from None
+    text = "".join(output)
+    (folder / f"{name}.log").write_text(text)
+    if session.returncode != 0 or ERROR.search(text):
+        first = next((line.strip() for line in output if ERROR.search(line)), f"exit {session.returncode}")
+        raise NabixError(f"{path}: ngspice failed ({first[:160]}); see {folder / f'{name}.log'}")
+    return found
+
+
+def parse_values(line, path):
+    """name=value pairs of one result line; a value that is not a number fails, naming the deck."""
+    values = {}
+    for word in line.split()[3:]:
+        key, _, text = word.partition("=")
+        try:
+            values[key] = float(text)
+        except ValueError:
+            raise NabixError(f"{path}: measure {key} has no value ({word})") from None
+        if not math.isfinite(values[key]):
+            raise NabixError(f"{path}: measure {key} is {text}")
+    return values
+
+
+# CHARACTERISATION OF ONE CELL AT ONE CORNER
+def arcs_of(cell):
+    return [(pin, side, sense) for pin in cell.inputs for side, sense in cell.sides(pin)]
+
+
+def edges(point):
+    """Output direction of the first (input rising) and second (input falling) edge of a point."""
+    return ("rise", "fall") if point.sense == "positive_unate" else ("fall", "rise")
+
+
+def read_points(lines, count, path):
+    found = {}
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[1] == "point":
+            found[int(words[2])] = parse_values(line, path)
+    missing = [k for k in range(count) if k not in found]
+    if missing:
+        raise NabixError(f"{path}: no result for point {missing[0]} of {count}")
+    return [found[k] for k in range(count)]
+
+
+def estimate_window(cell, corner, netlist, folder, log):
+    """Each edge's window: 1.5 times the slowest settling at the largest slew and load, plus 1 ns."""
+    points = [Point(pin, side, sense, max(SLEWS), max(LOADS[cell.drive]), ESTIMATE_NS) for pin, side, sense in arcs_of(cell)]
+    control = [line for k, p in enumerate(points) for line in point_lines(cell, corner, p, k)]
+    lines = run_deck(deck(cell, corner, netlist, control), folder, "estimate")
+    path = folder / "estimate.sp"
+    worst = 0.0
+    for point, values in zip(points, read_points(lines, len(points), path)):
+        t1 = LEAD_NS * 1e-9
+        t2 = t1 + (ramp_ns(point.slew) + point.window) * 1e-9
+        worst = max(worst, values["sa"] - t1, values["sb"] - t2)
+    window = 1.5 * worst * 1e9 + 1.0
+    log(f"{cell.name} {corner.name}: window {window:.1f} ns per edge")
+    return window
+
+
+def settled(value, rail, corner):
+    return abs(value - rail) <= SETTLED * corner.vdd * 2
+
+
+def keep_slowest(entries, key, entry):
+    """A table entry is that of the slowest side state."""
+    if key not in entries or entry["delay"] > entries[key]["delay"]:
+        entries[key] = entry
+
+
+def keep_largest(capacitances, pin, value):
+    """A pin's capacitance (rise, fall) is that of the side state that loads it most."""
+    if pin not in capacitances or sum(value) > sum(capacitances[pin]):
+        capacitances[pin] = value
+
+
+def characterise(cell, corner, netlist, folder, log):
+    """Tables, pin capacitance and leakage of CELL at CORNER, from one ngspice session after a first estimate."""
+    result = {"cell": cell, "corner": corner, "arcs": {}, "capacitance": {}, "leakage": []}
+    if not cell.gate:
+        return result
+    if not Path(netlist).is_file():
+        raise NabixError(f"{netlist}: extracted netlist not found (signoff extract signoff/hvlib.toml {cell.name} writes it)")
+    window = estimate_window(cell, corner, netlist, folder, log)
+
+    points = [Point(pin, side, sense, slew, load, window) for pin, side, sense in arcs_of(cell)
+              for slew in SLEWS for load in LOADS[cell.drive]]
+    states = cell.states()
+    control = [line for k, p in enumerate(points) for line in point_lines(cell, corner, p, k)]
+    control += leakage_lines(cell, corner, states)
+    total = len(points)
+
+    def progress(line):
+        words = line.split()
+        if words[1] == "point":
+            log(f"{cell.name} {corner.name}: point {int(words[2]) + 1} of {total}")
+
+    path = folder / "tables.sp"
+    lines = run_deck(deck(cell, corner, netlist, control), folder, "tables", progress)
+    values = read_points(lines, total, path)
+
+    # LEAKAGE PER INPUT STATE, WITH THE OUTPUT AT ITS RAIL
+    leaks = {}
+    for line in lines:
+        words = line.split()
+        if words[1] == "state":
+            leaks[int(words[2])] = parse_values(line, path)
+    for index, state in enumerate(states):
+        if index not in leaks:
+            raise NabixError(f"{path}: no leakage result for state {index}")
+        rail = cell.value(state) * corner.vdd
+        if not settled(leaks[index]["y"], rail, corner):
+            raise NabixError(f"{path}: in state {state} the operating point holds {cell.output} at "
+                             f"{leaks[index]['y']:.3g} V, not at {rail:g} V")
+        power = -leaks[index]["i"] * corner.vdd
+        result["leakage"].append((state, power))
+    leak_of = {tuple(sorted(s.items())): p for s, p in result["leakage"]}
+
+    # TABLES, THE SLOWEST SIDE STATE AT EACH ENTRY
+    vdd = corner.vdd
+    for point, got in zip(points, values):
+        first, second = edges(point)
+        ramp = ramp_ns(point.slew) * 1e-9
+        spans = {"a": (LEAD_NS * 1e-9, LEAD_NS * 1e-9 + ramp + point.window * 1e-9)}
+        spans["b"] = (spans["a"][1], spans["a"][1] + ramp + point.window * 1e-9)
+        arc = result["arcs"].setdefault(point.pin, {"sense": point.sense, "entries": {}})
+        for label, edge, pin_level in (("a", first, 1), ("b", second, 0)):
+            rail = vdd if edge == "rise" else 0.0
+            if not settled(got[f"y{label}"], rail, corner):
+                raise NabixError(f"{path}: {cell.output} has not settled by the end of a {point.window:.1f} ns window "
+                                 f"(pin {point.pin}, {point.slew} ns, {point.load} pF)")
+            state = tuple(sorted({**point.side, point.pin: pin_level}.items()))
+            start, stop = spans[label]
+            energy = -got[f"q{label}"] * vdd - leak_of[state] * (stop - start)
+            if edge == "rise":
+                energy -= point.load * 1e-12 * vdd ** 2
+            entry = {"delay": got[f"d{label}"] * 1e9, "slew": abs(got[f"hi{label}"] - got[f"lo{label}"]) * 1e9,
+                     "energy": energy * 1e12}
+            keep_slowest(arc["entries"], (edge, point.slew, point.load), entry)
+        if point.slew == TYPICAL_SLEW and point.load == TYPICAL_LOAD[cell.drive]:
+            keep_largest(result["capacitance"], point.pin, (-got["ca"] / vdd * 1e12, got["cb"] / vdd * 1e12))
+    return result
+
+
+def area(cell, build):
+    """Width times height of the cell's LEF, as sign-off takes it."""
+    path = Path(build) / "lef" / f"{cell}.lef"
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text_of(path), re.M)
+    if not match:
+        raise NabixError(f"{path}: no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def characterise_all(names, corner_names, root=".", build=None, jobs=1, log=print):
+    """Every cell at every corner, JOBS ngspice sessions at once; returns {corner: [result per cell]}."""
+    root = Path(root)
+    build = Path(build) if build else root / BUILD
+    known = corners(root)
+    unknown = [c for c in corner_names if c not in known]
+    if unknown:
+        raise UsageError(f"unknown corner {unknown[0]} (known: {', '.join(known)})")
+    cells = [read_cell(name, root) for name in names]
+    tasks = [(cell, known[c]) for c in corner_names for cell in cells]
+
+    def one(task):
+        cell, corner = task
+        netlist = (build / "extracted" / f"{cell.name}.spice").absolute()
+        folder = build / "lib" / "run" / cell.name / corner.name
+        result = characterise(cell, corner, netlist, folder, log)
+        result["area"] = area(cell.name, build)
+        return result
+
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        results = list(pool.map(one, tasks))
+    return {c: [r for r in results if r["corner"].name == c] for c in corner_names}
+
+
+# VIEWS: ONE LIBERTY PER CORNER, VERILOG MODELS WITH THE TYPICAL DELAYS
+def library_name(corner):
+    return f"nabix_hv_{corner}"
+
+
+def specify_delays(result):
+    """The Verilog delay of each arc: the typical-corner entry at the typical slew and the cell's typical load."""
+    cell = result["cell"]
+    key = (TYPICAL_SLEW, TYPICAL_LOAD[cell.drive])
+    delays = {}
+    for pin, arc in result["arcs"].items():
+        rise, fall = arc["entries"].get(("rise", *key)), arc["entries"].get(("fall", *key))
+        if rise is None or fall is None:
+            raise NabixError(f"{cell.name}: no table entry at {key[0]} ns and {key[1]} pF for the specify delay of {pin}")
+        delays[(pin, cell.output)] = (rise["delay"], fall["delay"])
+    return delays
+
+
+def count_runs(results):
+    counts = {"transient": 0, "op": 0, "sessions": 0}
+    for per_corner in results.values():
+        for result in per_corner:
+            cell = result["cell"]
+            if not cell.gate:
+                continue
+            arcs = len(arcs_of(cell))
+            counts["transient"] += arcs * (1 + len(SLEWS) * len(LOADS[cell.drive]))
+            counts["op"] += len(cell.states())
+            counts["sessions"] += 2
+    return counts
+
+
+def build_views(names, corner_names, root=".", build=None, jobs=1, log=print):
+    """Characterise NAMES and write build/lib/*.lib and build/verilog/*.v; returns the paths and run counts."""
+    from . import libwriter
+
+    root = Path(root)
+    build = Path(build) if build else root / BUILD
+    results = characterise_all(names, corner_names, root, build, jobs, log)
+    written = []
+    for corner_name, per_corner in results.items():
+        corner = per_corner[0]["corner"]
+        source = f"the extracted netlists at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)"
+        path = build / "lib" / f"{library_name(corner_name)}.lib"
+        text = libwriter.library(library_name(corner_name), corner, per_corner, source)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    if "typ" not in results:
+        log("nabix lib: no typ corner, so no Verilog models are written")
+        return written, count_runs(results)
+    for result in results["typ"]:
+        name = result["cell"].name
+        model = root / "cells" / name / f"{name}.v"
+        text = verilog.with_specify(model, name, specify_delays(result), f"lib/{library_name('typ')}.lib")
+        path = build / "verilog" / f"{name}.v"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    return written, count_runs(results)

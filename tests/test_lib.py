@@ -1,0 +1,128 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from nabix import NabixError, UsageError, lib
+from conftest import CASES, ROOT
+
+NAND3 = lib.read_cell("hv_nand3_x4", ROOT)
+
+
+# RESULT LINES OF A DECK
+def test_result_line_is_read():
+    values = lib.parse_values("nabix point 3 da=1.5E-10 qa=-2e-13", Path("d.sp"))
+    assert values == {"da": 1.5e-10, "qa": -2e-13}
+
+
+@pytest.mark.parametrize("line", ["nabix point 3 da= qa=1", "nabix point 3 da=abc", "nabix point 3 da=nan"])
+def test_garbled_result_fails_naming_the_deck(line):
+    with pytest.raises(NabixError, match="d.sp: measure da"):
+        lib.parse_values(line, Path("d.sp"))
+
+
+def test_missing_point_fails():
+    lines = ["nabix point 0 da=1", "nabix point 2 da=1"]
+    with pytest.raises(NabixError, match="d.sp: no result for point 1 of 3"):
+        lib.read_points(lines, 3, Path("d.sp"))
+
+
+def test_failed_measure_fails_the_session(tmp_path):
+    deck = (CASES / "lib" / "failed_measure.sp").read_text()
+    with pytest.raises(NabixError, match=r"failed_measure.sp: ngspice failed .*; see .*failed_measure.log"):
+        lib.run_deck(deck, tmp_path, "failed_measure")
+
+
+def test_deck_that_does_not_parse_fails(tmp_path):
+    deck = (CASES / "lib" / "no_model.sp").read_text()
+    with pytest.raises(NabixError, match="no_model.sp: ngspice failed"):
+        lib.run_deck(deck, tmp_path, "no_model")
+
+
+# CELLS, ARCS AND PICKS
+def test_arcs_of_a_nand3():
+    assert NAND3.function() == "!(A&B&C)"
+    assert NAND3.sides("A") == [({"B": 1, "C": 1}, "negative_unate")]
+    assert len(NAND3.states()) == 8 and NAND3.drive == "x4"
+
+
+def test_arcs_of_other_gates():
+    nor = lib.Cell("t", [], "nor", ["A", "B"], "Y")
+    assert nor.sides("B") == [({"A": 0}, "negative_unate")]
+    buffer = lib.Cell("t", [], "buf", ["A"], "X")
+    assert buffer.sides("A") == [({}, "positive_unate")] and buffer.function() == "A"
+
+
+def test_cell_without_logic_has_no_arcs():
+    tap = lib.read_cell("hv_tap", ROOT)
+    assert tap.gate == "" and tap.inputs == []
+
+
+def test_model_with_two_gates_is_refused(tmp_path):
+    folder = tmp_path / "cells" / "hv_inv_x1"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "lib" / "two_gates.v", folder / "hv_inv_x1.v")
+    with pytest.raises(NabixError, match="one gate primitive"):
+        lib.read_cell("hv_inv_x1", tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.2), (0.2, 0.3)])
+def test_slowest_side_state_is_kept(first, second):
+    entries = {}
+    for delay in (first, second):
+        lib.keep_slowest(entries, ("fall", 0.1, 0.2), {"delay": delay, "slew": delay * 2, "energy": delay * 3})
+    assert entries[("fall", 0.1, 0.2)] == {"delay": 0.3, "slew": 0.6, "energy": pytest.approx(0.9)}
+
+
+@pytest.mark.parametrize("first, second", [((0.004, 0.005), (0.006, 0.004)), ((0.006, 0.004), (0.004, 0.005))])
+def test_largest_capacitance_is_kept(first, second):
+    capacitances = {}
+    lib.keep_largest(capacitances, "A", first)
+    lib.keep_largest(capacitances, "A", second)
+    assert capacitances["A"] == (0.006, 0.004)
+
+
+# THE RULE OF THE VERILOG DELAYS
+def arc_table(rise_at, fall_at):
+    table = {(edge, slew, load): {"delay": 9.0} for edge in ("rise", "fall") for slew in lib.SLEWS
+             for load in lib.LOADS["x4"]}
+    table[("rise", 0.1, 0.2)]["delay"] = rise_at
+    table[("fall", 0.1, 0.2)]["delay"] = fall_at
+    return table
+
+
+def test_specify_delay_is_the_entry_at_typical_slew_and_load():
+    result = {"cell": NAND3, "arcs": {"A": {"entries": arc_table(0.4, 0.3)}, "B": {"entries": arc_table(0.3, 0.4)}}}
+    assert lib.specify_delays(result) == {("A", "Y"): (0.4, 0.3), ("B", "Y"): (0.3, 0.4)}
+
+
+def test_specify_delay_without_its_entry_fails():
+    table = arc_table(0.4, 0.3)
+    del table[("fall", 0.1, 0.2)]
+    with pytest.raises(NabixError, match="no table entry at 0.1 ns and 0.2 pF"):
+        lib.specify_delays({"cell": NAND3, "arcs": {"A": {"entries": table}}})
+
+
+# CORNERS AND INPUTS
+def test_corners_come_from_the_locked_specification():
+    corners = lib.corners(ROOT)
+    assert corners["typ"] == lib.Corner("typ", "tt", 2.5, 25.0)
+    assert corners["slow"] == lib.Corner("slow", "ss", 2.25, 125.0, "wcs", "wcs", "wcs")
+    assert ".lib " in lib.header(corners["slow"]) and "hbt_wcs" in lib.header(corners["slow"])
+
+
+def test_corner_without_a_supply_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(CASES / "lib" / "no_vdd.limits.toml", tmp_path / "signoff" / "hvlib.limits.toml")
+    with pytest.raises(NabixError, match="corner typ lacks or garbles 'vdd'"):
+        lib.corners(tmp_path)
+
+
+def test_unknown_corner_exits_2(tmp_path):
+    with pytest.raises(UsageError, match="unknown corner fast"):
+        lib.characterise_all(["hv_inv_x1"], ["fast"], ROOT, tmp_path)
+
+
+def test_missing_extracted_netlist_names_the_command(tmp_path):
+    with pytest.raises(NabixError, match=r"hv_inv_x1.spice: extracted netlist not found \(signoff extract"):
+        lib.characterise_all(["hv_inv_x1"], ["typ"], ROOT, tmp_path)

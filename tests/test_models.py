@@ -1,0 +1,129 @@
+import os
+import re
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+from nabix import lib
+from conftest import CASES, ROOT
+
+# These tests read the views that make builds before pytest: lib/ and cells/ as committed, and
+# build/extracted from signoff extract.
+LIBRARY = ROOT / "lib" / "nabix_hv_typ.lib"
+EXTRACTED = ROOT / "build" / "extracted"
+MAPPING = CASES / "mapping"
+
+
+@pytest.fixture(scope="module")
+def typ():
+    return parse_liberty(LIBRARY.read_text())
+
+
+def entry(library, cell, related, name, slew, load):
+    pin = library.get_group("cell", cell).get_group("pin", "Y")
+    for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
+        if group["related_pin"].value == related:
+            for table in group.groups:
+                if table.group_name == name:
+                    i = list(table.get_array("index_1")[0]).index(slew)
+                    j = list(table.get_array("index_2")[0]).index(load)
+                    return table.get_array("values")[i][j]
+    raise AssertionError(f"{cell} {related} {name}")
+
+
+# VERILOG DELAYS: THE TYP ENTRY AT 0.1 NS AND THE CELL'S TYPICAL LOAD
+@pytest.mark.parametrize("cell, load", [("hv_inv_x1", 0.02), ("hv_nand3_x4", 0.2), ("bc_nand3_fcepd", 0.2)])
+def test_verilog_delays_are_the_typical_entries(typ, cell, load):
+    text = (ROOT / "cells" / cell / f"{cell}.v").read_text()
+    found = re.findall(r"\((\w+) => Y\) = \(([\d.]+), ([\d.]+)\);", text)
+    assert found, cell
+    for pin, rise, fall in found:
+        assert float(rise) == pytest.approx(entry(typ, cell, pin, "cell_rise", 0.1, load), abs=5e-5)
+        assert float(fall) == pytest.approx(entry(typ, cell, pin, "cell_fall", 0.1, load), abs=5e-5)
+
+
+# ENERGY AGAINST THE CHARGE OF THE LOAD
+def test_energy_of_nand3_x4_is_the_load_charge_and_a_little_more(typ):
+    # Per cycle the supply delivers C_L VDD^2 to the 0.2 pF load, plus the charge of the cell's own output
+    # capacitance (16 drains and their wires, some tens of fF) and the short-circuit current: at most half again.
+    load, vdd = 0.2, 2.5
+    cycle = entry(typ, "hv_nand3_x4", "A", "rise_power", 0.1, load) + entry(typ, "hv_nand3_x4", "A", "fall_power", 0.1, load)
+    cycle += load * vdd ** 2
+    assert load * vdd ** 2 <= cycle <= 1.5 * load * vdd ** 2
+
+
+# LEAKAGE AGAINST AN OPERATING POINT OF ITS OWN
+def test_leakage_of_nand3_x4_matches_a_dc_run(typ, tmp_path):
+    netlist = EXTRACTED / "hv_nand3_x4.spice"
+    assert netlist.is_file(), "make extract writes build/extracted"
+    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    deck = (CASES / "lib" / "leakage_nand3.sp").read_text().replace("{models}", models).replace("{netlist}", str(netlist))
+    (tmp_path / "run.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(lib.spiceinit())
+    output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    line = next(line for line in output.splitlines() if line.startswith("nabix state"))
+    values = lib.parse_values(line, tmp_path / "run.sp")
+    assert values["y"] < 0.01
+    cell = typ.get_group("cell", "hv_nand3_x4")
+    table = {g["when"].value: g["value"] for g in cell.get_groups("leakage_power")}
+    assert table["A&B&C"] == pytest.approx(-values["i"] * 2.5 * 1e12, rel=0.01)
+
+
+# MAPPING WITH YOSYS AND ABC
+def yosys(script, tmp_path):
+    path = tmp_path / "run.ys"
+    path.write_text(script)
+    return subprocess.run(["yosys", "-q", "-l", str(tmp_path / "yosys.log"), str(path)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def proof(gate):
+    return f"""read_verilog {MAPPING / 'design.v'}
+proc
+rename mapping gold
+design -stash gold
+read_verilog {gate}
+read_verilog cells/hv_inv_x1/hv_inv_x1.v cells/hv_nand3_x4/hv_nand3_x4.v
+hierarchy -check -top mapping
+flatten
+rename mapping gate
+design -copy-from gold -as gold gold
+equiv_make gold gate equiv
+hierarchy -top equiv
+equiv_simple
+equiv_status -assert
+"""
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_yosys_and_abc_read_the_liberty(corner, tmp_path):
+    library = ROOT / "lib" / f"nabix_hv_{corner}.lib"
+    result = yosys(f"read_liberty -lib {library}\nread_verilog {MAPPING / 'design.v'}\nsynth -top mapping\n"
+                   f"abc -liberty {library}\n", tmp_path)
+    log = (tmp_path / "yosys.log").read_text()
+    assert "has 3 cells (2 skipped: 0 seq; 0 tri-state; 2 no func" in log, log[-2000:]
+
+
+def test_hand_mapped_netlist_is_proved_equal(tmp_path):
+    result = yosys(proof(MAPPING / "hand_mapped.v"), tmp_path)
+    assert result.returncode == 0, (tmp_path / "yosys.log").read_text()[-2000:]
+
+
+def test_crossed_netlist_is_refused_by_the_proof(tmp_path):
+    result = yosys(proof(MAPPING / "crossed_mapped.v"), tmp_path)
+    assert result.returncode != 0
+    assert "unproven $equiv cells" in (tmp_path / "yosys.log").read_text()
+
+
+# A listed miss (signoff/pending, plan:test:abc_mapping): ABC reports "Mapping has failed" on a library
+# of one inverter and two three-input NANDs. No tie cell and no two-input cell exists yet, so neither
+# design.v nor two_input.v maps.
+@pytest.mark.xfail(strict=True, reason="ABC finds no mapping onto an inverter and three-input NANDs alone")
+@pytest.mark.parametrize("design, top", [("design.v", "mapping"), ("two_input.v", "two_input")])
+def test_abc_maps_onto_the_hv_cells(design, top, tmp_path):
+    result = yosys(f"read_verilog {MAPPING / design}\nsynth -flatten -top {top}\nabc -liberty {LIBRARY}\n"
+                   f"opt_clean\nwrite_verilog -noattr {tmp_path / 'mapped.v'}\n", tmp_path)
+    assert result.returncode == 0, (tmp_path / "yosys.log").read_text()[-2000:]
+    if top == "mapping":
+        assert yosys(proof(tmp_path / "mapped.v"), tmp_path).returncode == 0

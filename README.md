@@ -41,13 +41,20 @@ built from other sources, and names the cell. Otherwise its first line says that
 every cell of the configuration, and it runs `signoff run signoff/hvlib.toml --only drc,lvs` and
 passes its output and exit code through. nabix finds the project's root from any folder inside it.
 
+`nabix lib [NAME] --corners typ,slow --jobs N` characterises the cells on the netlists of `signoff
+extract`, with N ngspice sessions at once, and writes `build/lib/nabix_hv_CORNER.lib` and the
+Verilog models with their specify delays in `build/verilog/`. `make views` copies both into `lib/`
+and `cells/CELL/`. The characteriser uses ngspice and the kit's models, liberty-parser for the
+Liberty text and numpy for its tables. `doc/library.rst` gives the thresholds, grids and
+definitions.
+
 ## State
 
 The last `signoff run signoff/hvlib.toml` ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef,
-original, logic, rebuilt and faults pass for the five cells, routed passes for the block, and
-liberty, arcs and the locked spec rows whose benches are not written yet (static current of every
-rival, V(NB2) of FC-EPD) stand in `signoff/pending` with the rest of the plan that is not built
-yet. CI prints that list.
+original, logic, liberty, arcs, rebuilt and faults pass for the five cells at both corners, routed
+passes for the block, and the locked spec rows whose benches are not written yet (static current of
+every rival, V(NB2) of FC-EPD) stand in `signoff/pending` with the rest of the plan that is not
+built yet. CI prints that list.
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
