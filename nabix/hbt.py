@@ -33,7 +33,11 @@ def make_npn(devices, out, klayout_path=None):
     if not klayout:
         raise NabixError("klayout is not on PATH; the npn13G2 PCell runs in it")
     values = ",".join(str(n) for n in sorted(set(devices.values())))
-    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path or pcell_path()))
+    # The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and
+    # removes them again, so two runs at once (two fault builds) break each other. Each run gets its own.
+    private = Path(out).parent / "pcell-tmp"
+    private.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path or pcell_path()), TMPDIR=str(private))
     log = Path(out).with_suffix(".log")
     with open(log, "w") as output:
         result = subprocess.run([klayout, "-zz", "-rd", f"nx={values}", "-rd", f"out={out}", "-r", str(SCRIPT)],

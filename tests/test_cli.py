@@ -52,3 +52,21 @@ def test_variant_and_family_names(project):
     assert library.resolve("inv_x1", project) == ["hv_inv_x1"]
     assert library.resolve("nand3", project) == ["hv_nand3_x4", "bc_nand3_fcepd"]
     assert library.resolve("all", project) == ["bc_nand3_fcepd", "hv_fill", "hv_inv_x1", "hv_nand3_x4", "hv_tap"]
+
+
+def test_lib_with_an_unknown_corner_exits_2_and_writes_nothing(project):
+    result = nabix(project, "lib", "hv_inv_x1", "--corners", "typ,fast")
+    assert result.returncode == 2
+    assert "unknown corner fast (known: typ, slow)" in result.stderr
+    assert not (project / "build").exists()
+
+
+def test_lib_without_extracted_netlists_names_the_command(project):
+    result = nabix(project, "lib", "hv_inv_x1", "--corners", "typ")
+    assert result.returncode == 1
+    assert "build/extracted/hv_inv_x1.spice: extracted netlist not found (signoff extract" in result.stderr
+    assert not (project / "build" / "lib" / "nabix_hv_typ.lib").exists()
+
+
+def test_lib_needs_one_job_or_more(project):
+    assert nabix(project, "lib", "--jobs", "0").returncode == 2

@@ -54,3 +54,18 @@ def test_crooked_wire_is_refused(tech):
     wiring = hbt.Wiring(layout, layout.create_cell("t"), tech)
     with pytest.raises(NabixError, match="not straight"):
         wiring.wire(2, (0, 0), (100, 100))
+
+
+def test_each_pcell_run_has_its_own_temporary_folder(monkeypatch, tmp_path):
+    import subprocess
+
+    seen = {}
+
+    def record(command, stdout, stderr, text, env):
+        seen["tmp"] = env["TMPDIR"]
+        return subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setattr(subprocess, "run", record)
+    with pytest.raises(NabixError):
+        hbt.make_npn({"Q1": 2}, tmp_path / "one" / "npn.gds")
+    assert seen["tmp"] == str(tmp_path / "one" / "pcell-tmp")
