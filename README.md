@@ -66,7 +66,8 @@ built yet. CI prints that list.
 
 The mean delay into 0.2 pF at 2.5 V, slowest input, on the extracted netlist (sign-off's stretch
 rows in the CI run below) is 418 ps for hv_nand3_x4 and 315 ps for bc_nand3_fcepd at typ, and
-675 ps and 503 ps at slow.
+675 ps and 503 ps at slow. The Liberty of the same run gives 420 ps and 268 ps at 0.1 ns and
+0.2 pF for input A, the mean of its rise and fall entries.
 
 Areas are sign-off's `CELL.area_um2` figures from `make test` on the commit that adds this table.
 The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the FC-EPD block in
@@ -91,14 +92,16 @@ Sign-off's routed check passes the block's DRC and LVS.
 ## CI time
 
 CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
-wall time of each stage. Measured in a fresh clone with `taskset -c 0,1 bash .ci/run`, on the
-commit that adds the template file of the block flow:
+wall time of each stage. Measured in a fresh clone with `taskset -c 0,1 bash .ci/run`, on commit
+21b5800:
 
 | stage | wall time (s) | budget on 2 cores (s) |
 |---|---|---|
-| setup (venv, pip) | 53 | 180 |
-| pytest, 119 tests | 97 | 180 |
-| gen, 5 cells | 21 | 120 |
-| block (OpenROAD and stream) | 3 | 300 |
-| signoff run, with routed and 4 faults | 225 | 1200 |
-| whole of .ci/run | 399 | 3600 |
+| setup (venv, pip) | 63 | 180 |
+| gen, 5 cells | 18 | 120 |
+| extract, 5 cells | 9 | 120 |
+| lib, 2 corners, 364 transient runs and 36 operating points in 12 ngspice sessions, 2 at once | 154 | 900 |
+| pytest, 166 tests and 2 listed misses | 124 | 180 |
+| block (OpenROAD and stream) | 5 | 300 |
+| signoff run, with routed and 5 faults | 369 | 1200 |
+| whole of .ci/run | 742 | 3600 |
