@@ -3,13 +3,12 @@ import math
 import os
 import re
 import subprocess
-import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import NabixError, UsageError, text_of, verilog
+from . import NabixError, UsageError, library, text_of, verilog
 from .techfile import pdk_root
 
 BUILD = Path("build")
@@ -176,14 +175,19 @@ def ramp_ns(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
+def timeline(point):
+    """Start of the input's rising edge, of its falling edge, and the end of the run, in ns."""
+    t1 = LEAD_NS
+    t2 = t1 + ramp_ns(point.slew) + point.window
+    return t1, t2, t2 + ramp_ns(point.slew) + point.window
+
+
 def point_lines(cell, corner, point, index):
     """Control lines of one transient: the pin rises then falls, and both output edges are measured."""
     vdd = corner.vdd
     pin, out = point.pin.lower(), cell.output.lower()
     ramp = ramp_ns(point.slew)
-    t1 = LEAD_NS
-    t2 = t1 + ramp + point.window
-    end = t2 + ramp + point.window
+    t1, t2, end = timeline(point)
     first = "rise" if point.sense == "positive_unate" else "fall"
     second = "fall" if first == "rise" else "rise"
     lines = [f"alterparam ramp={ramp:.6g}n", f"alterparam cl={point.load:.6g}p", f"alterparam t1={t1:.6g}n",
@@ -300,9 +304,8 @@ def estimate_window(cell, corner, netlist, folder, log):
     path = folder / "estimate.sp"
     worst = 0.0
     for point, values in zip(points, read_points(lines, len(points), path)):
-        t1 = LEAD_NS * 1e-9
-        t2 = t1 + (ramp_ns(point.slew) + point.window) * 1e-9
-        worst = max(worst, values["sa"] - t1, values["sb"] - t2)
+        t1, t2, _ = timeline(point)
+        worst = max(worst, values["sa"] - t1 * 1e-9, values["sb"] - t2 * 1e-9)
     window = 1.5 * worst * 1e9 + 1.0
     log(f"{cell.name} {corner.name}: window {window:.1f} ns per edge")
     return window
@@ -370,9 +373,8 @@ def characterise(cell, corner, netlist, folder, log):
     vdd = corner.vdd
     for point, got in zip(points, values):
         first, second = edges(point)
-        ramp = ramp_ns(point.slew) * 1e-9
-        spans = {"a": (LEAD_NS * 1e-9, LEAD_NS * 1e-9 + ramp + point.window * 1e-9)}
-        spans["b"] = (spans["a"][1], spans["a"][1] + ramp + point.window * 1e-9)
+        t1, t2, end = (value * 1e-9 for value in timeline(point))
+        spans = {"a": (t1, t2), "b": (t2, end)}
         arc = result["arcs"].setdefault(point.pin, {"sense": point.sense, "entries": {}})
         for label, edge, pin_level in (("a", first, 1), ("b", second, 0)):
             rail = vdd if edge == "rise" else 0.0
@@ -406,6 +408,8 @@ def characterise_all(names, corner_names, root=".", build=None, jobs=1, log=prin
     root = Path(root)
     build = Path(build) if build else root / BUILD
     known = corners(root)
+    if not corner_names:
+        raise UsageError("no corner given")
     unknown = [c for c in corner_names if c not in known]
     if unknown:
         raise UsageError(f"unknown corner {unknown[0]} (known: {', '.join(known)})")
@@ -464,11 +468,16 @@ def build_views(names, corner_names, root=".", build=None, jobs=1, log=print):
     root = Path(root)
     build = Path(build) if build else root / BUILD
     results = characterise_all(names, corner_names, root, build, jobs, log)
+    # a library of fewer than every cell lands apart, so that make views can never commit it as the library
+    folder = build / "lib"
+    if sorted(names) != library.cells(root):
+        folder = folder / "part"
+        log(f"nabix lib: not every cell, so the Liberty goes to {folder}")
     written = []
     for corner_name, per_corner in results.items():
         corner = per_corner[0]["corner"]
         source = f"the extracted netlists at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)"
-        path = build / "lib" / f"{library_name(corner_name)}.lib"
+        path = folder / f"{library_name(corner_name)}.lib"
         text = libwriter.library(library_name(corner_name), corner, per_corner, source)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

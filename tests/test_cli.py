@@ -70,3 +70,18 @@ def test_lib_without_extracted_netlists_names_the_command(project):
 
 def test_lib_needs_one_job_or_more(project):
     assert nabix(project, "lib", "--jobs", "0").returncode == 2
+
+
+def test_lib_with_no_corner_exits_2(project):
+    result = nabix(project, "lib", "hv_tap", "--corners", ",")
+    assert result.returncode == 2
+    assert "no corner given" in result.stderr
+
+
+def test_library_of_some_cells_lands_apart(project):
+    (project / "build" / "lef").mkdir(parents=True)
+    (project / "build" / "lef" / "hv_tap.lef").write_text("MACRO hv_tap\n  SIZE 1.440 BY 5.040 ;\nEND hv_tap\n")
+    result = nabix(project, "lib", "hv_tap", "--corners", "typ")
+    assert result.returncode == 0, result.stderr
+    assert (project / "build" / "lib" / "part" / "nabix_hv_typ.lib").is_file()
+    assert not (project / "build" / "lib" / "nabix_hv_typ.lib").exists()

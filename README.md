@@ -44,7 +44,8 @@ passes its output and exit code through. nabix finds the project's root from any
 `nabix lib [NAME] --corners typ,slow --jobs N` characterises the cells on the netlists of `signoff
 extract`, with N ngspice sessions at once, and writes `build/lib/nabix_hv_CORNER.lib` and the
 Verilog models with their specify delays in `build/verilog/`. `make views` copies both into `lib/`
-and `cells/CELL/`. The characteriser uses ngspice and the kit's models, liberty-parser for the
+and `cells/CELL/`. A run of fewer than every cell writes its Liberty to `build/lib/part/` instead, so
+that `make views` never commits a partial library. The characteriser uses ngspice and the kit's models, liberty-parser for the
 Liberty text and numpy for its tables. `doc/library.rst` gives the thresholds, grids and
 definitions.
 
