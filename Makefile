@@ -12,8 +12,8 @@ CELLS := $(notdir $(wildcard cells/*))
 # STAGE TIMER: prints the wall time of a recipe line and keeps its exit code
 timed = start=$$(date +%s); $(2); rc=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s$(3)"; exit $$rc
 
-.PHONY: all study test venv gen cell views placements extract lib block signoff pytest pending clean check-lef check-gen \
-	check-lib
+.PHONY: all study test venv gen cell views placements extract lib sweep block signoff pytest pending clean check-lef \
+	check-gen check-lib check-sweep check-ratings
 
 all: study
 
@@ -81,7 +81,11 @@ test: pytest
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 
-study: extract
+# the whole sweep of the study, both corners twice; progress lines go to build/sweep.log
+sweep: build/extract.done
+	@$(call timed,sweep,$(NABIX) sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ$(comma)slow --repeat 2> build/sweep.log || { tail -20 build/sweep.log; false; })
+
+study: sweep
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 
@@ -99,3 +103,9 @@ check-gen: venv
 
 check-lib: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_libwriter.py
+
+check-sweep: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_toggle.py
+
+check-ratings: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_ratings.py

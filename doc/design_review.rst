@@ -60,28 +60,39 @@ Findings of the first review
      - high
      - Q2 against V(Y) with Y high, Q1 against VDD - V(Y) with Y low; 1 / (2 max(t_rise,
        t_fall))
-     - later: with ``nabix sweep``
+     - covered: ``test_estimate_takes_the_slower_edge_in_either_order`` (tests/test_toggle.py),
+       and at one point on the extracted FC-EPD netlist ``test_toggle_rate_against_single_edge_settling``
+       and ``test_peak_vce_of_q2_is_y_high_and_of_q1_is_vdd_less_y_low`` (tests/test_sweep_point.py)
    * - D7
      - every BiCMOS point is past vce_max and BVEBO, and Ic can pass the model's range
      - high
      - every rating listed at every point, never hidden
-     - later: with ``nabix sweep`` and the rating reader
+     - covered: each HBT figure stands beside its ratings in ``build/sweep/CELL/CORNER.csv``
+       (``test_each_hbt_figure_stands_beside_its_ratings``), the summary names every run past a
+       rating (``test_out_of_rating_names_every_run_that_passes``, tests/test_sweepout.py), and the
+       rating reader's tests read a fixture copy of the card (tests/test_ratings.py)
    * - D8
      - a toggle search can report its upper bound, measure the stimulus, or read a failed run
        as a slow one
      - high
      - both bounds first, upper bound below 1/(2.5 t_r), any simulator error is an error
-     - later: with ``nabix sweep``
+     - covered: tests/test_toggle.py, a case just past each bound and
+       ``test_run_that_fails_to_converge_is_an_error``, which the planted fault
+       ``toggle_search_hides_failed_runs`` makes fail
    * - D9
      - toggle searches at every point take hours
      - medium
      - toggle rate at three stated supplies only, 6 to 8 bisection steps
-     - later: with ``nabix sweep``
+     - covered: two bounds, a bracket of two runs around the single-edge estimate and six
+       bisection steps per search (``test_bracket_starts_from_the_estimate``); ``make study``
+       prints each session's runs and wall time
    * - D10
      - one long ngspice session runs out of memory
      - medium
      - one session per corner, only measured nodes saved, plots destroyed
-     - later: with ``nabix sweep``
+     - covered: ``test_memory_stays_flat_over_200_points`` (tests/test_sweep_point.py), and the
+       summary of ``nabix sweep`` gives each session's peak memory and its memory after the first
+       and the last run
    * - D11
      - ``at`` lists and whole-library fault builds multiply sign-off time
      - medium
@@ -126,7 +137,8 @@ stands in the pending row of that part.
        operating point or from the first nanoseconds.
      - own levels are those reached a fixed time after each edge (10 ns at 0.2 pF), the same
        for every rival, and are printed beside the figure
-     - not built yet (``plan:command:sweep``)
+     - built: ``nabix sweep`` reads the own levels from the delay point of the slowest input at
+       0.2 pF and prints them beside the toggle rate at own swing in ``reports/sweep.md``
 
 Findings on lib, sweep, the spec rows and the other rivals
 ----------------------------------------------------------
@@ -149,16 +161,19 @@ Findings on lib, sweep, the spec rows and the other rivals
        rails, else at own swing); the own-swing band is 10% of that swing; one 20 um gate-width
        budget holds for the differing devices of every rival; the sizing table records the mean
        50% delay too
-     - later: with ``nabix sweep`` (``plan:command:sweep``) and the sizing tables of
-       ``bc_nand3_conv`` and ``bc_nand3_qc`` (``plan:cell:*``)
+     - partly: ``test_small_swing_gains_nothing_from_its_own_band`` (tests/test_waveform.py)
+       judges one slow waveform on a small swing, which passes a band of 10% of VDD and misses
+       the band of 10% of its own swing; the sizing tables of ``bc_nand3_conv`` and
+       ``bc_nand3_qc`` wait for those cells (``plan:cell:*``)
    * - E2
      - Q2's state taken 2 ns after Y falls through 0.1 VDD needs a crossing that conv and QC never
        make, and the missing measure stops the sweep
      - high
      - the sweep takes Q2's state 2 ns after Y falls through 50% of VDD and reports a fall that
        never crosses; FC-EPD's spec row keeps 0.1 VDD, which FC-EPD reaches
-     - later: the sweep test with a fall that never crosses (``plan:command:sweep``); the row
-       ``nand3_fcepd_q2_off_fall`` waits for its bench
+     - partly: ``test_fall_that_never_crosses_50_percent_is_reported_not_an_error``
+       (tests/test_waveform.py) and ``test_output_that_never_crosses_50_percent_is_no_transition``;
+       the row ``nand3_fcepd_q2_off_fall`` waits for its bench
    * - E3
      - if gen refused a placement that no longer fits a patched ``layout.sp``, the MN3 and FBI1
        faults would leave no layout and could look caught
@@ -175,7 +190,10 @@ Findings on lib, sweep, the spec rows and the other rivals
      - medium
      - the sweep's one-point mode also runs as a sign-off bench on ``$SIGNOFF_NETLIST``, and a
        fault entry with the MN3 patch fails its row
-     - later: with ``nabix sweep`` (``plan:command:sweep``, ``plan:fault:fcepd_mn3_on_spec``)
+     - partly: bench ``nand3_fcepd_point`` runs ``nabix sweep --point`` in sign-off on
+       ``$SIGNOFF_NETLIST``, and the row ``nand3_fcepd_q2_after_fall`` holds its saturation
+       report; the fault entry with the MN3 patch waits until NB2 is labelled in the top cell
+       (``plan:fault:fcepd_mn3_on_spec``)
    * - E5
      - specify delays that ``nabix lib`` writes into ``cells/CELL/CELL.v`` in CI's work tree are
        never compared with the committed models, so a stale model passes

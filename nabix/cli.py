@@ -25,6 +25,15 @@ def build_parser():
     lib.add_argument("--corners", default="typ,slow", help="locked corners, with commas between them")
     lib.add_argument("--jobs", type=int, default=1, help="ngspice sessions at once")
 
+    sweep = commands.add_parser("sweep", help="delay, toggle rate, supply current and HBT stress of the rivals")
+    sweep.add_argument("name", help="the family (nand3) or one of its variants")
+    sweep.add_argument("--load", default="0.2p", help="load of the supply sweep and the toggle rate (SPICE suffix)")
+    sweep.add_argument("--vdd", help="supply range LOW:HIGH by 0.1 V (default 2.0:3.3), or one supply with --point")
+    sweep.add_argument("--corners", default="typ,slow", help="locked corners, with commas between them")
+    sweep.add_argument("--repeat", action="store_true", help="rerun every corner in fresh sessions and compare")
+    sweep.add_argument("--point", action="store_true",
+                       help="one delay point per input, printed as figures (the sign-off bench)")
+
     check = commands.add_parser("check", help="the kit's DRC and LVS by signoff, passed through")
     check.add_argument("name", help="a cell, a variant, a family (nand3) or all")
     check.add_argument("--config", default="signoff/hvlib.toml", help="signoff configuration")
@@ -89,6 +98,62 @@ def run_lib(args, log):
     return 0
 
 
+def run_sweep(args, log):
+    from . import sweep, sweepout
+
+    load = sweep.spice_number(args.load)
+    if load <= 0:
+        raise UsageError(f"--load {args.load}: must be above 0")
+    load_pf = load * 1e12
+    names = [c for c in args.corners.split(",") if c]
+    if args.point:
+        return run_point(args, names, load_pf, log)
+    supplies = sweep.supply_range(args.vdd or "2.0:3.3")
+    duts, chosen, missing, rounds = sweep.sweep(args.name, names, supplies, load_pf, args.repeat, log=log)
+    command = " ".join(["nabix sweep", args.name, "--load", args.load, "--vdd", args.vdd or "2.0:3.3", "--corners",
+                        args.corners] + (["--repeat"] if args.repeat else []))
+    whole = args.name == "nand3" and sorted(names) == sorted(sweep.corners()) and len(supplies) > 1
+    target = Path("reports") / "sweep.md" if whole else Path("build") / "sweep" / "summary.md"
+    for path in sweepout.write(command, ".", duts, missing, chosen, rounds, supplies, load_pf, target):
+        log(f"nabix sweep: {path}")
+    for per_round in rounds:
+        for session in per_round["_sessions"]:
+            print(f"nabix sweep: {session['corner']}: {session['runs']} ngspice runs in {session['seconds']:.0f} s, "
+                  f"peak memory {session['peak_kb'] / 1024:.0f} MB (first point {session['first_kb'] / 1024:.0f} MB, "
+                  f"last {session['last_kb'] / 1024:.0f} MB)")
+    return 0
+
+
+def run_point(args, names, load_pf, log):
+    from . import library, sweep
+
+    cells = library.resolve(args.name)
+    if len(cells) != 1:
+        raise UsageError(f"--point takes one variant, not {args.name}")
+    signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
+    known = sweep.corners()
+    if signoff:
+        corner = known.get(os.environ.get("SIGNOFF_CORNER", ""))
+    else:
+        if len(names) != 1 or names[0] not in known:
+            raise UsageError(f"--point takes one corner of {', '.join(known)}, not {args.corners}")
+        corner = known[names[0]]
+    if args.vdd:
+        vdd = sweep.spice_number(args.vdd)
+    elif signoff:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        vdd = corner.vdd
+    figures = sweep.point(cells[0], corner, vdd, load_pf, log=log)
+    # a figure with no transition is left out, so that a row bound to it fails as missing
+    for name, value in figures.items():
+        if value is None:
+            log(f"nabix sweep: {name}: no transition")
+        else:
+            print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
 def listed_cells(config):
     """Every cell that a signoff configuration lists, in [library] and in [[cell]]."""
     try:
@@ -139,7 +204,7 @@ def main(argv=None):
             if hasattr(args, key):
                 setattr(args, key, given_path(getattr(args, key), start, root))
         os.chdir(root)
-        return {"gen": run_gen, "lib": run_lib, "check": run_check}[args.command](args, log)
+        return {"gen": run_gen, "lib": run_lib, "sweep": run_sweep, "check": run_check}[args.command](args, log)
     except NabixError as err:
         print(f"nabix: {err}", file=sys.stderr)
         return err.exit_code

@@ -26,9 +26,11 @@ def project(tmp_path):
     return tmp_path
 
 
-def nabix(cwd, *args, path=None):
-    """The command line, as a user in folder CWD runs it; PATH replaces the search path."""
-    env = dict(os.environ)
+def nabix(cwd, *args, path=None, env=None):
+    """The command line, as a user in folder CWD runs it; PATH replaces the search path, ENV sets (None: unsets)."""
+    changes = env or {}
+    env = {key: value for key, value in os.environ.items() if changes.get(key, "") is not None}
+    env.update({key: value for key, value in changes.items() if value is not None})
     if path is not None:
         env["PATH"] = path
     return subprocess.run([sys.executable, "-m", "nabix", *args], cwd=cwd, capture_output=True, text=True, env=env)

@@ -1,0 +1,132 @@
+Sweep
+=====
+
+``nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow`` measures every drawn rival of the
+NAND3 family on the netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``). Each
+corner has one ngspice session, single-threaded in its own run folder, which runs every rival in
+turn, and the corners run in parallel. nabix drives the session through a pipe, so that the toggle
+search can choose each frequency from the last result. Each run saves only the nodes it needs,
+writes them to a raw file that nabix reads, and destroys its plot, so memory stays flat over the
+points. The session's peak memory and its memory after the first and the last run are printed.
+
+=====  =======  =====  ============================================
+corner process  temp   resistors, capacitors, HBTs
+=====  =======  =====  ============================================
+typ    tt       25 C   typical (``res_typ``, ``cap_typ``, ``hbt_typ``)
+slow   ss       125 C  worst case (``res_wcs``, ``cap_wcs``, ``hbt_wcs``)
+=====  =======  =====  ============================================
+
+The corners come from the locked specification, as for ``nabix lib``. The sweep sets its own supply
+at each point, so the corner's own VDD is not used.
+
+Every run uses Gear integration with ``reltol=1e-4``, because the trapezoidal rule rings on the HBT
+currents over long holds and a looser tolerance stopped ngspice with "timestep too small" on Q1 at
+slow after a long hold.
+
+Delay
+-----
+
+One input switches through a straight ramp of 100 ps from 10% to 90% (125 ps rail to rail) while the
+other two stay at VDD. It falls, rises and falls again, and each edge has a window of 15 ns, or
+60 ns per pF of load where that is longer. tpHL is taken on the rising input and tpLH on the second
+falling input, so that neither edge starts from the operating point. Delays run from 50% of VDD at
+the input to 50% at the output. An output that never crosses 50% is reported as no transition.
+
+Delay is swept against load (0.05, 0.1, 0.2, 0.5 and 1.0 pF at 2.5 V) and against supply (2.0 to
+3.3 V by 0.1 V at the given load), for each of A, B and C. The slowest input by mean delay is the
+rival's figure, and all three stand in the CSV.
+
+Toggle rate
+-----------
+
+The toggle rate is the highest input frequency at which Y settles within 10% of VDD of each rail in
+every judged cycle. Y is read at the end of each half period, where the next input edge starts.
+It is found on the slowest input at 0.2 pF and at 2.0, 2.5 and 3.3 V. A run has 2 unjudged and 4
+judged cycles with a 50% duty input, and its largest time step is 0.0237 of the period, a step that
+never divides the period, because a step that lands on a PULSE corner stopped ngspice at an edge.
+
+Both bounds run first: 10 MHz and 3 GHz, which is below 1 / (2.5 x 125 ps). A rival that misses at
+10 MHz has no toggle rate, and the reason is printed. One that settles at 3 GHz is reported as
+greater than 3 GHz. Between them, the search tries half and twice the single-edge estimate
+1 / (2 max(t_rise, t_fall)), where each time runs from the input's 50% crossing until Y stays
+within the band, and six bisection steps follow on a logarithmic scale. Any ngspice error ends the
+sweep with a non-zero exit, and is never read as a frequency that missed.
+
+The toggle rate at own swing uses the rival's own levels in place of the rails: the levels that Y
+reaches 10 ns after each edge of the slowest input at 0.2 pF, the same rule for every rival. Y must
+settle within 10% of that own swing, never within 10% of VDD, so a rival with a small swing gains
+nothing. The levels are printed beside the figure. An operating point is never used for them,
+because Y of the conventional and QC rivals creeps towards its static level for microseconds.
+
+A rival reports the rail-to-rail toggle rate where Y reaches both rails, otherwise the toggle rate
+at own swing, and the rivals are ranked by that figure at each corner and toggle supply. A rate
+given as greater than the upper bound ranks above every rate found, a rival without a rate ranks
+last, and equal rates share a rank. ``--repeat`` runs every corner again in fresh sessions, and the
+summary states whether the ranking and every toggle figure held, and where the corners rank the
+rivals differently.
+
+Supply current
+--------------
+
+The mean VDD current is taken over the 4 judged cycles of the slowest input toggling at 50 MHz,
+2.5 V and the given load. The static current of each of the 8 input states comes from a transient
+that steps through them, after a 1 us lead in state 111, holding each for 2 us and averaging the
+current over the last 100 ns. An operating point is not used, because Y and F of FC-EPD form a latch
+(FBI1 and FBI2), and with a strong FBI2 a DC solve can land on its unstable balance point while the
+cell holds Y at 0 V. The static current is found at each toggle supply.
+
+HBT stress
+----------
+
+Every run records, for every npn13G2, the peak Vce, forward Vbe, reverse Vbe (emitter above base),
+Vcb and collector current, and sets each beside its ratings:
+
+=============  ============  ====================================================================
+figure         rating        source
+=============  ============  ====================================================================
+Vce            vce_max       npn13G2 model card in ``sg13g2_hbt_mod.lib``, read at run time
+Vce            BVCEO 1.4 V   SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2), minimum
+forward Vbe    vbe_max       npn13G2 model card
+reverse Vbe    BVEBO 1.0 V   SG13G2 Process Specification, Rev. 1.2, section 3.1, minimum
+Vcb            vbc_max       npn13G2 model card
+Vcb            BVCBO 3.8 V   SG13G2 Process Specification, Rev. 1.2, section 3.1, minimum
+Ic             3 mA x Nx     the card's valid range (``ic: <(0.003*Nx) A``), outside the model above
+=============  ============  ====================================================================
+
+The card of the kit on this machine gives vce_max 1.6 V, vbe_max 1.6 V and vbc_max 5.1 V. Q1 holds
+Vce near VDD whenever Y is low, and Q2 whenever Y is high, so every BiCMOS run from 2.0 V up is past
+vce_max and BVCEO. The CSV lists the ratings that each run passes, and the summary gives, for each
+HBT and rating, how many runs pass it, the worst value and every run by name. Nothing is left out.
+
+Q1 and Q2 are named by place: Q1 has its collector on VDD and its emitter on Y, Q2 its collector on
+Y and its emitter on VSS.
+
+Q2 after a fall
+---------------
+
+For every falling edge of Y, the sweep reads V(NB2) and V(Y) 2 ns after Y falls through 50% of VDD,
+a crossing that every rival makes, and calls Q2 saturated when its base is above its collector and
+above 0.5 V. A fall that never crosses 50% is reported as such.
+
+The one-point mode, ``nabix sweep bc_nand3_fcepd --point --load 0.2p --vdd 2.5``, runs the delay
+point of each input and prints the figures as ``name = value``: the slowest input's delays, Q2's
+state (``q2_saturated``, ``q2_nb2_mv``, ``q2_y_mv``, ``q2_no_fall``), each HBT's peaks and the count
+of ratings passed. Sign-off runs it as bench ``nand3_fcepd_point`` on ``$SIGNOFF_NETLIST`` with
+``$SIGNOFF_HEADER``, so that a fault can run it on a faulted layout, and the row
+``nand3_fcepd_q2_after_fall`` holds ``q2_saturated`` at 0.
+
+Outputs
+-------
+
+===================================  ========================================================
+file                                 holds
+===================================  ========================================================
+build/sweep/CELL/CORNER.csv          every run of the first round, with each HBT figure beside its ratings
+build/sweep/plots/CORNER.png         delay against load and supply, toggle rate, static current
+reports/sweep.md                     the summary, with the command and the commit that made it
+build/sweep/run/roundN/CORNER/       each session's circuits and log
+===================================  ========================================================
+
+A sweep of fewer rivals, corners or supplies writes its summary to ``build/sweep/summary.md``
+instead, so that it never replaces the committed one. ``make study`` runs the whole sweep with
+``--repeat`` and prints its wall time, the ngspice runs and each session's peak memory.

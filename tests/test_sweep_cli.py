@@ -1,0 +1,59 @@
+import os
+import shutil
+
+import pytest
+
+from conftest import ROOT, nabix
+
+
+@pytest.fixture
+def extracted(project):
+    """A project copy with the extracted netlists of the drawn rivals."""
+    (project / "build" / "extracted").mkdir(parents=True)
+    for cell in ("hv_nand3_x4", "bc_nand3_fcepd"):
+        shutil.copy(ROOT / "build" / "extracted" / f"{cell}.spice", project / "build" / "extracted")
+    return project
+
+
+def written(project):
+    return [p for p in ("build/sweep", "reports") if (project / p).exists()]
+
+
+@pytest.mark.parametrize("args, message", [
+    (["nand4"], "unknown cell or variant: nand4"),
+    (["hv_inv_x1"], "no rival of the nand3 family"),
+    (["nand3", "--corners", "typ,fast"], "unknown corner fast"),
+    (["nand3", "--load", "0.2x"], "unknown SPICE suffix 'x'"),
+    (["nand3", "--load=-0.2p"], "must be above 0"),
+    (["nand3", "--load", "0p"], "must be above 0"),
+    (["nand3", "--vdd", "3.3:2.0"], "must rise from a positive supply"),
+    (["nand3", "--vdd", "2.0:3.25"], "0.1 V apart"),
+    (["bc_nand3_fcepd", "--point", "--corners", "typ,slow"], "--point takes one corner"),
+])
+def test_bad_input_exits_2_and_writes_nothing(extracted, args, message):
+    done = nabix(extracted, "sweep", *args)
+    assert done.returncode == 2, done.stderr
+    assert message in done.stderr
+    assert written(extracted) == []
+
+
+def test_missing_extracted_netlist_names_the_command_that_makes_it(project):
+    done = nabix(project, "sweep", "nand3")
+    assert done.returncode == 2
+    assert "extracted netlist not found; signoff extract signoff/hvlib.toml hv_nand3_x4 writes it" in done.stderr
+    assert written(project) == []
+
+
+def test_missing_model_card_names_the_kit(extracted, tmp_path):
+    empty = tmp_path / "nokit"
+    empty.mkdir()
+    done = nabix(extracted, "sweep", "nand3", env={"PDK_ROOT": str(empty)})
+    assert done.returncode == 2
+    assert "sg13g2_hbt_mod.lib: the kit's HBT model file is not found" in done.stderr
+    assert written(extracted) == []
+
+
+def test_pdk_root_unset_is_a_usage_error(extracted):
+    done = nabix(extracted, "sweep", "nand3", env={"PDK_ROOT": None})
+    assert done.returncode == 2 and "PDK_ROOT is not set" in done.stderr
+    assert os.environ.get("PDK_ROOT")

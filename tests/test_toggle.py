@@ -1,0 +1,75 @@
+import pytest
+
+from nabix import NabixError
+from nabix.sweep import LOWER_HZ, UPPER_HZ, estimate, search
+
+
+def oracle(limit, asked=None):
+    """A cell that settles at every frequency up to LIMIT."""
+    def passes(frequency):
+        if asked is not None:
+            asked.append(frequency)
+        return (frequency <= limit, "" if frequency <= limit else f"misses at {frequency:g}")
+    return passes
+
+
+# BOUNDS
+def test_rate_just_past_the_upper_bound_is_greater_than_it():
+    result = search(oracle(UPPER_HZ * 1.01), LOWER_HZ, UPPER_HZ)
+    assert result.greater and result.rate_hz == UPPER_HZ and result.runs == 2
+
+
+def test_rate_just_below_the_upper_bound_is_found():
+    limit = UPPER_HZ * 0.99
+    result = search(oracle(limit), LOWER_HZ, UPPER_HZ, estimate=UPPER_HZ * 0.9)
+    assert not result.greater
+    assert result.rate_hz <= limit < result.ceiling_hz <= UPPER_HZ
+
+
+def test_rate_just_above_the_lower_bound_is_found():
+    limit = LOWER_HZ * 1.01
+    result = search(oracle(limit), LOWER_HZ, UPPER_HZ, estimate=LOWER_HZ * 1.5)
+    assert LOWER_HZ <= result.rate_hz <= limit < result.ceiling_hz
+
+
+def test_rate_just_below_the_lower_bound_is_none_with_a_reason():
+    result = search(oracle(LOWER_HZ * 0.99), LOWER_HZ, UPPER_HZ)
+    assert result.rate_hz is None and result.runs == 1
+    assert "lower bound 10 MHz" in result.reason and "misses at" in result.reason
+
+
+# BRACKET AND BISECTION
+def test_bracket_starts_from_the_estimate():
+    asked = []
+    result = search(oracle(123e6, asked), LOWER_HZ, UPPER_HZ, estimate=130e6)
+    assert asked[:4] == [LOWER_HZ, UPPER_HZ, 65e6, 260e6]
+    assert result.runs == 10 and len(asked) == 10
+    assert result.rate_hz <= 123e6 < result.ceiling_hz
+    assert result.ceiling_hz / result.rate_hz < 1.03
+
+
+@pytest.mark.parametrize("guess", [12e6, 2e9])
+def test_estimate_far_off_still_brackets_the_rate(guess):
+    result = search(oracle(123e6), LOWER_HZ, UPPER_HZ, estimate=guess)
+    assert result.rate_hz <= 123e6 < result.ceiling_hz
+
+
+# A FAILED RUN
+def test_run_that_fails_to_converge_is_an_error():
+    def passes(frequency):
+        if frequency > 1e8:
+            raise NabixError("toggle of C at 2.5 V: ngspice failed (timestep too small)")
+        return True, ""
+
+    with pytest.raises(NabixError, match="timestep too small"):
+        search(passes, LOWER_HZ, UPPER_HZ, estimate=130e6)
+
+
+# SINGLE-EDGE ESTIMATE
+def test_estimate_takes_the_slower_edge_in_either_order():
+    assert estimate(1.0, 3.0) == pytest.approx(1e9 / 6.0)
+    assert estimate(3.0, 1.0) == pytest.approx(1e9 / 6.0)
+
+
+def test_estimate_without_a_settled_edge_is_none():
+    assert estimate(None, 1.0) is None and estimate(1.0, None) is None

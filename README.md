@@ -10,7 +10,7 @@ library, `hv_*`, with its own template, site (`HvSite`) and views.
 On a machine with the tools below, these two commands do all the set-up (a Python environment in
 `build/venv`) and the work:
 
-    make study    # build every cell, extract it, and run sign-off
+    make study    # build every cell, extract it, sweep the NAND3 rivals, and run sign-off
     make test     # what CI runs: pytest, a rebuild of every cell from source, and sign-off
 
 The machine must provide:
@@ -48,6 +48,16 @@ and `cells/CELL/`. A run of fewer than every cell writes its Liberty to `build/l
 that `make views` never commits a partial library. The characteriser uses ngspice and the kit's models, liberty-parser for the
 Liberty text and numpy for its tables. `doc/library.rst` gives the thresholds, grids and
 definitions.
+
+`nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` measures the drawn NAND3
+rivals on the extracted netlists: delay against load and supply, the toggle rate rail to rail and at
+own swing, supply and static current, the peak stress of every HBT beside the ratings of the kit's
+model card and process specification, and Q2's state after each fall. It writes
+`build/sweep/CELL/CORNER.csv`, a plot page per corner in `build/sweep/plots/` and the summary
+`reports/sweep.md` with the ranking by toggle rate and its rerun. `--point` runs one delay point per
+input and prints the figures, as sign-off's bench `nand3_fcepd_point` does. Bad input (an unknown
+variant, corner or SPICE suffix, a falling `--vdd` range, a missing netlist or model card) ends with
+exit 2 and writes nothing. `doc/sweep.rst` gives the definitions; matplotlib draws the plots.
 
 ## State
 
