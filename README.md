@@ -80,6 +80,13 @@ rows in the CI run below) is 418 ps for hv_nand3_x4 and 315 ps for bc_nand3_fcep
 675 ps and 503 ps at slow. The Liberty of the same run gives 420 ps and 268 ps at 0.1 ns and
 0.2 pF for input A, the mean of its rise and fall entries.
 
+`make sweep` on commit 98d1878 (under `taskset -c 2,3`, 620 s for both corners twice, 224 ngspice runs
+per corner and round, peak memory 32 MB per session) wrote `reports/sweep.md`. At typ, 2.5 V and
+0.2 pF, hv_nand3_x4 toggles rail to rail up to 476.9 MHz and bc_nand3_fcepd up to 126.9 MHz, because
+FBI2 alone finishes FC-EPD's rise from VDD - Vbe to the rail. The ranking held in the rerun and at
+both corners. Every FC-EPD run is past vce_max and BVCEO, and Q2 is never saturated 2 ns after a
+fall.
+
 Areas are sign-off's `CELL.area_um2` figures from `make test` on the commit that adds this table.
 The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the FC-EPD block in
 `doc/bc_nand3_fcepd.rst` and the review findings in `doc/design_review.rst`.
@@ -104,15 +111,17 @@ Sign-off's routed check passes the block's DRC and LVS.
 
 CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
 wall time of each stage. Measured in a fresh clone with `taskset -c 0,1 bash .ci/run`, on commit
-21b5800:
+98d1878:
 
 | stage | wall time (s) | budget on 2 cores (s) |
 |---|---|---|
-| setup (venv, pip) | 63 | 180 |
-| gen, 5 cells | 18 | 120 |
-| extract, 5 cells | 9 | 120 |
-| lib, 2 corners, 364 transient runs and 36 operating points in 12 ngspice sessions, 2 at once | 154 | 900 |
-| pytest, 166 tests and 2 listed misses | 124 | 180 |
+| setup (venv, pip) | 83 | 180 |
+| gen, 5 cells | 25 | 120 |
+| extract, 5 cells | 11 | 120 |
+| lib, 2 corners, 364 transient runs and 36 operating points in 12 ngspice sessions, 2 at once | 145 | 900 |
+| pytest, 256 tests and 2 listed misses, with one sweep point per corner | 166 | 300 |
 | block (OpenROAD and stream) | 5 | 300 |
-| signoff run, with routed and 5 faults | 369 | 1200 |
-| whole of .ci/run | 742 | 3600 |
+| signoff run, with routed and 7 faults | 354 | 1200 |
+| whole of .ci/run | 789 | 3600 |
+
+The whole sweep runs in `make study` only (`make sweep`, 620 s on 2 cores, budget 900 s).
