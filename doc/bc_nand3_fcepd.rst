@@ -26,11 +26,11 @@ MP1A..MP1C   sg13_hv_pmos        3 um, ng = 2 each      VDD to X, gates A, B, C
 MN1A..MN1C   sg13_hv_nmos        3 um, ng = 2 each      series stack X to VSS, gates A, B, C
 Q1           npn13G2             Nx = 2                 C = VDD, B = X, E = Y
 Q2           npn13G2             Nx = 4                 C = Y, B = NB2, E = VSS
-MP3, MP2     sg13_hv_pmos        4.5 um, ng = 3 each    VDD to N3 (gate X), N3 to NB2 (gate F)
+MP3, MP2     sg13_hv_pmos        1.5 um each            VDD to N3 (gate X), N3 to NB2 (gate F)
 MN3          sg13_hv_nmos        1.04 um                NB2 to VSS, gate F
 MN2          sg13_hv_nmos        0.52 um                NB2 to VSS, gate X
-FBI1         sg13_hv_pmos/nmos   1.04 um / 0.52 um      Y to F
-FBI2         sg13_hv_pmos/nmos   0.52 um / 0.31 um      F to Y
+FBI1         sg13_hv_pmos/nmos   0.52 um / 1.56 um      Y to F, nMOS in 2 fingers
+FBI2         sg13_hv_pmos/nmos   12 um / 0.31 um        F to Y, pMOS in 8 fingers
 ===========  ==================  =====================  ========================================
 
 All MOS devices have L = 0.45 um. The odd widths (1.04, 0.52, 0.31) are the nearest for which lclayout
@@ -39,42 +39,89 @@ computes an exact finger height.
 Sizing
 ------
 
-The sizes were chosen on the schematic at 2.5 V, 0.2 pF and typ with the bench
-``benches/nand3_fcepd_drive.sp``, which switches each input in turn with the others high.
+The logic unit, Q1 and Q2 are shared with the other BiCMOS rivals and were sized first on the
+schematic at 2.5 V, 0.2 pF and typ with the bench ``benches/nand3_fcepd_drive.sp``:
 
 - Two fingers per logic-unit device, because X drives Q1's base, MP3 and MN2 and its fall starts
   every pull-down.
 - Q1 with Nx = 2 rather than more, because its base capacitance loads X and its peak current stays
-  well inside the card's 3 mA per emitter.
+  near the card's 3 mA per emitter.
 - Q2 with Nx = 4, so that its peak current keeps a margin towards the top of the study's 2.0 to
   3.3 V range.
-- MP3 and MP2 with three fingers each, because their series current is Q2's base drive.
-- FBI2 small enough that Q2 overrides it on the falling edge, and still able to lift Y past 0.9 VDD
-  within a few nanoseconds.
 
-``signoff sim signoff/hvlib.toml nand3_fcepd_drive --schematic --corner typ`` gives, on the commit
-that adds this note:
+The devices of FC-EPD's own (FBI1, FBI2, MP2, MP3, MN3 and MN2) were then sized for the toggle rate
+that the rival reports, the rail-to-rail one, within the plan's budget of 20 um of total gate width.
+With the first sizes (FBI2 at 0.52 um) Y rose to VDD - Vbe through Q1 in a few hundred picoseconds
+and FBI2 then took 3.7 ns to bring it within 10% of VDD, so the toggle rate was 132 MHz. The sizing
+run ``build/venv/bin/python benches/nand3_fcepd_sizing.py 4`` measures each candidate on the
+schematic with the sweep's own delay point and toggle search at typ, 2.5 V and 0.2 pF, the slowest
+input, and the static current from a transient hold at typ (2.5 V) and slow (2.25 V). A device
+wider than 1.5 um is split into equal fingers. The run on the commit that adds this table gave:
 
-========================================  ==========  =======================================
-figure                                    value       against
-========================================  ==========  =======================================
-tpLH, slowest input                       270 ps
-tpHL, slowest input                       314 ps
-mean delay (``tpd_ps``)                   292 ps
-Y from the input edge to 0.9 VDD          3.59 ns     FBI2 finishes the rising edge
-V(NB2) while Y is held high (10 ns)       10 mV       Q2 stays off
-peak Ic of Q1                             3.68 mA     6 mA for Nx = 2
-peak Ic of Q2                             7.21 mA     12 mA for Nx = 4
-========================================  ==========  =======================================
+=====  =====  =====  =====  =====  =====  =====  =====  ======  ===========  ==========  ==================  =================
+MF2P   MF2N   MF1P   MF1N   MP2    MP3    MN3    MN2    total   toggle rate  mean delay  settle rise / fall  static typ / slow
+um     um     um     um     um     um     um     um     um      MHz          ps          ns                  nA
+=====  =====  =====  =====  =====  =====  =====  =====  ======  ===========  ==========  ==================  =================
+0.52   0.31   1.04   0.52   4.5    4.5    1.04   0.52   12.95   132.5        292         3.69 / 0.35         0.109 / 0.629
+1.04   0.31   1.04   0.52   4.5    4.5    1.04   0.52   13.47   211.9        292         2.26 / 0.35         0.109 / 0.629
+2.08   0.31   1.04   0.52   4.5    4.5    1.04   0.52   14.51   326.9        292         1.46 / 0.35         0.109 / 0.629
+3.12   0.31   1.04   0.52   4.5    4.5    1.04   0.52   15.55   383          292         1.22 / 0.35         0.109 / 0.629
+4.5    0.31   1.04   0.52   4.5    4.5    1.04   0.52   16.93   425.5        292         1.10 / 0.35         0.109 / 0.629
+3.12   0.31   1.04   1.04   4.5    4.5    1.04   0.52   16.07   431.8        290         1.09 / 0.34         0.109 / 0.629
+3.12   0.31   0.52   1.04   4.5    4.5    1.04   0.52   15.55   434.9        290         1.08 / 0.34         0.109 / 0.622
+4.5    0.31   1.04   1.04   3      3      1.04   0.52   14.45   512.3        297         0.89 / 0.39         0.101 / 0.595
+6      0.31   1.04   1.04   3      3      1.04   0.52   15.95   560          298         0.82 / 0.39         0.101 / 0.595
+6      0.31   1.04   1.04   4.5    4.5    1.04   0.52   18.95   535.3        290         0.86 / 0.34         0.109 / 0.629
+7.5    0.31   1.04   1.04   3      3      1.04   0.52   17.45   584.6        298         0.78 / 0.39         0.101 / 0.595
+6      0.52   1.04   1.04   3      3      1.04   0.52   16.16   553.9        298         0.83 / 0.39         0.101 / 0.596
+6      0.31   1.04   1.04   3      3      2.08   0.52   16.99   544.4        299         0.84 / 0.39         0.101 / 0.595
+6      0.31   1.04   1.04   1.5    1.5    1.04   0.52   12.95   586.6        348         0.78 / 0.55         0.0978 / 0.562
+9      0.31   1.04   1.04   3      3      1.04   0.52   18.95   610.1        298         0.77 / 0.39         0.101 / 0.595
+7.5    0.31   0.52   1.56   3      3      1.04   0.52   17.45   689          297         0.71 / 0.39         0.101 / 0.588
+7.5    0.31   1.04   1.04   2.25   2.25   1.04   0.52   15.95   598.7        311         0.77 / 0.44         0.0983 / 0.579
+9      0.31   1.04   1.56   2.25   2.25   1.04   0.52   17.97   694.8        311         0.67 / 0.44         0.0983 / 0.579
+10.5   0.31   1.04   1.04   2.25   2.25   1.04   0.52   18.95   656.9        312         0.74 / 0.44         0.0983 / 0.579
+9      0.31   1.04   1.04   1.5    1.5    1.04   0.52   15.95   669.2        349         0.73 / 0.55         0.0978 / 0.562
+12     0.31   1.04   1.04   1.5    1.5    1.04   0.52   18.95   766.5        350         0.73 / 0.55         0.0978 / 0.562
+12     0.31   0.52   1.56   1.5    1.5    1.04   0.52   18.95   803.9        350         0.64 / 0.56         0.0978 / 0.554
+10.5   0.31   0.52   2.08   1.5    1.5    1.04   0.52   17.97   780.5        349         0.60 / 0.56         0.0978 / 0.554
+12     0.31   1.04   1.56   1.5    1.5    1.04   0.52   19.47   798.8        350         0.64 / 0.56         0.0978 / 0.562
+10.5   0.31   0.52   1.56   2.25   2.25   1.04   0.52   18.95   743.8        312         0.66 / 0.44         0.0983 / 0.572
+9      0.31   0.52   1.56   3      3      1.04   0.52   18.95   712.9        298         0.69 / 0.39         0.101 / 0.588
+12     0.31   0.52   1.56   1.5    1.5    0.52   0.52   18.43   796.9        348         0.63 / 0.55         0.0978 / 0.554
+=====  =====  =====  =====  =====  =====  =====  =====  ======  ===========  ==========  ==================  =================
 
-At the slow corner (``--corner slow``) the same bench gives 463 ps mean delay, 5.38 ns to 0.9 VDD
-and peak currents of 2.07 and 3.52 mA. On the extracted netlist, ``signoff run`` reports the stretch
-row ``nand3_fcepd_tpd`` as 316 ps (typ) and 505 ps (slow).
+Every candidate still lets Q2 take Y within 10% of VSS against FBI2 at the slow corner and 2.0 V,
+and every static current is far below the 100 nA of the specification. A wide FBI2 finishes the
+rise sooner, a strong FBI1 nMOS turns FBI2 on sooner, and small MP2 and MP3 load X and F less, so
+the rise gains while the fall loses some base drive. We took the fastest candidate, 803.9 MHz on the
+schematic: FBI2 12 um / 0.31 um, FBI1 0.52 um / 1.56 um, MP2 and MP3 1.5 um, MN3 1.04 um and MN2
+0.52 um, 18.95 um in all. Its mean delay is 350 ps against 292 ps of the first sizes, because the
+smaller MP2 and MP3 feed Q2's base less.
+
+On the extracted netlist of the rebuilt layout, ``signoff sim signoff/hvlib.toml BENCH --corner C``
+gives:
+
+========================================  ==========  ==========  =============================
+figure                                    typ         slow        bench
+========================================  ==========  ==========  =============================
+tpLH / tpHL, slowest input                247 / 516   372 / 886   ``nand3_fcepd_drive``
+mean delay                                382 ps      629 ps      ``nand3_fcepd_drive``
+Y from the input edge to 0.9 VDD          0.48 ns     0.76 ns     ``nand3_fcepd_drive``
+peak Ic of Q1 / Q2                        3.2 / 4.2   1.9 / 2.1   ``nand3_fcepd_drive``, mA
+worst static current of 8 states          0.095 nA    0.55 nA     ``nand3_fcepd_static``
+V(NB2) from 2 ns after Y falls            0.0002 mV   2.8 mV      ``nand3_fcepd_q2``
+V(NB2) through a 10 us high hold          176 mV      171 mV      ``nand3_fcepd_q2``
+========================================  ==========  ==========  =============================
+
+The slow corner runs at its own 2.25 V. The toggle rates of the rebuilt block at both corners are
+in ``reports/sweep.md``.
 
 Layout
 ------
 
-The block is 22.08 x 13.86 um (306.03 um2, sign-off's area figure).
+The block is 24.00 x 13.86 um (332.64 um2, sign-off's area figure), 1.92 um wider than with the first
+sizes because FBI2's eight fingers outgrow the four fingers that MP2 and MP3 gave up.
 
 - The MOS part is one row of the template, flipped so that its VSS rail faces the HBTs. It holds
   three lclayout subcells from ``layout.sp`` (``_lu`` the logic unit, ``_nb`` MP3, MP2, MN3 and MN2,
@@ -86,7 +133,9 @@ The block is 22.08 x 13.86 um (306.03 um2, sign-off's area figure).
   strapped on Metal1 to the VSS rail.
 - ``hbt.py`` wires the nets on Metal2 (vertical) and Metal3 (horizontal). X, NB2, F and Y run on
   Metal3 tracks over the row, VDD reaches Q1's collector over the top of the block, and Q2's
-  emitter drops to the VSS rail.
+  emitter drops to the VSS rail, with a Metal2 jog where the row reaches past Q2.
+- X, NB2 and F carry a Metal3 text in the top cell, because sign-off probes only nets named there
+  when it simulates a faulted layout. They are not pins, so the LEF has no more than the six ports.
 - Every port is a Metal2 pin at the lower edge of the block, on the 0.48 um Metal2 grid.
 
 The PCell's texts stay in the layout. The kit's DRC deck recognises an npn13G2 by its ``npn13G2``
@@ -96,7 +145,21 @@ device.
 Checks
 ------
 
-``signoff run signoff/hvlib.toml`` passes drc, lvs, pex, lef, original and logic for the block.
-LVS compares each npn13G2's emitter count: the fault ``fcepd_nx_changed`` (Q2 drawn with Nx = 3)
-fails lvs, as does ``fcepd_mn3_removed`` (MN3 taken out of ``layout.sp``), while the schematic
-stays as drawn.
+``signoff run signoff/hvlib.toml`` passes drc, lvs, pex, lef, original and logic for the block, and
+its rows ``nand3_fcepd_static``, ``nand3_fcepd_q2_off_fall``, ``nand3_fcepd_q2_off_hold`` and
+``nand3_fcepd_q2_after_fall`` at both corners. Its faults stage runs these patches on a copy:
+
+===================================  ===================================  ==================================
+fault                                patch                                must fail
+===================================  ===================================  ==================================
+``fcepd_nx_changed``                 Q2 drawn with Nx = 3 in ``hbt.py``   lvs
+``fcepd_mn3_removed``                MN3 out of ``layout.sp``             lvs
+``fcepd_mn3_removed_q2_off_fall``    the same                             ``spec:nand3_fcepd_q2_off_fall``
+``fcepd_mn3_removed_q2_after_fall``  the same                             ``spec:nand3_fcepd_q2_after_fall``
+``fcepd_fbi1_cut``                   FBI1's drains on a net of their own  ``spec:nand3_fcepd_static``
+===================================  ===================================  ==================================
+
+The schematic stays as drawn in each. The static bench starts from 0 V with the supply ramping up
+(``uic``), because with FBI1 cut F has no DC path, and an operating point at slow stopped with
+"timestep too small" (singular matrix at ``xdut.f``). Its transient holds F where the power-up
+leaves it.

@@ -32,9 +32,11 @@ Findings of the first review
      - no figure fails when Q2 stays saturated or FBI1's output is cut
      - high
      - spec rows ``fcepd_q2_off`` and ``static_current``
-     - later: the rows ``nand3_*_static``, ``nand3_fcepd_q2_off_fall`` and
-       ``nand3_fcepd_q2_off_hold`` are in the locked specification, and each stands in
-       ``signoff/pending`` until its bench is written
+     - covered for FC-EPD and hv_nand3_x4: benches ``nand3_fcepd_static``, ``nand3_x4_static`` and
+       ``nand3_fcepd_q2`` hold the locked rows at both corners, and in the faults stage
+       ``fcepd_mn3_removed_q2_off_fall`` fails ``spec:nand3_fcepd_q2_off_fall`` and
+       ``fcepd_fbi1_cut`` fails ``spec:nand3_fcepd_static``; the static rows of hv_nand3_x1,
+       bc_nand3_conv and bc_nand3_qc wait for those cells
    * - D3
      - row cells under DigiBnd and HBT blocks without it need different NWell spacings
      - high
@@ -190,10 +192,10 @@ Findings on lib, sweep, the spec rows and the other rivals
      - medium
      - the sweep's one-point mode also runs as a sign-off bench on ``$SIGNOFF_NETLIST``, and a
        fault entry with the MN3 patch fails its row
-     - partly: bench ``nand3_fcepd_point`` runs ``nabix sweep --point`` in sign-off on
-       ``$SIGNOFF_NETLIST``, and the row ``nand3_fcepd_q2_after_fall`` holds its saturation
-       report; the fault entry with the MN3 patch waits until NB2 is labelled in the top cell
-       (``plan:fault:fcepd_mn3_on_spec``)
+     - covered: bench ``nand3_fcepd_point`` runs ``nabix sweep --point`` in sign-off on
+       ``$SIGNOFF_NETLIST``, the row ``nand3_fcepd_q2_after_fall`` holds its saturation report,
+       NB2 is named in the top cell, and the fault ``fcepd_mn3_removed_q2_after_fall`` (the MN3
+       patch) fails that row
    * - E5
      - specify delays that ``nabix lib`` writes into ``cells/CELL/CELL.v`` in CI's work tree are
        never compared with the committed models, so a stale model passes

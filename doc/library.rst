@@ -48,9 +48,12 @@ Power and capacitance
 - Internal energy (``rise_power``, ``fall_power``, in pJ) is the energy drawn from VDD during the
   edge, less the leakage over the window and, on a rising output, less C_L VDD^2. An entry can be
   negative, because the input's charge flows back into VDD through the pMOS gates.
-- Leakage is the VDD current at an operating point in each input state, times VDD, in pW. The
-  operating point must hold the output at its rail, which also catches FC-EPD's Y and F latch
-  settling at its balance point.
+- Leakage is the VDD current in each input state, times VDD, in pW. One transient per cell and
+  corner starts from 0 V, ramps the supply and inputs up in 100 ns, holds the last state until
+  1 us and then each state for 2 us, and averages the current over the last 100 ns of each hold.
+  The output must be at its rail at the end of each hold. An operating point is not used, because
+  Y and F of FC-EPD form a latch, and with the sized FBI2 the DC solve of state 111 lands on its
+  balance point (Y at 0.89 V at typ) while the cell holds Y at 0 V.
 - Pin capacitance is the charge drawn from the input source over the rising (falling) edge at
   0.1 ns and the typical load, divided by VDD, so it contains the Miller charge of the output edge.
 
@@ -73,7 +76,8 @@ energy again. Besides that:
   C_L VDD^2 and 1.5 times that. It is 1.19 times C_L VDD^2 at typ (``make test`` on the commit that
   adds this note).
 - The leakage of hv_nand3_x4 with every input high must equal, within 1%, an operating point of a
-  deck written apart from the characteriser.
+  deck written apart from the characteriser. For this static CMOS cell, whose output has one
+  stable level in each state, the operating point is the second simulation of the held state.
 - Yosys reads both files, and ABC reads three cells with a function from each. A netlist mapped
   by reading the design is proved equal to it by Yosys's equivalence check, and one with two
   outputs crossed is refused.

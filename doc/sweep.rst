@@ -70,10 +70,11 @@ Supply current
 
 The mean VDD current is taken over the 4 judged cycles of the slowest input toggling at 50 MHz,
 2.5 V and the given load. The static current of each of the 8 input states comes from a transient
-that steps through them, after a 1 us lead in state 111, holding each for 2 us and averaging the
-current over the last 100 ns. An operating point is not used, because Y and F of FC-EPD form a latch
-(FBI1 and FBI2), and with a strong FBI2 a DC solve can land on its unstable balance point while the
-cell holds Y at 0 V. The static current is found at each toggle supply.
+that starts from 0 V with the supply and inputs ramping up in 100 ns, stays in state 111 until
+1 us, then steps through the states, holding each for 2 us, and averages the current over the last
+100 ns of each hold. An operating point is not used, because Y and F of FC-EPD form a latch (FBI1
+and FBI2), and with the sized FBI2 a DC solve lands on its unstable balance point (Y at 0.89 V in
+state 111 at typ) while the cell holds Y at 0 V. The static current is found at each toggle supply.
 
 HBT stress
 ----------

@@ -6,7 +6,7 @@ MACRO bc_nand3_fcepd
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bc_nand3_fcepd 0 0 ;
-  SIZE 22.080 BY 13.860 ;
+  SIZE 24.000 BY 13.860 ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -36,7 +36,7 @@ MACRO bc_nand3_fcepd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.740 0.000 15.940 0.420 ;
+        RECT 20.060 0.000 20.260 0.420 ;
     END
   END Y
   PIN VDD
@@ -52,85 +52,83 @@ MACRO bc_nand3_fcepd
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT 18.800 0.000 19.600 13.860 ;
+        RECT 22.640 0.000 23.440 13.860 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.480 0.270 19.680 0.570 ;
+      RECT 0.480 0.270 23.520 0.570 ;
       RECT 1.120 0.570 1.280 2.220 ;
       RECT 7.120 0.570 7.280 0.810 ;
-      RECT 10.960 0.570 11.120 0.810 ;
-      RECT 14.800 0.570 14.960 1.020 ;
-      RECT 16.720 0.570 16.880 1.020 ;
-      RECT 18.880 0.570 19.040 2.220 ;
+      RECT 10.960 0.570 11.120 1.020 ;
+      RECT 15.760 0.570 15.920 0.810 ;
+      RECT 22.720 0.570 22.880 2.220 ;
       RECT 3.230 0.810 7.330 0.970 ;
-      RECT 10.910 0.810 11.170 0.970 ;
-      RECT 15.760 0.980 15.920 2.795 ;
-      RECT 9.950 1.180 14.050 1.340 ;
-      RECT 16.190 1.550 17.890 1.710 ;
-      RECT 9.040 1.600 9.200 2.795 ;
-      RECT 9.200 1.600 13.090 1.760 ;
-      RECT 17.680 1.710 17.840 2.795 ;
+      RECT 11.870 0.810 19.810 0.970 ;
+      RECT 20.510 1.030 21.680 1.180 ;
+      RECT 12.400 1.180 21.680 1.190 ;
+      RECT 12.400 1.190 12.560 4.640 ;
+      RECT 12.560 1.190 20.720 1.340 ;
+      RECT 21.520 1.190 21.680 4.430 ;
+      RECT 20.080 1.550 20.240 2.795 ;
+      RECT 9.040 1.960 9.200 2.795 ;
       RECT 2.270 2.010 8.290 2.170 ;
-      RECT 11.440 2.020 14.320 2.180 ;
-      RECT 14.320 2.020 14.480 2.795 ;
-      RECT 15.920 2.020 17.410 2.180 ;
+      RECT 12.830 2.010 20.080 2.170 ;
       RECT 4.240 2.170 4.400 2.795 ;
-      RECT 11.440 2.180 11.600 2.440 ;
+      RECT 12.880 2.170 13.040 5.110 ;
       RECT 4.720 2.390 4.880 2.795 ;
       RECT 5.680 2.390 5.840 2.795 ;
       RECT 6.640 2.390 6.800 3.280 ;
       RECT 7.600 2.390 7.760 3.860 ;
-      RECT 9.520 2.390 9.680 2.860 ;
+      RECT 9.520 2.390 9.680 2.795 ;
+      RECT 10.480 2.390 10.640 2.795 ;
       RECT 2.750 2.440 3.970 2.600 ;
-      RECT 10.430 2.440 11.650 2.600 ;
-      RECT 12.350 2.440 13.570 2.600 ;
+      RECT 13.310 2.440 19.330 2.600 ;
       RECT 2.800 2.600 2.960 2.795 ;
       RECT 3.760 2.600 3.920 3.490 ;
-      RECT 12.400 2.600 12.560 3.020 ;
+      RECT 19.120 2.600 19.280 2.795 ;
       RECT 2.775 2.795 2.985 3.085 ;
       RECT 4.215 2.795 4.425 3.085 ;
       RECT 4.695 2.795 4.905 3.085 ;
       RECT 5.655 2.795 5.865 3.085 ;
       RECT 9.015 2.795 9.225 3.085 ;
-      RECT 14.295 2.795 14.505 3.085 ;
-      RECT 15.735 2.795 15.945 3.085 ;
-      RECT 17.655 2.795 17.865 3.085 ;
-      RECT 11.375 2.835 11.665 2.860 ;
-      RECT 9.520 2.860 12.400 3.020 ;
-      RECT 9.520 3.020 9.680 3.910 ;
-      RECT 11.375 3.020 11.665 3.045 ;
+      RECT 9.495 2.795 9.705 3.085 ;
+      RECT 10.455 2.795 10.665 3.085 ;
+      RECT 19.095 2.795 19.305 3.085 ;
+      RECT 20.055 2.795 20.265 3.085 ;
       RECT 2.800 3.085 2.960 3.490 ;
       RECT 4.240 3.085 4.400 4.280 ;
       RECT 4.720 3.085 4.880 3.700 ;
       RECT 5.680 3.085 5.840 3.280 ;
-      RECT 9.040 3.085 9.200 4.910 ;
-      RECT 14.320 3.085 14.480 4.330 ;
-      RECT 15.760 3.085 15.920 5.110 ;
-      RECT 17.680 3.085 17.840 4.900 ;
+      RECT 9.040 3.085 9.200 4.540 ;
+      RECT 9.520 3.085 9.680 3.910 ;
+      RECT 10.480 3.085 10.640 4.170 ;
+      RECT 19.120 3.085 19.280 4.430 ;
+      RECT 20.080 3.085 20.240 3.700 ;
       RECT 5.630 3.280 6.850 3.440 ;
       RECT 4.720 3.700 7.600 3.860 ;
-      RECT 10.000 3.700 10.160 4.380 ;
-      RECT 10.160 3.700 11.650 3.860 ;
+      RECT 20.030 3.700 21.250 3.860 ;
       RECT 1.120 3.840 1.280 5.310 ;
-      RECT 18.880 3.840 19.040 5.310 ;
+      RECT 22.720 3.840 22.880 5.310 ;
       RECT 4.400 4.120 6.370 4.280 ;
-      RECT 16.190 4.120 17.680 4.280 ;
-      RECT 10.430 4.170 14.320 4.330 ;
+      RECT 10.430 4.170 10.690 4.330 ;
+      RECT 19.120 4.430 21.680 4.590 ;
       RECT 2.270 4.540 8.290 4.700 ;
-      RECT 11.390 4.540 11.650 4.700 ;
-      RECT 11.440 4.700 11.600 5.310 ;
-      RECT 16.720 4.860 16.880 5.310 ;
+      RECT 8.990 4.540 10.960 4.700 ;
+      RECT 10.960 4.540 11.120 4.900 ;
+      RECT 11.920 4.860 12.080 5.310 ;
       RECT 3.230 4.910 3.490 5.070 ;
       RECT 5.150 4.910 7.330 5.070 ;
-      RECT 8.990 4.910 11.170 5.070 ;
+      RECT 9.950 4.910 10.210 5.070 ;
+      RECT 19.550 4.910 21.730 5.070 ;
       RECT 3.280 5.070 3.440 5.310 ;
-      RECT 0.480 5.310 19.680 5.610 ;
-      RECT 20.430 5.460 20.730 6.240 ;
+      RECT 10.000 5.070 10.160 5.310 ;
+      RECT 19.600 5.070 19.760 5.310 ;
+      RECT 0.480 5.310 23.520 5.610 ;
       RECT 1.530 5.610 1.830 6.240 ;
       RECT 7.680 5.610 7.980 6.240 ;
       RECT 10.580 5.610 10.880 6.240 ;
+      RECT 20.430 5.610 20.730 6.240 ;
       RECT 1.130 6.240 8.190 6.500 ;
       RECT 10.180 6.240 20.980 6.500 ;
       RECT 2.855 7.990 6.655 8.230 ;
@@ -148,27 +146,30 @@ MACRO bc_nand3_fcepd
       RECT 2.780 0.420 2.980 3.085 ;
       RECT 4.700 0.420 4.900 3.085 ;
       RECT 5.660 0.420 5.860 3.085 ;
-      RECT 15.740 0.420 15.940 3.925 ;
+      RECT 20.060 0.420 20.260 3.925 ;
       RECT 4.220 1.115 4.420 8.255 ;
-      RECT 14.300 1.115 14.500 3.085 ;
+      RECT 10.460 1.115 10.660 3.085 ;
       RECT 9.020 1.535 9.220 3.085 ;
       RECT 12.380 1.535 12.580 8.255 ;
-      RECT 11.420 1.955 11.620 3.085 ;
-      RECT 17.660 1.955 17.860 3.085 ;
+      RECT 9.500 1.955 9.700 3.085 ;
+      RECT 19.100 1.955 19.300 3.085 ;
       RECT 9.180 3.635 9.380 10.635 ;
-      RECT 19.100 5.315 19.300 8.465 ;
+      RECT 22.940 5.315 23.140 9.385 ;
       RECT 2.905 8.465 6.605 10.020 ;
-      RECT 11.955 8.465 19.355 10.020 ;
+      RECT 11.955 8.465 19.355 9.140 ;
+      RECT 11.955 9.140 22.940 9.340 ;
+      RECT 23.140 9.140 23.185 9.340 ;
+      RECT 11.955 9.340 19.355 10.020 ;
       RECT 3.405 10.345 3.605 13.565 ;
       RECT 15.555 10.345 15.755 10.635 ;
       RECT 15.210 10.390 15.555 10.590 ;
       RECT 15.755 10.390 16.100 10.590 ;
     LAYER Metal3 ;
-      RECT 4.175 1.160 14.545 1.360 ;
+      RECT 4.175 1.160 10.705 1.360 ;
       RECT 8.975 1.580 12.625 1.780 ;
-      RECT 11.375 2.000 17.905 2.200 ;
-      RECT 9.135 3.680 15.985 3.880 ;
-      RECT 18.755 6.320 19.645 6.520 ;
+      RECT 9.455 2.000 19.345 2.200 ;
+      RECT 9.135 3.680 20.305 3.880 ;
+      RECT 22.595 6.320 23.485 6.520 ;
       RECT 5.905 9.095 6.105 9.140 ;
       RECT 5.860 9.140 6.150 9.340 ;
       RECT 5.905 9.340 6.105 10.390 ;

@@ -144,4 +144,8 @@ class Wiring:
 
     def label(self, level, name, point, pin):
         self.shapes(self.pins[level]).insert(pin)
+        self.name(level, name, point)
+
+    def name(self, level, name, point):
+        """A text that names the net under POINT, with no pin shape."""
         self.shapes(self.texts[level]).insert(db.Text(name, db.Trans(db.Point(*point))))

@@ -31,6 +31,13 @@ SETTLED = 0.01                 # an edge has settled within 1% of VDD of its rai
 MAX_STEP_NS = 0.2
 OPTIONS = "method=gear reltol=1e-4 trtol=1"
 
+# LEAKAGE: EACH INPUT STATE HELD, AFTER A POWER-UP AND A LEAD IN THE LAST STATE
+POWER_UP_NS = 100.0
+HOLD_LEAD_US = 1.0
+HOLD_US = 2.0
+HOLD_AVERAGE_NS = 100.0
+HOLD_STEP_NS = 10.0
+
 MODELS = [("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"), ("cornerRES.lib", "res_{res}"),
           ("cornerCAP.lib", "cap_{cap}"), ("cornerHBT.lib", "hbt_{hbt}"), ("cornerDIO.lib", "dio_{process}")]
 ERROR = re.compile(r"^\s*(error|fatal)\b|failed!|simulation\(s\) aborted|interrupted due to error|"
@@ -216,13 +223,35 @@ def point_lines(cell, corner, point, index):
     return lines
 
 
-def leakage_lines(cell, corner, states):
-    lines = []
-    for index, state in enumerate(states):
-        for pin, level in state.items():
-            lines += [f"alterparam {pin.lower()}0={level * corner.vdd:g}", f"alterparam {pin.lower()}1={level * corner.vdd:g}"]
-        lines += ["reset", "op", f'echo "nabix state {index} i=$&i(vvdd) y=$&v({cell.output.lower()})"', "destroy all"]
-    return lines
+def leakage_deck(cell, corner, netlist, states):
+    """One transient that holds each input state in turn and reads the VDD current at the end of each hold.
+
+    It starts from 0 V with the supply and inputs ramping up, because Y and F of FC-EPD form a latch whose
+    unstable balance point an operating point can land on."""
+    names = " ".join(p.lower() for p, _ in cell.ports)
+    lead = f"{HOLD_LEAD_US:g}u"
+    lines = [f"* nabix lib: leakage of {cell.name} at {corner.name}", header(corner).rstrip("\n"),
+             f".include {netlist}", f"xdut {names} {cell.name}", f"vvdd vdd 0 pwl(0 0 {POWER_UP_NS:g}n {{vdd}})",
+             "vvss vss 0 0", f"cl {cell.output.lower()} 0 10f"]
+    ramp = f"{ramp_ns(TYPICAL_SLEW):.6g}n"
+    for index, pin in enumerate(cell.inputs):
+        level = [state[pin] for state in states]
+        points = [f"0 0 {POWER_UP_NS:g}n {{vdd*{level[-1]}}}"]
+        for k in range(len(states)):
+            start = HOLD_LEAD_US + k * HOLD_US
+            before = level[k - 1] if k else level[-1]
+            points.append(f"{start:g}u {{vdd*{before}}} {{{start:g}u+{ramp}}} {{vdd*{level[k]}}}")
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
+    stop = HOLD_LEAD_US + len(states) * HOLD_US
+    lines += [".control", "set noaskquit", f"save i(vvdd) v({cell.output.lower()})",
+              f"tran 1n {stop:g}u 0 {HOLD_STEP_NS:g}n uic"]
+    for k in range(len(states)):
+        end = HOLD_LEAD_US + (k + 1) * HOLD_US
+        lines += [f"meas tran i{k} avg i(vvdd) from={end - HOLD_AVERAGE_NS * 1e-3:g}u to={end:g}u",
+                  f"meas tran y{k} find v({cell.output.lower()}) at={end:g}u",
+                  f'echo "nabix state {k} i=$&i{k} y=$&y{k}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def deck(cell, corner, netlist, control):
@@ -340,7 +369,6 @@ def characterise(cell, corner, netlist, folder, log):
               for slew in SLEWS for load in LOADS[cell.drive]]
     states = cell.states()
     control = [line for k, p in enumerate(points) for line in point_lines(cell, corner, p, k)]
-    control += leakage_lines(cell, corner, states)
     total = len(points)
 
     def progress(line):
@@ -353,17 +381,19 @@ def characterise(cell, corner, netlist, folder, log):
     values = read_points(lines, total, path)
 
     # LEAKAGE PER INPUT STATE, WITH THE OUTPUT AT ITS RAIL
+    held = run_deck(leakage_deck(cell, corner, netlist, states), folder, "leakage")
+    hold_path = folder / "leakage.sp"
     leaks = {}
-    for line in lines:
+    for line in held:
         words = line.split()
         if words[1] == "state":
-            leaks[int(words[2])] = parse_values(line, path)
+            leaks[int(words[2])] = parse_values(line, hold_path)
     for index, state in enumerate(states):
         if index not in leaks:
-            raise NabixError(f"{path}: no leakage result for state {index}")
+            raise NabixError(f"{hold_path}: no leakage result for state {index}")
         rail = cell.value(state) * corner.vdd
         if not settled(leaks[index]["y"], rail, corner):
-            raise NabixError(f"{path}: in state {state} the operating point holds {cell.output} at "
+            raise NabixError(f"{hold_path}: at the end of the hold of state {state}, {cell.output} is at "
                              f"{leaks[index]['y']:.3g} V, not at {rail:g} V")
         power = -leaks[index]["i"] * corner.vdd
         result["leakage"].append((state, power))
@@ -448,16 +478,15 @@ def specify_delays(result):
 
 
 def count_runs(results):
-    counts = {"transient": 0, "op": 0, "sessions": 0}
+    counts = {"transient": 0, "sessions": 0}
     for per_corner in results.values():
         for result in per_corner:
             cell = result["cell"]
             if not cell.gate:
                 continue
             arcs = len(arcs_of(cell))
-            counts["transient"] += arcs * (1 + len(SLEWS) * len(LOADS[cell.drive]))
-            counts["op"] += len(cell.states())
-            counts["sessions"] += 2
+            counts["transient"] += arcs * (1 + len(SLEWS) * len(LOADS[cell.drive])) + 1
+            counts["sessions"] += 3
     return counts
 
 

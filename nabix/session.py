@@ -66,11 +66,12 @@ class Session:
         except OSError:
             pass
 
-    def transient(self, setup, stop_ns, step_ns, vectors, what):
+    def transient(self, setup, stop_ns, step_ns, vectors, what, uic=False):
         """One transient after SETUP (alterparam lines); returns {vector: array} with 'time', then frees the plot."""
         raw = self.folder / "point.raw"
         raw.unlink(missing_ok=True)
-        lines = list(setup) + ["reset", f"save {' '.join(vectors)}", f"tran 1p {stop_ns:.6g}n 0 {step_ns:.6g}n",
+        start = " uic" if uic else ""
+        lines = list(setup) + ["reset", f"save {' '.join(vectors)}", f"tran 1p {stop_ns:.6g}n 0 {step_ns:.6g}n{start}",
                                f"write {raw.name} {' '.join(vectors)}", "destroy all"]
         self.run(lines, what)
         self.sample_memory()

@@ -40,6 +40,7 @@ HOLD_US = 2.0
 HOLD_LEAD_US = 1.0
 HOLD_AVERAGE_NS = 100.0
 HOLD_STEP_NS = 10.0
+POWER_UP_NS = 100.0
 
 HBT_FIGURES = ("vce", "vbe", "vbe_rev", "vcb", "ic")
 
@@ -152,11 +153,11 @@ def saved(dut):
 
 
 # CIRCUITS, ONE PER KIND OF RUN
-def circuit(dut, models, sources, kind):
+def circuit(dut, models, sources, kind, supply="{vdd}"):
     """The cell between ideal supplies with a load; SOURCES are the input lines."""
     nodes = " ".join(p.lower() for p in dut.ports)
     lines = [f"* nabix sweep: {dut.cell}, {kind}", models, f".include {dut.netlist}",
-             ".param cl=0.2p ramp=" + f"{RAMP_NS}n", f"xdut {nodes} {dut.cell}", "vvdd vdd 0 {vdd}", "vvss vss 0 0",
+             ".param cl=0.2p ramp=" + f"{RAMP_NS}n", f"xdut {nodes} {dut.cell}", f"vvdd vdd 0 {supply}", "vvss vss 0 0",
              f"cl {dut.output.lower()} 0 {{cl}}", *sources, ".end"]
     return "\n".join(lines) + "\n"
 
@@ -196,11 +197,16 @@ def moving(dut, pin, times):
     return params
 
 
+# The hold starts from 0 V with the supply and inputs ramping up, never from an operating point, because
+# Y and F of FC-EPD form a latch whose unstable balance point a DC solve can land on.
+HOLD_SUPPLY = f"pwl(0 0 {POWER_UP_NS:g}n {{vdd}})"
+
+
 def hold_sources(dut, states):
     """The inputs step through STATES, one hold each, after a lead in the last state."""
     lines = [f".param lead={HOLD_LEAD_US}u hold={HOLD_US}u"]
     for index, pin in enumerate(dut.inputs):
-        points = [f"0 {{vdd*{states[-1][index]}}}"]
+        points = [f"0 0 {POWER_UP_NS:g}n {{vdd*{states[-1][index]}}}"]
         for k, state in enumerate(states):
             start = f"lead+{k}*hold" if k else "lead"
             points.append(f"{{{start}}} {{vdd*{(states[k - 1] if k else states[-1])[index]}}}")
@@ -218,19 +224,19 @@ class Bench:
         self.runs = 0
         self.vectors = saved(dut)
 
-    def load(self, kind, sources):
+    def load(self, kind, sources, supply="{vdd}"):
         if self.loaded == kind:
             return
         path = self.session.folder / f"{self.dut.cell}.{kind.replace(' ', '_')}.cir"
-        path.write_text(circuit(self.dut, self.models, sources, kind))
+        path.write_text(circuit(self.dut, self.models, sources, kind, supply))
         commands = ([] if self.loaded is None else ["remcirc"]) + [f"source {path.name}"]
         self.session.run(commands, f"{self.label}: loading {path}")
         self.loaded = kind
 
-    def transient(self, params, stop_ns, step_ns, what):
+    def transient(self, params, stop_ns, step_ns, what, uic=False):
         setup = [f"alterparam {key}={value}" for key, value in params.items()]
         self.runs += 1
-        return self.session.transient(setup, stop_ns, step_ns, self.vectors, f"{self.label}: {what}")
+        return self.session.transient(setup, stop_ns, step_ns, self.vectors, f"{self.label}: {what}", uic)
 
     def stress(self, waves):
         """Peak figures of every HBT over a run, and the ratings they pass."""
@@ -320,10 +326,10 @@ class Bench:
     def static_current(self, vdd, load_pf):
         states = [tuple((k >> (len(self.dut.inputs) - 1 - n)) & 1 for n in range(len(self.dut.inputs)))
                   for k in range(2 ** len(self.dut.inputs))]
-        self.load("hold", hold_sources(self.dut, states))
+        self.load("hold", hold_sources(self.dut, states), HOLD_SUPPLY)
         stop = (HOLD_LEAD_US + len(states) * HOLD_US) * 1e3 + HOLD_STEP_NS
         waves = self.transient({"vdd": f"{vdd:g}", "cl": f"{load_pf:g}p"}, stop, HOLD_STEP_NS,
-                               f"static current at {vdd:g} V")
+                               f"static current at {vdd:g} V", uic=True)
         found = []
         for k, state in enumerate(states):
             end = (HOLD_LEAD_US + (k + 1) * HOLD_US) * 1e-6

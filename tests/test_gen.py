@@ -15,8 +15,9 @@ def built(tmp_path_factory, tech):
 
 
 # row cells are labelled on Metal1; HBT blocks have signal pins on Metal2 at their lower edge and
-# supply stripes on Metal4
-LEVEL = {"bc_nand3_fcepd": {"A": 10, "B": 10, "C": 10, "Y": 10, "VDD": 50, "VSS": 50}}
+# supply stripes on Metal4, and name the inner nets that sign-off probes on Metal3, with no pin
+LEVEL = {"bc_nand3_fcepd": {"A": 10, "B": 10, "C": 10, "Y": 10, "VDD": 50, "VSS": 50, "X": 30, "NB2": 30, "F": 30}}
+NAMED = {"bc_nand3_fcepd": ["X", "NB2", "F"]}
 
 
 def level_of(cell, port):
@@ -24,10 +25,11 @@ def level_of(cell, port):
 
 
 @pytest.mark.parametrize("cell", sorted(PORTS))
-def test_only_port_labels_are_left(built, tech, cell):
+def test_only_port_labels_and_named_nets_are_left(built, tech, cell):
     layout, top = read(built / "gds" / f"{cell}.gds")
     found = texts(layout, top)
-    assert sorted((name, layer) for layer, name, _ in found) == sorted((p, (level_of(cell, p), 25)) for p in PORTS[cell])
+    expected = PORTS[cell] + NAMED.get(cell, [])
+    assert sorted((name, layer) for layer, name, _ in found) == sorted((p, (level_of(cell, p), 25)) for p in expected)
 
 
 @pytest.mark.parametrize("cell", sorted(PORTS))
@@ -41,6 +43,9 @@ def test_each_label_sits_on_its_pin_and_metal(built, tech, cell):
         metal = db.Region(top.begin_shapes_rec(layout.layer(level, 0)))
         assert (pins - metal).is_empty()
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        if name in NAMED.get(cell, []):
+            assert metal.interacting(probe).count() == 1 and pins.interacting(probe).is_empty(), name
+            continue
         assert pins.interacting(probe).count() == 1, name
         if level == 8 and name not in ("VDD", "VSS"):
             assert point.x % tech.site_width == 0 and point.y % tech.metal1_pitch == 0, name

@@ -126,3 +126,14 @@ def test_unknown_corner_exits_2(tmp_path):
 def test_missing_extracted_netlist_names_the_command(tmp_path):
     with pytest.raises(NabixError, match=r"hv_inv_x1.spice: extracted netlist not found \(signoff extract"):
         lib.characterise_all(["hv_inv_x1"], ["typ"], ROOT, tmp_path)
+
+
+# LEAKAGE FROM HOLDS
+def test_leakage_deck_holds_every_state_from_a_power_up():
+    deck = lib.leakage_deck(NAND3, lib.corners(ROOT)["typ"], Path("n.spice"), NAND3.states())
+    assert "vvdd vdd 0 pwl(0 0 100n {vdd})" in deck and "tran 1n 17u 0 10n uic" in deck
+    assert " op" not in deck and "\nop" not in deck
+    assert deck.count("meas tran i") == 8 and 'echo "nabix state 7 i=$&i7 y=$&y7"' in deck
+    # A is the first input: low for states 0 to 3, high from the hold that starts at 9 us
+    source = next(line for line in deck.splitlines() if line.startswith("va "))
+    assert "7u {vdd*0} {7u+0.125n} {vdd*0}" in source and "9u {vdd*0} {9u+0.125n} {vdd*1}" in source

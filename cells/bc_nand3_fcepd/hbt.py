@@ -107,6 +107,8 @@ def build(layout, top, parts, devices, tech, wiring):
         w.wire(2, point, (x, track))
         w.via(2, (x, track))
 
+    # X, NB2 and F are named in the top cell, because sign-off probes only named nets under a layout fault
+
     # X: LOGIC UNIT, BASE DRIVE AND Q1'S BASE
     lu_x, nb_x = pins[("lu", "X")], pins[("nb", "X")]
     down_to_track(lu_x, TRACK["X"])
@@ -115,6 +117,7 @@ def build(layout, top, parts, devices, tech, wiring):
     riser(term["Q1"]["B"], q1b_x, TRACK["X"])
     xs = [lu_x[0], nb_x[0], q1b_x]
     w.wire(3, (min(xs), TRACK["X"]), (max(xs), TRACK["X"]))
+    w.name(3, "X", ((min(xs) + max(xs)) // 2, TRACK["X"]))
 
     # NB2: BASE DRIVE TO Q2'S BASE
     nb2 = pins[("nb", "NB2")]
@@ -122,12 +125,14 @@ def build(layout, top, parts, devices, tech, wiring):
     q2b_x = column("NB2", term["Q2"]["B"], nb2[0])
     riser(term["Q2"]["B"], q2b_x, TRACK["NB2"])
     w.wire(3, (min(nb2[0], q2b_x), TRACK["NB2"]), (max(nb2[0], q2b_x), TRACK["NB2"]))
+    w.name(3, "NB2", ((nb2[0] + q2b_x) // 2, TRACK["NB2"]))
 
     # F: FBI1 TO MP2 AND MN3
     f1, f2 = pins[("nb", "F")], pins[("fb", "F")]
     down_to_track(f1, TRACK["F"])
     down_to_track(f2, TRACK["F"])
     w.wire(3, (min(f1[0], f2[0]), TRACK["F"]), (max(f1[0], f2[0]), TRACK["F"]))
+    w.name(3, "F", ((f1[0] + f2[0]) // 2, TRACK["F"]))
 
     # Y: FBI2, Q1'S EMITTER, Q2'S COLLECTOR AND THE PIN
     y_pin = pins[("fb", "Y")]
@@ -159,7 +164,11 @@ def build(layout, top, parts, devices, tech, wiring):
     w.via(1, (vdd_x, 0))
 
     # VSS: Q2'S EMITTER DOWN TO THE RAIL
-    w.wire(2, (vss_x, height), (vss_x, term["Q2"]["E"].center().y))
+    emitter = term["Q2"]["E"]
+    w.wire(2, (vss_x, height), (vss_x, emitter.center().y))
+    if vss_x > emitter.right:
+        # the row reaches past Q2, so the rail's column meets the emitter from the right
+        w.wire(2, (emitter.center().x, emitter.center().y), (vss_x, emitter.center().y))
     w.via(1, (vss_x, height))
 
     # SUPPLY STRIPES ON METAL4 OVER THE FULL HEIGHT, FOR THE BLOCK'S POWER GRID
