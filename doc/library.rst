@@ -48,12 +48,15 @@ Power and capacitance
 - Internal energy (``rise_power``, ``fall_power``, in pJ) is the energy drawn from VDD during the
   edge, less the leakage over the window and, on a rising output, less C_L VDD^2. An entry can be
   negative, because the input's charge flows back into VDD through the pMOS gates.
-- Leakage is the VDD current in each input state, times VDD, in pW. One transient per cell and
-  corner starts from 0 V, ramps the supply and inputs up in 100 ns, holds the last state until
-  1 us and then each state for 2 us, and averages the current over the last 100 ns of each hold.
-  The output must be at its rail at the end of each hold. An operating point is not used, because
-  Y and F of FC-EPD form a latch, and with the sized FBI2 the DC solve of state 111 lands on its
-  balance point (Y at 0.89 V at typ) while the cell holds Y at 0 V.
+- Leakage is the VDD current at an operating point in each input state, times VDD, in pW. Each
+  solve starts with the output's node set to the rail that the state drives, and must end there.
+  Y and F of FC-EPD form a latch, and at slow the solve of state 111 still lands on its balance
+  point (Y at 0.86 V, 0.19 mA). For such a state the leakage comes from a transient that starts
+  from 0 V, ramps the supply and inputs up in 100 ns, holds the last state until 1 us and then each
+  state for 2 us, averaging the current over the last 100 ns of each hold. Only a state that a
+  solve misses is taken from the hold, because a static CMOS stack's inner nodes are still
+  settling after 2 us (hv_nand3_x4 draws 169 pA in state 011 then, against 0.37 pA at its
+  operating point), and sign-off compares the Liberty with operating points.
 - Pin capacitance is the charge drawn from the input source over the rising (falling) edge at
   0.1 ns and the typical load, divided by VDD, so it contains the Miller charge of the output edge.
 

@@ -49,8 +49,10 @@ Both bounds run first: 10 MHz and 3 GHz, which is below 1 / (2.5 x 125 ps). A ri
 10 MHz has no toggle rate, and the reason is printed. One that settles at 3 GHz is reported as
 greater than 3 GHz. Between them, the search tries half and twice the single-edge estimate
 1 / (2 max(t_rise, t_fall)), where each time runs from the input's 50% crossing until Y stays
-within the band, and six bisection steps follow on a logarithmic scale. Any ngspice error ends the
-sweep with a non-zero exit, and is never read as a frequency that missed.
+within the band, and six bisection steps follow on a logarithmic scale. A run that ngspice stops
+(at slow and 3.3 V, Q1's model stalls the time step near 430 MHz at some step sizes) is run once more
+with a largest step 0.578 times as long, and the summary names every such run. A second stop ends
+the sweep with a non-zero exit. An ngspice error is never read as a frequency that missed.
 
 The toggle rate at own swing uses the rival's own levels in place of the rails: the levels that Y
 reaches 10 ns after each edge of the slowest input at 0.2 pF, the same rule for every rival. Y must

@@ -93,7 +93,8 @@ def run_lib(args, log):
     written, counts = lib.build_views(cells, names, jobs=args.jobs, log=log)
     for path in written:
         log(f"nabix lib: {path}")
-    log(f"nabix lib: {counts['transient']} transient runs in {counts['sessions']} ngspice sessions")
+    log(f"nabix lib: {counts['transient']} transient runs and {counts['op']} operating points "
+        f"in {counts['sessions']} ngspice sessions")
     return 0
 
 

@@ -31,7 +31,7 @@ SETTLED = 0.01                 # an edge has settled within 1% of VDD of its rai
 MAX_STEP_NS = 0.2
 OPTIONS = "method=gear reltol=1e-4 trtol=1"
 
-# LEAKAGE: EACH INPUT STATE HELD, AFTER A POWER-UP AND A LEAD IN THE LAST STATE
+# HELD STATES, WHERE AN OPERATING POINT MISSES THE RAIL: POWER-UP, A LEAD IN THE LAST STATE, 2 US EACH
 POWER_UP_NS = 100.0
 HOLD_LEAD_US = 1.0
 HOLD_US = 2.0
@@ -72,6 +72,17 @@ def corners(root="."):
     if not found:
         raise NabixError(f"{path}: no corner")
     return found
+
+
+def chosen_corners(names, root="."):
+    """The locked corners NAMES, in order, or a usage error for none or an unknown one."""
+    known = corners(root)
+    if not names:
+        raise UsageError("no corner given")
+    unknown = [c for c in names if c not in known]
+    if unknown:
+        raise UsageError(f"unknown corner {unknown[0]} (known: {', '.join(known)})")
+    return [known[c] for c in names]
 
 
 def header(corner):
@@ -224,17 +235,37 @@ def point_lines(cell, corner, point, index):
 
 
 def leakage_deck(cell, corner, netlist, states):
-    """One transient that holds each input state in turn and reads the VDD current at the end of each hold.
+    """An operating point in each input state, with the output's node set to the state's rail.
 
-    It starts from 0 V with the supply and inputs ramping up, because Y and F of FC-EPD form a latch whose
-    unstable balance point an operating point can land on."""
+    Y and F of FC-EPD form a latch, and an operating point of state 111 that starts from Y high lands on
+    its unstable balance point (Y at 0.89 V at typ), so each solve starts from the rail that the state
+    drives."""
     names = " ".join(p.lower() for p, _ in cell.ports)
-    lead = f"{HOLD_LEAD_US:g}u"
+    out = cell.output.lower()
+    params = ["ynode=0"] + [f"{pin.lower()}v=0" for pin in cell.inputs]
     lines = [f"* nabix lib: leakage of {cell.name} at {corner.name}", header(corner).rstrip("\n"),
+             f".include {netlist}", f".param {' '.join(params)}", f"xdut {names} {cell.name}", "vvdd vdd 0 {vdd}",
+             "vvss vss 0 0", f"cl {out} 0 10f", f".nodeset v({out})={{ynode}}"]
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {{{pin.lower()}v}}" for pin in cell.inputs]
+    lines += [".control", "set noaskquit"]
+    for index, state in enumerate(states):
+        lines += [f"alterparam {pin.lower()}v={level * corner.vdd:g}" for pin, level in state.items()]
+        lines += [f"alterparam ynode={cell.value(state) * corner.vdd:g}", "reset", "op",
+                  f'echo "nabix state {index} i=$&i(vvdd) y=$&v({out})"', "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hold_deck(cell, corner, netlist, states):
+    """One transient that powers up from 0 V, holds each input state for 2 us after a lead in the last one,
+    and reads the VDD current over the last 100 ns of each hold."""
+    names = " ".join(p.lower() for p, _ in cell.ports)
+    out = cell.output.lower()
+    lines = [f"* nabix lib: held states of {cell.name} at {corner.name}", header(corner).rstrip("\n"),
              f".include {netlist}", f"xdut {names} {cell.name}", f"vvdd vdd 0 pwl(0 0 {POWER_UP_NS:g}n {{vdd}})",
-             "vvss vss 0 0", f"cl {cell.output.lower()} 0 10f"]
+             "vvss vss 0 0", f"cl {out} 0 10f"]
     ramp = f"{ramp_ns(TYPICAL_SLEW):.6g}n"
-    for index, pin in enumerate(cell.inputs):
+    for pin in cell.inputs:
         level = [state[pin] for state in states]
         points = [f"0 0 {POWER_UP_NS:g}n {{vdd*{level[-1]}}}"]
         for k in range(len(states)):
@@ -243,13 +274,11 @@ def leakage_deck(cell, corner, netlist, states):
             points.append(f"{start:g}u {{vdd*{before}}} {{{start:g}u+{ramp}}} {{vdd*{level[k]}}}")
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
     stop = HOLD_LEAD_US + len(states) * HOLD_US
-    lines += [".control", "set noaskquit", f"save i(vvdd) v({cell.output.lower()})",
-              f"tran 1n {stop:g}u 0 {HOLD_STEP_NS:g}n uic"]
+    lines += [".control", "set noaskquit", f"save i(vvdd) v({out})", f"tran 1n {stop:g}u 0 {HOLD_STEP_NS:g}n uic"]
     for k in range(len(states)):
         end = HOLD_LEAD_US + (k + 1) * HOLD_US
         lines += [f"meas tran i{k} avg i(vvdd) from={end - HOLD_AVERAGE_NS * 1e-3:g}u to={end:g}u",
-                  f"meas tran y{k} find v({cell.output.lower()}) at={end:g}u",
-                  f'echo "nabix state {k} i=$&i{k} y=$&y{k}"']
+                  f"meas tran y{k} find v({out}) at={end:g}u", f'echo "nabix state {k} i=$&i{k} y=$&y{k}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -325,6 +354,18 @@ def read_points(lines, count, path):
     return [found[k] for k in range(count)]
 
 
+def read_states(lines, count, path):
+    found = {}
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[1] == "state":
+            found[int(words[2])] = parse_values(line, path)
+    missing = [k for k in range(count) if k not in found]
+    if missing:
+        raise NabixError(f"{path}: no leakage result for state {missing[0]}")
+    return found
+
+
 def estimate_window(cell, corner, netlist, folder, log):
     """Each edge's window: 1.5 times the slowest settling at the largest slew and load, plus 1 ns."""
     points = [Point(pin, side, sense, max(SLEWS), max(LOADS[cell.drive]), ESTIMATE_NS) for pin, side, sense in arcs_of(cell)]
@@ -381,20 +422,23 @@ def characterise(cell, corner, netlist, folder, log):
     values = read_points(lines, total, path)
 
     # LEAKAGE PER INPUT STATE, WITH THE OUTPUT AT ITS RAIL
-    held = run_deck(leakage_deck(cell, corner, netlist, states), folder, "leakage")
-    hold_path = folder / "leakage.sp"
-    leaks = {}
-    for line in held:
-        words = line.split()
-        if words[1] == "state":
-            leaks[int(words[2])] = parse_values(line, hold_path)
+    leaks = read_states(run_deck(leakage_deck(cell, corner, netlist, states), folder, "leakage"),
+                        len(states), folder / "leakage.sp")
+    rails = [cell.value(state) * corner.vdd for state in states]
+    missed = [k for k, rail in enumerate(rails) if not settled(leaks[k]["y"], rail, corner)]
+    if missed:
+        # FC-EPD's latch: the solve of state 111 at slow lands on its balance point even from Y at 0 V
+        held = read_states(run_deck(hold_deck(cell, corner, netlist, states), folder, "held"), len(states),
+                           folder / "held.sp")
+        for k in missed:
+            log(f"{cell.name} {corner.name}: the operating point of state {states[k]} holds {cell.output} at "
+                f"{leaks[k]['y']:.3g} V, so its leakage comes from a 2 us hold")
+            leaks[k] = held[k]
+        result["held"] = [states[k] for k in missed]
     for index, state in enumerate(states):
-        if index not in leaks:
-            raise NabixError(f"{hold_path}: no leakage result for state {index}")
-        rail = cell.value(state) * corner.vdd
-        if not settled(leaks[index]["y"], rail, corner):
-            raise NabixError(f"{hold_path}: at the end of the hold of state {state}, {cell.output} is at "
-                             f"{leaks[index]['y']:.3g} V, not at {rail:g} V")
+        if not settled(leaks[index]["y"], rails[index], corner):
+            raise NabixError(f"{folder / 'held.sp'}: in state {state} {cell.output} is at {leaks[index]['y']:.3g} V "
+                             f"at the end of its hold, not at {rails[index]:g} V")
         power = -leaks[index]["i"] * corner.vdd
         result["leakage"].append((state, power))
     leak_of = {tuple(sorted(s.items())): p for s, p in result["leakage"]}
@@ -437,14 +481,8 @@ def characterise_all(names, corner_names, root=".", build=None, jobs=1, log=prin
     """Every cell at every corner, JOBS ngspice sessions at once; returns {corner: [result per cell]}."""
     root = Path(root)
     build = Path(build) if build else root / BUILD
-    known = corners(root)
-    if not corner_names:
-        raise UsageError("no corner given")
-    unknown = [c for c in corner_names if c not in known]
-    if unknown:
-        raise UsageError(f"unknown corner {unknown[0]} (known: {', '.join(known)})")
     cells = [read_cell(name, root) for name in names]
-    tasks = [(cell, known[c]) for c in corner_names for cell in cells]
+    tasks = [(cell, corner) for corner in chosen_corners(corner_names, root) for cell in cells]
 
     def one(task):
         cell, corner = task
@@ -478,15 +516,19 @@ def specify_delays(result):
 
 
 def count_runs(results):
-    counts = {"transient": 0, "sessions": 0}
+    counts = {"transient": 0, "op": 0, "sessions": 0}
     for per_corner in results.values():
         for result in per_corner:
             cell = result["cell"]
             if not cell.gate:
                 continue
             arcs = len(arcs_of(cell))
-            counts["transient"] += arcs * (1 + len(SLEWS) * len(LOADS[cell.drive])) + 1
+            counts["transient"] += arcs * (1 + len(SLEWS) * len(LOADS[cell.drive]))
+            counts["op"] += len(cell.states())
             counts["sessions"] += 3
+            if result.get("held"):
+                counts["transient"] += 1
+                counts["sessions"] += 1
     return counts
 
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import NabixError, UsageError, library, ratings, text_of, waveform
-from .lib import OPTIONS, corners, header, read_cell
+from .lib import OPTIONS, chosen_corners, corners, header, read_cell
 from .session import Session
 
 BUILD = Path("build")
@@ -32,6 +32,7 @@ UPPER_HZ = 3e9                  # below 1 / (2.5 x 125 ps) = 3.2 GHz
 UNJUDGED, JUDGED = 2, 4
 STEPS = 6
 STEP_OF_PERIOD = 0.0237         # never a whole fraction of the period, so no step lands on a PULSE corner
+RETRY_STEP = 0.578              # a run that ngspice stops is run once more with its largest step times this
 
 # SUPPLY CURRENT
 STATED_HZ = 50e6
@@ -222,6 +223,7 @@ class Bench:
         self.loaded = None
         self.rows = []
         self.runs = 0
+        self.retried = []
         self.vectors = saved(dut)
 
     def load(self, kind, sources, supply="{vdd}"):
@@ -234,9 +236,19 @@ class Bench:
         self.loaded = kind
 
     def transient(self, params, stop_ns, step_ns, what, uic=False):
+        """One run; where ngspice stops it (Q1 at slow and 3.3 V stalls near 430 MHz at some step sizes), once
+        more with a smaller largest step, and a second stop is an error."""
         setup = [f"alterparam {key}={value}" for key, value in params.items()]
         self.runs += 1
-        return self.session.transient(setup, stop_ns, step_ns, self.vectors, f"{self.label}: {what}", uic)
+        try:
+            return self.session.transient(setup, stop_ns, step_ns, self.vectors, f"{self.label}: {what}", uic)
+        except NabixError as err:
+            self.log(f"{err}; running it again with a largest step of {step_ns * RETRY_STEP:.4g} ns")
+        self.runs += 1
+        self.retried.append(what)
+        return self.session.transient(setup, stop_ns, step_ns * RETRY_STEP, self.vectors,
+                                      f"{self.label}: {what}, run again with a largest step of "
+                                      f"{step_ns * RETRY_STEP:.4g} ns", uic)
 
     def stress(self, waves):
         """Peak figures of every HBT over a run, and the ratings they pass."""
@@ -482,6 +494,7 @@ def run_corner(duts, corner, supplies, load_pf, folder, log):
             results[dut.cell] = measure(bench, supplies, load_pf)
             results[dut.cell]["rows"] = bench.rows
             results[dut.cell]["runs"] = bench.runs
+            results[dut.cell]["retried"] = bench.retried
             session.run(["remcirc"], f"{dut.cell} {corner.name}: unloading")
         peak = session.close()
     resident = session.resident
@@ -497,12 +510,7 @@ def check_inputs(name, corner_names, root):
     rivals = [c for c in cells if c in library.FAMILIES.get("nand3", [])]
     if not rivals:
         raise UsageError(f"{name}: no rival of the nand3 family is drawn")
-    known = corners(root)
-    if not corner_names:
-        raise UsageError("no corner given")
-    unknown = [c for c in corner_names if c not in known]
-    if unknown:
-        raise UsageError(f"unknown corner {unknown[0]} (known: {', '.join(known)})")
+    chosen = chosen_corners(corner_names, root)
     duts = []
     for cell in rivals:
         netlist = Path(root) / BUILD / "extracted" / f"{cell}.spice"
@@ -510,7 +518,7 @@ def check_inputs(name, corner_names, root):
             raise UsageError(f"{netlist}: extracted netlist not found; signoff extract signoff/hvlib.toml {cell} "
                              f"writes it (make extract makes every cell's)")
         duts.append(read_dut(cell, netlist, root))
-    return duts, [known[c] for c in corner_names], missing
+    return duts, chosen, missing
 
 
 def sweep(name, corner_names, supplies, load_pf, repeat=False, root=".", log=print):

@@ -368,6 +368,14 @@ def summary(command, root, duts, missing, corners_used, rounds, supplies, load_p
         for session in per_round:
             lines.append(f"| {index} | {session['corner']} | {session['runs']} | {session['seconds']:.0f} | "
                          f"{session['peak_kb'] / 1024:.0f} | {session['first_kb'] / 1024:.0f} / {session['last_kb'] / 1024:.0f} |")
+    retried = [f"{cell} at {corner}, round {index}: {', '.join(per_round[corner][cell].get('retried', []))}"
+               for index, per_round in enumerate(rounds, 1) for corner in corner_names for cell in cells
+               if per_round[corner][cell].get("retried")]
+    if retried:
+        lines += ["", "Runs that ngspice stopped, each run once more with a largest step 0.578 times as long:", ""]
+        lines += [f"- {text}" for text in retried]
+    else:
+        lines += ["", "ngspice stopped no run."]
     lines += ["", f"Toggle searches run from {LOWER_HZ / 1e6:g} MHz to {UPPER_HZ / 1e6:g} MHz with {UNJUDGED} unjudged "
               f"and {JUDGED} judged cycles; own levels are those that Y reaches 10 ns after each edge at "
               f"{OWN_LEVEL_LOAD_PF:g} pF.", ""]

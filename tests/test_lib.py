@@ -128,12 +128,12 @@ def test_missing_extracted_netlist_names_the_command(tmp_path):
         lib.characterise_all(["hv_inv_x1"], ["typ"], ROOT, tmp_path)
 
 
-# LEAKAGE FROM HOLDS
-def test_leakage_deck_holds_every_state_from_a_power_up():
+# LEAKAGE
+def test_leakage_deck_starts_each_state_from_its_rail():
     deck = lib.leakage_deck(NAND3, lib.corners(ROOT)["typ"], Path("n.spice"), NAND3.states())
-    assert "vvdd vdd 0 pwl(0 0 100n {vdd})" in deck and "tran 1n 17u 0 10n uic" in deck
-    assert " op" not in deck and "\nop" not in deck
-    assert deck.count("meas tran i") == 8 and 'echo "nabix state 7 i=$&i7 y=$&y7"' in deck
-    # A is the first input: low for states 0 to 3, high from the hold that starts at 9 us
-    source = next(line for line in deck.splitlines() if line.startswith("va "))
-    assert "7u {vdd*0} {7u+0.125n} {vdd*0}" in source and "9u {vdd*0} {9u+0.125n} {vdd*1}" in source
+    assert ".nodeset v(y)={ynode}" in deck and deck.count("\nop\n") == 8
+    blocks = deck.split("reset\nop")
+    # state 7 (all inputs high) drives Y low and state 6 drives it high
+    assert "alterparam ynode=0\n" in blocks[7].split("destroy all")[-1]
+    assert "alterparam ynode=2.5\n" in blocks[6].split("destroy all")[-1]
+    assert "alterparam av=2.5" in blocks[7] and "alterparam cv=0" in blocks[6].split("destroy all")[-1]

@@ -73,3 +73,35 @@ def test_estimate_takes_the_slower_edge_in_either_order():
 
 def test_estimate_without_a_settled_edge_is_none():
     assert estimate(None, 1.0) is None and estimate(1.0, None) is None
+
+
+# A RUN THAT NGSPICE STOPS
+class Stalling:
+    """A session whose first FAILS transients stop with ngspice's timestep error."""
+
+    def __init__(self, fails):
+        self.fails, self.steps = fails, []
+
+    def transient(self, setup, stop_ns, step_ns, vectors, what, uic=False):
+        self.steps.append(step_ns)
+        if len(self.steps) <= self.fails:
+            raise NabixError(f"{what}: ngspice failed (Timestep too small)")
+        return {"time": [0.0]}
+
+
+def bench(fails):
+    from nabix.sweep import Bench, Dut
+    found = Bench(Stalling(fails), Dut("t", ["A", "Y", "VDD", "VSS"], ["A"], "Y", None), "", lambda text: None, "t")
+    return found
+
+
+def test_stopped_run_runs_once_more_with_a_smaller_step():
+    found = bench(1)
+    assert found.transient({}, 10, 0.2, "toggle") == {"time": [0.0]}
+    assert found.session.steps == [0.2, pytest.approx(0.2 * 0.578)]
+    assert found.retried == ["toggle"] and found.runs == 2
+
+
+def test_run_stopped_twice_is_an_error():
+    with pytest.raises(NabixError, match="run again with a largest step of 0.1156 ns: ngspice failed"):
+        bench(2).transient({}, 10, 0.2, "toggle")
