@@ -56,7 +56,7 @@ and FBI2 then took 3.7 ns to bring it within 10% of VDD, so the toggle rate was 
 run ``build/venv/bin/python benches/nand3_fcepd_sizing.py 4`` measures each candidate on the
 schematic with the sweep's own delay point and toggle search at typ, 2.5 V and 0.2 pF, the slowest
 input, and the static current from a transient hold at typ (2.5 V) and slow (2.25 V). A device
-wider than 1.5 um is split into equal fingers. The run on the commit that adds this table gave:
+wider than 1.5 um is split into equal fingers. The run on commit c802521 gave:
 
 =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========  ==========  ==================  =================
 MF2P   MF2N   MF1P   MF1N   MP2    MP3    MN3    MN2    total   toggle rate  mean delay  settle rise / fall  static typ / slow
@@ -100,7 +100,7 @@ schematic: FBI2 12 um / 0.31 um, FBI1 0.52 um / 1.56 um, MP2 and MP3 1.5 um, MN3
 smaller MP2 and MP3 feed Q2's base less.
 
 On the extracted netlist of the rebuilt layout, ``signoff sim signoff/hvlib.toml BENCH --corner C``
-gives:
+on commit c802521 gives:
 
 ========================================  ==========  ==========  =============================
 figure                                    typ         slow        bench
@@ -114,8 +114,19 @@ V(NB2) from 2 ns after Y falls            0.0002 mV   2.8 mV      ``nand3_fcepd_
 V(NB2) through a 10 us high hold          176 mV      171 mV      ``nand3_fcepd_q2``
 ========================================  ==========  ==========  =============================
 
-The slow corner runs at its own 2.25 V. The toggle rates of the rebuilt block at both corners are
-in ``reports/sweep.md``.
+The slow corner runs at its own 2.25 V. ``make sweep`` on commit e3c5184 gives the rebuilt block's
+rail-to-rail toggle rate at 0.2 pF, slowest input (C), on the extracted netlist:
+
+=====  ==========  ==========  ==========
+VDD    2.0 V       2.5 V       3.3 V
+=====  ==========  ==========  ==========
+typ    505.9 MHz   756.6 MHz   1002 MHz
+slow   356.6 MHz   531.3 MHz   758.9 MHz
+=====  ==========  ==========  ==========
+
+With the first sizes the same sweep gave 126.9 MHz at typ and 103 MHz at slow (2.5 V, commit
+98d1878). The mean supply current at 50 MHz and 2.5 V rose from 39.0 uA to 84.0 uA at typ, because
+the wide FBI2 conducts against Q2 until FBI1 turns it off on each fall.
 
 Layout
 ------

@@ -106,7 +106,7 @@ Findings of the first review
      - a block sized for a long net fills with tens of thousands of one-site cells
      - medium
      - die about 6 rows by 300 um, fill under 4,000 sites
-     - covered: ``make block`` gives a 309.6 x 40.32 um die with 3207 fill sites; its stage time
+     - covered: ``make block`` gives a 309.6 x 40.32 um die with 3197 fill sites; its stage time
        and sign-off's routed check time are in the README, section CI time
 
 Cases of the second review

@@ -63,9 +63,10 @@ exit 2 and writes nothing. `doc/sweep.rst` gives the definitions; matplotlib dra
 
 The last `signoff run signoff/hvlib.toml` ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef,
 original, logic, liberty, arcs, rebuilt and faults pass for the five cells at both corners, routed
-passes for the block, and the locked spec rows whose benches are not written yet (static current of
-every rival, V(NB2) of FC-EPD) stand in `signoff/pending` with the rest of the plan that is not
-built yet. CI prints that list.
+passes for the block, and the spec rows of FC-EPD and hv_nand3_x4 (static current, V(NB2) after a
+fall and through a long hold, Q2's state in the sweep's point) pass at both corners. The static rows
+of the rivals that are not drawn yet stand in `signoff/pending` with the rest of the plan that is
+not built yet. CI prints that list.
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
@@ -73,19 +74,19 @@ built yet. CI prints that list.
 | hv_tap | NWell and substrate ties | 1.44 x 5.04 | 7.26 | klayout.db |
 | hv_fill | none | 0.48 x 5.04 | 2.42 | klayout.db |
 | hv_nand3_x4 | Y = !(A&B&C), rival 1b | 13.44 x 5.04 | 67.74 | klayout.db, because lclayout gave no clean layout |
-| bc_nand3_fcepd | Y = !(A&B&C), rival 4, HBT block | 22.08 x 13.86 | 306.03 | lclayout subcells, npn13G2 PCells, wired in `hbt.py` |
+| bc_nand3_fcepd | Y = !(A&B&C), rival 4, HBT block | 24.00 x 13.86 | 332.64 | lclayout subcells, npn13G2 PCells, wired in `hbt.py` |
 
-The mean delay into 0.2 pF at 2.5 V, slowest input, on the extracted netlist (sign-off's stretch
-rows in the CI run below) is 418 ps for hv_nand3_x4 and 315 ps for bc_nand3_fcepd at typ, and
-675 ps and 503 ps at slow. The Liberty of the same run gives 420 ps and 268 ps at 0.1 ns and
-0.2 pF for input A, the mean of its rise and fall entries.
+bc_nand3_fcepd is sized for its toggle rate (`doc/bc_nand3_fcepd.rst`). The mean delay into 0.2 pF at
+2.5 V, slowest input, on the extracted netlist (sign-off's stretch rows in the CI run on commit
+e3c5184) is 418 ps for hv_nand3_x4 and 382 ps for bc_nand3_fcepd at typ, and 675 ps and 629 ps at
+slow. The typ Liberty of the same commit gives 420 ps and 335 ps at 0.1 ns and 0.2 pF for input A,
+the mean of its rise and fall entries.
 
-`make sweep` on commit 98d1878 (under `taskset -c 2,3`, 620 s for both corners twice, 224 ngspice runs
-per corner and round, peak memory 32 MB per session) wrote `reports/sweep.md`. At typ, 2.5 V and
-0.2 pF, hv_nand3_x4 toggles rail to rail up to 476.9 MHz and bc_nand3_fcepd up to 126.9 MHz, because
-FBI2 alone finishes FC-EPD's rise from VDD - Vbe to the rail. The ranking held in the rerun and at
-both corners. Every FC-EPD run is past vce_max and BVCEO, and Q2 is never saturated 2 ns after a
-fall.
+`make sweep` on commit e3c5184 (under `taskset -c 2,3`, 384 s for both corners twice, 224 and 225
+ngspice runs per corner and round, peak memory 33 MB per session) wrote `reports/sweep.md`. At typ,
+2.5 V and 0.2 pF, bc_nand3_fcepd toggles rail to rail up to 756.6 MHz and hv_nand3_x4 up to
+476.9 MHz, and FC-EPD ranks first at every supply and both corners; the ranking held in the rerun.
+Every FC-EPD run is past vce_max and BVCEO, and Q2 is never saturated 2 ns after a fall.
 
 Areas are sign-off's `CELL.area_um2` figures from `make test` on the commit that adds this table.
 The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the FC-EPD block in
@@ -97,13 +98,14 @@ The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the FC-
 `block/stream.py` from the DEF and the cells' own GDS. The site, row height, tracks, rail width and
 tap distance come from `build/gen/template.tcl`, which gen writes from the technology file. Three
 inverters and hv_nand3_x4 feed bc_nand3_fcepd, which sits at the left end of the die and drives the
-net `far_y` to an inverter at the right end. The run on the commit that adds this section gave:
+net `far_y` to an inverter at the right end. The run in CI on commit e3c5184, with the 24.00 um wide
+bc_nand3_fcepd, gave:
 
 | figure | value |
 |---|---|
 | die | 309.6 x 40.32 um, six rows of HvSite |
-| cells | 1 bc_nand3_fcepd, 1 hv_nand3_x4, 5 hv_inv_x1, 97 hv_tap, 3207 hv_fill |
-| routed length of `far_y` | 270.9 um |
+| cells | 1 bc_nand3_fcepd, 1 hv_nand3_x4, 5 hv_inv_x1, 95 hv_tap, 3197 hv_fill |
+| routed length of `far_y` | 266.6 um |
 
 Sign-off's routed check passes the block's DRC and LVS.
 
@@ -111,17 +113,18 @@ Sign-off's routed check passes the block's DRC and LVS.
 
 CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
 wall time of each stage. Measured in a fresh clone with `taskset -c 0,1 bash .ci/run`, on commit
-98d1878:
+e3c5184:
 
 | stage | wall time (s) | budget on 2 cores (s) |
 |---|---|---|
-| setup (venv, pip) | 83 | 180 |
-| gen, 5 cells | 25 | 120 |
-| extract, 5 cells | 11 | 120 |
-| lib, 2 corners, 364 transient runs and 36 operating points in 12 ngspice sessions, 2 at once | 145 | 900 |
-| pytest, 256 tests and 2 listed misses, with one sweep point per corner | 166 | 300 |
-| block (OpenROAD and stream) | 5 | 300 |
-| signoff run, with routed and 7 faults | 354 | 1200 |
-| whole of .ci/run | 789 | 3600 |
+| setup (venv, pip) | 58 | 180 |
+| gen, 5 cells | 19 | 120 |
+| extract, 5 cells | 7 | 120 |
+| lib, 2 corners, 365 transient runs and 36 operating points in 19 ngspice sessions, 2 at once | 69 | 900 |
+| pytest, 262 tests and 2 listed misses, with one sweep point per corner | 142 | 300 |
+| block (OpenROAD and stream) | 4 | 300 |
+| signoff run, with routed and 10 faults | 295 | 1200 |
+| whole of .ci/run | 594 | 3600 |
 
-The whole sweep runs in `make study` only (`make sweep`, 620 s on 2 cores, budget 900 s).
+The whole sweep runs in `make study` only (`make sweep`, 384 s on 2 cores on the same commit, budget
+900 s).
