@@ -58,7 +58,7 @@ Power and capacitance
   settling after 2 us (hv_nand3_x4 draws 169 pA in state 011 then, against 0.37 pA at its
   operating point), and sign-off compares the Liberty with operating points.
 - Sign-off leaves out the states whose operating point it loses, and says so in a note
-  (bc_nand3_fcepd, state 111 at slow). That entry, 1184 pW, is checked by hand instead against
+  (bc_nand3_fcepd, state 111 at slow). That entry, 1184 pW, is compared instead with
   the bench ``nand3_fcepd_static``, whose hold of state 111 at slow gives 0.526 nA,
   1.18 nW at 2.25 V (``signoff sim signoff/hvlib.toml nand3_fcepd_static --corner slow`` on commit
   c802521).

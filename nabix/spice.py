@@ -48,7 +48,7 @@ def read_subckt(path, name, models):
     """The MOS subcircuit NAME of a layout netlist; every device must use one of MODELS."""
     path = Path(path)
     if not path.is_file():
-        raise NabixError(f"{path}: layout netlist not found (it is written by hand for each lclayout cell)")
+        raise NabixError(f"{path}: layout netlist not found (each lclayout cell keeps one beside its CDL)")
 
     found = None
     for number_, line in enumerate(_lines(path), 1):
