@@ -342,28 +342,21 @@ def edges(point):
     return ("rise", "fall") if point.sense == "positive_unate" else ("fall", "rise")
 
 
-def read_points(lines, count, path):
+def read_results(lines, kind, count, path):
+    """The values of the result lines of KIND ('point' or 'state'), in order; a missing one fails, naming the deck."""
     found = {}
     for line in lines:
         words = line.split()
-        if len(words) > 2 and words[1] == "point":
+        if len(words) > 2 and words[1] == kind:
             found[int(words[2])] = parse_values(line, path)
     missing = [k for k in range(count) if k not in found]
     if missing:
-        raise NabixError(f"{path}: no result for point {missing[0]} of {count}")
+        raise NabixError(f"{path}: no result for {kind} {missing[0]} of {count}")
     return [found[k] for k in range(count)]
 
 
-def read_states(lines, count, path):
-    found = {}
-    for line in lines:
-        words = line.split()
-        if len(words) > 2 and words[1] == "state":
-            found[int(words[2])] = parse_values(line, path)
-    missing = [k for k in range(count) if k not in found]
-    if missing:
-        raise NabixError(f"{path}: no leakage result for state {missing[0]}")
-    return found
+def read_points(lines, count, path):
+    return read_results(lines, "point", count, path)
 
 
 def estimate_window(cell, corner, netlist, folder, log):
@@ -422,14 +415,14 @@ def characterise(cell, corner, netlist, folder, log):
     values = read_points(lines, total, path)
 
     # LEAKAGE PER INPUT STATE, WITH THE OUTPUT AT ITS RAIL
-    leaks = read_states(run_deck(leakage_deck(cell, corner, netlist, states), folder, "leakage"),
-                        len(states), folder / "leakage.sp")
+    leaks = read_results(run_deck(leakage_deck(cell, corner, netlist, states), folder, "leakage"), "state",
+                         len(states), folder / "leakage.sp")
     rails = [cell.value(state) * corner.vdd for state in states]
     missed = [k for k, rail in enumerate(rails) if not settled(leaks[k]["y"], rail, corner)]
     if missed:
         # FC-EPD's latch: the solve of state 111 at slow lands on its balance point even from Y at 0 V
-        held = read_states(run_deck(hold_deck(cell, corner, netlist, states), folder, "held"), len(states),
-                           folder / "held.sp")
+        held = read_results(run_deck(hold_deck(cell, corner, netlist, states), folder, "held"), "state",
+                            len(states), folder / "held.sp")
         for k in missed:
             log(f"{cell.name} {corner.name}: the operating point of state {states[k]} holds {cell.output} at "
                 f"{leaks[k]['y']:.3g} V, so its leakage comes from a 2 us hold")

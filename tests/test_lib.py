@@ -27,6 +27,12 @@ def test_missing_point_fails():
         lib.read_points(lines, 3, Path("d.sp"))
 
 
+def test_missing_state_fails():
+    lines = ["nabix state 0 i=-1e-11 y=2.5", "nabix point 1 da=1"]
+    with pytest.raises(NabixError, match="d.sp: no result for state 1 of 2"):
+        lib.read_results(lines, "state", 2, Path("d.sp"))
+
+
 def test_failed_measure_fails_the_session(tmp_path):
     deck = (CASES / "lib" / "failed_measure.sp").read_text()
     with pytest.raises(NabixError, match=r"failed_measure.sp: ngspice failed .*; see .*failed_measure.log"):
