@@ -141,7 +141,7 @@ def run_point(args, names, load_pf, log):
     if args.vdd:
         vdd = sweep.spice_number(args.vdd)
     elif signoff:
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd = sweep.spice_number(os.environ.get("SIGNOFF_VDD", "no SIGNOFF_VDD"))
     else:
         vdd = corner.vdd
     figures = sweep.point(cells[0], corner, vdd, load_pf, log=log)

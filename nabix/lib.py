@@ -31,7 +31,7 @@ SETTLED = 0.01                 # an edge has settled within 1% of VDD of its rai
 MAX_STEP_NS = 0.2
 OPTIONS = "method=gear reltol=1e-4 trtol=1"
 
-# HELD STATES, WHERE AN OPERATING POINT MISSES THE RAIL: POWER-UP, A LEAD IN THE LAST STATE, 2 US EACH
+# HELD STATES (THE SWEEP'S STATIC CURRENT, A LEAKAGE STATE THAT A SOLVE MISSES): POWER-UP, A LEAD, 2 US EACH
 POWER_UP_NS = 100.0
 HOLD_LEAD_US = 1.0
 HOLD_US = 2.0
@@ -256,23 +256,31 @@ def leakage_deck(cell, corner, netlist, states):
     return "\n".join(lines) + "\n"
 
 
+def held_input(levels):
+    """The PWL of an input that ramps up with the supply to its last level, holds it until the lead ends,
+    then takes each of LEVELS (0 or 1) for a hold, switching through the typical ramp."""
+    ramp = f"{ramp_ns(TYPICAL_SLEW):.6g}n"
+    points = [f"0 0 {POWER_UP_NS:g}n {{vdd*{levels[-1]}}}"]
+    for k, level in enumerate(levels):
+        start = HOLD_LEAD_US + k * HOLD_US
+        before = levels[k - 1] if k else levels[-1]
+        points.append(f"{start:g}u {{vdd*{before}}} {{{start:g}u+{ramp}}} {{vdd*{level}}}")
+    return f"pwl({' '.join(points)})"
+
+
+HELD_SUPPLY = f"pwl(0 0 {POWER_UP_NS:g}n {{vdd}})"
+
+
 def hold_deck(cell, corner, netlist, states):
     """One transient that powers up from 0 V, holds each input state for 2 us after a lead in the last one,
     and reads the VDD current over the last 100 ns of each hold."""
     names = " ".join(p.lower() for p, _ in cell.ports)
     out = cell.output.lower()
     lines = [f"* nabix lib: held states of {cell.name} at {corner.name}", header(corner).rstrip("\n"),
-             f".include {netlist}", f"xdut {names} {cell.name}", f"vvdd vdd 0 pwl(0 0 {POWER_UP_NS:g}n {{vdd}})",
+             f".include {netlist}", f"xdut {names} {cell.name}", f"vvdd vdd 0 {HELD_SUPPLY}",
              "vvss vss 0 0", f"cl {out} 0 10f"]
-    ramp = f"{ramp_ns(TYPICAL_SLEW):.6g}n"
     for pin in cell.inputs:
-        level = [state[pin] for state in states]
-        points = [f"0 0 {POWER_UP_NS:g}n {{vdd*{level[-1]}}}"]
-        for k in range(len(states)):
-            start = HOLD_LEAD_US + k * HOLD_US
-            before = level[k - 1] if k else level[-1]
-            points.append(f"{start:g}u {{vdd*{before}}} {{{start:g}u+{ramp}}} {{vdd*{level[k]}}}")
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {held_input([state[pin] for state in states])}")
     stop = HOLD_LEAD_US + len(states) * HOLD_US
     lines += [".control", "set noaskquit", f"save i(vvdd) v({out})", f"tran 1n {stop:g}u 0 {HOLD_STEP_NS:g}n uic"]
     for k in range(len(states)):

@@ -6,12 +6,12 @@ from pathlib import Path
 import numpy
 
 from . import NabixError
-from .lib import spiceinit
+from .lib import ERROR as DECK_ERROR, spiceinit
 
 DONE = "nabix-done"
-ERROR = re.compile(r"^\s*(error|fatal)\b|\berror (during|on|in)\b|failed!|simulation\(s\) aborted|"
-                   r"interrupted due to error|timestep too small|no such (command|variable)|unable to (open|find)|"
-                   r"not available or has zero length|no writable vector|can't find", re.I)
+# the errors of a batch deck, and those that interactive commands (write, save) print
+ERROR = re.compile(DECK_ERROR.pattern + r"|\berror (during|on|in)\b|not available or has zero length|"
+                   r"no writable vector|can't find", re.I)
 
 
 class Session:
@@ -60,11 +60,12 @@ class Session:
     def sample_memory(self):
         status = Path(f"/proc/{self.process.pid}/status")
         try:
-            for line in status.read_text().splitlines():
-                if line.startswith("VmRSS:"):
-                    self.resident.append(int(line.split()[1]))
-        except OSError:
-            pass
+            found = [int(line.split()[1]) for line in status.read_text().splitlines() if line.startswith("VmRSS:")]
+        except OSError as err:
+            raise NabixError(f"cannot read the memory of ngspice ({err.strerror})") from None
+        if not found:
+            raise NabixError(f"{status} has no VmRSS line")
+        self.resident.append(found[0])
 
     def transient(self, setup, stop_ns, step_ns, vectors, what, uic=False):
         """One transient after SETUP (alterparam lines); returns {vector: array} with 'time', then frees the plot."""

@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import re
@@ -8,13 +9,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import NabixError, UsageError, library, ratings, text_of, waveform
-from .lib import OPTIONS, chosen_corners, corners, header, read_cell
+from .lib import (HELD_SUPPLY, HOLD_AVERAGE_NS, HOLD_LEAD_US, HOLD_STEP_NS, HOLD_US, OPTIONS, TYPICAL_SLEW,
+                  chosen_corners, corners, header, held_input, ramp_ns, read_cell)
 from .session import Session
 
 BUILD = Path("build")
 
 # STIMULUS AND GRID
-RAMP_NS = 0.125                 # straight input ramp, 100 ps from 10% to 90%
+RAMP_NS = ramp_ns(TYPICAL_SLEW)  # straight input ramp, 100 ps from 10% to 90%, as the Liberty's typical slew
 LOADS_PF = [0.05, 0.1, 0.2, 0.5, 1.0]
 LOAD_SWEEP_VDD = 2.5
 VDD_STEP = 0.1
@@ -37,11 +39,6 @@ RETRY_STEP = 0.578              # a run that ngspice stops is run once more with
 # SUPPLY CURRENT
 STATED_HZ = 50e6
 STATED_VDD = 2.5
-HOLD_US = 2.0
-HOLD_LEAD_US = 1.0
-HOLD_AVERAGE_NS = 100.0
-HOLD_STEP_NS = 10.0
-POWER_UP_NS = 100.0
 
 HBT_FIGURES = ("vce", "vbe", "vbe_rev", "vcb", "ic")
 
@@ -198,22 +195,11 @@ def moving(dut, pin, times):
     return params
 
 
-# The hold starts from 0 V with the supply and inputs ramping up, never from an operating point, because
-# Y and F of FC-EPD form a latch whose unstable balance point a DC solve can land on.
-HOLD_SUPPLY = f"pwl(0 0 {POWER_UP_NS:g}n {{vdd}})"
-
-
 def hold_sources(dut, states):
-    """The inputs step through STATES, one hold each, after a lead in the last state."""
-    lines = [f".param lead={HOLD_LEAD_US}u hold={HOLD_US}u"]
-    for index, pin in enumerate(dut.inputs):
-        points = [f"0 0 {POWER_UP_NS:g}n {{vdd*{states[-1][index]}}}"]
-        for k, state in enumerate(states):
-            start = f"lead+{k}*hold" if k else "lead"
-            points.append(f"{{{start}}} {{vdd*{(states[k - 1] if k else states[-1])[index]}}}")
-            points.append(f"{{{start}+ramp}} {{vdd*{state[index]}}}")
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
-    return lines
+    """The inputs step through STATES, one hold each, after a power-up and a lead in the last state; never an
+    operating point, because Y and F of FC-EPD form a latch whose unstable balance point a DC solve can land on."""
+    return [f"v{pin.lower()} {pin.lower()} 0 {held_input([state[index] for state in states])}"
+            for index, pin in enumerate(dut.inputs)]
 
 
 # ONE CORNER OF ONE VARIANT IN A SESSION
@@ -336,9 +322,8 @@ class Bench:
         return row
 
     def static_current(self, vdd, load_pf):
-        states = [tuple((k >> (len(self.dut.inputs) - 1 - n)) & 1 for n in range(len(self.dut.inputs)))
-                  for k in range(2 ** len(self.dut.inputs))]
-        self.load("hold", hold_sources(self.dut, states), HOLD_SUPPLY)
+        states = list(itertools.product((0, 1), repeat=len(self.dut.inputs)))
+        self.load("hold", hold_sources(self.dut, states), HELD_SUPPLY)
         stop = (HOLD_LEAD_US + len(states) * HOLD_US) * 1e3 + HOLD_STEP_NS
         waves = self.transient({"vdd": f"{vdd:g}", "cl": f"{load_pf:g}p"}, stop, HOLD_STEP_NS,
                                f"static current at {vdd:g} V", uic=True)

@@ -1,5 +1,3 @@
-import math
-
 import numpy
 
 from . import NabixError
@@ -93,15 +91,9 @@ def judge_cycles(time, output, ends, high, low, band):
 
 def mean(time, values, start, stop):
     """Mean of VALUES from START to STOP by the trapezoid rule."""
+    if stop <= start:
+        raise NabixError("an empty window")
     inside = (time > start) & (time < stop)
     t = numpy.concatenate(([start], time[inside], [stop]))
     v = numpy.concatenate(([value_at(time, values, start)], numpy.asarray(values)[inside], [value_at(time, values, stop)]))
-    if stop <= start:
-        raise NabixError("an empty window")
     return float(numpy.trapezoid(v, t) / (stop - start))
-
-
-def finite(value, what):
-    if value is None or not math.isfinite(value):
-        raise NabixError(f"{what} is not a number")
-    return value
