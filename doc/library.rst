@@ -58,10 +58,10 @@ Power and capacitance
   settling after 2 us (hv_nand3_x4 draws 169 pA in state 011 then, against 0.37 pA at its
   operating point), and sign-off compares the Liberty with operating points.
 - Sign-off leaves out the states whose operating point it loses, and says so in a note
-  (bc_nand3_fcepd, state 111 at slow). That entry, 1184 pW, is compared instead with
-  the bench ``nand3_fcepd_static``, whose hold of state 111 at slow gives 0.526 nA,
-  1.18 nW at 2.25 V (``signoff sim signoff/hvlib.toml nand3_fcepd_static --corner slow`` on commit
-  c802521).
+  (bc_nand3_fcepd, state 111 at slow). That entry, 1184 pW, stands open in ``signoff/pending``
+  with a 'tool:' reason, and ``test_held_leakage_of_fcepd_at_slow_matches_the_static_bench``
+  (tests/test_models.py) compares it within 5% with the hold of state 111 in the bench
+  ``nand3_fcepd_static`` (0.526 nA, 1.18 nW at 2.25 V).
 - Pin capacitance is the charge drawn from the input source over the rising (falling) edge at
   0.1 ns and the typical load, divided by VDD, so it contains the Miller charge of the output edge.
 
