@@ -114,7 +114,7 @@ V(NB2) from 2 ns after Y falls            0.0002 mV   2.8 mV      ``nand3_fcepd_
 V(NB2) through a 10 us high hold          176 mV      171 mV      ``nand3_fcepd_q2``
 ========================================  ==========  ==========  =============================
 
-The slow corner runs at its own 2.25 V. ``make sweep`` on commit 689623c gives the rebuilt block's
+The slow corner runs at its own 2.25 V. ``make sweep`` on commit 6d6ce82 gives the rebuilt block's
 rail-to-rail toggle rate at 0.2 pF, slowest input (C), on the extracted netlist:
 
 =====  ==========  ==========  ==========

@@ -82,7 +82,7 @@ e3c5184) is 418 ps for hv_nand3_x4 and 382 ps for bc_nand3_fcepd at typ, and 675
 slow. The typ Liberty of the same commit gives 420 ps and 335 ps at 0.1 ns and 0.2 pF for input A,
 the mean of its rise and fall entries.
 
-`make sweep` on commit 689623c (under `taskset -c 2,3`, 440 s for both corners twice, 224 and 225
+`make sweep` on commit 6d6ce82 (under `taskset -c 2,3`, 387 s for both corners twice, 224 and 225
 ngspice runs per corner and round, peak memory 33 MB per session) wrote `reports/sweep.md`. At typ,
 2.5 V and 0.2 pF, bc_nand3_fcepd toggles rail to rail up to 756.6 MHz and hv_nand3_x4 up to
 476.9 MHz, and FC-EPD ranks first at every supply and both corners; the ranking held in the rerun.
@@ -126,5 +126,5 @@ e3c5184:
 | signoff run, with routed and 10 faults | 295 | 1200 |
 | whole of .ci/run | 594 | 3600 |
 
-The whole sweep runs in `make study` only (`make sweep`, 440 s on 2 cores on commit 689623c, budget
+The whole sweep runs in `make study` only (`make sweep`, 387 s on 2 cores on commit 6d6ce82, budget
 900 s).

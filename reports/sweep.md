@@ -1,6 +1,6 @@
 # NAND3 sweep
 
-Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit 689623c3593a, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp with the other two inputs high, and the slowest input gives each figure.
+Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit 6d6ce822b98f, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp with the other two inputs high, and the slowest input gives each figure.
 
 Rivals swept: hv_nand3_x4, bc_nand3_fcepd.
 Not drawn yet, so not swept: hv_nand3_x1, bc_nand3_conv, bc_nand3_qc.
@@ -63,10 +63,10 @@ The corners rank the rivals alike at every toggle supply.
 
 | round | corner | ngspice runs | wall time (s) | peak memory (MB) | memory first / last point (MB) |
 |---|---|---|---|---|---|
-| 1 | typ | 224 | 193 | 31 | 21 / 23 |
-| 1 | slow | 225 | 195 | 31 | 21 / 23 |
-| 2 | typ | 224 | 240 | 33 | 21 / 23 |
-| 2 | slow | 225 | 240 | 33 | 21 / 23 |
+| 1 | typ | 224 | 198 | 31 | 21 / 23 |
+| 1 | slow | 225 | 198 | 31 | 21 / 23 |
+| 2 | typ | 224 | 186 | 33 | 22 / 24 |
+| 2 | slow | 225 | 179 | 33 | 21 / 23 |
 
 Runs that ngspice stopped, each run once more with a largest step 0.578 times as long:
 
