@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import NabixError, UsageError, library, ratings, text_of, waveform
+from . import NabixError, UsageError, gen, library, ratings, text_of, waveform
 from .lib import (HELD_SUPPLY, HOLD_AVERAGE_NS, HOLD_LEAD_US, HOLD_STEP_NS, HOLD_US, OPTIONS, TYPICAL_SLEW,
                   chosen_corners, corners, header, held_input, ramp_ns, read_cell)
 from .session import Session
@@ -62,6 +62,7 @@ class Dut:
     netlist: Path
     hbts: list = field(default_factory=list)
     card: ratings.Card = None
+    sources: dict = field(default_factory=dict)   # digests of the build record and the netlist, as swept
 
 
 # INPUT CHECKS
@@ -455,7 +456,7 @@ def measure(bench, supplies, load_pf):
                            estimate(worst["own_settle_rise_ns"], worst["own_settle_fall_ns"])) if swing > 0
                     else Toggle(reason=f"no swing: Y is {high:.3f} V and {low:.3f} V 10 ns after the edges"))
         toggles[vdd] = {"pin": pin, "rails": rail_rate, "own": own_rate, "own_high": high, "own_low": low,
-                        "runs": len(runs)}
+                        "load_pf": load_pf, "runs": len(runs)}
         bench.log(f"{bench.label}: toggle rate at {vdd:g} V: {toggle_text(rail_rate)}, own swing {toggle_text(own_rate)}")
 
     stated_pin = slowest(delays(STATED_VDD, load_pf))["pin"]
@@ -515,8 +516,18 @@ def check_inputs(name, corner_names, root):
         if not netlist.is_file():
             raise UsageError(f"{netlist}: extracted netlist not found; signoff extract signoff/hvlib.toml {cell} "
                              f"writes it (make extract makes every cell's)")
-        duts.append(read_dut(cell, netlist, root))
+        dut = read_dut(cell, netlist, root)
+        dut.sources = sources_of(cell, netlist, root)
+        duts.append(dut)
     return duts, chosen, missing
+
+
+def sources_of(cell, netlist, root):
+    """Digests of the build record of CELL's views and of the netlist that the sweep runs on."""
+    record = Path(root) / BUILD / "gds" / f"{cell}.sources.json"
+    if not record.is_file():
+        raise UsageError(f"{record}: no build record of {cell}; make gen writes it")
+    return {"record_sha256": gen.digest(record), "netlist_sha256": gen.digest(netlist)}
 
 
 def sweep(name, corner_names, supplies, load_pf, repeat=False, root=".", log=print):

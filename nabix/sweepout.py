@@ -3,57 +3,23 @@ import io
 import subprocess
 from pathlib import Path
 
-from . import ratings
-from .sweep import (HBT_FIGURES, JUDGED, LOAD_SWEEP_VDD, LOWER_HZ, OWN_LEVEL_LOAD_PF, STATED_HZ, STATED_VDD,
+from . import ranking, ratings
+from .ranking import ranking_text
+from .sweep import (BAND, HBT_FIGURES, JUDGED, LOAD_SWEEP_VDD, LOWER_HZ, OWN_LEVEL_LOAD_PF, STATED_HZ, STATED_VDD,
                     UNJUDGED, UPPER_HZ, slowest, toggle_text)
 
 BASE_COLUMNS = ["kind", "pin", "vdd", "load_pf", "freq_mhz", "tplh_ps", "tphl_ps", "tpd_ps", "settle_rise_ns",
                 "settle_fall_ns", "own_high", "own_low", "own_settle_rise_ns", "own_settle_fall_ns", "cycle_charge_pc",
                 "settles_rails", "settles_own_swing", "current_ua", "q2_crossed", "q2_nb2_v", "q2_y_v", "q2_saturated"]
+RESULT_COLUMNS = ["figure", "greater", "reason", "record_sha256", "netlist_sha256", "commit"]
 
 
 # RANKING
-def reported(toggles):
-    """The toggle rate a rival reports: the rails' where Y reaches both, else the one at own swing."""
-    if toggles["rails"].rate_hz is not None:
-        return "rails", toggles["rails"]
-    return "own swing", toggles["own"]
-
-
-def rank(figures):
-    """Ranks by toggle rate, fastest first; FIGURES maps a rival to (rate in Hz or None, greater-than flag).
-
-    A rate given as greater than the upper bound ranks above every found rate, no rate ranks last, and equal
-    figures share a rank."""
-    def key(item):
-        rate, greater = item[1]
-        return (rate is not None, bool(greater), rate or 0.0)
-
-    ordered = sorted(figures.items(), key=key, reverse=True)
-    ranking, previous, place = [], None, 0
-    for index, (name, figure) in enumerate(ordered):
-        if key((name, figure)) != previous:
-            place, previous = index + 1, key((name, figure))
-        ranking.append((place, name))
-    return ranking
-
-
-def ranking_text(ranking):
-    return ", ".join(f"{place}. {name}" for place, name in ranking)
-
-
 def rankings(round_results, corner, cells):
-    """The ranking at each toggle supply of CORNER."""
+    """Both rankings at each toggle supply of CORNER: rail to rail (ranked rivals only) and at own swing."""
     per_cell = round_results[corner]
     supplies = sorted({vdd for cell in cells for vdd in per_cell[cell]["toggles"]})
-    found = {}
-    for vdd in supplies:
-        figures = {}
-        for cell in cells:
-            toggle = reported(per_cell[cell]["toggles"][vdd])[1]
-            figures[cell] = (toggle.rate_hz, toggle.greater)
-        found[vdd] = rank(figures)
-    return found
+    return {vdd: ranking.both({cell: per_cell[cell]["toggles"][vdd] for cell in cells}) for vdd in supplies}
 
 
 def compare_rounds(first, second, corners, cells):
@@ -70,8 +36,10 @@ def compare_rounds(first, second, corners, cells):
                                            f"{toggle_text(a)} then {toggle_text(b)}")
         one, two = rankings(first, corner, cells), rankings(second, corner, cells)
         for vdd in one:
-            if one[vdd] != two[vdd]:
-                differences.append(f"ranking at {corner}, {vdd:g} V: {ranking_text(one[vdd])} then {ranking_text(two[vdd])}")
+            for kind in one[vdd]:
+                if one[vdd][kind] != two[vdd][kind]:
+                    differences.append(f"ranking at {corner}, {vdd:g} V, {kind}: {ranking_text(one[vdd][kind])} then "
+                                       f"{ranking_text(two[vdd][kind])}")
     return differences
 
 
@@ -83,13 +51,33 @@ def compare_corners(round_results, corners, cells):
     differences = []
     first = corners[0]
     for other in corners[1:]:
-        for vdd, ranking in found[first].items():
-            order = [name for _, name in ranking]
-            other_order = [name for _, name in found[other].get(vdd, [])]
-            if order != other_order:
-                differences.append(f"at {vdd:g} V, {first} ranks {ranking_text(ranking)} and {other} ranks "
-                                   f"{ranking_text(found[other][vdd])}")
+        for vdd, kinds in found[first].items():
+            for kind, order in kinds.items():
+                other_order = found[other].get(vdd, {}).get(kind, [])
+                if [name for _, name in order] != [name for _, name in other_order]:
+                    differences.append(f"at {vdd:g} V, {kind}, {first} ranks {ranking_text(order)} and {other} ranks "
+                                       f"{ranking_text(other_order) or 'none'}")
     return differences
+
+
+def ranking_lines(toggles, vdd):
+    """The two ranking lines of one supply, as the sweep's summary and the study give them."""
+    ranked, others = ranking.rail_to_rail(toggles)
+    text = f"- Ranking by rail-to-rail toggle rate at {vdd:g} V: {ranking_text(ranked) or 'no rival reaches both rails'}"
+    if others:
+        text += "; not ranked, because Y reaches no rail or has no rate: " + ", ".join(
+            f"{cell} ({unranked_text(toggles[cell], vdd)})" for cell in others)
+    own = ranking.own_swing(toggles)
+    return [text + ".", f"- By toggle rate at own swing at {vdd:g} V: " + ", ".join(
+        f"{place}. {cell} ({toggle_text(toggles[cell]['own'])}, {volts(toggles[cell]['own_low'])} to "
+        f"{volts(toggles[cell]['own_high'])} V)" for place, cell in own) + "."]
+
+
+def unranked_text(entry, vdd):
+    low, high = entry["own_low"], entry["own_high"]
+    if high < (1 - BAND) * vdd or low > BAND * vdd:
+        return f"Y swings from {volts(low)} to {volts(high)} V"
+    return entry["rails"].reason or "no rail-to-rail rate"
 
 
 # CSV
@@ -105,12 +93,14 @@ def hbt_columns(dut):
     return columns
 
 
-def csv_text(dut, result):
-    """Every run of one variant at one corner, each HBT figure beside its ratings, and the ratings it passes."""
-    columns = BASE_COLUMNS + hbt_columns(dut) + ["out_of_rating"]
+def csv_text(dut, result, commit="no git commit"):
+    """Every run of one variant at one corner, each HBT figure beside its ratings, and the ratings it passes; a first
+    row records what the netlist was made from and the toggle rates follow the runs."""
+    columns = BASE_COLUMNS + hbt_columns(dut) + ["out_of_rating"] + RESULT_COLUMNS
     buffer = io.StringIO()
     writer = csv.DictWriter(buffer, columns, lineterminator="\n")
     writer.writeheader()
+    writer.writerow({"kind": "sources", "commit": commit, **dut.sources})
     for row in result["rows"]:
         out = {key: format_value(row.get(key)) for key in BASE_COLUMNS}
         if row["kind"] == "static current":
@@ -130,6 +120,14 @@ def csv_text(dut, result):
                 writer.writerow({"kind": f"static state {state['state']}", "vdd": format_value(row["vdd"]),
                                  "load_pf": format_value(row["load_pf"]),
                                  "current_ua": format_value(state["current_na"] * 1e-3)})
+    for vdd, toggles in sorted(result["toggles"].items()):
+        for key, figure in (("rails", "rails"), ("own", "own swing")):
+            toggle = toggles[key]
+            writer.writerow({"kind": "toggle rate", "figure": figure, "pin": toggles["pin"], "vdd": format_value(vdd),
+                             "load_pf": format_value(toggles.get("load_pf")),
+                             "freq_mhz": format_value(None if toggle.rate_hz is None else toggle.rate_hz / 1e6),
+                             "greater": format_value(toggle.greater), "reason": toggle.reason,
+                             "own_high": format_value(toggles["own_high"]), "own_low": format_value(toggles["own_low"])})
     return buffer.getvalue()
 
 
@@ -306,10 +304,8 @@ def summary(command, root, duts, missing, corners_used, rounds, supplies, load_p
                                         for vdd in sorted(result["static"])))
             lines.append("| " + " | ".join(cells_text) + " |")
         lines.append("")
-        for vdd, ranking in rankings(first, corner.name, cells).items():
-            figures = {cell: reported(per_cell[cell]["toggles"][vdd])[0] for cell in cells}
-            lines.append(f"- Ranking by toggle rate at {vdd:g} V: {ranking_text(ranking)} "
-                         f"({', '.join(f'{cell} at {kind}' for cell, kind in figures.items())}).")
+        for vdd in supplies_toggled:
+            lines += ranking_lines({cell: per_cell[cell]["toggles"][vdd] for cell in cells}, vdd)
         lines.append("")
 
     lines += ["## Out-of-rating points", "",
@@ -396,12 +392,16 @@ def write(command, root, duts, missing, corners_used, rounds, supplies, load_pf,
     folder = root / "build" / "sweep"
     written = []
     first = rounds[0]
+    commit = commit_of(root)
     for dut in duts:
         for corner in corners_used:
-            path = folder / dut.cell / f"{corner.name}.csv"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(csv_text(dut, first[corner.name][dut.cell]))
-            written.append(path)
+            for index, per_round in enumerate(rounds):
+                path = folder / dut.cell / f"{corner.name}{'.rerun' if index else ''}.csv"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(csv_text(dut, per_round[corner.name][dut.cell], commit))
+                written.append(path)
+            if len(rounds) == 1:
+                (folder / dut.cell / f"{corner.name}.rerun.csv").unlink(missing_ok=True)
     written += plots(duts, first, [c.name for c in corners_used], supplies, load_pf, folder / "plots")
     sessions = [per_round["_sessions"] for per_round in rounds]
     text = summary(command, root, duts, missing, corners_used, rounds, supplies, load_pf, sessions)

@@ -41,7 +41,8 @@ def test_each_hbt_figure_stands_beside_its_ratings():
     start = header.index("Q1_vce_v")
     assert header[start:start + 3] == ["Q1_vce_v", "Q1_vce_vce_max_v", "Q1_vce_BVCEO_v"]
     assert header[header.index("Q1_ic_ma") + 1] == "Q1_ic_valid_Ic_ma"
-    first = dict(zip(header, table[1]))
+    assert table[1][0] == "sources"
+    first = dict(zip(header, table[2]))
     assert first["Q1_vce_vce_max_v"] == "1.6" and first["Q1_ic_valid_Ic_ma"] == "6"
     assert first["out_of_rating"] == "Q1 vce 2 V > vce_max 1.6 V; Q1 vce 2 V > BVCEO 1.4 V"
     assert len([line for line in table if line[0].startswith("static state")]) == 8
