@@ -12,8 +12,8 @@ CELLS := $(notdir $(wildcard cells/*))
 # STAGE TIMER: prints the wall time of a recipe line and keeps its exit code
 timed = start=$$(date +%s); $(2); rc=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s$(3)"; exit $$rc
 
-.PHONY: all study test venv gen cell views placements extract lib sweep block dense signoff signoff-dense pytest pending \
-	clean check-lef check-gen check-lib check-sweep check-ratings
+.PHONY: all study test venv gen cell views placements extract lib sweep report block dense signoff signoff-dense pytest \
+	pending clean check-lef check-gen check-lib check-sweep check-ratings check-report
 
 all: study
 
@@ -98,7 +98,13 @@ test: pytest
 sweep: build/extract.done
 	@$(call timed,sweep,$(NABIX) sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ$(comma)slow --repeat 2> build/sweep.log || { tail -20 build/sweep.log; false; })
 
+# the datasheets and the study, from the sweep and the committed Liberty, LEF and CDL; it refuses a sweep of other views
+report: venv
+	@$(call timed,report,$(NABIX) report nand3 2> build/report.log || { tail -20 build/report.log; false; })
+	@grep -E 'ngspice analyses' build/report.log | sed 's/^/  /'
+
 study: sweep
+	@$(MAKE) --no-print-directory report
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 
@@ -122,3 +128,6 @@ check-sweep: venv
 
 check-ratings: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_ratings.py
+
+check-report: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_ranking.py tests/test_report.py

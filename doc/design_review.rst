@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was read against its requirements before the project started, and twelve findings came
-out of it (D1 to D12). A second reading of the plan added two cases (R1, R2), and a reading of its
-revised parts for lib, sweep, the spec rows and the other rivals found five more (E1 to E5). These
-tables keep each finding with its fix and the test or run that shows it. A finding whose part is not
-built yet names that part, which stands in ``signoff/pending``.
+out of it (D1 to D12). A second reading of the plan added two cases (R1, R2), a reading of its
+revised parts for lib, sweep, the spec rows and the other rivals found five more (E1 to E5), and a
+reading of the report, the next release's gates and the full corner set found five more (F1 to F5).
+These tables keep each finding with its fix and the test or run that shows it. A finding whose part
+is not built yet names that part, which stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -32,18 +33,20 @@ Findings of the first review
      - no figure fails when Q2 stays saturated or FBI1's output is cut
      - high
      - spec rows ``fcepd_q2_off`` and ``static_current``
-     - covered for FC-EPD and hv_nand3_x4: benches ``nand3_fcepd_static``, ``nand3_x4_static`` and
-       ``nand3_fcepd_q2`` hold the locked rows at both corners, and in the faults stage
-       ``fcepd_mn3_removed_q2_off_fall`` fails ``spec:nand3_fcepd_q2_off_fall`` and
-       ``fcepd_fbi1_cut`` fails ``spec:nand3_fcepd_static``; the static rows of hv_nand3_x1,
-       bc_nand3_conv and bc_nand3_qc wait for those cells
+     - the static benches of all five NAND3 rivals (``nand3_x1_static``, ``nand3_x4_static``,
+       ``nand3_conv_static``, ``nand3_qc_static``, ``nand3_fcepd_static``) and of hv_aoi21_x2
+       (``aoi21_x2_static``), and ``nand3_fcepd_q2``, hold the locked rows at both corners in
+       ``signoff run signoff/hvlib.toml``; in its faults stage ``fcepd_mn3_removed_q2_off_fall``
+       fails ``spec:nand3_fcepd_q2_off_fall`` and ``fcepd_fbi1_cut`` fails
+       ``spec:nand3_fcepd_static``; the static rows of hv_oai21_x2, hv_nor4_x2 and the three FC-EPD
+       gates wait for those cells (``signoff/pending``)
    * - D3
      - row cells under DigiBnd and HBT blocks without it need different NWell spacings
      - high
      - one rule set, no DigiBnd anywhere (row template, DigiBnd section)
-     - covered: ``signoff run signoff/hvlib.toml`` passes drc and abutment for hv_inv_x1, hv_tap
-       and hv_nand3_x4, and drc for ``bc_nand3_fcepd``, whose MOS subcells carry the same template
-       bands, all with the full NW.c1/NW.d1 values
+     - ``signoff run signoff/hvlib.toml`` passes drc and abutment for every row cell and drc for
+       the three BiCMOS blocks, whose MOS subcells carry the same template bands, all with the full
+       NW.c1/NW.d1 values; its routed check passes on the block with the three macros
    * - D4
      - conventional and QC rivals swing between about Vbe and VDD - Vbe, so 10-90% figures and
        the toggle rate see no crossing
@@ -112,8 +115,8 @@ Findings of the first review
      - a block sized for a long net fills with tens of thousands of one-site cells
      - medium
      - die about 6 rows by 300 um, fill under 4,000 sites
-     - covered: ``make block`` gives a 309.6 x 40.32 um die with 3197 fill sites; its stage time
-       and sign-off's routed check time are in the README, section CI time
+     - ``make block`` gives a 343.2 x 25.2 um die with 1304 hv_fill (README, section Block); its
+       stage time and sign-off's time are in the README, section CI time
 
 Cases of the second review
 --------------------------
@@ -136,9 +139,9 @@ stands in the pending row of that part.
        falls, so it would not see this.
      - MN2 from NB2 to VSS with its gate on X, as in the other two rivals; ``fcepd_q2_off``
        limits V(NB2) after Y falls, after Y rises and through a long high hold
-     - fixed: MN2 is in ``bc_nand3_fcepd``, and bench ``nand3_fcepd_drive`` reads V(NB2) at most
-       10 mV while Y is held high for 10 ns (schematic, typ); the 10 us hold of spec row
-       ``nand3_fcepd_q2_off_hold`` waits for its bench (``hvlib:spec:nand3_fcepd_q2_off_hold``)
+     - fixed: MN2 is in ``bc_nand3_fcepd``, and bench ``nand3_fcepd_q2`` holds the rows
+       ``nand3_fcepd_q2_off_fall`` and ``nand3_fcepd_q2_off_hold`` (V(NB2) through a 10 us high
+       hold) at both corners in ``signoff run signoff/hvlib.toml``
    * - R2
      - For conventional and QC, Y creeps towards its static level for microseconds after each
        edge, so the own-swing toggle rate depends on whether the static level comes from an
@@ -214,3 +217,64 @@ Findings on lib, sweep, the spec rows and the other rivals
        in ``signoff/hvlib.toml``, and ``test_verilog_delays_are_the_typical_entries``
        (tests/test_models.py) for the rule that picks each delay; the same holds for
        ``placement.json``, which gen writes to ``build/placements``
+
+Findings on the report, the next release's gates and the full corner set
+------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - NOR4's logic unit sized by the stack rule alone lets X fall in 429 ps against the NAND3's
+       152 ps, because its single nMOS also empties the pMOS stack's inner nodes, and AOI21 with
+       B's pMOS at the VDD end falls twice as slowly as with it next to X
+     - high
+     - the single-device side is sized for the opposite stack's inner nodes (about 3 um of nMOS in
+       NOR4), the device that switches alone sits next to X, and each gate's note keeps a measured
+       table of X edges; NOR4's slower rise is stated as the cost of its logic unit
+     - not built: the logic-unit tables come with bc_aoi21_fcepd, bc_oai21_fcepd and bc_nor4_fcepd
+       (``plan:release:fcepd_aoi21``, ``plan:release:fcepd_oai21``, ``plan:release:fcepd_nor4``)
+   * - F2
+     - the Liberty of the four extra corners would be committed but neither rebuilt nor compared
+       in CI, so a change in the shared driver or a new cell leaves it stale
+     - high
+     - CI characterises all six corners and one ``[[rebuilt]]`` entry compares every
+       ``lib/*.lib``; sign-off in CI judges typ and slow, and ``make corners`` all six
+     - in part: the ``[[rebuilt]]`` entry already compares every ``lib/*.lib`` with
+       ``build/lib/*.lib``; the four extra corners come with ``make corners``
+       (``plan:release:corners``)
+   * - F3
+     - the sweep takes its supply from ``--vdd``, so typ and typ_3v3 give the same sweep, and no
+       corner is swept at 2.25, 2.75 or 3.6 V
+     - high
+     - ``make corners`` sweeps typ, slow and fast once each, with 2.25 and 2.75 V added to the
+       supplies, and each datasheet column is read at its corner's own supply, which it states
+     - in part: ``nabix report`` reads every corner's column at 2.5 V and says so in each
+       datasheet's first paragraph; the columns at each corner's own supply come with
+       ``make corners`` (``plan:release:corners``)
+   * - F4
+     - at 3.6 V and -40 C the npn13G2 model stops the static, Q2 and NOR4 edge benches, V(NB2)
+       through the hold comes within 2 mV of its limit, and Q1's Vcb passes BVCBO from about 3.3 V
+       at slow
+     - high
+     - fast_3v3 stays at 3.3 V; one point of every bench and of the sweep runs at each new corner
+       before the corner set lands, and a run that still stops is a listed miss that names the
+       device and the time
+     - in part: the locked corner file sets fast_3v3 at 3.3 V; the runs at each new corner come
+       with ``make corners`` (``plan:release:corners``)
+   * - F5
+     - pending rows keyed ``hvlib:`` do not cover the run named ``hvlib_corners``, so
+       ``make corners`` ends FAIL where the rows are listed
+     - medium
+     - rows for both runs are keyed ``hvlib*:``, and a miss at an extra corner alone
+       ``hvlib_corners:``
+     - not built: the rows are keyed again when ``signoff/hvlib_corners.toml`` is written
+       (``plan:release:corners``); until then only ``hvlib`` runs, and its rows are keyed
+       ``hvlib:``
+

@@ -63,12 +63,14 @@ the same reason Y counts as settled once it is within the band or past the level
 both in the toggle runs and in the single-edge times. A rival whose levels stop short of the rails'
 bands has no rail-to-rail toggle rate, and its reason starts with that swing.
 
-A rival reports the rail-to-rail toggle rate where Y reaches both rails, otherwise the toggle rate
-at own swing, and the rivals are ranked by that figure at each corner and toggle supply. A rate
-given as greater than the upper bound ranks above every rate found, a rival without a rate ranks
-last, and equal rates share a rank. ``--repeat`` runs every corner again in fresh sessions, and the
-summary states whether the ranking and every toggle figure held, and where the corners rank the
-rivals differently.
+The study's answer is the ranking by the rail-to-rail toggle rate at each corner and toggle supply.
+Only rivals with such a rate are ranked, and a rival whose Y reaches no rail is named after the
+ranking with its swing. Every rival is also ranked by its toggle rate at own swing, in a second list
+with its levels beside each rate. In both lists a rate given as greater than the upper bound ranks
+above every rate found, a rival without a rate ranks last, and equal rates share a place.
+``reports/sweep.md`` and ``reports/study.md`` give both lists by the same rule. ``--repeat`` runs
+every corner again in fresh sessions, and the summary states whether both rankings and every toggle
+figure held, and where the corners rank the rivals differently.
 
 Supply current
 --------------
@@ -127,7 +129,10 @@ Outputs
 ===================================  ========================================================
 file                                 holds
 ===================================  ========================================================
-build/sweep/CELL/CORNER.csv          every run of the first round, with each HBT figure beside its ratings
+build/sweep/CELL/CORNER.csv          every run of the first round, with each HBT figure beside its ratings,
+                                     then each toggle rate; a first row records the digests of the
+                                     build record and the netlist that the sweep ran on, and the commit
+build/sweep/CELL/CORNER.rerun.csv    the same for the rerun (``--repeat``); a sweep without it removes it
 build/sweep/plots/CORNER.png         delay against load and supply, toggle rate, static current
 reports/sweep.md                     the summary, with the command and the commit that made it
 build/sweep/run/roundN/CORNER/       each session's circuits and log

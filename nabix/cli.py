@@ -34,6 +34,9 @@ def build_parser():
     sweep.add_argument("--point", action="store_true",
                        help="one delay point per input, printed as figures (the sign-off bench)")
 
+    report = commands.add_parser("report", help="a datasheet per rival beside the kit's cell, and the study")
+    report.add_argument("name", nargs="?", default="nand3", help="the family (nand3)")
+
     check = commands.add_parser("check", help="the kit's DRC and LVS by signoff, passed through")
     check.add_argument("name", help="a cell, a variant, a family (nand3) or all")
     check.add_argument("--config", default="signoff/hvlib.toml", help="signoff configuration")
@@ -154,6 +157,14 @@ def run_point(args, names, load_pf, log):
     return 0
 
 
+def run_report(args, log):
+    from . import report
+
+    for path in report.report(args.name, ".", log=log):
+        log(f"nabix report: {path}")
+    return 0
+
+
 def listed_cells(config):
     """Every cell that a signoff configuration lists, in [library] and in [[cell]]."""
     try:
@@ -204,7 +215,8 @@ def main(argv=None):
             if hasattr(args, key):
                 setattr(args, key, given_path(getattr(args, key), start, root))
         os.chdir(root)
-        return {"gen": run_gen, "lib": run_lib, "sweep": run_sweep, "check": run_check}[args.command](args, log)
+        return {"gen": run_gen, "lib": run_lib, "sweep": run_sweep, "report": run_report,
+                "check": run_check}[args.command](args, log)
     except NabixError as err:
         print(f"nabix: {err}", file=sys.stderr)
         return err.exit_code

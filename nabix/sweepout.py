@@ -63,7 +63,8 @@ def compare_corners(round_results, corners, cells):
 def ranking_lines(toggles, vdd):
     """The two ranking lines of one supply, as the sweep's summary and the study give them."""
     ranked, others = ranking.rail_to_rail(toggles)
-    text = f"- Ranking by rail-to-rail toggle rate at {vdd:g} V: {ranking_text(ranked) or 'no rival reaches both rails'}"
+    places = ", ".join(f"{place}. {cell} ({toggle_text(toggles[cell]['rails'])})" for place, cell in ranked)
+    text = f"- Ranking by rail-to-rail toggle rate at {vdd:g} V: {places or 'no rival reaches both rails'}"
     if others:
         text += "; not ranked, because Y reaches no rail or has no rate: " + ", ".join(
             f"{cell} ({unranked_text(toggles[cell], vdd)})" for cell in others)

@@ -55,6 +55,39 @@ def test_energy_of_nand3_x4_is_the_load_charge_and_a_little_more(typ):
     assert load * vdd ** 2 <= cycle <= 1.5 * load * vdd ** 2
 
 
+# THE REPORT'S FIGURES AGAINST THE LIBERTY: reports/datasheets as nabix report wrote them from the sweep
+def datasheet_rows(cell):
+    rows = {}
+    for line in (ROOT / "reports" / "datasheets" / f"{cell}.md").read_text().splitlines():
+        cells = [part.strip() for part in line.strip().strip("|").split("|")]
+        if line.startswith("| ") and len(cells) > 1:
+            rows.setdefault(cells[0], cells[1:])
+    return rows
+
+
+def test_energy_per_transition_is_the_load_charge_and_the_internal_energy(typ):
+    # one fall and one rise draw C_L VDD^2 from VDD plus the Liberty's internal energy of both edges,
+    # so a transition draws half of that; a lost factor of VDD or of 2 is far outside 10%
+    rows = datasheet_rows("hv_nand3_x4")
+    pin, energy = rows["slowest input"][0], float(rows["energy per transition (pJ)"][0])
+    load, vdd = 0.2, 2.5
+    internal = entry(typ, "hv_nand3_x4", pin, "rise_power", 0.1, load) + entry(typ, "hv_nand3_x4", pin, "fall_power",
+                                                                                0.1, load)
+    assert energy == pytest.approx((load * vdd ** 2 + internal) / 2, rel=0.1)
+
+
+@pytest.mark.parametrize("cell", ["bc_nand3_conv", "bc_nand3_qc"])
+def test_settled_current_equals_the_liberty_leakage_at_typ(typ, cell):
+    # both are operating points at 2.5 V and typ, the Liberty's with Y set to its rail first
+    rows = datasheet_rows(cell)
+    settled = {state: float(values[2]) for state, values in rows.items() if re.fullmatch(r"[01]{3}", state)}
+    assert len(settled) == 8
+    for group in typ.get_group("cell", cell).get_groups("leakage_power"):
+        when = group["when"].value
+        state = "".join("0" if f"!{pin}" in when.split("&") else "1" for pin in "ABC")
+        assert settled[state] == pytest.approx(float(group["value"]) / 2.5 * 1e-3, rel=0.05), state
+
+
 # LEAKAGE AGAINST AN OPERATING POINT OF ITS OWN
 def test_leakage_of_nand3_x4_matches_a_dc_run(typ, tmp_path):
     netlist = EXTRACTED / "hv_nand3_x4.spice"

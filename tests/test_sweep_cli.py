@@ -8,10 +8,12 @@ from conftest import ROOT, nabix
 
 @pytest.fixture
 def extracted(project):
-    """A project copy with the extracted netlists of the drawn rivals."""
-    (project / "build" / "extracted").mkdir(parents=True)
+    """A project copy with the extracted netlists of the drawn rivals and the build records of their views."""
+    for folder in ("extracted", "gds"):
+        (project / "build" / folder).mkdir(parents=True)
     for cell in ("hv_nand3_x1", "hv_nand3_x4", "bc_nand3_conv", "bc_nand3_qc", "bc_nand3_fcepd"):
         shutil.copy(ROOT / "build" / "extracted" / f"{cell}.spice", project / "build" / "extracted")
+        shutil.copy(ROOT / "build" / "gds" / f"{cell}.sources.json", project / "build" / "gds")
     return project
 
 
@@ -42,6 +44,14 @@ def test_missing_extracted_netlist_names_the_command_that_makes_it(project):
     assert done.returncode == 2
     assert "extracted netlist not found; signoff extract signoff/hvlib.toml hv_nand3_x1 writes it" in done.stderr
     assert written(project) == []
+
+
+def test_missing_build_record_names_make_gen(extracted):
+    (extracted / "build" / "gds" / "bc_nand3_qc.sources.json").unlink()
+    done = nabix(extracted, "sweep", "nand3")
+    assert done.returncode == 2
+    assert "bc_nand3_qc.sources.json: no build record of bc_nand3_qc; make gen writes it" in done.stderr
+    assert written(extracted) == []
 
 
 def test_missing_model_card_names_the_kit(extracted, tmp_path):

@@ -1,0 +1,882 @@
+import csv
+import math
+import re
+import textwrap
+import time as clock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import NabixError, UsageError, gen, lib, library, ranking, ratings, text_of
+from .sweep import LOAD_SWEEP_VDD, LOADS_PF, STATED_HZ, Toggle, toggle_text
+from .sweepout import BASE_COLUMNS, RESULT_COLUMNS, compare_corners, compare_rounds, ranking_lines, volts
+
+BUILD = Path("build")
+STUDY_VDD = 2.5                 # every corner's column is read at the paper's supply
+STUDY_LOAD_PF = 0.2
+TOGGLE_SUPPLIES = (2.0, 2.5, 3.3)
+BAND = 0.1                      # a rail is reached within 10% of VDD, as the sweep judges it
+PAPER_GAIN = 0.35               # FC-EPD's delay below conventional BiCMOS at 2.5 V and 0.2 pF, in the paper
+
+# RIVALS WHOSE OPERATING POINT IS VALID: NO LATCH, SO THE SETTLED CURRENT STANDS BESIDE THE 2 US HOLD
+SETTLED_RIVALS = ("bc_nand3_conv", "bc_nand3_qc")
+
+TOPOLOGY = {
+    "hv_nand3_x1": "Static CMOS, rival 1a: three parallel pMOS and three series nMOS at the library's unit drive.",
+    "hv_nand3_x4": "Static CMOS, rival 1b: the same gate at four times the unit drive, in four fingers per device.",
+    "bc_nand3_conv": "Conventional (Darlington) BiCMOS, rival 2: a CMOS NAND3 drives X, Q1 pulls Y up from X, and Q2's "
+                     "base is fed from Y through three series nMOS on A, B and C, with MN2 (gate X) to discharge it. "
+                     "Y swings from about Vbe to VDD - Vbe.",
+    "bc_nand3_qc": "Quasi-complementary BiCMOS, rival 3: the same logic unit and Q1, and MP2 (gate X) feeds Q2's base "
+                   "from Y, with MN2 (gate X) to discharge it. Y stops short of both rails.",
+    "bc_nand3_fcepd": "FC-EPD-BiCMOS, rival 4: the same logic unit and Q1, and MP3 (gate X) and MP2 (gate F) feed Q2's "
+                      "base from VDD. FBI1 inverts Y into F, MN3 (gate F) discharges NB2 once Y is low, FBI2 lifts Y "
+                      "to VDD, and MN2 (gate X) holds NB2 low while Y is high.",
+}
+
+
+# SWEEP CSV
+@dataclass
+class Sweep:
+    path: Path
+    sources: dict
+    delays: list = field(default_factory=list)
+    toggles: dict = field(default_factory=dict)     # vdd: {"pin", "rails", "own", "own_low", "own_high"}
+    supply: dict = None
+    static: dict = field(default_factory=dict)      # vdd: {"worst_na", "states": {state: nA}}
+    hbts: dict = field(default_factory=dict)        # HBT: {figure: peak}
+    ratings: dict = field(default_factory=dict)     # HBT: [(figure, rating name, value, runs past)]
+    runs: int = 0
+
+    def delay(self, vdd, load_pf):
+        rows = [r for r in self.delays if close(r["vdd"], vdd) and close(r["load_pf"], load_pf)]
+        if not rows:
+            raise NabixError(f"{self.path}: no delay point at {vdd:g} V and {load_pf:g} pF; make sweep writes it")
+        return max(rows, key=lambda r: (r["tpd_ps"] is None, r["tpd_ps"] or 0.0))
+
+    def toggle(self, vdd):
+        found = [entry for key, entry in self.toggles.items() if close(key, vdd)]
+        if not found:
+            raise NabixError(f"{self.path}: no toggle rate at {vdd:g} V; make sweep writes it")
+        return found[0]
+
+    def worst_static(self, vdd):
+        found = [entry for key, entry in self.static.items() if close(key, vdd)]
+        if not found:
+            raise NabixError(f"{self.path}: no static current at {vdd:g} V; make sweep writes it")
+        return found[0]
+
+
+def close(a, b):
+    return abs(a - b) < 1e-6
+
+
+RUN_KINDS = ("delay", "toggle", "supply current", "static current")
+RATING_NAMES = [(figure, name) for figure, name, _, _ in ratings.ratings(ratings.Card("", "", 0, 0, 0, 0, ""), 1)]
+
+
+def hbt_names(header):
+    return [column[:-len("_vce_v")] for column in header if re.fullmatch(r"Q\w*_vce_v", column)]
+
+
+def read_sweep(path):
+    """One sweep CSV: its runs, toggle rates, currents and HBT peaks; a garbled line fails, naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise UsageError(f"{path}: sweep not found; make sweep writes it")
+    try:
+        lines = text_of(path).splitlines()
+    except NabixError as err:
+        raise UsageError(str(err)) from None
+    rows = list(csv.reader(lines))
+    if not rows:
+        raise NabixError(f"{path}: empty; make sweep writes it")
+    header = rows[0]
+    missing = [c for c in BASE_COLUMNS + ["out_of_rating"] + RESULT_COLUMNS if c not in header]
+    if missing:
+        raise NabixError(f"{path}:1: no column {missing[0]}; not a sweep of this nabix, make sweep writes it")
+    names = hbt_names(header)
+    columns = {name: [f"{name}_{figure}_{'ma' if figure == 'ic' else 'v'}" for figure in ratings_figures()]
+               for name in names}
+    for name in names:
+        columns[name] += [rating_column(name, figure, rating) for figure, rating in RATING_NAMES]
+        absent = [c for c in columns[name] if c not in header]
+        if absent:
+            raise NabixError(f"{path}:1: no column {absent[0]}")
+
+    sweep = Sweep(path, None)
+    past = {}
+    for number, values in enumerate(rows[1:], 2):
+        if len(values) != len(header):
+            raise NabixError(f"{path}:{number}: {len(values)} fields, the header has {len(header)}")
+        row = dict(zip(header, values))
+        kind = row["kind"]
+
+        def value(key, required=True):
+            text = row[key]
+            if text == "":
+                if required:
+                    raise NabixError(f"{path}:{number}: {kind} row has no {key}")
+                return None
+            try:
+                found = float(text)
+            except ValueError:
+                raise NabixError(f"{path}:{number}: {key} is {text!r}, not a number") from None
+            if not math.isfinite(found):
+                raise NabixError(f"{path}:{number}: {key} is {text}")
+            return found
+
+        if kind == "sources":
+            if sweep.sources is not None:
+                raise NabixError(f"{path}:{number}: a second sources row")
+            sweep.sources = {key: row[key] for key in ("record_sha256", "netlist_sha256", "commit")}
+            if not all(sweep.sources.values()):
+                raise NabixError(f"{path}:{number}: the sources row lacks a digest or the commit")
+        elif kind == "delay":
+            sweep.delays.append({"pin": row["pin"], "vdd": value("vdd"), "load_pf": value("load_pf"),
+                                 **{key: value(key, False) for key in ("tplh_ps", "tphl_ps", "tpd_ps")},
+                                 **{key: value(key) for key in ("own_high", "own_low", "cycle_charge_pc")}})
+        elif kind == "supply current":
+            sweep.supply = {"vdd": value("vdd"), "freq_mhz": value("freq_mhz"), "current_ua": value("current_ua")}
+        elif kind == "static current":
+            sweep.static.setdefault(value("vdd"), {"states": {}})["worst_na"] = value("current_ua") * 1e3
+        elif kind.startswith("static state "):
+            state = kind.removeprefix("static state ")
+            if not re.fullmatch(r"[01]+", state):
+                raise NabixError(f"{path}:{number}: unknown kind {kind!r}")
+            sweep.static.setdefault(value("vdd"), {"states": {}})["states"][state] = value("current_ua") * 1e3
+        elif kind == "toggle rate":
+            figure = {"rails": "rails", "own swing": "own"}.get(row["figure"])
+            if figure is None or row["greater"] not in ("yes", "no") or not row["pin"]:
+                raise NabixError(f"{path}:{number}: toggle rate row with figure {row['figure']!r}, greater "
+                                 f"{row['greater']!r} and pin {row['pin']!r}")
+            rate = value("freq_mhz", False)
+            entry = sweep.toggles.setdefault(value("vdd"), {"pin": row["pin"], "own_low": value("own_low"),
+                                                            "own_high": value("own_high")})
+            if figure in entry:
+                raise NabixError(f"{path}:{number}: a second {row['figure']} toggle rate at {row['vdd']} V")
+            entry[figure] = Toggle(rate_hz=None if rate is None else rate * 1e6, greater=row["greater"] == "yes",
+                                   reason=row["reason"])
+        elif kind != "toggle":
+            raise NabixError(f"{path}:{number}: unknown kind {kind!r}")
+
+        if kind in RUN_KINDS:
+            sweep.runs += 1
+            for name in names:
+                peaks = sweep.hbts.setdefault(name, {})
+                for figure in ratings_figures():
+                    found = value(f"{name}_{figure}_{'ma' if figure == 'ic' else 'v'}")
+                    peaks[figure] = max(peaks.get(figure, found), found)
+                for figure, rating in RATING_NAMES:
+                    limit = value(rating_column(name, figure, rating))
+                    over = value(f"{name}_{figure}_{'ma' if figure == 'ic' else 'v'}") > limit
+                    key = (name, figure, rating)
+                    count = past.get(key, (limit, 0))[1]
+                    past[key] = (limit, count + over)
+
+    if sweep.sources is None:
+        raise NabixError(f"{path}: no sources row, so the netlists it ran on are unknown; make sweep writes it")
+    if sweep.supply is None:
+        raise NabixError(f"{path}: no supply current row; make sweep writes it")
+    for vdd, entry in sweep.toggles.items():
+        if "rails" not in entry or "own" not in entry:
+            raise NabixError(f"{path}: the toggle rates at {vdd:g} V lack a figure")
+    for name in names:
+        sweep.ratings[name] = [(figure, rating, *past[(name, figure, rating)]) for figure, rating in RATING_NAMES]
+    return sweep
+
+
+def ratings_figures():
+    return ("vce", "vbe", "vbe_rev", "vcb", "ic")
+
+
+def rating_column(name, figure, rating):
+    return f"{name}_{figure}_{rating.replace(' ', '_')}_{'ma' if figure == 'ic' else 'v'}"
+
+
+def refuse_stale(cell, sweep, root):
+    """A sweep made on other views than the current build fails, naming the rival and make sweep."""
+    record = Path(root) / BUILD / "gds" / f"{cell}.sources.json"
+    netlist = Path(root) / BUILD / "extracted" / f"{cell}.spice"
+    why = gen.stale(cell, root)
+    if why:
+        why = f"the build of {cell} is not current ({why})"
+    elif gen.digest(record) != sweep.sources["record_sha256"]:
+        why = f"{sweep.path} ran on views that {record} no longer records"
+    elif gen.digest(netlist) != sweep.sources["netlist_sha256"]:
+        why = f"{sweep.path} ran on another {netlist}"
+    if why:
+        raise NabixError(f"{cell}: {why}; make sweep sweeps the current views")
+
+
+# CDL, LEF AND LIBERTY
+def read_devices(path, cell):
+    """The devices of CELL in a CDL file: MOS with W, L, ng and m, and HBTs with Nx."""
+    path = Path(path)
+    if not path.is_file():
+        raise UsageError(f"{path}: schematic not found")
+    joined, inside, found = [], False, False
+    for number, raw in enumerate(text_of(path).splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        elif line and not line.startswith("*"):
+            joined.append((number, line))
+    devices = []
+    for number, line in joined:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, _, text = word.partition("=")
+                params[key.lower()] = text
+        nets = [w for w in words[1:] if "=" not in w]
+        try:
+            if head.startswith("m") and len(nets) == 5:
+                devices.append({"name": words[0], "model": nets[4], "nets": nets[:4],
+                                "w_um": spice_um(params["w"]), "l_um": spice_um(params["l"]),
+                                "ng": int(params.get("ng", "1")), "m": int(params.get("m", "1"))})
+            elif head.startswith("x") and len(nets) == 5 and nets[4].lower().startswith("npn"):
+                devices.append({"name": words[0], "model": nets[4], "nets": nets[:4], "nx": int(params["nx"])})
+            else:
+                raise ValueError("neither a MOS device nor an npn13G2")
+        except (KeyError, ValueError) as err:
+            raise NabixError(f"{path}:{number}: cannot read device {words[0]} ({err})") from None
+    if not found:
+        raise NabixError(f"{path}: no subcircuit {cell}")
+    if not devices:
+        raise NabixError(f"{path}: subcircuit {cell} holds no device")
+    return devices
+
+
+def spice_um(text):
+    from .spice import number
+    return number(text) * 1e6
+
+
+def lef_size(path, cell):
+    """Width and height of MACRO CELL in a LEF file, in um."""
+    path = Path(path)
+    if not path.is_file():
+        raise UsageError(f"{path}: LEF not found; make views copies it from build/lef")
+    text = text_of(path)
+    macro = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    size = macro and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise NabixError(f"{path}: no SIZE of MACRO {cell}")
+    try:
+        return float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise NabixError(f"{path}: SIZE {size.group(1)} BY {size.group(2)} is not a size") from None
+
+
+def read_liberty(path):
+    path = Path(path)
+    if not path.is_file():
+        raise UsageError(f"{path}: Liberty not found; make views copies it from build/lib")
+    try:
+        return parse_liberty(text_of(path))
+    except NabixError:
+        raise
+    except Exception as err:
+        raise NabixError(f"{path}: not a Liberty file ({str(err).splitlines()[0][:120]})") from None
+
+
+def pin_capacitance(library_group, path, cell, pins):
+    """Capacitance of each input of CELL in a parsed Liberty, in pF."""
+    try:
+        group = library_group.get_group("cell", cell)
+    except Exception:
+        group = None
+    if group is None:
+        raise NabixError(f"{path}: no cell {cell}")
+    found = {}
+    for pin in pins:
+        try:
+            found[pin] = float(group.get_group("pin", pin)["capacitance"])
+        except Exception:
+            raise NabixError(f"{path}: cell {cell} has no capacitance on pin {pin}") from None
+    return found
+
+
+# THE STUDY'S INPUTS
+@dataclass
+class Rival:
+    cell: str
+    function: str
+    ports: list
+    inputs: list
+    devices: list
+    size: tuple
+    sweeps: dict                       # corner: Sweep
+    reruns: dict                       # corner: Sweep, when the sweep ran twice
+    capacitance: dict                  # corner: {pin: pF}
+    settled: dict = field(default_factory=dict)     # corner: settled current by state
+    receiver: dict = field(default_factory=dict)    # corner: {level: figures}
+
+    @property
+    def area(self):
+        return self.size[0] * self.size[1]
+
+    def reduced(self, corner):
+        entry = self.sweeps[corner].toggle(STUDY_VDD)
+        return reaches_no_rail(entry, STUDY_VDD)
+
+
+def reaches_no_rail(entry, vdd):
+    return entry["own_high"] < (1 - BAND) * vdd or entry["own_low"] > BAND * vdd
+
+
+def function_text(cell):
+    if cell.gate:
+        symbol = {"nand": "&", "and": "&", "nor": "|", "or": "|"}.get(cell.gate)
+        body = f" {symbol} ".join(cell.inputs) if symbol else cell.inputs[0]
+        inverted = cell.gate in ("nand", "nor", "not")
+        return f"{cell.output} = {'!(' if inverted else '('}{body})"
+    return f"{cell.output} = {lib.written(cell.expression, top=True)}"
+
+
+def gather(family, root=".", log=print):
+    """Every input of the report, checked before anything runs; raises for the first missing or stale one."""
+    root = Path(root)
+    if family not in library.FAMILIES:
+        raise UsageError(f"{family}: not a family (known: {', '.join(library.FAMILIES)})")
+    cells = library.resolve(family, root)
+    corners = list(lib.corners(root))
+    libraries = {corner: read_liberty(root / "lib" / f"nabix_hv_{corner}.lib") for corner in corners}
+    rivals = []
+    for cell in cells:
+        model = lib.read_cell(cell, root)
+        sweeps, reruns = {}, {}
+        for corner in corners:
+            sweeps[corner] = read_sweep(root / BUILD / "sweep" / cell / f"{corner}.csv")
+            rerun = root / BUILD / "sweep" / cell / f"{corner}.rerun.csv"
+            if rerun.exists():
+                reruns[corner] = read_sweep(rerun)
+        for sweep in [*sweeps.values(), *reruns.values()]:
+            refuse_stale(cell, sweep, root)
+        capacitance = {corner: pin_capacitance(libraries[corner], root / "lib" / f"nabix_hv_{corner}.lib", cell,
+                                               model.inputs) for corner in corners}
+        rivals.append(Rival(cell, function_text(model), model.ports, model.inputs,
+                            read_devices(root / "cells" / cell / f"{cell}.cdl", cell),
+                            lef_size(root / "lef" / f"{cell}.lef", cell), sweeps, reruns, capacitance))
+        log(f"nabix report: {cell}: read the sweep at {', '.join(corners)}")
+    if any(r.reruns for r in rivals) and not all(set(r.reruns) == set(corners) for r in rivals):
+        lacking = next(r for r in rivals if set(r.reruns) != set(corners))
+        raise NabixError(f"{lacking.cell}: the rerun has no CSV at every corner; make sweep reruns every rival")
+    for rival in rivals:
+        for corner in corners:
+            sweep = rival.sweeps[corner]
+            for vdd in TOGGLE_SUPPLIES:
+                sweep.toggle(vdd)
+                sweep.delay(vdd, STUDY_LOAD_PF)
+            for load in LOADS_PF:
+                sweep.delay(LOAD_SWEEP_VDD, load)
+            sweep.worst_static(STUDY_VDD)
+    return rivals, corners
+
+
+# SIMULATIONS: THE KIT'S CELL, THE RECEIVER AND THE SETTLED CURRENTS
+def simulate(rivals, corners, root=".", log=print):
+    from . import reference
+
+    root = Path(root)
+    folder = root / BUILD / "report" / "run"
+    known = lib.corners(root)
+    begun = clock.monotonic()
+    found = {"reference": reference.reference_delays(folder / "reference", log=log),
+             "kit_liberty": reference.kit_liberty()}
+    log(f"nabix report: {reference.KIT_CELL} simulated at {reference.KIT_VDD} V")
+    runs = found["reference"]["runs"]
+    for corner in corners:
+        levels = [0.0, STUDY_VDD]
+        for rival in rivals:
+            if rival.reduced(corner):
+                entry = rival.sweeps[corner].toggle(STUDY_VDD)
+                levels += [entry["own_low"], entry["own_high"]]
+        points = reference.receiver(known[corner], STUDY_VDD, levels, folder / f"receiver_{corner}", root=root, log=log)
+        runs += len(points)
+        by_level = {point["input_v"]: point for point in points}
+        for rival in rivals:
+            rival.receiver[corner] = by_level
+            if rival.cell in SETTLED_RIVALS:
+                rival.settled[corner] = reference.settled_current(rival.cell, known[corner], STUDY_VDD,
+                                                                  folder / f"settled_{rival.cell}_{corner}", root=root,
+                                                                  log=log)
+                runs += len(rival.settled[corner]["states"])
+        log(f"nabix report: receiver and settled currents at {corner}")
+    found["runs"] = runs
+    found["seconds"] = clock.monotonic() - begun
+    return found
+
+
+# FIGURES OF ONE RIVAL AT ONE CORNER
+def energy_pj(row, vdd):
+    """Energy drawn from VDD per output transition: the charge of one fall and one rise times VDD, halved."""
+    return row["cycle_charge_pc"] * vdd / 2
+
+
+def delay_ranking(rivals, corner):
+    """Rivals by mean delay at the study's point, fastest first; no transition ranks last, ties share a place."""
+    figures = {r.cell: r.sweeps[corner].delay(STUDY_VDD, STUDY_LOAD_PF)["tpd_ps"] for r in rivals}
+
+    def key(item):
+        return (item[1] is None, item[1] or 0.0)
+
+    ordered = sorted(figures.items(), key=key)
+    found, previous, place = [], None, 0
+    for index, item in enumerate(ordered):
+        if key(item) != previous:
+            place, previous = index + 1, key(item)
+        found.append((place, item[0], item[1]))
+    return found
+
+
+def number_text(value, form="{:.0f}", missing="no transition"):
+    return missing if value is None else form.format(value)
+
+
+def rate_text(toggle):
+    if toggle.rate_hz is None:
+        return "none"
+    return f"{'> ' if toggle.greater else ''}{toggle.rate_hz / 1e6:.4g} MHz"
+
+
+def commits(rivals):
+    return sorted({s.sources["commit"] for r in rivals for s in r.sweeps.values()})
+
+
+# DATASHEET TEXT
+def datasheet(rival, corners, simulated, sweep_commits):
+    reference_delays, kit = simulated["reference"], simulated["kit_liberty"]
+    from .reference import KIT_CELL, KIT_VDD
+
+    lines = [f"# {rival.cell}", "",
+             f"Generated by `nabix report` from the sweep of commit {', '.join(sweep_commits)} (`make sweep`), the "
+             "committed Liberty, LEF and CDL. Every figure is from the extracted netlist at the corner named, read at "
+             f"{STUDY_VDD:g} V and {STUDY_LOAD_PF:g} pF unless a row says otherwise. The PDF page is "
+             f"build/report/{rival.cell}.pdf.", "",
+             f"Function: {rival.function}.", "", TOPOLOGY.get(rival.cell, ""), ""]
+
+    lines += ["## Ports", "", "| port | direction | " + " | ".join(f"capacitance at {c} (pF)" for c in corners) + " |",
+              "|---|---|" + "---|" * len(corners)]
+    for port, direction in rival.ports:
+        caps = [f"{rival.capacitance[c][port]:.4f}" if port in rival.capacitance[c] else "" for c in corners]
+        lines.append(f"| {port} | {direction} | " + " | ".join(caps) + " |")
+    lines += ["", "Input capacitance comes from each corner's Liberty, at that corner's own supply. The benches drive "
+              "the inputs with ideal ramps, so a wide input stage costs nothing in the delay figures.", ""]
+
+    lines += ["## Devices", "", f"From cells/{rival.cell}/{rival.cell}.cdl.", "",
+              "| device | model | nets | W (um) | L (um) | ng | Nx |", "|---|---|---|---|---|---|---|"]
+    for device in rival.devices:
+        if "nx" in device:
+            lines.append(f"| {device['name']} | {device['model']} | {' '.join(device['nets'])} | | | | {device['nx']} |")
+        else:
+            lines.append(f"| {device['name']} | {device['model']} | {' '.join(device['nets'])} | "
+                         f"{device['w_um'] * device['m']:.2f} | {device['l_um']:.2f} | {device['ng'] * device['m']} | |")
+    lines += ["", f"Area: {rival.size[0]:.2f} x {rival.size[1]:.2f} um = {rival.area:.2f} um2 (lef/{rival.cell}.lef).", ""]
+
+    head = ["figure", *corners, f"{KIT_CELL} ({KIT_VDD:g} V, typ)"]
+    lines += ["## Figures", "", "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    delays = {c: rival.sweeps[c].delay(STUDY_VDD, STUDY_LOAD_PF) for c in corners}
+
+    def row(name, values, kit_value="not run"):
+        lines.append(f"| {name} | " + " | ".join(values) + f" | {kit_value} |")
+
+    row("slowest input", [delays[c]["pin"] for c in corners], reference_delays["slowest"])
+    for key, name in (("tplh_ps", "tpLH (ps)"), ("tphl_ps", "tpHL (ps)"), ("tpd_ps", "mean delay (ps)")):
+        row(name, [number_text(delays[c][key]) for c in corners], f"{reference_delays[key]:.0f}")
+    for vdd in TOGGLE_SUPPLIES:
+        entries = {c: rival.sweeps[c].toggle(vdd) for c in corners}
+        row(f"toggle rate rail to rail at {vdd:g} V", [rails_text(entries[c], vdd) for c in corners])
+        row(f"toggle rate at own swing at {vdd:g} V", [f"{rate_text(entries[c]['own'])} ({volts(entries[c]['own_low'])} "
+                                                       f"to {volts(entries[c]['own_high'])} V)" for c in corners])
+    row(f"mean supply current at {STATED_HZ / 1e6:g} MHz (uA)",
+        [f"{rival.sweeps[c].supply['current_ua']:.1f}" for c in corners])
+    row("energy per transition (pJ)", [f"{energy_pj(delays[c], STUDY_VDD):.3f}" for c in corners])
+    row("worst static current, each state held 2 us (nA)",
+        [f"{rival.sweeps[c].worst_static(STUDY_VDD)['worst_na']:.3g}" for c in corners])
+    if rival.settled:
+        row("worst settled static current, operating point (nA)",
+            [f"{rival.settled[c]['worst_na']:.3g} (state {rival.settled[c]['worst_state']})" for c in corners])
+    row("largest input capacitance (pF)", [f"{max(rival.capacitance[c].values()):.4f}" for c in corners],
+        f"{max(p['capacitance_pf'] for p in kit['pins'].values()):.4f}")
+    row("area (um2)", [f"{rival.area:.2f}" for _ in corners], f"{kit['area_um2']:.2f}")
+    pin = reference_delays["slowest"]
+    lines += ["", f"The {KIT_CELL} column is the kit's cell at its own {KIT_VDD:g} V and typ, simulated from the kit's "
+              "SPICE netlist on the same bench, ramp and 0.2 pF load. It has no wiring parasitics, because sign-off "
+              "extracts only our cells and a kit cell may not enter the library. Its area and input capacitance come "
+              f"from the kit's typ Liberty, which gives {kit['pins'][pin]['cell_rise_ps']:.0f} ps (tpLH) and "
+              f"{kit['pins'][pin]['cell_fall_ps']:.0f} ps (tpHL) for input {pin} at 0.2 pF.", ""]
+
+    lines += static_section(rival, corners)
+    lines += hbt_section(rival, corners)
+
+    lines += ["## Delay against load", "", f"Mean delay of the slowest input at {LOAD_SWEEP_VDD:g} V (ps).", "",
+              "| load (pF) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for load in LOADS_PF:
+        lines.append(f"| {load:g} | " + " | ".join(number_text(rival.sweeps[c].delay(LOAD_SWEEP_VDD, load)["tpd_ps"])
+                                                   for c in corners) + " |")
+    supplies = sorted({r["vdd"] for r in rival.sweeps[corners[0]].delays if close(r["load_pf"], STUDY_LOAD_PF)})
+    lines += ["", "## Delay against supply", "", f"Mean delay of the slowest input at {STUDY_LOAD_PF:g} pF (ps).", "",
+              "| VDD (V) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for vdd in supplies:
+        lines.append(f"| {vdd:g} | " + " | ".join(number_text(rival.sweeps[c].delay(vdd, STUDY_LOAD_PF)["tpd_ps"])
+                                                  for c in corners) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def rails_text(entry, vdd):
+    if entry["rails"].rate_hz is not None:
+        return rate_text(entry["rails"])
+    if reaches_no_rail(entry, vdd):
+        return f"none (Y swings from {volts(entry['own_low'])} to {volts(entry['own_high'])} V)"
+    return f"none ({entry['rails'].reason})"
+
+
+def short_rails_text(entry, vdd):
+    if entry["rails"].rate_hz is None and reaches_no_rail(entry, vdd):
+        return f"none, Y {volts(entry['own_low'])}-{volts(entry['own_high'])} V"
+    return rate_text(entry["rails"])
+
+
+def static_section(rival, corners):
+    lines = ["## Static current", "",
+             "The run starts from 0 V, ramps the supply and the inputs up in 100 ns and holds state 111 until 1 us. "
+             "Each input state from 000 to 111 (A B C) is then reached by an edge and held for 2 us, and the VDD "
+             "current is averaged over the last 100 ns of each hold. This is the protocol of the locked "
+             "static-current rows.", ""]
+    if rival.settled:
+        lines += ["Y of this rival still creeps after a 2 us hold, so the held figure is the tail of the load's "
+                  "charge and depends on the state before it. The rival has no latch, so an operating point of each "
+                  "state is valid, and its settled current stands beside the held one.", ""]
+    head = ["state"] + [f"held at {c} (nA)" for c in corners]
+    if rival.settled:
+        head += [f"settled at {c} (nA)" for c in corners]
+    lines += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    states = sorted(rival.sweeps[corners[0]].worst_static(STUDY_VDD)["states"])
+    for state in states:
+        values = [f"{rival.sweeps[c].worst_static(STUDY_VDD)['states'][state]:.3g}" for c in corners]
+        if rival.settled:
+            values += [f"{rival.settled[c]['states'][state]:.3g}" for c in corners]
+        lines.append(f"| {state} | " + " | ".join(values) + " |")
+    return lines + [""]
+
+
+def hbt_section(rival, corners):
+    if not rival.sweeps[corners[0]].hbts:
+        return []
+    lines = ["## HBT stress", "",
+             "The peak of each figure over every run of the sweep, beside each rating of the npn13G2 model card and "
+             f"the breakdown voltages of the {ratings.SPECIFICATION}. Every BiCMOS run is out of rating, so this "
+             "table is part of the result.", "",
+             "| HBT | figure | rating | " + " | ".join(f"peak at {c} | runs past at {c}" for c in corners) + " |",
+             "|---|---|---|" + "---|---|" * len(corners)]
+    lines += ["| " + " | ".join(row) + " |" for row in hbt_rows(rival, corners)]
+    return lines + [""]
+
+
+# THE STUDY
+def study(rivals, corners, simulated, sweep_commits):
+    from .reference import KIT_CELL, KIT_VDD
+
+    names = [r.cell for r in rivals]
+    by_cell = {r.cell: r for r in rivals}
+    lines = ["# NAND3 study", "",
+             f"Generated by `nabix report` from the sweep of commit {', '.join(sweep_commits)} (`make sweep`) and the "
+             "committed Liberty, LEF and CDL. Every rival was extracted by sign-off and swept on the same benches: a "
+             "100 ps (10-90%) input ramp on the slowest input, 0.2 pF on Y, delay from 50% to 50%.", ""]
+
+    lines += ["## The answer: toggle rate rail to rail", "",
+              "The toggle rate is the highest input frequency at which Y settles within 10% of each rail in every "
+              "judged cycle. A rival whose Y reaches no rail has no such rate and is listed after the ranking with "
+              "its swing.", ""]
+    for corner in corners:
+        lines += [f"### {corner}", ""]
+        for vdd in TOGGLE_SUPPLIES:
+            toggles = {r.cell: r.sweeps[corner].toggle(vdd) for r in rivals}
+            lines.append(ranking_lines(toggles, vdd)[0])
+        lines.append("")
+
+    lines += ["## Toggle rate at own swing, and what it costs a receiver", "",
+              "The toggle rate at own swing judges Y within 10% of its own swing, between the levels that Y reaches "
+              "10 ns after each edge. A reduced swing costs the receiver: hv_inv_x1 with its input held at a rival's "
+              f"own low or high level draws static current from VDD. The receiver runs at {STUDY_VDD:g} V at each "
+              "corner, solved as an operating point.", ""]
+    for corner in corners:
+        lines += [f"### {corner}", ""]
+        for vdd in TOGGLE_SUPPLIES:
+            toggles = {r.cell: r.sweeps[corner].toggle(vdd) for r in rivals}
+            lines.append(ranking_lines(toggles, vdd)[1])
+        receiver = rivals[0].receiver[corner]
+        lines += ["", f"| input of hv_inv_x1 at {STUDY_VDD:g} V | level (V) | VDD current | output (V) |",
+                  "|---|---|---|---|"]
+        for label, level in [("VSS", 0.0)] + [
+                (f"{r.cell} own {side}", r.sweeps[corner].toggle(STUDY_VDD)[f"own_{side}"])
+                for r in rivals if r.reduced(corner) for side in ("low", "high")] + [("VDD", STUDY_VDD)]:
+            point = receiver[level]
+            lines.append(f"| {label} | {level:.2f} | {current_text(point['current_ua'])} | {point['y_v']:.2f} |")
+        lines.append("")
+
+    lines += ["## Mean delay at 0.2 pF", "",
+              f"Mean of tpLH and tpHL at {STUDY_VDD:g} V on the slowest input. Conventional and QC BiCMOS cross 50% of "
+              "VDD inside their reduced swing, so their delay is not that of a full-swing edge.", ""]
+    for corner in corners:
+        ranked = delay_ranking(rivals, corner)
+        lines.append(f"- {corner}: " + ", ".join(f"{place}. {cell} ({number_text(tpd)} ps)" for place, cell, tpd in ranked)
+                     + ".")
+    reference_delays = simulated["reference"]
+    lines += [f"- {KIT_CELL} at its own {KIT_VDD:g} V and typ, on the same bench without wiring parasitics: "
+              f"{reference_delays['tpd_ps']:.0f} ps (input {reference_delays['slowest']}).", ""]
+
+    lines += ["## Costs", "",
+              f"At typ unless named. Energy per transition is the VDD charge of one fall and one rise at "
+              f"{STUDY_VDD:g} V and 0.2 pF, times VDD, halved. Input capacitance is the largest input's, from the "
+              "Liberty at the corner's own supply.", ""]
+    typ = corners[0]
+    head = ["rival", "area (um2)", f"input capacitance at {typ} (pF)", "energy per transition (pJ)",
+            f"supply current at {STATED_HZ / 1e6:g} MHz (uA)", "static current, held 2 us (nA)",
+            "static current, settled (nA)"]
+    lines += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for rival in rivals:
+        sweep = rival.sweeps[typ]
+        settled = f"{rival.settled[typ]['worst_na']:.3g}" if rival.settled else "same as held"
+        lines.append(f"| {rival.cell} | {rival.area:.2f} | {max(rival.capacitance[typ].values()):.4f} | "
+                     f"{energy_pj(sweep.delay(STUDY_VDD, STUDY_LOAD_PF), STUDY_VDD):.3f} | "
+                     f"{sweep.supply['current_ua']:.1f} | {sweep.worst_static(STUDY_VDD)['worst_na']:.3g} | {settled} |")
+    kit = simulated["kit_liberty"]
+    lines += [f"| {KIT_CELL} (kit, {KIT_VDD:g} V) | {kit['area_um2']:.2f} | "
+              f"{max(p['capacitance_pf'] for p in kit['pins'].values()):.4f} | not run | not run | not run | not run |",
+              ""]
+    if any(r.settled for r in rivals):
+        lines += ["Conventional and QC BiCMOS leave Y creeping after a 2 us hold, so their held figure is the load's "
+                  "charging tail and depends on the order of the states. They have no latch, so the settled figure "
+                  "from an operating point is the one to compare with the static CMOS rivals.", ""]
+
+    lines += ["## Rerun and corners", ""]
+    reruns = all(r.reruns for r in rivals)
+    if reruns:
+        first = {c: {r.cell: {"toggles": r.sweeps[c].toggles} for r in rivals} for c in corners}
+        second = {c: {r.cell: {"toggles": r.reruns[c].toggles} for r in rivals} for c in corners}
+        differences = compare_rounds(first, second, corners, names)
+        if differences:
+            lines.append("The rerun in fresh ngspice sessions disagreed with the first run:")
+            lines += [f"- {text}" for text in differences]
+        else:
+            lines.append("The rerun in fresh ngspice sessions gave both rankings and every toggle figure again at "
+                         "each corner.")
+    else:
+        lines.append("The sweep was not rerun, so no rerun is compared (`make sweep` reruns it).")
+    lines.append("")
+    first = {c: {r.cell: {"toggles": r.sweeps[c].toggles} for r in rivals} for c in corners}
+    across = compare_corners(first, corners, names)
+    if across:
+        lines.append("The corners rank the rivals differently:")
+        lines += [f"- {text}" for text in across]
+    else:
+        lines.append("The corners rank the rivals alike at every toggle supply.")
+    delays = {c: [cell for _, cell, _ in delay_ranking(rivals, c)] for c in corners}
+    if any(delays[c] != delays[corners[0]] for c in corners):
+        order = "; ".join(f"{c} {', '.join(delays[c])}" for c in corners)
+        lines += ["", f"By mean delay the corners disagree: {order}."]
+    lines.append("")
+
+    lines += paper_section(by_cell, corners)
+
+    lines += ["## Not run", "",
+              f"- Corners other than {' and '.join(corners)}: the full corner set comes with `make corners`.",
+              f"- The kit's {KIT_CELL} at any corner but typ, at our supplies, or for toggle rate, supply current and "
+              "static current; its wiring parasitics, which sign-off does not extract for kit cells.",
+              "- A receiver other than hv_inv_x1, and the receiver at any supply but "
+              f"{STUDY_VDD:g} V.",
+              "- Input slopes other than the sweep's 100 ps ramp, and a driven input stage: the benches drive the "
+              "inputs with ideal sources.",
+              "- The next release's families (AOI21, OAI21, NOR4).", ""]
+    lines.append(f"The report ran {simulated['runs']} ngspice analyses: the kit's cell, the receiver and the settled "
+                 "currents.")
+    return "\n".join(lines) + "\n"
+
+
+def current_text(value_ua):
+    if abs(value_ua) >= 1e-3:
+        return f"{value_ua:.3g} uA"
+    if abs(value_ua) >= 1e-6:
+        return f"{value_ua * 1e3:.3g} nA"
+    return f"{value_ua * 1e6:.3g} pA"
+
+
+def paper_section(by_cell, corners):
+    conv, fcepd = by_cell.get("bc_nand3_conv"), by_cell.get("bc_nand3_fcepd")
+    lines = ["## Beside the paper", "",
+             "The paper (Tseng, Cheng and Wu, Feedback-Controlled Enhance-Pull-Down BiCMOS for Sub-3-V Digital "
+             f"Circuit) gives FC-EPD {PAPER_GAIN:.0%} less propagation delay than conventional BiCMOS for a three-input "
+             "NAND at 2.5 V and 0.2 pF. This is context, never a pass mark.", ""]
+    if not conv or not fcepd:
+        return lines + ["Both rivals are needed for the comparison, and one of them was not swept.", ""]
+    for corner in corners:
+        a = conv.sweeps[corner].delay(STUDY_VDD, STUDY_LOAD_PF)["tpd_ps"]
+        b = fcepd.sweeps[corner].delay(STUDY_VDD, STUDY_LOAD_PF)["tpd_ps"]
+        if a is None or b is None:
+            lines.append(f"- {corner}: a rival has no transition, so no ratio.")
+            continue
+        change = (b - a) / a
+        lines.append(f"- {corner}: conventional {a:.0f} ps, FC-EPD {b:.0f} ps, so FC-EPD's delay is "
+                     f"{abs(change):.0%} {'below' if change < 0 else 'above'} conventional's.")
+    lines += ["", "Our figures differ from the paper's for these reasons:",
+              "- Each BiCMOS rival is sized for the toggle rate that it reports, within one gate-width budget. "
+              "FC-EPD's FBI2 is sized to finish the rising edge at its toggle rate, not for the 50% crossing.",
+              "- Conventional BiCMOS swings from about Vbe to VDD - Vbe, and its 50% crossing lies inside that swing, "
+              "so its delay counts a shorter edge than FC-EPD's full-swing one.",
+              "- The paper's devices and process are not SG13G2's thick-oxide MOS and npn13G2, and the paper's "
+              "figures are missing from its text copy, so its conventional gate's sizes are unknown.", ""]
+    return lines
+
+
+# PDF PAGES
+def pages(rivals, corners, simulated, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from matplotlib.backends.backend_pdf import PdfPages
+
+    from .reference import KIT_CELL, KIT_VDD
+
+    written = []
+    folder.mkdir(parents=True, exist_ok=True)
+    for rival in rivals:
+        figure = pyplot.figure(figsize=(8.27, 11.69))
+        grid = figure.add_gridspec(4, 2, height_ratios=[0.5, 2.4, 2.0, 1.7], width_ratios=[1.25, 1], hspace=0.25,
+                                   wspace=0.05, left=0.06, right=0.97, top=0.95, bottom=0.05)
+        head = figure.add_subplot(grid[0, :])
+        head.axis("off")
+        head.set_title(rival.cell, loc="left", fontsize=14, fontweight="bold")
+        words = (f"{rival.function}. {TOPOLOGY.get(rival.cell, '')} Area {rival.size[0]:.2f} x {rival.size[1]:.2f} um "
+                 f"= {rival.area:.2f} um2. Extracted netlists, 0.2 pF, 100 ps (10-90%) input ramp, slowest input.")
+        head.text(0, 0.95, textwrap.fill(words, 150), va="top", fontsize=7)
+
+        delays = {c: rival.sweeps[c].delay(STUDY_VDD, STUDY_LOAD_PF) for c in corners}
+        reference_delays = simulated["reference"]
+        rows = [["tpLH / tpHL / mean (ps)"] + [" / ".join(number_text(delays[c][k]) for k in
+                                                          ("tplh_ps", "tphl_ps", "tpd_ps")) for c in corners]
+                + [" / ".join(f"{reference_delays[k]:.0f}" for k in ("tplh_ps", "tphl_ps", "tpd_ps"))]]
+        for vdd in TOGGLE_SUPPLIES:
+            rows.append([f"toggle rails, {vdd:g} V"] + [short_rails_text(rival.sweeps[c].toggle(vdd), vdd)
+                                                       for c in corners] + ["not run"])
+            rows.append([f"toggle own swing, {vdd:g} V"] + [rate_text(rival.sweeps[c].toggle(vdd)["own"])
+                                                           for c in corners] + ["not run"])
+        rows.append([f"supply current {STATED_HZ / 1e6:g} MHz (uA)"]
+                    + [f"{rival.sweeps[c].supply['current_ua']:.1f}" for c in corners] + ["not run"])
+        rows.append(["energy per transition (pJ)"] + [f"{energy_pj(delays[c], STUDY_VDD):.3f}" for c in corners]
+                    + ["not run"])
+        rows.append(["static current, 2 us hold (nA)"]
+                    + [f"{rival.sweeps[c].worst_static(STUDY_VDD)['worst_na']:.3g}" for c in corners] + ["not run"])
+        if rival.settled:
+            rows.append(["static current, settled (nA)"] + [f"{rival.settled[c]['worst_na']:.3g}" for c in corners]
+                        + ["not run"])
+        kit = simulated["kit_liberty"]
+        rows.append(["input capacitance (pF)"] + [f"{max(rival.capacitance[c].values()):.4f}" for c in corners]
+                    + [f"{max(p['capacitance_pf'] for p in kit['pins'].values()):.4f}"])
+        rows.append(["area (um2)"] + [f"{rival.area:.2f}" for _ in corners] + [f"{kit['area_um2']:.2f}"])
+        table(figure.add_subplot(grid[1, 0]), ["at 2.5 V, 0.2 pF", *corners, f"{KIT_CELL} {KIT_VDD:g} V"], rows,
+              [0.32, 0.21, 0.21, 0.26])
+
+        devices = [[d["name"], d["model"].removeprefix("sg13_"), " ".join(d["nets"]),
+                    f"Nx={d['nx']}" if "nx" in d else f"{d['w_um'] * d['m']:.2f}/{d['l_um']:.2f}/{d['ng'] * d['m']}"]
+                   for d in rival.devices]
+        table(figure.add_subplot(grid[1, 1]), ["device", "model", "nets", "W/L/ng or Nx"], devices,
+              [0.16, 0.26, 0.34, 0.24])
+
+        hbts = hbt_rows(rival, corners)
+        axis = figure.add_subplot(grid[2, :])
+        if hbts:
+            table(axis, ["HBT", "figure", "rating"] + [f"{kind} at {c}" for c in corners for kind in ("peak", "runs past")],
+                  hbts, [0.07, 0.1, 0.23] + [0.15, 0.15] * len(corners))
+        else:
+            axis.axis("off")
+            axis.text(0, 0.9, "No HBT.", fontsize=8, va="top")
+
+        plots = grid[3, :].subgridspec(1, 2, wspace=0.3)
+        load_axis, supply_axis = figure.add_subplot(plots[0, 0]), figure.add_subplot(plots[0, 1])
+        for corner in corners:
+            sweep = rival.sweeps[corner]
+            load_axis.plot(LOADS_PF, [nan_or(sweep.delay(LOAD_SWEEP_VDD, load)["tpd_ps"]) for load in LOADS_PF], "o-",
+                           label=corner)
+            supplies = sorted({r["vdd"] for r in sweep.delays if close(r["load_pf"], STUDY_LOAD_PF)})
+            supply_axis.plot(supplies, [nan_or(sweep.delay(v, STUDY_LOAD_PF)["tpd_ps"]) for v in supplies], "o-",
+                             label=corner)
+        load_axis.set(xscale="log", xlabel="load (pF)", ylabel="mean delay (ps)", title=f"at {LOAD_SWEEP_VDD:g} V")
+        supply_axis.set(xlabel="VDD (V)", ylabel="mean delay (ps)", title=f"at {STUDY_LOAD_PF:g} pF")
+        for axis in (load_axis, supply_axis):
+            axis.grid(True, which="both", alpha=0.3)
+            axis.legend(fontsize=7)
+            axis.title.set_fontsize(8)
+            axis.tick_params(labelsize=7)
+        path = folder / f"{rival.cell}.pdf"
+        with PdfPages(path) as pdf:
+            pdf.savefig(figure)
+        pyplot.close(figure)
+        written.append(path)
+    return written
+
+
+def hbt_rows(rival, corners):
+    """One row per HBT, figure and rating, with the peak and the runs past the rating at each corner."""
+    first = rival.sweeps[corners[0]]
+    rows = []
+    for name, items in first.ratings.items():
+        for index, (figure, rating, limit, _) in enumerate(items):
+            unit = "mA" if figure == "ic" else "V"
+            row = [name, figure, f"{rating} {limit:.3g} {unit}"]
+            for corner in corners:
+                sweep = rival.sweeps[corner]
+                count = sweep.ratings[name][index][3]
+                row += [f"{sweep.hbts[name][figure]:.3g} {unit}", f"{count} of {sweep.runs}"]
+            rows.append(row)
+    return rows
+
+
+def table(axis, head, rows, widths):
+    """A table that fills AXIS from its top, one line per row."""
+    axis.axis("off")
+    height = min(1.0, 0.062 * (len(rows) + 1))
+    drawn = axis.table(cellText=rows or [[""] * len(head)], colLabels=head, colWidths=widths, cellLoc="left",
+                       bbox=[0, 1 - height, 1, height])
+    drawn.auto_set_font_size(False)
+    drawn.set_fontsize(6)
+
+
+def nan_or(value):
+    return float("nan") if value is None else value
+
+
+# THE COMMAND
+def report(family="nand3", root=".", log=print):
+    """Checks every input, runs the kit's cell, the receiver and the settled currents, then writes the datasheets
+    and the study; writes nothing when an input is missing or stale."""
+    root = Path(root)
+    begun = clock.monotonic()
+    rivals, corners = gather(family, root, log)
+    simulated = simulate(rivals, corners, root, log)
+    sweep_commits = commits(rivals)
+    texts = {root / "reports" / "datasheets" / f"{r.cell}.md": datasheet(r, corners, simulated, sweep_commits)
+             for r in rivals}
+    texts[root / "reports" / "study.md"] = study(rivals, corners, simulated, sweep_commits)
+    written = pages(rivals, corners, simulated, root / BUILD / "report")
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    log(f"nabix report: {simulated['runs']} ngspice analyses in {simulated['seconds']:.0f} s, "
+        f"{clock.monotonic() - begun:.0f} s in all")
+    return written

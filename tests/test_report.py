@@ -1,0 +1,254 @@
+import json
+import shutil
+
+import pytest
+
+from nabix import NabixError, UsageError, gen, ratings, report, sweep, sweepout
+from nabix.library import FAMILIES
+from conftest import CASES, ROOT, nabix
+
+CARD = ratings.read_card("npn13G2", ROOT / "tests" / "fixtures" / "npn13g2_card.lib")
+RIVALS = FAMILIES["nand3"]
+SUPPLIES = [round(2.0 + 0.1 * k, 1) for k in range(14)]
+
+# RATES AND LEVELS OF THE MADE-UP SWEEP AT 2.5 V: (rails MHz, own MHz, own low, own high, mean delay ps)
+FIGURES = {"hv_nand3_x1": (150, 150, 0.0, 2.5, 1380), "hv_nand3_x4": (480, 480, 0.0, 2.5, 420),
+           "bc_nand3_conv": (None, 850, 0.58, 1.86, 190), "bc_nand3_qc": (None, 230, 0.24, 1.86, 400),
+           "bc_nand3_fcepd": (760, 760, 0.0, 2.5, 380)}
+
+
+# A MADE-UP SWEEP, WRITTEN BY THE SWEEP'S OWN CSV WRITER
+def dut_of(cell, root):
+    found = sweep.Dut(cell, ["A", "B", "C", "Y", "VDD", "VSS"], ["A", "B", "C"], "Y", root, card=CARD)
+    if cell.startswith("bc_"):
+        found.hbts = [sweep.Hbt("Q1", "xq1", "vdd", "xdut.x", "y", 2), sweep.Hbt("Q2", "xq2", "y", "xdut.nb2", "vss", 4)]
+    found.sources = sweep.sources_of(cell, root / "build" / "extracted" / f"{cell}.spice", root)
+    return found
+
+
+def made_up(cell, scale=1.0, figures=None):
+    rails, own, low, high, tpd = (figures or FIGURES)[cell]
+    peaks = {"vce": 2.6, "vbe": 0.9, "vbe_rev": 1.2, "vcb": 1.0, "ic": 5e-3}
+    hbt = {"Q1": dict(peaks), "Q2": {**peaks, "vce": 1.5}} if cell.startswith("bc_") else {}
+    over = [(name, *item) for name in hbt for item in ratings.past(hbt[name], CARD, 2 if name == "Q1" else 4)]
+
+    def delay(pin, vdd, load):
+        mean = tpd * scale * (1 + (pin == "C") * 0.1) * (load / 0.2) ** 0.5 * (2.5 / vdd)
+        return {"kind": "delay", "pin": pin, "vdd": vdd, "load_pf": load, "tplh_ps": mean * 1.1, "tphl_ps": mean * 0.9,
+                "tpd_ps": mean, "own_high": high, "own_low": low, "cycle_charge_pc": 0.6, "hbt": hbt, "over": over}
+
+    rows = [delay(pin, 2.5, load) for load in sweep.LOADS_PF for pin in "ABC"]
+    rows += [delay(pin, vdd, 0.2) for vdd in SUPPLIES if vdd != 2.5 for pin in "ABC"]
+    states = [{"state": f"{k:03b}", "current_na": 0.1 + k * 0.01, "y": 2.5} for k in range(8)]
+    rows += [{"kind": "supply current", "pin": "C", "vdd": 2.5, "load_pf": 0.2, "freq_mhz": 50.0, "current_ua": 30.0,
+              "hbt": hbt, "over": over}]
+    rows += [{"kind": "static current", "vdd": vdd, "load_pf": 0.2, "current_ua": 1.7e-4, "states": states,
+              "hbt": hbt, "over": over} for vdd in (2.0, 2.5, 3.3)]
+
+    def toggle(rate):
+        if rate is None:
+            return sweep.Toggle(reason="misses at the lower bound 10 MHz")
+        return sweep.Toggle(rate_hz=rate * 1e6 * scale)
+
+    toggles = {vdd: {"pin": "C", "rails": toggle(rails), "own": toggle(own), "own_low": low,
+                     "own_high": high * vdd / 2.5 if high == 2.5 else high, "load_pf": 0.2} for vdd in (2.0, 2.5, 3.3)}
+    return {"rows": rows, "toggles": toggles}
+
+
+def current_build(root, cell):
+    """A build record that gen.stale takes as current, with stand-in views and netlist."""
+    build = root / "build"
+    for path in (build / "gds" / f"{cell}.gds", build / "lef" / f"{cell}.lef", build / "extracted" / f"{cell}.spice"):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"stand-in {path.name}\n")
+    record = {"cell": cell, "tech": "tech/sg13g2_hv.py",
+              "sources": gen.sources(cell, root, root / "tech" / "sg13g2_hv.py"),
+              "views": {f"gds/{cell}.gds": gen.digest(build / "gds" / f"{cell}.gds"),
+                        f"lef/{cell}.lef": gen.digest(build / "lef" / f"{cell}.lef")}}
+    (build / "gds" / f"{cell}.sources.json").write_text(json.dumps(record))
+
+
+def write_sweep(root, cell, corner, result, rerun=False):
+    path = root / "build" / "sweep" / cell / f"{corner}{'.rerun' if rerun else ''}.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(sweepout.csv_text(dut_of(cell, root), result, "abc123def456"))
+    return path
+
+
+@pytest.fixture
+def study_root(project):
+    for part in ("lib", "lef"):
+        shutil.copytree(ROOT / part, project / part)
+    for cell in RIVALS:
+        current_build(project, cell)
+        for corner, scale in (("typ", 1.0), ("slow", 0.7)):
+            write_sweep(project, cell, corner, made_up(cell, scale))
+    return project
+
+
+def simulated():
+    kit = {"area_um2": 9.07, "pins": {p: {"capacitance_pf": 0.0024, "cell_rise_ps": 618.0, "cell_fall_ps": 1267.0}
+                                      for p in "ABC"}}
+    reference = {"cell": "sg13g2_nand3_1", "slowest": "C", "tplh_ps": 607.0, "tphl_ps": 1260.0, "tpd_ps": 933.5,
+                 "pins": {}, "runs": 3}
+    return {"reference": reference, "kit_liberty": kit, "runs": 40}
+
+
+def with_receiver(rivals, corners):
+    for rival in rivals:
+        for corner in corners:
+            levels = {0.0: 0.0, 2.5: 0.0, 0.58: 0.73, 1.86: 0.45, 0.24: 0.01}
+            rival.receiver[corner] = {level: {"input_v": level, "current_ua": current, "y_v": 2.5 if level < 1 else 0.0}
+                                      for level, current in levels.items()}
+            if rival.cell in report.SETTLED_RIVALS:
+                rival.settled[corner] = {"states": {f"{k:03b}": 0.1 for k in range(8)}, "worst_na": 0.1,
+                                         "worst_state": "000"}
+    return rivals
+
+
+# INPUTS
+def test_current_sweep_is_read(study_root):
+    rivals, corners = report.gather("nand3", study_root, log=lambda text: None)
+    assert corners == ["typ", "slow"] and [r.cell for r in rivals] == RIVALS
+    fcepd = rivals[-1].sweeps["typ"]
+    assert fcepd.sources["commit"] == "abc123def456"
+    assert fcepd.toggle(2.5)["rails"].rate_hz == pytest.approx(760e6)
+    assert fcepd.delay(2.5, 0.2)["pin"] == "C"
+    assert fcepd.worst_static(2.5)["worst_na"] == pytest.approx(0.17)
+    # every run is past Q1's vce_max and none past Q2's
+    items = {(rating, name): count for name, rows in fcepd.ratings.items() for _, rating, _, count in rows}
+    assert items[("vce_max", "Q1")] == fcepd.runs and items[("vce_max", "Q2")] == 0
+
+
+@pytest.mark.parametrize("change", ["record", "netlist", "source"])
+def test_sweep_of_other_views_is_refused(study_root, change):
+    cell = "bc_nand3_qc"
+    if change == "record":
+        path = study_root / "build" / "gds" / f"{cell}.sources.json"
+        path.write_text(path.read_text() + "\n")
+    elif change == "netlist":
+        (study_root / "build" / "extracted" / f"{cell}.spice").write_text("another extraction\n")
+    else:
+        path = study_root / "cells" / cell / f"{cell}.cdl"
+        path.write_text(path.read_text() + "* changed\n")
+    with pytest.raises(NabixError) as caught:
+        report.gather("nand3", study_root, log=lambda text: None)
+    assert str(caught.value).startswith(f"{cell}: ") and "make sweep" in str(caught.value)
+
+
+def test_missing_sweep_names_the_file_and_make_sweep(study_root):
+    (study_root / "build" / "sweep" / "hv_nand3_x4" / "slow.csv").unlink()
+    with pytest.raises(UsageError, match=r"hv_nand3_x4/slow\.csv: sweep not found; make sweep writes it"):
+        report.gather("nand3", study_root, log=lambda text: None)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text[:len(text) // 2], r"fields, the header has"),
+    (lambda text: text.replace("toggle rate,C,2.5", "toggle rate,C,two"), r"vdd is 'two', not a number"),
+    (lambda text: text.replace("own swing", "own sway"), r"toggle rate row with figure 'own sway'"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("sources")), r"no sources row"),
+    (lambda text: "", r"empty"),
+])
+def test_garbled_sweep_is_refused_naming_it(study_root, garble, message):
+    path = study_root / "build" / "sweep" / "bc_nand3_fcepd" / "typ.csv"
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(NabixError, match=message):
+        report.read_sweep(path)
+
+
+def test_sweep_without_the_toggle_supplies_is_refused(study_root):
+    path = study_root / "build" / "sweep" / "hv_nand3_x1" / "typ.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("toggle rate,C,3.3")))
+    with pytest.raises(NabixError, match=r"no toggle rate at 3.3 V; make sweep"):
+        report.gather("nand3", study_root, log=lambda text: None)
+
+
+def test_report_on_a_fresh_clone_names_make_sweep_and_writes_nothing(project):
+    for part in ("lib", "lef"):
+        shutil.copytree(ROOT / part, project / part)
+    done = nabix(project, "report")
+    assert done.returncode == 2
+    assert "sweep not found; make sweep writes it" in done.stderr
+    assert not (project / "reports").exists() and not (project / "build" / "report").exists()
+
+
+def test_unknown_family_is_refused(study_root):
+    done = nabix(study_root, "report", "nokit")
+    assert done.returncode == 2 and "nokit: not a family" in done.stderr
+
+
+# CDL AND LEF
+def test_devices_are_read_from_the_cdl():
+    devices = {d["name"]: d for d in report.read_devices(ROOT / "cells" / "bc_nand3_fcepd" / "bc_nand3_fcepd.cdl",
+                                                            "bc_nand3_fcepd")}
+    assert devices["XQ2"]["nx"] == 4 and devices["XQ1"]["nx"] == 2
+    assert devices["MF2P"]["w_um"] == pytest.approx(12.0) and devices["MF2P"]["ng"] == 8
+    assert devices["MN2"]["l_um"] == pytest.approx(0.45) and devices["MN2"]["nets"] == ["NB2", "X", "VSS", "VSS"]
+    assert len(devices) == 16
+
+
+def test_garbled_cdl_names_its_line():
+    with pytest.raises(NabixError, match=r"garbled\.cdl:4: cannot read device MN0"):
+        report.read_devices(CASES / "report" / "garbled.cdl", "hv_nand3_x1")
+    with pytest.raises(UsageError, match="schematic not found"):
+        report.read_devices(CASES / "report" / "absent.cdl", "hv_nand3_x1")
+    with pytest.raises(NabixError, match="no subcircuit hv_inv_x1"):
+        report.read_devices(CASES / "report" / "garbled.cdl", "hv_inv_x1")
+
+
+def test_area_is_the_lef_size():
+    assert report.lef_size(ROOT / "lef" / "hv_nand3_x4.lef", "hv_nand3_x4") == (13.44, 5.04)
+    with pytest.raises(NabixError, match="no SIZE of MACRO hv_nand3_x9"):
+        report.lef_size(ROOT / "lef" / "hv_nand3_x4.lef", "hv_nand3_x9")
+
+
+# THE STUDY'S TEXT
+def test_study_answers_rail_to_rail_first_and_lists_the_reduced_swings(study_root):
+    rivals, corners = report.gather("nand3", study_root, log=lambda text: None)
+    text = report.study(with_receiver(rivals, corners), corners, simulated(), ["abc123def456"])
+    assert ("- Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_nand3_fcepd (760 MHz), 2. hv_nand3_x4 (480 MHz), "
+            "3. hv_nand3_x1 (150 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.58 to 1.86 V), "
+            "bc_nand3_qc (Y swings from 0.24 to 1.86 V).") in text
+    assert "- By toggle rate at own swing at 2.5 V: 1. bc_nand3_conv (850 MHz, 0.58 to 1.86 V)" in text
+    assert "| bc_nand3_conv own low | 0.58 | 0.73 uA | 2.50 |" in text
+    assert text.index("## The answer") < text.index("## Toggle rate at own swing") < text.index("## Mean delay")
+    assert "Generated by `nabix report` from the sweep of commit abc123def456" in text
+    assert "The sweep was not rerun" in text
+
+
+def test_rerun_that_differs_is_named(study_root):
+    for cell in RIVALS:
+        for corner, scale in (("typ", 1.0), ("slow", 0.7)):
+            write_sweep(study_root, cell, corner, made_up(cell, scale * (1.1 if cell == "hv_nand3_x4" else 1.0)),
+                        rerun=True)
+    rivals, corners = report.gather("nand3", study_root, log=lambda text: None)
+    text = report.study(with_receiver(rivals, corners), corners, simulated(), ["abc123def456"])
+    assert "hv_nand3_x4 at typ, 2.5 V, rails: 480 MHz then 528 MHz" in text
+
+
+def test_paper_comparison_gives_the_sense_of_the_difference(study_root):
+    rivals, corners = report.gather("nand3", study_root, log=lambda text: None)
+    text = report.study(with_receiver(rivals, corners), corners, simulated(), ["abc123def456"])
+    # FC-EPD's 380 ps (slowest input, C, 10% above the mean) against conventional's 190 ps: twice, not 35% less
+    assert "- typ: conventional 209 ps, FC-EPD 418 ps, so FC-EPD's delay is 100% above conventional's." in text
+
+
+@pytest.mark.parametrize("order", [RIVALS, list(reversed(RIVALS))])
+def test_delay_ranking_puts_the_fastest_first_in_either_order(study_root, order):
+    rivals, _ = report.gather("nand3", study_root, log=lambda text: None)
+    by_cell = {r.cell: r for r in rivals}
+    ranked = report.delay_ranking([by_cell[c] for c in order], "typ")
+    assert [cell for _, cell, _ in ranked] == ["bc_nand3_conv", "bc_nand3_fcepd", "bc_nand3_qc", "hv_nand3_x4",
+                                                "hv_nand3_x1"]
+
+
+def test_datasheet_sets_the_kit_cell_beside_each_corner(study_root):
+    rivals, corners = report.gather("nand3", study_root, log=lambda text: None)
+    with_receiver(rivals, corners)
+    text = report.datasheet(rivals[2], corners, simulated(), ["abc123def456"])
+    assert "| figure | typ | slow | sg13g2_nand3_1 (1.2 V, typ) |" in text
+    assert "| toggle rate rail to rail at 2.5 V | none (Y swings from 0.58 to 1.86 V) |" in text
+    assert "| area (um2) | 372.56 | 372.56 | 9.07 |" in text
+    assert "no wiring parasitics" in text
+    assert "| XQ2 | npn13G2 | Y NB2 VSS VSS | | | | 4 |" in text
+    assert "settled at typ (nA)" in text
