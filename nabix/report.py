@@ -358,6 +358,10 @@ def gather(family, root=".", log=print):
     rivals = []
     for cell in cells:
         model = lib.read_cell(cell, root)
+        devices = read_devices(root / "cells" / cell / f"{cell}.cdl", cell)
+        size = lef_size(root / "lef" / f"{cell}.lef", cell)
+        capacitance = {corner: pin_capacitance(libraries[corner], root / "lib" / f"nabix_hv_{corner}.lib", cell,
+                                               model.inputs) for corner in corners}
         sweeps, reruns = {}, {}
         for corner in corners:
             sweeps[corner] = read_sweep(root / BUILD / "sweep" / cell / f"{corner}.csv")
@@ -366,11 +370,8 @@ def gather(family, root=".", log=print):
                 reruns[corner] = read_sweep(rerun)
         for sweep in [*sweeps.values(), *reruns.values()]:
             refuse_stale(cell, sweep, root)
-        capacitance = {corner: pin_capacitance(libraries[corner], root / "lib" / f"nabix_hv_{corner}.lib", cell,
-                                               model.inputs) for corner in corners}
-        rivals.append(Rival(cell, function_text(model), model.ports, model.inputs,
-                            read_devices(root / "cells" / cell / f"{cell}.cdl", cell),
-                            lef_size(root / "lef" / f"{cell}.lef", cell), sweeps, reruns, capacitance))
+        rivals.append(Rival(cell, function_text(model), model.ports, model.inputs, devices, size, sweeps, reruns,
+                            capacitance))
         log(f"nabix report: {cell}: read the sweep at {', '.join(corners)}")
     if any(r.reruns for r in rivals) and not all(set(r.reruns) == set(corners) for r in rivals):
         lacking = next(r for r in rivals if set(r.reruns) != set(corners))

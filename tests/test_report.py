@@ -75,15 +75,26 @@ def write_sweep(root, cell, corner, result, rerun=False):
     return path
 
 
-@pytest.fixture
-def study_root(project):
-    for part in ("lib", "lef"):
-        shutil.copytree(ROOT / part, project / part)
+def made_up_study(root):
+    for part in ("cells", "tech", "signoff", "lib", "lef"):
+        shutil.copytree(ROOT / part, root / part)
     for cell in RIVALS:
-        current_build(project, cell)
+        current_build(root, cell)
         for corner, scale in (("typ", 1.0), ("slow", 0.7)):
-            write_sweep(project, cell, corner, made_up(cell, scale))
-    return project
+            write_sweep(root, cell, corner, made_up(cell, scale))
+    return root
+
+
+@pytest.fixture
+def study_root(tmp_path):
+    return made_up_study(tmp_path)
+
+
+@pytest.fixture(scope="module")
+def gathered(tmp_path_factory):
+    """The made-up study as read once, for the tests that only read it."""
+    rivals, corners = report.gather("nand3", made_up_study(tmp_path_factory.mktemp("study")), log=lambda text: None)
+    return with_receiver(rivals, corners), corners
 
 
 def simulated():
@@ -107,8 +118,8 @@ def with_receiver(rivals, corners):
 
 
 # INPUTS
-def test_current_sweep_is_read(study_root):
-    rivals, corners = report.gather("nand3", study_root, log=lambda text: None)
+def test_current_sweep_is_read(gathered):
+    rivals, corners = gathered
     assert corners == ["typ", "slow"] and [r.cell for r in rivals] == RIVALS
     fcepd = rivals[-1].sweeps["typ"]
     assert fcepd.sources["commit"] == "abc123def456"
@@ -163,6 +174,21 @@ def test_sweep_without_the_toggle_supplies_is_refused(study_root):
         report.gather("nand3", study_root, log=lambda text: None)
 
 
+@pytest.mark.parametrize("missing, message", [
+    ("build/sweep/bc_nand3_qc/typ.csv", "sweep not found; make sweep writes it"),
+    ("lib/nabix_hv_slow.lib", "Liberty not found; make views copies it from build/lib"),
+    ("lef/bc_nand3_fcepd.lef", "LEF not found; make views copies it from build/lef"),
+    ("cells/hv_nand3_x1/hv_nand3_x1.cdl", "schematic not found"),
+])
+def test_missing_input_exits_2_naming_it_and_writes_nothing(study_root, missing, message):
+    (study_root / missing).unlink()
+    with pytest.raises(UsageError) as caught:
+        report.report("nand3", study_root, log=lambda text: None)
+    assert caught.value.exit_code == 2
+    assert f"{missing}: {message}" in str(caught.value)
+    assert not (study_root / "reports").exists() and not (study_root / "build" / "report").exists()
+
+
 def test_report_on_a_fresh_clone_names_make_sweep_and_writes_nothing(project):
     for part in ("lib", "lef"):
         shutil.copytree(ROOT / part, project / part)
@@ -173,8 +199,8 @@ def test_report_on_a_fresh_clone_names_make_sweep_and_writes_nothing(project):
 
 
 def test_unknown_family_is_refused(study_root):
-    done = nabix(study_root, "report", "nokit")
-    assert done.returncode == 2 and "nokit: not a family" in done.stderr
+    with pytest.raises(UsageError, match="nokit: not a family"):
+        report.report("nokit", study_root, log=lambda text: None)
 
 
 # CDL AND LEF
@@ -203,9 +229,9 @@ def test_area_is_the_lef_size():
 
 
 # THE STUDY'S TEXT
-def test_study_answers_rail_to_rail_first_and_lists_the_reduced_swings(study_root):
-    rivals, corners = report.gather("nand3", study_root, log=lambda text: None)
-    text = report.study(with_receiver(rivals, corners), corners, simulated(), ["abc123def456"])
+def test_study_answers_rail_to_rail_first_and_lists_the_reduced_swings(gathered):
+    rivals, corners = gathered
+    text = report.study(rivals, corners, simulated(), ["abc123def456"])
     assert ("- Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_nand3_fcepd (760 MHz), 2. hv_nand3_x4 (480 MHz), "
             "3. hv_nand3_x1 (150 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.58 to 1.86 V), "
             "bc_nand3_qc (Y swings from 0.24 to 1.86 V).") in text
@@ -226,25 +252,24 @@ def test_rerun_that_differs_is_named(study_root):
     assert "hv_nand3_x4 at typ, 2.5 V, rails: 480 MHz then 528 MHz" in text
 
 
-def test_paper_comparison_gives_the_sense_of_the_difference(study_root):
-    rivals, corners = report.gather("nand3", study_root, log=lambda text: None)
-    text = report.study(with_receiver(rivals, corners), corners, simulated(), ["abc123def456"])
+def test_paper_comparison_gives_the_sense_of_the_difference(gathered):
+    rivals, corners = gathered
+    text = report.study(rivals, corners, simulated(), ["abc123def456"])
     # FC-EPD's 380 ps (slowest input, C, 10% above the mean) against conventional's 190 ps: twice, not 35% less
     assert "- typ: conventional 209 ps, FC-EPD 418 ps, so FC-EPD's delay is 100% above conventional's." in text
 
 
 @pytest.mark.parametrize("order", [RIVALS, list(reversed(RIVALS))])
-def test_delay_ranking_puts_the_fastest_first_in_either_order(study_root, order):
-    rivals, _ = report.gather("nand3", study_root, log=lambda text: None)
+def test_delay_ranking_puts_the_fastest_first_in_either_order(gathered, order):
+    rivals, _ = gathered
     by_cell = {r.cell: r for r in rivals}
     ranked = report.delay_ranking([by_cell[c] for c in order], "typ")
     assert [cell for _, cell, _ in ranked] == ["bc_nand3_conv", "bc_nand3_fcepd", "bc_nand3_qc", "hv_nand3_x4",
                                                 "hv_nand3_x1"]
 
 
-def test_datasheet_sets_the_kit_cell_beside_each_corner(study_root):
-    rivals, corners = report.gather("nand3", study_root, log=lambda text: None)
-    with_receiver(rivals, corners)
+def test_datasheet_sets_the_kit_cell_beside_each_corner(gathered):
+    rivals, corners = gathered
     text = report.datasheet(rivals[2], corners, simulated(), ["abc123def456"])
     assert "| figure | typ | slow | sg13g2_nand3_1 (1.2 V, typ) |" in text
     assert "| toggle rate rail to rail at 2.5 V | none (Y swings from 0.58 to 1.86 V) |" in text
