@@ -1,6 +1,6 @@
 # NAND3 sweep
 
-Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit bf2472ca2b1c, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp with the other two inputs high, and the slowest input gives each figure.
+Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit 4ebef73bea8f, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp with the other two inputs high, and the slowest input gives each figure.
 
 Rivals swept: hv_nand3_x1, hv_nand3_x4, bc_nand3_conv, bc_nand3_qc, bc_nand3_fcepd.
 
@@ -14,9 +14,12 @@ Rivals swept: hv_nand3_x1, hv_nand3_x4, bc_nand3_conv, bc_nand3_qc, bc_nand3_fce
 | bc_nand3_qc | 373 / 420 / 396 | none (Y swings from 0.43 to 1.36 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.406 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 93.67 MHz (0.43 to 1.36 V) | none (Y swings from 0.24 to 1.86 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.906 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 229.3 MHz (0.24 to 1.86 V) | none (Y swings from 0.20 to 2.67 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.707 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 612.1 MHz (0.20 to 2.67 V) | 73.3 | 2.96 at 2 V, 2.96 at 2.5 V, 2.96 at 3.3 V |
 | bc_nand3_fcepd | 247 / 517 / 382 | 505.9 MHz; own swing 505.9 MHz (0.00 to 2.00 V) | 756.6 MHz; own swing 756.6 MHz (0.00 to 2.50 V) | 1002 MHz; own swing 1002 MHz (0.00 to 3.30 V) | 84.0 | 0.0957 at 2 V, 0.0955 at 2.5 V, 0.0961 at 3.3 V |
 
-- Ranking by toggle rate at 2 V: 1. bc_nand3_fcepd, 2. bc_nand3_conv, 3. hv_nand3_x4, 4. hv_nand3_x1, 5. bc_nand3_qc (hv_nand3_x1 at rails, hv_nand3_x4 at rails, bc_nand3_conv at own swing, bc_nand3_qc at own swing, bc_nand3_fcepd at rails).
-- Ranking by toggle rate at 2.5 V: 1. bc_nand3_conv, 2. bc_nand3_fcepd, 3. hv_nand3_x4, 4. bc_nand3_qc, 5. hv_nand3_x1 (hv_nand3_x1 at rails, hv_nand3_x4 at rails, bc_nand3_conv at own swing, bc_nand3_qc at own swing, bc_nand3_fcepd at rails).
-- Ranking by toggle rate at 3.3 V: 1. bc_nand3_conv, 2. bc_nand3_fcepd, 3. hv_nand3_x4, 4. bc_nand3_qc, 5. hv_nand3_x1 (hv_nand3_x1 at rails, hv_nand3_x4 at rails, bc_nand3_conv at own swing, bc_nand3_qc at own swing, bc_nand3_fcepd at rails).
+- Ranking by rail-to-rail toggle rate at 2 V: 1. bc_nand3_fcepd (505.9 MHz), 2. hv_nand3_x4 (373.5 MHz), 3. hv_nand3_x1 (111.9 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.61 to 1.36 V), bc_nand3_qc (Y swings from 0.43 to 1.36 V).
+- By toggle rate at own swing at 2 V: 1. bc_nand3_fcepd (505.9 MHz, 0.00 to 2.00 V), 2. bc_nand3_conv (389.5 MHz, 0.61 to 1.36 V), 3. hv_nand3_x4 (373.5 MHz, 0.00 to 2.00 V), 4. hv_nand3_x1 (112 MHz, 0.00 to 2.00 V), 5. bc_nand3_qc (93.67 MHz, 0.43 to 1.36 V).
+- Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_nand3_fcepd (756.6 MHz), 2. hv_nand3_x4 (476.9 MHz), 3. hv_nand3_x1 (147.6 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.58 to 1.86 V), bc_nand3_qc (Y swings from 0.24 to 1.86 V).
+- By toggle rate at own swing at 2.5 V: 1. bc_nand3_conv (846.9 MHz, 0.58 to 1.86 V), 2. bc_nand3_fcepd (756.6 MHz, 0.00 to 2.50 V), 3. hv_nand3_x4 (476.9 MHz, 0.00 to 2.50 V), 4. bc_nand3_qc (229.3 MHz, 0.24 to 1.86 V), 5. hv_nand3_x1 (147.6 MHz, 0.00 to 2.50 V).
+- Ranking by rail-to-rail toggle rate at 3.3 V: 1. bc_nand3_fcepd (1002 MHz), 2. hv_nand3_x4 (620.1 MHz), 3. hv_nand3_x1 (192.7 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.38 to 2.66 V), bc_nand3_qc (Y swings from 0.20 to 2.67 V).
+- By toggle rate at own swing at 3.3 V: 1. bc_nand3_conv (1364 MHz, 0.38 to 2.66 V), 2. bc_nand3_fcepd (1002 MHz, 0.00 to 3.30 V), 3. hv_nand3_x4 (620.1 MHz, 0.00 to 3.30 V), 4. bc_nand3_qc (612.1 MHz, 0.20 to 2.67 V), 5. hv_nand3_x1 (192.7 MHz, 0.00 to 3.30 V).
 
 ## slow (ss, 125 C)
 
@@ -28,9 +31,12 @@ Rivals swept: hv_nand3_x1, hv_nand3_x4, bc_nand3_conv, bc_nand3_qc, bc_nand3_fce
 | bc_nand3_qc | 482 / 540 / 511 | none (Y swings from 0.26 to 1.49 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.556 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 109.9 MHz (0.26 to 1.49 V) | none (Y swings from 0.23 to 2.00 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.057 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 210.2 MHz (0.23 to 2.00 V) | none (Y swings from 0.32 to 2.80 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.857 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 411.8 MHz (0.32 to 2.80 V) | 63.5 | 4.39 at 2 V, 4.41 at 2.5 V, 4.43 at 3.3 V |
 | bc_nand3_fcepd | 320 / 723 / 522 | 356.6 MHz; own swing 356.6 MHz (0.00 to 2.00 V) | 531.3 MHz; own swing 531.5 MHz (0.00 to 2.50 V) | 758.9 MHz; own swing 758.9 MHz (0.00 to 3.30 V) | 86.3 | 0.551 at 2 V, 0.557 at 2.5 V, 0.6 at 3.3 V |
 
-- Ranking by toggle rate at 2 V: 1. bc_nand3_fcepd, 2. bc_nand3_conv, 3. hv_nand3_x4, 4. bc_nand3_qc, 5. hv_nand3_x1 (hv_nand3_x1 at rails, hv_nand3_x4 at rails, bc_nand3_conv at own swing, bc_nand3_qc at own swing, bc_nand3_fcepd at rails).
-- Ranking by toggle rate at 2.5 V: 1. bc_nand3_conv, 2. bc_nand3_fcepd, 3. hv_nand3_x4, 4. bc_nand3_qc, 5. hv_nand3_x1 (hv_nand3_x1 at rails, hv_nand3_x4 at rails, bc_nand3_conv at own swing, bc_nand3_qc at own swing, bc_nand3_fcepd at rails).
-- Ranking by toggle rate at 3.3 V: 1. bc_nand3_conv, 2. bc_nand3_fcepd, 3. hv_nand3_x4, 4. bc_nand3_qc, 5. hv_nand3_x1 (hv_nand3_x1 at rails, hv_nand3_x4 at rails, bc_nand3_conv at own swing, bc_nand3_qc at own swing, bc_nand3_fcepd at rails).
+- Ranking by rail-to-rail toggle rate at 2 V: 1. bc_nand3_fcepd (356.6 MHz), 2. hv_nand3_x4 (288 MHz), 3. hv_nand3_x1 (84.19 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.47 to 1.49 V), bc_nand3_qc (Y swings from 0.26 to 1.49 V).
+- By toggle rate at own swing at 2 V: 1. bc_nand3_fcepd (356.6 MHz, 0.00 to 2.00 V), 2. bc_nand3_conv (347.9 MHz, 0.47 to 1.49 V), 3. hv_nand3_x4 (288 MHz, 0.00 to 2.00 V), 4. bc_nand3_qc (109.9 MHz, 0.26 to 1.49 V), 5. hv_nand3_x1 (85.47 MHz, 0.01 to 1.99 V).
+- Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_nand3_fcepd (531.3 MHz), 2. hv_nand3_x4 (357.7 MHz), 3. hv_nand3_x1 (107.4 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.46 to 1.99 V), bc_nand3_qc (Y swings from 0.23 to 2.00 V).
+- By toggle rate at own swing at 2.5 V: 1. bc_nand3_conv (611.9 MHz, 0.46 to 1.99 V), 2. bc_nand3_fcepd (531.5 MHz, 0.00 to 2.50 V), 3. hv_nand3_x4 (357.7 MHz, 0.00 to 2.50 V), 4. bc_nand3_qc (210.2 MHz, 0.23 to 2.00 V), 5. hv_nand3_x1 (107.8 MHz, 0.00 to 2.50 V).
+- Ranking by rail-to-rail toggle rate at 3.3 V: 1. bc_nand3_fcepd (758.9 MHz), 2. hv_nand3_x4 (435.5 MHz), 3. hv_nand3_x1 (131.3 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.40 to 2.80 V), bc_nand3_qc (Y swings from 0.32 to 2.80 V).
+- By toggle rate at own swing at 3.3 V: 1. bc_nand3_conv (940.4 MHz, 0.40 to 2.80 V), 2. bc_nand3_fcepd (758.9 MHz, 0.00 to 3.30 V), 3. hv_nand3_x4 (435.6 MHz, 0.00 to 3.30 V), 4. bc_nand3_qc (411.8 MHz, 0.32 to 2.80 V), 5. hv_nand3_x1 (131.4 MHz, 0.00 to 3.30 V).
 
 ## Out-of-rating points
 
@@ -97,16 +103,16 @@ Each HBT's peak figures over every run are set beside the ratings of its model c
 The rerun in fresh sessions gave the same ranking and every toggle figure at each corner.
 
 The corners rank the rivals differently:
-- at 2 V, typ ranks 1. bc_nand3_fcepd, 2. bc_nand3_conv, 3. hv_nand3_x4, 4. hv_nand3_x1, 5. bc_nand3_qc and slow ranks 1. bc_nand3_fcepd, 2. bc_nand3_conv, 3. hv_nand3_x4, 4. bc_nand3_qc, 5. hv_nand3_x1
+- at 2 V, own swing, typ ranks 1. bc_nand3_fcepd, 2. bc_nand3_conv, 3. hv_nand3_x4, 4. hv_nand3_x1, 5. bc_nand3_qc and slow ranks 1. bc_nand3_fcepd, 2. bc_nand3_conv, 3. hv_nand3_x4, 4. bc_nand3_qc, 5. hv_nand3_x1
 
 ## Runs
 
 | round | corner | ngspice runs | wall time (s) | peak memory (MB) | memory first / last point (MB) |
 |---|---|---|---|---|---|
-| 1 | typ | 511 | 351 | 31 | 21 / 25 |
-| 1 | slow | 513 | 343 | 31 | 21 / 26 |
-| 2 | typ | 511 | 324 | 34 | 22 / 24 |
-| 2 | slow | 513 | 317 | 34 | 21 / 25 |
+| 1 | typ | 511 | 632 | 92 | 21 / 26 |
+| 1 | slow | 513 | 599 | 92 | 21 / 26 |
+| 2 | typ | 511 | 553 | 95 | 21 / 24 |
+| 2 | slow | 513 | 515 | 95 | 21 / 23 |
 
 Runs that ngspice stopped, each run once more with a largest step 0.578 times as long:
 
