@@ -604,11 +604,7 @@ def study(rivals, corners, simulated, sweep_commits):
               "judged cycle. A rival whose Y reaches no rail has no such rate and is listed after the ranking with "
               "its swing.", ""]
     for corner in corners:
-        lines += [f"### {corner}", ""]
-        for vdd in TOGGLE_SUPPLIES:
-            toggles = {r.cell: r.sweeps[corner].toggle(vdd) for r in rivals}
-            lines.append(ranking_lines(toggles, vdd)[0])
-        lines.append("")
+        lines += [f"### {corner}", "", *supply_lines(rivals, corner, 0), ""]
 
     lines += ["## Toggle rate at own swing, and what it costs a receiver", "",
               "The toggle rate at own swing judges Y within 10% of its own swing, between the levels that Y reaches "
@@ -616,10 +612,7 @@ def study(rivals, corners, simulated, sweep_commits):
               f"own low or high level draws static current from VDD. The receiver runs at {STUDY_VDD:g} V at each "
               "corner, solved as an operating point.", ""]
     for corner in corners:
-        lines += [f"### {corner}", ""]
-        for vdd in TOGGLE_SUPPLIES:
-            toggles = {r.cell: r.sweeps[corner].toggle(vdd) for r in rivals}
-            lines.append(ranking_lines(toggles, vdd)[1])
+        lines += [f"### {corner}", "", *supply_lines(rivals, corner, 1)]
         receiver = rivals[0].receiver[corner]
         lines += ["", f"| input of hv_inv_x1 at {STUDY_VDD:g} V | level (V) | VDD current | output (V) |",
                   "|---|---|---|---|"]
@@ -707,6 +700,11 @@ def study(rivals, corners, simulated, sweep_commits):
     lines.append(f"The report ran {simulated['runs']} ngspice analyses: the kit's cell, the receiver and the settled "
                  "currents.")
     return "\n".join(lines) + "\n"
+
+
+def supply_lines(rivals, corner, which):
+    """One ranking line per toggle supply at CORNER: rail to rail (0) or at own swing (1)."""
+    return [ranking_lines({r.cell: r.sweeps[corner].toggle(vdd) for r in rivals}, vdd)[which] for vdd in TOGGLE_SUPPLIES]
 
 
 def current_text(value_ua):
