@@ -9,14 +9,13 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import NabixError, UsageError, gen, lib, library, ranking, ratings, text_of
-from .sweep import LOAD_SWEEP_VDD, LOADS_PF, STATED_HZ, Toggle, toggle_text
+from .sweep import LOAD_SWEEP_VDD, LOADS_PF, STATED_HZ, Toggle, short_of_the_rails
 from .sweepout import BASE_COLUMNS, RESULT_COLUMNS, compare_corners, compare_rounds, ranking_lines, volts
 
 BUILD = Path("build")
 STUDY_VDD = 2.5                 # every corner's column is read at the paper's supply
 STUDY_LOAD_PF = 0.2
 TOGGLE_SUPPLIES = (2.0, 2.5, 3.3)
-BAND = 0.1                      # a rail is reached within 10% of VDD, as the sweep judges it
 PAPER_GAIN = 0.35               # FC-EPD's delay below conventional BiCMOS at 2.5 V and 0.2 pF, in the paper
 
 # RIVALS WHOSE OPERATING POINT IS VALID: NO LATCH, SO THE SETTLED CURRENT STANDS BESIDE THE 2 US HOLD
@@ -335,7 +334,7 @@ class Rival:
 
 
 def reaches_no_rail(entry, vdd):
-    return entry["own_high"] < (1 - BAND) * vdd or entry["own_low"] > BAND * vdd
+    return short_of_the_rails(entry["own_low"], entry["own_high"], vdd)
 
 
 def function_text(cell):

@@ -465,9 +465,14 @@ def measure(bench, supplies, load_pf):
     return {"points": points, "toggles": toggles, "supply": supply, "static": static}
 
 
+def short_of_the_rails(low, high, vdd):
+    """Y's own levels stop outside a rail's band at one end or both."""
+    return high < (1 - BAND) * vdd or low > BAND * vdd
+
+
 def name_the_swing(toggle, low, high, vdd):
     """A rail-to-rail toggle rate that is none because Y's own levels stop short of a rail's band says so."""
-    if toggle.rate_hz is None and (high < (1 - BAND) * vdd or low > BAND * vdd):
+    if toggle.rate_hz is None and short_of_the_rails(low, high, vdd):
         toggle.reason = f"Y swings from {low:.2f} to {high:.2f} V 10 ns after the edges, short of the rails; " + toggle.reason
 
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 from . import ranking, ratings
 from .ranking import ranking_text
-from .sweep import (BAND, HBT_FIGURES, JUDGED, LOAD_SWEEP_VDD, LOWER_HZ, OWN_LEVEL_LOAD_PF, STATED_HZ, STATED_VDD,
-                    UNJUDGED, UPPER_HZ, slowest, toggle_text)
+from .sweep import (HBT_FIGURES, JUDGED, LOAD_SWEEP_VDD, LOWER_HZ, OWN_LEVEL_LOAD_PF, STATED_HZ, STATED_VDD,
+                    UNJUDGED, UPPER_HZ, short_of_the_rails, slowest, toggle_text)
 
 BASE_COLUMNS = ["kind", "pin", "vdd", "load_pf", "freq_mhz", "tplh_ps", "tphl_ps", "tpd_ps", "settle_rise_ns",
                 "settle_fall_ns", "own_high", "own_low", "own_settle_rise_ns", "own_settle_fall_ns", "cycle_charge_pc",
@@ -76,7 +76,7 @@ def ranking_lines(toggles, vdd):
 
 def unranked_text(entry, vdd):
     low, high = entry["own_low"], entry["own_high"]
-    if high < (1 - BAND) * vdd or low > BAND * vdd:
+    if short_of_the_rails(low, high, vdd):
         return f"Y swings from {volts(low)} to {volts(high)} V"
     return entry["rails"].reason or "no rail-to-rail rate"
 
