@@ -8,8 +8,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import NabixError, UsageError, gen, lib, library, ranking, ratings, text_of
-from .sweep import LOAD_SWEEP_VDD, LOADS_PF, STATED_HZ, Toggle, short_of_the_rails
+from . import NabixError, UsageError, gen, lib, library, ratings, text_of
+from .sweep import HBT_FIGURES, LOAD_SWEEP_VDD, LOADS_PF, STATED_HZ, Toggle, short_of_the_rails
 from .sweepout import BASE_COLUMNS, RESULT_COLUMNS, compare_corners, compare_rounds, ranking_lines, volts
 
 BUILD = Path("build")
@@ -96,11 +96,10 @@ def read_sweep(path):
     if missing:
         raise NabixError(f"{path}:1: no column {missing[0]}; not a sweep of this nabix, make sweep writes it")
     names = hbt_names(header)
-    columns = {name: [f"{name}_{figure}_{'ma' if figure == 'ic' else 'v'}" for figure in ratings_figures()]
-               for name in names}
     for name in names:
-        columns[name] += [rating_column(name, figure, rating) for figure, rating in RATING_NAMES]
-        absent = [c for c in columns[name] if c not in header]
+        columns = [figure_column(name, figure) for figure in HBT_FIGURES]
+        columns += [rating_column(name, figure, rating) for figure, rating in RATING_NAMES]
+        absent = [c for c in columns if c not in header]
         if absent:
             raise NabixError(f"{path}:1: no column {absent[0]}")
 
@@ -164,12 +163,12 @@ def read_sweep(path):
             sweep.runs += 1
             for name in names:
                 peaks = sweep.hbts.setdefault(name, {})
-                for figure in ratings_figures():
-                    found = value(f"{name}_{figure}_{'ma' if figure == 'ic' else 'v'}")
+                for figure in HBT_FIGURES:
+                    found = value(figure_column(name, figure))
                     peaks[figure] = max(peaks.get(figure, found), found)
                 for figure, rating in RATING_NAMES:
                     limit = value(rating_column(name, figure, rating))
-                    over = value(f"{name}_{figure}_{'ma' if figure == 'ic' else 'v'}") > limit
+                    over = value(figure_column(name, figure)) > limit
                     key = (name, figure, rating)
                     count = past.get(key, (limit, 0))[1]
                     past[key] = (limit, count + over)
@@ -186,8 +185,8 @@ def read_sweep(path):
     return sweep
 
 
-def ratings_figures():
-    return ("vce", "vbe", "vbe_rev", "vcb", "ic")
+def figure_column(name, figure):
+    return f"{name}_{figure}_{'ma' if figure == 'ic' else 'v'}"
 
 
 def rating_column(name, figure, rating):
