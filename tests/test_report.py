@@ -189,6 +189,13 @@ def test_missing_input_exits_2_naming_it_and_writes_nothing(study_root, missing,
     assert not (study_root / "reports").exists() and not (study_root / "build" / "report").exists()
 
 
+def test_missing_kit_is_named_before_anything_runs(study_root, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(study_root / "nokit"))
+    with pytest.raises(UsageError, match=r"nokit/ihp-sg13g2/libs\.ref/sg13g2_stdcell/spice/sg13g2_stdcell\.spice"):
+        report.report("nand3", study_root, log=lambda text: None)
+    assert not (study_root / "build" / "report").exists()
+
+
 def test_report_on_a_fresh_clone_names_make_sweep_and_writes_nothing(project):
     for part in ("lib", "lef"):
         shutil.copytree(ROOT / part, project / part)
