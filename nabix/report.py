@@ -754,7 +754,7 @@ def pages(rivals, corners, simulated, folder):
         head.set_title(rival.cell, loc="left", fontsize=14, fontweight="bold")
         words = (f"{rival.function}. {TOPOLOGY.get(rival.cell, '')} Area {rival.size[0]:.2f} x {rival.size[1]:.2f} um "
                  f"= {rival.area:.2f} um2. Extracted netlists, 0.2 pF, 100 ps (10-90%) input ramp, slowest input.")
-        head.text(0, 0.95, textwrap.fill(words, 150), va="top", fontsize=7)
+        head.text(0, 0.95, textwrap.fill(words, 140), va="top", fontsize=7)
 
         delays = {c: rival.sweeps[c].delay(STUDY_VDD, STUDY_LOAD_PF) for c in corners}
         reference_delays = simulated["reference"]
@@ -770,17 +770,17 @@ def pages(rivals, corners, simulated, folder):
                     + [f"{rival.sweeps[c].supply['current_ua']:.1f}" for c in corners] + ["not run"])
         rows.append(["energy per transition (pJ)"] + [f"{energy_pj(delays[c], STUDY_VDD):.3f}" for c in corners]
                     + ["not run"])
-        rows.append(["static current, 2 us hold (nA)"]
+        rows.append(["static, held 2 us (nA)"]
                     + [f"{rival.sweeps[c].worst_static(STUDY_VDD)['worst_na']:.3g}" for c in corners] + ["not run"])
         if rival.settled:
-            rows.append(["static current, settled (nA)"] + [f"{rival.settled[c]['worst_na']:.3g}" for c in corners]
+            rows.append(["static, settled (nA)"] + [f"{rival.settled[c]['worst_na']:.3g}" for c in corners]
                         + ["not run"])
         kit = simulated["kit_liberty"]
         rows.append(["input capacitance (pF)"] + [f"{max(rival.capacitance[c].values()):.4f}" for c in corners]
                     + [f"{max(p['capacitance_pf'] for p in kit['pins'].values()):.4f}"])
         rows.append(["area (um2)"] + [f"{rival.area:.2f}" for _ in corners] + [f"{kit['area_um2']:.2f}"])
         table(figure.add_subplot(grid[1, 0]), ["at 2.5 V, 0.2 pF", *corners, f"{KIT_CELL} {KIT_VDD:g} V"], rows,
-              [0.32, 0.21, 0.21, 0.26])
+              [0.3, 0.235, 0.235, 0.23])
 
         devices = [[d["name"], d["model"].removeprefix("sg13_"), " ".join(d["nets"]),
                     f"Nx={d['nx']}" if "nx" in d else f"{d['w_um'] * d['m']:.2f}/{d['l_um']:.2f}/{d['ng'] * d['m']}"]
