@@ -1,6 +1,6 @@
 # NAND3 sweep
 
-Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit 4ebef73bea8f, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp with the other two inputs high, and the slowest input gives each figure.
+Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit 49f3ff27be99, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp with the other two inputs high, and the slowest input gives each figure.
 
 Rivals swept: hv_nand3_x1, hv_nand3_x4, bc_nand3_conv, bc_nand3_qc, bc_nand3_fcepd.
 
@@ -109,10 +109,10 @@ The corners rank the rivals differently:
 
 | round | corner | ngspice runs | wall time (s) | peak memory (MB) | memory first / last point (MB) |
 |---|---|---|---|---|---|
-| 1 | typ | 511 | 632 | 92 | 21 / 26 |
-| 1 | slow | 513 | 599 | 92 | 21 / 26 |
-| 2 | typ | 511 | 553 | 95 | 21 / 24 |
-| 2 | slow | 513 | 515 | 95 | 21 / 23 |
+| 1 | typ | 511 | 501 | 103 | 21 / 25 |
+| 1 | slow | 513 | 531 | 103 | 21 / 23 |
+| 2 | typ | 511 | 593 | 107 | 21 / 23 |
+| 2 | slow | 513 | 615 | 107 | 21 / 23 |
 
 Runs that ngspice stopped, each run once more with a largest step 0.578 times as long:
 
