@@ -10,10 +10,12 @@ PORTS = {"bc_nand3_fcepd": ["A", "B", "C", "Y", "VDD", "VSS"], "hv_buf_x4": ["A"
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory, tech):
-    out = tmp_path_factory.mktemp("build")
-    gen.generate(library.resolve("all", ROOT), tech, root=ROOT, build=out, log=lambda text: None)
-    return out
+def built():
+    """The views of the gen stage, which make builds before pytest; a missing or stale one fails the test."""
+    for cell in library.resolve("all", ROOT):
+        why = gen.stale(cell, ROOT)
+        assert why is None, f"{cell}: {why}; make gen builds the current views"
+    return ROOT / "build"
 
 
 # row cells are labelled on Metal1; HBT blocks have signal pins on Metal2 at their lower edge and
