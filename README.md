@@ -10,7 +10,7 @@ library, `hv_*`, with its own template, site (`HvSite`) and views.
 On a machine with the tools below, these two commands do all the set-up (a Python environment in
 `build/venv`) and the work:
 
-    make study    # build every cell, extract it, sweep the NAND3 rivals, and run sign-off
+    make study    # build every cell, extract it, sweep the NAND3 rivals, write the report, and run sign-off
     make test     # what CI runs: pytest, a rebuild of every cell from source, and sign-off
 
 The machine must provide:
@@ -54,24 +54,36 @@ rivals on the extracted netlists: delay against load and supply, the toggle rate
 own swing, supply and static current, the peak stress of every HBT beside the ratings of the kit's
 model card and process specification, and Q2's state after each fall. It writes
 `build/sweep/CELL/CORNER.csv`, a plot page per corner in `build/sweep/plots/` and the summary
-`reports/sweep.md` with the ranking by toggle rate and its rerun. `--point` runs one delay point per
+`reports/sweep.md` with both rankings and the rerun. `--point` runs one delay point per
 input and prints the figures, among them the levels that Y reaches 10 ns after each edge, as
 sign-off's benches `nand3_fcepd_point`, `nand3_conv_point` and `nand3_qc_point` do. Bad input (an unknown
 variant, corner or SPICE suffix, a falling `--vdd` range, a missing netlist or model card) ends with
 exit 2 and writes nothing. `doc/sweep.rst` gives the definitions; matplotlib draws the plots.
 
+`nabix report [FAMILY]` (default `nand3`) turns the sweep into one datasheet per rival and the
+study's answer. It reads `build/sweep/CELL/CORNER.csv`, the committed Liberty, LEF and CDL, and it
+simulates only the kit's sg13g2_nand3_1 at its own 1.2 V (the reference column), hv_inv_x1 held at
+each reduced-swing rival's levels (the receiver's cost) and the settled static current of conv and
+QC. It writes `build/report/CELL.pdf` (one A4 page per rival), the same tables as text in
+`reports/datasheets/CELL.md`, and `reports/study.md`. A missing sweep, Liberty, LEF or CDL ends it
+with exit 2, naming the file and the command that makes it, and a sweep whose build record or
+netlist is not the current one ends it with exit 1, naming the rival and `make sweep`. Nothing is
+written then. `make report` runs it alone, and `doc/report.rst` gives the definitions.
+
 ## State
 
-`signoff run signoff/hvlib.toml` in CI on commit 49540e2 ends `SIGNOFF PASS`: drc, abutment, lvs,
-pex, lef, original, logic, liberty, arcs, rebuilt and faults (12 planted) pass for the twelve cells at
-both corners, routed passes for
-the test block with its three BiCMOS macros and every row cell, and every spec row of the five rivals
-passes at both corners: static current, FC-EPD's V(NB2) after a fall and through a long hold, Q2's
-state in the sweep's point, and the own levels of conv and QC, which are judged against their stated
-levels on Y. `signoff run signoff/hvlib.toml --only routed -D block=dense` passes for the dense block.
-What the project still owes stands in `signoff/pending` (the report command, the next release, and
-a row where sign-off's arcs check leaves a leakage state out, with the test that stands in), and CI
-prints that list.
+`signoff run signoff/hvlib.toml` in CI on commit d6e09db ends `SIGNOFF OPEN`: drc, abutment, lvs,
+pex, lef, original, logic, liberty, arcs, rebuilt and faults (14 planted) pass for the twelve cells at
+both corners, and routed passes for the test block with its three BiCMOS macros and every row cell.
+13 of the 24 spec rows pass at both corners: the static current of the five rivals and of
+hv_aoi21_x2, FC-EPD's V(NB2) after a fall and through a long hold, Q2's state in the sweep's point,
+and the own levels of conv and QC, which are judged against their stated levels on Y. The other 11
+are the next release's rows (the static current of hv_oai21_x2, hv_nor4_x2 and the three FC-EPD
+gates, and V(NB2) of those gates), whose cells are not drawn yet. `signoff run signoff/hvlib.toml
+--only routed -D block=dense` passes for the dense block. What the project still owes stands in
+`signoff/pending` (the shared FC-EPD driver, the next release with its spec rows, and a row where
+sign-off's arcs check leaves a leakage state out, with the test that stands in), and CI prints that
+list.
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
@@ -90,33 +102,48 @@ prints that list.
 
 Each BiCMOS block is sized for the toggle rate that it reports, within the same 20 um budget for its
 own devices (the sizing tables stand in the blocks' notes). The mean delay into 0.2 pF at 2.5 V,
-slowest input, on the extracted netlist (`make sweep` on commit bf2472c) is 1380 ps for hv_nand3_x1,
+slowest input, on the extracted netlist (`make study` on commit 49f3ff2) is 1380 ps for hv_nand3_x1,
 419 ps for hv_nand3_x4, 192 ps for bc_nand3_conv, 396 ps for bc_nand3_qc and 382 ps for
 bc_nand3_fcepd at typ, and 1987, 595, 255, 511 and 522 ps at slow. Conv and QC reach these delays
 with a smaller swing, because the delay is taken at 50% of VDD and Y of neither reaches a rail.
-
-`make sweep` on commit bf2472c (under `taskset -c 6,7`, 677 s for both corners twice, 511 and 513
-ngspice runs per corner and round, peak memory 34 MB per session) wrote `reports/sweep.md`. At typ,
-2.5 V and 0.2 pF:
-
-| rival | rail-to-rail toggle rate | toggle rate at own swing |
-|---|---|---|
-| hv_nand3_x1 | 147.6 MHz | 147.6 MHz (0.00 to 2.50 V) |
-| hv_nand3_x4 | 476.9 MHz | 476.9 MHz (0.00 to 2.50 V) |
-| bc_nand3_conv | none (Y swings from 0.58 to 1.86 V) | 846.9 MHz (0.58 to 1.86 V) |
-| bc_nand3_qc | none (Y swings from 0.24 to 1.86 V) | 229.3 MHz (0.24 to 1.86 V) |
-| bc_nand3_fcepd | 756.6 MHz | 756.6 MHz (0.00 to 2.50 V) |
-
-By the rate that each rival reports, rail to rail where Y reaches both rails and otherwise at own
-swing, bc_nand3_conv ranks first at 2.5 and 3.3 V and bc_nand3_fcepd at 2.0 V, at both corners, and
-the ranking and every toggle figure held in the rerun. Conv's figure is for half the swing of
-FC-EPD's. Q1's Vce passes the card's vce_max and the specification's BVCEO in every run of conv and
-QC and in all but three runs of FC-EPD.
 
 Areas are sign-off's `CELL.area_um2` figures from `make test` on the commit that adds this table.
 The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the BiCMOS blocks in
 `doc/bc_nand3_conv.rst`, `doc/bc_nand3_qc.rst` and `doc/bc_nand3_fcepd.rst`, and the review findings
 in `doc/design_review.rst`.
+
+## Study
+
+`make study` in a fresh clone of commit 49f3ff2 wrote `reports/sweep.md` (511 and 513 ngspice runs
+per corner and round), `reports/study.md` and the datasheets in `reports/datasheets/`. The report
+runs 47 ngspice analyses (the kit's cell, the receiver and the settled currents), and `make report`
+alone took 19 s under `taskset -c 0,1` on the sweep of commit 4ebef73, which gave the same figures,
+against a budget of 2 minutes. The answer, by the rail-to-rail toggle rate into 0.2 pF:
+
+| rival | typ, 2.0 V | typ, 2.5 V | typ, 3.3 V | slow, 2.5 V |
+|---|---|---|---|---|
+| bc_nand3_fcepd | 505.9 MHz | 756.6 MHz | 1002 MHz | 531.3 MHz |
+| hv_nand3_x4 | 373.5 MHz | 476.9 MHz | 620.1 MHz | 357.7 MHz |
+| hv_nand3_x1 | 111.9 MHz | 147.6 MHz | 192.7 MHz | 107.4 MHz |
+| bc_nand3_conv | none, Y 0.61 to 1.36 V | none, Y 0.58 to 1.86 V | none, Y 0.38 to 2.66 V | none, Y 0.46 to 1.99 V |
+| bc_nand3_qc | none, Y 0.43 to 1.36 V | none, Y 0.24 to 1.86 V | none, Y 0.20 to 2.67 V | none, Y 0.23 to 2.00 V |
+
+- bc_nand3_fcepd toggles fastest rail to rail at every supply and both corners, and the ranking held
+  in the rerun. Conv and QC reach no rail, so they are not ranked there.
+- At own swing conv leads at 2.5 and 3.3 V (846.9 MHz at typ and 2.5 V), but its levels cost the
+  receiver: hv_inv_x1 with its input at conv's 0.58 V low draws 0.715 uA from VDD, and 0.443 uA at
+  its 1.86 V high, against 0.1 pA at the rails (typ, 2.5 V).
+- By mean delay at 2.5 V and 0.2 pF conv leads with 192 ps at typ, because it crosses 50% of VDD
+  inside its reduced swing. FC-EPD takes 382 ps, 99% more than conv, where the paper gives 35% less;
+  `reports/study.md` gives the reasons. The kit's sg13g2_nand3_1 takes 935 ps at its own 1.2 V.
+- FC-EPD pays in area and energy: 332.64 um2 and 2.10 pJ per transition, against 67.74 um2 and
+  0.745 pJ for hv_nand3_x4 (typ, 2.5 V, 0.2 pF).
+- The 2 us hold of the locked static rows gives 3.13 nA for conv and 2.96 nA for QC at typ, which is
+  the tail of the load's charge. Their settled currents at an operating point are 0.0096 and
+  0.0094 nA.
+
+Q1's Vce passes the card's vce_max and the specification's BVCEO in every run of conv and QC and in
+all but three runs of FC-EPD at slow, as each datasheet's HBT table counts.
 
 ## Block
 
@@ -182,21 +209,28 @@ passes.
 ## CI time
 
 CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
-wall time of each stage. Measured in a fresh clone with `taskset -c 4,5 bash .ci/run`, on commit
-49540e2:
+wall time of each stage. Measured in a fresh clone with `CI=true taskset -c 0,1 bash .ci/run` on
+commit d6e09db, with nothing else running:
 
 | stage | wall time (s) | budget on 2 cores (s) |
 |---|---|---|
-| setup (venv, pip) | 51 | 180 |
-| gen, 12 cells | 65 | 120 |
-| extract, 12 cells | 17 | 120 |
-| lib, 2 corners, 985 transient runs and 114 operating points in 53 ngspice sessions, 2 at once | 154 | 900 |
-| pytest, 415 tests, with one sweep point per corner | 242 | 300 |
-| block (OpenROAD and stream) | 3 | 300 |
-| signoff run, with routed and 12 faults | 558 | 1200 |
-| dense block (Yosys, OpenROAD twice, stream) | 7 | 120 |
-| signoff run --only routed -D block=dense | 12 | 120 |
-| whole of .ci/run | 1109 | 3600 |
+| setup (venv, pip) | 78 | 180 |
+| gen, 12 cells | 120 | 120 |
+| extract, 12 cells | 27 | 120 |
+| lib, 2 corners, 985 transient runs and 114 operating points in 53 ngspice sessions, 2 at once | 205 | 900 |
+| pytest, 466 tests, with one sweep point per corner | 448 | 300 |
+| block (OpenROAD and stream) | 8 | 300 |
+| signoff run, with routed and 14 faults | 718 | 1200 |
+| dense block (Yosys, OpenROAD twice, stream) | 8 | 120 |
+| signoff run --only routed -D block=dense | 19 | 120 |
+| whole of .ci/run | 1631 | 3600 |
 
-The whole sweep runs in `make study` only (`make sweep`, 677 s for five rivals on commit bf2472c with
-one ngspice session per corner, budget 900 s).
+This machine runs the same stages about a third slower than the one that measured commit 49540e2
+(lib 205 s against 154 s). pytest was over its budget in this run, because the gen tests built every
+cell twice in their own folder. Since commit 5de2ba8 they read the gen stage's views, which they hold
+current, and build once more to compare the bytes, and pytest alone takes 260 s under `taskset -c
+0,1` on that commit.
+
+The whole sweep runs in `make study` only. `make study` in a fresh clone of commit 49f3ff2, under
+`taskset -c 4,5,6,7` while a CI run used two other cores, took 1152 s for the sweep (one ngspice
+session per corner, budget 900 s), 15 s for the report and 472 s for sign-off.
