@@ -72,7 +72,7 @@ written then. `make report` runs it alone, and `doc/report.rst` gives the defini
 
 ## State
 
-`signoff run signoff/hvlib.toml` in CI on commit d6e09db ends `SIGNOFF OPEN`: drc, abutment, lvs,
+`signoff run signoff/hvlib.toml` in CI on commit 8a57234 ends `SIGNOFF OPEN`: drc, abutment, lvs,
 pex, lef, original, logic, liberty, arcs, rebuilt and faults (14 planted) pass for the twelve cells at
 both corners, and routed passes for the test block with its three BiCMOS macros and every row cell.
 13 of the 24 spec rows pass at both corners: the static current of the five rivals and of
@@ -210,26 +210,25 @@ passes.
 
 CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
 wall time of each stage. Measured in a fresh clone with `CI=true taskset -c 0,1 bash .ci/run` on
-commit d6e09db, with nothing else running:
+commit 8a57234, with nothing else running:
 
 | stage | wall time (s) | budget on 2 cores (s) |
 |---|---|---|
-| setup (venv, pip) | 78 | 180 |
-| gen, 12 cells | 120 | 120 |
-| extract, 12 cells | 27 | 120 |
-| lib, 2 corners, 985 transient runs and 114 operating points in 53 ngspice sessions, 2 at once | 205 | 900 |
-| pytest, 466 tests, with one sweep point per corner | 448 | 300 |
-| block (OpenROAD and stream) | 8 | 300 |
-| signoff run, with routed and 14 faults | 718 | 1200 |
-| dense block (Yosys, OpenROAD twice, stream) | 8 | 120 |
-| signoff run --only routed -D block=dense | 19 | 120 |
-| whole of .ci/run | 1631 | 3600 |
+| setup (venv, pip) | 74 | 180 |
+| gen, 12 cells | 80 | 120 |
+| extract, 12 cells | 28 | 120 |
+| lib, 2 corners, 985 transient runs and 114 operating points in 53 ngspice sessions, 2 at once | 155 | 900 |
+| pytest, 466 tests, with one sweep point per corner | 284 | 300 |
+| block (OpenROAD and stream) | 6 | 300 |
+| signoff run, with routed and 14 faults | 732 | 1200 |
+| dense block (Yosys, OpenROAD twice, stream) | 12 | 120 |
+| signoff run --only routed -D block=dense | 28 | 120 |
+| whole of .ci/run | 1399 | 3600 |
 
-This machine runs the same stages about a third slower than the one that measured commit 49540e2
-(lib 205 s against 154 s). pytest was over its budget in this run, because the gen tests built every
-cell twice in their own folder. Since commit 5de2ba8 they read the gen stage's views, which they hold
-current, and build once more to compare the bytes, and pytest alone takes 260 s under `taskset -c
-0,1` on that commit.
+The gen tests read the gen stage's views, which they hold current, and build every cell once more to
+compare the bytes. Before commit 5de2ba8 they built every cell twice in their own folder, and
+pytest took 448 s in the same kind of run on commit d6e09db. The stage times of this machine vary
+from run to run: gen took 120 s and lib 205 s in that run.
 
 The whole sweep runs in `make study` only. `make study` in a fresh clone of commit 49f3ff2, under
 `taskset -c 4,5,6,7` while a CI run used two other cores, took 1152 s for the sweep (one ngspice
