@@ -8,9 +8,9 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import NabixError, UsageError, gen, lib, library, ratings, reference, text_of
+from . import NabixError, UsageError, gen, lib, library, ratings, reference, spice, text_of
 from .reference import KIT_CELL, KIT_VDD
-from .sweep import HBT_FIGURES, LOAD_SWEEP_VDD, LOADS_PF, STATED_HZ, Toggle, short_of_the_rails
+from .sweep import HBT_FIGURES, LOAD_SWEEP_VDD, LOADS_PF, STATED_HZ, Toggle, short_of_the_rails, slowest
 from .sweepout import BASE_COLUMNS, RESULT_COLUMNS, compare_corners, compare_rounds, ranking_lines, volts
 
 BUILD = Path("build")
@@ -53,7 +53,7 @@ class Sweep:
         rows = [r for r in self.delays if close(r["vdd"], vdd) and close(r["load_pf"], load_pf)]
         if not rows:
             raise NabixError(f"{self.path}: no delay point at {vdd:g} V and {load_pf:g} pF; make sweep writes it")
-        return max(rows, key=lambda r: (r["tpd_ps"] is None, r["tpd_ps"] or 0.0))
+        return slowest(rows)
 
     def toggle(self, vdd):
         found = [entry for key, entry in self.toggles.items() if close(key, vdd)]
@@ -260,8 +260,7 @@ def read_devices(path, cell):
 
 
 def spice_um(text):
-    from .spice import number
-    return number(text) * 1e6
+    return spice.number(text) * 1e6
 
 
 def lef_size(path, cell):

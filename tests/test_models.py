@@ -80,7 +80,8 @@ def test_energy_per_transition_is_the_load_charge_and_the_internal_energy(typ):
 def test_settled_current_equals_the_liberty_leakage_at_typ(typ, cell):
     # both are operating points at 2.5 V and typ, the Liberty's with Y set to its rail first
     rows = datasheet_rows(cell)
-    settled = {state: float(values[2]) for state, values in rows.items() if re.fullmatch(r"[01]{3}", state)}
+    column = rows["state"].index("settled at typ (nA)")
+    settled = {state: float(values[column]) for state, values in rows.items() if re.fullmatch(r"[01]{3}", state)}
     assert len(settled) == 8
     for group in typ.get_group("cell", cell).get_groups("leakage_power"):
         when = group["when"].value
