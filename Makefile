@@ -26,7 +26,7 @@ $(VENV)/.done: pyproject.toml
 venv: $(VENV)/.done
 
 # one build of every cell per make run, however many targets need it; a failed gen leaves no stamp
-SOURCES := $(wildcard cells/*/* tech/*.py nabix/*.py)
+SOURCES := $(wildcard cells/*/* parts/*/* tech/*.py nabix/*.py)
 build/gen.done: $(VENV)/.done $(SOURCES)
 	@rm -f $@
 	@$(call timed,gen,$(NABIX) gen all --tech $(TECH) && touch $@,$(comma) $(words $(CELLS)) cells)
@@ -42,9 +42,11 @@ views: gen lib
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	for file in build/verilog/*.v; do cp $$file cells/$$(basename $$file .v)/; done
+	for file in build/cdl/*.cdl; do cp $$file cells/$$(basename $$file .cdl)/; done
 
 placements: gen
 	for file in build/placements/*/placement.json; do cp $$file cells/$$(basename $$(dirname $$file))/; done
+	for file in build/placements/parts/*/placement.json; do cp $$file parts/$$(basename $$(dirname $$file))/; done
 
 build/extract.done: build/gen.done
 	@rm -f $@

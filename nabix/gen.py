@@ -1,6 +1,7 @@
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -17,6 +18,8 @@ MOS_MODELS = ("nmos", "pmos")
 PACKAGE = Path(__file__).resolve().parent
 GENERATOR = ["gen.py", "hbt.py", "lef.py", "npn_pcell.py", "post.py", "script.py", "spice.py", "verilog.py"]
 TAP_SCRIPT = Path("cells") / "hv_tap" / "layout.py"
+PARTS = Path("parts")           # shared parts: each folder holds part.py, layout.sp, NAME.cdl and placement.json
+SCHEMATIC = "schematic.cdl"     # a gate's schematic that places shared parts, flattened into CELL.cdl by gen
 
 
 def lclayout_command():
@@ -35,16 +38,39 @@ def needs(module, path, *names):
 
 
 # SOURCES OF A CELL
-def check_directions(folder, cell, ports):
-    """The Verilog model and the CDL's PININFO must give the same ports, in order, with the same directions."""
-    model, schematic = folder / f"{cell}.v", folder / f"{cell}.cdl"
-    pins = spice.pininfo(schematic, cell)
+def check_directions(folder, cell, ports, text=None):
+    """The Verilog model and the CDL's PININFO must give the same ports, in order, with the same directions;
+    TEXT is the CDL that gen composes, where the gate places shared parts."""
+    model = folder / f"{cell}.v"
+    schematic = folder / (SCHEMATIC if text is not None else f"{cell}.cdl")
+    pins = spice.pininfo(schematic, cell, text)
     if [n for n, _ in pins] != [n for n, _ in ports]:
         raise NabixError(f"{model}: ports {' '.join(n for n, _ in ports)} differ from "
                          f"{' '.join(n for n, _ in pins)} in {schematic}")
     for (name, direction), (_, given) in zip(ports, pins):
         if direction != given:
             raise NabixError(f"{model}: {name} is {direction}, but {schematic} gives it as {given} in PININFO")
+
+
+def schematic_text(cell, root):
+    """The flat CDL that gen writes for a gate whose schematic.cdl places shared parts, or None."""
+    folder = Path(root) / "cells" / cell
+    if not (folder / SCHEMATIC).exists():
+        return None
+    return spice.flatten(folder / SCHEMATIC, Path(root) / PARTS)
+
+
+def load_driver(name, root, path):
+    """The shared part NAME under parts/ that a gate's hbt.py (PATH) takes."""
+    if not isinstance(name, str) or not name.isidentifier():
+        raise NabixError(f"{path}: DRIVER must name a folder under {PARTS}/")
+    folder = Path(root) / PARTS / name
+    script = folder / "part.py"
+    if not script.is_file():
+        raise NabixError(f"{path}: DRIVER names {name}, but {script} is not found")
+    module = load_module(script, f"nabix_part_{name}")
+    needs(module, script, "DEVICES", "SUBCELLS", "wire")
+    return folder, module
 
 
 def prepare(cell, root):
@@ -55,25 +81,38 @@ def prepare(cell, root):
     for supply in post.SUPPLIES:
         if supply not in names:
             raise NabixError(f"{folder / f'{cell}.v'}: {cell} has no {supply} port")
-    check_directions(folder, cell, ports)
-    job = {"cell": cell, "folder": folder, "ports": ports, "root": Path(root)}
+    schematic = schematic_text(cell, root)
+    check_directions(folder, cell, ports, schematic)
+    job = {"cell": cell, "folder": folder, "ports": ports, "root": Path(root), "schematic": schematic}
     if (folder / "hbt.py").exists():
         path = folder / "hbt.py"
         job["kind"] = "block"
         job["recipe"] = load_module(path, f"nabix_hbt_{cell}")
-        needs(job["recipe"], path, "DEVICES", "SUBCELLS", "build")
-        devices = job["recipe"].DEVICES
+        needs(job["recipe"], path, "SUBCELLS", "build")
+        job["sources"] = {name: (folder, f"{cell}_{name}") for name in job["recipe"].SUBCELLS}
+        job["placements"] = read_placements(folder)
+        if hasattr(job["recipe"], "DRIVER"):
+            part_folder, driver = load_driver(job["recipe"].DRIVER, root, path)
+            job["driver"], job["part"] = driver, part_folder
+            devices, where = driver.DEVICES, part_folder / "part.py"
+            for name in driver.SUBCELLS:
+                if name in job["sources"]:
+                    raise NabixError(f"{path}: subcell {name} is also one of {part_folder.name}'s")
+                job["sources"][name] = (part_folder, f"{part_folder.name}_{name}")
+            job["part_placements"] = read_placements(part_folder)
+        else:
+            needs(job["recipe"], path, "DEVICES")
+            devices, where = job["recipe"].DEVICES, path
         if not isinstance(devices, dict) or not devices:
-            raise NabixError(f"{path}: DEVICES names no npn13G2")
+            raise NabixError(f"{where}: DEVICES names no npn13G2")
         try:
             hbt.check_devices(devices)
         except NabixError as err:
-            raise NabixError(f"{path}: {err}") from None
+            raise NabixError(f"{where}: {err}") from None
+        job["devices"] = devices
         job["parts"] = {}
-        for name in job["recipe"].SUBCELLS:
-            subckt = spice.read_subckt(folder / "layout.sp", f"{cell}_{name}", MOS_MODELS)
-            job["parts"][name] = subckt.ports
-        job["placements"] = read_placements(folder)
+        for name, (source, subckt) in job["sources"].items():
+            job["parts"][name] = spice.read_subckt(source / "layout.sp", subckt, MOS_MODELS).ports
     elif (folder / "layout.sp").exists():
         subckt = spice.read_subckt(folder / "layout.sp", cell, MOS_MODELS)
         if sorted(subckt.ports) != sorted(names):
@@ -97,7 +136,26 @@ def source_files(cell, root, tech_path):
     files = sorted(p for p in folder.iterdir() if p.is_file() and not p.name.startswith("."))
     if (folder / "hbt.py").exists():
         files.append(Path(root) / TAP_SCRIPT)
+    for name in shared_parts(folder):
+        part = Path(root) / PARTS / name
+        files += sorted(p for p in part.iterdir() if p.is_file() and not p.name.startswith(".")) \
+            if part.is_dir() else [part]
     return files + [Path(tech_path)] + [PACKAGE / name for name in GENERATOR]
+
+
+def shared_parts(folder):
+    """The shared parts that a gate takes, by the DRIVER line of its hbt.py and the parts its schematic places."""
+    names = set()
+    for name in ("hbt.py", SCHEMATIC):
+        path = folder / name
+        if path.is_file():
+            text = path.read_text(errors="replace")
+            names.update(re.findall(r'^DRIVER\s*=\s*["\'](\w+)["\']', text, re.M))
+            if name == SCHEMATIC:
+                names.update(w[-1] for w in (line.split() for line in text.splitlines())
+                             if w and w[0][0] in "Xx" and "=" not in w[-1] and len(w) > 2
+                             and (folder.parent.parent / PARTS / w[-1]).is_dir())
+    return sorted(names)
 
 
 def digest(path):
@@ -214,11 +272,14 @@ def run_block(job, tech, rundir, log):
     parts = {}
 
     for name, ports in job["parts"].items():
-        sub = f"{cell}_{name}"
-        raw = run_lclayout(folder, sub, tech, rundir, log, job["placements"])
-        finished, _ = post.finish_row_cell(raw, sub, ports, tech)
-        target = layout.create_cell(sub)
-        target.copy_tree(finished.cell(sub))
+        source, subckt = job["sources"][name]
+        stored = job["part_placements"] if source != folder else job["placements"]
+        raw = run_lclayout(source, subckt, tech, rundir, log, stored)
+        finished, _ = post.finish_row_cell(raw, subckt, ports, tech)
+        # the block's own name for each subcell, also for a shared part's, so that two gates never hold one
+        # cell name with different contents in a block's GDS
+        target = layout.create_cell(f"{cell}_{name}")
+        target.copy_tree(finished.cell(subckt))
         pins = strip_labels(layout, target, tech)
         width = target.bbox_per_layer(layout.layer(*tech.prboundary)).width()
         parts[name] = {"cell": target, "pins": pins, "width": width}
@@ -230,16 +291,18 @@ def run_block(job, tech, rundir, log):
     post.template_layers(layout, tap_cell, width, tech, psd=getattr(tap, "PSD_BAND", True))
     parts["tap"] = {"cell": tap_cell, "pins": {}, "width": width}
 
-    npn_gds = hbt.make_npn(recipe.DEVICES, rundir / "npn13G2.gds")
+    npn_gds = hbt.make_npn(job["devices"], rundir / "npn13G2.gds")
     source = db.Layout()
     source.read(str(npn_gds))
     devices = {}
-    for name, nx in recipe.DEVICES.items():
+    for name, nx in job["devices"].items():
         target = layout.create_cell(f"{cell}_{name.lower()}")
         target.copy_tree(source.cell(f"npn13G2_nx{nx}"))
         devices[name] = target
 
-    call_script(folder / "hbt.py", recipe.build, layout, top, parts, devices, tech, hbt.Wiring(layout, top, tech))
+    driver = (job["driver"],) if "driver" in job else ()
+    call_script(folder / "hbt.py", recipe.build, layout, top, parts, devices, tech, hbt.Wiring(layout, top, tech),
+                *driver)
     return layout
 
 
@@ -247,20 +310,24 @@ def run_block(job, tech, rundir, log):
 class Views:
     """The files that a cell's build leaves in BUILD, written under temporary names and moved in together."""
 
-    def __init__(self, build, cell):
+    def __init__(self, build, cell, part=None):
         self.cell = cell
         self.gds = build / "gds" / f"{cell}.gds"
         self.lef = build / "lef" / f"{cell}.lef"
         self.placement = build / "placements" / cell / "placement.json"
+        self.cdl = build / "cdl" / f"{cell}.cdl"
         self.record = build / "gds" / f"{cell}.sources.json"
-        self.finals = [self.gds, self.lef, self.placement, self.record]
+        # a shared part's placement, which every gate that takes the part writes alike
+        self.part_placement = build / "placements" / "parts" / part / "placement.json" if part else None
+        self.finals = [self.gds, self.lef, self.placement, self.cdl] + \
+            ([self.part_placement] if part else []) + [self.record]
 
     def temporary(self, path):
         return path.with_name(f".{path.name}.part")
 
     def remove(self):
         # the record goes first, so that a build stopped here never leaves views that look current
-        for path in [self.record, self.gds, self.lef, self.placement]:
+        for path in [self.record, self.gds, self.lef, self.placement, self.cdl]:
             try:
                 path.unlink(missing_ok=True)
             except OSError as err:
@@ -332,7 +399,7 @@ def same_shapes(layout, written):
 
 def build_cell(job, tech, build, log):
     cell = job["cell"]
-    views = Views(build, cell)
+    views = Views(build, cell, job["part"].name if "part" in job else None)
     views.remove()
     rundir = build / "gen" / cell
     try:
@@ -362,6 +429,10 @@ def build_cell(job, tech, build, log):
         parts[views.lef] = views.write(views.lef, abstract)
         if "placements" in job:
             parts[views.placement] = views.write(views.placement, placement_text(job["placements"]))
+        if "part" in job:
+            parts[views.part_placement] = views.write(views.part_placement, placement_text(job["part_placements"]))
+        if job["schematic"] is not None:
+            parts[views.cdl] = views.write(views.cdl, job["schematic"])
         record = {"cell": cell, "tech": shown(tech.path, job["root"]),
                   "sources": sources(cell, job["root"], tech.path),
                   "views": {shown(final, build): digest(part) for final, part in parts.items()}}

@@ -282,8 +282,9 @@ class Block:
         self.riser(strip, x, track)
         self.span(net, track, xs + [x])
 
-    def finish(self, y_part, input_part):
-        """Y, the supplies and the pins, then the boundary with its lower left corner at the origin."""
+    def finish(self, y_part, input_part, inputs=("A", "B", "C")):
+        """Y, the supplies and the pins INPUTS of INPUT_PART, then the boundary with its lower left corner at the
+        origin."""
         w, tech, term, pins = self.w, self.tech, self.term, self.pins
         height, bottom = tech.row_height, self.bottom
 
@@ -337,12 +338,12 @@ class Block:
             w.label(4, port, (x, bottom + tech.metal1_pitch // 2), stripe)
 
         # PINS ON METAL2 AT THE LOWER EDGE
-        for port in ("A", "B", "C"):
+        for port in inputs:
             point = pins[(input_part, port)]
             w.stack(point, 1, 2)
             w.wire(2, (point[0], bottom + w.reach), point)
         half = tech.Mn_a // 2
-        for port, px in [(p, pins[(input_part, p)][0]) for p in ("A", "B", "C")] + [("Y", y_pin[0])]:
+        for port, px in [(p, pins[(input_part, p)][0]) for p in inputs] + [("Y", y_pin[0])]:
             pin = db.Box(px - half, bottom, px + half, bottom + tech.metal1_pitch)
             w.label(2, port, (px, bottom + tech.metal1_pitch // 2), pin)
 

@@ -97,13 +97,14 @@ def read_subckt(path, name, models):
 PININFO = {"I": "input", "O": "output", "B": "inout"}
 
 
-def pininfo(path, name):
-    """Ports of CDL subcircuit NAME in order, with the directions of its *.PININFO lines."""
+def pininfo(path, name, text=None):
+    """Ports of CDL subcircuit NAME in order, with the directions of its *.PININFO lines; TEXT stands for the
+    file's text where the schematic is composed from PATH."""
     path = Path(path)
-    if not path.is_file():
+    if text is None and not path.is_file():
         raise NabixError(f"{path}: schematic not found")
     ports, directions, inside = None, {}, False
-    for raw in text_of(path).splitlines():
+    for raw in (text_of(path) if text is None else text).splitlines():
         line = raw.strip()
         words = line.split()
         if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
@@ -141,3 +142,87 @@ def sized_schematic(cdl, sizes, fingers, path):
         lines.append(line)
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
+
+
+# SHARED PARTS IN A GATE'S SCHEMATIC
+def part_body(path, name):
+    """Ports and body lines of .SUBCKT NAME in a part's CDL, comments kept."""
+    path = Path(path)
+    ports, body = None, []
+    for raw in text_of(path).splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) > 1 and words[1] == name:
+                ports = words[2:]
+            continue
+        if ports is not None and words and words[0].lower() == ".ends":
+            return ports, body
+        if ports is not None and raw.strip():
+            if raw.lstrip().startswith("+"):
+                raise NabixError(f"{path}: a continued line in .SUBCKT {name}; write each device on one line")
+            body.append(raw)
+    if ports is None:
+        raise NabixError(f"{path}: no .SUBCKT {name}")
+    raise NabixError(f"{path}: .SUBCKT {name} has no .ENDS")
+
+
+def flatten(path, parts_root):
+    """The CDL of a gate whose schematic places shared parts: each X line whose subcircuit is the part
+    PARTS_ROOT/NAME/NAME.cdl is replaced by that part's devices, on the instance's nets. Devices and inner
+    nets keep their names, one driver per gate, so a name that the gate uses as well is an error."""
+    path, parts_root = Path(path), Path(parts_root)
+    lines = text_of(path).splitlines()
+    start = next((k for k, line in enumerate(lines) if line.lower().startswith(".subckt")), len(lines))
+    if any(line.strip() and not line.startswith("*") for line in lines[:start]):
+        raise NabixError(f"{path}: a line before .SUBCKT that is not a comment")
+    lines, first = lines[start:], start + 1
+    placed = []
+    own_devices, own_nets = set(), set()
+    out = []
+    for number_, raw in enumerate(lines, first):
+        words = raw.split()
+        if raw.lstrip().startswith("+"):
+            raise NabixError(f"{path}:{number_}: a continued line; write each device on one line")
+        bare = [w for w in words[1:] if "=" not in w]
+        part = parts_root / bare[-1] / f"{bare[-1]}.cdl" if words and words[0][0] in "Xx" and bare else None
+        if part is not None and part.is_file():
+            ports, body = part_body(part, bare[-1])
+            nets = bare[:-1]
+            if len(nets) != len(ports):
+                raise NabixError(f"{path}:{number_}: {words[0]} gives {len(nets)} nets to {bare[-1]}, which has "
+                                 f"{len(ports)} ports ({' '.join(ports)})")
+            mapping = dict(zip(ports, nets))
+            placed.append((number_, words[0], part, mapping))
+            out.append(f"* {words[0]}: {bare[-1]} ({part.parent.name}/{part.name}), flattened")
+            for line in body:
+                items = line.split()
+                if line.lstrip().startswith("*"):
+                    out.append(line)
+                    continue
+                device = [items[0]] + [w if "=" in w else mapping.get(w, w) for w in items[1:]]
+                out.append(" ".join(device))
+            continue
+        if words and not words[0].startswith("*") and not words[0].startswith("."):
+            own_devices.add(words[0].upper())
+            own_nets.update(w.upper() for w in bare[:-1])
+        out.append(raw)
+    if not placed:
+        raise NabixError(f"{path}: places no shared part (an X line whose subcircuit is a folder under {parts_root})")
+    for number_, instance, part, mapping in placed:
+        _, body = part_body(part, part.stem)
+        ports = {p.upper() for p in mapping}
+        for line in body:
+            items = line.split()
+            if line.lstrip().startswith("*"):
+                continue
+            if items[0].upper() in own_devices:
+                raise NabixError(f"{path}:{number_}: device {items[0]} of {part.stem} is also the gate's own")
+            inner = {w.upper() for w in items[1:] if "=" not in w} - ports
+            clash = sorted(inner & own_nets)
+            if clash:
+                raise NabixError(f"{path}:{number_}: inner net {clash[0]} of {part.stem} is also the gate's own")
+    names = ", ".join(sorted({str(part.relative_to(parts_root.parent)) for _, _, part, _ in placed}))
+    source = path.relative_to(parts_root.parent) if path.is_relative_to(parts_root.parent) else path
+    head = [f"* Generated by nabix gen from {source} and {names}: edit those and run",
+            "* make views, which commits this file; the rebuilt check compares it with gen's."]
+    return "\n".join(head + out) + "\n"
