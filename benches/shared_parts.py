@@ -21,7 +21,7 @@ RUNS = ROOT / "build" / "parts"
 CSV = ROOT / "reports" / "shared_parts.csv"
 TABLE = ROOT / "doc" / "shared_parts.rst"
 VDD, LOAD_PF = 2.5, 0.2
-DRAWN = (2, 4)                   # the pair as drawn before this run: the bar for the current per emitter
+DRAWN = (2, 4)                   # the pair as drawn when the rule was set, before this run: the bar for the current
 RIVALS = ["bc_nand3_fcepd", "bc_nand3_conv", "bc_nand3_qc"]
 # the figure each rival reports in the study: FC-EPD reaches the rails, conv and QC stop short of both
 FIGURE = {"bc_nand3_fcepd": "rails", "bc_nand3_conv": "own swing", "bc_nand3_qc": "own swing"}
@@ -112,7 +112,8 @@ def table(grid, source):
     chosen, pairs, bar = parts.choose(grid, DRAWN, RIVALS)
     card = card_range_ma()
     head = ["Q1, Q2 Nx"] + [f"{SHORT[r]} rate (MHz)" for r in RIVALS] + \
-           ["geometric mean (MHz)", "mean delay FC-EPD / conv / QC (ps)", "peak per emitter (mA)", "verdict"]
+           ["geometric mean (MHz)", "mean delay FC-EPD / conv / QC (ps)",
+            f"peak per emitter (mA; the card's valid range is {card:g})", "verdict"]
     body = []
     for nx, pair in sorted(pairs.items()):
         results = grid[nx]
