@@ -4,10 +4,13 @@ The rule is the plan's (Circuits, the paragraph on shared parts): among the pair
 peaks at more collector current per emitter than in the pair as drawn, the pair with the highest geometric
 mean of the rivals' reported toggle rates at typ, 2.5 V and 0.2 pF."""
 
+import csv
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
-from . import NabixError
+from . import NabixError, spice, text_of
 
 NX_RANGE = range(1, 5)
 HBTS = ("Q1", "Q2")
@@ -88,3 +91,102 @@ def choose(grid, drawn, rivals):
     # on the grid's order
     chosen = max(admitted, key=lambda p: (p.mean_hz, -sum(p.nx), -p.nx[0]))
     return chosen, pairs, bar
+
+
+# THE RUN'S FILE
+COLUMNS = ["q1_nx", "q2_nx", "rival", "figure", "rate_mhz", "ceiling_mhz", "greater", "reason", "tpd_ps",
+           "q1_ic_ma", "q2_ic_ma", "own_low_v", "own_high_v", "runs"]
+
+
+def read_grid(path):
+    """The run's CSV as the choice takes it, {(q1, q2): {rival: Result}}, and its first line, which names the
+    run; a missing file, column or number is an error."""
+    path = Path(path)
+    text = text_of(path)
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise NabixError(f"{path}: no first line naming the run")
+    rows = list(csv.DictReader(lines[1:]))
+    if not rows or any(c not in rows[0] for c in COLUMNS):
+        raise NabixError(f"{path}: not the shared parts' run (columns {', '.join(COLUMNS)})")
+    grid = {}
+    for number, row in enumerate(rows, 3):
+        try:
+            nx = (int(row["q1_nx"]), int(row["q2_nx"]))
+            rate, ceiling = optional(row["rate_mhz"]), optional(row["ceiling_mhz"])
+            result = Result(None if rate is None else rate * 1e6, None if ceiling is None else ceiling * 1e6,
+                            row["greater"] == "1", row["reason"], optional(row["tpd_ps"]),
+                            {"Q1": float(row["q1_ic_ma"]) * 1e-3, "Q2": float(row["q2_ic_ma"]) * 1e-3})
+        except (TypeError, ValueError) as err:
+            raise NabixError(f"{path}:{number}: cannot read the row ({err})") from None
+        if row["rival"] in grid.get(nx, {}):
+            raise NabixError(f"{path}:{number}: {row['rival']} at {nx} stands twice")
+        grid.setdefault(nx, {})[row["rival"]] = result
+    return grid, lines[0][2:].strip()
+
+
+def optional(text):
+    return None if text == "" else float(text)
+
+
+# THE DRIVER IN AN EXTRACTED GATE
+def mos_key(kind, drain, gate, source, bulk):
+    return (kind, gate, tuple(sorted((drain, source))), bulk)
+
+
+def devices_of(lines, path, inputs=None, wiring=False):
+    """Total width and length of MOS devices by kind and nets, and Nx of HBTs by nets, from subcircuit body
+    LINES; with INPUTS, only devices whose gate is not an input, which is the driver of an FC-EPD gate. With
+    WIRING, the capacitors of an extracted netlist are passed over."""
+    mos, hbts = {}, {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*") or (wiring and words[0][0] in "Cc"):
+            continue
+        bare = [w for w in words[1:] if "=" not in w]
+        params = {k.lower(): v for k, _, v in (w.partition("=") for w in words[1:] if "=" in w)}
+        model = bare[-1].lower() if bare else ""
+        nets = [n.upper() for n in bare[:-1]]
+        try:
+            if model in ("sg13_hv_nmos", "sg13_hv_pmos") and len(nets) == 4:
+                if inputs is not None and nets[1] in inputs:
+                    continue
+                key = mos_key(model, *nets)
+                width = spice.number(params["w"]) * int(params.get("m", "1"))
+                total, length = mos.get(key, (0.0, spice.number(params["l"])))
+                if abs(length - spice.number(params["l"])) > 1e-12:
+                    raise NabixError(f"{path}: {words[0]} has another length than the devices beside it")
+                mos[key] = (total + width, length)
+            elif model.startswith("npn") and len(nets) == 4:
+                hbts[tuple(nets[:3])] = int(params["nx"])
+            else:
+                raise NabixError(f"{path}: cannot read device line '{line.strip()}'")
+        except (KeyError, ValueError) as err:
+            raise NabixError(f"{path}: cannot read device line '{line.strip()}' ({err})") from None
+    return {key: (round(w * 1e9), round(l * 1e9)) for key, (w, l) in mos.items()}, hbts
+
+
+def body(path, name):
+    """Body lines of subcircuit NAME (any case) in PATH, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text_of(Path(path)))
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not found:
+        raise NabixError(f"{path}: no subcircuit {name}")
+    return found.group(1).split(), found.group(2).splitlines()
+
+
+def driver_in(netlist, cell, inputs, part):
+    """The driver's devices in NETLIST (extracted CELL) against the part's CDL: a list of differences."""
+    _, lines = body(netlist, cell)
+    found = devices_of(lines, netlist, {i.upper() for i in inputs}, wiring=True)
+    ports, own = body(part, Path(part).stem)
+    wanted = devices_of(own, part)
+    if not wanted[0] or not wanted[1]:
+        raise NabixError(f"{part}: the part has no MOS devices or no HBTs")
+    differences = []
+    for index, kind in enumerate(("MOS", "HBT")):
+        for key in sorted(set(found[index]) | set(wanted[index]), key=str):
+            if found[index].get(key) != wanted[index].get(key):
+                differences.append(f"{kind} {key}: {found[index].get(key)} in {Path(netlist).name}, "
+                                   f"{wanted[index].get(key)} in {Path(part).name}")
+    return differences

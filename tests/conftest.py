@@ -21,7 +21,7 @@ def tech():
 @pytest.fixture
 def project(tmp_path):
     """A copy of the sources that a command may write beside."""
-    for part in ("cells", "tech", "signoff"):
+    for part in ("cells", "parts", "tech", "signoff"):
         shutil.copytree(ROOT / part, tmp_path / part)
     return tmp_path
 
