@@ -4,7 +4,8 @@ Design review
 The plan was read against its requirements before the project started, and twelve findings came
 out of it (D1 to D12). A second reading of the plan added two cases (R1, R2), a reading of its
 revised parts for lib, sweep, the spec rows and the other rivals found five more (E1 to E5), and a
-reading of the report, the next release's gates and the full corner set found five more (F1 to F5).
+reading of the report, the next release's gates and the full corner set found five more (F1 to F5),
+and a reading of the rule that chooses Q1's and Q2's Nx, with a run of its 16 pairs, found two (G1, G2).
 These tables keep each finding with its fix and the test or run that shows it. A finding whose part
 is not built yet names that part, which stands in ``signoff/pending``.
 
@@ -247,7 +248,9 @@ Findings on the report, the next release's gates and the full corner set
      - CI characterises all six corners and one ``[[rebuilt]]`` entry compares every
        ``lib/*.lib``; sign-off in CI judges typ and slow, and ``make corners`` all six
      - in part: the ``[[rebuilt]]`` entry already compares every ``lib/*.lib`` with
-       ``build/lib/*.lib``; the four extra corners come with ``make corners``
+       ``build/lib/*.lib``, so a change in the shared driver that leaves a typ or slow file old fails
+       in CI, and two more entries compare the flat CDL of each gate that places the driver and the
+       driver's placement with gen's; the four extra corners come with ``make corners``
        (``plan:release:corners``)
    * - F3
      - the sweep takes its supply from ``--vdd``, so typ and typ_3v3 give the same sweep, and no
@@ -278,3 +281,38 @@ Findings on the report, the next release's gates and the full corner set
        (``plan:release:corners``); until then only ``hvlib`` runs, and its rows are keyed
        ``hvlib:``
 
+Findings on the shared parts' run
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - with the card's 3 mA per emitter as the bar, only Nx = 4 for both HBTs qualifies, because
+       QC's Q1 peaks at 6 to 12 mA with fewer emitters; the rule then picks the slowest pair of the
+       grid, and that pair passes the bar by a few percent, so a small shift leaves no pair at all
+     - high
+     - a pair is admitted when no HBT of any rival peaks at more collector current per emitter than
+       in the pair as drawn (QC's Q1, 5.6 mA per emitter at Nx = 2); the table sets each pair's
+       current per emitter beside the card's range
+     - the shared-parts table (``benches/shared_parts.py``, in each BiCMOS rival's note) and
+       ``tests/test_parts.py``: unequal means in both orders, a pair 1 uA per emitter past the bar
+       and one at it, the worst HBT as the first and the last rival, a grid without the drawn pair
+       and a rival missing from a pair
+   * - G2
+     - moving the driver into a shared part breaks the fault patches: the Nx patch's context no
+       longer applies (a crash, which counts as no catch), a patch that writes the chosen Nx over
+       itself would pass LVS, and the MN3 and FBI1 patches lose their file
+     - high
+     - the patches move with the parts: the Nx fault draws Q2 with one emitter more than the chosen
+       pair, and the MN3 and FBI1 patches act on the shared driver's ``layout.sp`` while each fault
+       still builds ``bc_nand3_fcepd`` alone
+     - the faults stage of ``signoff run signoff/hvlib.toml``: ``fcepd_nx_changed`` (Q2 at Nx = 3
+       against 2), ``fcepd_mn3_removed`` (three entries) and ``fcepd_fbi1_cut``, all on
+       ``parts/fcepd_driver``

@@ -115,19 +115,17 @@ MACRO bc_nand3_conv
       RECT 1.530 5.610 1.830 6.240 ;
       RECT 7.680 5.610 7.980 6.240 ;
       RECT 10.580 5.610 10.880 6.240 ;
-      RECT 20.430 5.610 20.730 6.240 ;
+      RECT 16.730 5.610 17.030 6.240 ;
       RECT 1.130 6.240 8.190 6.500 ;
-      RECT 10.180 6.240 20.980 6.500 ;
+      RECT 10.180 6.240 17.240 6.500 ;
       RECT 2.855 7.990 6.655 8.230 ;
-      RECT 11.905 7.990 19.405 8.230 ;
+      RECT 11.905 7.990 15.705 8.230 ;
       RECT 3.480 8.465 4.180 10.020 ;
       RECT 5.330 8.465 6.030 10.020 ;
       RECT 12.530 8.465 13.230 10.020 ;
       RECT 14.380 8.465 15.080 10.020 ;
-      RECT 16.230 8.465 16.930 10.020 ;
-      RECT 18.080 8.465 18.780 10.020 ;
       RECT 2.905 10.270 6.605 10.710 ;
-      RECT 11.955 10.270 19.355 10.710 ;
+      RECT 11.955 10.270 15.655 10.710 ;
     LAYER Metal2 ;
       RECT 0.860 0.275 1.060 13.565 ;
       RECT 2.780 0.420 2.980 3.085 ;
@@ -137,25 +135,25 @@ MACRO bc_nand3_conv
       RECT 21.020 0.695 21.220 3.505 ;
       RECT 4.220 1.115 4.420 8.255 ;
       RECT 23.900 1.115 24.100 4.345 ;
-      RECT 18.620 1.535 18.820 8.255 ;
+      RECT 15.260 1.535 15.460 8.255 ;
       RECT 21.500 1.535 21.700 4.765 ;
       RECT 11.420 1.955 11.620 3.505 ;
       RECT 16.220 2.375 16.420 3.505 ;
       RECT 9.180 3.635 9.380 10.635 ;
       RECT 25.820 5.315 26.020 9.385 ;
       RECT 2.905 8.465 6.605 10.020 ;
-      RECT 11.955 8.465 19.355 9.140 ;
+      RECT 11.955 8.465 15.655 9.140 ;
       RECT 11.955 9.140 25.820 9.340 ;
       RECT 26.020 9.140 26.065 9.340 ;
-      RECT 11.955 9.340 19.355 10.020 ;
+      RECT 11.955 9.340 15.655 10.020 ;
       RECT 3.405 10.345 3.605 13.565 ;
-      RECT 15.555 10.345 15.755 10.635 ;
-      RECT 15.210 10.390 15.555 10.590 ;
-      RECT 15.755 10.390 16.100 10.590 ;
+      RECT 13.705 10.345 13.905 10.635 ;
+      RECT 13.360 10.390 13.705 10.590 ;
+      RECT 13.905 10.390 14.250 10.590 ;
     LAYER Metal3 ;
       RECT 2.735 0.740 21.265 0.940 ;
       RECT 4.175 1.160 24.145 1.360 ;
-      RECT 18.575 1.580 21.745 1.780 ;
+      RECT 15.215 1.580 21.745 1.780 ;
       RECT 5.615 2.000 11.665 2.200 ;
       RECT 4.655 2.420 16.465 2.620 ;
       RECT 9.135 3.680 11.185 3.880 ;
@@ -163,7 +161,7 @@ MACRO bc_nand3_conv
       RECT 5.905 9.095 6.105 9.140 ;
       RECT 5.860 9.140 6.150 9.340 ;
       RECT 5.905 9.340 6.105 10.390 ;
-      RECT 5.860 10.390 15.800 10.590 ;
+      RECT 5.860 10.390 13.950 10.590 ;
       RECT 5.905 10.590 6.105 10.635 ;
       RECT 0.815 13.320 3.650 13.520 ;
   END

@@ -128,19 +128,17 @@ MACRO bc_nand3_fcepd
       RECT 1.530 5.610 1.830 6.240 ;
       RECT 7.680 5.610 7.980 6.240 ;
       RECT 10.580 5.610 10.880 6.240 ;
-      RECT 20.430 5.610 20.730 6.240 ;
+      RECT 16.730 5.610 17.030 6.240 ;
       RECT 1.130 6.240 8.190 6.500 ;
-      RECT 10.180 6.240 20.980 6.500 ;
+      RECT 10.180 6.240 17.240 6.500 ;
       RECT 2.855 7.990 6.655 8.230 ;
-      RECT 11.905 7.990 19.405 8.230 ;
+      RECT 11.905 7.990 15.705 8.230 ;
       RECT 3.480 8.465 4.180 10.020 ;
       RECT 5.330 8.465 6.030 10.020 ;
       RECT 12.530 8.465 13.230 10.020 ;
       RECT 14.380 8.465 15.080 10.020 ;
-      RECT 16.230 8.465 16.930 10.020 ;
-      RECT 18.080 8.465 18.780 10.020 ;
       RECT 2.905 10.270 6.605 10.710 ;
-      RECT 11.955 10.270 19.355 10.710 ;
+      RECT 11.955 10.270 15.655 10.710 ;
     LAYER Metal2 ;
       RECT 0.860 0.275 1.060 13.565 ;
       RECT 2.780 0.420 2.980 3.085 ;
@@ -156,14 +154,14 @@ MACRO bc_nand3_fcepd
       RECT 9.180 3.635 9.380 10.635 ;
       RECT 22.940 5.315 23.140 9.385 ;
       RECT 2.905 8.465 6.605 10.020 ;
-      RECT 11.955 8.465 19.355 9.140 ;
+      RECT 11.955 8.465 15.655 9.140 ;
       RECT 11.955 9.140 22.940 9.340 ;
       RECT 23.140 9.140 23.185 9.340 ;
-      RECT 11.955 9.340 19.355 10.020 ;
+      RECT 11.955 9.340 15.655 10.020 ;
       RECT 3.405 10.345 3.605 13.565 ;
-      RECT 15.555 10.345 15.755 10.635 ;
-      RECT 15.210 10.390 15.555 10.590 ;
-      RECT 15.755 10.390 16.100 10.590 ;
+      RECT 13.705 10.345 13.905 10.635 ;
+      RECT 13.360 10.390 13.705 10.590 ;
+      RECT 13.905 10.390 14.250 10.590 ;
     LAYER Metal3 ;
       RECT 4.175 1.160 10.705 1.360 ;
       RECT 8.975 1.580 12.625 1.780 ;
@@ -173,7 +171,7 @@ MACRO bc_nand3_fcepd
       RECT 5.905 9.095 6.105 9.140 ;
       RECT 5.860 9.140 6.150 9.340 ;
       RECT 5.905 9.340 6.105 10.390 ;
-      RECT 5.860 10.390 15.800 10.590 ;
+      RECT 5.860 10.390 13.950 10.590 ;
       RECT 5.905 10.590 6.105 10.635 ;
       RECT 0.815 13.320 3.650 13.520 ;
   END

@@ -41,8 +41,8 @@ def test_layout_netlist_that_is_not_utf8_is_refused(project):
 @pytest.mark.parametrize("case, cell, says", [
     ("syntax_error/layout.py", "hv_fill", "cells/hv_fill/layout.py:8: syntax error"),
     ("draw_raises/layout.py", "hv_fill", "cells/hv_fill/layout.py:8: AttributeError"),
-    ("hbt_syntax/hbt.py", "bc_nand3_fcepd", "cells/bc_nand3_fcepd/hbt.py:3: syntax error"),
-    ("hbt_raises/hbt.py", "bc_nand3_fcepd", "cells/bc_nand3_fcepd/hbt.py:8: KeyError: 'row'"),
+    ("hbt_syntax/hbt.py", "bc_nand3_qc", "cells/bc_nand3_qc/hbt.py:3: syntax error"),
+    ("hbt_raises/hbt.py", "bc_nand3_qc", "cells/bc_nand3_qc/hbt.py:8: KeyError: 'row'"),
 ])
 def test_error_in_a_cell_script_names_its_line(project, case, cell, says):
     put(project, case, cell)
@@ -53,8 +53,8 @@ def test_error_in_a_cell_script_names_its_line(project, case, cell, says):
 @pytest.mark.parametrize("case, says", [("nx_float", "Nx = 2.0"), ("nx_string", "Nx = '4'"),
                                         ("no_devices", "DEVICES names no npn13G2")])
 def test_bad_device_table_is_refused(project, case, says):
-    put(project, f"{case}/hbt.py", "bc_nand3_fcepd")
-    one_line_error(nabix(project, "gen", "bc_nand3_fcepd"), "hbt.py", says)
+    put(project, f"{case}/hbt.py", "bc_nand3_qc")
+    one_line_error(nabix(project, "gen", "bc_nand3_qc"), "hbt.py", says)
     assert not (project / "build").exists()
 
 

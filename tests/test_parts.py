@@ -217,3 +217,12 @@ def test_the_driver_is_a_source_of_the_gate(project):
     names = gen.sources("bc_nand3_fcepd", project, project / "tech" / "sg13g2_hv.py")
     for name in ("part.py", "layout.sp", "fcepd_driver.cdl", "placement.json"):
         assert f"parts/fcepd_driver/{name}" in names
+
+
+def test_a_bad_device_table_of_the_driver_names_the_part(project):
+    part = project / "parts" / "fcepd_driver" / "part.py"
+    text = part.read_text()
+    assert 'DEVICES = {"Q1": 2, "Q2": 2}' in text
+    part.write_text(text.replace('DEVICES = {"Q1": 2, "Q2": 2}', 'DEVICES = {"Q1": 2, "Q2": 2.0}'))
+    with pytest.raises(NabixError, match="parts/fcepd_driver/part.py: .*Nx = 2.0"):
+        gen.prepare("bc_nand3_fcepd", project)

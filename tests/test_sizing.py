@@ -19,7 +19,7 @@ def test_candidate_widths_and_fingers_reach_the_netlist(tmp_path):
     assert "w=0.31u" in lines["XMF2N"] and "ng=1" in lines["XMF2N"]
     # devices that the rivals share keep their sizes
     assert "w=3u" in lines["XMP1A"] and "ng=2" in lines["XMP1A"]
-    assert lines["XQ2"].endswith("npn13G2 Nx=4")
+    assert lines["XQ2"].endswith("npn13G2 Nx=2")
 
 
 def test_every_candidate_keeps_the_budget():
@@ -48,7 +48,7 @@ def test_stack_devices_of_conv_take_an_odd_finger_count(tmp_path):
     assert "w=4.5u" in lines["XMD1B"] and "ng=3" in lines["XMD1B"]
     assert "w=1.5u" in lines["XMD1C"] and "ng=1" in lines["XMD1C"]
     assert "w=0.31u" in lines["XMN2"] and "ng=1" in lines["XMN2"]
-    assert "w=3u" in lines["XMP1A"] and lines["XQ2"].endswith("npn13G2 Nx=4")
+    assert "w=3u" in lines["XMP1A"] and lines["XQ2"].endswith("npn13G2 Nx=2")
 
 
 def test_mp2_of_qc_takes_equal_fingers_of_at_most_1_5_um(tmp_path):

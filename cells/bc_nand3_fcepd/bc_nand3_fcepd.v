@@ -19,9 +19,9 @@ module bc_nand3_fcepd (A, B, C, Y
 
   // specify delays written by nabix lib from lib/nabix_hv_typ.lib
   specify
-    (A => Y) = (0.1757, 0.4940);
-    (B => Y) = (0.2196, 0.5139);
-    (C => Y) = (0.2476, 0.5212);
+    (A => Y) = (0.1759, 0.3857);
+    (B => Y) = (0.2196, 0.4056);
+    (C => Y) = (0.2475, 0.4126);
   endspecify
 endmodule
 `endcelldefine

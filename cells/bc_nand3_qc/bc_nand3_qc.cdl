@@ -9,7 +9,7 @@ MN1B N1 B N2 VSS sg13_hv_nmos m=1 w=3u l=450.00n ng=2
 MN1C N2 C VSS VSS sg13_hv_nmos m=1 w=3u l=450.00n ng=2
 * PULL-UP Q1 AND PULL-DOWN Q2, AS IN FC-EPD
 XQ1 VDD X Y VSS npn13G2 Nx=2
-XQ2 Y NB2 VSS VSS npn13G2 Nx=4
+XQ2 Y NB2 VSS VSS npn13G2 Nx=2
 * BASE DRIVE OF Q2: MP2 FEEDS NB2 FROM Y, MN2 DISCHARGES IT, BOTH ON X
 MP2 NB2 X Y VDD sg13_hv_pmos m=1 w=19.5u l=450.00n ng=13
 MN2 NB2 X VSS VSS sg13_hv_nmos m=1 w=0.31u l=450.00n ng=1

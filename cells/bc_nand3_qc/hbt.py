@@ -1,7 +1,7 @@
 from nabix.hbt import Block
 
 # NPN13G2 DEVICES AND THEIR EMITTER COUNT
-DEVICES = {"Q1": 2, "Q2": 4}
+DEVICES = {"Q1": 2, "Q2": 2}
 
 # MOS SUBCELLS OF layout.sp, LEFT TO RIGHT BETWEEN TWO TAPS
 SUBCELLS = ["lu", "nb"]

@@ -3,7 +3,7 @@
 .SUBCKT fcepd_driver X Y VDD VSS
 * PULL-UP Q1 AND PULL-DOWN Q2
 XQ1 VDD X Y VSS npn13G2 Nx=2
-XQ2 Y NB2 VSS VSS npn13G2 Nx=4
+XQ2 Y NB2 VSS VSS npn13G2 Nx=2
 * BASE DRIVE OF Q2
 MP3 N3 X VDD VDD sg13_hv_pmos m=1 w=1.5u l=450.00n ng=1
 MP2 NB2 F N3 VDD sg13_hv_pmos m=1 w=1.5u l=450.00n ng=1

@@ -5,7 +5,7 @@ A gate takes it by naming it in its hbt.py (DRIVER = "fcepd_driver"); nabix gen 
 SUBCELLS from this folder's layout.sp, the HBTs of DEVICES, and calls wire() after the gate's own wiring."""
 
 # NPN13G2 DEVICES AND THEIR EMITTER COUNT
-DEVICES = {"Q1": 2, "Q2": 4}
+DEVICES = {"Q1": 2, "Q2": 2}
 
 # MOS SUBCELLS OF layout.sp (fcepd_driver_NAME), LEFT TO RIGHT AFTER THE GATE'S OWN
 SUBCELLS = ["nb", "fb"]

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 DEVICES = {"Q1": 2, "Q2": 4}
-SUBCELLS = ["fb"]
+SUBCELLS = ["nb"]
 
 
 def build(layout, top, parts, devices, tech, wiring):
