@@ -514,12 +514,15 @@ def swing_lines(cell, corner, point, index):
     return lines
 
 
-def leakage_deck(cell, corner, netlist, states):
-    """An operating point in each input state, with the output's node set to the state's rail.
+def leakage_deck(cell, corner, netlist, states, levels=None):
+    """An operating point in each input state, with the output's node set to the state's rail, or for a
+    cell with LEVELS (highest 0, lowest 1) to the state's level.
 
     Y and F of FC-EPD form a latch, and an operating point of state 111 that starts from Y high lands on
     its unstable balance point (Y at 0.89 V at typ), so each solve starts from the rail that the state
-    drives."""
+    drives. Y of conv and QC never reaches a rail, and QC's solve of state 010 at slow that started from
+    VDD landed 92 uV from the one that started from its level, with half the supply current; a 200 us
+    hold settles at the latter, within 2%."""
     names = " ".join(p.lower() for p, _ in cell.ports)
     out = cell.output.lower()
     params = ["ynode=0"] + [f"{pin.lower()}v=0" for pin in cell.inputs]
@@ -530,7 +533,8 @@ def leakage_deck(cell, corner, netlist, states):
     lines += [".control", "set noaskquit"]
     for index, state in enumerate(states):
         lines += [f"alterparam {pin.lower()}v={level * corner.vdd:g}" for pin, level in state.items()]
-        lines += [f"alterparam ynode={cell.value(state) * corner.vdd:g}", "reset", "op",
+        start = cell.value(state) * corner.vdd if levels is None else levels[1 if cell.value(state) else 0]
+        lines += [f"alterparam ynode={start:g}", "reset", "op",
                   f'echo "nabix state {index} i=$&i(vvdd) y=$&v({out})"', "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -681,7 +685,7 @@ def keep_largest(capacitances, pin, value):
 def leakage(cell, corner, netlist, folder, log, levels=None):
     """Leakage power of each input state, and the states taken from a hold because their solve missed."""
     states = cell.states()
-    leaks = read_results(run_deck(leakage_deck(cell, corner, netlist, states), folder, "leakage"), "state",
+    leaks = read_results(run_deck(leakage_deck(cell, corner, netlist, states, levels), folder, "leakage"), "state",
                          len(states), folder / "leakage.sp")
     bits = [cell.value(state) for state in states]
     missed = [k for k, bit in enumerate(bits) if not at_level(leaks[k]["y"], bit, corner, levels)]

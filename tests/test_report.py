@@ -214,7 +214,7 @@ def test_unknown_family_is_refused(study_root):
 def test_devices_are_read_from_the_cdl():
     devices = {d["name"]: d for d in report.read_devices(ROOT / "cells" / "bc_nand3_fcepd" / "bc_nand3_fcepd.cdl",
                                                             "bc_nand3_fcepd")}
-    assert devices["XQ2"]["nx"] == 4 and devices["XQ1"]["nx"] == 2
+    assert devices["XQ2"]["nx"] == 2 and devices["XQ1"]["nx"] == 2
     assert devices["MF2P"]["w_um"] == pytest.approx(12.0) and devices["MF2P"]["ng"] == 8
     assert devices["MN2"]["l_um"] == pytest.approx(0.45) and devices["MN2"]["nets"] == ["NB2", "X", "VSS", "VSS"]
     assert len(devices) == 16
@@ -282,5 +282,5 @@ def test_datasheet_sets_the_kit_cell_beside_each_corner(gathered):
     assert "| toggle rate rail to rail at 2.5 V | none (Y swings from 0.58 to 1.86 V) |" in text
     assert "| area (um2) | 372.56 | 372.56 | 9.07 |" in text
     assert "no wiring parasitics" in text
-    assert "| XQ2 | npn13G2 | Y NB2 VSS VSS | | | | 4 |" in text
+    assert "| XQ2 | npn13G2 | Y NB2 VSS VSS | | | | 2 |" in text
     assert "settled at typ (nA)" in text

@@ -61,13 +61,17 @@ def test_faulted_copy_places_afresh_into_build(project):
 
     patch = ROOT / "tests" / "faults" / "fcepd_mn3_removed.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=project, check=True)
-    before = tree(project / "cells")
+    # the fault acts on the shared driver, whose placement gen writes beside the gate's own
+    before, parts = tree(project / "cells"), tree(project / "parts")
     result = nabix(project, "gen", "bc_nand3_fcepd")
     assert result.returncode == 0, result.stderr
-    assert "bc_nand3_fcepd_nb: the stored placement no longer fits layout.sp" in result.stderr
-    assert tree(project / "cells") == before
-    built = json.loads((project / "build" / "placements" / "bc_nand3_fcepd" / "placement.json").read_text())
-    devices = built["bc_nand3_fcepd_nb"]["transistor_nets"]
+    assert "fcepd_driver_nb: the stored placement no longer fits layout.sp" in result.stderr
+    assert tree(project / "cells") == before and tree(project / "parts") == parts
+    placements = project / "build" / "placements"
+    built = json.loads((placements / "parts" / "fcepd_driver" / "placement.json").read_text())
+    devices = built["fcepd_driver_nb"]["transistor_nets"]
     assert "N3" not in devices and "N2" in devices
-    assert built != json.loads(before["bc_nand3_fcepd/placement.json"])
+    assert built != json.loads(parts["fcepd_driver/placement.json"])
+    own = json.loads((placements / "bc_nand3_fcepd" / "placement.json").read_text())
+    assert own == json.loads(before["bc_nand3_fcepd/placement.json"])
     assert len(views(project, "bc_nand3_fcepd")) == 2
