@@ -1,12 +1,3 @@
-"""The shared parts' run: Q1's and Q2's Nx from 1 to 4 each for the three BiCMOS rivals alike, on the schematic at
-typ, 2.5 V and 0.2 pF, and the pair that the plan's rule chooses (nabix/parts.py).
-
-    build/venv/bin/python benches/shared_parts.py [JOBS]
-    build/venv/bin/python benches/shared_parts.py --table     the table again from the committed CSV
-
-Each rival keeps its logic unit and its own devices as drawn; only the Nx of XQ1 and XQ2 change. Writes
-reports/shared_parts.csv and doc/shared_parts.rst, both generated, and prints the chosen pair."""
-
 import csv
 import re
 import subprocess
@@ -127,6 +118,8 @@ def main():
         TABLE.write_text(text)
         print(f"chosen pair: Q1 Nx = {chosen.nx[0]}, Q2 Nx = {chosen.nx[1]}")
         return
+    if len(sys.argv) > 1 and not sys.argv[1].isdigit():
+        sys.exit("usage: shared_parts.py [JOBS] | --table")
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 2
     run_on = commit()            # the sources as the run reads them, before any edit made while it runs
     tasks = [(cell, (q1, q2)) for q1 in parts.NX_RANGE for q2 in parts.NX_RANGE for cell in RIVALS]

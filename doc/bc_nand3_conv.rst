@@ -31,7 +31,7 @@ device       kind                size                   connection
 MP1A..MP1C   sg13_hv_pmos        3 um, ng = 2 each      VDD to X, gates A, B, C
 MN1A..MN1C   sg13_hv_nmos        3 um, ng = 2 each      series stack X to VSS, gates A, B, C
 Q1           npn13G2             Nx = 2                 C = VDD, B = X, E = Y
-Q2           npn13G2             Nx = 4                 C = Y, B = NB2, E = VSS
+Q2           npn13G2             Nx = 2                 C = Y, B = NB2, E = VSS
 MD1A..MD1C   sg13_hv_nmos        6 um, ng = 5 each      series stack Y to NB2, gates A, B, C
 MN2          sg13_hv_nmos        0.31 um                NB2 to VSS, gate X
 ===========  ==================  =====================  ========================================
@@ -41,8 +41,8 @@ All MOS devices have L = 0.45 um.
 Sizing
 ------
 
-The logic unit, Q1 and Q2 are those of ``bc_nand3_fcepd``. The devices of this rival's own, MD1A
-to MD1C and MN2, were sized on the schematic at 2.5 V, 0.2 pF and typ for the toggle rate that the
+The logic unit, Q1 and Q2 are those of ``bc_nand3_fcepd``, and Q2 had Nx = 4 when this rival was
+sized. The devices of this rival's own, MD1A to MD1C and MN2, were sized on the schematic at 2.5 V, 0.2 pF and typ for the toggle rate that the
 rival reports, the one at own swing (Y within 10% of its own swing of the levels it reaches 10 ns
 after each edge), within the plan's budget of 20 um of total gate width. Each MD1 device has an odd
 number of fingers of at most 1.5 um, so that the stack runs from Y to NB2 in one strip of
@@ -78,6 +78,20 @@ less than one step of the toggle search (about 2%). We took 6 um for each MD1 de
 for MN2 (18.31 um in all, 1341 MHz). The candidate at 1352 MHz mixes 1.2 um and 1.5 um fingers in
 the stack's strip, and with it lclayout left the subcell's Y without Metal1 on a track crossing.
 
+Shared parts
+------------
+
+Q1 and Q2 are the same in the three BiCMOS rivals, and one run chose their emitter counts for all
+three; ``doc/bc_nand3_fcepd.rst`` (Shared parts) gives the rule and the run. The table of the run on
+commit 7a2a453 (``build/venv/bin/python benches/shared_parts.py 4``, on the schematics at typ,
+2.5 V and 0.2 pF) is:
+
+.. include:: shared_parts.rst
+
+Conv's rate at own swing moved least of the three from (2, 4) to (2, 2): 1341 to 1388 MHz on the
+schematic, with its mean delay from 152 to 145 ps. Its Q2 peaks at 7.2 mA with two emitters, 3.6 mA
+each. The block carries (2, 2) since commit 324ebf8; its outline did not change.
+
 Levels and toggle rate
 ----------------------
 
@@ -86,14 +100,17 @@ says so with the swing as the reason. The toggle rate at own swing stands beside
 levels on Y are the highest 0 and the lowest 1 that Y reaches 10 ns after each edge into 0.2 pF,
 the worse corner at each end, widened by 20 mV and rounded outward to 10 mV. ``nabix sweep
 bc_nand3_conv --point --load 0.2p`` at each corner's own supply (sign-off's bench
-``nand3_conv_point``, in CI on commit 4786636) measured:
+``nand3_conv_point``) measured, with Q2 at Nx = 2 in ``signoff run signoff/hvlib.toml`` on commit
+324ebf8, and with Q2 at Nx = 4 in CI on commit 4786636:
 
-======  ================  =================  ===============
-corner  Y low after 10 ns  Y high after 10 ns  stated level
-======  ================  =================  ===============
-typ     579 mV            1861 mV            highest 0: 0.60 V
-slow    471 mV            1745 mV            lowest 1: 1.72 V
-======  ================  =================  ===============
+======  ==================  ===================  =================  ========================
+corner  Y low after 10 ns   Y high after 10 ns   stated level       with Nx = 4 (low / high)
+======  ==================  ===================  =================  ========================
+typ     532 mV              1862 mV              highest 0: 0.56 V  579 / 1861 mV
+slow    489 mV              1746 mV              lowest 1: 1.72 V   471 / 1745 mV
+======  ==================  ===================  =================  ========================
+
+The highest 0 was 0.60 V with Q2 at Nx = 4; it is 0.56 V since the pair changed.
 
 The rows ``nand3_conv_own_low`` and ``nand3_conv_own_high`` hold these figures to the stated levels at
 both corners. The logic check runs with 0.2 pF on Y (``fixture``) and a step of 11.2 ns, because it

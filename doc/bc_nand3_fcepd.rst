@@ -25,7 +25,7 @@ device       kind                size                   connection
 MP1A..MP1C   sg13_hv_pmos        3 um, ng = 2 each      VDD to X, gates A, B, C
 MN1A..MN1C   sg13_hv_nmos        3 um, ng = 2 each      series stack X to VSS, gates A, B, C
 Q1           npn13G2             Nx = 2                 C = VDD, B = X, E = Y
-Q2           npn13G2             Nx = 4                 C = Y, B = NB2, E = VSS
+Q2           npn13G2             Nx = 2                 C = Y, B = NB2, E = VSS
 MP3, MP2     sg13_hv_pmos        1.5 um each            VDD to N3 (gate X), N3 to NB2 (gate F)
 MN3          sg13_hv_nmos        1.04 um                NB2 to VSS, gate F
 MN2          sg13_hv_nmos        0.52 um                NB2 to VSS, gate X
@@ -35,6 +35,14 @@ FBI2         sg13_hv_pmos/nmos   12 um / 0.31 um        F to Y, pMOS in 8 finger
 
 All MOS devices have L = 0.45 um. The odd widths (1.04, 0.52, 0.31) are the nearest for which lclayout
 computes an exact finger height.
+
+Everything below the logic unit is the FC-EPD driver, one shared part that every FC-EPD gate takes
+unchanged (``parts/fcepd_driver``; the plan, "Logic unit and driver"). Its schematic is
+``fcepd_driver.cdl``, a subcircuit from X to Y. The gate's own ``schematic.cdl`` holds the logic unit
+and places the driver as one instance, ``XDRIVER X Y VDD VSS fcepd_driver``; ``nabix gen`` flattens
+it into ``bc_nand3_fcepd.cdl``, which LVS, the benches and the report read, and ``make views``
+commits that file. Its devices and inner nets keep the driver's names, and a name that the gate uses
+as well stops the build.
 
 Sizing
 ------
@@ -46,8 +54,8 @@ schematic at 2.5 V, 0.2 pF and typ with the bench ``benches/nand3_fcepd_drive.sp
   every pull-down.
 - Q1 with Nx = 2 rather than more, because its base capacitance loads X and its peak current stays
   near the card's 3 mA per emitter.
-- Q2 with Nx = 4, so that its peak current keeps a margin towards the top of the study's 2.0 to
-  3.3 V range.
+- Q2 with Nx = 4 at first, so that its peak current kept a margin towards the top of the study's 2.0
+  to 3.3 V range. The shared-parts run below then chose Nx = 2 for all three rivals.
 
 The devices of FC-EPD's own (FBI1, FBI2, MP2, MP3, MN3 and MN2) were then sized for the toggle rate
 that the rival reports, the rail-to-rail one, within the plan's budget of 20 um of total gate width.
@@ -99,8 +107,8 @@ schematic: FBI2 12 um / 0.31 um, FBI1 0.52 um / 1.56 um, MP2 and MP3 1.5 um, MN3
 0.52 um, 18.95 um in all. Its mean delay is 350 ps against 292 ps of the first sizes, because the
 smaller MP2 and MP3 feed Q2's base less.
 
-On the extracted netlist of the rebuilt layout, ``signoff sim signoff/hvlib.toml BENCH --corner C``
-on commit c802521 gives:
+On the extracted netlist of the rebuilt layout, with Q2 still at Nx = 4, ``signoff sim
+signoff/hvlib.toml BENCH --corner C`` on commit c802521 gave:
 
 ========================================  ==========  ==========  =============================
 figure                                    typ         slow        bench
@@ -114,7 +122,7 @@ V(NB2) from 2 ns after Y falls            0.0002 mV   2.8 mV      ``nand3_fcepd_
 V(NB2) through a 10 us high hold          176 mV      171 mV      ``nand3_fcepd_q2``
 ========================================  ==========  ==========  =============================
 
-The slow corner runs at its own 2.25 V. ``make sweep`` on commit 6d6ce82 gives the rebuilt block's
+The slow corner runs at its own 2.25 V. ``make sweep`` on commit 6d6ce82 gave the rebuilt block's
 rail-to-rail toggle rate at 0.2 pF, slowest input (C), on the extracted netlist:
 
 =====  ==========  ==========  ==========
@@ -128,6 +136,42 @@ With the first sizes the same sweep gave 126.9 MHz at typ and 103 MHz at slow (2
 98d1878). The mean supply current at 50 MHz and 2.5 V rose from 39.0 uA to 84.0 uA at typ, because
 the wide FBI2 conducts against Q2 until FBI1 turns it off on each fall.
 
+Shared parts
+------------
+
+Q1 and Q2 are the same in the three BiCMOS rivals, and one run chose their emitter counts for all
+three (the plan, Circuits, the paragraph on shared parts). ``build/venv/bin/python
+benches/shared_parts.py 4`` runs every pair of Nx from 1 to 4 on the three schematics at typ, 2.5 V
+and 0.2 pF, each rival with its logic unit and its own devices as drawn. For each rival it records
+the toggle rate that the rival reports (rail to rail for FC-EPD, own swing for conv and QC) from the
+sweep's own search on the slowest input, the mean delay of that input, and the peak collector
+current of both HBTs over the delay points of every input. ``nabix/parts.py`` then admits the pairs
+where no HBT of any rival peaks at more collector current per emitter than in the pair as drawn
+before the run, (2, 4), whose worst is QC's Q1 at 11.2 mA, and takes the admitted pair with the
+highest geometric mean of the three rates. The card's valid range, 3 mA per emitter, cannot be the
+bar: only (4, 4) meets it, at 2.89 mA, and it is the slowest pair of the grid (design review G1).
+The run on commit 7a2a453 (``reports/shared_parts.csv``, 614 transient runs, 2 minutes on 4
+threads) gave:
+
+.. include:: shared_parts.rst
+
+(2, 2) is chosen at 1007 MHz, against 874 MHz as drawn, and it is clear of the next admitted pair's
+bracket: (2, 3) reaches 985 MHz, with 1006 MHz as the geometric mean of its upper brackets. The pairs
+with Q2 at Nx = 1 are faster still at Q1 = 1 or 2, but FC-EPD's Q2 then peaks at 6.8 mA. From (2, 4)
+to (2, 2) on the schematic, FC-EPD's rate rises from 803.9 to 862.5 MHz and its mean delay falls from
+350 to 298 ps; QC gains most, from 618.7 to 852.6 MHz (38%), and conv least, from 1341 to 1388 MHz. The
+three rivals carry (2, 2) since commit 324ebf8: their CDLs, ``hbt.py`` files (here the driver's
+``part.py``) and layouts, and the Liberty, Verilog models, LEF and placements built from them.
+The blocks' outlines did not change, because the row is wider than the two HBTs side by side.
+
+Before the pair changed, the driver was split out at (2, 4): ``make cell CELL=bc_nand3_fcepd`` on
+commit de33451 wrote a GDS byte for byte equal to the one built without the split (commit 615c33b),
+so its extracted netlist was equal too. ``signoff run signoff/hvlib.toml --only lvs,spec`` on
+de33451 passed lvs for all 24 items and gave every FC-EPD row the figure of CI's run on 615c33b:
+static 0.553 nA, V(NB2) after a fall 2.83 mV and through the hold 175.7 mV, mean delay 381.7 ps and
+the sweep point's mean delay 382.1 ps, with Q2 not saturated. The differences are zero, inside the
+1% that the issue allows.
+
 Layout
 ------
 
@@ -135,15 +179,20 @@ The block is 24.00 x 13.86 um (332.64 um2, sign-off's area figure), 1.92 um wide
 sizes because FBI2's eight fingers outgrow the four fingers that MP2 and MP3 gave up.
 
 - The MOS part is one row of the template, flipped so that its VSS rail faces the HBTs. It holds
-  three lclayout subcells from ``layout.sp`` (``_lu`` the logic unit, ``_nb`` MP3, MP2, MN3 and MN2,
-  ``_fb`` FBI1 and FBI2) between two ties drawn as in ``hv_tap``. ``placement.json`` keeps their
-  placements.
+  three lclayout subcells between two ties drawn as in ``hv_tap``: ``_lu``, the logic unit, from the
+  gate's own ``layout.sp``, and the driver's ``_nb`` (MP3, MP2, MN3 and MN2) and ``_fb`` (FBI1 and
+  FBI2) from ``parts/fcepd_driver/layout.sp``. ``hbt.py`` names the logic unit and the driver
+  (``DRIVER = "fcepd_driver"``), and gen places the driver's subcells right of the gate's, draws
+  its HBTs with the Nx of its ``part.py`` and calls its ``wire``. The gate's ``placement.json``
+  keeps the logic unit's placement and the driver's own keeps its two; each subcell is named after
+  the gate in the block (``bc_nand3_fcepd_nb``), so that two gates in one GDS never share a cell
+  name.
 - Q1 and Q2 come from the kit's ``SG13_dev`` PCell, run in KLayout with the parameters of
   ``hbt.py``. They sit side by side above the row, 0.46 um from its VSS edge (pSD.j1 to the row's
   nMOS gates, TGO.b to the HBT's substrate ring). Each ring gets contacts along its lower side,
   strapped on Metal1 to the VSS rail.
-- ``hbt.py`` wires the nets on Metal2 (vertical) and Metal3 (horizontal), with the wiring that the
-  three BiCMOS blocks share in ``nabix/hbt.py``. X, NB2, F and Y run on Metal3 tracks over the row,
+- The driver's ``wire`` routes the nets on Metal2 (vertical) and Metal3 (horizontal), with the wiring
+  that the three BiCMOS blocks share in ``nabix/hbt.py``. X, NB2, F and Y run on Metal3 tracks over the row,
   VDD reaches Q1's collector over the top of the block, and Q2's emitter drops to the VSS rail, with
   a Metal2 jog where the row reaches past Q2. Moving the shared part out left the GDS unchanged (an
   XOR of every layer before and after was empty).
@@ -160,19 +209,24 @@ Checks
 
 ``signoff run signoff/hvlib.toml`` passes drc, lvs, pex, lef, original and logic for the block, and
 its rows ``nand3_fcepd_static``, ``nand3_fcepd_q2_off_fall``, ``nand3_fcepd_q2_off_hold`` and
-``nand3_fcepd_q2_after_fall`` at both corners. Its faults stage runs these patches on a copy:
+``nand3_fcepd_q2_after_fall`` at both corners. Its faults stage runs these patches on a copy, each on
+the shared driver in ``parts/fcepd_driver`` and each building ``bc_nand3_fcepd`` alone
+(``make cell CELL=bc_nand3_fcepd``):
 
-===================================  ===================================  ==================================
-fault                                patch                                must fail
-===================================  ===================================  ==================================
-``fcepd_nx_changed``                 Q2 drawn with Nx = 3 in ``hbt.py``   lvs
-``fcepd_mn3_removed``                MN3 out of ``layout.sp``             lvs
-``fcepd_mn3_removed_q2_off_fall``    the same                             ``spec:nand3_fcepd_q2_off_fall``
-``fcepd_mn3_removed_q2_after_fall``  the same                             ``spec:nand3_fcepd_q2_after_fall``
-``fcepd_fbi1_cut``                   FBI1's drains on a net of their own  ``spec:nand3_fcepd_static``
-===================================  ===================================  ==================================
+===================================  ======================================  ==================================
+fault                                patch                                   must fail
+===================================  ======================================  ==================================
+``fcepd_nx_changed``                 Q2 drawn with Nx = 3 in ``part.py``,    lvs
+                                     one more than the chosen pair
+``fcepd_mn3_removed``                MN3 out of the driver's ``layout.sp``   lvs
+``fcepd_mn3_removed_q2_off_fall``    the same                                ``spec:nand3_fcepd_q2_off_fall``
+``fcepd_mn3_removed_q2_after_fall``  the same                                ``spec:nand3_fcepd_q2_after_fall``
+``fcepd_fbi1_cut``                   FBI1's drains on a net of their own,    ``spec:nand3_fcepd_static``
+                                     in the driver's ``layout.sp``
+===================================  ======================================  ==================================
 
-The schematic stays as drawn in each. The static bench starts from 0 V with the supply ramping up
+The schematic stays as drawn in each: a patch to ``layout.sp`` or ``part.py`` leaves
+``fcepd_driver.cdl`` and the gate's flat CDL as they are. The static bench starts from 0 V with the supply ramping up
 (``uic``), because with FBI1 cut F has no DC path, and an operating point at slow stopped with
 "timestep too small" (singular matrix at ``xdut.f``). Its transient holds F where the power-up
 leaves it.

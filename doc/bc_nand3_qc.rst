@@ -17,10 +17,12 @@ high. MP2's body is the row's NWell at VDD, so its threshold rises as Y falls, a
 Y is within about 1 V of VSS. What happens then depends on the charge that NB2 holds:
 
 - Into 0.2 pF, Y falls slowly enough for MP2 to charge NB2 above Y. Q2 saturates and takes Y on
-  down to 0.24 V within 10 ns (typ, 2.5 V).
+  down within 10 ns: to 0.24 V with Q2 at Nx = 4, and to 5.5 mV since Q2 has Nx = 2 (typ, 2.5 V,
+  on the extracted netlist; ``nand3_qc_point`` in ``signoff run`` on commit 324ebf8).
 - Into a light load, Y falls past MP2's threshold before NB2 is charged, and Q2 stops with Y near
-  1.0 V (10 fF at typ). Into 50 fF and 0.1 pF the low level 10 ns after the edge is 0.58 V and
-  0.37 V (``nabix sweep bc_nand3_qc --point --load L`` at typ on commit b817406).
+  1.0 V (10 fF at typ). Into 50 fF and 0.1 pF the low level 10 ns after the edge was 0.58 V and
+  0.37 V (``nabix sweep bc_nand3_qc --point --load L`` at typ on commit b817406, with Q2 at
+  Nx = 4); these light loads were not run again with Nx = 2.
 
 ===========  ==================  =====================  ========================================
 device       kind                size                   connection
@@ -28,7 +30,7 @@ device       kind                size                   connection
 MP1A..MP1C   sg13_hv_pmos        3 um, ng = 2 each      VDD to X, gates A, B, C
 MN1A..MN1C   sg13_hv_nmos        3 um, ng = 2 each      series stack X to VSS, gates A, B, C
 Q1           npn13G2             Nx = 2                 C = VDD, B = X, E = Y
-Q2           npn13G2             Nx = 4                 C = Y, B = NB2, E = VSS
+Q2           npn13G2             Nx = 2                 C = Y, B = NB2, E = VSS
 MP2          sg13_hv_pmos        19.5 um, ng = 13       Y to NB2, gate X
 MN2          sg13_hv_nmos        0.31 um                NB2 to VSS, gate X
 ===========  ==================  =====================  ========================================
@@ -38,7 +40,7 @@ All MOS devices have L = 0.45 um.
 Sizing
 ------
 
-MP2 and MN2 were sized like the conventional rival's devices: on the schematic at 2.5 V, 0.2 pF and
+MP2 and MN2 were sized like the conventional rival's devices, with Q2 at Nx = 4: on the schematic at 2.5 V, 0.2 pF and
 typ, for the toggle rate at own swing, within 20 um of total gate width, with the sweep's delay point
 and toggle search on the slowest input. ``build/venv/bin/python benches/nand3_swing_sizing.py
 bc_nand3_qc 2`` on commit b817406 gave:
@@ -72,20 +74,42 @@ We took the fastest, MP2 at 19.5 um in 13 fingers of 1.5 um and MN2 at 0.31 um (
 618.7 MHz). Note that a wider MP2 also widens its own swing, and with it the 10% band that the
 toggle rate is judged in.
 
+Shared parts
+------------
+
+Q1 and Q2 are the same in the three BiCMOS rivals, and one run chose their emitter counts for all
+three; ``doc/bc_nand3_fcepd.rst`` (Shared parts) gives the rule and the run. The table of the run on
+commit 7a2a453 (``build/venv/bin/python benches/shared_parts.py 4``, on the schematics at typ,
+2.5 V and 0.2 pF) is:
+
+.. include:: shared_parts.rst
+
+QC gained most from the pair: on the schematic its rate at own swing rose from 618.7 MHz at (2, 4)
+to 852.6 MHz at (2, 2), 38%, and its mean delay fell from 379 to 348 ps. Its Q1 sets the bar for the
+current: 11.2 mA with two emitters at (2, 4), 5.6 mA each, and 8.7 mA at (2, 2). The smaller Q2
+holds less base charge, and into 0.2 pF Y now falls to within a few tens of millivolts of VSS
+10 ns after the edge, so the stated highest 0 fell from 0.27 V to 0.07 V. The block carries (2, 2)
+since commit 324ebf8; its outline did not change.
+
 Levels and toggle rate
 ----------------------
 
 The brief's toggle rate is none, as Y stops short of VDD, and the sweep says so with the swing as the
 reason. Sign-off's levels follow the same rule as the conventional rival's: the worse corner at each
 end, 10 ns after each edge into 0.2 pF, widened by 20 mV and rounded outward to 10 mV.
-``nand3_qc_point`` in CI on commit 4786636 measured:
+``nand3_qc_point`` measured, with Q2 at Nx = 2 in ``signoff run signoff/hvlib.toml`` on commit
+324ebf8, and with Q2 at Nx = 4 in CI on commit 4786636:
 
-======  ================  =================  ===============
-corner  Y low after 10 ns  Y high after 10 ns  stated level
-======  ================  =================  ===============
-typ     242 mV            1863 mV            highest 0: 0.27 V
-slow    231 mV            1745 mV            lowest 1: 1.72 V
-======  ================  =================  ===============
+======  ==================  ===================  =================  ========================
+corner  Y low after 10 ns   Y high after 10 ns   stated level       with Nx = 4 (low / high)
+======  ==================  ===================  =================  ========================
+typ     5.5 mV              1864 mV              highest 0: 0.07 V  242 / 1863 mV
+slow    45 mV               1747 mV              lowest 1: 1.72 V   231 / 1745 mV
+======  ==================  ===================  =================  ========================
+
+The highest 0 was 0.27 V with Q2 at Nx = 4; it is 0.07 V since the pair changed. Y's low end now
+lies within 10% of VDD of VSS, but its high end does not reach VDD, so the rail-to-rail rate is
+still none.
 
 The rows ``nand3_qc_own_low`` and ``nand3_qc_own_high`` hold these figures to the stated levels at
 both corners, and the logic check judges Y 10 ns after each edge with 0.2 pF on Y, as for the

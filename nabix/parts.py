@@ -1,9 +1,3 @@
-"""The shared parts' choice: Q1's and Q2's emitter counts for the three BiCMOS rivals alike.
-
-The rule is the plan's (Circuits, the paragraph on shared parts): among the pairs where no HBT of any rival
-peaks at more collector current per emitter than in the pair as drawn, the pair with the highest geometric
-mean of the rivals' reported toggle rates at typ, 2.5 V and 0.2 pF."""
-
 import csv
 import math
 import re

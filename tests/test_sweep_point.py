@@ -3,7 +3,7 @@ import re
 import pytest
 from liberty.parser import parse_liberty
 
-from nabix import lib, sweep
+from nabix import lib, parts, sweep
 from nabix.session import Session
 from conftest import ROOT, nabix
 
@@ -52,6 +52,7 @@ def fcepd(tmp_path_factory):
         bench = sweep.Bench(session, dut, sweep.models_of(corner), lambda text: None, "test")
         rows = [bench.delay_point(pin, VDD, LOAD) for pin in dut.inputs]
         worst = sweep.slowest(rows)
+        peaks = {h.name: max(r["hbt"][h.name]["ic"] for r in rows) for h in dut.hbts}
 
         def rails(frequency):
             verdicts, _, _ = bench.toggle_run(worst["pin"], VDD, LOAD, frequency, {"rails": (VDD, 0.0, 0.1 * VDD)})
@@ -62,13 +63,27 @@ def fcepd(tmp_path_factory):
         supply = bench.supply_current(worst["pin"], VDD, LOAD, sweep.STATED_HZ)
         static = bench.static_current(VDD, LOAD)
         session.close()
-    return {"dut": dut, "worst": worst, "toggle": toggle, "supply": supply, "static": static}
+    return {"dut": dut, "worst": worst, "toggle": toggle, "supply": supply, "static": static, "peaks": peaks}
 
 
 def test_toggle_rate_against_single_edge_settling(fcepd):
     worst = fcepd["worst"]
     hand = 1e9 / (2 * max(worst["settle_rise_ns"], worst["settle_fall_ns"]))
     assert fcepd["toggle"].rate_hz == pytest.approx(hand, rel=0.15)
+
+
+def test_the_shared_parts_run_against_the_extracted_block(fcepd):
+    # the run measures the schematic at the chosen pair with the same bench; the extracted block adds its
+    # wiring, so the figures agree loosely, but a factor of 2 or Q1 and Q2 swapped shows
+    found, _ = parts.read_grid(ROOT / "reports" / "shared_parts.csv")
+    chosen, _, _ = parts.choose(found, (2, 4), ["bc_nand3_fcepd", "bc_nand3_conv", "bc_nand3_qc"])
+    schematic = found[chosen.nx]["bc_nand3_fcepd"]
+    assert {h.name: h.nx for h in fcepd["dut"].hbts} == dict(zip(("Q1", "Q2"), chosen.nx))
+    assert fcepd["toggle"].rate_hz == pytest.approx(schematic.rate_hz, rel=0.15)
+    assert fcepd["worst"]["tpd_ps"] == pytest.approx(schematic.tpd_ps, rel=0.15)
+    for name in ("Q1", "Q2"):
+        assert fcepd["peaks"][name] == pytest.approx(schematic.peak_a[name], rel=0.2), name
+    assert (fcepd["peaks"]["Q2"] > fcepd["peaks"]["Q1"]) == (schematic.peak_a["Q2"] > schematic.peak_a["Q1"])
 
 
 def test_peak_vce_of_q2_is_y_high_and_of_q1_is_vdd_less_y_low(fcepd):
