@@ -34,7 +34,8 @@ UPPER_HZ = 3e9                  # below 1 / (2.5 x 125 ps) = 3.2 GHz
 UNJUDGED, JUDGED = 2, 4
 STEPS = 6
 STEP_OF_PERIOD = 0.0237         # never a whole fraction of the period, so no step lands on a PULSE corner
-RETRY_STEP = 0.578              # a run that ngspice stops is run once more with its largest step times this
+# a run that ngspice stops is run again with its largest step times each of these in turn
+RETRY_STEPS = (0.578, 0.334)
 
 # SUPPLY CURRENT
 STATED_HZ = 50e6
@@ -223,19 +224,28 @@ class Bench:
         self.loaded = kind
 
     def transient(self, params, stop_ns, step_ns, what, uic=False):
-        """One run; where ngspice stops it (Q1 at slow and 3.3 V stalls near 430 MHz at some step sizes), once
-        more with a smaller largest step, and a second stop is an error."""
+        """One run; where ngspice stops it, again with each smaller largest step of RETRY_STEPS, and a stop of
+        the last is an error. Q1 at slow and 3.3 V stalls at some step sizes: near 430 MHz with Q2 at Nx = 4,
+        and at 853 MHz with Nx = 2, where the first smaller step stalled too and the second ran."""
         setup = [f"alterparam {key}={value}" for key, value in params.items()]
         self.runs += 1
         try:
             return self.session.transient(setup, stop_ns, step_ns, self.vectors, f"{self.label}: {what}", uic)
         except NabixError as err:
-            self.log(f"{err}; running it again with a largest step of {step_ns * RETRY_STEP:.4g} ns")
-        self.runs += 1
+            failure = err
         self.retried.append(what)
-        return self.session.transient(setup, stop_ns, step_ns * RETRY_STEP, self.vectors,
-                                      f"{self.label}: {what}, run again with a largest step of "
-                                      f"{step_ns * RETRY_STEP:.4g} ns", uic)
+        for index, factor in enumerate(RETRY_STEPS):
+            step = step_ns * factor
+            self.log(f"{failure}; running it again with a largest step of {step:.4g} ns")
+            self.runs += 1
+            try:
+                return self.session.transient(setup, stop_ns, step, self.vectors,
+                                              f"{self.label}: {what}, run again with a largest step of {step:.4g} ns",
+                                              uic)
+            except NabixError as err:
+                if index == len(RETRY_STEPS) - 1:
+                    raise
+                failure = err
 
     def stress(self, waves):
         """Peak figures of every HBT over a run, and the ratings they pass."""

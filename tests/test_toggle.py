@@ -102,9 +102,18 @@ def test_stopped_run_runs_once_more_with_a_smaller_step():
     assert found.retried == ["toggle"] and found.runs == 2
 
 
-def test_run_stopped_twice_is_an_error():
-    with pytest.raises(NabixError, match="run again with a largest step of 0.1156 ns: ngspice failed"):
-        bench(2).transient({}, 10, 0.2, "toggle")
+def test_run_stopped_twice_runs_a_third_time_with_a_smaller_step_still():
+    found = bench(2)
+    assert found.transient({}, 10, 0.2, "toggle") == {"time": [0.0]}
+    assert found.session.steps == [0.2, pytest.approx(0.2 * 0.578), pytest.approx(0.2 * 0.334)]
+    assert found.retried == ["toggle"] and found.runs == 3
+
+
+def test_run_stopped_three_times_is_an_error():
+    found = bench(3)
+    with pytest.raises(NabixError, match="run again with a largest step of 0.0668 ns: ngspice failed"):
+        found.transient({}, 10, 0.2, "toggle")
+    assert len(found.session.steps) == 3 and found.runs == 3
 
 
 # THE RAILS' NONE NAMES THE SWING
