@@ -135,9 +135,14 @@ number or as ``"vdd - N"`` or ``"vdd * N"`` taken at each corner's VDD.
   at the end of each window. In the switching state the pin also takes the Miller charge of the
   logic unit, so it draws more: A of bc_nand3_qc takes 12.1 fF there and 7.4 to 7.5 fF in the other
   three states at typ (``nabix lib`` on the commit that adds this rule).
-- Leakage comes from the same operating points, each started from the state's rail, but the solve
-  must end at or below the highest 0 (at or above the lowest 1) instead of within 2% of the rail. A
-  state that misses its level is taken from the 2 us hold and judged the same way.
+- Leakage comes from the same operating points, each started from the state's level rather than
+  its rail, and the solve must end at or below the highest 0 (at or above the lowest 1) instead of
+  within 2% of the rail. A state that misses its level is taken from the 2 us hold and judged the
+  same way. With Q2 at Nx = 2, QC's solve of state 010 at slow that started from VDD ended 92 uV
+  from the one that started from 1.72 V, with 390 pW against 874 pW; a 200 us hold settles at
+  861 pW, and sign-off's own solve gives 874 pW, so the solve starts from the level.
+  ``test_leakage_of_qc_at_slow_matches_a_long_hold`` (tests/test_models.py) holds that entry to the
+  hold within 5%.
 
 Levels that cannot be used stop ``nabix lib`` with the file and cell named. This covers a garbled
 value, a count other than two, a highest 0 that is not below the lowest 1 at some corner, a level

@@ -29,7 +29,7 @@ TOPOLOGY = {
                      "base is fed from Y through three series nMOS on A, B and C, with MN2 (gate X) to discharge it. "
                      "Y swings from about Vbe to VDD - Vbe.",
     "bc_nand3_qc": "Quasi-complementary BiCMOS, rival 3: the same logic unit and Q1, and MP2 (gate X) feeds Q2's base "
-                   "from Y, with MN2 (gate X) to discharge it. Y stops short of both rails.",
+                   "from Y, with MN2 (gate X) to discharge it. Y stops short of VDD, and its low level depends on the load.",
     "bc_nand3_fcepd": "FC-EPD-BiCMOS, rival 4: the same logic unit and Q1, and MP3 (gate X) and MP2 (gate F) feed Q2's "
                       "base from VDD. FBI1 inverts Y into F, MN3 (gate F) discharges NB2 once Y is low, FBI2 lifts Y "
                       "to VDD, and MN2 (gate X) holds NB2 low while Y is high.",
@@ -594,7 +594,7 @@ def study(rivals, corners, simulated, sweep_commits):
 
     lines += ["## The answer: toggle rate rail to rail", "",
               "The toggle rate is the highest input frequency at which Y settles within 10% of each rail in every "
-              "judged cycle. A rival whose Y reaches no rail has no such rate and is listed after the ranking with "
+              "judged cycle. A rival whose Y stops short of a rail has no such rate and is listed after the ranking with "
               "its swing.", ""]
     for corner in corners:
         lines += [f"### {corner}", "", *supply_lines(rivals, corner, 0), ""]

@@ -66,7 +66,7 @@ def ranking_lines(toggles, vdd):
     places = ", ".join(f"{place}. {cell} ({toggle_text(toggles[cell]['rails'])})" for place, cell in ranked)
     text = f"- Ranking by rail-to-rail toggle rate at {vdd:g} V: {places or 'no rival reaches both rails'}"
     if others:
-        text += "; not ranked, because Y reaches no rail or has no rate: " + ", ".join(
+        text += "; not ranked, because Y stops short of a rail or has no rate: " + ", ".join(
             f"{cell} ({unranked_text(toggles[cell], vdd)})" for cell in others)
     own = ranking.own_swing(toggles)
     return [text + ".", f"- By toggle rate at own swing at {vdd:g} V: " + ", ".join(

@@ -41,7 +41,7 @@ def test_rival_that_reaches_no_rail_is_listed_not_ranked():
     assert own_swing(toggles) == [(1, "conv"), (2, "fcepd"), (3, "x1")]
     lines = ranking_lines(toggles, 2.5)
     assert lines[0] == ("- Ranking by rail-to-rail toggle rate at 2.5 V: 1. fcepd (757 MHz), 2. x1 (148 MHz); not "
-                        "ranked, because Y reaches no rail or has no rate: conv (Y swings from 0.58 to 1.86 V).")
+                        "ranked, because Y stops short of a rail or has no rate: conv (Y swings from 0.58 to 1.86 V).")
     assert lines[1].startswith("- By toggle rate at own swing at 2.5 V: 1. conv (847 MHz, 0.58 to 1.86 V), 2. fcepd")
 
 

@@ -240,7 +240,7 @@ def test_study_answers_rail_to_rail_first_and_lists_the_reduced_swings(gathered)
     rivals, corners = gathered
     text = report.study(rivals, corners, simulated(), ["abc123def456"])
     assert ("- Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_nand3_fcepd (760 MHz), 2. hv_nand3_x4 (480 MHz), "
-            "3. hv_nand3_x1 (150 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.58 to 1.86 V), "
+            "3. hv_nand3_x1 (150 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.58 to 1.86 V), "
             "bc_nand3_qc (Y swings from 0.24 to 1.86 V).") in text
     assert "- By toggle rate at own swing at 2.5 V: 1. bc_nand3_conv (850 MHz, 0.58 to 1.86 V)" in text
     assert "| bc_nand3_conv own low | 0.58 | 0.73 uA | 2.50 |" in text

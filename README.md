@@ -36,6 +36,13 @@ lclayout used lands in `build/placements/CELL/`, and `make placements` copies a 
 cell's folder, where sign-off's rebuilt check holds the committed copy to the built one. `make views`
 likewise copies the built LEF into `lef/`.
 
+The FC-EPD driver (Q1, Q2, the base drive of Q2 and both feedback inverters) is one shared part in
+`parts/fcepd_driver`, with its schematic, its two lclayout subcells, its HBTs' Nx and its wiring. An
+FC-EPD gate names it in its `hbt.py` beside its own logic unit, and its `schematic.cdl` places it as
+one instance; gen flattens that into the gate's CDL in `build/cdl/`, and `make views` commits it.
+Q1 and Q2 have two emitters each in all three BiCMOS rivals, the pair that
+`benches/shared_parts.py` chose (the table stands in each rival's note).
+
 `nabix check NAME` refuses to call sign-off while a cell of `signoff/hvlib.toml` has no views or views
 built from other sources, and names the cell. Otherwise its first line says that sign-off checks
 every cell of the configuration, and it runs `signoff run signoff/hvlib.toml --only drc,lvs` and
