@@ -93,10 +93,12 @@ Power and capacitance
   settling after 2 us (hv_nand3_x4 draws 169 pA in state 011 then, against 0.37 pA at its
   operating point), and sign-off compares the Liberty with operating points.
 - Sign-off leaves out the states whose operating point it loses, and says so in a note
-  (bc_nand3_fcepd, state 111 at slow). That entry, 1184 pW, stands open in ``signoff/pending``
-  with a 'tool:' reason, and ``test_held_leakage_of_fcepd_at_slow_matches_the_static_bench``
-  (tests/test_models.py) compares it within 5% with the hold of state 111 in the bench
-  ``nand3_fcepd_static`` (0.526 nA, 1.18 nW at 2.25 V).
+  (bc_nand3_fcepd, state 111 at slow, and bc_nand3_qc, state 111 at typ, where its solve ends at
+  Y = 0.14 V above the stated 0.07 V). Both entries stand open in ``signoff/pending`` with a 'tool:'
+  reason. ``test_leakage_of_qc_matches_a_long_hold`` holds QC's entry (20.1 pW) to a 200 us hold
+  within 10%, and ``test_held_leakage_of_fcepd_at_slow_matches_the_static_bench``
+  (tests/test_models.py) compares FC-EPD's (1184 pW) within 5% with the hold of state 111 in the
+  bench ``nand3_fcepd_static`` (0.526 nA, 1.18 nW at 2.25 V).
 - Pin capacitance is the charge drawn from the input source over the rising (falling) edge at
   0.1 ns and the typical load, divided by VDD, so it contains the Miller charge of the output edge.
 
@@ -141,8 +143,8 @@ number or as ``"vdd - N"`` or ``"vdd * N"`` taken at each corner's VDD.
   same way. With Q2 at Nx = 2, QC's solve of state 010 at slow that started from VDD ended 92 uV
   from the one that started from 1.72 V, with 390 pW against 874 pW; a 200 us hold settles at
   861 pW, and sign-off's own solve gives 874 pW, so the solve starts from the level.
-  ``test_leakage_of_qc_at_slow_matches_a_long_hold`` (tests/test_models.py) holds that entry to the
-  hold within 5%.
+  ``test_leakage_of_qc_matches_a_long_hold`` (tests/test_models.py) holds that entry to the hold
+  within 5%.
 
 Levels that cannot be used stop ``nabix lib`` with the file and cell named. This covers a garbled
 value, a count other than two, a highest 0 that is not below the lowest 1 at some corner, a level

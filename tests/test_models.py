@@ -123,25 +123,32 @@ def test_held_leakage_of_fcepd_at_slow_matches_the_static_bench(tmp_path):
     assert table["A&B&C"] == pytest.approx(-float(found.group(1)) * corner.vdd * 1e12, rel=0.05)
 
 
-def test_leakage_of_qc_at_slow_matches_a_long_hold(tmp_path):
-    # a second simulation of the state whose operating point once depended on where the solve started: the
-    # supply and B ramp up from 0 V with A and C low, and the VDD current 200 us later is the settled one
+# QC's state 010 at slow once depended on where the solve started, and sign-off's solve of state 111 at typ
+# ends at Y = 0.14 V, above the stated highest 0, so sign-off leaves that entry out. The supply and the high
+# inputs ramp up from 0 V, and the VDD current 200 us later is the settled one; state 111 at typ still
+# creeps down then (44 pA at 2 us, 8.7 pA at 200 us), so it is held to 10%.
+@pytest.mark.parametrize("corner, state, within", [("slow", "010", 0.05), ("typ", "111", 0.10)])
+def test_leakage_of_qc_matches_a_long_hold(tmp_path, corner, state, within):
     netlist = EXTRACTED / "bc_nand3_qc.spice"
     assert netlist.is_file(), "make extract writes build/extracted"
-    corner = lib.corners(ROOT)["slow"]
-    deck = (f"* bc_nand3_qc held in state 010\n{lib.header(corner)}.include {netlist}\n"
+    found = lib.corners(ROOT)[corner]
+    inputs = "".join(f"v{pin} {pin} 0 {'pwl(0 0 100n {vdd})' if bit == '1' else '0'}\n"
+                     for pin, bit in zip("abc", state))
+    deck = (f"* bc_nand3_qc held in state {state}\n{lib.header(found)}.include {netlist}\n"
             "xdut a b c y vdd vss bc_nand3_qc\nvvdd vdd 0 pwl(0 0 100n {vdd})\nvvss vss 0 0\ncl y 0 10f\n"
-            "va a 0 0\nvb b 0 pwl(0 0 100n {vdd})\nvc c 0 0\n.control\ntran 10n 200u uic\n"
+            f"{inputs}.control\ntran 10n 200u uic\n"
             "meas tran held find i(vvdd) at=199.9u\nmeas tran y find v(y) at=199.9u\n.endc\n.end\n")
     (tmp_path / "run.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text(lib.spiceinit())
     output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
     held, y = (re.search(rf"^{name}\s+=\s+(\S+)", output, re.M) for name in ("held", "y"))
     assert held and y, output[-2000:]
-    assert float(y.group(1)) > 1.72
-    slow = parse_liberty((ROOT / "lib" / "nabix_hv_slow.lib").read_text())
-    table = {g["when"].value: g["value"] for g in slow.get_group("cell", "bc_nand3_qc").get_groups("leakage_power")}
-    assert table["!A&B&!C"] == pytest.approx(-float(held.group(1)) * corner.vdd * 1e12, rel=0.05)
+    high = state != "111"
+    assert (float(y.group(1)) > 1.72) if high else (float(y.group(1)) < 0.07)
+    library = parse_liberty((ROOT / "lib" / f"nabix_hv_{corner}.lib").read_text())
+    table = {g["when"].value: g["value"] for g in library.get_group("cell", "bc_nand3_qc").get_groups("leakage_power")}
+    when = "&".join(("" if bit == "1" else "!") + pin for pin, bit in zip("ABC", state))
+    assert table[when] == pytest.approx(-float(held.group(1)) * found.vdd * 1e12, rel=within)
 
 
 # MAPPING WITH YOSYS AND ABC
