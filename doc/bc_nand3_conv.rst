@@ -121,25 +121,27 @@ level is a little higher (591 mV into 10 fF at typ).
 Figures
 -------
 
-On the extracted netlist, at each corner's own supply, 0.2 pF and the slowest input (``nand3_conv_point``
-and ``nand3_conv_static`` in CI on commit 4786636):
+On the extracted netlist, at each corner's own supply, 0.2 pF and the slowest input, with Q2 at
+Nx = 2 (``nand3_conv_point`` and ``nand3_conv_static`` in ``signoff run signoff/hvlib.toml`` on
+commit 0d6304e; the figures with Nx = 4 from CI on commit 4786636 beside them):
 
-=======================================  ===========  ===========
-figure                                   typ          slow
-=======================================  ===========  ===========
-tpLH / tpHL, slowest input (ps)          291 / 94     444 / 198
-mean delay (ps)                          192          321
-worst static current of 8 states (nA)    3.13         4.47
-=======================================  ===========  ===========
+=======================================  ===========  ===========  ==========================
+figure                                   typ          slow         with Nx = 4 (typ / slow)
+=======================================  ===========  ===========  ==========================
+tpLH / tpHL, slowest input (ps)          293 / 86     378 / 249    291 / 94, 444 / 198
+mean delay (ps)                          190          314          192 / 321
+worst static current of 8 states (nA)    3.06         4.31         3.13 / 4.47
+=======================================  ===========  ===========  ==========================
 
-``make sweep`` on commit 4786636 gives the toggle rate at own swing at 0.2 pF, slowest input (C),
-with the own levels beside it. The rail-to-rail rate is none at every point.
+``make sweep`` on commit 5a1d608 gives the toggle rate at own swing at 0.2 pF, slowest input (C),
+with the own levels beside it. The rail-to-rail rate is none at every point. The sweep of commit
+49f3ff2, with Q2 at Nx = 4, gave 846.9 MHz at typ and 611.9 MHz at slow at 2.5 V.
 
 =====  ================================  ================================  ================================
 VDD    2.0 V                             2.5 V                             3.3 V
 =====  ================================  ================================  ================================
-typ    389.5 MHz (0.61 to 1.36 V)        846.9 MHz (0.58 to 1.86 V)        1364 MHz (0.38 to 2.66 V)
-slow   347.9 MHz (0.47 to 1.49 V)        611.9 MHz (0.46 to 1.99 V)        940.4 MHz (0.40 to 2.80 V)
+typ    394 MHz (0.62 to 1.36 V)          853.8 MHz (0.51 to 1.86 V)        1370 MHz (0.28 to 2.66 V)
+slow   342.5 MHz (0.49 to 1.50 V)        613.6 MHz (0.43 to 2.00 V)        929.2 MHz (0.38 to 2.80 V)
 =====  ================================  ================================  ================================
 
 The fall is fast because Q2's base is fed from the charged load itself and the stack's gates reach

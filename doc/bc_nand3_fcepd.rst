@@ -164,13 +164,34 @@ three rivals carry (2, 2) since commit 324ebf8: their CDLs, ``hbt.py`` files (he
 ``part.py``) and layouts, and the Liberty, Verilog models, LEF and placements built from them.
 The blocks' outlines did not change, because the row is wider than the two HBTs side by side.
 
+On the extracted netlist, with Q2 at Nx = 2, ``signoff run signoff/hvlib.toml`` on commit 0d6304e
+(each corner at its own supply) and ``make sweep`` on commit 5a1d608 (2.5 V at both corners) give,
+beside the figures with Nx = 4 of the tables above:
+
+========================================  ================  ===============  =================================
+figure                                    typ               slow             with Nx = 4 (typ; slow)
+========================================  ================  ===============  =================================
+tpLH / tpHL, slowest input (ps)           247 / 407         372 / 693        247 / 516; 372 / 886
+mean delay (ps), ``nand3_fcepd_drive``    327               532              382; 629
+peak Ic of Q1 / Q2 (mA)                   4.3 / 5.9         1.8 / 2.9        3.2 / 4.2; 1.9 / 2.1
+worst static current of 8 states (nA)     0.095             0.53             0.095; 0.55
+V(NB2) from 2 ns after Y falls (mV)       0.0001            4.6              0.0002; 2.8
+V(NB2) through a 10 us high hold (mV)     120.5             116.6            176; 171
+mean delay at 2.5 V, ``make sweep`` (ps)  328               449              382; 522
+toggle rate at 2.0 / 2.5 / 3.3 V (MHz)    605 / 830 / 1098  476 / 653 / 876  506 / 757 / 1002; 357 / 531 / 759
+========================================  ================  ===============  =================================
+
+Every FC-EPD row still holds at both corners, and the hold's V(NB2) has more margin to the 300 mV
+limit than before. Q2 with two emitters peaks at 2.95 mA per emitter at typ (5.9 mA), just inside
+the card's valid range of 3 mA per emitter.
+
 Before the pair changed, the driver was split out at (2, 4): ``make cell CELL=bc_nand3_fcepd`` on
 commit de33451 wrote a GDS byte for byte equal to the one built without the split (commit 615c33b),
 so its extracted netlist was equal too. ``signoff run signoff/hvlib.toml --only lvs,spec`` on
-de33451 passed lvs for all 24 items and gave every FC-EPD row the figure of CI's run on 615c33b:
+commit e15d5c5, whose cells are those of de33451, passed lvs for all 24 items and gave every FC-EPD row the figure of CI's run on 615c33b:
 static 0.553 nA, V(NB2) after a fall 2.83 mV and through the hold 175.7 mV, mean delay 381.7 ps and
-the sweep point's mean delay 382.1 ps, with Q2 not saturated. The differences are zero, inside the
-1% that the issue allows.
+the sweep point's mean delay 382.1 ps, with Q2 not saturated. Every figure was equal, well within
+the 1% asked of the split.
 
 Layout
 ------

@@ -119,30 +119,34 @@ The stated low level holds only for loads near 0.2 pF, and a user of the block m
 Figures
 -------
 
-On the extracted netlist, at each corner's own supply, 0.2 pF and the slowest input (``nand3_qc_point``
-and ``nand3_qc_static`` in CI on commit 4786636):
+On the extracted netlist, at each corner's own supply, 0.2 pF and the slowest input, with Q2 at
+Nx = 2 (``nand3_qc_point`` and ``nand3_qc_static`` in ``signoff run signoff/hvlib.toml`` on commit
+0d6304e; the figures with Nx = 4 from CI on commit 4786636 beside them):
 
-=======================================  ===========  ===========
-figure                                   typ          slow
-=======================================  ===========  ===========
-tpLH / tpHL, slowest input (ps)          373 / 420    558 / 682
-mean delay (ps)                          396          620
-worst static current of 8 states (nA)    2.95         4.39
-=======================================  ===========  ===========
+=======================================  ===========  ===========  ==========================
+figure                                   typ          slow         with Nx = 4 (typ / slow)
+=======================================  ===========  ===========  ==========================
+tpLH / tpHL, slowest input (ps)          361 / 389    544 / 631    373 / 420, 558 / 682
+mean delay (ps)                          375          587          396 / 620
+worst static current of 8 states (nA)    2.88         4.23         2.95 / 4.39
+=======================================  ===========  ===========  ==========================
 
-``make sweep`` on commit 4786636 gives the toggle rate at own swing at 0.2 pF, slowest input (C),
-with the own levels beside it. The rail-to-rail rate is none at every point.
+``make sweep`` on commit 5a1d608 gives the toggle rate at own swing at 0.2 pF, slowest input (C),
+with the own levels beside it. The rail-to-rail rate is none at every point, because Y stops short
+of VDD. The sweep of commit 49f3ff2, with Q2 at Nx = 4, gave 229.3 MHz at typ and 210.2 MHz at slow
+at 2.5 V.
 
 =====  ================================  ================================  ================================
 VDD    2.0 V                             2.5 V                             3.3 V
 =====  ================================  ================================  ================================
-typ    93.67 MHz (0.43 to 1.36 V)        229.3 MHz (0.24 to 1.86 V)        612.1 MHz (0.20 to 2.67 V)
-slow   109.9 MHz (0.26 to 1.49 V)        210.2 MHz (0.23 to 2.00 V)        411.8 MHz (0.32 to 2.80 V)
+typ    97.07 MHz (0.23 to 1.36 V)        443.4 MHz (0.01 to 1.86 V)        1181 MHz (0.01 to 2.67 V)
+slow   120.3 MHz (0.09 to 1.50 V)        268.2 MHz (0.03 to 2.00 V)        522.3 MHz (0.05 to 2.80 V)
 =====  ================================  ================================  ================================
 
-The sized schematic toggled at 618.7 MHz at typ and 2.5 V, and the extracted block at 229.3 MHz. Note
-that this figure is judged in a band of 10% of the swing that each run reaches, which for QC depends
-on how far Q2 has saturated, so it moves more than the delays between schematic and layout.
+The schematic toggled at 852.6 MHz at typ and 2.5 V in the shared-parts run, and the extracted block
+at 443.4 MHz. This figure is judged in a band of 10% of the swing that each run reaches, which for
+QC depends on how far Q2 has saturated, so it moves more than the delays between schematic and
+layout.
 
 The fall is the slowest of the three BiCMOS rivals because MP2 conducts with little drain-source
 voltage once Y nears NB2, which the paper names as QC-BiCMOS's weakness at low supply. Q2 is

@@ -121,36 +121,39 @@ in `doc/design_review.rst`.
 
 ## Study
 
-`make study` in a fresh clone of commit 49f3ff2 wrote `reports/sweep.md` (511 and 513 ngspice runs
-per corner and round), `reports/study.md` and the datasheets in `reports/datasheets/`. The report
-runs 47 ngspice analyses (the kit's cell, the receiver and the settled currents), and `make report`
-alone took 19 s under `taskset -c 0,1` on the sweep of commit 4ebef73, which gave the same figures,
-against a budget of 2 minutes. The answer, by the rail-to-rail toggle rate into 0.2 pF:
+`make sweep` and `make report` on commit 5a1d608 wrote `reports/sweep.md` (513 and 518 ngspice runs
+per corner and round), `reports/study.md` and the datasheets in `reports/datasheets/`, with the
+three BiCMOS rivals on the chosen HBT pair. The report runs 47 ngspice analyses (the kit's cell, the
+receiver and the settled currents) and took 17 s. The answer, by the rail-to-rail toggle rate into
+0.2 pF:
 
 | rival | typ, 2.0 V | typ, 2.5 V | typ, 3.3 V | slow, 2.5 V |
 |---|---|---|---|---|
-| bc_nand3_fcepd | 505.9 MHz | 756.6 MHz | 1002 MHz | 531.3 MHz |
+| bc_nand3_fcepd | 605.4 MHz | 829.9 MHz | 1098 MHz | 652.6 MHz |
 | hv_nand3_x4 | 373.5 MHz | 476.9 MHz | 620.1 MHz | 357.7 MHz |
 | hv_nand3_x1 | 111.9 MHz | 147.6 MHz | 192.7 MHz | 107.4 MHz |
-| bc_nand3_conv | none, Y 0.61 to 1.36 V | none, Y 0.58 to 1.86 V | none, Y 0.38 to 2.66 V | none, Y 0.46 to 1.99 V |
-| bc_nand3_qc | none, Y 0.43 to 1.36 V | none, Y 0.24 to 1.86 V | none, Y 0.20 to 2.67 V | none, Y 0.23 to 2.00 V |
+| bc_nand3_conv | none, Y 0.62 to 1.36 V | none, Y 0.51 to 1.86 V | none, Y 0.28 to 2.66 V | none, Y 0.43 to 2.00 V |
+| bc_nand3_qc | none, Y 0.23 to 1.36 V | none, Y 0.01 to 1.86 V | none, Y 0.01 to 2.67 V | none, Y 0.03 to 2.00 V |
 
 - bc_nand3_fcepd toggles fastest rail to rail at every supply and both corners, and the ranking held
-  in the rerun. Conv and QC reach no rail, so they are not ranked there.
-- At own swing conv leads at 2.5 and 3.3 V (846.9 MHz at typ and 2.5 V), but its levels cost the
-  receiver: hv_inv_x1 with its input at conv's 0.58 V low draws 0.715 uA from VDD, and 0.443 uA at
-  its 1.86 V high, against 0.1 pA at the rails (typ, 2.5 V).
-- By mean delay at 2.5 V and 0.2 pF conv leads with 192 ps at typ, because it crosses 50% of VDD
-  inside its reduced swing. FC-EPD takes 382 ps, 99% more than conv, where the paper gives 35% less;
+  in the rerun. Conv and QC stop short of VDD, so they are not ranked there. With Q2 at two emitters
+  instead of four, FC-EPD's rate at 2.5 V rose from 756.6 to 829.9 MHz at typ and from 531.3 to
+  652.6 MHz at slow (the sweep of commit 49f3ff2 before, this one after).
+- At own swing conv leads at typ at 2.5 and 3.3 V (853.8 MHz at 2.5 V), but its levels cost the
+  receiver: hv_inv_x1 with its input at conv's 0.51 V low draws 0.143 uA from VDD, and 0.437 uA at
+  its 1.86 V high, against 0.1 pA at the rails (typ, 2.5 V). QC's low now ends within 10 mV of VSS,
+  and its rate at own swing rose from 229.3 to 443.4 MHz at typ and 2.5 V.
+- By mean delay at 2.5 V and 0.2 pF conv leads with 190 ps at typ, because it crosses 50% of VDD
+  inside its reduced swing. FC-EPD takes 328 ps, 73% more than conv, where the paper gives 35% less;
   `reports/study.md` gives the reasons. The kit's sg13g2_nand3_1 takes 935 ps at its own 1.2 V.
-- FC-EPD pays in area and energy: 332.64 um2 and 2.10 pJ per transition, against 67.74 um2 and
+- FC-EPD pays in area and energy: 332.64 um2 and 2.09 pJ per transition, against 67.74 um2 and
   0.745 pJ for hv_nand3_x4 (typ, 2.5 V, 0.2 pF).
-- The 2 us hold of the locked static rows gives 3.13 nA for conv and 2.96 nA for QC at typ, which is
+- The 2 us hold of the locked static rows gives 3.07 nA for conv and 2.89 nA for QC at typ, which is
   the tail of the load's charge. Their settled currents at an operating point are 0.0096 and
   0.0094 nA.
 
-Q1's Vce passes the card's vce_max and the specification's BVCEO in every run of conv and QC and in
-all but three runs of FC-EPD at slow, as each datasheet's HBT table counts.
+Q1's Vce passes the card's vce_max and the specification's BVCEO in every run of all three BiCMOS
+rivals at both corners, as each datasheet's HBT table counts.
 
 ## Block
 
