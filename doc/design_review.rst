@@ -25,11 +25,12 @@ Findings of the first review
      - gen and LVS read the same netlist, so a fault planted in it changes layout and schematic
        alike and LVS still passes
      - high
-     - gen reads ``layout.sp``, ``layout.py`` and ``hbt.py``; LVS reads the hand-written
-       ``CELL.cdl``
+     - gen reads ``layout.sp``, ``layout.py`` and ``hbt.py`` (and a shared part's ``layout.sp`` and
+       ``part.py``); LVS reads ``CELL.cdl``, written by hand or, for a gate that places the shared
+       driver, flattened from its ``schematic.cdl`` and the driver's ``fcepd_driver.cdl``
      - covered: in ``signoff run signoff/hvlib.toml`` the faults ``fcepd_mn3_removed`` (MN3 out of
-       ``layout.sp``) and ``fcepd_nx_changed`` (Q2 with Nx = 3 in ``hbt.py``) each fail lvs with
-       the schematic unchanged
+       the driver's ``layout.sp``) and ``fcepd_nx_changed`` (Q2 with Nx = 3 in the driver's
+       ``part.py``, one more than the chosen pair) each fail lvs with the schematic unchanged
    * - D2
      - no figure fails when Q2 stays saturated or FBI1's output is cut
      - high
