@@ -125,10 +125,11 @@ def test_held_leakage_of_fcepd_at_slow_matches_the_static_bench(tmp_path):
 
 # QC's state 010 at slow once depended on where the solve started, and sign-off's solve of state 111 at typ
 # ends at Y = 0.14 V, above the stated highest 0, so sign-off leaves that entry out. The supply and the high
-# inputs ramp up from 0 V, and the VDD current 200 us later is the settled one; state 111 at typ still
-# creeps down then (44 pA at 2 us, 8.7 pA at 200 us), so it is held to 10%.
-@pytest.mark.parametrize("corner, state, within", [("slow", "010", 0.05), ("typ", "111", 0.10)])
-def test_leakage_of_qc_matches_a_long_hold(tmp_path, corner, state, within):
+# inputs ramp up from 0 V, and the VDD current at the end is the settled one. State 010 at slow is within 3%
+# of its 200 us figure after 20 us; state 111 at typ still creeps down at 200 us (44 pA at 2 us, 8.7 pA at
+# 200 us), so it is held to 10%.
+@pytest.mark.parametrize("corner, state, hold_us, within", [("slow", "010", 50, 0.05), ("typ", "111", 200, 0.10)])
+def test_leakage_of_qc_matches_a_long_hold(tmp_path, corner, state, hold_us, within):
     netlist = EXTRACTED / "bc_nand3_qc.spice"
     assert netlist.is_file(), "make extract writes build/extracted"
     found = lib.corners(ROOT)[corner]
@@ -136,8 +137,9 @@ def test_leakage_of_qc_matches_a_long_hold(tmp_path, corner, state, within):
                      for pin, bit in zip("abc", state))
     deck = (f"* bc_nand3_qc held in state {state}\n{lib.header(found)}.include {netlist}\n"
             "xdut a b c y vdd vss bc_nand3_qc\nvvdd vdd 0 pwl(0 0 100n {vdd})\nvvss vss 0 0\ncl y 0 10f\n"
-            f"{inputs}.control\ntran 10n 200u uic\n"
-            "meas tran held find i(vvdd) at=199.9u\nmeas tran y find v(y) at=199.9u\n.endc\n.end\n")
+            f"{inputs}.control\ntran 10n {hold_us}u uic\n"
+            f"meas tran held find i(vvdd) at={hold_us - 0.1:g}u\nmeas tran y find v(y) at={hold_us - 0.1:g}u\n"
+            ".endc\n.end\n")
     (tmp_path / "run.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text(lib.spiceinit())
     output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout

@@ -158,6 +158,18 @@ def test_a_driver_without_mn3_differs():
                            "(1040, 450) in fcepd_driver.cdl"]
 
 
+def test_a_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(NabixError, match="not found"):
+        parts.driver_in(tmp_path / "bc_nand3_fcepd.spice", "bc_nand3_fcepd", ["A", "B", "C"], PART)
+
+
+def test_a_netlist_without_the_gate_fails(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other A Y VDD VSS\n.ends\n")
+    with pytest.raises(NabixError, match="no subcircuit bc_nand3_fcepd"):
+        parts.driver_in(netlist, "bc_nand3_fcepd", ["A", "B", "C"], PART)
+
+
 def test_a_garbled_device_line_fails(tmp_path):
     netlist = tmp_path / "bad.spice"
     netlist.write_text(".subckt bc_nand3_fcepd A B C Y VDD VSS\nX1 nb2 x VSS sg13_hv_nmos w=0.52u l=0.45u\n.ends\n")

@@ -79,7 +79,7 @@ written then. `make report` runs it alone, and `doc/report.rst` gives the defini
 
 ## State
 
-`signoff run signoff/hvlib.toml` in CI on commit 8a57234 ends `SIGNOFF OPEN`: drc, abutment, lvs,
+`signoff run signoff/hvlib.toml` in CI on commit 87c6de3 ends `SIGNOFF OPEN`: drc, abutment, lvs,
 pex, lef, original, logic, liberty, arcs, rebuilt and faults (14 planted) pass for the twelve cells at
 both corners, and routed passes for the test block with its three BiCMOS macros and every row cell.
 13 of the 24 spec rows pass at both corners: the static current of the five rivals and of
@@ -88,9 +88,8 @@ and the own levels of conv and QC, which are judged against their stated levels 
 are the next release's rows (the static current of hv_oai21_x2, hv_nor4_x2 and the three FC-EPD
 gates, and V(NB2) of those gates), whose cells are not drawn yet. `signoff run signoff/hvlib.toml
 --only routed -D block=dense` passes for the dense block. What the project still owes stands in
-`signoff/pending` (the shared FC-EPD driver, the next release with its spec rows, and a row where
-sign-off's arcs check leaves a leakage state out, with the test that stands in), and CI prints that
-list.
+`signoff/pending` (the next release with its spec rows, and a row where sign-off's arcs check leaves
+two leakage states out, with the tests that stand in), and CI prints that list.
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
@@ -220,26 +219,28 @@ passes.
 
 CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
 wall time of each stage. Measured in a fresh clone with `CI=true taskset -c 0,1 bash .ci/run` on
-commit 8a57234, with nothing else running:
+commit 87c6de3, with nothing else running on those two cores:
 
 | stage | wall time (s) | budget on 2 cores (s) |
 |---|---|---|
-| setup (venv, pip) | 74 | 180 |
-| gen, 12 cells | 80 | 120 |
-| extract, 12 cells | 28 | 120 |
-| lib, 2 corners, 985 transient runs and 114 operating points in 53 ngspice sessions, 2 at once | 155 | 900 |
-| pytest, 466 tests, with one sweep point per corner | 284 | 300 |
-| block (OpenROAD and stream) | 6 | 300 |
-| signoff run, with routed and 14 faults | 732 | 1200 |
+| setup (venv, pip) | 84 | 180 |
+| gen, 12 cells | 106 | 120 |
+| extract, 12 cells | 26 | 120 |
+| lib, 2 corners, 985 transient runs and 114 operating points in 53 ngspice sessions, 2 at once | 196 | 900 |
+| pytest, 501 tests, with one sweep point per corner | 359 | 300 |
+| block (OpenROAD and stream) | 8 | 300 |
+| signoff run, with routed and 14 faults | 752 | 1200 |
 | dense block (Yosys, OpenROAD twice, stream) | 12 | 120 |
-| signoff run --only routed -D block=dense | 28 | 120 |
-| whole of .ci/run | 1399 | 3600 |
+| signoff run --only routed -D block=dense | 23 | 120 |
+| whole of .ci/run | 1566 | 3600 |
 
-The gen tests read the gen stage's views, which they hold current, and build every cell once more to
-compare the bytes. Before commit 5de2ba8 they built every cell twice in their own folder, and
-pytest took 448 s in the same kind of run on commit d6e09db. The stage times of this machine vary
-from run to run: gen took 120 s and lib 205 s in that run.
+pytest is over its budget. Its slowest test builds every cell once more to compare the bytes (102 s
+of 319 s in a run under `taskset -c 2,3` on commit 87c6de3), and the shared driver added 35 tests,
+among them two long holds of bc_nand3_qc in ngspice (23 s, cut to 15 s since). The stage times of
+this machine vary from run to run by up to a third: pytest took 284 s with 466 tests on commit
+8a57234.
 
-The whole sweep runs in `make study` only. `make study` in a fresh clone of commit 49f3ff2, under
-`taskset -c 4,5,6,7` while a CI run used two other cores, took 1152 s for the sweep (one ngspice
-session per corner, budget 900 s), 15 s for the report and 472 s for sign-off.
+The whole sweep runs in `make study` only. `make sweep` on commit 5a1d608, beside a pytest run and
+sign-off on the other cores, took 1216 s (one ngspice session per corner, budget 900 s), and `make
+report` 17 s. `make study` in a fresh clone of commit 49f3ff2, under `taskset -c 4,5,6,7` while a CI
+run used two other cores, took 1152 s for the sweep, 15 s for the report and 472 s for sign-off.
