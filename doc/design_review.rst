@@ -26,8 +26,8 @@ Findings of the first review
        alike and LVS still passes
      - high
      - gen reads ``layout.sp``, ``layout.py`` and ``hbt.py`` (and a shared part's ``layout.sp`` and
-       ``part.py``); LVS reads ``CELL.cdl``, written by hand or, for a gate that places the shared
-       driver, flattened from its ``schematic.cdl`` and the driver's ``fcepd_driver.cdl``
+       ``part.py``); LVS reads ``CELL.cdl``, a source of its own or, for a gate that places the
+       shared driver, flattened by gen from its ``schematic.cdl`` and the driver's ``fcepd_driver.cdl``
      - covered: in ``signoff run signoff/hvlib.toml`` the faults ``fcepd_mn3_removed`` (MN3 out of
        the driver's ``layout.sp``) and ``fcepd_nx_changed`` (Q2 with Nx = 3 in the driver's
        ``part.py``, one more than the chosen pair) each fail lvs with the schematic unchanged

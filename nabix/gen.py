@@ -1,7 +1,6 @@
 import hashlib
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -93,6 +92,9 @@ def prepare(cell, root):
         job["placements"] = read_placements(folder)
         if hasattr(job["recipe"], "DRIVER"):
             part_folder, driver = load_driver(job["recipe"].DRIVER, root, path)
+            if part_folder.name not in shared_parts(folder):
+                raise NabixError(f"{path}: the gate takes {part_folder.name}, but {folder / SCHEMATIC} does not "
+                                 "place it")
             job["driver"], job["part"] = driver, part_folder
             devices, where = driver.DEVICES, part_folder / "part.py"
             for name in driver.SUBCELLS:
@@ -124,7 +126,8 @@ def prepare(cell, root):
         job["script"] = load_module(folder / "layout.py", f"nabix_cell_{cell}")
         needs(job["script"], folder / "layout.py", "draw")
     else:
-        raise NabixError(f"{folder / 'layout.sp'}: layout netlist not found, and no klayout.db script layout.py beside it")
+        raise NabixError(f"{folder / 'layout.sp'}: layout netlist not found, and no klayout.db script layout.py "
+                         "beside it")
     return job
 
 
@@ -144,18 +147,9 @@ def source_files(cell, root, tech_path):
 
 
 def shared_parts(folder):
-    """The shared parts that a gate takes, by the DRIVER line of its hbt.py and the parts its schematic places."""
-    names = set()
-    for name in ("hbt.py", SCHEMATIC):
-        path = folder / name
-        if path.is_file():
-            text = path.read_text(errors="replace")
-            names.update(re.findall(r'^DRIVER\s*=\s*["\'](\w+)["\']', text, re.M))
-            if name == SCHEMATIC:
-                names.update(w[-1] for w in (line.split() for line in text.splitlines())
-                             if w and w[0][0] in "Xx" and "=" not in w[-1] and len(w) > 2
-                             and (folder.parent.parent / PARTS / w[-1]).is_dir())
-    return sorted(names)
+    """The shared parts that a gate's schematic places; a gate that takes a driver must place it there."""
+    schematic = folder / SCHEMATIC
+    return spice.placed_parts(schematic, folder.parent.parent / PARTS) if schematic.is_file() else []
 
 
 def digest(path):

@@ -1,6 +1,5 @@
 import csv
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -124,57 +123,31 @@ def optional(text):
 
 
 # THE DRIVER IN AN EXTRACTED GATE
-def mos_key(kind, drain, gate, source, bulk):
-    return (kind, gate, tuple(sorted((drain, source))), bulk)
-
-
-def devices_of(lines, path, inputs=None, wiring=False):
-    """Total width and length of MOS devices by kind and nets, and Nx of HBTs by nets, from subcircuit body
-    LINES; with INPUTS, only devices whose gate is not an input, which is the driver of an FC-EPD gate. With
-    WIRING, the capacitors of an extracted netlist are passed over."""
+def grouped(devices, inputs, path):
+    """Total width and the length of MOS devices by kind and nets, the fingers of an extracted netlist added
+    up, and Nx of HBTs by nets; devices gated by INPUTS (the logic unit's) are left out."""
     mos, hbts = {}, {}
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*") or (wiring and words[0][0] in "Cc"):
+    for device in devices:
+        nets = [n.upper() for n in device["nets"]]
+        if "nx" in device:
+            hbts[tuple(nets[:3])] = device["nx"]
             continue
-        bare = [w for w in words[1:] if "=" not in w]
-        params = {k.lower(): v for k, _, v in (w.partition("=") for w in words[1:] if "=" in w)}
-        model = bare[-1].lower() if bare else ""
-        nets = [n.upper() for n in bare[:-1]]
-        try:
-            if model in ("sg13_hv_nmos", "sg13_hv_pmos") and len(nets) == 4:
-                if inputs is not None and nets[1] in inputs:
-                    continue
-                key = mos_key(model, *nets)
-                width = spice.number(params["w"]) * int(params.get("m", "1"))
-                total, length = mos.get(key, (0.0, spice.number(params["l"])))
-                if abs(length - spice.number(params["l"])) > 1e-12:
-                    raise NabixError(f"{path}: {words[0]} has another length than the devices beside it")
-                mos[key] = (total + width, length)
-            elif model.startswith("npn") and len(nets) == 4:
-                hbts[tuple(nets[:3])] = int(params["nx"])
-            else:
-                raise NabixError(f"{path}: cannot read device line '{line.strip()}'")
-        except (KeyError, ValueError) as err:
-            raise NabixError(f"{path}: cannot read device line '{line.strip()}' ({err})") from None
-    return {key: (round(w * 1e9), round(l * 1e9)) for key, (w, l) in mos.items()}, hbts
-
-
-def body(path, name):
-    """Body lines of subcircuit NAME (any case) in PATH, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text_of(Path(path)))
-    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", text, re.I | re.M | re.S)
-    if not found:
-        raise NabixError(f"{path}: no subcircuit {name}")
-    return found.group(1).split(), found.group(2).splitlines()
+        if nets[1] in inputs:
+            continue
+        key = (device["model"].lower(), nets[1], tuple(sorted((nets[0], nets[2]))), nets[3])
+        width = round(device["w_um"] * device["m"] * 1000)
+        length = round(device["l_um"] * 1000)
+        total, known = mos.get(key, (0, length))
+        if known != length:
+            raise NabixError(f"{path}: {device['name']} has another length than the devices beside it")
+        mos[key] = (total + width, length)
+    return mos, hbts
 
 
 def driver_in(netlist, cell, inputs, part):
     """The driver's devices in NETLIST (extracted CELL) against the part's CDL: a list of differences."""
-    _, lines = body(netlist, cell)
-    found = devices_of(lines, netlist, {i.upper() for i in inputs}, wiring=True)
-    ports, own = body(part, Path(part).stem)
-    wanted = devices_of(own, part)
+    found = grouped(spice.read_devices(netlist, cell, extracted=True), {i.upper() for i in inputs}, netlist)
+    wanted = grouped(spice.read_devices(part, Path(part).stem), set(), part)
     if not wanted[0] or not wanted[1]:
         raise NabixError(f"{part}: the part has no MOS devices or no HBTs")
     differences = []

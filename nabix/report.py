@@ -8,8 +8,9 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import NabixError, UsageError, gen, lib, library, ratings, reference, spice, text_of
+from . import NabixError, UsageError, gen, lib, library, ratings, reference, text_of
 from .reference import KIT_CELL, KIT_VDD
+from .spice import read_devices
 from .sweep import HBT_FIGURES, LOAD_SWEEP_VDD, LOADS_PF, STATED_HZ, Toggle, short_of_the_rails, slowest
 from .sweepout import BASE_COLUMNS, RESULT_COLUMNS, compare_corners, compare_rounds, ranking_lines, volts
 
@@ -210,59 +211,6 @@ def refuse_stale(cell, sweep, root):
 
 
 # CDL, LEF AND LIBERTY
-def read_devices(path, cell):
-    """The devices of CELL in a CDL file: MOS with W, L, ng and m, and HBTs with Nx."""
-    path = Path(path)
-    if not path.is_file():
-        raise UsageError(f"{path}: schematic not found")
-    joined, inside, found = [], False, False
-    for number, raw in enumerate(text_of(path).splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
-        elif line and not line.startswith("*"):
-            joined.append((number, line))
-    devices = []
-    for number, line in joined:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found = found or inside
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        params = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, _, text = word.partition("=")
-                params[key.lower()] = text
-        nets = [w for w in words[1:] if "=" not in w]
-        try:
-            if head.startswith("m") and len(nets) == 5:
-                devices.append({"name": words[0], "model": nets[4], "nets": nets[:4],
-                                "w_um": spice_um(params["w"]), "l_um": spice_um(params["l"]),
-                                "ng": int(params.get("ng", "1")), "m": int(params.get("m", "1"))})
-            elif head.startswith("x") and len(nets) == 5 and nets[4].lower().startswith("npn"):
-                devices.append({"name": words[0], "model": nets[4], "nets": nets[:4], "nx": int(params["nx"])})
-            else:
-                raise ValueError("neither a MOS device nor an npn13G2")
-        except (KeyError, ValueError) as err:
-            raise NabixError(f"{path}:{number}: cannot read device {words[0]} ({err})") from None
-    if not found:
-        raise NabixError(f"{path}: no subcircuit {cell}")
-    if not devices:
-        raise NabixError(f"{path}: subcircuit {cell} holds no device")
-    return devices
-
-
-def spice_um(text):
-    return spice.number(text) * 1e6
-
-
 def lef_size(path, cell):
     """Width and height of MACRO CELL in a LEF file, in um."""
     path = Path(path)

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import NabixError, text_of
+from . import NabixError, UsageError, text_of
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -144,6 +144,58 @@ def sized_schematic(cdl, sizes, fingers, path):
     return Path(path)
 
 
+# DEVICES OF A CDL OR AN EXTRACTED NETLIST
+def read_devices(path, cell, extracted=False):
+    """The devices of CELL in a CDL file: MOS with W, L, ng and m, and HBTs with Nx. With EXTRACTED, the
+    netlist is sign-off's extraction, which writes MOS devices as X lines and adds wiring capacitors."""
+    path = Path(path)
+    if not path.is_file():
+        raise UsageError(f"{path}: {'extracted netlist' if extracted else 'schematic'} not found")
+    joined, inside, found = [], False, False
+    for line_number, raw in enumerate(text_of(path).splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        elif line and not line.startswith("*"):
+            joined.append((line_number, line))
+    devices = []
+    for line_number, line in joined:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or (extracted and head.startswith("c")):
+            continue
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, _, text = word.partition("=")
+                params[key.lower()] = text
+        nets = [w for w in words[1:] if "=" not in w]
+        try:
+            mos = head.startswith("m") or (extracted and head.startswith("x") and nets[-1].lower().startswith("sg13_"))
+            if mos and len(nets) == 5:
+                devices.append({"name": words[0], "model": nets[4], "nets": nets[:4],
+                                "w_um": number(params["w"]) * 1e6, "l_um": number(params["l"]) * 1e6,
+                                "ng": int(params.get("ng", "1")), "m": int(params.get("m", "1"))})
+            elif head.startswith("x") and len(nets) == 5 and nets[4].lower().startswith("npn"):
+                devices.append({"name": words[0], "model": nets[4], "nets": nets[:4], "nx": int(params["nx"])})
+            else:
+                raise ValueError("neither a MOS device nor an npn13G2")
+        except (KeyError, ValueError) as err:
+            raise NabixError(f"{path}:{line_number}: cannot read device {words[0]} ({err})") from None
+    if not found:
+        raise NabixError(f"{path}: no subcircuit {cell}")
+    if not devices:
+        raise NabixError(f"{path}: subcircuit {cell} holds no device")
+    return devices
+
+
 # SHARED PARTS IN A GATE'S SCHEMATIC
 def part_body(path, name):
     """Ports and body lines of .SUBCKT NAME in a part's CDL, comments kept."""
@@ -166,6 +218,21 @@ def part_body(path, name):
     raise NabixError(f"{path}: .SUBCKT {name} has no .ENDS")
 
 
+def part_of(words, parts_root):
+    """The shared part's CDL that an instance line (its words) places, or None for any other line."""
+    bare = [w for w in words[1:] if "=" not in w]
+    if not words or words[0][0] not in "Xx" or not bare:
+        return None
+    path = Path(parts_root) / bare[-1] / f"{bare[-1]}.cdl"
+    return path if path.is_file() else None
+
+
+def placed_parts(path, parts_root):
+    """The names of the shared parts that the schematic PATH places."""
+    found = (part_of(line.split(), parts_root) for line in text_of(Path(path)).splitlines())
+    return sorted({part.stem for part in found if part is not None})
+
+
 def flatten(path, parts_root):
     """The CDL of a gate whose schematic places shared parts: each X line whose subcircuit is the part
     PARTS_ROOT/NAME/NAME.cdl is replaced by that part's devices, on the instance's nets. Devices and inner
@@ -175,53 +242,47 @@ def flatten(path, parts_root):
     start = next((k for k, line in enumerate(lines) if line.lower().startswith(".subckt")), len(lines))
     if any(line.strip() and not line.startswith("*") for line in lines[:start]):
         raise NabixError(f"{path}: a line before .SUBCKT that is not a comment")
-    lines, first = lines[start:], start + 1
-    placed = []
-    own_devices, own_nets = set(), set()
-    out = []
-    for number_, raw in enumerate(lines, first):
+    placed, own_devices, own_nets, out = [], set(), set(), []
+    for line_number, raw in enumerate(lines[start:], start + 1):
         words = raw.split()
         if raw.lstrip().startswith("+"):
-            raise NabixError(f"{path}:{number_}: a continued line; write each device on one line")
+            raise NabixError(f"{path}:{line_number}: a continued line; write each device on one line")
         bare = [w for w in words[1:] if "=" not in w]
-        part = parts_root / bare[-1] / f"{bare[-1]}.cdl" if words and words[0][0] in "Xx" and bare else None
-        if part is not None and part.is_file():
-            ports, body = part_body(part, bare[-1])
-            nets = bare[:-1]
-            if len(nets) != len(ports):
-                raise NabixError(f"{path}:{number_}: {words[0]} gives {len(nets)} nets to {bare[-1]}, which has "
-                                 f"{len(ports)} ports ({' '.join(ports)})")
-            mapping = dict(zip(ports, nets))
-            placed.append((number_, words[0], part, mapping))
-            out.append(f"* {words[0]}: {bare[-1]} ({part.parent.name}/{part.name}), flattened")
-            for line in body:
-                items = line.split()
-                if line.lstrip().startswith("*"):
-                    out.append(line)
-                    continue
-                device = [items[0]] + [w if "=" in w else mapping.get(w, w) for w in items[1:]]
-                out.append(" ".join(device))
+        part = part_of(words, parts_root)
+        if part is None:
+            if words and not words[0].startswith(("*", ".")):
+                own_devices.add(words[0].upper())
+                own_nets.update(w.upper() for w in bare[:-1])
+            out.append(raw)
             continue
-        if words and not words[0].startswith("*") and not words[0].startswith("."):
-            own_devices.add(words[0].upper())
-            own_nets.update(w.upper() for w in bare[:-1])
-        out.append(raw)
+        ports, body = part_body(part, part.stem)
+        if len(bare) - 1 != len(ports):
+            raise NabixError(f"{path}:{line_number}: {words[0]} gives {len(bare) - 1} nets to {part.stem}, which has "
+                             f"{len(ports)} ports ({' '.join(ports)})")
+        mapping = dict(zip(ports, bare[:-1]))
+        placed.append((line_number, part, mapping, body))
+        out.append(f"* {words[0]}: {part.stem} ({part.parent.name}/{part.name}), flattened")
+        for line in body:
+            items = line.split()
+            out.append(line if line.lstrip().startswith("*") else
+                       " ".join([items[0]] + [w if "=" in w else mapping.get(w, w) for w in items[1:]]))
     if not placed:
         raise NabixError(f"{path}: places no shared part (an X line whose subcircuit is a folder under {parts_root})")
-    for number_, instance, part, mapping in placed:
-        _, body = part_body(part, part.stem)
-        ports = {p.upper() for p in mapping}
+
+    # NAMES: A PART'S DEVICES AND INNER NETS MUST MEET NOTHING OF THE GATE'S, NOR THE NETS IT IS PLACED ON
+    for line_number, part, mapping, body in placed:
+        outside = own_nets | {net.upper() for net in mapping.values()}
         for line in body:
             items = line.split()
             if line.lstrip().startswith("*"):
                 continue
             if items[0].upper() in own_devices:
-                raise NabixError(f"{path}:{number_}: device {items[0]} of {part.stem} is also the gate's own")
-            inner = {w.upper() for w in items[1:] if "=" not in w} - ports
-            clash = sorted(inner & own_nets)
+                raise NabixError(f"{path}:{line_number}: device {items[0]} of {part.stem} is also the gate's own")
+            nets = [w.upper() for w in items[1:] if "=" not in w][:-1]
+            clash = sorted((set(nets) - {p.upper() for p in mapping}) & outside)
             if clash:
-                raise NabixError(f"{path}:{number_}: inner net {clash[0]} of {part.stem} is also the gate's own")
-    names = ", ".join(sorted({str(part.relative_to(parts_root.parent)) for _, _, part, _ in placed}))
+                raise NabixError(f"{path}:{line_number}: inner net {clash[0]} of {part.stem} is also the gate's own")
+    names = ", ".join(sorted({str(part.relative_to(parts_root.parent)) for _, part, _, _ in placed}))
     source = path.relative_to(parts_root.parent) if path.is_relative_to(parts_root.parent) else path
     head = [f"* Generated by nabix gen from {source} and {names}: edit those and run",
             "* make views, which commits this file; the rebuilt check compares it with gen's."]

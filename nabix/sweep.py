@@ -228,24 +228,18 @@ class Bench:
         the last is an error. Q1 at slow and 3.3 V stalls at some step sizes: near 430 MHz with Q2 at Nx = 4,
         and at 853 MHz with Nx = 2, where the first smaller step stalled too and the second ran."""
         setup = [f"alterparam {key}={value}" for key, value in params.items()]
-        self.runs += 1
-        try:
-            return self.session.transient(setup, stop_ns, step_ns, self.vectors, f"{self.label}: {what}", uic)
-        except NabixError as err:
-            failure = err
-        self.retried.append(what)
-        for index, factor in enumerate(RETRY_STEPS):
-            step = step_ns * factor
-            self.log(f"{failure}; running it again with a largest step of {step:.4g} ns")
+        steps = [step_ns] + [step_ns * factor for factor in RETRY_STEPS]
+        for attempt, step in enumerate(steps):
+            again = f", run again with a largest step of {step:.4g} ns" if attempt else ""
             self.runs += 1
             try:
-                return self.session.transient(setup, stop_ns, step, self.vectors,
-                                              f"{self.label}: {what}, run again with a largest step of {step:.4g} ns",
-                                              uic)
+                return self.session.transient(setup, stop_ns, step, self.vectors, f"{self.label}: {what}{again}", uic)
             except NabixError as err:
-                if index == len(RETRY_STEPS) - 1:
+                if attempt == len(steps) - 1:
                     raise
-                failure = err
+                if not attempt:
+                    self.retried.append(what)
+                self.log(f"{err}; running it again with a largest step of {steps[attempt + 1]:.4g} ns")
 
     def stress(self, waves):
         """Peak figures of every HBT over a run, and the ratings they pass."""

@@ -1,4 +1,5 @@
 import re
+import shutil
 
 import pytest
 
@@ -173,7 +174,7 @@ def test_a_netlist_without_the_gate_fails(tmp_path):
 def test_a_garbled_device_line_fails(tmp_path):
     netlist = tmp_path / "bad.spice"
     netlist.write_text(".subckt bc_nand3_fcepd A B C Y VDD VSS\nX1 nb2 x VSS sg13_hv_nmos w=0.52u l=0.45u\n.ends\n")
-    with pytest.raises(NabixError, match="cannot read device line"):
+    with pytest.raises(NabixError, match="bad.spice:2: cannot read device X1"):
         parts.driver_in(netlist, "bc_nand3_fcepd", ["A", "B", "C"], PART)
 
 
@@ -201,6 +202,7 @@ def test_a_part_is_flattened_on_the_instance_nets(tmp_path):
     ("XD N Y VDD drv", None, "XD gives 3 nets to drv, which has 4 ports"),
     ("XD N Y VDD VSS drv\nMA N A VSS VSS sg13_hv_nmos w=1u l=0.45u", None, "device MA of drv is also the gate's own"),
     ("XD N Y VDD VSS drv\nMQ Q A VSS VSS sg13_hv_nmos w=1u l=0.45u", None, "inner net Q of drv is also the gate's own"),
+    ("XD Q Y VDD VSS drv", None, "inner net Q of drv is also the gate's own"),
     ("MQ Y A VSS VSS sg13_hv_nmos w=1u l=0.45u", None, "places no shared part"),
     ("XD N Y VDD VSS drv", ".SUBCKT drv X Y VDD VSS\nMA Y X VDD VDD sg13_hv_pmos w=1u l=0.45u\n", "has no .ENDS"),
     ("XD N Y VDD VSS drv", ".SUBCKT other X Y VDD VSS\n.ENDS\n", "no .SUBCKT drv"),
@@ -215,6 +217,15 @@ def test_gen_refuses_a_driver_that_is_not_there(project):
     hbt = project / "cells" / "bc_nand3_fcepd" / "hbt.py"
     hbt.write_text(hbt.read_text().replace('DRIVER = "fcepd_driver"', 'DRIVER = "nodriver"'))
     with pytest.raises(NabixError, match="DRIVER names nodriver, but .*parts/nodriver/part.py is not found"):
+        gen.prepare("bc_nand3_fcepd", project)
+
+
+def test_gen_refuses_a_driver_that_the_schematic_does_not_place(project):
+    # the layout takes a second part while the schematic keeps the first
+    shutil.copytree(project / "parts" / "fcepd_driver", project / "parts" / "other_driver")
+    hbt = project / "cells" / "bc_nand3_fcepd" / "hbt.py"
+    hbt.write_text(hbt.read_text().replace('DRIVER = "fcepd_driver"', 'DRIVER = "other_driver"'))
+    with pytest.raises(NabixError, match="takes other_driver, but .*schematic.cdl does not place it"):
         gen.prepare("bc_nand3_fcepd", project)
 
 

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from nabix import NabixError, UsageError, gen, ratings, report, sweep, sweepout
+from nabix import NabixError, UsageError, gen, ratings, report, spice, sweep, sweepout
 from nabix.library import FAMILIES
 from conftest import CASES, ROOT, nabix
 
@@ -212,7 +212,7 @@ def test_unknown_family_is_refused(study_root):
 
 # CDL AND LEF
 def test_devices_are_read_from_the_cdl():
-    devices = {d["name"]: d for d in report.read_devices(ROOT / "cells" / "bc_nand3_fcepd" / "bc_nand3_fcepd.cdl",
+    devices = {d["name"]: d for d in spice.read_devices(ROOT / "cells" / "bc_nand3_fcepd" / "bc_nand3_fcepd.cdl",
                                                             "bc_nand3_fcepd")}
     assert devices["XQ2"]["nx"] == 2 and devices["XQ1"]["nx"] == 2
     assert devices["MF2P"]["w_um"] == pytest.approx(12.0) and devices["MF2P"]["ng"] == 8
@@ -222,11 +222,11 @@ def test_devices_are_read_from_the_cdl():
 
 def test_garbled_cdl_names_its_line():
     with pytest.raises(NabixError, match=r"garbled\.cdl:4: cannot read device MN0"):
-        report.read_devices(CASES / "report" / "garbled.cdl", "hv_nand3_x1")
+        spice.read_devices(CASES / "report" / "garbled.cdl", "hv_nand3_x1")
     with pytest.raises(UsageError, match="schematic not found"):
-        report.read_devices(CASES / "report" / "absent.cdl", "hv_nand3_x1")
+        spice.read_devices(CASES / "report" / "absent.cdl", "hv_nand3_x1")
     with pytest.raises(NabixError, match="no subcircuit hv_inv_x1"):
-        report.read_devices(CASES / "report" / "garbled.cdl", "hv_inv_x1")
+        spice.read_devices(CASES / "report" / "garbled.cdl", "hv_inv_x1")
 
 
 def test_area_is_the_lef_size():
