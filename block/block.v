@@ -1,18 +1,19 @@
-// Test block: row cells feed the three BiCMOS NAND3 blocks, and each drives its own long net to an inverter at the far end.
-module nabix_block (in_a, in_b, in_c, out_conv, out_qc, out_fcepd, out_n, out_x1, out_ab, out_aoi);
+// Test block: row cells feed the BiCMOS blocks, and each drives its own long net to an inverter at the far end.
+module nabix_block (in_a, in_b, in_c, out_conv, out_qc, out_fcepd, out_aoi_fcepd, out_n, out_x1, out_ab, out_aoi);
   input in_a;
   input in_b;
   input in_c;
   output out_conv;
   output out_qc;
   output out_fcepd;
+  output out_aoi_fcepd;
   output out_n;
   output out_x1;
   output out_ab;
   output out_aoi;
 
   wire a_n, b_n, c_n, nand_y, nand_buf, tie_hi, tie_lo;
-  wire conv_y, qc_y, fcepd_y;
+  wire conv_y, qc_y, fcepd_y, aoi_fcepd_y;
 
   hv_inv_x1 u_inv_a (.A(in_a), .Y(a_n));
   hv_inv_x1 u_inv_b (.A(in_b), .Y(b_n));
@@ -29,9 +30,11 @@ module nabix_block (in_a, in_b, in_c, out_conv, out_qc, out_fcepd, out_n, out_x1
   bc_nand3_conv u_conv (.A(a_n), .B(b_n), .C(nand_buf), .Y(conv_y));
   bc_nand3_qc u_qc (.A(a_n), .B(b_n), .C(nand_buf), .Y(qc_y));
   bc_nand3_fcepd u_fcepd (.A(a_n), .B(b_n), .C(nand_buf), .Y(fcepd_y));
+  bc_aoi21_fcepd u_aoi_fcepd (.A1(a_n), .A2(c_n), .B(nand_buf), .Y(aoi_fcepd_y));
 
   // RECEIVERS AT THE FAR END
   hv_inv_x1 u_recv_conv (.A(conv_y), .Y(out_conv));
   hv_inv_x1 u_recv_qc (.A(qc_y), .Y(out_qc));
   hv_inv_x1 u_recv_fcepd (.A(fcepd_y), .Y(out_fcepd));
+  hv_inv_x1 u_recv_aoi_fcepd (.A(aoi_fcepd_y), .Y(out_aoi_fcepd));
 endmodule

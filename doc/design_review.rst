@@ -240,8 +240,12 @@ Findings on the report, the next release's gates and the full corner set
      - the single-device side is sized for the opposite stack's inner nodes (about 3 um of nMOS in
        NOR4), the device that switches alone sits next to X, and each gate's note keeps a measured
        table of X edges; NOR4's slower rise is stated as the cost of its logic unit
-     - not built: the logic-unit tables come with bc_aoi21_fcepd, bc_oai21_fcepd and bc_nor4_fcepd
-       (``plan:release:fcepd_aoi21``, ``plan:release:fcepd_oai21``, ``plan:release:fcepd_nor4``)
+     - in part: the logic-unit table (``benches/logic_units.py``, written to ``doc/logic_units.rst``
+       and kept in bc_aoi21_fcepd's note) sets AOI21's worst X edges beside the NAND3's and beside
+       AOI21 with B's pMOS at the VDD end, and ``tests/test_logic_units.py`` holds AOI21 within 15%
+       of the NAND3 and B next to X at least 1.3 times faster than at the supply end; OAI21's and
+       NOR4's rows come with bc_oai21_fcepd and bc_nor4_fcepd (``plan:release:fcepd_oai21``,
+       ``plan:release:fcepd_nor4``)
    * - F2
      - the Liberty of the four extra corners would be committed but neither rebuilt nor compared
        in CI, so a change in the shared driver or a new cell leaves it stale

@@ -42,12 +42,6 @@ Delays are taken from 50% of VDD at the input to 50% at the output, and transiti
 10-90% time. Each table is 5 x 5 over input transition and output load, with loads scaled to the
 drive.
 
-cells                                     load index (pF)                            typical
-========================================  =========================================  ==========
-hv_inv_x1                                 0.005, 0.01, 0.02, 0.05, 0.1               0.02
-hv_buf_x4, hv_nand3_x4, bc_nand3_fcepd    0.01, 0.05, 0.2, 0.5, 1.0                  0.2
-========================================  =========================================  ==========
-=======
 ===============================  =====  =========================================  ==========
 cells                            drive  load index (pF)                            typical
 ===============================  =====  =========================================  ==========
@@ -55,7 +49,7 @@ hv_inv_x1, hv_nand2_x1,          x1     0.005, 0.01, 0.02, 0.05, 0.1            
 hv_nand3_x1
 hv_aoi21_x2                      x2     0.01, 0.02, 0.04, 0.1, 0.2                 0.04
 hv_buf_x4, hv_nand3_x4,          x4     0.01, 0.05, 0.2, 0.5, 1.0                  0.2
-bc_nand3_fcepd
+bc_nand3_fcepd, bc_aoi21_fcepd
 ===============================  =====  =========================================  ==========
 
 The drive is the suffix of the cell's name (``_x1``, ``_x2``, ``_x4``). A cell without one, which is an
@@ -68,7 +62,7 @@ Input transitions are 0.02, 0.05, 0.1, 0.2 and 0.5 ns for every cell. Each point
 which the switching input rises and then falls, so both output edges come from one run. The other
 inputs sit at the state that lets the pin switch the output. Where more than one such state exists,
 each table entry is that of the slowest state. A NAND, a buffer and an inverter have one state per pin, and B
-of hv_aoi21_x2 has three (A1 A2 at 00, 01 and 10). A pin that switches the output one way in some
+of hv_aoi21_x2 and bc_aoi21_fcepd has three (A1 A2 at 00, 01 and 10). A pin that switches the output one way in some
 states and the other way in others gets ``timing_sense : non_unate``.
 
 Each edge has a window of its own, taken from a first estimate at the largest transition and load:

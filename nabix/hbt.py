@@ -265,10 +265,17 @@ class Block:
         self.span(net, track, xs, named)
 
     def span(self, net, track, xs, named=True):
+        # a column right over its pin leaves a lone via pad on the track, below M3.d, so it is stretched
+        left, right = min(xs), max(xs)
+        short = -(-self.tech.Mn_d // self.w.width) - 2 * self.w.reach - (right - left)
+        if short > 0:
+            grow = -(-short // (2 * self.w.grid)) * self.w.grid
+            left, right = left - grow, right + grow
+        self.w.wire(3, (left, track), (right, track))
+
         # an inner net is named in the top cell, because sign-off probes only named nets under a layout fault
-        self.w.wire(3, (min(xs), track), (max(xs), track))
         if named:
-            self.w.name(3, net, ((min(xs) + max(xs)) // 2, track))
+            self.w.name(3, net, ((left + right) // 2, track))
 
     def base(self, device, net, track, ends):
         """NET from subcell pins ENDS to the base of DEVICE, on Metal3 at TRACK."""

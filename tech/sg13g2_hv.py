@@ -79,6 +79,7 @@ V1_a = 190 * nm                  # Via1 size
 V1_c = 10 * nm                   # Metal1 enclosure of Via1
 V1_c1 = 50 * nm                  # Metal1 endcap over Via1
 Mn_a = 200 * nm                  # Metal2 to Metal5 width
+Mn_d = 144000 * nm * nm          # Metal2 to Metal5 area
 Mn_c = 5 * nm                    # Metal(n) enclosure of Via(n-1)
 Mn_c1 = 50 * nm                  # Metal(n) endcap over Via(n-1)
 Vn_a = 190 * nm                  # Via2 to Via4 size

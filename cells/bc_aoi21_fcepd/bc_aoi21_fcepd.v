@@ -1,0 +1,27 @@
+// AND-OR-invert, FC-EPD-BiCMOS: a CMOS logic unit and the shared npn13G2 driver.
+`timescale 1ns/1ps
+`celldefine
+module bc_aoi21_fcepd (A1, A2, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+  );
+  input A1;
+  input A2;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+
+  assign Y = !((A1 & A2) | B);
+
+  // specify delays written by nabix lib from lib/nabix_hv_typ.lib
+  specify
+    (A1 => Y) = (0.2103, 0.3755);
+    (A2 => Y) = (0.2461, 0.3817);
+    (B => Y) = (0.2178, 0.3768);
+  endspecify
+endmodule
+`endcelldefine
