@@ -106,21 +106,24 @@ def test_leakage_of_nand3_x4_matches_a_dc_run(typ, tmp_path):
     assert table["A&B&C"] == pytest.approx(-values["i"] * 2.5 * 1e12, rel=0.01)
 
 
-def test_held_leakage_of_fcepd_at_slow_matches_the_static_bench(tmp_path):
-    # sign-off leaves this entry out, because its operating point lands on the latch's balance point; the
-    # static bench holds the same state in a deck of its own, with 0.2 pF on Y
-    netlist = EXTRACTED / "bc_nand3_fcepd.spice"
+# Sign-off leaves these entries out, because its operating point lands on the latch's balance point (Y
+# near 0.85 V in the AOI21 at slow); the static bench holds the same state in a deck of its own, with
+# 0.2 pF on Y.
+@pytest.mark.parametrize("cell, bench, state, when", [("bc_nand3_fcepd", "nand3_fcepd_static", "111", "A&B&C"),
+                                                      ("bc_aoi21_fcepd", "aoi21_fcepd_static", "110", "A1&A2&!B")])
+def test_held_leakage_of_fcepd_at_slow_matches_the_static_bench(tmp_path, cell, bench, state, when):
+    netlist = EXTRACTED / f"{cell}.spice"
     assert netlist.is_file(), "make extract writes build/extracted"
     corner = lib.corners(ROOT)["slow"]
-    title, body = (ROOT / "benches" / "nand3_fcepd_static.sp").read_text().split("\n", 1)
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     (tmp_path / "run.sp").write_text(f"{title}\n{lib.header(corner)}.include {netlist}\n{body}")
     (tmp_path / ".spiceinit").write_text(lib.spiceinit())
     output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
-    found = re.search(r"^i111\s+=\s+(\S+)", output, re.M)
+    found = re.search(rf"^i{state}\s+=\s+(\S+)", output, re.M)
     assert found, output[-2000:]
     slow = parse_liberty((ROOT / "lib" / "nabix_hv_slow.lib").read_text())
-    table = {g["when"].value: g["value"] for g in slow.get_group("cell", "bc_nand3_fcepd").get_groups("leakage_power")}
-    assert table["A&B&C"] == pytest.approx(-float(found.group(1)) * corner.vdd * 1e12, rel=0.05)
+    table = {g["when"].value: g["value"] for g in slow.get_group("cell", cell).get_groups("leakage_power")}
+    assert table[when] == pytest.approx(-float(found.group(1)) * corner.vdd * 1e12, rel=0.05)
 
 
 # QC's state 010 at slow once depended on where the solve started, and sign-off's solve of state 111 at typ
