@@ -96,14 +96,19 @@ test: pytest
 	@$(MAKE) --no-print-directory signoff-dense
 	@$(MAKE) --no-print-directory pending
 
-# the whole sweep of the study, both corners twice; progress lines go to build/sweep.log
+# the whole sweep of each family, both corners twice; progress lines go to build/sweep.log for nand3 and
+# build/sweep_FAMILY.log for the others
 sweep: build/extract.done
-	@$(call timed,sweep,$(NABIX) sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ$(comma)slow --repeat 2> build/sweep.log || { tail -20 build/sweep.log; false; })
+	@$(call timed,sweep nand3,$(NABIX) sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ$(comma)slow --repeat 2> build/sweep.log || { tail -20 build/sweep.log; false; })
+	@$(call timed,sweep aoi21,$(NABIX) sweep aoi21 --load 0.2p --vdd 2.0:3.3 --corners typ$(comma)slow --repeat 2> build/sweep_aoi21.log || { tail -20 build/sweep_aoi21.log; false; })
 
-# the datasheets and the study, from the sweep and the committed Liberty, LEF and CDL; it refuses a sweep of other views
+# the datasheets and the study of each family, from its sweep and the committed Liberty, LEF and CDL; it refuses a
+# sweep of other views
 report: venv
-	@$(call timed,report,$(NABIX) report nand3 2> build/report.log || { tail -20 build/report.log; false; })
+	@$(call timed,report nand3,$(NABIX) report nand3 2> build/report.log || { tail -20 build/report.log; false; })
 	@grep -E 'ngspice analyses' build/report.log | sed 's/^/  /'
+	@$(call timed,report aoi21,$(NABIX) report aoi21 2> build/report_aoi21.log || { tail -20 build/report_aoi21.log; false; })
+	@grep -E 'ngspice analyses' build/report_aoi21.log | sed 's/^/  /'
 
 study: sweep
 	@$(MAKE) --no-print-directory report

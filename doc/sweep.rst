@@ -1,8 +1,10 @@
 Sweep
 =====
 
-``nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow`` measures every drawn rival of the
-NAND3 family on the netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``). Each
+``nabix sweep FAMILY --load 0.2p --vdd 2.0:3.3 --corners typ,slow`` measures every drawn rival of a
+family on the netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``). The families
+are nand3 (hv_nand3_x1, hv_nand3_x4, bc_nand3_conv, bc_nand3_qc and bc_nand3_fcepd) and aoi21
+(hv_aoi21_x2 and bc_aoi21_fcepd), and a rival that has no cell folder yet is named as not drawn. Each
 corner has one ngspice session, single-threaded in its own run folder, which runs every rival in
 turn, and the corners run in parallel. nabix drives the session through a pipe, so that the toggle
 search can choose each frequency from the last result. Each run saves only the nodes it needs,
@@ -27,23 +29,57 @@ Delay
 -----
 
 One input switches through a straight ramp of 100 ps from 10% to 90% (125 ps rail to rail) while the
-other two stay at VDD. It falls, rises and falls again, and each edge has a window of 15 ns, or
-60 ns per pF of load where that is longer. tpHL is taken on the rising input and tpLH on the second
-falling input, so that neither edge starts from the operating point. Delays run from 50% of VDD at
-the input to 50% at the output. An output that never crosses 50% is reported as no transition.
+other inputs are held at 0 V or VDD (see Held inputs). It falls, rises and falls again, and each edge
+has a window of 15 ns, or 60 ns per pF of load where that is longer. tpHL is taken on the rising input
+and tpLH on the second falling input, so that neither edge starts from the operating point. Delays run
+from 50% of VDD at the input to 50% at the output. An output that never crosses 50% is reported as no
+transition.
 
 Delay is swept against load (0.05, 0.1, 0.2, 0.5 and 1.0 pF at 2.5 V) and against supply (2.0 to
-3.3 V by 0.1 V at the given load), for each of A, B and C. The slowest input by mean delay is the
-rival's figure, and all three stand in the CSV.
+3.3 V by 0.1 V at the given load), for every input. The slowest input by mean delay is the rival's
+figure, and every input stands in the CSV.
+
+Held inputs
+-----------
+
+The levels of the other inputs come from the cell's Verilog model. For each input, nabix evaluates
+the function under every assignment of the other inputs and keeps those under which that input alone
+moves Y. At 2.5 V and 0.2 pF every such assignment of every input runs. The slowest of each input
+(no transition first, then the largest mean delay) is then used at every other load and supply, and
+the toggle search and the supply current run the slowest input under its own slowest assignment.
+Extra assignments therefore cost runs at that one point only.
+
+=======  ====================  =====================================
+family   input                 held levels
+=======  ====================  =====================================
+nand3    A, B, C               the other two at VDD, one assignment
+aoi21    A1                    A2 at VDD, B at 0 V
+aoi21    A2                    A1 at VDD, B at 0 V
+aoi21    B                     A1 A2 at 00, 01 and 10
+=======  ====================  =====================================
+
+Every input of these functions is negative unate, so tpHL is always taken on the rising input. A
+model with an input that never moves Y, an expression that cannot be parsed, or an assignment under
+which an input moves Y the same way as itself stops the sweep with an error that names the model,
+because such an arc would be measured with its edges swapped. Each delay, toggle and supply current
+row of the CSV gives its assignment in the column ``side`` (as ``A1=1 A2=0``), and the summary gives,
+for each input, the mean delay under every assignment, slowest first.
+
+On the extracted hv_aoi21_x2 the slowest assignment of B is A1=1 A2=0. MN0 then joins the node
+between the nMOS pair to Y, so Y carries its charge on both edges, and only one pMOS of the parallel
+pair feeds the B pMOS. With A1=A2=0 both pMOS feed it, so Y rises fastest there. The test of this
+(``tests/test_sweep_point.py``) checks each delay of B against a second ngspice deck with its own
+measure statements.
 
 Toggle rate
 -----------
 
 The toggle rate is the highest input frequency at which Y settles within 10% of VDD of each rail in
 every judged cycle. Y is read at the end of each half period, where the next input edge starts.
-It is found on the slowest input at 0.2 pF and at 2.0, 2.5 and 3.3 V. A run has 2 unjudged and 4
-judged cycles with a 50% duty input, and its largest time step is 0.0237 of the period, a step that
-never divides the period, because a step that lands on a PULSE corner stopped ngspice at an edge.
+It is found on the slowest input under its slowest assignment at 0.2 pF and at 2.0, 2.5 and 3.3 V.
+A run has 2 unjudged and 4 judged cycles with a 50% duty input, and its largest time step is 0.0237
+of the period, a step that never divides the period, because a step that lands on a PULSE corner
+stopped ngspice at an edge.
 
 Both bounds run first: 10 MHz and 3 GHz, which is below 1 / (2.5 x 125 ps). A rival that misses at
 10 MHz has no toggle rate, and the reason is printed. One that settles at 3 GHz is reported as
@@ -75,13 +111,14 @@ figure held, and where the corners rank the rivals differently.
 Supply current
 --------------
 
-The mean VDD current is taken over the 4 judged cycles of the slowest input toggling at 50 MHz,
-2.5 V and the given load. The static current of each of the 8 input states comes from a transient
-that starts from 0 V with the supply and inputs ramping up in 100 ns, stays in state 111 until
-1 us, then steps through the states, holding each for 2 us, and averages the current over the last
-100 ns of each hold. An operating point is not used, because Y and F of FC-EPD form a latch (FBI1
-and FBI2), and with the sized FBI2 a DC solve lands on its unstable balance point (Y at 0.89 V in
-state 111 at typ) while the cell holds Y at 0 V. The static current is found at each toggle supply.
+The mean VDD current is taken over the 4 judged cycles of the slowest input toggling at 50 MHz, 2.5 V
+and the given load, with the other inputs under that input's slowest assignment. The static current of
+each of the 8 input states comes from a transient that starts from 0 V with the supply and inputs
+ramping up in 100 ns, stays in state 111 until 1 us, then steps through the states, holding each for
+2 us, and averages the current over the last 100 ns of each hold. An operating point is not used,
+because Y and F of FC-EPD form a latch (FBI1 and FBI2), and with the sized FBI2 a DC solve lands on
+its unstable balance point (Y at 0.89 V in state 111 at typ) while the cell holds Y at 0 V. The static
+current is found at each toggle supply.
 
 HBT stress
 ----------
@@ -117,7 +154,8 @@ a crossing that every rival makes, and calls Q2 saturated when its base is above
 above 0.5 V. A fall that never crosses 50% is reported as such.
 
 The one-point mode, ``nabix sweep bc_nand3_fcepd --point --load 0.2p --vdd 2.5``, runs the delay
-point of each input and prints the figures as ``name = value``: the slowest input's delays, Q2's
+point of each input under each of its assignments and prints the worst figures over all of these runs
+as ``name = value``: the slowest run's delays, Q2's
 state (``q2_saturated``, ``q2_nb2_mv``, ``q2_y_mv``, ``q2_no_fall``), each HBT's peaks and the count
 of ratings passed. Sign-off runs it as bench ``nand3_fcepd_point`` on ``$SIGNOFF_NETLIST`` with
 ``$SIGNOFF_HEADER``, so that a fault can run it on a faulted layout, and the row
@@ -126,18 +164,21 @@ of ratings passed. Sign-off runs it as bench ``nand3_fcepd_point`` on ``$SIGNOFF
 Outputs
 -------
 
-===================================  ========================================================
-file                                 holds
-===================================  ========================================================
-build/sweep/CELL/CORNER.csv          every run of the first round, with each HBT figure beside its ratings,
-                                     then each toggle rate; a first row records the digests of the
-                                     build record and the netlist that the sweep ran on, and the commit
-build/sweep/CELL/CORNER.rerun.csv    the same for the rerun (``--repeat``); a sweep without it removes it
-build/sweep/plots/CORNER.png         delay against load and supply, toggle rate, static current
-reports/sweep.md                     the summary, with the command and the commit that made it
-build/sweep/run/roundN/CORNER/       each session's circuits and log
-===================================  ========================================================
+=====================================  ======================================================================
+file                                   holds
+=====================================  ======================================================================
+build/sweep/CELL/CORNER.csv            every run of the first round, with each HBT figure beside its ratings,
+                                       then each toggle rate; a first row records the digests of the
+                                       build record and the netlist that the sweep ran on, and the commit
+build/sweep/CELL/CORNER.rerun.csv      the same for the rerun (``--repeat``); a sweep without it removes it
+build/sweep/plots/FAMILY/CORNER.png    delay against load and supply, toggle rate, static current
+reports/sweep.md                       the summary of nand3, with the command and the commit that made it
+reports/sweep_FAMILY.md                the same for another family (``reports/sweep_aoi21.md``)
+build/sweep/run/FAMILY/roundN/CORNER/  each session's circuits and log
+=====================================  ======================================================================
 
 A sweep of fewer rivals, corners or supplies writes its summary to ``build/sweep/summary.md``
-instead, so that it never replaces the committed one. ``make study`` runs the whole sweep with
-``--repeat`` and prints its wall time, the ngspice runs and each session's peak memory.
+(``build/sweep/summary_FAMILY.md`` for a family other than nand3) instead, so that it never replaces
+the committed one. Rankings, the rerun comparison and the out-of-rating list are made per family.
+``make sweep`` runs the whole sweep of nand3 and then of aoi21, each with ``--repeat``, and prints
+the wall time of each, and the summaries give the ngspice runs and each session's peak memory.

@@ -25,14 +25,15 @@ def build_parser():
     lib.add_argument("--corners", default="typ,slow", help="locked corners, with commas between them")
     lib.add_argument("--jobs", type=int, default=1, help="ngspice sessions at once")
 
-    sweep = commands.add_parser("sweep", help="delay, toggle rate, supply current and HBT stress of the rivals")
-    sweep.add_argument("name", help="the family (nand3) or one of its variants")
+    sweep = commands.add_parser("sweep", help="delay, toggle rate, supply current and HBT stress of a family's rivals")
+    sweep.add_argument("name", help=f"a family ({', '.join(library.FAMILIES)}) or one of its variants")
     sweep.add_argument("--load", default="0.2p", help="load of the supply sweep and the toggle rate (SPICE suffix)")
     sweep.add_argument("--vdd", help="supply range LOW:HIGH by 0.1 V (default 2.0:3.3), or one supply with --point")
     sweep.add_argument("--corners", default="typ,slow", help="locked corners, with commas between them")
     sweep.add_argument("--repeat", action="store_true", help="rerun every corner in fresh sessions and compare")
     sweep.add_argument("--point", action="store_true",
-                       help="one delay point per input, printed as figures (the sign-off bench)")
+                       help="one delay point per input and assignment of the other inputs, printed as the worst "
+                            "figures (the sign-off bench)")
 
     report = commands.add_parser("report", help="a datasheet per rival beside the kit's cell, and the study")
     report.add_argument("name", nargs="?", default="nand3", help="the family (nand3)")
@@ -115,9 +116,10 @@ def run_sweep(args, log):
     duts, chosen, missing, rounds = sweep.sweep(args.name, names, supplies, load_pf, args.repeat, log=log)
     command = " ".join(["nabix sweep", args.name, "--load", args.load, "--vdd", args.vdd or "2.0:3.3", "--corners",
                         args.corners] + (["--repeat"] if args.repeat else []))
-    whole = args.name == "nand3" and sorted(names) == sorted(sweep.corners()) and len(supplies) > 1
-    target = Path("reports") / "sweep.md" if whole else Path("build") / "sweep" / "summary.md"
-    for path in sweepout.write(command, ".", duts, missing, chosen, rounds, supplies, load_pf, target):
+    family = library.family_of(args.name)
+    whole = args.name == family and sorted(names) == sorted(sweep.corners()) and len(supplies) > 1
+    target = sweepout.summary_path(family, whole)
+    for path in sweepout.write(command, ".", duts, missing, chosen, rounds, supplies, load_pf, target, family):
         log(f"nabix sweep: {path}")
     for per_round in rounds:
         for session in per_round["_sessions"]:

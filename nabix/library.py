@@ -7,6 +7,7 @@ CELLS_DIR = Path("cells")
 # RIVALS OF THE STUDY
 FAMILIES = {
     "nand3": ["hv_nand3_x1", "hv_nand3_x4", "bc_nand3_conv", "bc_nand3_qc", "bc_nand3_fcepd"],
+    "aoi21": ["hv_aoi21_x2", "bc_aoi21_fcepd"],
 }
 
 
@@ -34,3 +35,13 @@ def resolve(name, root="."):
         if prefix + name in present:
             return [prefix + name]
     raise UsageError(f"unknown cell or variant: {name} (known: all, {', '.join(sorted(FAMILIES))}, {', '.join(present)})")
+
+
+def family_of(name, root="."):
+    """The family that NAME is or belongs to, or None for a cell of no family and for all."""
+    if name in FAMILIES:
+        return name
+    found = resolve(name, root)
+    if name == "all" or len(found) != 1:
+        return None
+    return next((family for family, members in FAMILIES.items() if found[0] in members), None)

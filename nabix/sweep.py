@@ -19,6 +19,7 @@ BUILD = Path("build")
 RAMP_NS = ramp_ns(TYPICAL_SLEW)  # straight input ramp, 100 ps from 10% to 90%, as the Liberty's typical slew
 LOADS_PF = [0.05, 0.1, 0.2, 0.5, 1.0]
 LOAD_SWEEP_VDD = 2.5
+SIDE_VDD, SIDE_LOAD_PF = 2.5, 0.2   # every held-input assignment runs here; the other points take each input's slowest
 VDD_STEP = 0.1
 OWN_LEVEL_LOAD_PF = 0.2         # own levels are read at this load, for every rival alike
 OWN_LEVEL_AFTER_NS = 10.0
@@ -64,6 +65,8 @@ class Dut:
     hbts: list = field(default_factory=list)
     card: ratings.Card = None
     sources: dict = field(default_factory=dict)   # digests of the build record and the netlist, as swept
+    sides: dict = None          # input: [(levels of the other inputs, sense)], from the Verilog model
+    model: Path = None          # the Verilog model that the sides come from
 
 
 # INPUT CHECKS
@@ -111,7 +114,10 @@ def read_dut(cell_name, netlist, root="."):
     ports = subckt.group(1).split()
     if [p.lower() for p in ports] != [p.lower() for p, _ in cell.ports]:
         raise NabixError(f"{netlist}: ports of {cell_name} are {' '.join(ports)}, not those of its Verilog model")
-    dut = Dut(cell_name, ports, cell.inputs, cell.output, netlist.absolute())
+    dut = Dut(cell_name, ports, cell.inputs, cell.output, netlist.absolute(),
+              sides={pin: cell.sides(pin) for pin in cell.inputs}, model=Path(root) / "cells" / cell_name / f"{cell_name}.v")
+    for pin in dut.inputs:
+        sides(dut, pin)
     names = {p.lower() for p in ports}
     for line in subckt.group(2).splitlines():
         words = line.split()
@@ -138,6 +144,59 @@ def read_dut(cell_name, netlist, root="."):
     if len({h.name for h in dut.hbts}) != len(dut.hbts):
         raise NabixError(f"{netlist}: two HBTs of {cell_name} hold the same place")
     return dut
+
+
+# HELD INPUTS
+def sides(dut, pin):
+    """The levels of the other inputs under which PIN alone moves the output, as read from the Verilog model,
+    in the order of counting up with the first other input as the highest bit."""
+    if dut.sides is None:
+        raise NabixError(f"{dut.cell}: no Verilog model read, so the held levels of {pin} are unknown")
+    found = dut.sides.get(pin)
+    if not found:
+        raise NabixError(f"{dut.model}: input {pin} never moves {dut.output}")
+    for levels, sense in found:
+        # the delay edges are named for an inverting arc; a positive unate arc would swap tpLH and tpHL
+        if sense != "negative_unate":
+            raise NabixError(f"{dut.model}: {pin} moves {dut.output} the same way as itself with "
+                             f"{side_text(dut, levels)}; the sweep measures inverting arcs only")
+    return [dict(levels) for levels, _ in found]
+
+
+def side_text(dut, side):
+    """The held levels in port order, as 'A2=1 B=0'."""
+    return " ".join(f"{pin}={side[pin]}" for pin in dut.inputs if pin in side)
+
+
+def held(dut, pin, side=None):
+    """The levels of the other inputs while PIN moves. Without SIDE, the one assignment of PIN; a bare Dut with
+    no model read holds them all high, as the NAND3 benches always did."""
+    others = [p for p in dut.inputs if p != pin]
+    if pin not in dut.inputs:
+        raise NabixError(f"{dut.cell}: {pin} is not an input")
+    if side is None:
+        if dut.sides is None:
+            return {other: 1 for other in others}
+        found = sides(dut, pin)
+        if len(found) > 1:
+            raise NabixError(f"{dut.cell}: {pin} moves {dut.output} under {len(found)} assignments; name one")
+        return found[0]
+    if sorted(side) != sorted(others) or any(side[p] not in (0, 1) for p in others):
+        raise NabixError(f"{dut.cell}: held levels {side} do not set each of {' '.join(others)} to 0 or 1")
+    if dut.sides is not None and side not in sides(dut, pin):
+        raise NabixError(f"{dut.model}: {pin} does not move {dut.output} with {side_text(dut, side)}")
+    return dict(side)
+
+
+def slowest_sides(dut, rows):
+    """Each input's slowest assignment among delay ROWS of one point, by the order of slowest()."""
+    found = {}
+    for pin in dut.inputs:
+        own = [row for row in rows if row["pin"] == pin]
+        if not own:
+            raise NabixError(f"{dut.cell}: no delay run of {pin} to choose its held levels from")
+        found[pin] = slowest(own)["held"]
+    return found
 
 
 def q2_of(dut):
@@ -168,32 +227,38 @@ STILL_NS = 1e9
 
 
 def delay_sources(dut):
-    """Each input falls at its t1, rises at its t2 and falls again at its t3."""
+    """Each input starts at its level (1 for VDD, 0 for 0 V), falls at its t1, rises at its t2 and falls again at
+    its t3."""
     lines = []
     for pin in dut.inputs:
         name = pin.lower()
-        lines.append(f".param {name}_t1={STILL_NS:g}n {name}_t2={2 * STILL_NS:g}n {name}_t3={3 * STILL_NS:g}n")
-        lines.append(f"v{name} {name} 0 pwl(0 {{vdd}} {{{name}_t1}} {{vdd}} {{{name}_t1+ramp}} 0 {{{name}_t2}} 0 "
-                     f"{{{name}_t2+ramp}} {{vdd}} {{{name}_t3}} {{vdd}} {{{name}_t3+ramp}} 0)")
+        high = f"{{vdd*{name}_level}}"
+        lines.append(f".param {name}_level=1 {name}_t1={STILL_NS:g}n {name}_t2={2 * STILL_NS:g}n "
+                     f"{name}_t3={3 * STILL_NS:g}n")
+        lines.append(f"v{name} {name} 0 pwl(0 {high} {{{name}_t1}} {high} {{{name}_t1+ramp}} 0 {{{name}_t2}} 0 "
+                     f"{{{name}_t2+ramp}} {high} {{{name}_t3}} {high} {{{name}_t3+ramp}} 0)")
     return lines
 
 
 def toggle_sources(dut):
-    """Each input toggles from VDD after its delay td, with a 50% duty cycle between 50% crossings."""
+    """Each input toggles from its level after its delay td, with a 50% duty cycle between 50% crossings."""
     lines = [".param period=10n"]
     for pin in dut.inputs:
         name = pin.lower()
-        lines.append(f".param {name}_td={STILL_NS:g}n")
-        lines.append(f"v{name} {name} 0 pulse({{vdd}} 0 {{{name}_td}} {{ramp}} {{ramp}} {{period/2-ramp}} {{period}})")
+        lines.append(f".param {name}_level=1 {name}_td={STILL_NS:g}n")
+        lines.append(f"v{name} {name} 0 pulse({{vdd*{name}_level}} 0 {{{name}_td}} {{ramp}} {{ramp}} {{period/2-ramp}} "
+                     f"{{period}})")
     return lines
 
 
-def moving(dut, pin, times):
-    """alterparam values that switch PIN at TIMES (name: ns) and keep the other inputs still."""
+def moving(dut, pin, times, side=None):
+    """alterparam values that switch PIN at TIMES (name: ns) and hold the other inputs still at SIDE's levels."""
+    levels = held(dut, pin, side)
     params = {}
     for other in dut.inputs:
         for k, (name, value) in enumerate(times.items()):
             params[f"{other.lower()}_{name}"] = f"{value:.9g}n" if other == pin else f"{(k + 1) * STILL_NS:g}n"
+        params[f"{other.lower()}_level"] = 1 if other == pin else levels[other]
     return params
 
 
@@ -252,28 +317,31 @@ class Bench:
         return found, over
 
     # DELAY POINTS
-    def delay_waves(self, pin, vdd, load_pf):
-        """The run of a delay point: PIN falls, rises, then falls, each edge followed by a window; returns the
-        waveforms and the start of each edge and the end, in ns."""
+    def delay_waves(self, pin, vdd, load_pf, side=None):
+        """The run of a delay point: PIN falls, rises, then falls, each edge followed by a window, with the other
+        inputs at SIDE's levels; returns the waveforms and the start of each edge and the end, in ns."""
         window = max(WINDOW_NS, WINDOW_NS_PER_PF * load_pf)
         t1 = LEAD_NS
         t2 = t1 + RAMP_NS + window
         t3 = t2 + RAMP_NS + window
         stop = t3 + RAMP_NS + window
         self.load("delay", delay_sources(self.dut))
-        params = {"vdd": f"{vdd:g}", "cl": f"{load_pf:g}p", **moving(self.dut, pin, {"t1": t1, "t2": t2, "t3": t3})}
-        waves = self.transient(params, stop, MAX_STEP_NS, f"delay of {pin} at {vdd:g} V, {load_pf:g} pF")
+        params = {"vdd": f"{vdd:g}", "cl": f"{load_pf:g}p",
+                  **moving(self.dut, pin, {"t1": t1, "t2": t2, "t3": t3}, side)}
+        waves = self.transient(params, stop, MAX_STEP_NS, f"delay of {pin} at {vdd:g} V, {load_pf:g} pF, "
+                               f"{side_text(self.dut, held(self.dut, pin, side))}")
         return waves, (t1, t2, t3, stop)
 
-    def delay_point(self, pin, vdd, load_pf):
-        waves, (t1, t2, t3, stop) = self.delay_waves(pin, vdd, load_pf)
+    def delay_point(self, pin, vdd, load_pf, side=None):
+        levels = held(self.dut, pin, side)
+        waves, (t1, t2, t3, stop) = self.delay_waves(pin, vdd, load_pf, levels)
         time, y, source = waves["time"], waves[f"v({self.dut.output.lower()})"], waves[f"v({pin.lower()})"]
         fall = waveform.delay(time, source, y, vdd, "rise", "fall", t2 * 1e-9)
         rise = waveform.delay(time, source, y, vdd, "fall", "rise", t3 * 1e-9)
         t2_mid = waveform.crossing(time, source, vdd / 2, "rise", t2 * 1e-9)
         t3_mid = waveform.crossing(time, source, vdd / 2, "fall", t3 * 1e-9)
-        row = {"kind": "delay", "pin": pin, "vdd": vdd, "load_pf": load_pf,
-               "tplh_ps": none_or(rise, 1e12), "tphl_ps": none_or(fall, 1e12),
+        row = {"kind": "delay", "pin": pin, "side": side_text(self.dut, levels), "held": levels, "vdd": vdd,
+               "load_pf": load_pf, "tplh_ps": none_or(rise, 1e12), "tphl_ps": none_or(fall, 1e12),
                "tpd_ps": None if rise is None or fall is None else (rise + fall) * 0.5e12,
                "own_high": waveform.value_at(time, y, t3_mid + OWN_LEVEL_AFTER_NS * 1e-9),
                "own_low": waveform.value_at(time, y, t2_mid + OWN_LEVEL_AFTER_NS * 1e-9),
@@ -295,20 +363,23 @@ class Bench:
                         "q2_saturated": state.get("saturated")})
         row["hbt"], row["over"] = self.stress(waves)
         self.rows.append(row)
-        self.log(f"{self.label}: delay {pin} {vdd:g} V {load_pf:g} pF: "
+        self.log(f"{self.label}: delay {pin} ({row['side']}) {vdd:g} V {load_pf:g} pF: "
                  f"{text_or(row['tplh_ps'], '{:.0f}')}/{text_or(row['tphl_ps'], '{:.0f}')} ps")
         return row
 
     # TOGGLE RUNS
-    def toggle_run(self, pin, vdd, load_pf, frequency, criteria):
-        """PIN toggles at FREQUENCY; CRITERIA maps a figure to (high, low, band), and each is judged on every cycle."""
+    def toggle_run(self, pin, vdd, load_pf, frequency, criteria, side=None):
+        """PIN toggles at FREQUENCY with the other inputs at SIDE's levels; CRITERIA maps a figure to (high, low,
+        band), and each is judged on every cycle."""
+        levels = held(self.dut, pin, side)
         period = 1e9 / frequency
         td = LEAD_NS
         stop = td + (UNJUDGED + JUDGED + 0.05) * period
         self.load("toggle", toggle_sources(self.dut))
         waves = self.transient({"vdd": f"{vdd:g}", "cl": f"{load_pf:g}p", "period": f"{period:.9g}n",
-                                **moving(self.dut, pin, {"td": td})},
-                               stop, period * STEP_OF_PERIOD, f"toggle of {pin} at {vdd:g} V, {frequency / 1e6:.4g} MHz")
+                                **moving(self.dut, pin, {"td": td}, levels)},
+                               stop, period * STEP_OF_PERIOD, f"toggle of {pin} at {vdd:g} V, {frequency / 1e6:.4g} MHz, "
+                               f"{side_text(self.dut, levels)}")
         ends = []
         for k in range(UNJUDGED, UNJUDGED + JUDGED):
             start = td + k * period
@@ -316,7 +387,8 @@ class Bench:
         y = waves[f"v({self.dut.output.lower()})"]
         verdicts = {figure: waveform.judge_cycles(waves["time"], y, ends, high, low, band)
                     for figure, (high, low, band) in criteria.items()}
-        row = {"kind": "toggle", "pin": pin, "vdd": vdd, "load_pf": load_pf, "freq_mhz": frequency / 1e6,
+        row = {"kind": "toggle", "pin": pin, "side": side_text(self.dut, levels), "held": levels, "vdd": vdd,
+               "load_pf": load_pf, "freq_mhz": frequency / 1e6,
                **{f"settles_{figure.replace(' ', '_')}": passed for figure, (passed, _) in verdicts.items()}}
         row["hbt"], row["over"] = self.stress(waves)
         self.rows.append(row)
@@ -324,8 +396,8 @@ class Bench:
                  ", ".join(f"{figure} {'settles' if passed else 'misses'}" for figure, (passed, _) in verdicts.items()))
         return verdicts, waves, row
 
-    def supply_current(self, pin, vdd, load_pf, frequency):
-        _, waves, row = self.toggle_run(pin, vdd, load_pf, frequency, {"rails": (vdd, 0.0, BAND * vdd)})
+    def supply_current(self, pin, vdd, load_pf, frequency, side=None):
+        _, waves, row = self.toggle_run(pin, vdd, load_pf, frequency, {"rails": (vdd, 0.0, BAND * vdd)}, side)
         period = 1 / frequency
         start = LEAD_NS * 1e-9 + UNJUDGED * period
         current = -waveform.mean(waves["time"], waves["i(vvdd)"], start, start + JUDGED * period)
@@ -426,12 +498,18 @@ def measure(bench, supplies, load_pf):
     """Every figure of the sweep for one variant at one corner; returns the figures by kind."""
     dut = bench.dut
     points = {}
+    chosen = {}
 
     def delays(vdd, load):
         key = (round(vdd, 6), round(load, 6))
         if key not in points:
-            points[key] = [bench.delay_point(pin, vdd, load) for pin in dut.inputs]
+            points[key] = [bench.delay_point(pin, vdd, load, chosen[pin]) for pin in dut.inputs]
         return points[key]
+
+    # every assignment of every input at one point; each input keeps its slowest for the others
+    points[(SIDE_VDD, SIDE_LOAD_PF)] = [bench.delay_point(pin, SIDE_VDD, SIDE_LOAD_PF, side)
+                                        for pin in dut.inputs for side in sides(dut, pin)]
+    chosen.update(slowest_sides(dut, points[(SIDE_VDD, SIDE_LOAD_PF)]))
 
     for load in LOADS_PF:
         delays(LOAD_SWEEP_VDD, load)
@@ -444,13 +522,13 @@ def measure(bench, supplies, load_pf):
         own = slowest(delays(vdd, OWN_LEVEL_LOAD_PF))
         high, low = own["own_high"], own["own_low"]
         swing = high - low
-        pin = worst["pin"]
+        pin, side = worst["pin"], worst["held"]
         criteria = {"rails": (vdd, 0.0, BAND * vdd), "own swing": (high, low, BAND * abs(swing))}
         runs = {}
 
-        def verdict(figure, frequency, vdd=vdd, pin=pin, criteria=criteria, runs=runs):
+        def verdict(figure, frequency, vdd=vdd, pin=pin, side=side, criteria=criteria, runs=runs):
             if frequency not in runs:
-                runs[frequency] = bench.toggle_run(pin, vdd, load_pf, frequency, criteria)[0]
+                runs[frequency] = bench.toggle_run(pin, vdd, load_pf, frequency, criteria, side)[0]
             return runs[frequency][figure]
 
         rail_rate = search(lambda f: verdict("rails", f), LOWER_HZ, UPPER_HZ,
@@ -459,14 +537,14 @@ def measure(bench, supplies, load_pf):
         own_rate = (search(lambda f: verdict("own swing", f), LOWER_HZ, UPPER_HZ,
                            estimate(worst["own_settle_rise_ns"], worst["own_settle_fall_ns"])) if swing > 0
                     else Toggle(reason=f"no swing: Y is {high:.3f} V and {low:.3f} V 10 ns after the edges"))
-        toggles[vdd] = {"pin": pin, "rails": rail_rate, "own": own_rate, "own_high": high, "own_low": low,
+        toggles[vdd] = {"pin": pin, "side": worst["side"], "rails": rail_rate, "own": own_rate, "own_high": high, "own_low": low,
                         "load_pf": load_pf, "runs": len(runs)}
         bench.log(f"{bench.label}: toggle rate at {vdd:g} V: {toggle_text(rail_rate)}, own swing {toggle_text(own_rate)}")
 
-    stated_pin = slowest(delays(STATED_VDD, load_pf))["pin"]
-    supply = bench.supply_current(stated_pin, STATED_VDD, load_pf, STATED_HZ)
+    stated = slowest(delays(STATED_VDD, load_pf))
+    supply = bench.supply_current(stated["pin"], STATED_VDD, load_pf, STATED_HZ, stated["held"])
     static = {vdd: bench.static_current(vdd, load_pf) for vdd in toggle_supplies(supplies)}
-    return {"points": points, "toggles": toggles, "supply": supply, "static": static}
+    return {"points": points, "toggles": toggles, "supply": supply, "static": static, "sides": chosen}
 
 
 def short_of_the_rails(low, high, vdd):
@@ -513,11 +591,13 @@ def run_corner(duts, corner, supplies, load_pf, folder, log):
 
 def check_inputs(name, corner_names, root):
     """The cells, their netlists and the corners, or a usage error that names what is missing; writes nothing."""
-    cells = library.resolve(name, root)
+    rivals = library.resolve(name, root)
+    family = library.family_of(name, root)
+    if family is None:
+        raise UsageError(f"{name}: neither a family of the sweep ({', '.join(library.FAMILIES)}) nor one of its variants")
     missing = library.not_drawn(name, root)
-    rivals = [c for c in cells if c in library.FAMILIES.get("nand3", [])]
     if not rivals:
-        raise UsageError(f"{name}: no rival of the nand3 family is drawn")
+        raise UsageError(f"{name}: no rival of the {family} family is drawn")
     chosen = chosen_corners(corner_names, root)
     duts = []
     for cell in rivals:
@@ -543,9 +623,10 @@ def sweep(name, corner_names, supplies, load_pf, repeat=False, root=".", log=pri
     """Every corner in its own session, in parallel; with REPEAT, every corner again in fresh sessions."""
     root = Path(root)
     duts, chosen, missing = check_inputs(name, corner_names, root)
+    family = library.family_of(name, root)
     rounds = []
     for round_index in range(2 if repeat else 1):
-        folder = root / BUILD / "sweep" / "run" / f"round{round_index + 1}"
+        folder = root / BUILD / "sweep" / "run" / family / f"round{round_index + 1}"
 
         def one(corner, folder=folder):
             return run_corner(duts, corner, supplies, load_pf, folder / corner.name, log)
@@ -559,7 +640,8 @@ def sweep(name, corner_names, supplies, load_pf, repeat=False, root=".", log=pri
 
 # ONE POINT, AS A SIGN-OFF BENCH OR A QUICK LOOK
 def point(cell_name, corner, vdd, load_pf, root=".", log=print):
-    """The delay point of every input at VDD and LOAD, with Q2's state and the HBTs' peaks, as figures."""
+    """The delay point of every input under each of its assignments at VDD and LOAD, with Q2's state and the HBTs'
+    peaks, as figures; each figure is the worst over every run."""
     environ = os.environ
     if environ.get("SIGNOFF_NETLIST"):
         netlist, models = Path(environ["SIGNOFF_NETLIST"]), f".include {environ['SIGNOFF_HEADER']}\n.option {OPTIONS}"
@@ -577,8 +659,10 @@ def point(cell_name, corner, vdd, load_pf, root=".", log=print):
     dut = read_dut(cell_name, netlist, root)
     with Session(folder) as session:
         bench = Bench(session, dut, models, log, label)
-        rows = [bench.delay_point(pin, vdd, load_pf) for pin in dut.inputs]
+        rows = [bench.delay_point(pin, vdd, load_pf, side) for pin in dut.inputs for side in sides(dut, pin)]
         session.close()
+    worst = slowest(rows)
+    log(f"{label}: slowest {worst['pin']} with {worst['side']} of {len(rows)} runs")
     return figures_of(dut, rows)
 
 

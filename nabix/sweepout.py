@@ -6,9 +6,9 @@ from pathlib import Path
 from . import ranking, ratings
 from .ranking import ranking_text
 from .sweep import (HBT_FIGURES, JUDGED, LOAD_SWEEP_VDD, LOWER_HZ, OWN_LEVEL_LOAD_PF, STATED_HZ, STATED_VDD,
-                    UNJUDGED, UPPER_HZ, short_of_the_rails, slowest, toggle_text)
+                    SIDE_LOAD_PF, SIDE_VDD, UNJUDGED, UPPER_HZ, short_of_the_rails, slowest, toggle_text)
 
-BASE_COLUMNS = ["kind", "pin", "vdd", "load_pf", "freq_mhz", "tplh_ps", "tphl_ps", "tpd_ps", "settle_rise_ns",
+BASE_COLUMNS = ["kind", "pin", "side", "vdd", "load_pf", "freq_mhz", "tplh_ps", "tphl_ps", "tpd_ps", "settle_rise_ns",
                 "settle_fall_ns", "own_high", "own_low", "own_settle_rise_ns", "own_settle_fall_ns", "cycle_charge_pc",
                 "settles_rails", "settles_own_swing", "current_ua", "q2_crossed", "q2_nb2_v", "q2_y_v", "q2_saturated"]
 RESULT_COLUMNS = ["figure", "greater", "reason", "record_sha256", "netlist_sha256", "commit"]
@@ -124,7 +124,8 @@ def csv_text(dut, result, commit="no git commit"):
     for vdd, toggles in sorted(result["toggles"].items()):
         for key, figure in (("rails", "rails"), ("own", "own swing")):
             toggle = toggles[key]
-            writer.writerow({"kind": "toggle rate", "figure": figure, "pin": toggles["pin"], "vdd": format_value(vdd),
+            writer.writerow({"kind": "toggle rate", "figure": figure, "pin": toggles["pin"],
+                             "side": toggles.get("side", ""), "vdd": format_value(vdd),
                              "load_pf": format_value(toggles.get("load_pf")),
                              "freq_mhz": format_value(None if toggle.rate_hz is None else toggle.rate_hz / 1e6),
                              "greater": format_value(toggle.greater), "reason": toggle.reason,
@@ -149,7 +150,7 @@ def over_text(item):
 
 
 # PLOTS
-def plots(duts, round_results, corners, supplies, load_pf, folder):
+def plots(duts, round_results, corners, supplies, load_pf, folder, family="nand3"):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -179,13 +180,13 @@ def plots(duts, round_results, corners, supplies, load_pf, folder):
         axes[0][0].set(xscale="log", xlabel="load (pF)", ylabel="mean delay (ps)", title=f"delay at {LOAD_SWEEP_VDD} V")
         axes[0][1].set(xlabel="VDD (V)", ylabel="mean delay (ps)", title=f"delay at {load_pf:g} pF")
         axes[1][0].set(xlabel="VDD (V)", ylabel="toggle rate (MHz)", title=f"toggle rate at {load_pf:g} pF")
-        axes[1][1].set(yscale="log", xlabel="input state (ABC)", ylabel="static current (nA)",
+        axes[1][1].set(yscale="log", xlabel=f"input state ({''.join(duts[0].inputs)})", ylabel="static current (nA)",
                        title=f"supply current at {STATED_VDD} V, each state held 2 us")
         for row in axes:
             for axis in row:
                 axis.grid(True, which="both", alpha=0.3)
                 axis.legend(fontsize=7)
-        figure.suptitle(f"nabix sweep at {corner}, slowest input")
+        figure.suptitle(f"nabix sweep of {family} at {corner}, slowest input at its slowest held levels")
         figure.tight_layout()
         path = folder / f"{corner}.png"
         figure.savefig(path, dpi=100)
@@ -225,11 +226,16 @@ def points_text(rows, every):
 
     def member(row):
         if row["kind"] == "delay":
-            return row["pin"]
+            return f"{row['pin']} with {row['side']}" if (place(row), row["pin"]) in repeated else row["pin"]
         if row["kind"] in ("toggle", "supply current"):
             return f"{row['freq_mhz']:.4g} MHz"
         return ""
 
+    runs_of = {}
+    for row in every:
+        if row["kind"] == "delay":
+            runs_of[(place(row), row["pin"])] = runs_of.get((place(row), row["pin"]), 0) + 1
+    repeated = {key for key, count in runs_of.items() if count > 1}
     groups = {}
     for row in rows:
         groups.setdefault(row["kind"], {}).setdefault(place(row), []).append(member(row))
@@ -271,14 +277,16 @@ def out_of_rating(dut, result):
     return lines
 
 
-def summary(command, root, duts, missing, corners_used, rounds, supplies, load_pf, sessions):
+def summary(command, root, duts, missing, corners_used, rounds, supplies, load_pf, sessions, family="nand3"):
     cells = [dut.cell for dut in duts]
     corner_names = [corner.name for corner in corners_used]
     first = rounds[0]
-    lines = ["# NAND3 sweep", "",
+    lines = [f"# {family.upper()} sweep", "",
              f"Written by `{command}` at commit {commit_of(root)}, on the netlists that `signoff extract` writes. "
-             f"Inputs switch through a 100 ps (10-90%) ramp with the other two inputs high, and the slowest input "
-             "gives each figure.", ""]
+             f"Inputs switch through a 100 ps (10-90%) ramp while the other inputs hold an assignment, read from the "
+             f"Verilog model, under which the input alone moves Y. Every assignment runs at {SIDE_VDD:g} V and "
+             f"{SIDE_LOAD_PF:g} pF, each input keeps its slowest one at every other point, and the slowest input gives "
+             "each figure.", ""]
     lines.append("Rivals swept: " + ", ".join(cells) + ".")
     if missing:
         lines.append("Not drawn yet, so not swept: " + ", ".join(missing) + ".")
@@ -288,19 +296,21 @@ def summary(command, root, duts, missing, corners_used, rounds, supplies, load_p
         per_cell = first[corner.name]
         lines += [f"## {corner.name} ({corner.process}, {corner.temp:g} C)", ""]
         supplies_toggled = sorted(next(iter(per_cell.values()))["toggles"])
-        head = ["rival", f"tpLH / tpHL / mean at {STATED_VDD} V, {load_pf:g} pF (ps)"]
+        head = ["rival", f"tpLH / tpHL / mean at {STATED_VDD} V, {load_pf:g} pF (ps), slowest input"]
         head += [f"toggle rate at {vdd:g} V" for vdd in supplies_toggled]
         head += [f"supply current at {STATED_HZ / 1e6:g} MHz, {STATED_VDD} V (uA)", "worst static current (nA)"]
         lines += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
         for dut in duts:
             result = per_cell[dut.cell]
             worst = slowest(result["points"][(STATED_VDD, round(load_pf, 6))])
-            cells_text = [dut.cell, " / ".join(delay_text(worst[k]) for k in ("tplh_ps", "tphl_ps", "tpd_ps"))]
+            cells_text = [dut.cell, " / ".join(delay_text(worst[k]) for k in ("tplh_ps", "tphl_ps", "tpd_ps")) +
+                          f", {input_text(worst)}"]
             for vdd in supplies_toggled:
                 toggles = result["toggles"][vdd]
                 cells_text.append(f"{toggle_text(toggles['rails'])}; own swing {toggle_text(toggles['own'])} "
-                                  f"({volts(toggles['own_low'])} to {volts(toggles['own_high'])} V)")
-            cells_text.append(f"{result['supply']['current_ua']:.1f}")
+                                  f"({volts(toggles['own_low'])} to {volts(toggles['own_high'])} V); "
+                                  f"{input_text(toggles)}")
+            cells_text.append(f"{result['supply']['current_ua']:.1f}, {input_text(result['supply'])}")
             cells_text.append(", ".join(f"{result['static'][vdd]['current_ua'] * 1e3:.3g} at {vdd:g} V"
                                         for vdd in sorted(result["static"])))
             lines.append("| " + " | ".join(cells_text) + " |")
@@ -308,6 +318,15 @@ def summary(command, root, duts, missing, corners_used, rounds, supplies, load_p
         for vdd in supplies_toggled:
             lines += ranking_lines({cell: per_cell[cell]["toggles"][vdd] for cell in cells}, vdd)
         lines.append("")
+
+    lines += ["## Held inputs", "",
+              f"Mean delay at {SIDE_VDD:g} V and {SIDE_LOAD_PF:g} pF under each assignment of the other inputs; the "
+              "first of each input is its slowest, which every other point uses.", ""]
+    for corner in corner_names:
+        for dut in duts:
+            lines.append(f"- {dut.cell} at {corner}: " + "; ".join(held_text(first[corner][dut.cell], pin)
+                                                                  for pin in dut.inputs) + ".")
+    lines.append("")
 
     lines += ["## Out-of-rating points", "",
               f"Each HBT's peak figures over every run are set beside the ratings of its model card and the "
@@ -379,6 +398,29 @@ def summary(command, root, duts, missing, corners_used, rounds, supplies, load_p
     return "\n".join(lines)
 
 
+def input_text(entry):
+    """The input of a figure and the levels the others held, as 'B with A1=1 A2=0'."""
+    return f"{entry['pin']} with {entry['side']}" if entry.get("side") else entry["pin"]
+
+
+def held_text(result, pin):
+    """PIN's assignments at the point where every one runs, slowest first."""
+    rows = [row for row in result["points"][(SIDE_VDD, SIDE_LOAD_PF)] if row["pin"] == pin]
+    first = slowest(rows)
+    rest = [row for row in rows if row is not first]
+    text = f"{input_text(first)} ({delay_text(first['tpd_ps'])} ps)"
+    if rest:
+        text += ", then " + ", ".join(f"{row['side']} ({delay_text(row['tpd_ps'])} ps)" for row in rest)
+    return text
+
+
+def summary_path(family, whole):
+    """reports/sweep.md for the whole NAND3 sweep and reports/sweep_FAMILY.md for another family's; a sweep of
+    fewer rivals, corners or supplies lands in build/sweep."""
+    name = "sweep.md" if family == "nand3" else f"sweep_{family}.md"
+    return Path("reports") / name if whole else Path("build") / "sweep" / name.replace("sweep", "summary")
+
+
 def volts(value):
     return f"{round(value, 2) + 0.0:.2f}"
 
@@ -387,7 +429,7 @@ def delay_text(value):
     return "no transition" if value is None else f"{value:.0f}"
 
 
-def write(command, root, duts, missing, corners_used, rounds, supplies, load_pf, summary_path):
+def write(command, root, duts, missing, corners_used, rounds, supplies, load_pf, target, family="nand3"):
     """CSV per variant and corner, one plot page per corner and the summary; returns the paths written."""
     root = Path(root)
     folder = root / "build" / "sweep"
@@ -403,11 +445,11 @@ def write(command, root, duts, missing, corners_used, rounds, supplies, load_pf,
                 written.append(path)
             if len(rounds) == 1:
                 (folder / dut.cell / f"{corner.name}.rerun.csv").unlink(missing_ok=True)
-    written += plots(duts, first, [c.name for c in corners_used], supplies, load_pf, folder / "plots")
+    written += plots(duts, first, [c.name for c in corners_used], supplies, load_pf, folder / "plots" / family, family)
     sessions = [per_round["_sessions"] for per_round in rounds]
-    text = summary(command, root, duts, missing, corners_used, rounds, supplies, load_pf, sessions)
-    summary_path = root / summary_path
-    summary_path.parent.mkdir(parents=True, exist_ok=True)
-    summary_path.write_text(text + "\n")
-    written.append(summary_path)
+    text = summary(command, root, duts, missing, corners_used, rounds, supplies, load_pf, sessions, family)
+    target = root / target
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text + "\n")
+    written.append(target)
     return written

@@ -54,6 +54,8 @@ def test_variant_and_family_names(project):
                                                  "bc_nand3_fcepd"]
     assert library.resolve("buf_x4", project) == ["hv_buf_x4"]
     assert library.resolve("aoi21_x2", project) == ["hv_aoi21_x2"]
+    assert library.resolve("aoi21", project) == ["hv_aoi21_x2"]
+    assert library.not_drawn("aoi21", project) == ["bc_aoi21_fcepd"]
     assert library.resolve("all", project) == ["bc_nand3_conv", "bc_nand3_fcepd", "bc_nand3_qc", "hv_aoi21_x2", "hv_buf_x4",
                                                "hv_fill", "hv_inv_x1", "hv_nand2_x1", "hv_nand3_x1", "hv_nand3_x4", "hv_tap",
                                                "hv_tie"]
@@ -90,3 +92,13 @@ def test_library_of_some_cells_lands_apart(project):
     assert result.returncode == 0, result.stderr
     assert (project / "build" / "lib" / "part" / "nabix_hv_typ.lib").is_file()
     assert not (project / "build" / "lib" / "nabix_hv_typ.lib").exists()
+
+
+def test_family_of_a_family_a_variant_and_a_cell_of_none(project):
+    from nabix import library
+
+    assert library.family_of("aoi21", project) == "aoi21"
+    assert library.family_of("aoi21_x2", project) == "aoi21"
+    assert library.family_of("bc_nand3_fcepd", project) == "nand3"
+    assert library.family_of("hv_inv_x1", project) is None
+    assert library.family_of("all", project) is None

@@ -11,7 +11,7 @@ def extracted(project):
     """A project copy with the extracted netlists of the drawn rivals and the build records of their views."""
     for folder in ("extracted", "gds"):
         (project / "build" / folder).mkdir(parents=True)
-    for cell in ("hv_nand3_x1", "hv_nand3_x4", "bc_nand3_conv", "bc_nand3_qc", "bc_nand3_fcepd"):
+    for cell in ("hv_nand3_x1", "hv_nand3_x4", "bc_nand3_conv", "bc_nand3_qc", "bc_nand3_fcepd", "hv_aoi21_x2"):
         shutil.copy(ROOT / "build" / "extracted" / f"{cell}.spice", project / "build" / "extracted")
         shutil.copy(ROOT / "build" / "gds" / f"{cell}.sources.json", project / "build" / "gds")
     return project
@@ -23,7 +23,11 @@ def written(project):
 
 @pytest.mark.parametrize("args, message", [
     (["nand4"], "unknown cell or variant: nand4"),
-    (["hv_inv_x1"], "no rival of the nand3 family"),
+    (["hv_inv_x1"], "hv_inv_x1: neither a family of the sweep (nand3, aoi21) nor one of its variants"),
+    (["all"], "all: neither a family of the sweep"),
+    (["aoi21", "--corners", "typ,fast"], "unknown corner fast"),
+    (["aoi21", "--vdd", "2.0:3.25"], "0.1 V apart"),
+    (["hv_aoi21_x2", "--point", "--corners", "typ,slow"], "--point takes one corner"),
     (["nand3", "--corners", "typ,fast"], "unknown corner fast"),
     (["nand3", "--load", "0.2x"], "unknown SPICE suffix 'x'"),
     (["nand3", "--load=-0.2p"], "must be above 0"),
@@ -44,6 +48,14 @@ def test_missing_extracted_netlist_names_the_command_that_makes_it(project):
     assert done.returncode == 2
     assert "extracted netlist not found; signoff extract signoff/hvlib.toml hv_nand3_x1 writes it" in done.stderr
     assert written(project) == []
+
+
+def test_missing_aoi21_netlist_names_the_command_that_makes_it(extracted):
+    (extracted / "build" / "extracted" / "hv_aoi21_x2.spice").unlink()
+    done = nabix(extracted, "sweep", "aoi21", "--corners", "typ")
+    assert done.returncode == 2
+    assert "extracted netlist not found; signoff extract signoff/hvlib.toml hv_aoi21_x2 writes it" in done.stderr
+    assert written(extracted) == []
 
 
 def test_missing_build_record_names_make_gen(extracted):

@@ -110,6 +110,79 @@ def test_static_current_of_every_state_is_read_from_a_hold(fcepd):
         assert state["y"] == pytest.approx(0.0 if state["state"] == "111" else VDD, abs=0.1)
 
 
+# HELD INPUTS OF HV_AOI21_X2'S B: TYP, 2.5 V, 0.2 PF
+def measured_deck(dut, corner, sides):
+    """A deck of its own, one transient per side: B rises from the operating point, then falls, and ngspice's
+    measure reads both delays."""
+    window = sweep.WINDOW_NS
+    rise_at, fall_at = 1.0, 1.0 + sweep.RAMP_NS + window
+    stop = fall_at + sweep.RAMP_NS + window
+    lines = [f"* second simulation of {dut.cell}'s B", sweep.models_of(corner), f".include {dut.netlist}",
+             f"xdut a1 a2 b y vdd vss {dut.cell}", f"vvdd vdd 0 {VDD}", "vvss vss 0 0", f"cl y 0 {LOAD}p",
+             ".param l1=0 l2=0", "va1 a1 0 {l1*%g}" % VDD, "va2 a2 0 {l2*%g}" % VDD,
+             f"vb b 0 pwl(0 0 {rise_at}n 0 {rise_at + sweep.RAMP_NS:g}n {VDD} {fall_at:g}n {VDD} "
+             f"{fall_at + sweep.RAMP_NS:g}n 0)", ".control", "set noaskquit"]
+    half = VDD / 2
+    for index, side in enumerate(sides):
+        lines += [f"alterparam l1={side['A1']}", f"alterparam l2={side['A2']}", "reset",
+                  f"tran 1p {stop:g}n 0 {sweep.MAX_STEP_NS:g}n",
+                  f"meas tran hl trig v(b) val={half} rise=1 targ v(y) val={half} fall=1",
+                  f"meas tran lh trig v(b) val={half} fall=1 targ v(y) val={half} rise=1",
+                  f'echo "nabix point {index} hl=$&hl lh=$&lh"', "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def aoi21_b(tmp_path_factory):
+    corner = lib.corners(ROOT)["typ"]
+    dut = sweep.read_dut("hv_aoi21_x2", EXTRACTED / "hv_aoi21_x2.spice", ROOT)
+    sides = sweep.sides(dut, "B")
+    with Session(tmp_path_factory.mktemp("aoi21")) as session:
+        bench = sweep.Bench(session, dut, sweep.models_of(corner), lambda text: None, "test")
+        rows = [bench.delay_point("B", VDD, LOAD, side) for side in sides]
+        session.close()
+    folder = tmp_path_factory.mktemp("aoi21_measured")
+    found = lib.read_results(lib.run_deck(measured_deck(dut, corner, sides), folder, "measured"), "point", len(sides),
+                             folder / "measured.sp")
+    return dut, rows, found
+
+
+def test_slowest_side_of_b_is_a1_high_a2_low(aoi21_b):
+    # With A1=1 and A2=0, MN0 joins N1 to Y, so Y carries N1's charge on both edges, and only MP1 of the
+    # parallel pair feeds MP2; with A1=A2=0 both feed it, so Y rises fastest there.
+    _, rows, _ = aoi21_b
+    by_side = {row["side"]: row for row in rows}
+    assert sweep.slowest(rows)["held"] == {"A1": 1, "A2": 0}
+    assert by_side["A1=1 A2=0"]["tphl_ps"] > by_side["A1=0 A2=1"]["tphl_ps"]
+    assert by_side["A1=1 A2=0"]["tplh_ps"] > by_side["A1=0 A2=1"]["tplh_ps"]
+
+    # by hand: MP0, MP1 and MP2 are drawn alike, so the rise through MP2 and both of the pair takes
+    # (R + R/2) / (R + R) = 0.75 of the rise through MP2 and one of them
+    assert by_side["A1=0 A2=0"]["tplh_ps"] / by_side["A1=0 A2=1"]["tplh_ps"] == pytest.approx(0.75, abs=0.04)
+
+    # B's fall of Y goes through MN2 alone under every side, so the three agree closely
+    falls = [row["tphl_ps"] for row in rows]
+    assert max(falls) < 1.03 * min(falls) and max(falls) < 0.5 * min(row["tplh_ps"] for row in rows)
+
+
+def test_each_side_of_b_agrees_with_a_second_simulation(aoi21_b):
+    _, rows, found = aoi21_b
+    for row, measured in zip(rows, found):
+        assert row["tphl_ps"] == pytest.approx(measured["hl"] * 1e12, rel=0.02), row["side"]
+        assert row["tplh_ps"] == pytest.approx(measured["lh"] * 1e12, rel=0.02), row["side"]
+
+
+def test_aoi21_point_takes_the_worst_side(aoi21_b):
+    done = nabix(ROOT, "sweep", "hv_aoi21_x2", "--point", "--corners", "typ", "--load", "0.2p", "--vdd", "2.5")
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    _, rows, _ = aoi21_b
+    worst = sweep.slowest(rows)
+    assert figures["no_transition"] == 0
+    assert figures["tpd_ps"] >= worst["tpd_ps"] * 0.999
+    assert "of 5 runs" in done.stderr
+
+
 # MEMORY OF A LONG SESSION
 def test_memory_stays_flat_over_200_points(tmp_path):
     (tmp_path / "rc.cir").write_text("rc\n.param r=1k\nv1 a 0 pulse(0 1 1n 0.1n 0.1n 5n 10n)\nr1 a b {r}\nc1 b 0 1p\n.end\n")

@@ -1,0 +1,20 @@
+// An operand is missing after the OR.
+`timescale 1ns/1ps
+`celldefine
+module garbled_case (A1, A2, B, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+  );
+  input A1;
+  input A2;
+  input B;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VSS;
+`endif
+
+  assign Y = !((A1 & A2) | );
+endmodule
+`endcelldefine
