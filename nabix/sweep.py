@@ -114,8 +114,9 @@ def read_dut(cell_name, netlist, root="."):
     ports = subckt.group(1).split()
     if [p.lower() for p in ports] != [p.lower() for p, _ in cell.ports]:
         raise NabixError(f"{netlist}: ports of {cell_name} are {' '.join(ports)}, not those of its Verilog model")
+    model = Path(root) / "cells" / cell_name / f"{cell_name}.v"
     dut = Dut(cell_name, ports, cell.inputs, cell.output, netlist.absolute(),
-              sides={pin: cell.sides(pin) for pin in cell.inputs}, model=Path(root) / "cells" / cell_name / f"{cell_name}.v")
+              sides={pin: cell.sides(pin) for pin in cell.inputs}, model=model)
     for pin in dut.inputs:
         sides(dut, pin)
     names = {p.lower() for p in ports}
@@ -328,8 +329,8 @@ class Bench:
         self.load("delay", delay_sources(self.dut))
         params = {"vdd": f"{vdd:g}", "cl": f"{load_pf:g}p",
                   **moving(self.dut, pin, {"t1": t1, "t2": t2, "t3": t3}, side)}
-        waves = self.transient(params, stop, MAX_STEP_NS, f"delay of {pin} at {vdd:g} V, {load_pf:g} pF, "
-                               f"{side_text(self.dut, held(self.dut, pin, side))}")
+        waves = self.transient(params, stop, MAX_STEP_NS, f"delay of {pin} at {vdd:g} V, {load_pf:g} pF "
+                               f"({side_text(self.dut, held(self.dut, pin, side))})")
         return waves, (t1, t2, t3, stop)
 
     def delay_point(self, pin, vdd, load_pf, side=None):
@@ -378,8 +379,8 @@ class Bench:
         self.load("toggle", toggle_sources(self.dut))
         waves = self.transient({"vdd": f"{vdd:g}", "cl": f"{load_pf:g}p", "period": f"{period:.9g}n",
                                 **moving(self.dut, pin, {"td": td}, levels)},
-                               stop, period * STEP_OF_PERIOD, f"toggle of {pin} at {vdd:g} V, {frequency / 1e6:.4g} MHz, "
-                               f"{side_text(self.dut, levels)}")
+                               stop, period * STEP_OF_PERIOD,
+                               f"toggle of {pin} at {vdd:g} V, {frequency / 1e6:.4g} MHz ({side_text(self.dut, levels)})")
         ends = []
         for k in range(UNJUDGED, UNJUDGED + JUDGED):
             start = td + k * period
@@ -498,18 +499,23 @@ def measure(bench, supplies, load_pf):
     """Every figure of the sweep for one variant at one corner; returns the figures by kind."""
     dut = bench.dut
     points = {}
-    chosen = {}
 
     def delays(vdd, load):
         key = (round(vdd, 6), round(load, 6))
         if key not in points:
-            points[key] = [bench.delay_point(pin, vdd, load, chosen[pin]) for pin in dut.inputs]
+            if key == (SIDE_VDD, SIDE_LOAD_PF):
+                points[key] = [bench.delay_point(pin, vdd, load, side)
+                               for pin in dut.inputs for side in sides(dut, pin)]
+                chosen.update(slowest_sides(dut, points[key]))
+            else:
+                points[key] = [bench.delay_point(pin, vdd, load, chosen[pin]) for pin in dut.inputs]
         return points[key]
 
-    # every assignment of every input at one point; each input keeps its slowest for the others
-    points[(SIDE_VDD, SIDE_LOAD_PF)] = [bench.delay_point(pin, SIDE_VDD, SIDE_LOAD_PF, side)
-                                        for pin in dut.inputs for side in sides(dut, pin)]
-    chosen.update(slowest_sides(dut, points[(SIDE_VDD, SIDE_LOAD_PF)]))
+    # An input with one assignment needs no choice, so a NAND3 runs its points in the same order as ever;
+    # one with several takes its slowest at the side point, which then runs first.
+    chosen = {pin: found[0] for pin in dut.inputs if len(found := sides(dut, pin)) == 1}
+    if len(chosen) < len(dut.inputs):
+        delays(SIDE_VDD, SIDE_LOAD_PF)
 
     for load in LOADS_PF:
         delays(LOAD_SWEEP_VDD, load)

@@ -6,7 +6,7 @@ from pathlib import Path
 from . import ranking, ratings
 from .ranking import ranking_text
 from .sweep import (HBT_FIGURES, JUDGED, LOAD_SWEEP_VDD, LOWER_HZ, OWN_LEVEL_LOAD_PF, STATED_HZ, STATED_VDD,
-                    SIDE_LOAD_PF, SIDE_VDD, UNJUDGED, UPPER_HZ, short_of_the_rails, slowest, toggle_text)
+                    SIDE_LOAD_PF, SIDE_VDD, UNJUDGED, UPPER_HZ, q2_of, short_of_the_rails, slowest, toggle_text)
 
 BASE_COLUMNS = ["kind", "pin", "side", "vdd", "load_pf", "freq_mhz", "tplh_ps", "tphl_ps", "tpd_ps", "settle_rise_ns",
                 "settle_fall_ns", "own_high", "own_low", "own_settle_rise_ns", "own_settle_fall_ns", "cycle_charge_pc",
@@ -357,6 +357,8 @@ def summary(command, root, duts, missing, corners_used, rounds, supplies, load_p
             if never:
                 text += f"; Y never falls through 50% in {points_text(never, rows)}"
             lines.append(text + ".")
+    if not any(q2_of(dut) for dut in duts):
+        lines.append("No rival swept has a Q2.")
     lines.append("")
 
     lines += ["## Rerun and corners", ""]

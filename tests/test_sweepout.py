@@ -108,6 +108,22 @@ def test_summary_is_titled_by_family_and_lists_each_side_slowest_first():
     assert text.startswith("# AOI21 sweep\n")
     assert "C with A=1 B=0 (340 ps), then A=1 B=1 (315 ps), A=0 B=1 (250 ps)." in text
     assert "Not drawn yet, so not swept: bc_aoi21_fcepd." in text
+    assert "No rival swept has a Q2." not in text
+
+
+def test_summary_of_rivals_without_q2_says_so():
+    corner = Corner("typ", "tt", 2.5, 25)
+    sessions = [{"corner": "typ", "runs": 5, "seconds": 1.0, "peak_kb": 30000, "first_kb": 20000, "last_kb": 20000}]
+    static = dut()
+    static.hbts = []
+    found = result()
+    for row in found["rows"]:
+        row["hbt"], row["over"] = {}, []
+        for key in ("q2_crossed", "q2_nb2_v", "q2_y_v", "q2_saturated"):
+            row.pop(key, None)
+    first = {"typ": {"bc_nand3_test": found}, "_sessions": sessions}
+    text = sweepout.summary("nabix sweep aoi21", ROOT, [static], [], [corner], [first], [2.5], 0.2, [sessions], "aoi21")
+    assert "## Q2 after each fall\n\nNo rival swept has a Q2.\n" in text
 
 
 def test_summary_lands_by_family_and_by_whole():

@@ -157,7 +157,8 @@ def test_point_takes_the_worst_own_level_of_any_input(levels):
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
 def test_point_takes_the_slowest_side_of_any_input(order):
     dut = Dut("hv_aoi21_x2", ["A1", "A2", "B", "Y", "VDD", "VSS"], ["A1", "A2", "B"], "Y", "unused.spice")
-    runs = [("B", "A1=0 A2=0", 300.0, 0.01, 2.5), ("B", "A1=1 A2=0", 420.0, 0.03, 2.45), ("A1", "A2=1 B=0", 380.0, 0.02, 2.48)]
+    runs = [("B", "A1=0 A2=0", 300.0, 0.01, 2.5), ("B", "A1=1 A2=0", 420.0, 0.03, 2.45),
+            ("A1", "A2=1 B=0", 380.0, 0.02, 2.48)]
     rows = [{"pin": pin, "side": side, "tplh_ps": tpd * 1.4, "tphl_ps": tpd * 0.6, "tpd_ps": tpd, "own_low": low,
              "own_high": high, "hbt": {}, "over": []} for pin, side, tpd, low, high in (runs[k] for k in order)]
     figures = figures_of(dut, rows)
