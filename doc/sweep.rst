@@ -67,9 +67,24 @@ for each input, the mean delay under every assignment, slowest first.
 
 On the extracted hv_aoi21_x2 the slowest assignment of B is A1=1 A2=0. MN0 then joins the node
 between the nMOS pair to Y, so Y carries its charge on both edges, and only one pMOS of the parallel
-pair feeds the B pMOS. With A1=A2=0 both pMOS feed it, so Y rises fastest there. The test of this
-(``tests/test_sweep_point.py``) checks each delay of B against a second ngspice deck with its own
-measure statements.
+pair feeds the B pMOS. With A1=A2=0 both pMOS feed it, so Y rises fastest there. The three pMOS are
+drawn alike, so by hand that rise takes (R + R/2) / (R + R) = 0.75 of the rise through one of the
+pair, and the run gives 0.753. Y falls through MN2 alone under every assignment, so tpHL hardly
+moves. ``nabix sweep hv_aoi21_x2 --point --load 0.2p --vdd 2.5 --corners typ`` on commit 9647012
+gave:
+
+=======  =============  ===========  ===========  ============
+input    held levels    tpLH (ps)    tpHL (ps)    mean (ps)
+=======  =============  ===========  ===========  ============
+A1       A2=1 B=0       1568         467          1018
+A2       A1=1 B=0       1606         472          1039
+B        A1=0 A2=0      1150         292          721
+B        A1=0 A2=1      1528         292          910
+B        A1=1 A2=0      1589         294          941
+=======  =============  ===========  ===========  ============
+
+The test of this in ``tests/test_sweep_point.py`` also checks each delay of B within 2% against a
+second ngspice deck with its own measure statements, in which B rises from the operating point.
 
 Toggle rate
 -----------

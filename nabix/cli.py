@@ -36,7 +36,7 @@ def build_parser():
                             "figures (the sign-off bench)")
 
     report = commands.add_parser("report", help="a datasheet per rival beside the kit's cell, and the study")
-    report.add_argument("name", nargs="?", default="nand3", help="the family (nand3)")
+    report.add_argument("name", nargs="?", default="nand3", help=f"a family ({', '.join(library.FAMILIES)})")
 
     check = commands.add_parser("check", help="the kit's DRC and LVS by signoff, passed through")
     check.add_argument("name", help="a cell, a variant, a family (nand3) or all")
