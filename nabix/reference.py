@@ -1,20 +1,36 @@
 import dataclasses
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 from liberty.parser import LibertyParserError, parse_liberty
 
-from . import NabixError, UsageError, text_of
+from . import NabixError, UsageError, lib, sweep, text_of
 from .lib import (HELD_SUPPLY, HOLD_AVERAGE_NS, HOLD_STEP_NS, HOLD_US, POWER_UP_NS, Corner, header, read_cell,
                   read_results, run_deck)
-from .sweep import LEAD_NS, MAX_STEP_NS, RAMP_NS, WINDOW_NS, WINDOW_NS_PER_PF, Dut, delay_sources, moving
+from .sweep import LEAD_NS, MAX_STEP_NS, RAMP_NS, WINDOW_NS, WINDOW_NS_PER_PF, Dut
 from .techfile import pdk_root
 
 BUILD = Path("build")
 
-# THE KIT'S OWN NAND3, AT ITS TYPICAL LIBERTY CONDITIONS
-KIT_CELL = "sg13g2_nand3_1"
+
+# THE KIT'S OWN CELL OF EACH FAMILY, AT ITS TYPICAL LIBERTY CONDITIONS
+@dataclass(frozen=True)
+class KitCell:
+    name: str
+    ports: tuple                # as the kit's subcircuit lists them
+    inputs: tuple
+    function: str               # Y in the Verilog syntax of lib.Parser
+    names: dict                 # our input: the kit's input
+
+
+KIT_CELLS = {
+    "nand3": KitCell("sg13g2_nand3_1", ("Y", "A", "B", "C", "VDD", "VSS"), ("A", "B", "C"), "!(A & B & C)",
+                     {"A": "A", "B": "B", "C": "C"}),
+    "aoi21": KitCell("sg13g2_a21oi_1", ("Y", "A1", "A2", "B1", "VDD", "VSS"), ("A1", "A2", "B1"), "!((A1 & A2) | B1)",
+                     {"A1": "A1", "A2": "A2", "B": "B1"}),
+}
 KIT_VDD = 1.2
 KIT_LOAD_PF = 0.2
 KIT_PROCESS = "tt"
@@ -22,13 +38,49 @@ KIT_TEMP = 25.0
 STDCELL = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell"
 KIT_NETLIST = STDCELL / "spice" / "sg13g2_stdcell.spice"
 KIT_LIBERTY = STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-KIT_PORTS = {"A", "B", "C", "Y", "VDD", "VSS"}
 RAIL_BAND = 0.1                 # the kit cell's Y must end each window within 10% of VDD of its rail
 
 # OUR CELLS
 RECEIVER = "hv_inv_x1"
 SETTLED_LOAD_PF = 0.2
-LATCHED = {"bc_nand3_fcepd": "its Y and F form a latch whose balance point a DC solve can land on"}
+LATCH = "its Y and F form a latch whose balance point a DC solve can land on"
+LATCHED = {"bc_nand3_fcepd": LATCH, "bc_aoi21_fcepd": LATCH}
+
+
+def kit_cell(family):
+    """The kit's cell that stands beside FAMILY."""
+    if family not in KIT_CELLS:
+        raise UsageError(f"{family}: no kit cell stands beside this family (known: {', '.join(KIT_CELLS)})")
+    return KIT_CELLS[family]
+
+
+def kit_model(kit):
+    """The kit cell's logic as a cell model, from its function in KIT_CELLS."""
+    return lib.Cell(kit.name, [(p, "input") for p in kit.inputs] + [("Y", "output")], "", list(kit.inputs), "Y",
+                    expression=lib.Parser(kit.function).parse())
+
+
+def kit_sides(kit):
+    """Every pin of the kit cell with each assignment of the other inputs under which it alone moves Y."""
+    model = kit_model(kit)
+    found = {}
+    for pin in kit.inputs:
+        found[pin] = []
+        for side, sense in model.sides(pin):
+            # the bench measures tpHL on the input's rise, so a positive arc would swap the edges
+            if sense != "negative_unate":
+                raise NabixError(f"{kit.name}: input {pin} is {sense} at {side}; the delay bench measures inverting arcs")
+            found[pin].append(side)
+    return found
+
+
+def same_function(kit, cell):
+    """True when the kit cell and our CELL (a lib.Cell) give the same Y in every state, by the names of KIT."""
+    if sorted(kit.names) != sorted(cell.inputs) or sorted(kit.names.values()) != sorted(kit.inputs):
+        return False
+    model = kit_model(kit)
+    return all(model.value({kit.names[pin]: bit for pin, bit in state.items()}) == cell.value(state)
+               for state in cell.states())
 
 
 # KIT FILES
@@ -44,24 +96,24 @@ def kit_files():
     return _kit_file(KIT_NETLIST), _kit_file(KIT_LIBERTY)
 
 
-def _kit_subcircuit(netlist, folder):
+def _kit_subcircuit(netlist, folder, kit):
     """Writes the one subcircuit of the kit cell into FOLDER, returns its path and ports."""
-    found = re.search(rf"^\.subckt\s+{KIT_CELL}\b.*?^\.ends\b[^\n]*", text_of(netlist), re.I | re.M | re.S)
+    found = re.search(rf"^\.subckt\s+{kit.name}\b.*?^\.ends\b[^\n]*", text_of(netlist), re.I | re.M | re.S)
     if not found:
-        raise NabixError(f"{netlist}: no subcircuit {KIT_CELL}")
+        raise NabixError(f"{netlist}: no subcircuit {kit.name}")
     block = found.group(0)
     ports = re.sub(r"\n\+", " ", block).split("\n", 1)[0].split()[2:]
-    if {p.upper() for p in ports} != KIT_PORTS or len(ports) != len(KIT_PORTS):
-        raise NabixError(f"{netlist}: ports of {KIT_CELL} are {' '.join(ports)}, not {' '.join(sorted(KIT_PORTS))}")
-    path = folder / f"{KIT_CELL}.spice"
-    path.write_text(f"* {KIT_CELL}, from {netlist}\n{block}\n")
+    if [p.upper() for p in ports] != list(kit.ports):
+        raise NabixError(f"{netlist}: ports of {kit.name} are {' '.join(ports)}, not {' '.join(kit.ports)}")
+    path = folder / f"{kit.name}.spice"
+    path.write_text(f"* {kit.name}, from {netlist}\n{block}\n")
     return path, [p.upper() for p in ports]
 
 
 # REFERENCE DELAYS
-def _reference_deck(dut, corner):
-    """One transient per input, as the sweep's delay point: the pin falls, rises and falls again, and the
-    rise (Y falling) and the second fall (Y rising) are measured."""
+def _reference_deck(dut, corner, points):
+    """One transient per input and side in POINTS, as the sweep's delay point: the pin falls, rises and falls
+    again, and the rise (Y falling) and the second fall (Y rising) are measured."""
     vdd = corner.vdd
     window = max(WINDOW_NS, WINDOW_NS_PER_PF * KIT_LOAD_PF)
     t1 = LEAD_NS
@@ -71,11 +123,11 @@ def _reference_deck(dut, corner):
     nodes = " ".join(p.lower() for p in dut.ports)
     lines = [f"* nabix reference: {dut.cell} at {corner.name}, {vdd:g} V", header(corner).rstrip("\n"),
              f".include {dut.netlist}", f".param cl={KIT_LOAD_PF:g}p ramp={RAMP_NS:g}n", f"xdut {nodes} {dut.cell}",
-             "vvdd vdd 0 {vdd}", "vvss vss 0 0", "cl y 0 {cl}", *delay_sources(dut),
+             "vvdd vdd 0 {vdd}", "vvss vss 0 0", "cl y 0 {cl}", *sweep.delay_sources(dut),
              ".control", "set noaskquit", "save " + " ".join(f"v({p.lower()})" for p in dut.inputs + ["Y"])]
-    for index, pin in enumerate(dut.inputs):
+    for index, (pin, side) in enumerate(points):
         name = pin.lower()
-        times = moving(dut, pin, {"t1": t1, "t2": t2, "t3": t3})
+        times = sweep.moving(dut, pin, {"t1": t1, "t2": t2, "t3": t3}, side)
         lines += [f"alterparam {key}={value}" for key, value in times.items()]
         lines += ["reset", f"tran 1p {stop:.6g}n 0 {MAX_STEP_NS:g}n",
                   f"meas tran hl trig v({name}) val={vdd / 2:g} td={t2:.6g}n rise=1 "
@@ -87,28 +139,52 @@ def _reference_deck(dut, corner):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def reference_delays(folder, log=print):
-    """The kit's NAND3 on the sweep's delay bench at its typical Liberty conditions, from the kit netlist."""
+def slowest_point(points):
+    """The point of the largest mean delay; the first of equals."""
+    return max(points, key=lambda point: point["tpd_ps"])
+
+
+def kit_dut(kit, folder):
     netlist = _kit_file(KIT_NETLIST)
+    subcircuit, ports = _kit_subcircuit(netlist, folder, kit)
+    return Dut(kit.name, ports, list(kit.inputs), "Y", subcircuit.absolute())
+
+
+def reference_deck(family, folder):
+    """The kit cell's deck and the input and side of each of its runs."""
+    kit = kit_cell(family)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    subcircuit, ports = _kit_subcircuit(netlist, folder)
-    dut = Dut(KIT_CELL, ports, ["A", "B", "C"], "Y", subcircuit.absolute())
+    dut = kit_dut(kit, folder)
+    points = [(pin, side) for pin, sides in kit_sides(kit).items() for side in sides]
     corner = Corner("typ", KIT_PROCESS, KIT_VDD, KIT_TEMP)
-    path = folder / "reference.sp"
-    values = read_results(run_deck(_reference_deck(dut, corner), folder, "reference"), "point", len(dut.inputs), path)
+    return dut, points, _reference_deck(dut, corner, points)
 
-    pins = {}
-    for pin, got in zip(dut.inputs, values):
+
+def reference_delays(folder, family="nand3", log=print):
+    """The kit's cell of FAMILY on the sweep's delay bench at its typical Liberty conditions, from the kit
+    netlist; every input at each side that lets it move Y, and the slowest side is the input's figure."""
+    folder = Path(folder)
+    dut, points, deck = reference_deck(family, folder)
+    path = folder / "reference.sp"
+    values = read_results(run_deck(deck, folder, "reference"), "point", len(points), path)
+
+    found = []
+    for (pin, side), got in zip(points, values):
+        text = sweep.side_text(dut, side)
         if got["low"] > RAIL_BAND * KIT_VDD or got["high"] < (1 - RAIL_BAND) * KIT_VDD:
-            raise NabixError(f"{path}: Y of {KIT_CELL} ends its windows at {got['low']:.3g} and {got['high']:.3g} V "
-                             f"(pin {pin}), not at the rails")
+            raise NabixError(f"{path}: Y of {dut.cell} ends its windows at {got['low']:.3g} and {got['high']:.3g} V "
+                             f"(pin {pin}, {text}), not at the rails")
         tplh, tphl = got["lh"] * 1e12, got["hl"] * 1e12
-        pins[pin] = {"tplh_ps": tplh, "tphl_ps": tphl, "tpd_ps": (tplh + tphl) / 2}
-        log(f"{KIT_CELL} typ: delay {pin} {KIT_VDD:g} V {KIT_LOAD_PF:g} pF: {tplh:.0f}/{tphl:.0f} ps")
-    slowest = max(pins, key=lambda pin: pins[pin]["tpd_ps"])
-    return {"cell": KIT_CELL, "vdd": KIT_VDD, "load_pf": KIT_LOAD_PF, "ramp_ns": RAMP_NS, "corner": "typ",
-            "pins": pins, "slowest": slowest, **pins[slowest], "runs": len(dut.inputs)}
+        found.append({"pin": pin, "side": side, "side_text": text, "tplh_ps": tplh, "tphl_ps": tphl,
+                      "tpd_ps": (tplh + tphl) / 2})
+        log(f"{dut.cell} typ: delay {pin} ({text}) {KIT_VDD:g} V {KIT_LOAD_PF:g} pF: {tplh:.0f}/{tphl:.0f} ps")
+    pins = {pin: slowest_point([point for point in found if point["pin"] == pin]) for pin in dut.inputs}
+    worst = slowest_point(list(pins.values()))
+    return {"cell": dut.cell, "vdd": KIT_VDD, "load_pf": KIT_LOAD_PF, "ramp_ns": RAMP_NS, "corner": "typ",
+            "points": found, "pins": pins, "slowest": worst["pin"], "side": worst["side"],
+            "side_text": worst["side_text"], **{key: worst[key] for key in ("tplh_ps", "tphl_ps", "tpd_ps")},
+            "runs": len(points)}
 
 
 # KIT LIBERTY
@@ -116,19 +192,19 @@ def _plain(value):
     return getattr(value, "value", value)
 
 
-def _cell_text(text, path):
+def _cell_text(text, path, name):
     """The library's head and the kit cell's group alone, closed as a library. The whole kit file takes
     liberty-parser about 4 s, so only what is read is parsed."""
     first = re.search(r"^\s*cell\s*\(", text, re.M)
-    own = re.search(rf'^\s*cell\s*\(\s*"?{KIT_CELL}"?\s*\)\s*{{', text, re.M)
+    own = re.search(rf'^\s*cell\s*\(\s*"?{name}"?\s*\)\s*{{', text, re.M)
     if not first or not own:
-        raise NabixError(f"{path}: no cell {KIT_CELL}")
+        raise NabixError(f"{path}: no cell {name}")
     depth = 0
     for token in re.finditer(r'"(?:\\.|[^"\\])*"|/\*.*?\*/|[{}]', text[own.end() - 1:], re.S):
         depth += {"{": 1, "}": -1}.get(token.group(0), 0)
         if depth == 0:
             return text[:first.start()] + text[own.start():own.end() - 1 + token.end()] + "\n}\n"
-    raise NabixError(f"{path}: the group of cell {KIT_CELL} is not closed")
+    raise NabixError(f"{path}: the group of cell {name} is not closed")
 
 
 def _single(group, kind, name, path):
@@ -180,11 +256,21 @@ def _bilinear(library, table, transition, load, where):
                  + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
-def kit_liberty(path=None):
-    """Area, pin capacitance and the delay of each arc to Y at our ramp and 0.2 pF, from the kit's Liberty."""
+def _liberty_logic(text, where):
+    """A Liberty function or when condition as an expression tree; * and + are Liberty's and and or."""
+    try:
+        return lib.Parser(str(text).replace("*", "&").replace("+", "|")).parse()
+    except ValueError as err:
+        raise NabixError(f"{where}: cannot read {text!r} ({err})") from None
+
+
+def kit_liberty(path=None, family="nand3"):
+    """Area, pin capacitance and the delay of each arc to Y at our ramp and 0.2 pF, from the kit's Liberty. An arc
+    with a when condition is kept for every side of its pin where the condition holds."""
+    kit = kit_cell(family)
     path = Path(path) if path else _kit_file(KIT_LIBERTY)
     try:
-        library = parse_liberty(_cell_text(text_of(path), path))
+        library = parse_liberty(_cell_text(text_of(path), path, kit.name))
     except LibertyParserError as err:
         raise NabixError(f"{path}: {err}") from None
     time_unit = str(_plain(library["time_unit"]))
@@ -193,31 +279,71 @@ def kit_liberty(path=None):
         raise NabixError(f"{path}: units are {time_unit} and {' '.join(load_unit) or 'none'}, not 1ns and 1 pf")
     transition = _input_transition(library, path)
 
-    cell = _single(library, "cell", KIT_CELL, path)
+    cell = _single(library, "cell", kit.name, path)
     output = _single(cell, "pin", "Y", path)
+    model = kit_model(kit)
+    function = _liberty_logic(_plain(output["function"]) or "", f"{path}: function of {kit.name} Y")
+    if any(lib.evaluate(function, state) != model.value(state) for state in model.states()):
+        raise NabixError(f"{path}: {kit.name} Y is {_plain(output['function'])}, not {kit.function}")
+    sides = kit_sides(kit)
+
+    # ARCS: ONE WITHOUT A CONDITION PER PIN, AND ANY CONDITIONAL ONES
     arcs = {}
     for timing in output.get_groups("timing"):
         related = str(_plain(timing["related_pin"]))
-        if related in arcs:
-            raise NabixError(f"{path}: {KIT_CELL} has two timing groups from {related} to Y")
-        arcs[related] = timing
+        when = _plain(timing["when"])
+        key = (related, str(when) if when is not None else None)
+        if key in arcs:
+            raise NabixError(f"{path}: {kit.name} has two timing groups from {related} to Y"
+                             + (f" when {when}" if when is not None else ""))
+        arcs[key] = timing
     pins = {}
     for group in cell.get_groups("pin"):
         pin = str(_plain(group.args[0]))
         if str(_plain(group["direction"])) != "input":
             continue
-        if pin not in arcs or group["capacitance"] is None:
-            raise NabixError(f"{path}: {KIT_CELL} pin {pin} lacks its capacitance or its arc to Y")
-        pins[pin] = {"capacitance_pf": float(group["capacitance"])}
-        for kind in ("cell_rise", "cell_fall"):
-            tables = arcs[pin].get_groups(kind)
-            if len(tables) != 1:
-                raise NabixError(f"{path}: {KIT_CELL} has {len(tables)} {kind} tables from {pin} to Y")
-            delay = _bilinear(library, tables[0], transition, KIT_LOAD_PF, f"{path}: {KIT_CELL} {kind} from {pin}")
-            pins[pin][f"{kind}_ps"] = delay * 1e3
-    if sorted(pins) != ["A", "B", "C"]:
-        raise NabixError(f"{path}: inputs of {KIT_CELL} are {' '.join(sorted(pins)) or 'none'}, not A B C")
-    return {"area_um2": float(cell["area"]), "pins": pins}
+        if (pin, None) not in arcs or group["capacitance"] is None:
+            raise NabixError(f"{path}: {kit.name} pin {pin} lacks its capacitance or its arc to Y")
+        pins[pin] = {"capacitance_pf": float(group["capacitance"]), "when": []}
+        for (related, when), timing in arcs.items():
+            if related != pin:
+                continue
+            delays = {}
+            for kind in ("cell_rise", "cell_fall"):
+                tables = timing.get_groups(kind)
+                if len(tables) != 1:
+                    raise NabixError(f"{path}: {kit.name} has {len(tables)} {kind} tables from {pin} to Y")
+                delays[f"{kind}_ps"] = _bilinear(library, tables[0], transition, KIT_LOAD_PF,
+                                                 f"{path}: {kit.name} {kind} from {pin}") * 1e3
+            if when is None:
+                pins[pin].update(delays)
+                continue
+            condition = _liberty_logic(when, f"{path}: when of {kit.name} from {pin}")
+            try:
+                held = [side for side in sides.get(pin, []) if lib.evaluate(condition, side)]
+            except KeyError as err:
+                raise NabixError(f"{path}: when {when} of {kit.name} from {pin} reads {err.args[0]}, "
+                                 "not another input") from None
+            if not held:
+                raise NabixError(f"{path}: when {when} of {kit.name} from {pin} holds at no side that moves Y")
+            pins[pin]["when"].append({"condition": when, "sides": held, **delays})
+    if sorted(pins) != sorted(kit.inputs):
+        raise NabixError(f"{path}: inputs of {kit.name} are {' '.join(sorted(pins)) or 'none'}, "
+                         f"not {' '.join(kit.inputs)}")
+    for (related, _), _ in arcs.items():
+        if related not in pins:
+            raise NabixError(f"{path}: {kit.name} has an arc from {related}, which is not an input")
+    return {"cell": kit.name, "area_um2": float(cell["area"]), "pins": pins}
+
+
+def liberty_arc(found, pin, side):
+    """The Liberty delays of PIN at SIDE: the conditional arc that holds there, or else the arc without one."""
+    held = [arc for arc in found["pins"][pin]["when"] if side in arc["sides"]]
+    if len(held) > 1:
+        raise NabixError(f"{found['cell']}: {len(held)} when conditions of {pin} hold at {side}")
+    arc = held[0] if held else found["pins"][pin]
+    return {"cell_rise_ps": arc["cell_rise_ps"], "cell_fall_ps": arc["cell_fall_ps"],
+            "condition": arc.get("condition")}
 
 
 # OUR CELLS AT AN OPERATING POINT

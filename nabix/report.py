@@ -9,7 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import NabixError, UsageError, gen, lib, library, ratings, reference, text_of
-from .reference import KIT_CELL, KIT_VDD
+from .reference import KIT_VDD
 from .spice import read_devices
 from .sweep import HBT_FIGURES, LOAD_SWEEP_VDD, LOADS_PF, STATED_HZ, Toggle, short_of_the_rails, slowest
 from .sweepout import BASE_COLUMNS, RESULT_COLUMNS, compare_corners, compare_rounds, ranking_lines, volts
@@ -23,6 +23,9 @@ PAPER_GAIN = 0.35               # FC-EPD's delay below conventional BiCMOS at 2.
 # RIVALS WHOSE OPERATING POINT IS VALID: NO LATCH, SO THE SETTLED CURRENT STANDS BESIDE THE 2 US HOLD
 SETTLED_RIVALS = ("bc_nand3_conv", "bc_nand3_qc")
 
+# FAMILIES STUDIED AS A PAIR: THE STATIC CMOS CELL, THEN THE FC-EPD GATE
+PAIRS = {"aoi21": ("hv_aoi21_x2", "bc_aoi21_fcepd")}
+
 TOPOLOGY = {
     "hv_nand3_x1": "Static CMOS, rival 1a: three parallel pMOS and three series nMOS at the library's unit drive.",
     "hv_nand3_x4": "Static CMOS, rival 1b: the same gate at four times the unit drive, in four fingers per device.",
@@ -34,6 +37,11 @@ TOPOLOGY = {
     "bc_nand3_fcepd": "FC-EPD-BiCMOS, rival 4: the same logic unit and Q1, and MP3 (gate X) and MP2 (gate F) feed Q2's "
                       "base from VDD. FBI1 inverts Y into F, MN3 (gate F) discharges NB2 once Y is low, FBI2 lifts Y "
                       "to VDD, and MN2 (gate X) holds NB2 low while Y is high.",
+    "hv_aoi21_x2": "Static CMOS AND-OR-invert: pMOS on A1 and A2 in parallel in series with B's, nMOS on A1 and A2 in "
+                   "series beside B's, at two fingers of 1.5 um per device.",
+    "bc_aoi21_fcepd": "FC-EPD-BiCMOS AND-OR-invert: a static CMOS AOI21 logic unit drives X with the function itself, "
+                      "and the driver of bc_nand3_fcepd follows unchanged (Q1, Q2, MP3, MP2, MN3, MN2, FBI1 and FBI2). "
+                      "Y and F form a latch through FBI1 and FBI2, as in bc_nand3_fcepd.",
 }
 
 
@@ -81,8 +89,30 @@ def hbt_names(header):
     return [column[:-len("_vce_v")] for column in header if re.fullmatch(r"Q\w*_vce_v", column)]
 
 
-def read_sweep(path):
-    """One sweep CSV: its runs, toggle rates, currents and HBT peaks; a garbled line fails, naming it."""
+def side_of(text, where):
+    """A side as the sweep writes it ("A2=1 B=0") as {input: bit}; anything else fails, naming WHERE."""
+    side = {}
+    for word in text.split():
+        name, equals, bit = word.partition("=")
+        if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name) or bit not in ("0", "1") or name in side:
+            raise NabixError(f"{where}: side {text!r} is not a list of INPUT=0 or INPUT=1")
+        side[name] = int(bit)
+    return side
+
+
+def check_side(model, pin, text, where):
+    """The side of a row that switches PIN: one of the assignments under which PIN alone moves Y in MODEL."""
+    if pin not in model.inputs:
+        raise NabixError(f"{where}: pin {pin!r} is not an input of {model.name}")
+    side = side_of(text, where)
+    if side not in [found for found, _ in model.sides(pin)]:
+        raise NabixError(f"{where}: {pin} does not move {model.output} alone with {text or 'no side'}")
+    return side
+
+
+def read_sweep(path, model):
+    """One sweep CSV of the cell MODEL (a lib.Cell): its runs, toggle rates, currents and HBT peaks; a garbled line
+    fails, naming it."""
     path = Path(path)
     if not path.is_file():
         raise UsageError(f"{path}: sweep not found; make sweep writes it")
@@ -94,7 +124,7 @@ def read_sweep(path):
     if not rows:
         raise NabixError(f"{path}: empty; make sweep writes it")
     header = rows[0]
-    missing = [c for c in BASE_COLUMNS + ["out_of_rating"] + RESULT_COLUMNS if c not in header]
+    missing = [c for c in BASE_COLUMNS + ["side", "out_of_rating"] + RESULT_COLUMNS if c not in header]
     if missing:
         raise NabixError(f"{path}:1: no column {missing[0]}; not a sweep of this nabix, make sweep writes it")
     names = hbt_names(header)
@@ -112,6 +142,7 @@ def read_sweep(path):
             raise NabixError(f"{path}:{number}: {len(values)} fields, the header has {len(header)}")
         row = dict(zip(header, values))
         kind = row["kind"]
+        where = f"{path}:{number}"
 
         def value(key, required=True):
             text = row[key]
@@ -134,12 +165,22 @@ def read_sweep(path):
             if not all(sweep.sources.values()):
                 raise NabixError(f"{path}:{number}: the sources row lacks a digest or the commit")
         elif kind == "delay":
-            sweep.delays.append({"pin": row["pin"], "vdd": value("vdd"), "load_pf": value("load_pf"),
+            side = check_side(model, row["pin"], row["side"], where)
+            point = (row["pin"], side, value("vdd"), value("load_pf"))
+            if any((r["pin"], r["side"], r["vdd"], r["load_pf"]) == point for r in sweep.delays):
+                raise NabixError(f"{where}: a second delay row of {row['pin']} with {row['side'] or 'no side'} at "
+                                 f"{row['vdd']} V and {row['load_pf']} pF")
+            sweep.delays.append({"pin": row["pin"], "side": side, "side_text": row["side"],
+                                 "vdd": value("vdd"), "load_pf": value("load_pf"),
                                  **{key: value(key, False) for key in ("tplh_ps", "tphl_ps", "tpd_ps")},
                                  **{key: value(key) for key in ("own_high", "own_low", "cycle_charge_pc")}})
         elif kind == "supply current":
-            sweep.supply = {"vdd": value("vdd"), "freq_mhz": value("freq_mhz"), "current_ua": value("current_ua")}
+            check_side(model, row["pin"], row["side"], where)
+            sweep.supply = {"vdd": value("vdd"), "freq_mhz": value("freq_mhz"), "current_ua": value("current_ua"),
+                            "pin": row["pin"], "side_text": row["side"]}
         elif kind == "static current":
+            if row["side"]:
+                raise NabixError(f"{where}: static current row with side {row['side']!r}, where every state is held")
             sweep.static.setdefault(value("vdd"), {"states": {}})["worst_na"] = value("current_ua") * 1e3
         elif kind.startswith("static state "):
             state = kind.removeprefix("static state ")
@@ -151,6 +192,8 @@ def read_sweep(path):
             if figure is None or row["greater"] not in ("yes", "no") or not row["pin"]:
                 raise NabixError(f"{path}:{number}: toggle rate row with figure {row['figure']!r}, greater "
                                  f"{row['greater']!r} and pin {row['pin']!r}")
+            if row["side"]:
+                check_side(model, row["pin"], row["side"], where)
             rate = value("freq_mhz", False)
             entry = sweep.toggles.setdefault(value("vdd"), {"pin": row["pin"], "own_low": value("own_low"),
                                                             "own_high": value("own_high")})
@@ -158,7 +201,9 @@ def read_sweep(path):
                 raise NabixError(f"{path}:{number}: a second {row['figure']} toggle rate at {row['vdd']} V")
             entry[figure] = Toggle(rate_hz=None if rate is None else rate * 1e6, greater=row["greater"] == "yes",
                                    reason=row["reason"])
-        elif kind != "toggle":
+        elif kind == "toggle":
+            check_side(model, row["pin"], row["side"], where)
+        else:
             raise NabixError(f"{path}:{number}: unknown kind {kind!r}")
 
         if kind in RUN_KINDS:
@@ -298,23 +343,31 @@ def gather(family, root=".", log=print):
     root = Path(root)
     if family not in library.FAMILIES:
         raise UsageError(f"{family}: not a family (known: {', '.join(library.FAMILIES)})")
+    kit = reference.kit_cell(family)
     cells = library.resolve(family, root)
+    if family in PAIRS:
+        absent = [cell for cell in PAIRS[family] if cell not in cells]
+        if absent:
+            raise UsageError(f"{absent[0]}: not drawn, and the {family} study sets {' beside '.join(PAIRS[family])}")
     corners = list(lib.corners(root))
     reference.kit_files()
     libraries = {corner: read_liberty(root / "lib" / f"nabix_hv_{corner}.lib") for corner in corners}
     rivals = []
     for cell in cells:
         model = lib.read_cell(cell, root)
+        if not reference.same_function(kit, model):
+            raise NabixError(f"{cell}: {function_text(model)} is not the function of the kit's {kit.name}, "
+                             f"{kit.function} with {model.inputs} as {[kit.names.get(p) for p in model.inputs]}")
         devices = read_devices(root / "cells" / cell / f"{cell}.cdl", cell)
         size = lef_size(root / "lef" / f"{cell}.lef", cell)
         capacitance = {corner: pin_capacitance(libraries[corner], root / "lib" / f"nabix_hv_{corner}.lib", cell,
                                                model.inputs) for corner in corners}
         sweeps, reruns = {}, {}
         for corner in corners:
-            sweeps[corner] = read_sweep(root / BUILD / "sweep" / cell / f"{corner}.csv")
+            sweeps[corner] = read_sweep(root / BUILD / "sweep" / cell / f"{corner}.csv", model)
             rerun = root / BUILD / "sweep" / cell / f"{corner}.rerun.csv"
             if rerun.exists():
-                reruns[corner] = read_sweep(rerun)
+                reruns[corner] = read_sweep(rerun, model)
         for sweep in [*sweeps.values(), *reruns.values()]:
             refuse_stale(cell, sweep, root)
         rivals.append(Rival(cell, function_text(model), model.ports, model.inputs, devices, size, sweeps, reruns,
@@ -336,16 +389,17 @@ def gather(family, root=".", log=print):
 
 
 # SIMULATIONS: THE KIT'S CELL, THE RECEIVER AND THE SETTLED CURRENTS
-def simulate(rivals, corners, root=".", log=print):
+def simulate(rivals, corners, family="nand3", root=".", log=print):
     root = Path(root)
     folder = root / BUILD / "report" / "run"
     known = lib.corners(root)
     begun = clock.monotonic()
-    found = {"reference": reference.reference_delays(folder / "reference", log=log),
-             "kit_liberty": reference.kit_liberty()}
-    log(f"nabix report: {reference.KIT_CELL} simulated at {reference.KIT_VDD} V")
+    found = {"reference": reference.reference_delays(folder / "reference", family, log=log),
+             "kit_liberty": reference.kit_liberty(family=family)}
+    log(f"nabix report: {found['reference']['cell']} simulated at {reference.KIT_VDD} V")
     runs = found["reference"]["runs"]
-    for corner in corners:
+    # the receiver and the settled currents stand in the NAND3 study alone
+    for corner in [] if family in PAIRS else corners:
         levels = [0.0, STUDY_VDD]
         for rival in rivals:
             if rival.reduced(corner):
@@ -431,7 +485,8 @@ def datasheet(rival, corners, simulated, sweep_commits):
                          f"{device['w_um'] * device['m']:.2f} | {device['l_um']:.2f} | {device['ng'] * device['m']} | |")
     lines += ["", f"Area: {rival.size[0]:.2f} x {rival.size[1]:.2f} um = {rival.area:.2f} um2 (lef/{rival.cell}.lef).", ""]
 
-    head = ["figure", *corners, f"{KIT_CELL} ({KIT_VDD:g} V, typ)"]
+    kit_cell = reference_delays["cell"]
+    head = ["figure", *corners, f"{kit_cell} ({KIT_VDD:g} V, typ)"]
     lines += ["## Figures", "", "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     delays = {c: rival.sweeps[c].delay(STUDY_VDD, STUDY_LOAD_PF) for c in corners}
 
@@ -439,6 +494,8 @@ def datasheet(rival, corners, simulated, sweep_commits):
         lines.append(f"| {name} | " + " | ".join(values) + f" | {kit_value} |")
 
     row("slowest input", [delays[c]["pin"] for c in corners], reference_delays["slowest"])
+    row("other inputs of the slowest input", [delays[c]["side_text"] or "none" for c in corners],
+        reference_delays["side_text"] or "none")
     for key, name in (("tplh_ps", "tpLH (ps)"), ("tphl_ps", "tpHL (ps)"), ("tpd_ps", "mean delay (ps)")):
         row(name, [number_text(delays[c][key]) for c in corners], f"{reference_delays[key]:.0f}")
     for vdd in TOGGLE_SUPPLIES:
@@ -458,12 +515,17 @@ def datasheet(rival, corners, simulated, sweep_commits):
         f"{max(p['capacitance_pf'] for p in kit['pins'].values()):.4f}")
     row("area (um2)", [f"{rival.area:.2f}" for _ in corners], f"{kit['area_um2']:.2f}")
     pin = reference_delays["slowest"]
-    lines += ["", f"The {KIT_CELL} column is the kit's cell at its own {KIT_VDD:g} V and typ, simulated from the kit's "
-              "SPICE netlist on the same bench, ramp and 0.2 pF load. It has no wiring parasitics, because sign-off "
-              "extracts only our cells and a kit cell may not enter the library. Its area and input capacitance come "
-              f"from the kit's typ Liberty, which gives {kit['pins'][pin]['cell_rise_ps']:.0f} ps (tpLH) and "
-              f"{kit['pins'][pin]['cell_fall_ps']:.0f} ps (tpHL) for input {pin} at 0.2 pF.", ""]
+    arc = reference.liberty_arc(kit, pin, reference_delays["side"])
+    condition = f" when {arc['condition']}" if arc["condition"] else ""
+    lines += ["", f"The slowest input is the one with the largest mean delay over every input and every assignment of "
+              f"the other inputs under which it alone moves Y. The {kit_cell} column is the kit's cell at its own "
+              f"{KIT_VDD:g} V and typ, simulated from the kit's SPICE netlist on the same bench, ramp and 0.2 pF load. "
+              "It has no wiring parasitics, because sign-off extracts only our cells and a kit cell may not enter the "
+              "library. Its area and input capacitance come from the kit's typ Liberty, which gives "
+              f"{arc['cell_rise_ps']:.0f} ps (tpLH) and {arc['cell_fall_ps']:.0f} ps (tpHL) for input {pin}{condition} "
+              "at 0.2 pF.", ""]
 
+    lines += side_section(rival, corners)
     lines += static_section(rival, corners)
     lines += hbt_section(rival, corners)
 
@@ -495,12 +557,31 @@ def short_rails_text(entry, vdd):
     return rate_text(entry["rails"])
 
 
+def side_section(rival, corners):
+    """Every input and side at the study's point, as the sweep ran each of them there."""
+    found = {}
+    for corner in corners:
+        for row in rival.sweeps[corner].delays:
+            if close(row["vdd"], STUDY_VDD) and close(row["load_pf"], STUDY_LOAD_PF):
+                found.setdefault((row["pin"], row["side_text"]), {})[corner] = row
+    lines = ["## Delay by input and side", "",
+             f"tpLH / tpHL / mean delay (ps) at {STUDY_VDD:g} V and {STUDY_LOAD_PF:g} pF for each input, with the "
+             "other inputs at each assignment under which it alone moves Y.", "",
+             "| input | other inputs | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for (pin, side), rows in found.items():
+        values = [" / ".join(number_text(rows[c][key]) for key in ("tplh_ps", "tphl_ps", "tpd_ps")) if c in rows
+                  else "not run" for c in corners]
+        lines.append(f"| {pin} | {side or 'none'} | " + " | ".join(values) + " |")
+    return lines + [""]
+
+
 def static_section(rival, corners):
+    count = len(rival.inputs)
     lines = ["## Static current", "",
-             "The run starts from 0 V, ramps the supply and the inputs up in 100 ns and holds state 111 until 1 us. "
-             "Each input state from 000 to 111 (A B C) is then reached by an edge and held for 2 us, and the VDD "
-             "current is averaged over the last 100 ns of each hold. This is the protocol of the locked "
-             "static-current rows.", ""]
+             f"The run starts from 0 V, ramps the supply and the inputs up in 100 ns and holds state {'1' * count} "
+             f"until 1 us. Each input state from {'0' * count} to {'1' * count} ({' '.join(rival.inputs)}) is then "
+             "reached by an edge and held for 2 us, and the VDD current is averaged over the last 100 ns of each hold. "
+             "This is the protocol of the locked static-current rows.", ""]
     if rival.settled:
         lines += ["Y of this rival still creeps after a 2 us hold, so the held figure is the tail of the load's "
                   "charge and depends on the state before it. The rival has no latch, so an operating point of each "
@@ -572,8 +653,8 @@ def study(rivals, corners, simulated, sweep_commits):
         lines.append(f"- {corner}: " + ", ".join(f"{place}. {cell} ({number_text(tpd)} ps)" for place, cell, tpd in ranked)
                      + ".")
     reference_delays = simulated["reference"]
-    lines += [f"- {KIT_CELL} at its own {KIT_VDD:g} V and typ, on the same bench without wiring parasitics: "
-              f"{reference_delays['tpd_ps']:.0f} ps (input {reference_delays['slowest']}).", ""]
+    lines += [f"- {reference_delays['cell']} at its own {KIT_VDD:g} V and typ, on the same bench without wiring "
+              f"parasitics: {reference_delays['tpd_ps']:.0f} ps (input {reference_delays['slowest']}).", ""]
 
     lines += ["## Costs", "",
               f"At typ unless named. Energy per transition is the VDD charge of one fall and one rise at "
@@ -591,7 +672,7 @@ def study(rivals, corners, simulated, sweep_commits):
                      f"{energy_pj(sweep.delay(STUDY_VDD, STUDY_LOAD_PF), STUDY_VDD):.3f} | "
                      f"{sweep.supply['current_ua']:.1f} | {sweep.worst_static(STUDY_VDD)['worst_na']:.3g} | {settled} |")
     kit = simulated["kit_liberty"]
-    lines += [f"| {KIT_CELL} (kit, {KIT_VDD:g} V) | {kit['area_um2']:.2f} | "
+    lines += [f"| {kit['cell']} (kit, {KIT_VDD:g} V) | {kit['area_um2']:.2f} | "
               f"{max(p['capacitance_pf'] for p in kit['pins'].values()):.4f} | not run | not run | not run | not run |",
               ""]
     if any(r.settled for r in rivals):
@@ -631,13 +712,14 @@ def study(rivals, corners, simulated, sweep_commits):
 
     lines += ["## Not run", "",
               f"- Corners other than {' and '.join(corners)}: the full corner set comes with `make corners`.",
-              f"- The kit's {KIT_CELL} at any corner but typ, at our supplies, or for toggle rate, supply current and "
+              f"- The kit's {simulated['reference']['cell']} at any corner but typ, at our supplies, or for toggle rate, supply current and "
               "static current; its wiring parasitics, which sign-off does not extract for kit cells.",
               "- A receiver other than hv_inv_x1, and the receiver at any supply but "
               f"{STUDY_VDD:g} V.",
               "- Input slopes other than the sweep's 100 ps ramp, and a driven input stage: the benches drive the "
               "inputs with ideal sources.",
-              "- The next release's families (AOI21, OAI21, NOR4).", ""]
+              "- The next release's OAI21 and NOR4 families. The AOI21 pair has a study of its own "
+              "(`nabix report aoi21`).", ""]
     lines.append(f"The report ran {simulated['runs']} ngspice analyses: the kit's cell, the receiver and the settled "
                  "currents.")
     return "\n".join(lines) + "\n"
@@ -683,6 +765,140 @@ def paper_section(by_cell, corners):
     return lines
 
 
+# THE STUDY OF A PAIR: THE FC-EPD GATE AGAINST THE STATIC CMOS CELL
+def ratio(gate, cell):
+    """GATE's figure over CELL's; none where either is missing or zero."""
+    if gate is None or cell is None or cell == 0:
+        return None
+    return gate / cell
+
+
+def ratio_text(value):
+    return "none" if value is None else f"{value:.3g}"
+
+
+def rate_of(entry):
+    """A rail-to-rail rate in MHz that a ratio can take: none where the search found none or only a bound."""
+    toggle = entry["rails"]
+    return None if toggle.rate_hz is None or toggle.greater else toggle.rate_hz / 1e6
+
+
+def pair_figures(rival, corner):
+    """The study's figures of one cell at CORNER, each with the run that made it."""
+    sweep = rival.sweeps[corner]
+    delay = sweep.delay(STUDY_VDD, STUDY_LOAD_PF)
+    run = f"`make sweep` on {sweep.sources['commit']}, {corner}"
+    found = {"slowest input": (f"{delay['pin']} ({delay['side_text'] or 'no other input'})", None, run)}
+    for key, name in (("tplh_ps", "tpLH (ps)"), ("tphl_ps", "tpHL (ps)"), ("tpd_ps", "mean delay (ps)")):
+        found[name] = (number_text(delay[key]), delay[key], run)
+    for vdd in TOGGLE_SUPPLIES:
+        entry = sweep.toggle(vdd)
+        found[f"toggle rate rail to rail at {vdd:g} V"] = (rails_text(entry, vdd), rate_of(entry), run)
+    energy = energy_pj(delay, STUDY_VDD)
+    found["energy per transition (pJ)"] = (f"{energy:.3f}", energy, run)
+    current = sweep.supply["current_ua"]
+    found[f"supply current at {STATED_HZ / 1e6:g} MHz (uA)"] = (f"{current:.1f}", current, run)
+    static = sweep.worst_static(STUDY_VDD)["worst_na"]
+    found["static current, worst state held 2 us (nA)"] = (f"{static:.3g}", static, run)
+    capacitance = max(rival.capacitance[corner].values())
+    found["largest input capacitance (pF)"] = (f"{capacitance:.4f}", capacitance, f"lib/nabix_hv_{corner}.lib")
+    found["area (um2)"] = (f"{rival.area:.2f}", rival.area, f"lef/{rival.cell}.lef")
+    return found
+
+
+def kit_figures(simulated):
+    """The kit cell's figures beside the pair, at its own supply and typ."""
+    delays, kit = simulated["reference"], simulated["kit_liberty"]
+    run = f"`nabix report`, kit netlist at {KIT_VDD:g} V"
+    found = {"slowest input": (f"{delays['slowest']} ({delays['side_text'] or 'no other input'})", run)}
+    for key, name in (("tplh_ps", "tpLH (ps)"), ("tphl_ps", "tpHL (ps)"), ("tpd_ps", "mean delay (ps)")):
+        found[name] = (f"{delays[key]:.0f}", run)
+    found["largest input capacitance (pF)"] = (f"{max(p['capacitance_pf'] for p in kit['pins'].values()):.4f}",
+                                               "kit typ Liberty")
+    found["area (um2)"] = (f"{kit['area_um2']:.2f}", "kit typ Liberty")
+    return found
+
+
+def pair_table(cell, gate, corner, simulated=None):
+    """One row per figure: the CMOS cell, the gate, the gate over the cell, the kit cell where given, and the runs."""
+    ours, theirs = pair_figures(cell, corner), pair_figures(gate, corner)
+    kit = kit_figures(simulated) if simulated else None
+    head = ["figure", cell.cell, gate.cell, f"{gate.cell} / {cell.cell}"]
+    if kit:
+        head.append(f"{simulated['reference']['cell']} ({KIT_VDD:g} V, typ)")
+    head.append("run")
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for name, (text, value, run) in ours.items():
+        gate_text, gate_value, gate_run = theirs[name]
+        share = "" if name == "slowest input" else ratio_text(ratio(gate_value, value))
+        runs = [run] if gate_run == run else [run, gate_run]
+        if kit:
+            kit_text, kit_run = kit.get(name, ("not run", None))
+            runs += [kit_run] if kit_run else []
+        row = [name, text, gate_text, share] + ([kit_text] if kit else []) + ["; ".join(runs)]
+        lines.append("| " + " | ".join(row) + " |")
+    return lines
+
+
+def pair_study(family, rivals, corners, simulated):
+    by_cell = {r.cell: r for r in rivals}
+    cell, gate = (by_cell[name] for name in PAIRS[family])
+    kit_cell = simulated["reference"]["cell"]
+    lines = [f"# {family.upper()} study", "",
+             f"Generated by `nabix report {family}` from the sweeps of {cell.cell} and {gate.cell} (`make sweep`), the "
+             f"committed Liberty and LEF, and the kit's {kit_cell}, which the report simulates itself. Both cells were "
+             f"extracted by sign-off and swept on the same benches: a 100 ps (10-90%) input ramp, "
+             f"{STUDY_LOAD_PF:g} pF on Y, delay from 50% to 50%, on the slowest input with the other inputs at its "
+             "slowest assignment. The last column of each table names the run behind each figure.", "",
+             f"{gate.cell} has {cell.cell}'s function, computed by a CMOS logic unit on node X, and the FC-EPD driver "
+             f"of bc_nand3_fcepd drives Y. The ratio column is {gate.cell}'s figure over {cell.cell}'s, so a ratio "
+             "above 1 in the toggle rate and below 1 in delay, energy, current, capacitance and area favours the "
+             "FC-EPD gate.", ""]
+
+    lines += ["## What the driver buys, and what it costs", ""]
+    for corner in corners:
+        ours, theirs = pair_figures(cell, corner), pair_figures(gate, corner)
+
+        def share(name):
+            return ratio_text(ratio(theirs[name][1], ours[name][1]))
+
+        rate = f"toggle rate rail to rail at {STUDY_VDD:g} V"
+        lines.append(f"- {corner}, {STUDY_VDD:g} V: {gate.cell} toggles rail to rail at {theirs[rate][0]} against "
+                     f"{ours[rate][0]} ({share(rate)} times), with a mean delay of {theirs['mean delay (ps)'][0]} ps "
+                     f"against {ours['mean delay (ps)'][0]} ps ({share('mean delay (ps)')} times). It takes "
+                     f"{share('area (um2)')} times the area, {share('energy per transition (pJ)')} times the energy "
+                     f"per transition, {share('largest input capacitance (pF)')} times the input capacitance and "
+                     f"{share('static current, worst state held 2 us (nA)')} times the static current.")
+    lines.append("")
+
+    for index, corner in enumerate(corners):
+        lines += [f"## {corner}", "",
+                  f"At {STUDY_VDD:g} V and {STUDY_LOAD_PF:g} pF unless a row says otherwise."
+                  + (f" The kit's {kit_cell} runs at its own {KIT_VDD:g} V and typ, on the same bench and load without "
+                     "wiring parasitics." if index == 0 else ""), ""]
+        lines += pair_table(cell, gate, corner, simulated if index == 0 else None)
+        lines.append("")
+
+    lines += ["## Definitions", "",
+              f"- Energy per transition is the VDD charge of one fall and one rise at {STUDY_VDD:g} V and "
+              f"{STUDY_LOAD_PF:g} pF, times VDD, halved.",
+              f"- The supply current is the mean VDD current with the slowest input toggling at "
+              f"{STATED_HZ / 1e6:g} MHz.",
+              "- The static current is the worst of the input states, each held 2 us. "
+              f"{gate.cell} has a latch (FBI1 and FBI2), so no operating point is solved for it.",
+              "- Input capacitance is the largest input's, from the Liberty at the corner's own supply. Area is the "
+              "LEF macro's SIZE.", ""]
+
+    lines += ["## Not run", "",
+              f"- Corners other than {' and '.join(corners)}.",
+              f"- The kit's {kit_cell} at any corner but typ, at our supplies, or for toggle rate, energy, supply "
+              "current and static current, and its wiring parasitics.",
+              "- The receiver's cost of a reduced swing, which the NAND3 study gives.",
+              "- Input slopes other than the sweep's 100 ps ramp, and a driven input stage.", ""]
+    lines.append(f"The report ran {simulated['runs']} ngspice analyses, all of them the kit's cell.")
+    return "\n".join(lines) + "\n"
+
+
 # PDF PAGES
 def pages(rivals, corners, simulated, folder):
     import matplotlib
@@ -726,7 +942,8 @@ def pages(rivals, corners, simulated, folder):
         rows.append(["input capacitance (pF)"] + [f"{max(rival.capacitance[c].values()):.4f}" for c in corners]
                     + [f"{max(p['capacitance_pf'] for p in kit['pins'].values()):.4f}"])
         rows.append(["area (um2)"] + [f"{rival.area:.2f}" for _ in corners] + [f"{kit['area_um2']:.2f}"])
-        table(figure.add_subplot(grid[1, 0]), ["at 2.5 V, 0.2 pF", *corners, f"{KIT_CELL} {KIT_VDD:g} V"], rows,
+        kit_head = f"{reference_delays['cell']} {KIT_VDD:g} V"
+        table(figure.add_subplot(grid[1, 0]), ["at 2.5 V, 0.2 pF", *corners, kit_head], rows,
               [0.3, 0.235, 0.235, 0.23])
 
         devices = [[d["name"], d["model"].removeprefix("sg13_"), " ".join(d["nets"]),
@@ -805,11 +1022,14 @@ def report(family="nand3", root=".", log=print):
     root = Path(root)
     begun = clock.monotonic()
     rivals, corners = gather(family, root, log)
-    simulated = simulate(rivals, corners, root, log)
+    simulated = simulate(rivals, corners, family, root, log)
     sweep_commits = commits(rivals)
     texts = {root / "reports" / "datasheets" / f"{r.cell}.md": datasheet(r, corners, simulated, sweep_commits)
              for r in rivals}
-    texts[root / "reports" / "study.md"] = study(rivals, corners, simulated, sweep_commits)
+    if family in PAIRS:
+        texts[root / "reports" / f"study_{family}.md"] = pair_study(family, rivals, corners, simulated)
+    else:
+        texts[root / "reports" / "study.md"] = study(rivals, corners, simulated, sweep_commits)
     written = pages(rivals, corners, simulated, root / BUILD / "report")
     for path, text in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)

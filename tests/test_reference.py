@@ -2,10 +2,13 @@ import re
 
 import pytest
 
-from nabix import NabixError, UsageError, lib, reference
+from nabix import NabixError, UsageError, lib, reference, sweep
 from conftest import CASES, ROOT
+from test_report import held_sides  # noqa: F401, the stand-in for the sweep's held inputs until it is merged
 
 SMALL_LIBERTY = CASES / "reference" / "nand3_1.lib"
+A21OI_LIBERTY = CASES / "report_aoi21" / "a21oi_1.lib"
+A21OI_SIDES = CASES / "report_aoi21" / "a21oi_1_sides.txt"
 VDD = 2.5
 CONV_LOW, CONV_HIGH = 0.58, 1.86        # bc_nand3_conv's own levels at typ and 2.5 V (reports/sweep.md)
 
@@ -116,3 +119,124 @@ def test_broken_liberty_names_the_file(tmp_path, fault):
     path.write_text(broken)
     with pytest.raises(NabixError, match=re.escape(str(path))):
         reference.kit_liberty(path)
+
+
+# THE KIT CELL OF EACH FAMILY
+def written_sides():
+    """The sides of sg13g2_a21oi_1 as written by hand from its function: input, then the other inputs."""
+    found = []
+    for line in A21OI_SIDES.read_text().splitlines():
+        pin, *side = line.split()
+        found.append((pin, {name: int(bit) for name, bit in (word.split("=") for word in side)}))
+    return found
+
+
+def test_kit_cell_is_chosen_by_family():
+    assert reference.kit_cell("nand3").name == "sg13g2_nand3_1"
+    a21oi = reference.kit_cell("aoi21")
+    assert a21oi.name == "sg13g2_a21oi_1" and a21oi.names == {"A1": "A1", "A2": "A2", "B": "B1"}
+    assert a21oi.ports == ("Y", "A1", "A2", "B1", "VDD", "VSS")
+    with pytest.raises(UsageError, match="nokit: no kit cell stands beside this family") as caught:
+        reference.kit_cell("nokit")
+    assert caught.value.exit_code == 2
+
+
+def test_kit_function_is_held_to_the_family_model():
+    assert reference.same_function(reference.kit_cell("aoi21"), lib.read_cell("hv_aoi21_x2", ROOT))
+    assert reference.same_function(reference.kit_cell("nand3"), lib.read_cell("hv_nand3_x4", ROOT))
+    assert not reference.same_function(reference.kit_cell("aoi21"), lib.read_cell("hv_nand3_x4", ROOT))
+    assert not reference.same_function(reference.kit_cell("nand3"), lib.read_cell("hv_aoi21_x2", ROOT))
+
+
+def test_kit_a21oi_sides_are_those_written_by_hand():
+    kit = reference.kit_cell("aoi21")
+    assert [(pin, side) for pin, sides in reference.kit_sides(kit).items() for side in sides] == written_sides()
+
+
+def test_kit_a21oi_deck_holds_each_input_at_its_side(tmp_path):
+    dut, points, deck = reference.reference_deck("aoi21", tmp_path)
+    assert points == written_sides()
+    runs = deck.split(".control", 1)[1].split("reset")[:-1]
+    assert len(runs) == len(points)
+    for (pin, side), run in zip(points, runs):
+        values = dict(re.findall(r"^alterparam (\w+)=(\S+)$", run, re.M))
+        levels = {other: int(values[f"{other.lower()}_level"]) for other in dut.inputs}
+        still = [other for other in dut.inputs if values[f"{other.lower()}_t1"] == f"{sweep.STILL_NS:g}n"]
+        # the switched input moves and stands at VDD between its edges; every other input holds its side
+        assert still == [other for other in dut.inputs if other != pin]
+        assert levels == {**side, pin: 1}
+    for (pin, side) in points:
+        assert f"meas tran hl trig v({pin.lower()})" in deck
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_point_takes_the_largest_mean_in_either_order(order):
+    points = [{"pin": "B1", "side_text": text, "tpd_ps": tpd}
+              for text, tpd in (("A1=0 A2=0", 687.0), ("A1=1 A2=0", 848.0), ("A1=0 A2=1", 842.0))][::order]
+    assert reference.slowest_point(points)["side_text"] == "A1=1 A2=0"
+
+
+# THE KIT'S A21OI AGAINST THE KIT'S LIBERTY, AT EVERY SIDE (NGSPICE)
+def test_kit_a21oi_delays_agree_with_the_kit_liberty_at_each_side(tmp_path):
+    found = reference.reference_delays(tmp_path, "aoi21", log=lambda text: None)
+    liberty = reference.kit_liberty(family="aoi21")
+    assert found["cell"] == "sg13g2_a21oi_1" and found["runs"] == 5
+    assert [(point["pin"], point["side"]) for point in found["points"]] == written_sides()
+    by_side = {}
+    for point in found["points"]:
+        arc = reference.liberty_arc(liberty, point["pin"], point["side"])
+        print(f"{point['pin']} ({point['side_text']}): tpLH {point['tplh_ps']:.0f} ps (Liberty {arc['cell_rise_ps']:.0f}"
+              f"{', when ' + arc['condition'] if arc['condition'] else ''}), tpHL {point['tphl_ps']:.0f} ps "
+              f"(Liberty {arc['cell_fall_ps']:.0f})")
+        assert point["tplh_ps"] == pytest.approx(arc["cell_rise_ps"], rel=0.1)
+        assert point["tphl_ps"] == pytest.approx(arc["cell_fall_ps"], rel=0.1)
+        by_side[(point["pin"], point["side_text"])] = point
+
+    # B1 rises through both parallel pMOS with A1 and A2 low, and through one otherwise
+    assert by_side[("B1", "A1=0 A2=0")]["tplh_ps"] < 0.85 * by_side[("B1", "A1=1 A2=0")]["tplh_ps"]
+    for pin in ("A1", "A2", "B1"):
+        own = [point for point in found["points"] if point["pin"] == pin]
+        assert found["pins"][pin]["tpd_ps"] == max(point["tpd_ps"] for point in own)
+    assert found["tpd_ps"] == max(point["tpd_ps"] for point in found["points"])
+
+
+# THE KIT'S A21OI LIBERTY ON A WRITTEN CASE
+def test_kit_liberty_keeps_each_conditional_arc_at_its_side():
+    found = reference.kit_liberty(A21OI_LIBERTY, "aoi21")
+    assert found["cell"] == "sg13g2_a21oi_1" and found["area_um2"] == pytest.approx(9.072)
+    assert {pin: values["capacitance_pf"] for pin, values in found["pins"].items()} == {"A1": 0.0026, "A2": 0.0027,
+                                                                                        "B1": 0.0025}
+    # each table's values are centred on the ramp and 0.2 pF, so the arc gives its middle value
+    expected = {("A1", "A2=1 B1=0"): (1200, 900, None), ("A2", "A1=1 B1=0"): (1300, 800, None),
+                ("B1", "A1=1 A2=0"): (1000, 500, "(A1 * !A2)"), ("B1", "A1=0 A2=1"): (900, 450, "(!A1 * A2)"),
+                ("B1", "A1=0 A2=0"): (600, 400, "(!A1 * !A2)")}
+    for pin, side in written_sides():
+        text = " ".join(f"{name}={bit}" for name, bit in side.items())
+        arc = reference.liberty_arc(found, pin, side)
+        assert (arc["cell_rise_ps"], arc["cell_fall_ps"], arc["condition"]) == pytest.approx(expected[(pin, text)])
+    assert found["pins"]["B1"]["cell_rise_ps"] == pytest.approx(1100)
+
+
+A21OI_BROKEN = {
+    "no when holds": (lambda text: text.replace('when : "(!A1 * !A2)"', 'when : "(A1 * A2)"'), "holds at no side"),
+    "when reads the pin": (lambda text: text.replace('when : "(!A1 * !A2)"', 'when : "(!B1 * !A2)"'),
+                           "reads B1, not another input"),
+    "two alike": (lambda text: text.replace('when : "(!A1 * !A2)"', 'when : "(A1 * !A2)"'),
+                  "two timing groups from B1 to Y when"),
+    "garbled when": (lambda text: text.replace('when : "(!A1 * !A2)"', 'when : "(!A1 ** !A2)"'), "cannot read"),
+    "other function": (lambda text: text.replace('"!((A1*A2)+B1)"', '"!((A1+A2)*B1)"'), "not !((A1 & A2) | B1)"),
+    "no default arc": (lambda text: text.replace('related_pin : "A1";', 'related_pin : "A1";\n        when : "A2";'),
+                       "pin A1 lacks its capacitance or its arc to Y"),
+}
+
+
+@pytest.mark.parametrize("fault", A21OI_BROKEN)
+def test_broken_a21oi_liberty_names_the_file(tmp_path, fault):
+    change, message = A21OI_BROKEN[fault]
+    text = A21OI_LIBERTY.read_text()
+    broken = change(text)
+    assert broken != text
+    path = tmp_path / "broken.lib"
+    path.write_text(broken)
+    with pytest.raises(NabixError, match=re.escape(str(path)) + ".*" + re.escape(message)):
+        reference.kit_liberty(path, "aoi21")

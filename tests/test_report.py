@@ -1,9 +1,10 @@
 import json
+import re
 import shutil
 
 import pytest
 
-from nabix import NabixError, UsageError, gen, ratings, report, spice, sweep, sweepout
+from nabix import NabixError, UsageError, gen, lib, library, ratings, report, spice, sweep, sweepout
 from nabix.library import FAMILIES
 from conftest import CASES, ROOT, nabix
 
@@ -15,6 +16,51 @@ SUPPLIES = [round(2.0 + 0.1 * k, 1) for k in range(14)]
 FIGURES = {"hv_nand3_x1": (150, 150, 0.0, 2.5, 1380), "hv_nand3_x4": (480, 480, 0.0, 2.5, 420),
            "bc_nand3_conv": (None, 850, 0.58, 1.86, 190), "bc_nand3_qc": (None, 230, 0.24, 1.86, 400),
            "bc_nand3_fcepd": (760, 760, 0.0, 2.5, 380)}
+
+
+# STAND-IN FOR THE SWEEP THAT HOLDS INPUTS AT A SIDE
+# The sweep that writes the side column and holds the other inputs at a side is on its own branch. Until it is
+# merged, these few lines stand in for its side column, its held levels and the aoi21 family; once it is merged,
+# the fixture changes nothing and the tests run on the sweep itself.
+def stand_in_side_text(dut, side):
+    return " ".join(f"{pin}={side[pin]}" for pin in dut.inputs if pin in side)
+
+
+def stand_in_delay_sources(dut):
+    lines = []
+    for pin in dut.inputs:
+        name, high = pin.lower(), f"{{vdd*{pin.lower()}_level}}"
+        lines.append(f".param {name}_level=1 {name}_t1={sweep.STILL_NS:g}n {name}_t2={2 * sweep.STILL_NS:g}n "
+                     f"{name}_t3={3 * sweep.STILL_NS:g}n")
+        lines.append(f"v{name} {name} 0 pwl(0 {high} {{{name}_t1}} {high} {{{name}_t1+ramp}} 0 {{{name}_t2}} 0 "
+                     f"{{{name}_t2+ramp}} {high} {{{name}_t3}} {high} {{{name}_t3+ramp}} 0)")
+    return lines
+
+
+def stand_in_moving(dut, pin, times, side=None, moving=sweep.moving):
+    levels = side if side is not None else {other: 1 for other in dut.inputs if other != pin}
+    return {**moving(dut, pin, times), **{f"{other.lower()}_level": levels.get(other, 1) for other in dut.inputs}}
+
+
+@pytest.fixture(scope="session", autouse=True)
+def held_sides():
+    with pytest.MonkeyPatch.context() as patch:
+        if not hasattr(sweep, "side_text"):
+            patch.setattr(sweep, "side_text", stand_in_side_text, raising=False)
+            patch.setattr(sweep, "delay_sources", stand_in_delay_sources)
+            patch.setattr(sweep, "moving", stand_in_moving)
+        if "side" not in sweepout.BASE_COLUMNS:
+            columns = list(sweepout.BASE_COLUMNS)
+            columns.insert(columns.index("pin") + 1, "side")
+            patch.setattr(sweepout, "BASE_COLUMNS", columns)
+        if "aoi21" not in library.FAMILIES:
+            patch.setitem(library.FAMILIES, "aoi21", ["hv_aoi21_x2", "bc_aoi21_fcepd"])
+        yield
+
+
+def nand3_side(inputs, pin):
+    """The side of PIN in a NAND3: every other input high."""
+    return " ".join(f"{other}=1" for other in inputs if other != pin)
 
 
 # A MADE-UP SWEEP, WRITTEN BY THE SWEEP'S OWN CSV WRITER
@@ -34,13 +80,14 @@ def made_up(cell, scale=1.0, figures=None):
 
     def delay(pin, vdd, load):
         mean = tpd * scale * (1 + (pin == "C") * 0.1) * (load / 0.2) ** 0.5 * (2.5 / vdd)
-        return {"kind": "delay", "pin": pin, "vdd": vdd, "load_pf": load, "tplh_ps": mean * 1.1, "tphl_ps": mean * 0.9,
+        return {"kind": "delay", "pin": pin, "side": nand3_side("ABC", pin), "held": {o: 1 for o in "ABC" if o != pin},
+                "vdd": vdd, "load_pf": load, "tplh_ps": mean * 1.1, "tphl_ps": mean * 0.9,
                 "tpd_ps": mean, "own_high": high, "own_low": low, "cycle_charge_pc": 0.6, "hbt": hbt, "over": over}
 
     rows = [delay(pin, 2.5, load) for load in sweep.LOADS_PF for pin in "ABC"]
     rows += [delay(pin, vdd, 0.2) for vdd in SUPPLIES if vdd != 2.5 for pin in "ABC"]
     states = [{"state": f"{k:03b}", "current_na": 0.1 + k * 0.01, "y": 2.5} for k in range(8)]
-    rows += [{"kind": "supply current", "pin": "C", "vdd": 2.5, "load_pf": 0.2, "freq_mhz": 50.0, "current_ua": 30.0,
+    rows += [{"kind": "supply current", "pin": "C", "side": "A=1 B=1", "held": {"A": 1, "B": 1}, "vdd": 2.5, "load_pf": 0.2, "freq_mhz": 50.0, "current_ua": 30.0,
               "hbt": hbt, "over": over}]
     rows += [{"kind": "static current", "vdd": vdd, "load_pf": 0.2, "current_ua": 1.7e-4, "states": states,
               "hbt": hbt, "over": over} for vdd in (2.0, 2.5, 3.3)]
@@ -50,7 +97,7 @@ def made_up(cell, scale=1.0, figures=None):
             return sweep.Toggle(reason="misses at the lower bound 10 MHz")
         return sweep.Toggle(rate_hz=rate * 1e6 * scale)
 
-    toggles = {vdd: {"pin": "C", "rails": toggle(rails), "own": toggle(own), "own_low": low,
+    toggles = {vdd: {"pin": "C", "side": "A=1 B=1", "rails": toggle(rails), "own": toggle(own), "own_low": low,
                      "own_high": high * vdd / 2.5 if high == 2.5 else high, "load_pf": 0.2} for vdd in (2.0, 2.5, 3.3)}
     return {"rows": rows, "toggles": toggles}
 
@@ -98,10 +145,11 @@ def gathered(tmp_path_factory):
 
 
 def simulated():
-    kit = {"area_um2": 9.07, "pins": {p: {"capacitance_pf": 0.0024, "cell_rise_ps": 618.0, "cell_fall_ps": 1267.0}
-                                      for p in "ABC"}}
-    reference = {"cell": "sg13g2_nand3_1", "slowest": "C", "tplh_ps": 607.0, "tphl_ps": 1260.0, "tpd_ps": 933.5,
-                 "pins": {}, "runs": 3}
+    kit = {"cell": "sg13g2_nand3_1", "area_um2": 9.07,
+           "pins": {p: {"capacitance_pf": 0.0024, "cell_rise_ps": 618.0, "cell_fall_ps": 1267.0, "when": []}
+                    for p in "ABC"}}
+    reference = {"cell": "sg13g2_nand3_1", "slowest": "C", "side": {"A": 1, "B": 1}, "side_text": "A=1 B=1",
+                 "tplh_ps": 607.0, "tphl_ps": 1260.0, "tpd_ps": 933.5, "pins": {}, "runs": 3}
     return {"reference": reference, "kit_liberty": kit, "runs": 40}
 
 
@@ -155,7 +203,7 @@ def test_missing_sweep_names_the_file_and_make_sweep(study_root):
 
 @pytest.mark.parametrize("garble, message", [
     (lambda text: text[:len(text) // 2], r"fields, the header has"),
-    (lambda text: text.replace("toggle rate,C,2.5", "toggle rate,C,two"), r"vdd is 'two', not a number"),
+    (lambda text: re.sub(r"^(toggle rate,C,[^,]*,)2\.5,", r"\1two,", text, flags=re.M), r"vdd is 'two', not a number"),
     (lambda text: text.replace("own swing", "own sway"), r"toggle rate row with figure 'own sway'"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("sources")), r"no sources row"),
     (lambda text: "", r"empty"),
@@ -164,12 +212,12 @@ def test_garbled_sweep_is_refused_naming_it(study_root, garble, message):
     path = study_root / "build" / "sweep" / "bc_nand3_fcepd" / "typ.csv"
     path.write_text(garble(path.read_text()))
     with pytest.raises(NabixError, match=message):
-        report.read_sweep(path)
+        report.read_sweep(path, lib.read_cell("bc_nand3_fcepd", study_root))
 
 
 def test_sweep_without_the_toggle_supplies_is_refused(study_root):
     path = study_root / "build" / "sweep" / "hv_nand3_x1" / "typ.csv"
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("toggle rate,C,3.3")))
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not re.match(r"toggle rate,C,[^,]*,3\.3,", line)))
     with pytest.raises(NabixError, match=r"no toggle rate at 3.3 V; make sweep"):
         report.gather("nand3", study_root, log=lambda text: None)
 
@@ -284,3 +332,214 @@ def test_datasheet_sets_the_kit_cell_beside_each_corner(gathered):
     assert "no wiring parasitics" in text
     assert "| XQ2 | npn13G2 | Y NB2 VSS VSS | | | | 2 |" in text
     assert "settled at typ (nA)" in text
+    assert "| other inputs of the slowest input | A=1 B=1 | A=1 B=1 | A=1 B=1 |" in text
+
+
+# THE SIDE COLUMN
+@pytest.mark.parametrize("side, message", [
+    ("B=2 C=1", r"side 'B=2 C=1' is not a list of INPUT=0 or INPUT=1"),
+    ("B=1 B=1", r"side 'B=1 B=1' is not a list"),
+    ("B=1,C=1", r"\d+ fields, the header has \d+"),
+    ("B=1", r"A does not move Y alone with B=1"),
+    ("B=0 C=1", r"A does not move Y alone with B=0 C=1"),
+    ("A=1 B=1", r"A does not move Y alone with A=1 B=1"),
+    ("", r"A does not move Y alone with no side"),
+])
+def test_garbled_side_is_refused_naming_the_line(study_root, side, message):
+    path = study_root / "build" / "sweep" / "bc_nand3_fcepd" / "typ.csv"
+    text = path.read_text()
+    garbled = text.replace("delay,A,B=1 C=1,2.5,0.2,", f"delay,A,{side},2.5,0.2,", 1)
+    assert garbled != text
+    line = garbled.splitlines().index(next(l for l in garbled.splitlines() if l.startswith(f"delay,A,{side},2.5,0.2,")))
+    path.write_text(garbled)
+    with pytest.raises(NabixError, match=rf"typ\.csv:{line + 1}: {message}"):
+        report.read_sweep(path, lib.read_cell("bc_nand3_fcepd", study_root))
+
+
+def test_sweep_without_the_side_column_is_refused_naming_it(study_root):
+    path = study_root / "build" / "sweep" / "hv_nand3_x4" / "typ.csv"
+    rows = [line.split(",") for line in path.read_text().splitlines()]
+    column = rows[0].index("side")
+    path.write_text("\n".join(",".join(row[:column] + row[column + 1:]) for row in rows) + "\n")
+    with pytest.raises(NabixError, match=r"hv_nand3_x4/typ\.csv:1: no column side; not a sweep of this nabix"):
+        report.gather("nand3", study_root, log=lambda text: None)
+
+
+def test_static_current_with_a_side_is_refused(study_root):
+    path = study_root / "build" / "sweep" / "hv_nand3_x1" / "typ.csv"
+    path.write_text(path.read_text().replace("static current,,,2.5,", "static current,,A=1,2.5,", 1))
+    with pytest.raises(NabixError, match=r"static current row with side 'A=1'"):
+        report.read_sweep(path, lib.read_cell("hv_nand3_x1", study_root))
+
+
+def test_second_delay_row_of_one_side_is_refused(study_root):
+    path = study_root / "build" / "sweep" / "hv_nand3_x1" / "typ.csv"
+    lines = path.read_text().splitlines()
+    first = next(line for line in lines if line.startswith("delay,A,B=1 C=1,2.5,0.2,"))
+    path.write_text("\n".join(lines + [first]) + "\n")
+    with pytest.raises(NabixError, match=r"a second delay row of A with B=1 C=1 at 2.5 V and 0.2 pF"):
+        report.read_sweep(path, lib.read_cell("hv_nand3_x1", study_root))
+
+
+# THE AOI21 PAIR FROM WRITTEN SWEEPS
+AOI21 = CASES / "report_aoi21"
+PAIR = ["hv_aoi21_x2", "bc_aoi21_fcepd"]
+
+
+def without_cell(text, cell):
+    """A Liberty text without the group of CELL, where it has one."""
+    start = text.find(f"  cell ({cell})")
+    if start < 0:
+        return text
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return text[:start] + text[index + 1:].lstrip(" ").removeprefix("\n")
+    raise AssertionError(f"the group of {cell} is not closed")
+
+
+def aoi21_study(root):
+    """The aoi21 pair in ROOT: bc_aoi21_fcepd's views from written cases, and each cell's written sweep at both
+    corners, given the digests of the current build."""
+    for part in ("cells", "tech", "signoff", "lib", "lef"):
+        shutil.copytree(ROOT / part, root / part)
+    gate = root / "cells" / "bc_aoi21_fcepd"
+    gate.mkdir(exist_ok=True)
+    for suffix in ("v", "cdl"):
+        shutil.copy(AOI21 / f"bc_aoi21_fcepd.{suffix}", gate / f"bc_aoi21_fcepd.{suffix}")
+    shutil.copy(AOI21 / "bc_aoi21_fcepd.lef", root / "lef" / "bc_aoi21_fcepd.lef")
+    for corner in ("typ", "slow"):
+        path = root / "lib" / f"nabix_hv_{corner}.lib"
+        text = without_cell(path.read_text(), "bc_aoi21_fcepd")
+        first = text.index("  cell (")
+        path.write_text(text[:first] + (AOI21 / "bc_aoi21_fcepd.lib").read_text() + text[first:])
+    for cell in PAIR:
+        current_build(root, cell)
+        digests = sweep.sources_of(cell, root / "build" / "extracted" / f"{cell}.spice", root)
+        for corner in ("typ", "slow"):
+            text = (AOI21 / cell / f"{corner}.csv").read_text()
+            text = text.replace("RECORD_SHA256", digests["record_sha256"]).replace("NETLIST_SHA256",
+                                                                                   digests["netlist_sha256"])
+            path = root / "build" / "sweep" / cell / f"{corner}.csv"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+    return root
+
+
+@pytest.fixture
+def pair_root(tmp_path):
+    return aoi21_study(tmp_path)
+
+
+def kit_simulated():
+    kit = {"cell": "sg13g2_a21oi_1", "area_um2": 9.072,
+           "pins": {"A1": {"capacitance_pf": 0.0026, "cell_rise_ps": 1221.0, "cell_fall_ps": 887.0, "when": []},
+                    "A2": {"capacitance_pf": 0.0028, "cell_rise_ps": 1232.0, "cell_fall_ps": 887.0, "when": []},
+                    "B1": {"capacitance_pf": 0.0025, "cell_rise_ps": 1225.0, "cell_fall_ps": 503.0, "when": []}}}
+    reference = {"cell": "sg13g2_a21oi_1", "slowest": "A2", "side": {"A1": 1, "B1": 0}, "side_text": "A1=1 B1=0",
+                 "tplh_ps": 1222.0, "tphl_ps": 879.0, "tpd_ps": 1050.5, "pins": {}, "runs": 5}
+    return {"reference": reference, "kit_liberty": kit, "runs": 5}
+
+
+def test_aoi21_pair_is_read_from_the_written_sweeps(pair_root):
+    rivals, corners = report.gather("aoi21", pair_root, log=lambda text: None)
+    assert [r.cell for r in rivals] == PAIR and corners == ["typ", "slow"]
+    gate = rivals[1].sweeps["typ"].delay(2.5, 0.2)
+    assert (gate["pin"], gate["side_text"]) == ("B", "A1=1 A2=0")
+    # at every other point each input keeps its slowest side alone
+    assert [(r["pin"], r["side_text"]) for r in rivals[0].sweeps["slow"].delays if r["vdd"] == 3.3] == [
+        ("A1", "A2=1 B=0"), ("A2", "A1=1 B=0"), ("B", "A1=1 A2=0")]
+
+
+def test_aoi21_study_sets_the_gate_beside_the_cmos_cell(pair_root):
+    rivals, corners = report.gather("aoi21", pair_root, log=lambda text: None)
+    text = report.pair_study("aoi21", rivals, corners, kit_simulated())
+    typ = text[text.index("## typ"):text.index("## slow")]
+    slow = text[text.index("## slow"):text.index("## Definitions")]
+    run = "`make sweep` on abc123def456, typ"
+
+    # by hand at typ: B with A1=1 A2=0 is the slowest input of both; 310/640, 130/240, 220/440 ps
+    assert (f"| slowest input | B (A1=1 A2=0) | B (A1=1 A2=0) |  | A2 (A1=1 B1=0) | {run}; "
+            "`nabix report`, kit netlist at 1.2 V |") in typ
+    assert f"| tpLH (ps) | 640 | 310 | 0.484 | 1222 | {run}; `nabix report`, kit netlist at 1.2 V |" in typ
+    assert f"| tpHL (ps) | 240 | 130 | 0.542 | 879 |" in typ
+    assert f"| mean delay (ps) | 440 | 220 | 0.5 | 1050 |" in typ
+    # 800 MHz against 400 MHz; 1.6 and 0.5 pC times 2.5 V, halved; 60 against 20 uA; 0.08 against 0.1 nA
+    assert f"| toggle rate rail to rail at 2.5 V | 400 MHz | 800 MHz | 2 | not run | {run} |" in typ
+    assert "| energy per transition (pJ) | 0.625 | 2.000 | 3.2 | not run |" in typ
+    assert "| supply current at 50 MHz (uA) | 20.0 | 60.0 | 3 | not run |" in typ
+    assert "| static current, worst state held 2 us (nA) | 0.1 | 0.08 | 0.8 | not run |" in typ
+    # 24.00 x 13.86 um over 6.72 x 5.04 um, and 0.018 pF over hv_aoi21_x2's 0.0124 pF in the committed Liberty
+    assert ("| area (um2) | 33.87 | 332.64 | 9.82 | 9.07 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef; "
+            "kit typ Liberty |") in typ
+    capacitance = report.pin_capacitance(report.read_liberty(pair_root / "lib" / "nabix_hv_typ.lib"), "typ",
+                                         "hv_aoi21_x2", ["A1", "A2", "B"])
+    assert max(capacitance.values()) == pytest.approx(0.0124, abs=5e-5)
+    assert (f"| largest input capacitance (pF) | {max(capacitance.values()):.4f} | 0.0180 | "
+            f"{0.018 / max(capacitance.values()):.3g} | 0.0028 | lib/nabix_hv_typ.lib; kit typ Liberty |") in typ
+
+    # slow: 1.4 times the delays and 0.75 times the rates of typ for both, so the ratios hold; no kit column
+    assert "| tpLH (ps) | 896 | 434 | 0.484 | `make sweep` on abc123def456, slow |" in slow
+    assert "| toggle rate rail to rail at 3.3 V | 375 MHz | 825 MHz | 2.2 |" in slow
+    assert "sg13g2_a21oi_1" not in slow
+    assert ("- typ, 2.5 V: bc_aoi21_fcepd toggles rail to rail at 800 MHz against 400 MHz (2 times), with a mean "
+            "delay of 220 ps against 440 ps (0.5 times). It takes 9.82 times the area, 3.2 times the energy") in text
+    assert text.startswith("# AOI21 study\n\nGenerated by `nabix report aoi21`")
+    assert "Beside the paper" not in text
+
+
+def test_aoi21_datasheet_names_the_slowest_input_and_side(pair_root):
+    rivals, corners = report.gather("aoi21", pair_root, log=lambda text: None)
+    text = report.datasheet(rivals[1], corners, kit_simulated(), ["abc123def456"])
+    assert "| figure | typ | slow | sg13g2_a21oi_1 (1.2 V, typ) |" in text
+    assert "| slowest input | B | B | A2 |" in text
+    assert "| other inputs of the slowest input | A1=1 A2=0 | A1=1 A2=0 | A1=1 B1=0 |" in text
+    assert "| B | A1=0 A2=0 | 250 / 110 / 180 | 350 / 154 / 252 |" in text
+    assert "which gives 1232 ps (tpLH) and 887 ps (tpHL) for input A2 at 0.2 pF" in text
+    assert "Each input state from 000 to 111 (A1 A2 B)" in text
+    assert "| XQ2 | npn13G2 | Y NB2 VSS VSS | | | | 2 |" in text
+
+
+def test_ratio_has_none_where_a_figure_is_missing():
+    assert report.ratio(310.0, 640.0) == pytest.approx(0.484375)
+    assert report.ratio(None, 640.0) is None and report.ratio(310.0, None) is None and report.ratio(1.0, 0.0) is None
+    assert report.rate_of({"rails": sweep.Toggle(rate_hz=3e9, greater=True)}) is None
+    assert report.rate_of({"rails": sweep.Toggle(reason="misses at the lower bound")}) is None
+    assert report.rate_of({"rails": sweep.Toggle(rate_hz=8e8)}) == pytest.approx(800)
+
+
+def test_aoi21_report_writes_its_own_study_beside_the_kit_a21oi(pair_root):
+    written = report.report("aoi21", pair_root, log=lambda text: None)
+    names = sorted(str(path.relative_to(pair_root)) for path in written)
+    assert names == ["build/report/bc_aoi21_fcepd.pdf", "build/report/hv_aoi21_x2.pdf",
+                     "reports/datasheets/bc_aoi21_fcepd.md", "reports/datasheets/hv_aoi21_x2.md",
+                     "reports/study_aoi21.md"]
+    text = (pair_root / "reports" / "study_aoi21.md").read_text()
+    # the kit's A2 with A1 high and B1 low, about 1050 ps at 1.2 V (1232 and 887 ps in the kit's Liberty)
+    kit = re.search(r"\| mean delay \(ps\) \| 440 \| 220 \| 0.5 \| (\d+) \|", text)
+    assert kit and 900 < int(kit.group(1)) < 1200
+    assert "| slowest input | B (A1=1 A2=0) | B (A1=1 A2=0) |  | A2 (A1=1 B1=0) |" in text
+    assert "The report ran 5 ngspice analyses" in text
+
+
+def test_pair_without_its_gate_is_refused_before_anything_runs(pair_root):
+    shutil.rmtree(pair_root / "cells" / "bc_aoi21_fcepd")
+    with pytest.raises(UsageError, match="bc_aoi21_fcepd: not drawn, and the aoi21 study sets hv_aoi21_x2 beside "
+                                         "bc_aoi21_fcepd") as caught:
+        report.report("aoi21", pair_root, log=lambda text: None)
+    assert caught.value.exit_code == 2
+    assert not (pair_root / "reports").exists() and not (pair_root / "build" / "report").exists()
+
+
+def test_family_without_a_kit_cell_is_refused(study_root, monkeypatch):
+    monkeypatch.setitem(library.FAMILIES, "nokit", ["hv_nand3_x1"])
+    with pytest.raises(UsageError, match=r"nokit: no kit cell stands beside this family \(known: nand3, aoi21\)"):
+        report.report("nokit", study_root, log=lambda text: None)
+
+
+def test_unknown_family_exits_2_through_the_command_line(project):
+    done = nabix(project, "report", "nokit")
+    assert done.returncode == 2
+    assert "nokit: not a family" in done.stderr
+    assert not (project / "reports").exists()
