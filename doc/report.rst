@@ -1,27 +1,40 @@
 Report
 ======
 
-``nabix report`` turns the sweep into a datasheet per NAND3 rival and the study's answer. It reads
-``build/sweep/CELL/CORNER.csv`` (and the rerun's ``CORNER.rerun.csv``), the committed Liberty of
-each corner, the LEF and the CDL, and it simulates only the kit's reference cell, the receiver and
-the settled currents of the two rivals without a latch. It writes:
+``nabix report FAMILY`` turns the sweep of a family into a datasheet per cell and the family's
+study. It reads ``build/sweep/CELL/CORNER.csv`` (and the rerun's ``CORNER.rerun.csv``), the
+committed Liberty of each corner, the LEF and the CDL, and it simulates only the kit's cell of the
+same function and, for NAND3, the receiver and the settled currents of the two rivals without a
+latch. It writes:
 
 ==================================  ================================================================
 file                                holds
 ==================================  ================================================================
-build/report/CELL.pdf               one A4 page per rival: figures, devices, HBT stress, delay plots
-reports/datasheets/CELL.md          the same tables as text, with delay against load and supply
-reports/study.md                    the rankings, the receiver's cost, the costs, rerun and corners
+build/report/CELL.pdf               one A4 page per cell: figures, devices, HBT stress, delay plots
+reports/datasheets/CELL.md          the same tables as text, with delay by input and side, and
+                                    delay against load and supply
+reports/study.md                    ``nabix report nand3``: the rankings, the receiver's cost, the
+                                    costs, rerun and corners, and the paper
+reports/study_aoi21.md              ``nabix report aoi21``: bc_aoi21_fcepd beside hv_aoi21_x2
 ==================================  ================================================================
 
-The committed files name the commit of the sweep that they were made from. ``make study`` runs the
-report after the sweep, and ``make report`` runs it alone.
+A family of the next release is a pair, a static CMOS cell and an FC-EPD gate of the same
+function, and its study is a file of its own beside the NAND3 study, named after the family as the
+sweep's summary is. The datasheets of every family share ``reports/datasheets``. The committed
+files name the sweep that they were made from. ``make study`` runs the report after the sweep, and
+``make report`` runs it alone.
 
 Datasheet
 ---------
 
 Every corner's column is read at 2.5 V and 0.2 pF, the paper's comparison point, on the slowest
 input. The full corner set will add columns at each corner's own supply.
+
+The sweep holds the inputs that do not switch at an assignment under which the switched input alone
+moves Y (its side), read from the cell's Verilog model. At 2.5 V and 0.2 pF every side of every
+input is run, and the datasheet lists each of them. The slowest input is the input and side with
+the largest mean delay there, and the datasheet names both. At every other point each input keeps
+its own slowest side. A NAND3 input has one side, the other two inputs high.
 
 =====================================  =========================================================
 figure                                 definition
@@ -47,13 +60,60 @@ its fingers, and Nx the emitters of each npn13G2.
 Reference cell
 --------------
 
-The kit's sg13g2_nand3_1 stands beside each corner as a fixed column. It is simulated from the
-kit's SPICE netlist where it lies, at its own 1.2 V and typ, on the sweep's bench: the same ramp,
-the same 0.2 pF and the same switching of one input with the other two high. It has no wiring
+The kit's cell of the family stands beside each corner as a fixed column:
+
+========  ===============  ===================================================
+family    kit cell         inputs (ours as the kit's)
+========  ===============  ===================================================
+nand3     sg13g2_nand3_1   A, B, C
+aoi21     sg13g2_a21oi_1   A1, A2, B as B1
+========  ===============  ===================================================
+
+A family without a kit cell is refused with exit 2, as an unknown family is. The report checks that
+the kit cell's function equals the Verilog model of each cell of the family, and that the function
+in the kit's Liberty equals it too.
+
+The kit cell is simulated from the kit's SPICE netlist where it lies, at its own 1.2 V and typ, on
+the sweep's bench: the same ramp, the same 0.2 pF, and every input at each of its sides. The slowest
+side of each input is that input's figure, and the slowest input the cell's. It has no wiring
 parasitics, because sign-off extracts only our cells and a kit cell may not enter the library. Its
 area and input capacitance come from the kit's typ Liberty. The kit measures transitions from 20% to
-80%, so our 100 ps ramp (10-90%) is its 0.075 ns, where the test compares the simulated delay with
-the kit's tables for every pin and edge.
+80%, so our 100 ps ramp (10-90%) is its 0.075 ns. The tests compare the simulated delay with the
+kit's tables for every pin, side and edge. Where the Liberty has an arc with a ``when`` condition,
+the arc whose condition holds at the side is used, and otherwise the arc without one.
+
+``build/venv/bin/pytest -s tests/test_reference.py`` on commit c8288e9 gave for sg13g2_a21oi_1
+(ps, simulated beside the kit's Liberty):
+
+======  ==========  ===========  ===========  ======================
+input   side        tpLH         tpHL         Liberty arc
+======  ==========  ===========  ===========  ======================
+A1      A2=1 B1=0   1213 (1221)  874 (887)    without a condition
+A2      A1=1 B1=0   1222 (1232)  879 (887)    without a condition
+B1      A1=0 A2=0   893 (905)    482 (502)    when (!A1 * !A2)
+B1      A1=0 A2=1   1202 (1212)  482 (502)    when (!A1 * A2)
+B1      A1=1 A2=0   1213 (1225)  482 (503)    when (A1 * !A2)
+======  ==========  ===========  ===========  ======================
+
+A2 with A1 high and B1 low is the slowest input (1051 ps mean). B1 rises faster with A1 and A2 low
+because both parallel pMOS conduct then. The same run gave sg13g2_nand3_1 the figures of the NAND3
+study (input C, 609 and 1261 ps).
+
+AOI21 study
+-----------
+
+The AOI21 study sets bc_aoi21_fcepd beside hv_aoi21_x2 at typ and slow, at 2.5 V and 0.2 pF, with
+sg13g2_a21oi_1 at 1.2 V in the typ table. Each table gives the slowest input and side, tpLH, tpHL,
+the mean delay, the rail-to-rail toggle rate at 2.0, 2.5 and 3.3 V, the energy per transition, the
+supply current at 50 MHz, the static current, the largest input capacitance and the area, each with
+the run that made it. The ratio column is bc_aoi21_fcepd's figure over hv_aoi21_x2's. It is empty
+where either figure is missing, and for a toggle rate given only as a bound. The test checks every
+ratio at typ against the hand calculation from written sweeps.
+
+bc_aoi21_fcepd has the driver of bc_nand3_fcepd and so its latch, and its static current is the
+held one only. The receiver, the settled currents and the paper's comparison stand in the NAND3
+study alone. Both cells of the pair must be drawn, or the report ends with exit 2 and names the
+missing one.
 
 Static current of conventional and QC BiCMOS
 --------------------------------------------
@@ -71,8 +131,14 @@ A reduced swing costs the gate that receives it. The receiver is hv_inv_x1 (extr
 and each corner's models, with its input held at a rival's own low or high level, and at the rails
 for comparison. Its static VDD current and output come from an operating point.
 
-Stale input
------------
+Stale or garbled input
+----------------------
+
+A sweep CSV must have a ``side`` column, and the side of every delay, toggle and supply-current row
+must be one under which its input alone moves Y in the cell's Verilog model. A static-current row
+has no side. A CSV without the column, a side that is not a list of ``INPUT=0`` or ``INPUT=1``, a
+side that does not sensitise its input, and a second delay row of one input and side at one point
+are refused, naming the file and line.
 
 A sweep CSV records the digest of the build record (``build/gds/CELL.sources.json``) and of the
 extracted netlist that it ran on. The report refuses the sweep, naming the rival and ``make

@@ -69,7 +69,8 @@ def kit_sides(kit):
         for side, sense in model.sides(pin):
             # the bench measures tpHL on the input's rise, so a positive arc would swap the edges
             if sense != "negative_unate":
-                raise NabixError(f"{kit.name}: input {pin} is {sense} at {side}; the delay bench measures inverting arcs")
+                raise NabixError(f"{kit.name}: input {pin} is {sense} at {side}; the delay bench measures "
+                                 "inverting arcs")
             found[pin].append(side)
     return found
 

@@ -176,8 +176,7 @@ def read_sweep(path, model):
                                  **{key: value(key) for key in ("own_high", "own_low", "cycle_charge_pc")}})
         elif kind == "supply current":
             check_side(model, row["pin"], row["side"], where)
-            sweep.supply = {"vdd": value("vdd"), "freq_mhz": value("freq_mhz"), "current_ua": value("current_ua"),
-                            "pin": row["pin"], "side_text": row["side"]}
+            sweep.supply = {"vdd": value("vdd"), "freq_mhz": value("freq_mhz"), "current_ua": value("current_ua")}
         elif kind == "static current":
             if row["side"]:
                 raise NabixError(f"{where}: static current row with side {row['side']!r}, where every state is held")
@@ -712,7 +711,8 @@ def study(rivals, corners, simulated, sweep_commits):
 
     lines += ["## Not run", "",
               f"- Corners other than {' and '.join(corners)}: the full corner set comes with `make corners`.",
-              f"- The kit's {simulated['reference']['cell']} at any corner but typ, at our supplies, or for toggle rate, supply current and "
+              f"- The kit's {simulated['reference']['cell']} at any corner but typ, at our supplies, or for toggle "
+              "rate, supply current and "
               "static current; its wiring parasitics, which sign-off does not extract for kit cells.",
               "- A receiver other than hv_inv_x1, and the receiver at any supply but "
               f"{STUDY_VDD:g} V.",

@@ -71,6 +71,9 @@ def test_settled_current_refuses_the_latch_and_other_cells(tmp_path):
     corner = lib.corners(ROOT)["typ"]
     with pytest.raises(UsageError, match="latch"):
         reference.settled_current("bc_nand3_fcepd", corner, VDD, tmp_path, ROOT, log=lambda text: None)
+    with pytest.raises(UsageError, match="bc_aoi21_fcepd: no operating point for its static current, because its Y "
+                                         "and F form a latch"):
+        reference.settled_current("bc_aoi21_fcepd", corner, VDD, tmp_path, ROOT, log=lambda text: None)
     with pytest.raises(UsageError, match="three"):
         reference.settled_current("hv_inv_x1", corner, VDD, tmp_path, ROOT, log=lambda text: None)
     assert not list(tmp_path.iterdir())
@@ -185,9 +188,9 @@ def test_kit_a21oi_delays_agree_with_the_kit_liberty_at_each_side(tmp_path):
     by_side = {}
     for point in found["points"]:
         arc = reference.liberty_arc(liberty, point["pin"], point["side"])
-        print(f"{point['pin']} ({point['side_text']}): tpLH {point['tplh_ps']:.0f} ps (Liberty {arc['cell_rise_ps']:.0f}"
-              f"{', when ' + arc['condition'] if arc['condition'] else ''}), tpHL {point['tphl_ps']:.0f} ps "
-              f"(Liberty {arc['cell_fall_ps']:.0f})")
+        condition = f", when {arc['condition']}" if arc["condition"] else ""
+        print(f"{point['pin']} ({point['side_text']}): tpLH {point['tplh_ps']:.0f} ps (Liberty "
+              f"{arc['cell_rise_ps']:.0f}{condition}), tpHL {point['tphl_ps']:.0f} ps (Liberty {arc['cell_fall_ps']:.0f})")
         assert point["tplh_ps"] == pytest.approx(arc["cell_rise_ps"], rel=0.1)
         assert point["tphl_ps"] == pytest.approx(arc["cell_fall_ps"], rel=0.1)
         by_side[(point["pin"], point["side_text"])] = point

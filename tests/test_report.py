@@ -42,7 +42,7 @@ def stand_in_moving(dut, pin, times, side=None, moving=sweep.moving):
     return {**moving(dut, pin, times), **{f"{other.lower()}_level": levels.get(other, 1) for other in dut.inputs}}
 
 
-@pytest.fixture(scope="session", autouse=True)
+@pytest.fixture(scope="module", autouse=True)
 def held_sides():
     with pytest.MonkeyPatch.context() as patch:
         if not hasattr(sweep, "side_text"):
@@ -87,7 +87,8 @@ def made_up(cell, scale=1.0, figures=None):
     rows = [delay(pin, 2.5, load) for load in sweep.LOADS_PF for pin in "ABC"]
     rows += [delay(pin, vdd, 0.2) for vdd in SUPPLIES if vdd != 2.5 for pin in "ABC"]
     states = [{"state": f"{k:03b}", "current_na": 0.1 + k * 0.01, "y": 2.5} for k in range(8)]
-    rows += [{"kind": "supply current", "pin": "C", "side": "A=1 B=1", "held": {"A": 1, "B": 1}, "vdd": 2.5, "load_pf": 0.2, "freq_mhz": 50.0, "current_ua": 30.0,
+    rows += [{"kind": "supply current", "pin": "C", "side": "A=1 B=1", "held": {"A": 1, "B": 1}, "vdd": 2.5,
+              "load_pf": 0.2, "freq_mhz": 50.0, "current_ua": 30.0,
               "hbt": hbt, "over": over}]
     rows += [{"kind": "static current", "vdd": vdd, "load_pf": 0.2, "current_ua": 1.7e-4, "states": states,
               "hbt": hbt, "over": over} for vdd in (2.0, 2.5, 3.3)]
@@ -217,7 +218,8 @@ def test_garbled_sweep_is_refused_naming_it(study_root, garble, message):
 
 def test_sweep_without_the_toggle_supplies_is_refused(study_root):
     path = study_root / "build" / "sweep" / "hv_nand3_x1" / "typ.csv"
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not re.match(r"toggle rate,C,[^,]*,3\.3,", line)))
+    kept = [line for line in path.read_text().splitlines() if not re.match(r"toggle rate,C,[^,]*,3\.3,", line)]
+    path.write_text("\n".join(kept))
     with pytest.raises(NabixError, match=r"no toggle rate at 3.3 V; make sweep"):
         report.gather("nand3", study_root, log=lambda text: None)
 
