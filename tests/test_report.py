@@ -1,6 +1,9 @@
+import contextlib
 import json
 import re
 import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -42,8 +45,8 @@ def stand_in_moving(dut, pin, times, side=None, moving=sweep.moving):
     return {**moving(dut, pin, times), **{f"{other.lower()}_level": levels.get(other, 1) for other in dut.inputs}}
 
 
-@pytest.fixture(scope="module", autouse=True)
-def held_sides():
+@contextlib.contextmanager
+def holding_sides():
     with pytest.MonkeyPatch.context() as patch:
         if not hasattr(sweep, "side_text"):
             patch.setattr(sweep, "side_text", stand_in_side_text, raising=False)
@@ -55,6 +58,12 @@ def held_sides():
             patch.setattr(sweepout, "BASE_COLUMNS", columns)
         if "aoi21" not in library.FAMILIES:
             patch.setitem(library.FAMILIES, "aoi21", ["hv_aoi21_x2", "bc_aoi21_fcepd"])
+        yield
+
+
+@pytest.fixture(scope="module", autouse=True)
+def held_sides():
+    with holding_sides():
         yield
 
 
@@ -512,8 +521,15 @@ def test_ratio_has_none_where_a_figure_is_missing():
 
 
 def test_aoi21_report_writes_its_own_study_beside_the_kit_a21oi(pair_root):
-    written = report.report("aoi21", pair_root, log=lambda text: None)
-    names = sorted(str(path.relative_to(pair_root)) for path in written)
+    # The report runs in a process of its own, because matplotlib would stay in this one's memory, and the
+    # sweep's memory test reads an ngspice peak that starts from the memory of the process that started it.
+    script = ("import sys; sys.path.insert(0, sys.argv[1]); import test_report; from nabix import report\n"
+              "with test_report.holding_sides():\n"
+              "    for path in report.report('aoi21', '.', log=lambda text: None): print(path)\n")
+    done = subprocess.run([sys.executable, "-c", script, str(ROOT / "tests")], cwd=pair_root, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stderr
+    names = sorted(done.stdout.split())
     assert names == ["build/report/bc_aoi21_fcepd.pdf", "build/report/hv_aoi21_x2.pdf",
                      "reports/datasheets/bc_aoi21_fcepd.md", "reports/datasheets/hv_aoi21_x2.md",
                      "reports/study_aoi21.md"]
