@@ -1,4 +1,3 @@
-import contextlib
 import json
 import re
 import shutil
@@ -19,52 +18,6 @@ SUPPLIES = [round(2.0 + 0.1 * k, 1) for k in range(14)]
 FIGURES = {"hv_nand3_x1": (150, 150, 0.0, 2.5, 1380), "hv_nand3_x4": (480, 480, 0.0, 2.5, 420),
            "bc_nand3_conv": (None, 850, 0.58, 1.86, 190), "bc_nand3_qc": (None, 230, 0.24, 1.86, 400),
            "bc_nand3_fcepd": (760, 760, 0.0, 2.5, 380)}
-
-
-# STAND-IN FOR THE SWEEP THAT HOLDS INPUTS AT A SIDE
-# The sweep that writes the side column and holds the other inputs at a side is on its own branch. Until it is
-# merged, these few lines stand in for its side column, its held levels and the aoi21 family; once it is merged,
-# the fixture changes nothing and the tests run on the sweep itself.
-def stand_in_side_text(dut, side):
-    return " ".join(f"{pin}={side[pin]}" for pin in dut.inputs if pin in side)
-
-
-def stand_in_delay_sources(dut):
-    lines = []
-    for pin in dut.inputs:
-        name, high = pin.lower(), f"{{vdd*{pin.lower()}_level}}"
-        lines.append(f".param {name}_level=1 {name}_t1={sweep.STILL_NS:g}n {name}_t2={2 * sweep.STILL_NS:g}n "
-                     f"{name}_t3={3 * sweep.STILL_NS:g}n")
-        lines.append(f"v{name} {name} 0 pwl(0 {high} {{{name}_t1}} {high} {{{name}_t1+ramp}} 0 {{{name}_t2}} 0 "
-                     f"{{{name}_t2+ramp}} {high} {{{name}_t3}} {high} {{{name}_t3+ramp}} 0)")
-    return lines
-
-
-def stand_in_moving(dut, pin, times, side=None, moving=sweep.moving):
-    levels = side if side is not None else {other: 1 for other in dut.inputs if other != pin}
-    return {**moving(dut, pin, times), **{f"{other.lower()}_level": levels.get(other, 1) for other in dut.inputs}}
-
-
-@contextlib.contextmanager
-def holding_sides():
-    with pytest.MonkeyPatch.context() as patch:
-        if not hasattr(sweep, "side_text"):
-            patch.setattr(sweep, "side_text", stand_in_side_text, raising=False)
-            patch.setattr(sweep, "delay_sources", stand_in_delay_sources)
-            patch.setattr(sweep, "moving", stand_in_moving)
-        if "side" not in sweepout.BASE_COLUMNS:
-            columns = list(sweepout.BASE_COLUMNS)
-            columns.insert(columns.index("pin") + 1, "side")
-            patch.setattr(sweepout, "BASE_COLUMNS", columns)
-        if "aoi21" not in library.FAMILIES:
-            patch.setitem(library.FAMILIES, "aoi21", ["hv_aoi21_x2", "bc_aoi21_fcepd"])
-        yield
-
-
-@pytest.fixture(scope="module", autouse=True)
-def held_sides():
-    with holding_sides():
-        yield
 
 
 def nand3_side(inputs, pin):
@@ -523,11 +476,9 @@ def test_ratio_has_none_where_a_figure_is_missing():
 def test_aoi21_report_writes_its_own_study_beside_the_kit_a21oi(pair_root):
     # The report runs in a process of its own, because matplotlib would stay in this one's memory, and the
     # sweep's memory test reads an ngspice peak that starts from the memory of the process that started it.
-    script = ("import sys; sys.path.insert(0, sys.argv[1]); import test_report; from nabix import report\n"
-              "with test_report.holding_sides():\n"
-              "    for path in report.report('aoi21', '.', log=lambda text: None): print(path)\n")
-    done = subprocess.run([sys.executable, "-c", script, str(ROOT / "tests")], cwd=pair_root, capture_output=True,
-                          text=True)
+    script = ("from nabix import report\n"
+              "for path in report.report('aoi21', '.', log=lambda text: None): print(path)\n")
+    done = subprocess.run([sys.executable, "-c", script], cwd=pair_root, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     names = sorted(done.stdout.split())
     assert names == ["build/report/bc_aoi21_fcepd.pdf", "build/report/hv_aoi21_x2.pdf",
