@@ -4,7 +4,6 @@ import pytest
 
 from nabix import NabixError, UsageError, lib, reference, sweep
 from conftest import CASES, ROOT
-from test_report import held_sides  # noqa: F401, the stand-in for the sweep's held inputs until it is merged
 
 SMALL_LIBERTY = CASES / "reference" / "nand3_1.lib"
 A21OI_LIBERTY = CASES / "report_aoi21" / "a21oi_1.lib"
