@@ -33,7 +33,10 @@ other inputs are held at 0 V or VDD (see Held inputs). It falls, rises and falls
 has a window of 15 ns, or 60 ns per pF of load where that is longer. tpHL is taken on the rising input
 and tpLH on the second falling input, so that neither edge starts from the operating point. Delays run
 from 50% of VDD at the input to 50% at the output. An output that never crosses 50% is reported as no
-transition.
+transition. Each delay and toggle run starts from an operating point with the switching input high, so
+Y is given a hint of 0 V there (``.nodeset``). Without it ngspice found no operating point for
+bc_aoi21_fcepd at 2.7 V and typ, and at 2.6 V it landed on the balance point of the FC-EPD latch, with
+Y near 0.9 V.
 
 Delay is swept against load (0.05, 0.1, 0.2, 0.5 and 1.0 pF at 2.5 V) and against supply (2.0 to
 3.3 V by 0.1 V at the given load), for every input. The slowest input by mean delay is the rival's

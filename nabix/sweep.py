@@ -218,8 +218,14 @@ def circuit(dut, models, sources, kind, supply="{vdd}"):
     nodes = " ".join(p.lower() for p in dut.ports)
     lines = [f"* nabix sweep: {dut.cell}, {kind}", models, f".include {dut.netlist}",
              ".param cl=0.2p ramp=" + f"{RAMP_NS}n", f"xdut {nodes} {dut.cell}", f"vvdd vdd 0 {supply}", "vvss vss 0 0",
-             f"cl {dut.output.lower()} 0 {{cl}}", *sources, ".end"]
-    return "\n".join(lines) + "\n"
+             f"cl {dut.output.lower()} 0 {{cl}}", *sources]
+
+    # A delay or toggle run starts with its input high under a side that lets it move Y, and every input is
+    # negative unate, so Y starts low. Without the hint the operating point of bc_aoi21_fcepd at 2.7 V and
+    # typ found no solution, and at 2.6 V it landed on the Y-F latch's balance point.
+    if kind in ("delay", "toggle"):
+        lines.append(f".nodeset v({dut.output.lower()})=0")
+    return "\n".join(lines + [".end"]) + "\n"
 
 
 # An input that holds still has its edges moved past the end of every run, so that no two sources

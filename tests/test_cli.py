@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 
@@ -54,11 +55,16 @@ def test_variant_and_family_names(project):
                                                  "bc_nand3_fcepd"]
     assert library.resolve("buf_x4", project) == ["hv_buf_x4"]
     assert library.resolve("aoi21_x2", project) == ["hv_aoi21_x2"]
+    assert library.resolve("aoi21", project) == ["hv_aoi21_x2", "bc_aoi21_fcepd"]
+    assert library.not_drawn("aoi21", project) == []
+    assert library.resolve("all", project) == ["bc_aoi21_fcepd", "bc_nand3_conv", "bc_nand3_fcepd", "bc_nand3_qc",
+                                               "hv_aoi21_x2", "hv_buf_x4", "hv_fill", "hv_inv_x1", "hv_nand2_x1",
+                                               "hv_nand3_x1", "hv_nand3_x4", "hv_tap", "hv_tie"]
+
+    # a member without a cell folder is named as not drawn
+    shutil.rmtree(project / "cells" / "bc_aoi21_fcepd")
     assert library.resolve("aoi21", project) == ["hv_aoi21_x2"]
     assert library.not_drawn("aoi21", project) == ["bc_aoi21_fcepd"]
-    assert library.resolve("all", project) == ["bc_nand3_conv", "bc_nand3_fcepd", "bc_nand3_qc", "hv_aoi21_x2", "hv_buf_x4",
-                                               "hv_fill", "hv_inv_x1", "hv_nand2_x1", "hv_nand3_x1", "hv_nand3_x4", "hv_tap",
-                                               "hv_tie"]
 
 
 def test_lib_with_an_unknown_corner_exits_2_and_writes_nothing(project):

@@ -184,6 +184,18 @@ def test_aoi21_point_takes_the_worst_side(aoi21_b):
 
 
 # MEMORY OF A LONG SESSION
+# THE FC-EPD AOI21 FROM ITS OPERATING POINT: WITHOUT THE HINT ON Y, NO SOLUTION AT 2.7 V
+@pytest.mark.parametrize("vdd", [2.6, 2.7])
+def test_fcepd_aoi21_starts_from_y_low(tmp_path, vdd):
+    corner = lib.corners(ROOT)["typ"]
+    dut = sweep.read_dut("bc_aoi21_fcepd", EXTRACTED / "bc_aoi21_fcepd.spice", ROOT)
+    with Session(tmp_path) as session:
+        bench = sweep.Bench(session, dut, sweep.models_of(corner), lambda text: None, "test")
+        waves, _ = bench.delay_waves("A1", vdd, LOAD, {"A2": 1, "B": 0})
+        session.close()
+    assert waves["v(y)"][0] < 0.01 and bench.retried == []
+
+
 def test_memory_stays_flat_over_200_points(tmp_path):
     (tmp_path / "rc.cir").write_text("rc\n.param r=1k\nv1 a 0 pulse(0 1 1n 0.1n 0.1n 5n 10n)\nr1 a b {r}\nc1 b 0 1p\n.end\n")
     with Session(tmp_path) as session:
