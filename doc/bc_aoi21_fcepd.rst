@@ -53,6 +53,37 @@ A1 high and B low. B as drawn lets X fall in 84 to 89 ps in its three states. Wi
 VDD end, B's fall with A1 and A2 low takes 165 ps and becomes the worst edge of the unit. ``tests/test_logic_units.py`` holds the
 committed run to these marks and runs the A2 edges again on the extracted gate.
 
+Sign-off
+--------
+
+The gate passes drc, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, as the NAND3
+rivals do, and ``nabix lib`` characterises it at both corners on the x4 load grid. Its Verilog model
+carries the specify delays taken from the typ Liberty. ``signoff run signoff/hvlib.toml`` on commit
+993521c gave its rows, on the extracted netlist at each corner's own supply:
+
+========================================  ==========  ==========  ===========================
+figure                                    typ         slow        bench
+========================================  ==========  ==========  ===========================
+worst static current of 8 states          0.064 nA    0.63 nA     ``aoi21_fcepd_static``
+V(NB2) from 2 ns after Y falls            0.0001 mV   2.7 mV      ``aoi21_fcepd_q2``
+V(NB2) through a 10 us high hold          106.6 mV    103.7 mV    ``aoi21_fcepd_q2``
+========================================  ==========  ==========  ===========================
+
+The Q2 bench lets Y fall once through each input: A1 and A2 each fall and rise again with the other
+high and B low, and then B rises with A1 low, so that B's nMOS alone pulls X down. The sweep's point,
+``nabix sweep bc_aoi21_fcepd --point --load 0.2p --vdd 2.5 --corners typ`` on commit ef4f762, runs
+every input under every state that lets it move Y (five runs). A2 with A1 high and B low is the
+slowest, with tpLH 246 ps, tpHL 379 ps and a mean of 313 ps, and Q2 is not saturated 2 ns after any
+fall. The sign-off bench ``aoi21_fcepd_point`` runs the same command and holds Q2's state to the row
+``aoi21_fcepd_q2_after_fall``.
+
+Sign-off's arcs check leaves out the leakage of state 110 (A1 A2 B) at slow. Its operating point
+lands on the balance point of the Y-F latch, with Y at 0.85 V, as in ``bc_nand3_fcepd``'s state 111.
+``test_held_leakage_of_fcepd_at_slow_matches_the_static_bench`` holds the Liberty's entry to the static
+bench within 5%, and the row ``plan:tool:arcs_held_leakage`` of ``signoff/pending`` names the state.
+The fault ``fcepd_mn3_removed_aoi21_q2_off_fall`` builds this gate with the driver's MN3 left out and
+must fail ``aoi21_fcepd_q2_off_fall``.
+
 Layout
 ------
 

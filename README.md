@@ -2,15 +2,16 @@
 
 nabix is a layout study on IHP SG13G2. One function, a 3-input NAND driving a heavy load, is built in
 rival topologies on thick-oxide rows (static CMOS at two drives and three BiCMOS variants), and every
-rival goes through the same extraction and benches. The row cells that the study needs form a small
-library, `hv_*`, with its own template, site (`HvSite`) and views.
+rival goes through the same extraction and benches. The next release puts the FC-EPD driver behind
+other logic, and its first gate, bc_aoi21_fcepd, stands beside the row cell hv_aoi21_x2. The row cells
+that the study needs form a small library, `hv_*`, with its own template, site (`HvSite`) and views.
 
 ## Set-up and use
 
 On a machine with the tools below, these two commands do all the set-up (a Python environment in
 `build/venv`) and the work:
 
-    make study    # build every cell, extract it, sweep the NAND3 rivals, write the report, and run sign-off
+    make study    # build every cell, extract it, sweep the NAND3 and AOI21 rivals, write the reports, and run sign-off
     make test     # what CI runs: pytest, a rebuild of every cell from source, and sign-off
 
 The machine must provide:
@@ -41,7 +42,9 @@ The FC-EPD driver (Q1, Q2, the base drive of Q2 and both feedback inverters) is 
 FC-EPD gate names it in its `hbt.py` beside its own logic unit, and its `schematic.cdl` places it as
 one instance; gen flattens that into the gate's CDL in `build/cdl/`, and `make views` commits it.
 Q1 and Q2 have two emitters each in all three BiCMOS rivals, the pair that
-`benches/shared_parts.py` chose (the table stands in each rival's note).
+`benches/shared_parts.py` chose (the table stands in each rival's note). bc_aoi21_fcepd takes the
+driver unchanged behind an AOI21 logic unit, sized by the series-stack rule; `benches/logic_units.py`
+sets its worst X edges beside the NAND3's (`doc/bc_aoi21_fcepd.rst`).
 
 `nabix check NAME` refuses to call sign-off while a cell of `signoff/hvlib.toml` has no views or views
 built from other sources, and names the cell. Otherwise its first line says that sign-off checks
@@ -59,23 +62,28 @@ definitions.
 `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` measures the drawn NAND3
 rivals on the extracted netlists: delay against load and supply, the toggle rate rail to rail and at
 own swing, supply and static current, the peak stress of every HBT beside the ratings of the kit's
-model card and process specification, and Q2's state after each fall. It writes
-`build/sweep/CELL/CORNER.csv`, a plot page per corner in `build/sweep/plots/` and the summary
-`reports/sweep.md` with both rankings and the rerun. `--point` runs one delay point per
-input and prints the figures, among them the levels that Y reaches 10 ns after each edge, as
-sign-off's benches `nand3_fcepd_point`, `nand3_conv_point` and `nand3_qc_point` do. Bad input (an unknown
+model card and process specification, and Q2's state after each fall. `nabix sweep aoi21` does the
+same for hv_aoi21_x2 and bc_aoi21_fcepd. The other inputs are held at every assignment under which
+the switching input moves Y, read from the Verilog model, and the slowest assignment of each input
+is used past the 2.5 V, 0.2 pF point. It writes `build/sweep/CELL/CORNER.csv`, a plot page per corner
+in `build/sweep/plots/FAMILY/` and the summaries `reports/sweep.md` (nand3) and
+`reports/sweep_aoi21.md`, each with both rankings and the rerun. `--point` runs one delay point per
+input and assignment and prints the figures, among them the levels that Y reaches 10 ns after each
+edge, as sign-off's benches `nand3_fcepd_point`, `aoi21_fcepd_point`, `nand3_conv_point` and
+`nand3_qc_point` do. Bad input (an unknown
 variant, corner or SPICE suffix, a falling `--vdd` range, a missing netlist or model card) ends with
 exit 2 and writes nothing. `doc/sweep.rst` gives the definitions; matplotlib draws the plots.
 
 `nabix report [FAMILY]` (default `nand3`) turns the sweep into one datasheet per rival and the
 study's answer. It reads `build/sweep/CELL/CORNER.csv`, the committed Liberty, LEF and CDL, and it
-simulates only the kit's sg13g2_nand3_1 at its own 1.2 V (the reference column), hv_inv_x1 held at
-each reduced-swing rival's levels (the receiver's cost) and the settled static current of conv and
-QC. It writes `build/report/CELL.pdf` (one A4 page per rival), the same tables as text in
-`reports/datasheets/CELL.md`, and `reports/study.md`. A missing sweep, Liberty, LEF or CDL ends it
+simulates only the kit's cell of the same function at its own 1.2 V (sg13g2_nand3_1 or
+sg13g2_a21oi_1, the reference column) and, for NAND3, hv_inv_x1 held at each reduced-swing rival's
+levels (the receiver's cost) and the settled static current of conv and QC. It writes
+`build/report/CELL.pdf` (one A4 page per rival), the same tables as text in
+`reports/datasheets/CELL.md`, and `reports/study.md` (nand3) or `reports/study_aoi21.md`. A missing sweep, Liberty, LEF or CDL ends it
 with exit 2, naming the file and the command that makes it, and a sweep whose build record or
 netlist is not the current one ends it with exit 1, naming the rival and `make sweep`. Nothing is
-written then. `make report` runs it alone, and `doc/report.rst` gives the definitions.
+written then. `make report` runs it for both families, and `doc/report.rst` gives the definitions.
 
 ## State
 
@@ -105,6 +113,7 @@ two leakage states out, with the tests that stand in), and CI prints that list.
 | bc_nand3_conv | Y = !(A&B&C), rival 2, HBT block, Y from about Vbe to VDD - Vbe | 26.88 x 13.86 | 372.56 | lclayout subcells, npn13G2 PCells, wired in `hbt.py` |
 | bc_nand3_qc | Y = !(A&B&C), rival 3, HBT block, Y short of VDD | 24.00 x 13.86 | 332.64 | lclayout subcells, npn13G2 PCells, wired in `hbt.py` |
 | bc_nand3_fcepd | Y = !(A&B&C), rival 4, HBT block | 24.00 x 13.86 | 332.64 | lclayout subcells, npn13G2 PCells, wired in `hbt.py` |
+| bc_aoi21_fcepd | Y = !((A1&A2)\|B), FC-EPD on the shared driver, HBT block | 29.76 x 13.86 | 412.47 | lclayout subcells on a written placement, npn13G2 PCells, wired in `hbt.py` |
 
 Each BiCMOS block is sized for the toggle rate that it reports, within the same 20 um budget for its
 own devices (the sizing tables stand in the blocks' notes). The mean delay into 0.2 pF at 2.5 V,
@@ -115,7 +124,7 @@ with a smaller swing, because the delay is taken at 50% of VDD and Y of neither 
 
 Areas are sign-off's `CELL.area_um2` figures from `make test` on the commit that adds this table.
 The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the BiCMOS blocks in
-`doc/bc_nand3_conv.rst`, `doc/bc_nand3_qc.rst` and `doc/bc_nand3_fcepd.rst`, and the review findings
+`doc/bc_nand3_conv.rst`, `doc/bc_nand3_qc.rst`, `doc/bc_nand3_fcepd.rst` and `doc/bc_aoi21_fcepd.rst`, and the review findings
 in `doc/design_review.rst`.
 
 ## Study
@@ -159,9 +168,10 @@ rivals at both corners, as each datasheet's HBT table counts.
 `make block` runs OpenROAD on `block/block.v` with `block/block.tcl` and streams the GDS with
 `block/stream.py` from the DEF and the cells' own GDS. The site, row height, tracks, rail width and
 tap distance come from `build/gen/template.tcl`, which gen writes from the technology file. Three
-inverters and hv_nand3_x4 feed the three BiCMOS blocks (bc_nand3_conv, bc_nand3_qc and
-bc_nand3_fcepd), which share their inputs, and hv_buf_x4 drives their C inputs. Each block drives its
-own long net to an inverter at the right end of the die. hv_nand2_x1, hv_nand3_x1 (with one input on
+inverters and hv_nand3_x4 feed the three BiCMOS NAND3 blocks (bc_nand3_conv, bc_nand3_qc and
+bc_nand3_fcepd), which share their inputs, and hv_buf_x4 drives their C inputs. bc_aoi21_fcepd takes
+two of the inverted inputs on A1 and A2 and the buffer on B. Each block drives its own long net to an
+inverter at the right end of the die. hv_nand2_x1, hv_nand3_x1 (with one input on
 hv_tie's HI) and hv_aoi21_x2 (with B on its LO) drive ports of their own, so the block uses every row
 cell.
 
@@ -170,6 +180,7 @@ cell.
 | u_conv | `conv_y` | u_recv_conv | out_conv |
 | u_qc | `qc_y` | u_recv_qc | out_qc |
 | u_fcepd | `fcepd_y` | u_recv_fcepd | out_fcepd |
+| u_aoi_fcepd | `aoi_fcepd_y` | u_recv_aoi_fcepd | out_aoi_fcepd |
 
 The floorplan is worked out from the LEF sizes in the database. The macros stand side by side at
 the left end of the core, 4.8 um apart because of their 2.4 um halos, and the core has as many rows
@@ -177,15 +188,17 @@ as the tallest macro needs, but at least one per receiver. The receivers are sta
 rows in one column, placed so that each A pin lies at least 250 um right of the nearest Y pin. Every
 long net is therefore at least 250 um, and the die is no wider than that needs.
 
-`make block` on commit 05fd25c (4 s) gave:
+OpenROAD and the streamer with `block/block.tcl` and `block/stream.py`, as `make block` runs them,
+on commit 993521c (11 s) gave:
 
 | figure | value |
 |---|---|
-| die | 343.2 x 25.2 um, three rows of HvSite |
-| cells | 1 each of bc_nand3_conv, bc_nand3_qc, bc_nand3_fcepd, hv_buf_x4, hv_nand2_x1, hv_nand3_x1, hv_nand3_x4, hv_aoi21_x2 and hv_tie, 7 hv_inv_x1, 46 hv_tap, 1304 hv_fill |
-| routed length of `conv_y` | 323.16 um |
-| routed length of `qc_y` | 291.84 um |
-| routed length of `fcepd_y` | 264.32 um |
+| die | 377.76 x 30.24 um, four rows of HvSite |
+| cells | 1 each of bc_nand3_conv, bc_nand3_qc, bc_nand3_fcepd, bc_aoi21_fcepd, hv_buf_x4, hv_nand2_x1, hv_nand3_x1, hv_nand3_x4, hv_aoi21_x2 and hv_tie, 8 hv_inv_x1, 56 hv_tap, 1784 hv_fill |
+| routed length of `conv_y` | 357.72 um |
+| routed length of `qc_y` | 326.40 um |
+| routed length of `fcepd_y` | 300.68 um |
+| routed length of `aoi_fcepd_y` | 267.47 um |
 | detailed route DRC violations | 0 |
 
 Sign-off's routed check passes on this block (DRC and LVS of its GDS, every row cell as drawn). The
