@@ -200,3 +200,6 @@ A sweep of fewer rivals, corners or supplies writes its summary to ``build/sweep
 the committed one. Rankings, the rerun comparison and the out-of-rating list are made per family.
 ``make sweep`` runs the whole sweep of nand3 and then of aoi21, each with ``--repeat``, and prints
 the wall time of each, and the summaries give the ngspice runs and each session's peak memory.
+The commit is the checkout's, marked "with uncommitted changes" where a tracked file outside
+``reports/`` differs from it. A summary that an earlier family's sweep has just written under
+``reports/`` does not count.

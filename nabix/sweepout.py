@@ -205,11 +205,14 @@ def rate_mhz(toggle):
 
 
 # SUMMARY
+# A change under reports/ leaves the sources clean, because make sweep writes the summary of one family
+# there before the next family's sweep asks for the commit.
 def commit_of(root):
     try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty=, with uncommitted changes", "--abbrev=12"],
-                              cwd=root, capture_output=True, text=True, check=True)
-        return done.stdout.strip()
+        head, changed = (subprocess.run(["git", *args], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+                         for args in (["rev-parse", "--short=12", "HEAD"],
+                                      ["status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"]))
+        return head + (", with uncommitted changes" if changed else "")
     except (OSError, subprocess.CalledProcessError):
         return "no git commit"
 

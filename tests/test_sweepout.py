@@ -1,5 +1,9 @@
 import csv
 import io
+import re
+import subprocess
+
+import pytest
 
 from nabix import ratings, sweep, sweepout
 from nabix.lib import Corner
@@ -132,3 +136,37 @@ def test_summary_lands_by_family_and_by_whole():
     assert sweepout.summary_path("aoi21", True) == Path("reports/sweep_aoi21.md")
     assert sweepout.summary_path("nand3", False) == Path("build/sweep/summary.md")
     assert sweepout.summary_path("aoi21", False) == Path("build/sweep/summary_aoi21.md")
+
+
+# THE COMMIT THAT A SWEEP NAMES
+@pytest.fixture
+def repository(tmp_path):
+    def git(*args):
+        subprocess.run(["git", "-c", "user.name=nabix", "-c", "user.email=nabix@localhost", *args], cwd=tmp_path,
+                       check=True, capture_output=True)
+
+    for path in ("nabix/sweep.py", "reports/sweep.md"):
+        (tmp_path / path).parent.mkdir(exist_ok=True)
+        (tmp_path / path).write_text("first\n")
+    git("init", "-q")
+    git("add", ".")
+    git("commit", "-q", "-m", "first")
+    return tmp_path
+
+
+def test_a_clean_tree_names_its_commit(repository):
+    assert re.fullmatch(r"[0-9a-f]{12}", sweepout.commit_of(repository))
+
+
+def test_a_summary_written_by_the_sweep_before_leaves_the_tree_clean(repository):
+    (repository / "reports" / "sweep.md").write_text("written by the nand3 sweep\n")
+    assert re.fullmatch(r"[0-9a-f]{12}", sweepout.commit_of(repository))
+
+
+def test_a_changed_source_is_named(repository):
+    (repository / "nabix" / "sweep.py").write_text("changed\n")
+    assert sweepout.commit_of(repository).endswith(", with uncommitted changes")
+
+
+def test_a_folder_outside_git_has_no_commit(tmp_path):
+    assert sweepout.commit_of(tmp_path) == "no git commit"
