@@ -84,6 +84,34 @@ bench within 5%, and the row ``plan:tool:arcs_held_leakage`` of ``signoff/pendin
 The fault ``fcepd_mn3_removed_aoi21_q2_off_fall`` builds this gate with the driver's MN3 left out and
 must fail ``aoi21_fcepd_q2_off_fall``.
 
+Sweep and study
+---------------
+
+``make study`` on commit 2094613 swept the pair (``nabix sweep aoi21``, both corners and a rerun)
+and wrote ``reports/sweep_aoi21.md``, ``reports/study_aoi21.md`` and both datasheets. At 2.5 V and
+0.2 pF on the extracted netlists, slowest input (A2 with A1 high and B low in both cells):
+
+==========================================  ==================  ==================  ========
+figure                                      bc_aoi21_fcepd      hv_aoi21_x2         ratio
+                                            (typ / slow)        (typ / slow)        (typ)
+==========================================  ==================  ==================  ========
+toggle rate rail to rail at 2.0 V (MHz)     589.7 / 482         108.4 / 79.74       5.44
+toggle rate rail to rail at 2.5 V (MHz)     828.2 / 646.6       144 / 102.4         5.75
+toggle rate rail to rail at 3.3 V (MHz)     1129 / 868.3        190.1 / 129.1       5.94
+tpLH / tpHL (ps)                            246 / 379 (typ)     1606 / 472 (typ)
+mean delay (ps)                             313 / 428           1039 / 1459         0.301
+energy per transition (pJ)                  2.085 / 2.121       0.682 / 0.683       3.06
+supply current at 50 MHz (uA)               83.4 / 84.8         27.2 / 27.2         3.06
+area (um2)                                  412.47              33.87               12.2
+==========================================  ==================  ==================  ========
+
+The driver buys a toggle rate 5.4 to 6.7 times that of the CMOS cell, and most of it on the rising
+edge, where Q1 and FBI2 lift 0.2 pF that hv_aoi21_x2's two pMOS in series lift slowly. It costs 12
+times the area and three times the energy per transition, as FC-EPD does beside hv_nand3_x4 in the
+NAND3 study. The kit's sg13g2_a21oi_1 takes 1051 ps at its own 1.2 V on the same bench. The FC-EPD
+AOI21 is as fast as the FC-EPD NAND3 (829.9 MHz and 328 ps at typ in the same run), which is what the
+split between logic unit and driver is for.
+
 Layout
 ------
 

@@ -87,17 +87,17 @@ written then. `make report` runs it for both families, and `doc/report.rst` give
 
 ## State
 
-`signoff run signoff/hvlib.toml` in CI on commit 87c6de3 ends `SIGNOFF OPEN`: drc, abutment, lvs,
-pex, lef, original, logic, liberty, arcs, rebuilt and faults (14 planted) pass for the twelve cells at
-both corners, and routed passes for the test block with its three BiCMOS macros and every row cell.
-13 of the 24 spec rows pass at both corners: the static current of the five rivals and of
-hv_aoi21_x2, FC-EPD's V(NB2) after a fall and through a long hold, Q2's state in the sweep's point,
-and the own levels of conv and QC, which are judged against their stated levels on Y. The other 11
-are the next release's rows (the static current of hv_oai21_x2, hv_nor4_x2 and the three FC-EPD
-gates, and V(NB2) of those gates), whose cells are not drawn yet. `signoff run signoff/hvlib.toml
+`signoff run signoff/hvlib.toml` in CI on commit 2094613 ends `SIGNOFF OPEN`: drc, abutment, lvs,
+pex, lef, original, logic, liberty, arcs, rebuilt and faults (15 planted) pass for the thirteen cells
+at both corners, and routed passes for the test block with its four BiCMOS macros and every row cell.
+17 of the 25 spec rows pass at both corners: the static current of the five rivals, of hv_aoi21_x2
+and of bc_aoi21_fcepd, V(NB2) after a fall and through a long hold in both FC-EPD gates, Q2's state
+in the sweep's point of both, and the own levels of conv and QC, which are judged against their
+stated levels on Y. The other 8 are the next release's rows for hv_oai21_x2, hv_nor4_x2,
+bc_oai21_fcepd and bc_nor4_fcepd, whose cells are not drawn yet. `signoff run signoff/hvlib.toml
 --only routed -D block=dense` passes for the dense block. What the project still owes stands in
-`signoff/pending` (the next release with its spec rows, and a row where sign-off's arcs check leaves
-two leakage states out, with the tests that stand in), and CI prints that list.
+`signoff/pending` (the rest of the next release with its spec rows, and a row where sign-off's arcs
+check leaves three leakage states out, with the tests that stand in), and CI prints that list.
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
@@ -129,10 +129,10 @@ in `doc/design_review.rst`.
 
 ## Study
 
-`make sweep` and `make report` on commit 5a1d608 wrote `reports/sweep.md` (513 and 518 ngspice runs
-per corner and round), `reports/study.md` and the datasheets in `reports/datasheets/`, with the
-three BiCMOS rivals on the chosen HBT pair. The report runs 47 ngspice analyses (the kit's cell, the
-receiver and the settled currents) and took 17 s. The answer, by the rail-to-rail toggle rate into
+`make study` on commit 2094613 wrote `reports/sweep.md` (511 and 515 ngspice runs per corner and
+round, 1089 s), `reports/study.md` and the datasheets in `reports/datasheets/`, with the three
+BiCMOS rivals on the chosen HBT pair. The report runs 47 ngspice analyses (the kit's cell, the
+receiver and the settled currents) and took 13 s. The answer, by the rail-to-rail toggle rate into
 0.2 pF:
 
 | rival | typ, 2.0 V | typ, 2.5 V | typ, 3.3 V | slow, 2.5 V |
@@ -161,7 +161,20 @@ receiver and the settled currents) and took 17 s. The answer, by the rail-to-rai
   0.0094 nA.
 
 Q1's Vce passes the card's vce_max and the specification's BVCEO in every run of all three BiCMOS
-rivals at both corners, as each datasheet's HBT table counts.
+rivals and of bc_aoi21_fcepd at both corners, as each datasheet's HBT table counts.
+
+The same `make study` swept the AOI21 pair (`reports/sweep_aoi21.md`, 230 and 234 ngspice runs per
+corner and round, 646 s) and wrote `reports/study_aoi21.md` and both datasheets. At 2.5 V and 0.2 pF
+the slowest input of both cells is A2 with A1 high and B low:
+
+| cell | typ, 2.0 V | typ, 2.5 V | typ, 3.3 V | slow, 2.5 V | mean delay, typ / slow | energy per transition, typ | area |
+|---|---|---|---|---|---|---|---|
+| bc_aoi21_fcepd | 589.7 MHz | 828.2 MHz | 1129 MHz | 646.6 MHz | 313 / 428 ps | 2.085 pJ | 412.47 um2 |
+| hv_aoi21_x2 | 108.4 MHz | 144 MHz | 190.1 MHz | 102.4 MHz | 1039 / 1459 ps | 0.682 pJ | 33.87 um2 |
+
+The driver gives the AOI21 5.4 to 6.7 times the CMOS cell's toggle rate at 12 times the area and
+three times the energy per transition, and it toggles as fast as the FC-EPD NAND3. The kit's
+sg13g2_a21oi_1 takes 1051 ps at its own 1.2 V on the same bench.
 
 ## Block
 

@@ -1,42 +1,57 @@
 # NAND3 sweep
 
-Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit 5a1d6088c10b, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp with the other two inputs high, and the slowest input gives each figure.
+Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit 20946135e1a8, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp while the other inputs hold an assignment, read from the Verilog model, under which the input alone moves Y. Every assignment runs at 2.5 V and 0.2 pF, each input keeps its slowest one at every other point, and the slowest input gives each figure.
 
 Rivals swept: hv_nand3_x1, hv_nand3_x4, bc_nand3_conv, bc_nand3_qc, bc_nand3_fcepd.
 
 ## typ (tt, 25 C)
 
-| rival | tpLH / tpHL / mean at 2.5 V, 0.2 pF (ps) | toggle rate at 2 V | toggle rate at 2.5 V | toggle rate at 3.3 V | supply current at 50 MHz, 2.5 V (uA) | worst static current (nA) |
+| rival | tpLH / tpHL / mean at 2.5 V, 0.2 pF (ps), slowest input | toggle rate at 2 V | toggle rate at 2.5 V | toggle rate at 3.3 V | supply current at 50 MHz, 2.5 V (uA) | worst static current (nA) |
 |---|---|---|---|---|---|---|
-| hv_nand3_x1 | 1566 / 1193 / 1380 | 111.9 MHz; own swing 112 MHz (0.00 to 2.00 V) | 147.6 MHz; own swing 147.6 MHz (0.00 to 2.50 V) | 192.7 MHz; own swing 192.7 MHz (0.00 to 3.30 V) | 26.1 | 0.0342 at 2 V, 0.0333 at 2.5 V, 0.0321 at 3.3 V |
-| hv_nand3_x4 | 486 / 352 / 419 | 373.5 MHz; own swing 373.5 MHz (0.00 to 2.00 V) | 476.9 MHz; own swing 476.9 MHz (0.00 to 2.50 V) | 620.1 MHz; own swing 620.1 MHz (0.00 to 3.30 V) | 29.8 | 0.173 at 2 V, 0.169 at 2.5 V, 0.164 at 3.3 V |
-| bc_nand3_conv | 293 / 86 / 190 | none (Y swings from 0.62 to 1.36 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.406 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 394 MHz (0.62 to 1.36 V) | none (Y swings from 0.51 to 1.86 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.906 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 853.8 MHz (0.51 to 1.86 V) | none (Y swings from 0.28 to 2.66 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.706 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 1370 MHz (0.28 to 2.66 V) | 23.3 | 3.03 at 2 V, 3.07 at 2.5 V, 3.09 at 3.3 V |
-| bc_nand3_qc | 361 / 389 / 375 | none (Y swings from 0.23 to 1.36 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.407 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 97.07 MHz (0.23 to 1.36 V) | none (Y swings from 0.01 to 1.86 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.907 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 443.4 MHz (0.01 to 1.86 V) | none (Y swings from 0.01 to 2.67 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.708 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 1181 MHz (0.01 to 2.67 V) | 77.6 | 2.89 at 2 V, 2.89 at 2.5 V, 2.89 at 3.3 V |
-| bc_nand3_fcepd | 248 / 408 / 328 | 605.4 MHz; own swing 605.4 MHz (0.00 to 2.00 V) | 829.9 MHz; own swing 829.9 MHz (0.00 to 2.50 V) | 1098 MHz; own swing 1098 MHz (0.00 to 3.30 V) | 83.6 | 0.0956 at 2 V, 0.0955 at 2.5 V, 0.096 at 3.3 V |
+| hv_nand3_x1 | 1566 / 1193 / 1380, C with A=1 B=1 | 111.9 MHz; own swing 112 MHz (0.00 to 2.00 V); C with A=1 B=1 | 147.6 MHz; own swing 147.6 MHz (0.00 to 2.50 V); C with A=1 B=1 | 192.7 MHz; own swing 192.7 MHz (0.00 to 3.30 V); C with A=1 B=1 | 26.1, C with A=1 B=1 | 0.0342 at 2 V, 0.0333 at 2.5 V, 0.0321 at 3.3 V |
+| hv_nand3_x4 | 486 / 352 / 419, A with B=1 C=1 | 373.5 MHz; own swing 373.5 MHz (0.00 to 2.00 V); A with B=1 C=1 | 476.9 MHz; own swing 476.9 MHz (0.00 to 2.50 V); A with B=1 C=1 | 620.1 MHz; own swing 620.1 MHz (0.00 to 3.30 V); A with B=1 C=1 | 29.8, A with B=1 C=1 | 0.173 at 2 V, 0.169 at 2.5 V, 0.164 at 3.3 V |
+| bc_nand3_conv | 293 / 86 / 190, C with A=1 B=1 | none (Y swings from 0.62 to 1.36 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.406 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 394 MHz (0.62 to 1.36 V); C with A=1 B=1 | none (Y swings from 0.51 to 1.86 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.906 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 853.8 MHz (0.51 to 1.86 V); C with A=1 B=1 | none (Y swings from 0.28 to 2.66 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.706 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 1370 MHz (0.28 to 2.66 V); C with A=1 B=1 | 23.3, C with A=1 B=1 | 3.03 at 2 V, 3.07 at 2.5 V, 3.09 at 3.3 V |
+| bc_nand3_qc | 361 / 389 / 375, C with A=1 B=1 | none (Y swings from 0.23 to 1.36 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.407 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 97.07 MHz (0.23 to 1.36 V); C with A=1 B=1 | none (Y swings from 0.01 to 1.86 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.907 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 443.4 MHz (0.01 to 1.86 V); C with A=1 B=1 | none (Y swings from 0.01 to 2.67 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.708 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 1181 MHz (0.01 to 2.67 V); C with A=1 B=1 | 77.6, C with A=1 B=1 | 2.89 at 2 V, 2.89 at 2.5 V, 2.89 at 3.3 V |
+| bc_nand3_fcepd | 247 / 408 / 328, C with A=1 B=1 | 605.4 MHz; own swing 605.4 MHz (0.00 to 2.00 V); C with A=1 B=1 | 829.9 MHz; own swing 829.9 MHz (0.00 to 2.50 V); C with A=1 B=1 | 1098 MHz; own swing 1122 MHz (0.00 to 3.30 V); C with A=1 B=1 | 83.6, C with A=1 B=1 | 0.0956 at 2 V, 0.0955 at 2.5 V, 0.096 at 3.3 V |
 
-- Ranking by rail-to-rail toggle rate at 2 V: 1. bc_nand3_fcepd (605.4 MHz), 2. hv_nand3_x4 (373.5 MHz), 3. hv_nand3_x1 (111.9 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.62 to 1.36 V), bc_nand3_qc (Y swings from 0.23 to 1.36 V).
+- Ranking by rail-to-rail toggle rate at 2 V: 1. bc_nand3_fcepd (605.4 MHz), 2. hv_nand3_x4 (373.5 MHz), 3. hv_nand3_x1 (111.9 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.62 to 1.36 V), bc_nand3_qc (Y swings from 0.23 to 1.36 V).
 - By toggle rate at own swing at 2 V: 1. bc_nand3_fcepd (605.4 MHz, 0.00 to 2.00 V), 2. bc_nand3_conv (394 MHz, 0.62 to 1.36 V), 3. hv_nand3_x4 (373.5 MHz, 0.00 to 2.00 V), 4. hv_nand3_x1 (112 MHz, 0.00 to 2.00 V), 5. bc_nand3_qc (97.07 MHz, 0.23 to 1.36 V).
-- Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_nand3_fcepd (829.9 MHz), 2. hv_nand3_x4 (476.9 MHz), 3. hv_nand3_x1 (147.6 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.51 to 1.86 V), bc_nand3_qc (Y swings from 0.01 to 1.86 V).
+- Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_nand3_fcepd (829.9 MHz), 2. hv_nand3_x4 (476.9 MHz), 3. hv_nand3_x1 (147.6 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.51 to 1.86 V), bc_nand3_qc (Y swings from 0.01 to 1.86 V).
 - By toggle rate at own swing at 2.5 V: 1. bc_nand3_conv (853.8 MHz, 0.51 to 1.86 V), 2. bc_nand3_fcepd (829.9 MHz, 0.00 to 2.50 V), 3. hv_nand3_x4 (476.9 MHz, 0.00 to 2.50 V), 4. bc_nand3_qc (443.4 MHz, 0.01 to 1.86 V), 5. hv_nand3_x1 (147.6 MHz, 0.00 to 2.50 V).
-- Ranking by rail-to-rail toggle rate at 3.3 V: 1. bc_nand3_fcepd (1098 MHz), 2. hv_nand3_x4 (620.1 MHz), 3. hv_nand3_x1 (192.7 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.28 to 2.66 V), bc_nand3_qc (Y swings from 0.01 to 2.67 V).
-- By toggle rate at own swing at 3.3 V: 1. bc_nand3_conv (1370 MHz, 0.28 to 2.66 V), 2. bc_nand3_qc (1181 MHz, 0.01 to 2.67 V), 3. bc_nand3_fcepd (1098 MHz, 0.00 to 3.30 V), 4. hv_nand3_x4 (620.1 MHz, 0.00 to 3.30 V), 5. hv_nand3_x1 (192.7 MHz, 0.00 to 3.30 V).
+- Ranking by rail-to-rail toggle rate at 3.3 V: 1. bc_nand3_fcepd (1098 MHz), 2. hv_nand3_x4 (620.1 MHz), 3. hv_nand3_x1 (192.7 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.28 to 2.66 V), bc_nand3_qc (Y swings from 0.01 to 2.67 V).
+- By toggle rate at own swing at 3.3 V: 1. bc_nand3_conv (1370 MHz, 0.28 to 2.66 V), 2. bc_nand3_qc (1181 MHz, 0.01 to 2.67 V), 3. bc_nand3_fcepd (1122 MHz, 0.00 to 3.30 V), 4. hv_nand3_x4 (620.1 MHz, 0.00 to 3.30 V), 5. hv_nand3_x1 (192.7 MHz, 0.00 to 3.30 V).
 
 ## slow (ss, 125 C)
 
-| rival | tpLH / tpHL / mean at 2.5 V, 0.2 pF (ps) | toggle rate at 2 V | toggle rate at 2.5 V | toggle rate at 3.3 V | supply current at 50 MHz, 2.5 V (uA) | worst static current (nA) |
+| rival | tpLH / tpHL / mean at 2.5 V, 0.2 pF (ps), slowest input | toggle rate at 2 V | toggle rate at 2.5 V | toggle rate at 3.3 V | supply current at 50 MHz, 2.5 V (uA) | worst static current (nA) |
 |---|---|---|---|---|---|---|
-| hv_nand3_x1 | 2161 / 1814 / 1987 | 84.19 MHz; own swing 85.47 MHz (0.01 to 1.99 V) | 107.4 MHz; own swing 107.8 MHz (0.00 to 2.50 V) | 131.3 MHz; own swing 131.4 MHz (0.00 to 3.30 V) | 26.1 | 0.0702 at 2 V, 0.0762 at 2.5 V, 0.0861 at 3.3 V |
-| hv_nand3_x4 | 661 / 530 / 595 | 288 MHz; own swing 288 MHz (0.00 to 2.00 V) | 357.7 MHz; own swing 357.7 MHz (0.00 to 2.50 V) | 435.5 MHz; own swing 435.6 MHz (0.00 to 3.30 V) | 29.8 | 0.28 at 2 V, 0.304 at 2.5 V, 0.343 at 3.3 V |
-| bc_nand3_conv | 387 / 122 / 255 | none (Y swings from 0.49 to 1.50 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.556 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 342.5 MHz (0.49 to 1.50 V) | none (Y swings from 0.43 to 2.00 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.056 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 613.6 MHz (0.43 to 2.00 V) | none (Y swings from 0.38 to 2.80 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.857 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 929.2 MHz (0.38 to 2.80 V) | 31.9 | 4.33 at 2 V, 4.33 at 2.5 V, 4.42 at 3.3 V |
-| bc_nand3_qc | 465 / 504 / 484 | none (Y swings from 0.09 to 1.50 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.557 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 120.3 MHz (0.09 to 1.50 V) | none (Y swings from 0.03 to 2.00 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.058 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 268.2 MHz (0.03 to 2.00 V) | none (Y swings from 0.05 to 2.80 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.858 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 522.3 MHz (0.05 to 2.80 V) | 63.0 | 4.24 at 2 V, 4.25 at 2.5 V, 4.28 at 3.3 V |
-| bc_nand3_fcepd | 320 / 577 / 449 | 476.1 MHz; own swing 476 MHz (0.00 to 2.00 V) | 652.6 MHz; own swing 652.5 MHz (0.00 to 2.50 V) | 875.9 MHz; own swing 857.6 MHz (0.00 to 3.30 V) | 85.1 | 0.509 at 2 V, 0.543 at 2.5 V, 0.6 at 3.3 V |
+| hv_nand3_x1 | 2161 / 1814 / 1987, C with A=1 B=1 | 84.19 MHz; own swing 85.47 MHz (0.01 to 1.99 V); C with A=1 B=1 | 107.4 MHz; own swing 107.8 MHz (0.00 to 2.50 V); C with A=1 B=1 | 131.3 MHz; own swing 131.4 MHz (0.00 to 3.30 V); C with A=1 B=1 | 26.1, C with A=1 B=1 | 0.0702 at 2 V, 0.0762 at 2.5 V, 0.0861 at 3.3 V |
+| hv_nand3_x4 | 661 / 530 / 595, A with B=1 C=1 | 288 MHz; own swing 288 MHz (0.00 to 2.00 V); A with B=1 C=1 | 357.7 MHz; own swing 357.7 MHz (0.00 to 2.50 V); A with B=1 C=1 | 435.5 MHz; own swing 435.6 MHz (0.00 to 3.30 V); A with B=1 C=1 | 29.8, A with B=1 C=1 | 0.28 at 2 V, 0.304 at 2.5 V, 0.343 at 3.3 V |
+| bc_nand3_conv | 387 / 122 / 255, C with A=1 B=1 | none (Y swings from 0.49 to 1.50 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.556 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 342.5 MHz (0.49 to 1.50 V); C with A=1 B=1 | none (Y swings from 0.43 to 2.00 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.056 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 613.6 MHz (0.43 to 2.00 V); C with A=1 B=1 | none (Y swings from 0.38 to 2.80 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.857 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 929.2 MHz (0.38 to 2.80 V); C with A=1 B=1 | 31.9, C with A=1 B=1 | 4.33 at 2 V, 4.33 at 2.5 V, 4.42 at 3.3 V |
+| bc_nand3_qc | 465 / 504 / 484, C with A=1 B=1 | none (Y swings from 0.09 to 1.50 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.557 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 120.3 MHz (0.09 to 1.50 V); C with A=1 B=1 | none (Y swings from 0.03 to 2.00 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.058 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 268.2 MHz (0.03 to 2.00 V); C with A=1 B=1 | none (Y swings from 0.05 to 2.80 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.858 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 522.3 MHz (0.05 to 2.80 V); C with A=1 B=1 | 63.0, C with A=1 B=1 | 4.24 at 2 V, 4.25 at 2.5 V, 4.28 at 3.3 V |
+| bc_nand3_fcepd | 320 / 577 / 449, C with A=1 B=1 | 476.1 MHz; own swing 476 MHz (0.00 to 2.00 V); C with A=1 B=1 | 652.6 MHz; own swing 652.5 MHz (0.00 to 2.50 V); C with A=1 B=1 | 875.9 MHz; own swing 857.6 MHz (0.00 to 3.30 V); C with A=1 B=1 | 85.1, C with A=1 B=1 | 0.509 at 2 V, 0.543 at 2.5 V, 0.6 at 3.3 V |
 
-- Ranking by rail-to-rail toggle rate at 2 V: 1. bc_nand3_fcepd (476.1 MHz), 2. hv_nand3_x4 (288 MHz), 3. hv_nand3_x1 (84.19 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.49 to 1.50 V), bc_nand3_qc (Y swings from 0.09 to 1.50 V).
+- Ranking by rail-to-rail toggle rate at 2 V: 1. bc_nand3_fcepd (476.1 MHz), 2. hv_nand3_x4 (288 MHz), 3. hv_nand3_x1 (84.19 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.49 to 1.50 V), bc_nand3_qc (Y swings from 0.09 to 1.50 V).
 - By toggle rate at own swing at 2 V: 1. bc_nand3_fcepd (476 MHz, 0.00 to 2.00 V), 2. bc_nand3_conv (342.5 MHz, 0.49 to 1.50 V), 3. hv_nand3_x4 (288 MHz, 0.00 to 2.00 V), 4. bc_nand3_qc (120.3 MHz, 0.09 to 1.50 V), 5. hv_nand3_x1 (85.47 MHz, 0.01 to 1.99 V).
-- Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_nand3_fcepd (652.6 MHz), 2. hv_nand3_x4 (357.7 MHz), 3. hv_nand3_x1 (107.4 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.43 to 2.00 V), bc_nand3_qc (Y swings from 0.03 to 2.00 V).
+- Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_nand3_fcepd (652.6 MHz), 2. hv_nand3_x4 (357.7 MHz), 3. hv_nand3_x1 (107.4 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.43 to 2.00 V), bc_nand3_qc (Y swings from 0.03 to 2.00 V).
 - By toggle rate at own swing at 2.5 V: 1. bc_nand3_fcepd (652.5 MHz, 0.00 to 2.50 V), 2. bc_nand3_conv (613.6 MHz, 0.43 to 2.00 V), 3. hv_nand3_x4 (357.7 MHz, 0.00 to 2.50 V), 4. bc_nand3_qc (268.2 MHz, 0.03 to 2.00 V), 5. hv_nand3_x1 (107.8 MHz, 0.00 to 2.50 V).
-- Ranking by rail-to-rail toggle rate at 3.3 V: 1. bc_nand3_fcepd (875.9 MHz), 2. hv_nand3_x4 (435.5 MHz), 3. hv_nand3_x1 (131.3 MHz); not ranked, because Y reaches no rail or has no rate: bc_nand3_conv (Y swings from 0.38 to 2.80 V), bc_nand3_qc (Y swings from 0.05 to 2.80 V).
+- Ranking by rail-to-rail toggle rate at 3.3 V: 1. bc_nand3_fcepd (875.9 MHz), 2. hv_nand3_x4 (435.5 MHz), 3. hv_nand3_x1 (131.3 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.38 to 2.80 V), bc_nand3_qc (Y swings from 0.05 to 2.80 V).
 - By toggle rate at own swing at 3.3 V: 1. bc_nand3_conv (929.2 MHz, 0.38 to 2.80 V), 2. bc_nand3_fcepd (857.6 MHz, 0.00 to 3.30 V), 3. bc_nand3_qc (522.3 MHz, 0.05 to 2.80 V), 4. hv_nand3_x4 (435.6 MHz, 0.00 to 3.30 V), 5. hv_nand3_x1 (131.4 MHz, 0.00 to 3.30 V).
+
+## Held inputs
+
+Mean delay at 2.5 V and 0.2 pF under each assignment of the other inputs; the first of each input is its slowest, which every other point uses.
+
+- hv_nand3_x1 at typ: A with B=1 C=1 (1348 ps); B with A=1 C=1 (1367 ps); C with A=1 B=1 (1380 ps).
+- hv_nand3_x4 at typ: A with B=1 C=1 (419 ps); B with A=1 C=1 (404 ps); C with A=1 B=1 (382 ps).
+- bc_nand3_conv at typ: A with B=1 C=1 (172 ps); B with A=1 C=1 (188 ps); C with A=1 B=1 (190 ps).
+- bc_nand3_qc at typ: A with B=1 C=1 (328 ps); B with A=1 C=1 (358 ps); C with A=1 B=1 (375 ps).
+- bc_nand3_fcepd at typ: A with B=1 C=1 (280 ps); B with A=1 C=1 (311 ps); C with A=1 B=1 (328 ps).
+- hv_nand3_x1 at slow: A with B=1 C=1 (1941 ps); B with A=1 C=1 (1968 ps); C with A=1 B=1 (1987 ps).
+- hv_nand3_x4 at slow: A with B=1 C=1 (595 ps); B with A=1 C=1 (575 ps); C with A=1 B=1 (542 ps).
+- bc_nand3_conv at slow: A with B=1 C=1 (230 ps); B with A=1 C=1 (251 ps); C with A=1 B=1 (255 ps).
+- bc_nand3_qc at slow: A with B=1 C=1 (420 ps); B with A=1 C=1 (463 ps); C with A=1 B=1 (484 ps).
+- bc_nand3_fcepd at slow: A with B=1 C=1 (383 ps); B with A=1 C=1 (427 ps); C with A=1 B=1 (449 ps).
 
 ## Out-of-rating points
 
@@ -61,10 +76,10 @@ Each HBT's peak figures over every run are set beside the ratings of its model c
 - bc_nand3_fcepd at typ: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 112 of 112 runs, worst 3.31 V: every run.
 - bc_nand3_fcepd at typ: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 112 of 112 runs, worst 3.31 V: every run.
 - bc_nand3_fcepd at typ: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 110 of 112 runs, worst 3.18 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
-- bc_nand3_fcepd at typ: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 56 of 112 runs, worst 19.4 mA: delay: 2.5 V 0.5 pF (A, B), 2.5 V 1 pF (all 3), 2.9 V 0.2 pF (A), 3 V 0.2 pF (A), 3.1 V 0.2 pF (A), 3.2 V 0.2 pF (A), 3.3 V 0.2 pF (A, B); toggle: C 2 V (913.7 MHz, 456.8 MHz, 646.1 MHz, 543.3 MHz, 592.4 MHz, 618.7 MHz, 605.4 MHz, 913.6 MHz, 456.8 MHz, 646 MHz, 543.3 MHz, 592.4 MHz, 618.7 MHz, 605.4 MHz), C 2.5 V (1489 MHz, 744.7 MHz, 1053 MHz, 885.6 MHz, 812.1 MHz, 848.1 MHz, 829.9 MHz, 1489 MHz, 744.7 MHz, 1053 MHz, 885.6 MHz, 812.1 MHz, 848 MHz, 829.9 MHz), C 3.3 V (3000 MHz, 2293 MHz, 1147 MHz, 810.7 MHz, 964.1 MHz, 1051 MHz, 1098 MHz, 1122 MHz, 2293 MHz, 1147 MHz, 810.7 MHz, 964.1 MHz, 1051 MHz, 1098 MHz, 1122 MHz); static current: 2.5 V, 3.3 V.
+- bc_nand3_fcepd at typ: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 56 of 112 runs, worst 19.4 mA: delay: 2.5 V 0.5 pF (A, B), 2.5 V 1 pF (all 3), 2.9 V 0.2 pF (A), 3 V 0.2 pF (A), 3.1 V 0.2 pF (A), 3.2 V 0.2 pF (A), 3.3 V 0.2 pF (A, B); toggle: C 2 V (913.7 MHz, 456.8 MHz, 646.1 MHz, 543.3 MHz, 592.4 MHz, 618.7 MHz, 605.4 MHz, 913.6 MHz, 456.8 MHz, 646 MHz, 543.3 MHz, 592.4 MHz, 618.7 MHz, 605.4 MHz), C 2.5 V (1489 MHz, 744.7 MHz, 1053 MHz, 885.6 MHz, 812.1 MHz, 848.1 MHz, 829.9 MHz, 1489 MHz, 744.7 MHz, 1053 MHz, 885.6 MHz, 812.1 MHz, 848.1 MHz, 829.9 MHz), C 3.3 V (3000 MHz, 2293 MHz, 1147 MHz, 810.7 MHz, 964.1 MHz, 1051 MHz, 1098 MHz, 1122 MHz, 2293 MHz, 1147 MHz, 810.7 MHz, 964.1 MHz, 1051 MHz, 1098 MHz, 1122 MHz); static current: 2.5 V, 3.3 V.
 - bc_nand3_fcepd at typ: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 110 of 112 runs, worst 3.3 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
 - bc_nand3_fcepd at typ: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 110 of 112 runs, worst 3.3 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
-- bc_nand3_fcepd at typ: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 77 of 112 runs, worst 18.7 mA: every run except delay: 2.5 V 0.05 pF (all 3), 2.5 V 0.1 pF (all 3), 2.5 V 0.2 pF (all 3), 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3), 2.3 V 0.2 pF (all 3), 2.4 V 0.2 pF (all 3); toggle: C 2 V (10 MHz, 3000 MHz, 228.4 MHz, 228.4 MHz), C 2.5 V (10 MHz, 3000 MHz, 372.3 MHz, 372.3 MHz); supply current: C 2.5 V (50 MHz); static current: 2 V, 2.5 V.
+- bc_nand3_fcepd at typ: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 77 of 112 runs, worst 18.7 mA: every run except delay: 2.5 V 0.05 pF (all 3), 2.5 V 0.1 pF (all 3), 2.5 V 0.2 pF (all 3), 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3), 2.3 V 0.2 pF (all 3), 2.4 V 0.2 pF (all 3); toggle: C 2 V (10 MHz, 3000 MHz, 228.4 MHz, 228.4 MHz), C 2.5 V (10 MHz, 3000 MHz, 372.4 MHz, 372.4 MHz); supply current: C 2.5 V (50 MHz); static current: 2 V, 2.5 V.
 - hv_nand3_x1 at slow: no HBT.
 - hv_nand3_x4 at slow: no HBT.
 - bc_nand3_conv at slow: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 88 of 88 runs, worst 3.41 V: every run.
@@ -112,17 +127,15 @@ The corners rank the rivals differently:
 
 | round | corner | ngspice runs | wall time (s) | peak memory (MB) | memory first / last point (MB) |
 |---|---|---|---|---|---|
-| 1 | typ | 513 | 611 | 87 | 21 / 23 |
-| 1 | slow | 518 | 578 | 87 | 21 / 23 |
-| 2 | typ | 513 | 597 | 91 | 21 / 23 |
-| 2 | slow | 518 | 593 | 91 | 21 / 23 |
+| 1 | typ | 511 | 505 | 104 | 21 / 26 |
+| 1 | slow | 515 | 521 | 104 | 21 / 24 |
+| 2 | typ | 511 | 556 | 108 | 21 / 26 |
+| 2 | slow | 515 | 560 | 108 | 22 / 26 |
 
 Runs that ngspice stopped, each run once more with a largest step 0.578 times as long:
 
-- bc_nand3_fcepd at typ, round 1: toggle of C at 2.5 V, 885.6 MHz, toggle of C at 2.5 V, 885.6 MHz
-- bc_nand3_fcepd at slow, round 1: delay of C at 3.1 V, 0.2 pF, toggle of C at 3.3 V, 853.3 MHz, toggle of C at 3.3 V, 565 MHz, toggle of C at 3.3 V, 903.6 MHz
-- bc_nand3_fcepd at typ, round 2: toggle of C at 2.5 V, 885.6 MHz, toggle of C at 2.5 V, 885.6 MHz
-- bc_nand3_fcepd at slow, round 2: delay of C at 3.1 V, 0.2 pF, toggle of C at 3.3 V, 853.3 MHz, toggle of C at 3.3 V, 565 MHz, toggle of C at 3.3 V, 903.6 MHz
+- bc_nand3_fcepd at slow, round 1: delay of C at 3.1 V, 0.2 pF (A=1 B=1), toggle of C at 3.3 V, 561.1 MHz (A=1 B=1), toggle of C at 3.3 V, 1057 MHz (A=1 B=1)
+- bc_nand3_fcepd at slow, round 2: delay of C at 3.1 V, 0.2 pF (A=1 B=1), toggle of C at 3.3 V, 561.1 MHz (A=1 B=1), toggle of C at 3.3 V, 1057 MHz (A=1 B=1)
 
 Toggle searches run from 10 MHz to 3000 MHz with 2 unjudged and 4 judged cycles; own levels are those that Y reaches 10 ns after each edge at 0.2 pF.
 
