@@ -245,28 +245,29 @@ passes.
 
 CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
 wall time of each stage. Measured in a fresh clone with `CI=true taskset -c 0,1 bash .ci/run` on
-commit 87c6de3, with nothing else running on those two cores:
+commit 2094613. For its first 14 minutes `make study` ran in another clone on the other cores and
+was not pinned, so these times are on the high side:
 
 | stage | wall time (s) | budget on 2 cores (s) |
 |---|---|---|
-| setup (venv, pip) | 84 | 180 |
-| gen, 12 cells | 106 | 120 |
-| extract, 12 cells | 26 | 120 |
-| lib, 2 corners, 985 transient runs and 114 operating points in 53 ngspice sessions, 2 at once | 196 | 900 |
-| pytest, 501 tests, with one sweep point per corner | 359 | 300 |
+| setup (venv, pip) | 68 | 180 |
+| gen, 13 cells | 137 | 120 |
+| extract, 13 cells | 32 | 120 |
+| lib, 2 corners, 1246 transient runs and 130 operating points in 60 ngspice sessions, 2 at once | 319 | 900 |
+| pytest, 608 tests, with one sweep point per corner | 435 | 300 |
 | block (OpenROAD and stream) | 8 | 300 |
-| signoff run, with routed and 14 faults | 752 | 1200 |
-| dense block (Yosys, OpenROAD twice, stream) | 12 | 120 |
-| signoff run --only routed -D block=dense | 23 | 120 |
-| whole of .ci/run | 1566 | 3600 |
+| signoff run, with routed and 15 faults | 1070 | 1200 |
+| dense block (Yosys, OpenROAD twice, stream) | 11 | 120 |
+| signoff run --only routed -D block=dense | 29 | 120 |
+| whole of .ci/run | 2109 | 3600 |
 
-pytest is over its budget. Its slowest test builds every cell once more to compare the bytes (102 s
-of 319 s in a run under `taskset -c 2,3` on commit 87c6de3), and the shared driver added 35 tests,
-among them two long holds of bc_nand3_qc in ngspice (23 s, cut to 15 s since). The stage times of
-this machine vary from run to run by up to a third: pytest took 284 s with 466 tests on commit
-8a57234.
+gen and pytest are over their budgets. gen builds one cell more than before, the widest. pytest's
+slowest test builds every cell once more to compare the bytes, and the aoi21 family added about 100
+tests, among them delay points of both cells and the kit's sg13g2_a21oi_1 in ngspice. On commit
+87c6de3, with nothing else running, the whole of `.ci/run` took 1566 s with 12 cells and pytest 359 s
+with 501 tests. The stage times of this machine vary from run to run by up to a third.
 
-The whole sweep runs in `make study` only. `make sweep` on commit 5a1d608, beside a pytest run and
-sign-off on the other cores, took 1216 s (one ngspice session per corner, budget 900 s), and `make
-report` 17 s. `make study` in a fresh clone of commit 49f3ff2, under `taskset -c 4,5,6,7` while a CI
-run used two other cores, took 1152 s for the sweep, 15 s for the report and 472 s for sign-off.
+The whole sweep runs in `make study` only. `make study` in a fresh clone of commit 2094613, with
+4 lib jobs and a CI run on two of the cores for its last 14 minutes, took 1089 s for the nand3 sweep
+(one ngspice session per corner, budget 900 s), 646 s for the aoi21 sweep, 13 and 5 s for the two
+reports, 171 s for lib and 373 s for sign-off.
