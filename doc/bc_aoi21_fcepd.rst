@@ -50,8 +50,9 @@ The run on commit 47c0312 gave:
 
 The AOI21's worst X edges are 5% (fall) and 6% (rise) slower than the NAND3's, both through A2 with
 A1 high and B low. B as drawn lets X fall in 84 to 89 ps in its three states. With B's pMOS at the
-VDD end, B's fall with A1 and A2 low takes 165 ps and becomes the worst edge of the unit. ``tests/test_logic_units.py`` holds the
-committed run to these marks and runs the A2 edges again on the extracted gate.
+VDD end, X falls through B in 165 ps with A1 and A2 low, the worst edge of that unit.
+``tests/test_logic_units.py`` holds the committed run to these marks and runs the A2 edges again on
+the extracted gate.
 
 Sign-off
 --------
