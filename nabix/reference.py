@@ -1,6 +1,5 @@
 import dataclasses
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -16,7 +15,7 @@ BUILD = Path("build")
 
 
 # THE KIT'S OWN CELL OF EACH FAMILY, AT ITS TYPICAL LIBERTY CONDITIONS
-@dataclass(frozen=True)
+@dataclasses.dataclass(frozen=True)
 class KitCell:
     name: str
     ports: tuple                # as the kit's subcircuit lists them
@@ -60,19 +59,18 @@ def kit_model(kit):
                     expression=lib.Parser(kit.function).parse())
 
 
-def kit_sides(kit):
-    """Every pin of the kit cell with each assignment of the other inputs under which it alone moves Y."""
+def _kit_dut(kit, ports, netlist=None):
+    """The kit cell as the sweep's bench takes it, with the sides of its function."""
     model = kit_model(kit)
-    found = {}
-    for pin in kit.inputs:
-        found[pin] = []
-        for side, sense in model.sides(pin):
-            # the bench measures tpHL on the input's rise, so a positive arc would swap the edges
-            if sense != "negative_unate":
-                raise NabixError(f"{kit.name}: input {pin} is {sense} at {side}; the delay bench measures "
-                                 "inverting arcs")
-            found[pin].append(side)
-    return found
+    return Dut(kit.name, ports, list(kit.inputs), "Y", netlist, sides={pin: model.sides(pin) for pin in kit.inputs},
+               model=f"{kit.name} ({kit.function})")
+
+
+def kit_sides(kit):
+    """Every pin of the kit cell with each assignment of the other inputs under which it alone moves Y; the
+    sweep's reader refuses a non-inverting arc, whose edges the bench would swap."""
+    dut = _kit_dut(kit, list(kit.ports))
+    return {pin: sweep.sides(dut, pin) for pin in kit.inputs}
 
 
 def same_function(kit, cell):
@@ -148,7 +146,7 @@ def slowest_point(points):
 def kit_dut(kit, folder):
     netlist = _kit_file(KIT_NETLIST)
     subcircuit, ports = _kit_subcircuit(netlist, folder, kit)
-    return Dut(kit.name, ports, list(kit.inputs), "Y", subcircuit.absolute())
+    return _kit_dut(kit, ports, subcircuit.absolute())
 
 
 def reference_deck(family, folder):

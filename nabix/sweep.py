@@ -66,7 +66,7 @@ class Dut:
     card: ratings.Card = None
     sources: dict = field(default_factory=dict)   # digests of the build record and the netlist, as swept
     sides: dict = None          # input: [(levels of the other inputs, sense)], from the Verilog model
-    model: Path = None          # the Verilog model that the sides come from
+    model: Path = None          # where the sides come from: the Verilog model, or a kit cell's function
 
 
 # INPUT CHECKS
@@ -170,21 +170,18 @@ def side_text(dut, side):
 
 
 def held(dut, pin, side=None):
-    """The levels of the other inputs while PIN moves. Without SIDE, the one assignment of PIN; a bare Dut with
-    no model read holds them all high, as the NAND3 benches always did."""
+    """The levels of the other inputs while PIN moves: SIDE, or without it the one assignment of PIN."""
     others = [p for p in dut.inputs if p != pin]
     if pin not in dut.inputs:
         raise NabixError(f"{dut.cell}: {pin} is not an input")
+    found = sides(dut, pin)
     if side is None:
-        if dut.sides is None:
-            return {other: 1 for other in others}
-        found = sides(dut, pin)
         if len(found) > 1:
             raise NabixError(f"{dut.cell}: {pin} moves {dut.output} under {len(found)} assignments; name one")
         return found[0]
     if sorted(side) != sorted(others) or any(side[p] not in (0, 1) for p in others):
         raise NabixError(f"{dut.cell}: held levels {side} do not set each of {' '.join(others)} to 0 or 1")
-    if dut.sides is not None and side not in sides(dut, pin):
+    if side not in found:
         raise NabixError(f"{dut.model}: {pin} does not move {dut.output} with {side_text(dut, side)}")
     return dict(side)
 
@@ -333,10 +330,11 @@ class Bench:
         t3 = t2 + RAMP_NS + window
         stop = t3 + RAMP_NS + window
         self.load("delay", delay_sources(self.dut))
+        levels = held(self.dut, pin, side)
         params = {"vdd": f"{vdd:g}", "cl": f"{load_pf:g}p",
-                  **moving(self.dut, pin, {"t1": t1, "t2": t2, "t3": t3}, side)}
+                  **moving(self.dut, pin, {"t1": t1, "t2": t2, "t3": t3}, levels)}
         waves = self.transient(params, stop, MAX_STEP_NS, f"delay of {pin} at {vdd:g} V, {load_pf:g} pF "
-                               f"({side_text(self.dut, held(self.dut, pin, side))})")
+                               f"({side_text(self.dut, levels)})")
         return waves, (t1, t2, t3, stop)
 
     def delay_point(self, pin, vdd, load_pf, side=None):
@@ -549,8 +547,8 @@ def measure(bench, supplies, load_pf):
         own_rate = (search(lambda f: verdict("own swing", f), LOWER_HZ, UPPER_HZ,
                            estimate(worst["own_settle_rise_ns"], worst["own_settle_fall_ns"])) if swing > 0
                     else Toggle(reason=f"no swing: Y is {high:.3f} V and {low:.3f} V 10 ns after the edges"))
-        toggles[vdd] = {"pin": pin, "side": worst["side"], "rails": rail_rate, "own": own_rate, "own_high": high, "own_low": low,
-                        "load_pf": load_pf, "runs": len(runs)}
+        toggles[vdd] = {"pin": pin, "side": worst["side"], "rails": rail_rate, "own": own_rate, "own_high": high,
+                        "own_low": low, "load_pf": load_pf, "runs": len(runs)}
         bench.log(f"{bench.label}: toggle rate at {vdd:g} V: {toggle_text(rail_rate)}, own swing {toggle_text(own_rate)}")
 
     stated = slowest(delays(STATED_VDD, load_pf))

@@ -208,13 +208,15 @@ def rate_mhz(toggle):
 # A change under reports/ leaves the sources clean, because make sweep writes the summary of one family
 # there before the next family's sweep asks for the commit.
 def commit_of(root):
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+
     try:
-        head, changed = (subprocess.run(["git", *args], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
-                         for args in (["rev-parse", "--short=12", "HEAD"],
-                                      ["status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports"]))
-        return head + (", with uncommitted changes" if changed else "")
+        head = git("rev-parse", "--short=12", "HEAD")
+        changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)reports")
     except (OSError, subprocess.CalledProcessError):
         return "no git commit"
+    return head + (", with uncommitted changes" if changed else "")
 
 
 def points_text(rows, every):

@@ -81,11 +81,10 @@ def test_moving_without_a_side_takes_the_only_one(tmp_path):
         sweep.moving(dut, "B", {"t1": 1.0})
 
 
-def test_bare_dut_holds_the_other_inputs_high():
+def test_a_dut_without_its_sides_is_refused():
     dut = sweep.Dut("kit", ["A", "B", "C", "Y", "VDD", "VSS"], ["A", "B", "C"], "Y", None)
-    params = sweep.moving(dut, "B", {"t1": 1.0, "t2": 2.0, "t3": 3.0})
-    assert [params[f"{pin}_level"] for pin in "abc"] == [1, 1, 1]
-    assert params["a_t3"] == f"{3 * sweep.STILL_NS:g}n"
+    with pytest.raises(NabixError, match="kit: no Verilog model read, so the held levels of B are unknown"):
+        sweep.moving(dut, "B", {"t1": 1.0, "t2": 2.0, "t3": 3.0})
 
 
 @pytest.mark.parametrize("side, message", [
