@@ -71,8 +71,8 @@ for each input, the mean delay under every assignment, slowest first.
 On the extracted hv_aoi21_x2 the slowest assignment of B is A1=1 A2=0. MN0 then joins the node
 between the nMOS pair to Y, so Y carries its charge on both edges, and only one pMOS of the parallel
 pair feeds the B pMOS. With A1=A2=0 both pMOS feed it, so Y rises fastest there. The three pMOS are
-drawn alike, so by hand that rise takes (R + R/2) / (R + R) = 0.75 of the rise through one of the
-pair, and the run gives 0.753. Y falls through MN2 alone under every assignment, so tpHL hardly
+drawn alike, so a hand calculation gives that rise as (R + R/2) / (R + R) = 0.75 of the rise through
+one of the pair, and the run gives 0.753. Y falls through MN2 alone under every assignment, so tpHL hardly
 moves. ``nabix sweep hv_aoi21_x2 --point --load 0.2p --vdd 2.5 --corners typ`` on commit 9647012
 gave:
 

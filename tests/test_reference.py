@@ -125,7 +125,8 @@ def test_broken_liberty_names_the_file(tmp_path, fault):
 
 # THE KIT CELL OF EACH FAMILY
 def written_sides():
-    """The sides of sg13g2_a21oi_1 as written by hand from its function: input, then the other inputs."""
+    """The sides of sg13g2_a21oi_1 as its function gives them, written out in the case file: input, then the
+    other inputs."""
     found = []
     for line in A21OI_SIDES.read_text().splitlines():
         pin, *side = line.split()

@@ -423,7 +423,7 @@ def test_aoi21_study_sets_the_gate_beside_the_cmos_cell(pair_root):
     slow = text[text.index("## slow"):text.index("## Definitions")]
     run = "`make sweep` on abc123def456, typ"
 
-    # by hand at typ: B with A1=1 A2=0 is the slowest input of both; 310/640, 130/240, 220/440 ps
+    # hand calculation at typ: B with A1=1 A2=0 is the slowest input of both; 310/640, 130/240, 220/440 ps
     assert (f"| slowest input | B (A1=1 A2=0) | B (A1=1 A2=0) |  | A2 (A1=1 B1=0) | {run}; "
             "`nabix report`, kit netlist at 1.2 V |") in typ
     assert f"| tpLH (ps) | 640 | 310 | 0.484 | 1222 | {run}; `nabix report`, kit netlist at 1.2 V |" in typ

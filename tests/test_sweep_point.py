@@ -156,7 +156,7 @@ def test_slowest_side_of_b_is_a1_high_a2_low(aoi21_b):
     assert by_side["A1=1 A2=0"]["tphl_ps"] > by_side["A1=0 A2=1"]["tphl_ps"]
     assert by_side["A1=1 A2=0"]["tplh_ps"] > by_side["A1=0 A2=1"]["tplh_ps"]
 
-    # by hand: MP0, MP1 and MP2 are drawn alike, so the rise through MP2 and both of the pair takes
+    # hand calculation: MP0, MP1 and MP2 are drawn alike, so the rise through MP2 and both of the pair takes
     # (R + R/2) / (R + R) = 0.75 of the rise through MP2 and one of them
     assert by_side["A1=0 A2=0"]["tplh_ps"] / by_side["A1=0 A2=1"]["tplh_ps"] == pytest.approx(0.75, abs=0.04)
 
