@@ -274,7 +274,7 @@ def run_block(job, tech, rundir, log):
         # cell name with different contents in a block's GDS
         target = layout.create_cell(f"{cell}_{name}")
         target.copy_tree(finished.cell(subckt))
-        pins = strip_labels(layout, target, tech)
+        pins = post.separate_columns(layout, target, strip_labels(layout, target, tech), tech)
         width = target.bbox_per_layer(layout.layer(*tech.prboundary)).width()
         parts[name] = {"cell": target, "pins": pins, "width": width}
 

@@ -197,14 +197,17 @@ class Block:
         self.name, self.layout, self.top, self.tech, self.w = name, layout, top, tech, wiring
         height = tech.row_height
 
-        # ROW: TAP, SUBCELLS, TAP
+        # ROW: TAP, SUBCELLS, TAP; a subcell placed again takes its count in the pins' keys (pu, pu2, pu3)
         x = 0
         self.pins = {}
+        placed = {}
         for part_name in ["tap"] + subcells + ["tap"]:
             part = parts[part_name]
             top.insert(db.CellInstArray(part["cell"].cell_index(), db.Trans(db.Trans.M0, x, height)))
+            placed[part_name] = placed.get(part_name, 0) + 1
+            key = part_name if placed[part_name] == 1 else f"{part_name}{placed[part_name]}"
             for port, point in part["pins"].items():
-                self.pins[(part_name, port)] = (x + point.x, height - point.y)
+                self.pins[(key, port)] = (x + point.x, height - point.y)
             x += part["width"]
         self.row_right = x
 
@@ -354,7 +357,24 @@ class Block:
             pin = db.Box(px - half, bottom, px + half, bottom + tech.metal1_pitch)
             w.label(2, port, (px, bottom + tech.metal1_pitch // 2), pin)
 
+        # METAL2 ISLANDS UNDER M2.D: A DROP TO A TRACK ONE PITCH FROM ITS PIN, LENGTHENED ALONG ITS OWN COLUMN
+        self.mend_metal2()
+
         # BOUNDARY, THEN THE LOWER LEFT CORNER TO THE ORIGIN
         edge_right = -(-max(self.right, self.row_right + tech.nwell_overhang) // tech.site_width) * tech.site_width
         self.top.shapes(self.layout.layer(*tech.prboundary)).insert(db.Box(self.edge[0], self.edge[1], edge_right, TOP))
         self.top.transform(db.Trans(-self.edge[0], -self.edge[1]))
+
+    def mend_metal2(self):
+        """Stretch each vertical Metal2 island below M2.d at both ends; every net's drops have a column of their own."""
+        grid = self.w.grid
+        index = self.layout.layer(*self.tech.metal2)
+        metal = db.Region(self.top.begin_shapes_rec(index))
+        metal.merge()
+        for polygon in metal.each():
+            box = polygon.bbox()
+            if polygon.area() >= self.tech.Mn_d or box.height() < box.width():
+                continue
+            length = -(-self.tech.Mn_d // box.width())
+            half = -(-(length - box.height()) // (2 * grid)) * grid
+            self.top.shapes(index).insert(db.Box(box.left, box.bottom - half, box.right, box.top + half))

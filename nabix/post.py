@@ -81,6 +81,33 @@ def label_ports(layout, cell, ports, tech, seeds):
         texts.insert(db.Text(name, db.Trans(point)))
 
 
+def separate_columns(layout, cell, points, tech):
+    """The signal pins of a block's subcell, POINTS by port, each in a Metal2 column that no other signal pin
+    takes; the block drops every pin on its own column, so two pins above each other would be shorted there."""
+    metal = db.Region(cell.shapes(layer(layout, tech.metal1)))
+    metal.merge()
+    height = tech.row_height
+    moved = {name: point for name, point in points.items() if name in SUPPLIES}
+    choices = {}
+    for name, point in points.items():
+        if name not in SUPPLIES:
+            piece = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+            choices[name] = on_grid(piece, tech)
+
+    # the port with the fewest columns chooses first, and a port keeps its own point where that column is free
+    taken = set()
+    for name in sorted(choices, key=lambda n: (len({p.x for p in choices[n]}), n)):
+        point = points[name]
+        if point.x in taken:
+            free = [p for p in choices[name] if p.x not in taken]
+            if not free:
+                raise NabixError(f"{cell.name}: port {name} has no track crossing in a column of its own")
+            point = min(free, key=lambda p: (abs(p.y - height // 2), abs(p.x - point.x), p.x, p.y))
+        moved[name] = point
+        taken.add(point.x)
+    return {name: moved[name] for name in points}
+
+
 def mend_metal1_area(layout, cell, tech):
     """Stretch Metal1 islands under M1.d along their long side, as far as the spacing rule allows."""
     index = layer(layout, tech.metal1)

@@ -1,3 +1,6 @@
+from types import SimpleNamespace
+
+import klayout.db as db
 import pytest
 
 from nabix import NabixError, hbt
@@ -69,3 +72,37 @@ def test_each_pcell_run_has_its_own_temporary_folder(monkeypatch, tmp_path):
     with pytest.raises(NabixError):
         hbt.make_npn({"Q1": 2}, tmp_path / "one" / "npn.gds")
     assert seen["tmp"] == str(tmp_path / "one" / "pcell-tmp")
+
+
+# METAL2 ISLANDS UNDER M2.D IN A BLOCK'S TOP CELL
+def block_with(tech, *boxes, below=None):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for box in boxes:
+        top.shapes(layout.layer(*tech.metal2)).insert(box)
+    if below:
+        device = layout.create_cell("device")
+        device.shapes(layout.layer(*tech.metal2)).insert(below)
+        top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    block = SimpleNamespace(layout=layout, top=top, tech=tech, w=hbt.Wiring(layout, top, tech))
+    hbt.Block.mend_metal2(block)
+    region = db.Region(top.begin_shapes_rec(layout.layer(*tech.metal2)))
+    region.merge()
+    return sorted(region.each(), key=lambda p: p.bbox().left)
+
+
+def test_a_via_pad_alone_is_stretched_along_its_column(tech):
+    [island] = block_with(tech, db.Box(0, 1000, 200, 1290))
+    assert island.area() >= tech.Mn_d
+    assert island.bbox().width() == 200 and island.bbox().center().y == 1145
+
+
+def test_an_island_at_the_area_limit_is_left(tech):
+    [island] = block_with(tech, db.Box(0, 0, 200, 720))
+    assert island.bbox() == db.Box(0, 0, 200, 720)
+
+
+def test_a_pad_on_a_device_emitter_is_left(tech):
+    [island] = block_with(tech, db.Box(0, 0, 200, 290), below=db.Box(-1000, 0, 1000, 290))
+    assert island.bbox() == db.Box(-1000, 0, 1000, 290)

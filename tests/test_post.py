@@ -103,3 +103,35 @@ def test_contact_with_no_room_for_a_cap_fails(tech):
                                 db.Box(-500, -370, 660, -210), db.Box(370, -100, 530, 900), db.Box(-370, -100, -210, 900))
     with pytest.raises(NabixError, match="no room for a Metal1 endcap"):
         post.add_endcaps(layout, cell, tech)
+
+
+# PINS OF A BLOCK'S SUBCELL, EACH IN A COLUMN OF ITS OWN
+def pins_on(tech, *strips):
+    """A subcell whose nets are Metal1 strips; each pin point is the strip's left end."""
+    layout, cell = cell_with(tech, *[box for box, _ in strips])
+    return layout, cell, {name: db.Point(box.left + 80, box.center().y) for box, name in strips}
+
+
+def test_pins_in_columns_of_their_own_stay(tech):
+    layout, cell, points = pins_on(tech, (db.Box(400, 2440, 1600, 2600), "A"), (db.Box(880, 2860, 2080, 3020), "B"))
+    assert points == {"A": db.Point(480, 2520), "B": db.Point(960, 2940)}
+    assert post.separate_columns(layout, cell, points, tech) == points
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_pin_over_another_moves_and_the_one_with_fewer_columns_stays(tech, order):
+    # C is a short strip with a crossing at x = 960 only; D runs on from there to x = 1920
+    strips = [(db.Box(880, 2440, 1040, 2600), "C"), (db.Box(880, 2860, 2000, 3020), "D")][::order]
+    layout, cell, _ = pins_on(tech, *strips)
+    points = {"C": db.Point(960, 2520), "D": db.Point(960, 2940)}
+    points = dict(list(points.items())[::order])
+    moved = post.separate_columns(layout, cell, points, tech)
+    assert moved["C"] == db.Point(960, 2520)
+    assert moved["D"].x != 960 and moved["D"].y == 2940
+    assert list(moved) == list(points)
+
+
+def test_two_pins_that_share_their_only_column_fail(tech):
+    layout, cell, _ = pins_on(tech, (db.Box(880, 2440, 1040, 2600), "C"), (db.Box(880, 2860, 1040, 3020), "D"))
+    with pytest.raises(NabixError, match="port D has no track crossing in a column of its own"):
+        post.separate_columns(layout, cell, {"C": db.Point(960, 2520), "D": db.Point(960, 2940)}, tech)
