@@ -47,9 +47,11 @@ cells                            drive  load index (pF)                         
 ===============================  =====  =========================================  ==========
 hv_inv_x1, hv_nand2_x1,          x1     0.005, 0.01, 0.02, 0.05, 0.1               0.02
 hv_nand3_x1
-hv_aoi21_x2                      x2     0.01, 0.02, 0.04, 0.1, 0.2                 0.04
+hv_aoi21_x2, hv_oai21_x2,        x2     0.01, 0.02, 0.04, 0.1, 0.2                 0.04
+hv_nor4_x2
 hv_buf_x4, hv_nand3_x4,          x4     0.01, 0.05, 0.2, 0.5, 1.0                  0.2
-bc_nand3_fcepd, bc_aoi21_fcepd
+bc_nand3_fcepd, bc_aoi21_fcepd,
+bc_oai21_fcepd, bc_nor4_fcepd
 ===============================  =====  =========================================  ==========
 
 The drive is the suffix of the cell's name (``_x1``, ``_x2``, ``_x4``). A cell without one, which is an
@@ -62,7 +64,8 @@ Input transitions are 0.02, 0.05, 0.1, 0.2 and 0.5 ns for every cell. Each point
 which the switching input rises and then falls, so both output edges come from one run. The other
 inputs sit at the state that lets the pin switch the output. Where more than one such state exists,
 each table entry is that of the slowest state. A NAND, a buffer and an inverter have one state per pin, and B
-of hv_aoi21_x2 and bc_aoi21_fcepd has three (A1 A2 at 00, 01 and 10). A pin that switches the output one way in some
+of hv_aoi21_x2 and bc_aoi21_fcepd has three (A1 A2 at 00, 01 and 10), as B of the OAI21 pair has (A1 A2 at
+01, 10 and 11). Each input of a NOR4 has one state, the other three low. A pin that switches the output one way in some
 states and the other way in others gets ``timing_sense : non_unate``.
 
 Each edge has a window of its own, taken from a first estimate at the largest transition and load:
@@ -86,6 +89,10 @@ Power and capacitance
   solve misses is taken from the hold, because a static CMOS stack's inner nodes are still
   settling after 2 us (hv_nand3_x4 draws 169 pA in state 011 then, against 0.37 pA at its
   operating point), and sign-off compares the Liberty with operating points.
+- The solve of bc_nor4_fcepd at typ finds no operating point at all in some states (ngspice stops
+  with a timestep too small after gmin and source stepping fail), so every state of that cell and
+  corner is taken from the hold, and ``nabix lib`` says so in its log. Any other failure of the
+  solve stops the cell.
 - Sign-off leaves out the states whose operating point it loses, and says so in a note
   (bc_nand3_fcepd, state 111 at slow, and bc_nand3_qc, state 111 at typ, where its solve ends at
   Y = 0.14 V above the stated 0.07 V). Both entries stand open in ``signoff/pending`` with a 'tool:'

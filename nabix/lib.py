@@ -50,6 +50,7 @@ MODELS = [("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{proces
           ("cornerCAP.lib", "cap_{cap}"), ("cornerHBT.lib", "hbt_{hbt}"), ("cornerDIO.lib", "dio_{process}")]
 ERROR = re.compile(r"^\s*(error|fatal)\b|failed!|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|no such (command|variable)|unable to (open|find)", re.I | re.M)
+UNSOLVED = re.compile(r"Transient op failed|operating point could not be simulated")
 
 
 @dataclass
@@ -685,18 +686,26 @@ def keep_largest(capacitances, pin, value):
 def leakage(cell, corner, netlist, folder, log, levels=None):
     """Leakage power of each input state, and the states taken from a hold because their solve missed."""
     states = cell.states()
-    leaks = read_results(run_deck(leakage_deck(cell, corner, netlist, states, levels), folder, "leakage"), "state",
-                         len(states), folder / "leakage.sp")
     bits = [cell.value(state) for state in states]
-    missed = [k for k, bit in enumerate(bits) if not at_level(leaks[k]["y"], bit, corner, levels)]
+    try:
+        leaks = read_results(run_deck(leakage_deck(cell, corner, netlist, states, levels), folder, "leakage"),
+                             "state", len(states), folder / "leakage.sp")
+        missed = [k for k, bit in enumerate(bits) if not at_level(leaks[k]["y"], bit, corner, levels)]
+    except NabixError as err:
+        # FC-EPD NOR4's latch at typ: the solve of some states finds no operating point at all
+        if not UNSOLVED.search(str(err)):
+            raise
+        log(f"{cell.name} {corner.name}: an operating point has no solution ({err}), so the leakage of every "
+            "state comes from a 2 us hold")
+        leaks, missed = None, list(range(len(states)))
     if missed:
         # FC-EPD's latch: the solve of state 111 at slow lands on its balance point even from Y at 0 V
         held = read_results(run_deck(hold_deck(cell, corner, netlist, states), folder, "held"), "state",
                             len(states), folder / "held.sp")
-        for k in missed:
+        for k in missed if leaks else []:
             log(f"{cell.name} {corner.name}: the operating point of state {states[k]} holds {cell.output} at "
                 f"{leaks[k]['y']:.3g} V, so its leakage comes from a 2 us hold")
-            leaks[k] = held[k]
+        leaks = [held[k] if k in missed else leaks[k] for k in range(len(states))]
     powers = []
     for index, state in enumerate(states):
         if not at_level(leaks[index]["y"], bits[index], corner, levels):

@@ -148,3 +148,31 @@ def test_leakage_deck_starts_each_state_from_its_rail():
     assert "alterparam ynode=0\n" in blocks[7].split("destroy all")[-1]
     assert "alterparam ynode=2.5\n" in blocks[6].split("destroy all")[-1]
     assert "alterparam av=2.5" in blocks[7] and "alterparam cv=0" in blocks[6].split("destroy all")[-1]
+
+
+# LEAKAGE OF A LATCH WHOSE OPERATING POINT HAS NO SOLUTION
+def fake_sessions(monkeypatch, solve_error, held):
+    def run_deck(text, folder, name, progress=None):
+        if name == "leakage":
+            raise NabixError(f"{folder / 'leakage.sp'}: ngspice failed ({solve_error})")
+        return held
+    monkeypatch.setattr(lib, "run_deck", run_deck)
+    monkeypatch.setattr(lib, "hold_deck", lambda *args: "")
+
+
+def test_unsolved_operating_point_takes_every_state_from_the_hold(monkeypatch, tmp_path):
+    corner = lib.corners(ROOT)["typ"]
+    states = NAND3.states()
+    held = [f"nabix state {k} i=-{k + 1}e-12 y={corner.vdd if NAND3.value(s) else 0}" for k, s in enumerate(states)]
+    fake_sessions(monkeypatch, "Error: Transient op failed, timestep too small", held)
+    said = []
+    powers, missed = lib.leakage(NAND3, corner, "n.spice", tmp_path, said.append)
+    assert missed == states
+    assert [p for _, p in powers] == pytest.approx([(k + 1) * 1e-12 * corner.vdd for k in range(len(states))])
+    assert "an operating point has no solution" in said[0]
+
+
+def test_other_ngspice_failure_of_the_solve_is_not_taken_for_a_latch(monkeypatch, tmp_path):
+    fake_sessions(monkeypatch, "Error: unable to open n.spice", [])
+    with pytest.raises(NabixError, match="unable to open"):
+        lib.leakage(NAND3, lib.corners(ROOT)["typ"], "n.spice", tmp_path, lambda text: None)
