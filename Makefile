@@ -96,19 +96,24 @@ test: pytest
 	@$(MAKE) --no-print-directory signoff-dense
 	@$(MAKE) --no-print-directory pending
 
-# the whole sweep of each family, both corners twice; progress lines go to build/sweep.log for nand3 and
-# build/sweep_FAMILY.log for the others
+# the whole sweep of each family, both corners twice, in two ngspice sessions a family and as many families at once
+# as the cores hold; progress lines go to build/sweep_FAMILY.log
+FAMILIES := nand3 aoi21 oai21 nor4
+SWEEPS ?= $(shell echo $$(( $(JOBS) / 2 > 1 ? $(JOBS) / 2 : 1 )))
+
 sweep: build/extract.done
-	@$(call timed,sweep nand3,$(NABIX) sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ$(comma)slow --repeat 2> build/sweep.log || { tail -20 build/sweep.log; false; })
-	@$(call timed,sweep aoi21,$(NABIX) sweep aoi21 --load 0.2p --vdd 2.0:3.3 --corners typ$(comma)slow --repeat 2> build/sweep_aoi21.log || { tail -20 build/sweep_aoi21.log; false; })
+	@$(MAKE) --no-print-directory -j$(SWEEPS) $(addprefix sweep-,$(FAMILIES))
+
+sweep-%: build/extract.done
+	@$(call timed,sweep $*,$(NABIX) sweep $* --load 0.2p --vdd 2.0:3.3 --corners typ$(comma)slow --repeat 2> build/sweep_$*.log || { tail -20 build/sweep_$*.log; false; })
 
 # the datasheets and the study of each family, from its sweep and the committed Liberty, LEF and CDL; it refuses a
 # sweep of other views
-report: venv
-	@$(call timed,report nand3,$(NABIX) report nand3 2> build/report.log || { tail -20 build/report.log; false; })
-	@grep -E 'ngspice analyses' build/report.log | sed 's/^/  /'
-	@$(call timed,report aoi21,$(NABIX) report aoi21 2> build/report_aoi21.log || { tail -20 build/report_aoi21.log; false; })
-	@grep -E 'ngspice analyses' build/report_aoi21.log | sed 's/^/  /'
+report: $(addprefix report-,$(FAMILIES))
+
+report-%: venv
+	@$(call timed,report $*,$(NABIX) report $* 2> build/report_$*.log || { tail -20 build/report_$*.log; false; })
+	@grep -E 'ngspice analyses' build/report_$*.log | sed 's/^/  /'
 
 study: sweep
 	@$(MAKE) --no-print-directory report

@@ -2,8 +2,8 @@ Row cells
 =========
 
 The row cells are an inverter, a buffer for long row nets, a well tap, a fill cell, a logic tie, a
-two-input NAND, the static NAND3 rival at unit and at four times unit drive, and an AND-OR-invert at
-twice unit drive. Every device is ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with L = 0.45 um, in fingers of
+two-input NAND, the static NAND3 rival at unit and at four times unit drive, and an AND-OR-invert, an
+OR-AND-invert and a four-input NOR at twice unit drive. Every device is ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with L = 0.45 um, in fingers of
 1.50 um, the widest finger the 5.04 um row holds (row template). The figures below come from
 ``signoff run signoff/hvlib.toml`` (areas, drc, lvs, extracted delay) and
 ``signoff sim signoff/hvlib.toml BENCH --schematic --corner typ`` (schematic figures), run on the
@@ -23,13 +23,18 @@ hv_nand3_x1    Y = !(A&B&C)         3.84 x 5.04      8      19.35       lclayout
 hv_nand3_x4    Y = !(A&B&C)         13.44 x 5.04     28     67.74       klayout.db (``layout.py``)
 hv_aoi21_x2    Y = !((A1&A2)|B)     6.72 x 5.04      14     33.87       lclayout on a written placement,
                                                                         then the post-step
+hv_oai21_x2    Y = !((A1|A2)&B)     6.72 x 5.04      14     33.87       lclayout on a written placement,
+                                                                        then the post-step
+hv_nor4_x2     Y = !(A|B|C|D)       8.64 x 5.04      18     43.55       lclayout on a written placement,
+                                                                        then the post-step
 =============  ===================  ===============  =====  ==========  ===================================
 
 For scale, the kit's thin-oxide cells are smaller, because their rows are 3.78 high and their gate
 pitch is not bound by the thick-oxide rules. ``sg13g2_inv_1`` is 1.44 x 3.78 (5.44 um2),
 ``sg13g2_buf_4`` 3.84 x 3.78 (14.52 um2), ``sg13g2_nand2_1`` 1.92 x 3.78 (7.26 um2),
 ``sg13g2_nand3_1`` 2.40 x 3.78 (9.07 um2), ``sg13g2_tiehi`` and ``sg13g2_tielo`` 1.92 x 3.78 each, and
-``sg13g2_a21oi_2`` 3.84 x 3.78 (sizes from the kit's ``sg13g2_stdcell.lef``). The HBT blocks have
+``sg13g2_a21oi_2`` 3.84 x 3.78, ``sg13g2_o21ai_1`` 2.40 x 3.78 and ``sg13g2_nor4_1`` 2.88 x 3.78
+(sizes from the kit's ``sg13g2_stdcell.lef``). The HBT blocks have
 notes of their own.
 
 Generation
@@ -141,6 +146,51 @@ as a wrong schematic would. drc and lvs then pass on the faulted copy, and sign-
 catches it at the first vector that tells A1 from B (A1 = 1, A2 = 0, B = 0, where Y must be 1). The
 patch swaps the two nets in ``placement.json`` as well, so the faulted cell is routed on the stored
 placement.
+
+hv_oai21_x2
+-----------
+
+Y = !((A1|A2)&B) at twice unit drive, the dual of hv_aoi21_x2: every device has two fingers of 1.50
+(schematic: W = 3 um, ng = 2). A1 and A2 in series (A1 at Y, inner node P) and B alone pull Y up.
+A1 and A2 in parallel pull the inner node N down, and B in series joins N to Y, so B's nMOS, the
+device that switches alone, sits next to the output.
+
+The gates sit in the order A1 A2 A2 A1 B B in both rows, as in hv_aoi21_x2, with the rows' roles
+exchanged:
+
+=====  ===========================================
+row    diffusion nodes, left to right
+=====  ===========================================
+nMOS   N, VSS, N, VSS, N, Y, N
+pMOS   Y, P, VDD, P, Y, VDD, Y
+=====  ===========================================
+
+The cell is 6.72 wide (14 sites), the same as hv_aoi21_x2 and the least width for twelve fingers on
+this template. ``placement.json`` holds this order, and lclayout routed it in about 6 s with no M1.d
+mending. The kit's ``sg13g2_o21ai_1`` is 2.40 x 3.78 (9.07 um2) on its thin-oxide row, and
+``sky130_fd_sc_hvl__o21ai_1`` of the sky130 kit's high-voltage library is 3.36 x 4.07 (13.68 um2,
+from the LEF of the public sky130_fd_sc_hvl library, which is not installed here).
+
+hv_nor4_x2
+----------
+
+Y = !(A|B|C|D) at twice unit drive. Each input has two nMOS fingers of 1.50 from Y to VSS (schematic:
+W = 3 um, ng = 2). The four pMOS in series are drawn as two chains of one 1.50 finger per input,
+A at VDD and D at Y, which meet at Y in the middle of the row. Each chain's inner nodes are one
+diffusion strip between its gates, so they need no contact and no wire, and the schematic lists the
+two chains as they are drawn (MP0A to MP3B, W = 1.5 um each).
+
+=====  ====================================================================
+row    diffusion nodes, left to right (gates A B C D D C B A)
+=====  ====================================================================
+nMOS   VSS, Y, VSS, Y, VSS, Y, VSS, Y, VSS
+pMOS   VDD, N1A, N2A, N3A, Y, N3B, N2B, N1B, VDD
+=====  ====================================================================
+
+Eight columns and the half pitch at each end give 8.64 (18 sites). lclayout routed the written
+placement in about 8 s. The kit's ``sg13g2_nor4_1`` is 2.88 x 3.78 (10.89 um2). The sky130 kit's
+high-voltage library has no four-input NOR; its widest NOR, ``sky130_fd_sc_hvl__nor3_1``, is 3.36 x
+4.07 (13.68 um2).
 
 hv_tap
 ------

@@ -30,7 +30,9 @@ Findings of the first review
        shared driver, flattened by gen from its ``schematic.cdl`` and the driver's ``fcepd_driver.cdl``
      - covered: in ``signoff run signoff/hvlib.toml`` the faults ``fcepd_mn3_removed`` (MN3 out of
        the driver's ``layout.sp``) and ``fcepd_nx_changed`` (Q2 with Nx = 3 in the driver's
-       ``part.py``, one more than the chosen pair) each fail lvs with the schematic unchanged
+       ``part.py``, one more than the chosen pair) each fail lvs with the schematic unchanged, and
+       ``nor4_fcepd_driver_mn3_removed`` (the same MN3 patch, building bc_nor4_fcepd) fails lvs in
+       a second gate that places the driver
    * - D2
      - no figure fails when Q2 stays saturated or FBI1's output is cut
      - high
@@ -40,8 +42,9 @@ Findings of the first review
        (``aoi21_x2_static``), and ``nand3_fcepd_q2``, hold the locked rows at both corners in
        ``signoff run signoff/hvlib.toml``; in its faults stage ``fcepd_mn3_removed_q2_off_fall``
        fails ``spec:nand3_fcepd_q2_off_fall`` and ``fcepd_fbi1_cut`` fails
-       ``spec:nand3_fcepd_static``; the static rows of hv_oai21_x2, hv_nor4_x2 and the three FC-EPD
-       gates wait for those cells (``signoff/pending``)
+       ``spec:nand3_fcepd_static``; the static and Q2 rows of hv_oai21_x2, hv_nor4_x2 and the three
+       FC-EPD gates hold with their own benches, and ``nor4_fcepd_driver_mn3_removed_q2_off_fall``
+       fails ``spec:nor4_fcepd_q2_off_fall`` with the shared driver's MN3 left out of bc_nor4_fcepd
    * - D3
      - row cells under DigiBnd and HBT blocks without it need different NWell spacings
      - high
@@ -240,12 +243,15 @@ Findings on the report, the next release's gates and the full corner set
      - the single-device side is sized for the opposite stack's inner nodes (about 3 um of nMOS in
        NOR4), the device that switches alone sits next to X, and each gate's note keeps a measured
        table of X edges; NOR4's slower rise is stated as the cost of its logic unit
-     - in part: the logic-unit table (``benches/logic_units.py``, written to ``doc/logic_units.rst``
-       and kept in bc_aoi21_fcepd's note) sets AOI21's worst X edges beside the NAND3's and beside
-       AOI21 with B's pMOS at the VDD end, and ``tests/test_logic_units.py`` holds AOI21 within 15%
-       of the NAND3 and B next to X at least 1.3 times faster than at the supply end; OAI21's and
-       NOR4's rows come with bc_oai21_fcepd and bc_nor4_fcepd (``plan:release:fcepd_oai21``,
-       ``plan:release:fcepd_nor4``)
+     - covered, with one listed miss: the logic-unit table (``benches/logic_units.py``, written to
+       ``doc/logic_units.rst`` and kept in the notes of the three gates) sets the worst X edges of
+       the AOI21, OAI21 and NOR4 units beside the NAND3's, with AOI21's B pMOS at the VDD end,
+       OAI21's B nMOS at the VSS end, and NOR4 at 6 and 24 um of pMOS and 1 um of nMOS beside the
+       drawn units; ``tests/test_logic_units.py`` holds AOI21 and OAI21 within 15% of the NAND3, B
+       next to X faster than at the supply end in both, NOR4's rise in the order of its pMOS width
+       and its 3 um nMOS faster than 1 um. NOR4's X fall with 3 um of nMOS is 24% above the NAND3's
+       (129 against 104 ps), a listed miss in that test; its slower rise is stated as the cost of
+       its logic unit in bc_nor4_fcepd's note
    * - F2
      - the Liberty of the four extra corners would be committed but neither rebuilt nor compared
        in CI, so a change in the shared driver or a new cell leaves it stale
@@ -319,5 +325,6 @@ Findings on the shared parts' run
        pair, and the MN3 and FBI1 patches act on the shared driver's ``layout.sp`` while each fault
        still builds ``bc_nand3_fcepd`` alone
      - the faults stage of ``signoff run signoff/hvlib.toml``: ``fcepd_nx_changed`` (Q2 at Nx = 3
-       against 2), ``fcepd_mn3_removed`` (three entries) and ``fcepd_fbi1_cut``, all on
+       against 2), ``fcepd_mn3_removed`` (four entries, one of them on bc_aoi21_fcepd), the two
+       ``nor4_fcepd_driver_mn3_removed`` entries on bc_nor4_fcepd and ``fcepd_fbi1_cut``, all on
        ``parts/fcepd_driver``

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import subprocess
@@ -35,7 +36,8 @@ def entry(library, cell, related, name, slew, load, output="Y"):
 # VERILOG DELAYS: THE TYP ENTRY AT 0.1 NS AND THE CELL'S TYPICAL LOAD
 @pytest.mark.parametrize("cell, load", [("hv_inv_x1", 0.02), ("hv_buf_x4", 0.2), ("hv_aoi21_x2", 0.04),
                                         ("hv_nand2_x1", 0.02), ("hv_nand3_x1", 0.02), ("hv_nand3_x4", 0.2),
-                                        ("bc_nand3_fcepd", 0.2)])
+                                        ("hv_oai21_x2", 0.04), ("hv_nor4_x2", 0.04), ("bc_nand3_fcepd", 0.2),
+                                        ("bc_nor4_fcepd", 0.2)])
 def test_verilog_delays_are_the_typical_entries(typ, cell, load):
     text = (ROOT / "cells" / cell / f"{cell}.v").read_text()
     found = re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)
@@ -107,23 +109,43 @@ def test_leakage_of_nand3_x4_matches_a_dc_run(typ, tmp_path):
 
 
 # Sign-off leaves these entries out, because its operating point lands on the latch's balance point (Y
-# near 0.85 V in the AOI21 at slow); the static bench holds the same state in a deck of its own, with
-# 0.2 pF on Y.
-@pytest.mark.parametrize("cell, bench, state, when", [("bc_nand3_fcepd", "nand3_fcepd_static", "111", "A&B&C"),
-                                                      ("bc_aoi21_fcepd", "aoi21_fcepd_static", "110", "A1&A2&!B")])
-def test_held_leakage_of_fcepd_at_slow_matches_the_static_bench(tmp_path, cell, bench, state, when):
+# near 0.85 V in the AOI21 at slow) or, for the NOR4 at typ, finds no solution; the static bench holds the
+# same state in a deck of its own, with 0.2 pF on Y.
+@pytest.mark.parametrize("cell, bench, corner, state, when", [
+    ("bc_nand3_fcepd", "nand3_fcepd_static", "slow", "111", "A&B&C"),
+    ("bc_aoi21_fcepd", "aoi21_fcepd_static", "slow", "110", "A1&A2&!B"),
+    ("bc_oai21_fcepd", "oai21_fcepd_static", "slow", "111", "A1&A2&B"),
+    ("bc_nor4_fcepd", "nor4_fcepd_static", "slow", "1000", "A&!B&!C&!D"),
+    ("bc_nor4_fcepd", "nor4_fcepd_static", "typ", "1101", "A&B&!C&D"),
+])
+def test_held_leakage_of_fcepd_matches_the_static_bench(tmp_path, cell, bench, corner, state, when):
     netlist = EXTRACTED / f"{cell}.spice"
     assert netlist.is_file(), "make extract writes build/extracted"
-    corner = lib.corners(ROOT)["slow"]
+    corner = lib.corners(ROOT)[corner]
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     (tmp_path / "run.sp").write_text(f"{title}\n{lib.header(corner)}.include {netlist}\n{body}")
     (tmp_path / ".spiceinit").write_text(lib.spiceinit())
     output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
     found = re.search(rf"^i{state}\s+=\s+(\S+)", output, re.M)
     assert found, output[-2000:]
-    slow = parse_liberty((ROOT / "lib" / "nabix_hv_slow.lib").read_text())
-    table = {g["when"].value: g["value"] for g in slow.get_group("cell", cell).get_groups("leakage_power")}
+    library = parse_liberty((ROOT / "lib" / f"nabix_hv_{corner.name}.lib").read_text())
+    table = {g["when"].value: g["value"] for g in library.get_group("cell", cell).get_groups("leakage_power")}
     assert table[when] == pytest.approx(-float(found.group(1)) * corner.vdd * 1e12, rel=0.05)
+
+
+# Sign-off's arcs check starts every run of bc_nor4_fcepd at typ from an operating point that ngspice does not
+# find in the states where C's pMOS is the only one on between B's and D's (x101), so the typ tables of that
+# cell are held here instead: one delay of each edge on the extracted netlist, from a run that starts in
+# state 0000, against the Liberty at 0.1 ns and 0.2 pF, within sign-off's own 5%.
+def test_nor4_fcepd_delays_at_typ_match_a_run_of_their_own(typ, tmp_path):
+    spec = importlib.util.spec_from_file_location("logic_units", ROOT / "benches" / "logic_units.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    assert lib.TYPICAL_SLEW == 0.1
+    [found] = bench.run("extracted", "bc_nor4_fcepd", EXTRACTED / "bc_nor4_fcepd.spice", tmp_path, ["A"])
+    assert found["side"] == "B=0 C=0 D=0"
+    assert entry(typ, "bc_nor4_fcepd", "A", "cell_fall", 0.1, 0.2) * 1e3 == pytest.approx(found["y_fall_ps"], rel=0.05)
+    assert entry(typ, "bc_nor4_fcepd", "A", "cell_rise", 0.1, 0.2) * 1e3 == pytest.approx(found["y_rise_ps"], rel=0.05)
 
 
 # QC's state 010 at slow once depended on where the solve started, and sign-off's solve of state 111 at typ
