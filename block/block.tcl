@@ -12,8 +12,8 @@ read_verilog block/block.v
 link_design nabix_block
 
 # FLOORPLAN: MACROS SIDE BY SIDE AT THE LEFT END, RECEIVERS STACKED AT THE RIGHT END
-set macros {u_conv u_qc u_fcepd u_aoi_fcepd}
-set receivers {u_recv_conv u_recv_qc u_recv_fcepd u_recv_aoi_fcepd}
+set macros {u_conv u_qc u_fcepd u_aoi_fcepd u_oai_fcepd u_nor4_fcepd}
+set receivers {u_recv_conv u_recv_qc u_recv_fcepd u_recv_aoi_fcepd u_recv_oai_fcepd u_recv_nor4_fcepd}
 set halo_x 2.4
 set halo_y 2.52
 set net_length 250
@@ -92,4 +92,6 @@ puts "die [expr [$die dx] / 1000.0] x [expr [$die dy] / 1000.0] um"
 array set count {}
 foreach inst [[ord::get_db_block] getInsts] { incr count([[$inst getMaster] getName]) }
 foreach master [lsort [array names count]] { puts "$master $count($master)" }
-foreach net {conv_y qc_y fcepd_y aoi_fcepd_y} { report_wire_length -net $net -detailed_route }
+foreach name $macros {
+  report_wire_length -net [[[[[ord::get_db_block] findInst $name] findITerm Y] getNet] getName] -detailed_route
+}
