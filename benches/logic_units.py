@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 from nabix import lib, spice
@@ -13,17 +14,43 @@ CSV = ROOT / "reports" / "logic_units.csv"
 TABLE = ROOT / "doc" / "logic_units.rst"
 VDD, LOAD_PF = 2.5, 0.2
 WINDOW_NS = 15.0
-COLUMNS = ["unit", "pin", "side", "x_fall_ps", "x_rise_ps", "y_fall_ps", "y_rise_ps"]
+JOBS = 4
+COLUMNS = ["unit", "pin", "side", "x_fall_ps", "x_rise_ps", "y_fall_ps", "y_rise_ps", "input_ff"]
+
+
+def edited(text, cell, swaps):
+    """TEXT with each (pattern, replacement, count) of SWAPS made; a pattern found any other number of times fails."""
+    for pattern, replacement, count in swaps:
+        text, found = re.subn(pattern, replacement, text, flags=re.M)
+        if found != count:
+            sys.exit(f"{pattern!r} is found {found} times in {cell}'s schematic, not {count}")
+    return text
 
 
 # B'S PMOS AT THE VDD END OF ITS STACK, AS THE REVIEW PROBE HAD IT: A1 AND A2 FROM P TO X, B FROM VDD TO P
 def b_at_supply(text):
-    swaps = {r"^MP1A P A1 VDD ": "MP1A X A1 P ", r"^MP1B P A2 VDD ": "MP1B X A2 P ", r"^MP1C X B P ": "MP1C P B VDD "}
-    for pattern, replacement in swaps.items():
-        text, found = re.subn(pattern, replacement, text, flags=re.M)
-        if found != 1:
-            sys.exit(f"{pattern!r} is not found once in bc_aoi21_fcepd's schematic")
-    return text
+    return edited(text, "bc_aoi21_fcepd", [(r"^MP1A P A1 VDD ", "MP1A X A1 P ", 1),
+                                           (r"^MP1B P A2 VDD ", "MP1B X A2 P ", 1),
+                                           (r"^MP1C X B P ", "MP1C P B VDD ", 1)])
+
+
+# B'S NMOS AT THE VSS END: A1 AND A2 FROM X TO N, B FROM N TO VSS
+def b_at_ground(text):
+    return edited(text, "bc_oai21_fcepd", [(r"^MNB X B N VSS ", "MNB N B VSS VSS ", 1),
+                                           (r"^MNA1 N A1 VSS VSS ", "MNA1 X A1 N VSS ", 1),
+                                           (r"^MNA2 N A2 VSS VSS ", "MNA2 X A2 N VSS ", 1)])
+
+
+# EVERY FINGER OF NOR4'S EIGHT PMOS CHAINS AT FINGER UM
+def nor4_pmos(text, finger):
+    return edited(text, "bc_nor4_fcepd", [(r"^(MP\w* \S+ [A-D] \S+ VDD sg13_hv_pmos m=1) w=1\.5u ",
+                                           rf"\g<1> w={finger:g}u ", 32)])
+
+
+# NOR4'S NMOS AT WIDTH UM IN ONE FINGER EACH
+def nor4_nmos(text, width):
+    return edited(text, "bc_nor4_fcepd", [(r"^(MN\w* X [A-D] VSS VSS sg13_hv_nmos m=1) w=3u (l=\S+) ng=2$",
+                                           rf"\g<1> w={width:g}u \g<2> ng=1", 4)])
 
 
 # LOGIC UNITS: LABEL, GATE, EDIT OF ITS FLAT SCHEMATIC
@@ -31,6 +58,12 @@ UNITS = [
     ("NAND3, as drawn", "bc_nand3_fcepd", None),
     ("AOI21, as drawn", "bc_aoi21_fcepd", None),
     ("AOI21, B's pMOS at the VDD end (not drawn)", "bc_aoi21_fcepd", b_at_supply),
+    ("OAI21, as drawn", "bc_oai21_fcepd", None),
+    ("OAI21, B's nMOS at the VSS end (not drawn)", "bc_oai21_fcepd", b_at_ground),
+    ("NOR4, as drawn", "bc_nor4_fcepd", None),
+    ("NOR4, 6 um of pMOS per input (not drawn)", "bc_nor4_fcepd", partial(nor4_pmos, finger=0.75)),
+    ("NOR4, 24 um of pMOS per input (not drawn)", "bc_nor4_fcepd", partial(nor4_pmos, finger=3.0)),
+    ("NOR4, 1 um of nMOS per input (not drawn)", "bc_nor4_fcepd", partial(nor4_nmos, width=1.0)),
 ]
 
 
@@ -44,7 +77,7 @@ def netlist(cell, edit, folder):
 
 def deck(cell, path, pins=None):
     """Each input of PINS (default: all) rises, then falls, under each side state that lets it move Y; X and Y
-    are timed at 50%."""
+    are timed at 50%, and the input's charge is taken over its rising edge's window."""
     model = lib.read_cell(cell, ROOT)
     corner = lib.corners(ROOT)["typ"]
     ramp = lib.ramp_ns(lib.TYPICAL_SLEW)
@@ -60,7 +93,7 @@ def deck(cell, path, pins=None):
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {low} {t1:g}n {low} {{{t1:g}n+ramp}} {high} {t2:g}n "
                      f"{high} {{{t2:g}n+ramp}} {low})")
     lines += [".option method=gear reltol=1e-4", ".control", "set noaskquit", "save v(y) v(xdut.x) " +
-              " ".join(f"v({p.lower()})" for p in model.inputs)]
+              " ".join(f"v({p.lower()}) i(v{p.lower()})" for p in model.inputs)]
     points = [(pin, side) for pin in pins or model.inputs for side, _ in model.sides(pin)]
     for index, (pin, side) in enumerate(points):
         name = pin.lower()
@@ -71,7 +104,8 @@ def deck(cell, path, pins=None):
                                                ("yf", "y", "fall", "rise", t1), ("yr", "y", "rise", "fall", t2)):
             lines.append(f"meas tran {label} trig v({name}) val={VDD / 2:g} td={start:g}n {trig}=1 "
                          f"targ v({node}) val={VDD / 2:g} td={start:g}n {edge}=1")
-        lines += [f'echo "nabix point {index} xf=$&xf xr=$&xr yf=$&yf yr=$&yr"', "destroy all"]
+        lines.append(f"meas tran q integ i(v{name}) from={t1:g}n to={t2:g}n")
+        lines += [f'echo "nabix point {index} xf=$&xf xr=$&xr yf=$&yf yr=$&yr q=$&q"', "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", model, points
 
@@ -89,7 +123,8 @@ def run(label, cell, path, folder, pins=None):
     values = lib.read_points(lib.run_deck(text, folder, "units"), len(points), folder / "units.sp")
     return [{"unit": label, "pin": pin, "side": " ".join(f"{k}={v}" for k, v in side.items()),
              "x_fall_ps": got["xf"] * 1e12, "x_rise_ps": got["xr"] * 1e12, "y_fall_ps": got["yf"] * 1e12,
-             "y_rise_ps": got["yr"] * 1e12} for (pin, side), got in zip(points, values)]
+             "y_rise_ps": got["yr"] * 1e12, "input_ff": -got["q"] / VDD * 1e15}
+            for (pin, side), got in zip(points, values)]
 
 
 def commit():
@@ -99,7 +134,7 @@ def commit():
 
 
 def read_rows(path):
-    """The committed run: its source line and its rows, each figure a number; anything else fails."""
+    """The committed run: its source line and its rows, each figure a number above zero; anything else fails."""
     if not path.is_file():
         raise SystemExit(f"{path}: not found; benches/logic_units.py writes it")
     lines = path.read_text().splitlines()
@@ -114,38 +149,45 @@ def read_rows(path):
             rows.append({**row, **{k: float(row[k]) for k in COLUMNS[3:]}})
         except (TypeError, ValueError):
             raise SystemExit(f"{path}:{number}: a figure is not a number") from None
+        if min(rows[-1][k] for k in COLUMNS[3:]) <= 0:
+            raise SystemExit(f"{path}:{number}: a figure is not above zero")
     if not rows:
         raise SystemExit(f"{path}: no rows")
     return lines[0].removeprefix("# generated by benches/logic_units.py: "), rows
 
 
-def worst(rows, unit, figure):
-    """The largest FIGURE of UNIT's rows, with the row it comes from."""
-    found = [r for r in rows if r["unit"] == unit]
+def worst(rows, unit, figure, pin=None):
+    """The largest FIGURE of UNIT's rows (of PIN alone if given), with the row it comes from."""
+    found = [r for r in rows if r["unit"] == unit and pin in (None, r["pin"])]
     if not found:
-        raise SystemExit(f"no rows of {unit}")
+        raise SystemExit(f"no rows of {unit}" + (f", pin {pin}" if pin else ""))
     return max(found, key=lambda r: r[figure])
 
 
 def table(rows, source):
     units = list(dict.fromkeys(r["unit"] for r in rows))
-    head = ["logic unit", "worst X fall (ps)", "worst X rise (ps)", "worst Y fall (ps)", "worst Y rise (ps)"]
+    head = ["logic unit", "worst X fall (ps)", "worst X rise (ps)", "worst Y fall (ps)", "worst Y rise (ps)",
+            "largest input capacitance (fF)"]
     body = []
     for unit in units:
         cells = [unit]
-        for figure in ("x_fall_ps", "x_rise_ps", "y_fall_ps", "y_rise_ps"):
+        for figure, digits in (("x_fall_ps", 0), ("x_rise_ps", 0), ("y_fall_ps", 0), ("y_rise_ps", 0), ("input_ff", 1)):
             row = worst(rows, unit, figure)
-            cells.append(f"{row[figure]:.0f} ({row['pin']}; {row['side']})")
+            cells.append(f"{row[figure]:.{digits}f} ({row['pin']}; {row['side']})")
         body.append(cells)
+    ramp = lib.ramp_ns(lib.TYPICAL_SLEW)
     lines = [f".. Generated by benches/logic_units.py from {source}; run it again rather than edit this file.", "",
-             f".. list-table:: Logic units: worst edges of X and Y, schematic, typ, {VDD:g} V, {LOAD_PF:g} pF on Y",
-             "   :header-rows: 1", ""]
+             f".. list-table:: Logic units: worst edges of X and Y and largest input capacitance, schematic, typ, "
+             f"{VDD:g} V, {LOAD_PF:g} pF on Y", "   :header-rows: 1", ""]
     for row in [head] + body:
         lines.append("   * - " + row[0])
         lines += [f"     - {cell}" for cell in row[1:]]
     lines += ["", "Each figure is the largest over every input and every state of the other inputs that lets it move "
-              "Y (in parentheses), from the input's 50% crossing to the node's. Inputs ramp in 125 ps. Every row runs "
-              "the shared driver, so X carries the same load in all of them.", ""]
+              f"Y (in parentheses). Edges are timed from the input's 50% crossing to the node's. Inputs ramp in "
+              f"{ramp * 1e3:.0f} ps. The input capacitance is the charge drawn from the switching input's source "
+              f"from the start of its rise to the start of its fall ({ramp + WINDOW_NS:.3g} ns), divided by "
+              f"{VDD:g} V, so it includes the Miller charge of X's fall. Every row runs the shared driver, so X "
+              "carries the same load in all of them.", ""]
     return "\n".join(lines)
 
 
@@ -157,7 +199,7 @@ def main():
     if len(sys.argv) > 1:
         sys.exit("usage: logic_units.py [--table]")
     run_on = commit()
-    with ThreadPoolExecutor(len(UNITS)) as pool:
+    with ThreadPoolExecutor(min(JOBS, len(UNITS))) as pool:
         rows = [row for found in pool.map(measure, UNITS) for row in found]
     source = f"the run on commit {run_on}, {len(rows)} transient runs"
     with open(CSV, "w", newline="") as handle:
