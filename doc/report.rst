@@ -16,6 +16,8 @@ reports/datasheets/CELL.md          the same tables as text, with delay by input
 reports/study.md                    ``nabix report nand3``: the rankings, the receiver's cost, the
                                     costs, rerun and corners, and the paper
 reports/study_aoi21.md              ``nabix report aoi21``: bc_aoi21_fcepd beside hv_aoi21_x2
+reports/study_oai21.md              ``nabix report oai21``: bc_oai21_fcepd beside hv_oai21_x2
+reports/study_nor4.md               ``nabix report nor4``: bc_nor4_fcepd beside hv_nor4_x2
 ==================================  ================================================================
 
 A family of the next release is a pair, a static CMOS cell and an FC-EPD gate of the same
@@ -34,7 +36,9 @@ The sweep holds the inputs that do not switch at an assignment under which the s
 moves Y (its side), read from the cell's Verilog model. At 2.5 V and 0.2 pF every side of every
 input is run, and the datasheet lists each of them. The slowest input is the input and side with
 the largest mean delay there, and the datasheet names both. At every other point each input keeps
-its own slowest side. A NAND3 input has one side, the other two inputs high.
+its own slowest side. A NAND3 input has one side, the other two inputs high, and a NOR4 input has
+one side, the other three inputs low. OAI21's A1 and A2 have one side each (the other A input low
+and B high), and its B has three (A1 and A2 at 01, 10 and 11).
 
 =====================================  =========================================================
 figure                                 definition
@@ -44,8 +48,8 @@ toggle rate rail to rail, own swing    the sweep's searches at 2.0, 2.5 and 3.3 
 mean supply current                    the slowest input toggling at 50 MHz, 4 judged cycles
 energy per transition                  VDD charge of one fall and one rise at the delay point,
                                        times VDD, halved
-static current, held                   worst of the 8 states, each held 2 us (the locked rows'
-                                       protocol)
+static current, held                   worst of the input states (8, or 16 for NOR4), each held
+                                       2 us (the locked rows' protocol)
 static current, settled                worst of the 8 states at an operating point, conv and QC
 input capacitance                      each pin's ``capacitance`` in the corner's Liberty, at that
                                        corner's own supply
@@ -67,6 +71,8 @@ family    kit cell         inputs (ours as the kit's)
 ========  ===============  ===================================================
 nand3     sg13g2_nand3_1   A, B, C
 aoi21     sg13g2_a21oi_1   A1, A2, B as B1
+oai21     sg13g2_o21ai_1   A1, A2, B as B1
+nor4      sg13g2_nor4_1    A, B, C, D
 ========  ===============  ===================================================
 
 A family without a kit cell is refused with exit 2, as an unknown family is. The report checks that
@@ -79,8 +85,10 @@ side of each input is that input's figure, and the slowest input the cell's. It 
 parasitics, because sign-off extracts only our cells and a kit cell may not enter the library. Its
 area and input capacitance come from the kit's typ Liberty. The kit measures transitions from 20% to
 80%, so our 100 ps ramp (10-90%) is its 0.075 ns. The tests compare the simulated delay with the
-kit's tables for every pin, side and edge. Where the Liberty has an arc with a ``when`` condition,
-the arc whose condition holds at the side is used, and otherwise the arc without one.
+kit's tables for every pin, side and edge but one, sg13g2_o21ai_1's fall through B1 with A1 and A2
+high, which no arc of the kit's Liberty describes (see below). Where the Liberty has an arc with a
+``when`` condition, the arc whose condition holds at the side is used, and otherwise the arc
+without one.
 
 ``build/venv/bin/pytest -s tests/test_reference.py`` on commit c8288e9 gave for sg13g2_a21oi_1
 (ps, simulated beside the kit's Liberty):
@@ -99,20 +107,54 @@ A2 with A1 high and B1 low is the slowest input (1051 ps mean). B1 rises faster 
 because both parallel pMOS conduct then. The same run gave sg13g2_nand3_1 the figures of the NAND3
 study (input C, 609 and 1261 ps).
 
-AOI21 study
------------
+``build/venv/bin/pytest -s tests/test_reference.py -k "o21ai or nor4"`` on the working tree of
+commit 68af3a2 gave for sg13g2_o21ai_1 and sg13g2_nor4_1:
 
-The AOI21 study sets bc_aoi21_fcepd beside hv_aoi21_x2 at typ and slow, at 2.5 V and 0.2 pF, with
-sg13g2_a21oi_1 at 1.2 V in the typ table. Each table gives the slowest input and side, tpLH, tpHL,
-the mean delay, the rail-to-rail toggle rate at 2.0, 2.5 and 3.3 V, the energy per transition, the
-supply current at 50 MHz, the static current, the largest input capacitance and the area, each with
-the run that made it. The ratio column is bc_aoi21_fcepd's figure over hv_aoi21_x2's. It is empty
-where either figure is missing, and for a toggle rate given only as a bound. The test checks every
-ratio at typ against the hand calculation from written sweeps.
+==============  ==========  ============  ===========  ===========  ======================
+kit cell        input       side          tpLH         tpHL         Liberty arc
+==============  ==========  ============  ===========  ===========  ======================
+sg13g2_o21ai_1  A1          A2=0 B1=1     1457 (1459)  885 (897)    without a condition
+sg13g2_o21ai_1  A2          A1=0 B1=1     1449 (1455)  876 (886)    without a condition
+sg13g2_o21ai_1  B1          A1=0 A2=1     716 (727)    866 (881)    when (!A1 * A2)
+sg13g2_o21ai_1  B1          A1=1 A2=0     718 (727)    878 (881)    without a condition
+sg13g2_o21ai_1  B1          A1=1 A2=1     717 (727)    663 (881)    without a condition
+sg13g2_nor4_1   A           B=0 C=0 D=0   2475 (2475)  498 (514)    without a condition
+sg13g2_nor4_1   B           A=0 C=0 D=0   2469 (2471)  495 (513)    without a condition
+sg13g2_nor4_1   C           A=0 B=0 D=0   2454 (2457)  490 (509)    without a condition
+sg13g2_nor4_1   D           A=0 B=0 C=0   2428 (2434)  485 (505)    without a condition
+==============  ==========  ============  ===========  ===========  ======================
 
-bc_aoi21_fcepd has the driver of bc_nand3_fcepd and so its latch, and its static current is the
+A1 with A2 low and B1 high is sg13g2_o21ai_1's slowest input (1171 ps mean), and A with the others
+low is sg13g2_nor4_1's (1486 ps mean), where Y rises through four series pMOS. The kit's Liberty
+gives B1 of sg13g2_o21ai_1 one arc beside its conditional one, and that arc fits A1=1 A2=0. With A1
+and A2 both high, Y falls through B1's nMOS and both parallel nMOS below it, so the test holds that
+fall to a hand calculation instead: the three nMOS are drawn alike, and (R + R/2) / (R + R) = 0.75
+of the fall with one of the pair, where the run gives 0.755.
+
+Pair studies
+------------
+
+The studies of the AOI21, OAI21 and NOR4 pairs set the FC-EPD gate beside the static CMOS cell at
+typ and slow, at 2.5 V and 0.2 pF, with the family's kit cell at 1.2 V in the typ table. Each table
+gives the slowest input and side of each cell, tpLH, tpHL, the mean delay, the rail-to-rail toggle
+rate at 2.0, 2.5 and 3.3 V, the energy per transition, the supply current at 50 MHz, the static
+current, the largest input capacitance and the area, each with the run that made it. The two cells
+of a pair need not share their slowest input or side, and each names its own. The ratio column is
+the gate's figure over the CMOS cell's. It is empty where either figure is missing, and for a toggle
+rate given only as a bound. The tests check every ratio at typ against the hand calculation from
+written sweeps of each pair.
+
+=======  ===============  ===============  ===============
+family   CMOS cell        FC-EPD gate      kit cell
+=======  ===============  ===============  ===============
+aoi21    hv_aoi21_x2      bc_aoi21_fcepd   sg13g2_a21oi_1
+oai21    hv_oai21_x2      bc_oai21_fcepd   sg13g2_o21ai_1
+nor4     hv_nor4_x2       bc_nor4_fcepd    sg13g2_nor4_1
+=======  ===============  ===============  ===============
+
+Every FC-EPD gate has the driver of bc_nand3_fcepd and so its latch, and its static current is the
 held one only. The receiver, the settled currents and the paper's comparison stand in the NAND3
-study alone. Both cells of the pair must be drawn, or the report ends with exit 2 and names the
+study alone. Both cells of a pair must be drawn, or the report ends with exit 2 and names the
 missing one.
 
 Static current of conventional and QC BiCMOS

@@ -3,8 +3,9 @@ Sweep
 
 ``nabix sweep FAMILY --load 0.2p --vdd 2.0:3.3 --corners typ,slow`` measures every drawn rival of a
 family on the netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``). The families
-are nand3 (hv_nand3_x1, hv_nand3_x4, bc_nand3_conv, bc_nand3_qc and bc_nand3_fcepd) and aoi21
-(hv_aoi21_x2 and bc_aoi21_fcepd), and a rival that has no cell folder yet is named as not drawn. Each
+are nand3 (hv_nand3_x1, hv_nand3_x4, bc_nand3_conv, bc_nand3_qc and bc_nand3_fcepd) and the pairs of
+the next release, aoi21 (hv_aoi21_x2 and bc_aoi21_fcepd), oai21 (hv_oai21_x2 and bc_oai21_fcepd) and
+nor4 (hv_nor4_x2 and bc_nor4_fcepd). A rival that has no cell folder yet is named as not drawn. Each
 corner has one ngspice session, single-threaded in its own run folder, which runs every rival in
 turn, and the corners run in parallel. nabix drives the session through a pipe, so that the toggle
 search can choose each frequency from the last result. Each run saves only the nodes it needs,
@@ -59,6 +60,10 @@ nand3    A, B, C               the other two at VDD, one assignment
 aoi21    A1                    A2 at VDD, B at 0 V
 aoi21    A2                    A1 at VDD, B at 0 V
 aoi21    B                     A1 A2 at 00, 01 and 10
+oai21    A1                    A2 at 0 V, B at VDD
+oai21    A2                    A1 at 0 V, B at VDD
+oai21    B                     A1 A2 at 01, 10 and 11
+nor4     A, B, C, D            the other three at 0 V, one assignment
 =======  ====================  =====================================
 
 Every input of these functions is negative unate, so tpHL is always taken on the rising input. A
@@ -88,6 +93,31 @@ B        A1=1 A2=0      1589         294          941
 
 The test of this in ``tests/test_sweep_point.py`` also checks each delay of B within 2% against a
 second ngspice deck with its own measure statements, in which B rises from the operating point.
+
+The OAI21 and NOR4 pairs were run at the same point with
+``nabix sweep CELL --point --load 0.2p --vdd 2.5 --corners CORNER`` on the working tree of commit
+68af3a2, with the four cells' views from ``make views``, before commit 1edf81c added the cells. The
+slowest input and its held levels were the same at both corners, and Q2 of neither FC-EPD gate
+saturated after any fall:
+
+==============  =======  ====================  ===========  ===========  ============
+cell            corner   slowest input         tpLH (ps)    tpHL (ps)    mean (ps)
+==============  =======  ====================  ===========  ===========  ============
+hv_oai21_x2     typ      A2 (A1=0 B=1)         1613         472          1042
+bc_oai21_fcepd  typ      A2 (A1=0 B=1)         255          386          320
+hv_nor4_x2      typ      A (B=0 C=0 D=0)       3160         313          1736
+bc_nor4_fcepd   typ      A (B=0 C=0 D=0)       399          402          400
+hv_oai21_x2     slow     A2 (A1=0 B=1)         2237         693          1465
+bc_oai21_fcepd  slow     A2 (A1=0 B=1)         335          543          439
+hv_nor4_x2      slow     A (B=0 C=0 D=0)       4396         419          2408
+bc_nor4_fcepd   slow     A (B=0 C=0 D=0)       518          551          534
+==============  =======  ====================  ===========  ===========  ============
+
+In every one of these cells the slowest input drives the pMOS at VDD's end of a series stack (of Y
+in the CMOS cells, of X in the logic units), so its edge also charges or discharges the inner nodes
+below it. The test in ``tests/test_sweep_point.py`` checks the point of hv_nor4_x2 against a second
+ngspice deck in which A rises from the operating point. That deck gave 3160 and 313 ps, within 0.2%
+of the point.
 
 Toggle rate
 -----------
@@ -129,14 +159,14 @@ figure held, and where the corners rank the rivals differently.
 Supply current
 --------------
 
-The mean VDD current is taken over the 4 judged cycles of the slowest input toggling at 50 MHz, 2.5 V
-and the given load, with the other inputs under that input's slowest assignment. The static current of
-each of the 8 input states comes from a transient that starts from 0 V with the supply and inputs
-ramping up in 100 ns, stays in state 111 until 1 us, then steps through the states, holding each for
-2 us, and averages the current over the last 100 ns of each hold. An operating point is not used,
-because Y and F of FC-EPD form a latch (FBI1 and FBI2), and with the sized FBI2 a DC solve lands on
-its unstable balance point (Y at 0.89 V in state 111 at typ) while the cell holds Y at 0 V. The static
-current is found at each toggle supply.
+The mean VDD current is taken over the 4 judged cycles of the slowest input toggling at 50 MHz,
+2.5 V and the given load, with the other inputs under that input's slowest assignment. The static
+current of each input state (8, or 16 for NOR4) comes from a transient that starts from 0 V with the
+supply and inputs ramping up in 100 ns, stays in the state with every input high until 1 us, then
+steps through the states, holding each for 2 us, and averages the current over the last 100 ns of
+each hold. An operating point is not used, because Y and F of FC-EPD form a latch (FBI1 and FBI2),
+and with the sized FBI2 a DC solve lands on its unstable balance point (Y at 0.89 V in state 111 at
+typ) while the cell holds Y at 0 V. The static current is found at each toggle supply.
 
 HBT stress
 ----------
@@ -175,9 +205,11 @@ The one-point mode, ``nabix sweep bc_nand3_fcepd --point --load 0.2p --vdd 2.5``
 point of each input under each of its assignments and prints the worst figures over all of these runs
 as ``name = value``: the slowest run's delays, Q2's
 state (``q2_saturated``, ``q2_nb2_mv``, ``q2_y_mv``, ``q2_no_fall``), each HBT's peaks and the count
-of ratings passed. Sign-off runs it as bench ``nand3_fcepd_point`` on ``$SIGNOFF_NETLIST`` with
-``$SIGNOFF_HEADER``, so that a fault can run it on a faulted layout, and the row
-``nand3_fcepd_q2_after_fall`` holds ``q2_saturated`` at 0.
+of ratings passed. Sign-off runs it on ``$SIGNOFF_NETLIST`` with ``$SIGNOFF_HEADER``, so that a fault
+can run it on a faulted layout, as bench ``nand3_fcepd_point`` for bc_nand3_fcepd and
+``aoi21_fcepd_point``, ``oai21_fcepd_point`` and ``nor4_fcepd_point`` for the FC-EPD gates of the
+pairs. The row ``FAMILY_fcepd_q2_after_fall`` of each holds ``q2_saturated`` at 0. Outside sign-off
+the point runs its session in ``build/sweep/point/CORNER/``, which it empties first.
 
 Outputs
 -------
@@ -191,15 +223,17 @@ build/sweep/CELL/CORNER.csv            every run of the first round, with each H
 build/sweep/CELL/CORNER.rerun.csv      the same for the rerun (``--repeat``); a sweep without it removes it
 build/sweep/plots/FAMILY/CORNER.png    delay against load and supply, toggle rate, static current
 reports/sweep.md                       the summary of nand3, with the command and the commit that made it
-reports/sweep_FAMILY.md                the same for another family (``reports/sweep_aoi21.md``)
+reports/sweep_FAMILY.md                the same for another family (``reports/sweep_aoi21.md``,
+                                       ``reports/sweep_oai21.md``, ``reports/sweep_nor4.md``)
 build/sweep/run/FAMILY/roundN/CORNER/  each session's circuits and log
 =====================================  ======================================================================
 
 A sweep of fewer rivals, corners or supplies writes its summary to ``build/sweep/summary.md``
 (``build/sweep/summary_FAMILY.md`` for a family other than nand3) instead, so that it never replaces
 the committed one. Rankings, the rerun comparison and the out-of-rating list are made per family.
-``make sweep`` runs the whole sweep of nand3 and then of aoi21, each with ``--repeat``, and prints
-the wall time of each, and the summaries give the ngspice runs and each session's peak memory.
+``make sweep`` runs the whole sweep of every family (nand3, aoi21, oai21 and nor4), each with
+``--repeat``, as many families at once as half of ``JOBS`` allows, and prints the wall time of each.
+The summaries give the ngspice runs and each session's peak memory.
 The commit is the checkout's, marked "with uncommitted changes" where a tracked file outside
 ``reports/`` differs from it. A summary that an earlier family's sweep has just written under
 ``reports/`` does not count.

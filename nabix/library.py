@@ -8,6 +8,8 @@ CELLS_DIR = Path("cells")
 FAMILIES = {
     "nand3": ["hv_nand3_x1", "hv_nand3_x4", "bc_nand3_conv", "bc_nand3_qc", "bc_nand3_fcepd"],
     "aoi21": ["hv_aoi21_x2", "bc_aoi21_fcepd"],
+    "oai21": ["hv_oai21_x2", "bc_oai21_fcepd"],
+    "nor4": ["hv_nor4_x2", "bc_nor4_fcepd"],
 }
 
 

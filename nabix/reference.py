@@ -29,6 +29,10 @@ KIT_CELLS = {
                      {"A": "A", "B": "B", "C": "C"}),
     "aoi21": KitCell("sg13g2_a21oi_1", ("Y", "A1", "A2", "B1", "VDD", "VSS"), ("A1", "A2", "B1"), "!((A1 & A2) | B1)",
                      {"A1": "A1", "A2": "A2", "B": "B1"}),
+    "oai21": KitCell("sg13g2_o21ai_1", ("Y", "A1", "A2", "B1", "VDD", "VSS"), ("A1", "A2", "B1"), "!((A1 | A2) & B1)",
+                     {"A1": "A1", "A2": "A2", "B": "B1"}),
+    "nor4": KitCell("sg13g2_nor4_1", ("Y", "A", "B", "C", "D", "VDD", "VSS"), ("A", "B", "C", "D"), "!(A | B | C | D)",
+                    {"A": "A", "B": "B", "C": "C", "D": "D"}),
 }
 KIT_VDD = 1.2
 KIT_LOAD_PF = 0.2
@@ -43,7 +47,7 @@ RAIL_BAND = 0.1                 # the kit cell's Y must end each window within 1
 RECEIVER = "hv_inv_x1"
 SETTLED_LOAD_PF = 0.2
 LATCH = "its Y and F form a latch whose balance point a DC solve can land on"
-LATCHED = {"bc_nand3_fcepd": LATCH, "bc_aoi21_fcepd": LATCH}
+LATCHED = {"bc_nand3_fcepd": LATCH, "bc_aoi21_fcepd": LATCH, "bc_oai21_fcepd": LATCH, "bc_nor4_fcepd": LATCH}
 
 
 def kit_cell(family):

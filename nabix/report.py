@@ -24,7 +24,8 @@ PAPER_GAIN = 0.35               # FC-EPD's delay below conventional BiCMOS at 2.
 SETTLED_RIVALS = ("bc_nand3_conv", "bc_nand3_qc")
 
 # FAMILIES STUDIED AS A PAIR: THE STATIC CMOS CELL, THEN THE FC-EPD GATE
-PAIRS = {"aoi21": ("hv_aoi21_x2", "bc_aoi21_fcepd")}
+PAIRS = {"aoi21": ("hv_aoi21_x2", "bc_aoi21_fcepd"), "oai21": ("hv_oai21_x2", "bc_oai21_fcepd"),
+         "nor4": ("hv_nor4_x2", "bc_nor4_fcepd")}
 
 TOPOLOGY = {
     "hv_nand3_x1": "Static CMOS, rival 1a: three parallel pMOS and three series nMOS at the library's unit drive.",
@@ -42,6 +43,16 @@ TOPOLOGY = {
     "bc_aoi21_fcepd": "FC-EPD-BiCMOS AND-OR-invert: a static CMOS AOI21 logic unit drives X with the function itself, "
                       "and the driver of bc_nand3_fcepd follows unchanged (Q1, Q2, MP3, MP2, MN3, MN2, FBI1 and FBI2). "
                       "Y and F form a latch through FBI1 and FBI2, as in bc_nand3_fcepd.",
+    "hv_oai21_x2": "Static CMOS OR-AND-invert: pMOS on A1 and A2 in series beside B's, nMOS on A1 and A2 in parallel in "
+                   "series with B's, which sits next to Y, at two fingers of 1.5 um per device.",
+    "bc_oai21_fcepd": "FC-EPD-BiCMOS OR-AND-invert: a static CMOS OAI21 logic unit drives X with the function itself, "
+                      "with B's nMOS next to X, and the driver of bc_nand3_fcepd follows unchanged. Y and F form a "
+                      "latch through FBI1 and FBI2, as in bc_nand3_fcepd.",
+    "hv_nor4_x2": "Static CMOS four-input NOR: four pMOS in series, drawn as two chains of one 1.5 um finger, and four "
+                  "parallel nMOS of two fingers each.",
+    "bc_nor4_fcepd": "FC-EPD-BiCMOS four-input NOR: a static CMOS NOR4 logic unit (12 um of pMOS per series position in "
+                     "eight chains, 3 um of nMOS per input) drives X, and the driver of bc_nand3_fcepd follows "
+                     "unchanged. Y and F form a latch through FBI1 and FBI2, as in bc_nand3_fcepd.",
 }
 
 
@@ -718,11 +729,15 @@ def study(rivals, corners, simulated, sweep_commits):
               f"{STUDY_VDD:g} V.",
               "- Input slopes other than the sweep's 100 ps ramp, and a driven input stage: the benches drive the "
               "inputs with ideal sources.",
-              "- The next release's OAI21 and NOR4 families. The AOI21 pair has a study of its own "
-              "(`nabix report aoi21`).", ""]
+              f"- The {family_list([family.upper() for family in PAIRS])} pairs, each of which has a study of its "
+              f"own ({family_list([f'`nabix report {family}`' for family in PAIRS])}).", ""]
     lines.append(f"The report ran {simulated['runs']} ngspice analyses: the kit's cell, the receiver and the settled "
                  "currents.")
     return "\n".join(lines) + "\n"
+
+
+def family_list(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def supply_lines(rivals, corner, which):

@@ -57,9 +57,13 @@ def test_variant_and_family_names(project):
     assert library.resolve("aoi21_x2", project) == ["hv_aoi21_x2"]
     assert library.resolve("aoi21", project) == ["hv_aoi21_x2", "bc_aoi21_fcepd"]
     assert library.not_drawn("aoi21", project) == []
+    assert library.resolve("oai21", project) == ["hv_oai21_x2", "bc_oai21_fcepd"]
+    assert library.resolve("nor4", project) == ["hv_nor4_x2", "bc_nor4_fcepd"]
+    assert library.resolve("nor4_fcepd", project) == ["bc_nor4_fcepd"]
     assert library.resolve("all", project) == ["bc_aoi21_fcepd", "bc_nand3_conv", "bc_nand3_fcepd", "bc_nand3_qc",
-                                               "hv_aoi21_x2", "hv_buf_x4", "hv_fill", "hv_inv_x1", "hv_nand2_x1",
-                                               "hv_nand3_x1", "hv_nand3_x4", "hv_tap", "hv_tie"]
+                                               "bc_nor4_fcepd", "bc_oai21_fcepd", "hv_aoi21_x2", "hv_buf_x4",
+                                               "hv_fill", "hv_inv_x1", "hv_nand2_x1", "hv_nand3_x1", "hv_nand3_x4",
+                                               "hv_nor4_x2", "hv_oai21_x2", "hv_tap", "hv_tie"]
 
     # a member without a cell folder is named as not drawn
     shutil.rmtree(project / "cells" / "bc_aoi21_fcepd")
@@ -105,6 +109,8 @@ def test_family_of_a_family_a_variant_and_a_cell_of_none(project):
 
     assert library.family_of("aoi21", project) == "aoi21"
     assert library.family_of("aoi21_x2", project) == "aoi21"
+    assert library.family_of("oai21_fcepd", project) == "oai21"
+    assert library.family_of("hv_nor4_x2", project) == "nor4"
     assert library.family_of("bc_nand3_fcepd", project) == "nand3"
     assert library.family_of("hv_inv_x1", project) is None
     assert library.family_of("all", project) is None

@@ -2,12 +2,14 @@ import re
 
 import pytest
 
-from nabix import NabixError, UsageError, lib, reference, sweep
+from nabix import NabixError, UsageError, lib, library, reference, sweep
 from conftest import CASES, ROOT
 
 SMALL_LIBERTY = CASES / "reference" / "nand3_1.lib"
 A21OI_LIBERTY = CASES / "report_aoi21" / "a21oi_1.lib"
 A21OI_SIDES = CASES / "report_aoi21" / "a21oi_1_sides.txt"
+KIT_SIDES = {"aoi21": A21OI_SIDES, "oai21": CASES / "report_oai21" / "o21ai_1_sides.txt",
+             "nor4": CASES / "report_nor4" / "nor4_1_sides.txt"}
 VDD = 2.5
 CONV_LOW, CONV_HIGH = 0.58, 1.86        # bc_nand3_conv's own levels at typ and 2.5 V (reports/sweep.md)
 
@@ -73,6 +75,9 @@ def test_settled_current_refuses_the_latch_and_other_cells(tmp_path):
     with pytest.raises(UsageError, match="bc_aoi21_fcepd: no operating point for its static current, because its Y "
                                          "and F form a latch"):
         reference.settled_current("bc_aoi21_fcepd", corner, VDD, tmp_path, ROOT, log=lambda text: None)
+    for cell in ("bc_oai21_fcepd", "bc_nor4_fcepd"):
+        with pytest.raises(UsageError, match=f"{cell}: no operating point for its static current, because its Y "):
+            reference.settled_current(cell, corner, VDD, tmp_path, ROOT, log=lambda text: None)
     with pytest.raises(UsageError, match="three"):
         reference.settled_current("hv_inv_x1", corner, VDD, tmp_path, ROOT, log=lambda text: None)
     assert not list(tmp_path.iterdir())
@@ -124,11 +129,11 @@ def test_broken_liberty_names_the_file(tmp_path, fault):
 
 
 # THE KIT CELL OF EACH FAMILY
-def written_sides():
-    """The sides of sg13g2_a21oi_1 as its function gives them, written out in the case file: input, then the
+def written_sides(family="aoi21"):
+    """The sides of the family's kit cell as its function gives them, written out in a case file: input, then the
     other inputs."""
     found = []
-    for line in A21OI_SIDES.read_text().splitlines():
+    for line in KIT_SIDES[family].read_text().splitlines():
         pin, *side = line.split()
         found.append((pin, {name: int(bit) for name, bit in (word.split("=") for word in side)}))
     return found
@@ -139,6 +144,12 @@ def test_kit_cell_is_chosen_by_family():
     a21oi = reference.kit_cell("aoi21")
     assert a21oi.name == "sg13g2_a21oi_1" and a21oi.names == {"A1": "A1", "A2": "A2", "B": "B1"}
     assert a21oi.ports == ("Y", "A1", "A2", "B1", "VDD", "VSS")
+    o21ai = reference.kit_cell("oai21")
+    assert o21ai.name == "sg13g2_o21ai_1" and o21ai.names == {"A1": "A1", "A2": "A2", "B": "B1"}
+    assert o21ai.ports == ("Y", "A1", "A2", "B1", "VDD", "VSS")
+    nor4 = reference.kit_cell("nor4")
+    assert nor4.name == "sg13g2_nor4_1" and nor4.names == {pin: pin for pin in "ABCD"}
+    assert nor4.ports == ("Y", "A", "B", "C", "D", "VDD", "VSS")
     with pytest.raises(UsageError, match="nokit: no kit cell stands beside this family") as caught:
         reference.kit_cell("nokit")
     assert caught.value.exit_code == 2
@@ -151,9 +162,22 @@ def test_kit_function_is_held_to_the_family_model():
     assert not reference.same_function(reference.kit_cell("nand3"), lib.read_cell("hv_aoi21_x2", ROOT))
 
 
-def test_kit_a21oi_sides_are_those_written_by_hand():
-    kit = reference.kit_cell("aoi21")
-    assert [(pin, side) for pin, sides in reference.kit_sides(kit).items() for side in sides] == written_sides()
+@pytest.mark.parametrize("family", ["oai21", "nor4"])
+def test_kit_function_of_oai21_and_nor4_is_held_to_both_cells(family):
+    kit = reference.kit_cell(family)
+    for cell in library.FAMILIES[family]:
+        assert reference.same_function(kit, lib.read_cell(cell, ROOT)), cell
+
+    # OAI21 and AOI21 share their input names, so only the function tells them apart
+    other = {"oai21": "hv_aoi21_x2", "nor4": "hv_nand3_x1"}[family]
+    assert not reference.same_function(kit, lib.read_cell(other, ROOT))
+    assert not reference.same_function(reference.kit_cell("aoi21"), lib.read_cell("hv_oai21_x2", ROOT))
+
+
+@pytest.mark.parametrize("family", ["aoi21", "oai21", "nor4"])
+def test_kit_sides_are_those_of_the_case_file(family):
+    kit = reference.kit_cell(family)
+    assert [(pin, side) for pin, sides in reference.kit_sides(kit).items() for side in sides] == written_sides(family)
 
 
 def test_kit_a21oi_deck_holds_each_input_at_its_side(tmp_path):
@@ -201,6 +225,48 @@ def test_kit_a21oi_delays_agree_with_the_kit_liberty_at_each_side(tmp_path):
         own = [point for point in found["points"] if point["pin"] == pin]
         assert found["pins"][pin]["tpd_ps"] == max(point["tpd_ps"] for point in own)
     assert found["tpd_ps"] == max(point["tpd_ps"] for point in found["points"])
+
+
+# THE KIT'S O21AI AND NOR4 AGAINST THE KIT'S LIBERTY, AT EVERY SIDE (NGSPICE)
+def kit_points(family, folder):
+    found = reference.reference_delays(folder, family, log=lambda text: None)
+    liberty = reference.kit_liberty(family=family)
+    assert [(point["pin"], point["side"]) for point in found["points"]] == written_sides(family)
+    by_side = {}
+    for point in found["points"]:
+        arc = reference.liberty_arc(liberty, point["pin"], point["side"])
+        condition = f", when {arc['condition']}" if arc["condition"] else ""
+        print(f"{point['pin']} ({point['side_text']}): tpLH {point['tplh_ps']:.0f} ps (Liberty "
+              f"{arc['cell_rise_ps']:.0f}{condition}), tpHL {point['tphl_ps']:.0f} ps (Liberty {arc['cell_fall_ps']:.0f})")
+        by_side[(point["pin"], point["side_text"])] = (point, arc)
+    assert found["tpd_ps"] == max(point["tpd_ps"] for point in found["points"])
+    return found, by_side
+
+
+def test_kit_o21ai_delays_agree_with_the_kit_liberty_at_each_side(tmp_path):
+    found, by_side = kit_points("oai21", tmp_path)
+    assert found["cell"] == "sg13g2_o21ai_1" and found["runs"] == 5
+    assert by_side[("B1", "A1=0 A2=1")][1]["condition"] == "(!A1 * A2)"
+    for key, (point, arc) in by_side.items():
+        assert point["tplh_ps"] == pytest.approx(arc["cell_rise_ps"], rel=0.1), key
+        if key != ("B1", "A1=1 A2=1"):
+            assert point["tphl_ps"] == pytest.approx(arc["cell_fall_ps"], rel=0.1), key
+
+    # The kit's Liberty gives B1 one arc besides its conditional one, and it fits A1=1 A2=0. With A1 and A2
+    # high, B1's nMOS pulls Y down through both parallel nMOS, and the three nMOS are drawn alike, so a hand
+    # calculation gives that fall as (R + R/2) / (R + R) = 0.75 of the fall through one of the pair.
+    both, one = by_side[("B1", "A1=1 A2=1")][0], by_side[("B1", "A1=1 A2=0")][0]
+    assert both["tphl_ps"] / one["tphl_ps"] == pytest.approx(0.75, abs=0.04)
+
+
+def test_kit_nor4_delays_agree_with_the_kit_liberty_at_each_side(tmp_path):
+    found, by_side = kit_points("nor4", tmp_path)
+    assert found["cell"] == "sg13g2_nor4_1" and found["runs"] == 4
+    for key, (point, arc) in by_side.items():
+        assert point["tplh_ps"] == pytest.approx(arc["cell_rise_ps"], rel=0.1), key
+        assert point["tphl_ps"] == pytest.approx(arc["cell_fall_ps"], rel=0.1), key
+        # four series pMOS against one nMOS, so a swapped edge shows
+        assert point["tplh_ps"] > 3 * point["tphl_ps"], key
 
 
 # THE KIT'S A21OI LIBERTY ON A WRITTEN CASE

@@ -12,8 +12,9 @@ SIDES = CASES / "sides"
 
 def read(cell, tmp_path, root=SIDES):
     """The Dut of CELL from its Verilog model under ROOT, on a netlist that holds only its ports."""
-    ports = {"aoi21_case": "A1 A2 B Y VDD VSS", "garbled_case": "A1 A2 B Y VDD VSS", "hv_aoi21_x2": "A1 A2 B Y VDD VSS",
-             "hv_nand3_x1": "A B C Y VDD VSS"}.get(cell, "A B C Y VDD VSS")
+    three = "A1 A2 B Y VDD VSS"
+    ports = {"aoi21_case": three, "garbled_case": three, "hv_aoi21_x2": three, "oai21_case": three, "hv_oai21_x2": three,
+             "nor4_case": "A B C D Y VDD VSS", "hv_nor4_x2": "A B C D Y VDD VSS"}.get(cell, "A B C Y VDD VSS")
     netlist = tmp_path / f"{cell}.spice"
     netlist.write_text(f".subckt {cell} {ports}\n.ends\n")
     return sweep.read_dut(cell, netlist, root)
@@ -34,6 +35,25 @@ def test_nand3_holds_the_other_inputs_high(tmp_path, cell, root):
     dut = read(cell, tmp_path, root)
     assert {pin: sweep.sides(dut, pin) for pin in "ABC"} == {"A": [{"B": 1, "C": 1}], "B": [{"A": 1, "C": 1}],
                                                              "C": [{"A": 1, "B": 1}]}
+
+
+@pytest.mark.parametrize("cell, root", [("oai21_case", SIDES), ("hv_oai21_x2", ROOT)])
+def test_oai21_sides(tmp_path, cell, root):
+    dut = read(cell, tmp_path, root)
+    assert sweep.sides(dut, "A1") == [{"A2": 0, "B": 1}]
+    assert sweep.sides(dut, "A2") == [{"A1": 0, "B": 1}]
+    assert sweep.sides(dut, "B") == [{"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}, {"A1": 1, "A2": 1}]
+    assert [sweep.side_text(dut, side) for side in sweep.sides(dut, "B")] == ["A1=0 A2=1", "A1=1 A2=0", "A1=1 A2=1"]
+
+
+@pytest.mark.parametrize("cell, root", [("nor4_case", SIDES), ("hv_nor4_x2", ROOT)])
+def test_nor4_holds_the_other_three_inputs_low(tmp_path, cell, root):
+    dut = read(cell, tmp_path, root)
+    assert dut.inputs == ["A", "B", "C", "D"]
+    assert {pin: sweep.sides(dut, pin) for pin in "ABCD"} == {
+        "A": [{"B": 0, "C": 0, "D": 0}], "B": [{"A": 0, "C": 0, "D": 0}], "C": [{"A": 0, "B": 0, "D": 0}],
+        "D": [{"A": 0, "B": 0, "C": 0}]}
+    assert sweep.side_text(dut, sweep.sides(dut, "C")[0]) == "A=0 B=0 D=0"
 
 
 def test_side_text_keeps_port_order_whatever_the_order_given(tmp_path):
@@ -98,6 +118,26 @@ def test_a_side_that_does_not_sensitise_is_refused(tmp_path, side, message):
         sweep.moving(dut, "A1", {"t1": 1.0}, side)
 
 
+@pytest.mark.parametrize("cell, pin, side, message", [
+    ("oai21_case", "A1", {"A2": 1, "B": 1}, r"oai21_case\.v: A1 does not move Y with A2=1 B=1"),
+    ("oai21_case", "A2", {"A1": 0, "B": 0}, r"oai21_case\.v: A2 does not move Y with A1=0 B=0"),
+    ("oai21_case", "B", {"A1": 0, "A2": 0}, r"oai21_case\.v: B does not move Y with A1=0 A2=0"),
+    ("nor4_case", "A", {"B": 0, "C": 0, "D": 1}, r"nor4_case\.v: A does not move Y with B=0 C=0 D=1"),
+    ("nor4_case", "D", {"A": 0, "B": 0}, r"do not set each of A B C to 0 or 1"),
+])
+def test_oai21_and_nor4_refuse_a_side_that_does_not_sensitise(tmp_path, cell, pin, side, message):
+    dut = read(cell, tmp_path)
+    with pytest.raises(NabixError, match=message):
+        sweep.moving(dut, pin, {"t1": 1.0}, side)
+
+
+def test_nor4_moving_holds_the_other_three_low(tmp_path):
+    dut = read("nor4_case", tmp_path)
+    params = sweep.moving(dut, "B", {"t1": 1.0, "t2": 17.0})
+    assert [params[f"{pin}_level"] for pin in "abcd"] == [0, 1, 0, 0]
+    assert params["b_t2"] == "17n" and params["a_t1"] == params["d_t1"] == f"{sweep.STILL_NS:g}n"
+
+
 def test_sources_hold_each_input_at_its_level(tmp_path):
     dut = read("aoi21_case", tmp_path)
     delay = "\n".join(sweep.delay_sources(dut))
@@ -120,6 +160,15 @@ def test_slowest_side_is_the_largest_mean_delay_in_any_order(tmp_path, order):
     rows = [delay_row("A1", {"A2": 1, "B": 0}, 400.0), delay_row("A2", {"A1": 1, "B": 0}, 390.0)]
     rows += [b_rows[k] for k in order]
     assert sweep.slowest_sides(dut, rows) == {"A1": {"A2": 1, "B": 0}, "A2": {"A1": 1, "B": 0}, "B": {"A1": 0, "A2": 1}}
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_oai21_slowest_side_of_b_in_any_order(tmp_path, order):
+    dut = read("oai21_case", tmp_path)
+    b_rows = [delay_row("B", side, tpd) for side, tpd in zip(sweep.sides(dut, "B"), (330.0, 329.0, 250.0))]
+    rows = [delay_row("A1", {"A2": 0, "B": 1}, 400.0), delay_row("A2", {"A1": 0, "B": 1}, 410.0)]
+    rows += [b_rows[k] for k in order]
+    assert sweep.slowest_sides(dut, rows)["B"] == {"A1": 0, "A2": 1}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -146,6 +195,12 @@ def aoi21_delay(pin, levels):
 
 def nand3_delay(pin, levels):
     return {"A": 300.0, "B": 310.0, "C": 320.0}[pin]
+
+
+def oai21_delay(pin, levels):
+    """B is slowest with A1=1 A2=0, and A2 is the slowest input."""
+    return {"A1": 300.0, "A2": 340.0}.get(pin) or {(0, 1): 320.0, (1, 0): 330.0, (1, 1): 250.0}[
+        (levels["A1"], levels["A2"])]
 
 
 class Recording:
@@ -208,6 +263,35 @@ def test_nand3_runs_one_side_per_input_as_before(tmp_path):
     assert all(call[4] == " ".join(f"{p}=1" for p in "ABC" if p != call[1]) for call in delays)
     assert {call[1:] for call in bench.calls if call[0] in ("toggle", "supply")} == {
         ("C", vdd, 0.2, "A=1 B=1") for vdd in (2.0, 2.5)}
+
+
+def test_oai21_runs_every_side_of_b_at_one_point_and_its_slowest_elsewhere(tmp_path):
+    dut = read("oai21_case", tmp_path)
+    bench = Recording(dut, oai21_delay)
+    found = sweep.measure(bench, [2.0, 2.5], 0.2)
+    delays = [call for call in bench.calls if call[0] == "delay"]
+    assert [call[1:] for call in delays[:5]] == [("A1", 2.5, 0.2, "A2=0 B=1"), ("A2", 2.5, 0.2, "A1=0 B=1"),
+                                                 ("B", 2.5, 0.2, "A1=0 A2=1"), ("B", 2.5, 0.2, "A1=1 A2=0"),
+                                                 ("B", 2.5, 0.2, "A1=1 A2=1")]
+    assert len(delays) == 5 + 3 * len(sweep.LOADS_PF)
+    assert {call[4] for call in delays[5:] if call[1] == "B"} == {"A1=1 A2=0"}
+    assert found["sides"] == {"A1": {"A2": 0, "B": 1}, "A2": {"A1": 0, "B": 1}, "B": {"A1": 1, "A2": 0}}
+    assert {call[1:] for call in bench.calls if call[0] in ("toggle", "supply")} == {
+        ("A2", vdd, 0.2, "A1=0 B=1") for vdd in (2.0, 2.5)}
+
+
+@pytest.mark.parametrize("slowest", ["A", "D"])
+def test_nor4_runs_one_side_per_input_and_toggles_the_slowest(tmp_path, slowest):
+    dut = read("nor4_case", tmp_path)
+    bench = Recording(dut, lambda pin, levels: 400.0 if pin == slowest else {"A": 300.0, "D": 310.0}.get(pin, 305.0))
+    sweep.measure(bench, [2.0, 2.5], 0.2)
+    delays = [call for call in bench.calls if call[0] == "delay"]
+    assert len(delays) == 4 * (len(sweep.LOADS_PF) + 1)
+    assert all(call[4] == " ".join(f"{p}=0" for p in "ABCD" if p != call[1]) for call in delays)
+    side = " ".join(f"{p}=0" for p in "ABCD" if p != slowest)
+    assert {call[1:] for call in bench.calls if call[0] in ("toggle", "supply")} == {
+        (slowest, vdd, 0.2, side) for vdd in (2.0, 2.5)}
+    assert sum(call[0] == "static" for call in bench.calls) == 2
 
 
 # THE SWEEP'S COMMAND LINE ON A BROKEN MODEL

@@ -3,6 +3,7 @@ import shutil
 
 import pytest
 
+from nabix import library
 from conftest import ROOT, nabix
 
 
@@ -23,11 +24,14 @@ def written(project):
 
 @pytest.mark.parametrize("args, message", [
     (["nand4"], "unknown cell or variant: nand4"),
-    (["hv_inv_x1"], "hv_inv_x1: neither a family of the sweep (nand3, aoi21) nor one of its variants"),
+    (["hv_inv_x1"], "hv_inv_x1: neither a family of the sweep (nand3, aoi21, oai21, nor4) nor one of its variants"),
     (["all"], "all: neither a family of the sweep"),
     (["aoi21", "--corners", "typ,fast"], "unknown corner fast"),
     (["aoi21", "--vdd", "2.0:3.25"], "0.1 V apart"),
     (["hv_aoi21_x2", "--point", "--corners", "typ,slow"], "--point takes one corner"),
+    (["oai21", "--corners", "typ,fast"], "unknown corner fast"),
+    (["nor4", "--load", "0.2x"], "unknown SPICE suffix 'x'"),
+    (["bc_nor4_fcepd", "--point", "--corners", "typ,slow"], "--point takes one corner"),
     (["nand3", "--corners", "typ,fast"], "unknown corner fast"),
     (["nand3", "--load", "0.2x"], "unknown SPICE suffix 'x'"),
     (["nand3", "--load=-0.2p"], "must be above 0"),
@@ -55,6 +59,18 @@ def test_missing_aoi21_netlist_names_the_command_that_makes_it(extracted):
     done = nabix(extracted, "sweep", "aoi21", "--corners", "typ")
     assert done.returncode == 2
     assert "extracted netlist not found; signoff extract signoff/hvlib.toml hv_aoi21_x2 writes it" in done.stderr
+    assert written(extracted) == []
+
+
+@pytest.mark.parametrize("family, cell", [("oai21", "hv_oai21_x2"), ("nor4", "bc_nor4_fcepd")])
+def test_missing_netlist_of_a_new_pair_names_the_command_that_makes_it(extracted, family, cell):
+    for other in library.FAMILIES[family]:
+        if other != cell:
+            shutil.copy(ROOT / "build" / "extracted" / f"{other}.spice", extracted / "build" / "extracted")
+            shutil.copy(ROOT / "build" / "gds" / f"{other}.sources.json", extracted / "build" / "gds")
+    done = nabix(extracted, "sweep", family, "--corners", "typ")
+    assert done.returncode == 2
+    assert f"extracted netlist not found; signoff extract signoff/hvlib.toml {cell} writes it" in done.stderr
     assert written(extracted) == []
 
 

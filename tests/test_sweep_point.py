@@ -183,7 +183,43 @@ def test_aoi21_point_takes_the_worst_side(aoi21_b):
     assert "of 5 runs" in done.stderr
 
 
-# MEMORY OF A LONG SESSION
+# SLOWEST INPUT OF HV_NOR4_X2: TYP, 2.5 V, 0.2 PF
+def nor4_deck(corner, pin):
+    """A deck of its own: PIN rises from the operating point with the other three inputs at 0 V, then falls, and
+    ngspice's measure reads both delays."""
+    window = sweep.WINDOW_NS
+    rise_at, fall_at = 1.0, 1.0 + sweep.RAMP_NS + window
+    stop = fall_at + sweep.RAMP_NS + window
+    half = VDD / 2
+    sources = [f"v{other} {other} 0 0" for other in "abcd" if other != pin.lower()]
+    sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 {rise_at}n 0 {rise_at + sweep.RAMP_NS:g}n {VDD} "
+                   f"{fall_at:g}n {VDD} {fall_at + sweep.RAMP_NS:g}n 0)")
+    lines = ["* second simulation of hv_nor4_x2", sweep.models_of(corner), f".include {EXTRACTED / 'hv_nor4_x2.spice'}",
+             "xdut a b c d y vdd vss hv_nor4_x2", f"vvdd vdd 0 {VDD}", "vvss vss 0 0", f"cl y 0 {LOAD}p", *sources,
+             ".control", "set noaskquit", f"tran 1p {stop:g}n 0 {sweep.MAX_STEP_NS:g}n",
+             f"meas tran hl trig v({pin.lower()}) val={half} rise=1 targ v(y) val={half} fall=1",
+             f"meas tran lh trig v({pin.lower()}) val={half} fall=1 targ v(y) val={half} rise=1",
+             'echo "nabix point 0 hl=$&hl lh=$&lh"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_nor4_point_agrees_with_a_second_simulation_of_its_slowest_input(tmp_path):
+    done = nabix(ROOT, "sweep", "hv_nor4_x2", "--point", "--corners", "typ", "--load", "0.2p", "--vdd", "2.5")
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    slowest = re.search(r"slowest (\w) with (.*) of (\d+) runs", done.stderr)
+    assert figures["no_transition"] == 0 and slowest.group(3) == "4"
+
+    # A's pMOS sits at VDD in both series chains, so its rise of Y charges every inner node of each chain
+    pin = slowest.group(1)
+    assert (pin, slowest.group(2)) == ("A", "B=0 C=0 D=0")
+    measured = lib.read_results(lib.run_deck(nor4_deck(lib.corners(ROOT)["typ"], pin), tmp_path, "measured"), "point",
+                                1, tmp_path / "measured.sp")[0]
+    assert figures["tplh_ps"] == pytest.approx(measured["lh"] * 1e12, rel=0.02)
+    assert figures["tphl_ps"] == pytest.approx(measured["hl"] * 1e12, rel=0.02)
+    assert figures["tpd_ps"] == pytest.approx((figures["tplh_ps"] + figures["tphl_ps"]) / 2, rel=1e-4)
+
+
 # THE FC-EPD AOI21 FROM ITS OPERATING POINT: WITHOUT THE HINT ON Y, NO SOLUTION AT 2.7 V
 @pytest.mark.parametrize("vdd", [2.6, 2.7])
 def test_fcepd_aoi21_starts_from_y_low(tmp_path, vdd):
@@ -196,6 +232,7 @@ def test_fcepd_aoi21_starts_from_y_low(tmp_path, vdd):
     assert waves["v(y)"][0] < 0.01 and bench.retried == []
 
 
+# MEMORY OF A LONG SESSION
 def test_memory_stays_flat_over_200_points(tmp_path):
     (tmp_path / "rc.cir").write_text("rc\n.param r=1k\nv1 a 0 pulse(0 1 1n 0.1n 0.1n 5n 10n)\nr1 a b {r}\nc1 b 0 1p\n.end\n")
     with Session(tmp_path) as session:

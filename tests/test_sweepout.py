@@ -136,6 +136,8 @@ def test_summary_lands_by_family_and_by_whole():
     assert sweepout.summary_path("aoi21", True) == Path("reports/sweep_aoi21.md")
     assert sweepout.summary_path("nand3", False) == Path("build/sweep/summary.md")
     assert sweepout.summary_path("aoi21", False) == Path("build/sweep/summary_aoi21.md")
+    assert sweepout.summary_path("nor4", True) == Path("reports/sweep_nor4.md")
+    assert sweepout.summary_path("oai21", False) == Path("build/sweep/summary_oai21.md")
 
 
 # THE COMMIT THAT A SWEEP NAMES
