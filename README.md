@@ -3,15 +3,16 @@
 nabix is a layout study on IHP SG13G2. One function, a 3-input NAND driving a heavy load, is built in
 rival topologies on thick-oxide rows (static CMOS at two drives and three BiCMOS variants), and every
 rival goes through the same extraction and benches. The next release puts the FC-EPD driver behind
-other logic, and its first gate, bc_aoi21_fcepd, stands beside the row cell hv_aoi21_x2. The row cells
-that the study needs form a small library, `hv_*`, with its own template, site (`HvSite`) and views.
+other logic: bc_aoi21_fcepd, bc_oai21_fcepd and bc_nor4_fcepd stand beside the row cells hv_aoi21_x2,
+hv_oai21_x2 and hv_nor4_x2 of the same functions. The row cells that the study needs form a small
+library, `hv_*`, with its own template, site (`HvSite`) and views.
 
 ## Set-up and use
 
 On a machine with the tools below, these two commands do all the set-up (a Python environment in
 `build/venv`) and the work:
 
-    make study    # build every cell, extract it, sweep the NAND3 and AOI21 rivals, write the reports, and run sign-off
+    make study    # build every cell, extract it, sweep the NAND3, AOI21, OAI21 and NOR4 rivals, write the reports, and run sign-off
     make test     # what CI runs: pytest, a rebuild of every cell from source, and sign-off
 
 The machine must provide:
@@ -42,9 +43,11 @@ The FC-EPD driver (Q1, Q2, the base drive of Q2 and both feedback inverters) is 
 FC-EPD gate names it in its `hbt.py` beside its own logic unit, and its `schematic.cdl` places it as
 one instance; gen flattens that into the gate's CDL in `build/cdl/`, and `make views` commits it.
 Q1 and Q2 have two emitters each in all three BiCMOS rivals, the pair that
-`benches/shared_parts.py` chose (the table stands in each rival's note). bc_aoi21_fcepd takes the
-driver unchanged behind an AOI21 logic unit, sized by the series-stack rule; `benches/logic_units.py`
-sets its worst X edges beside the NAND3's (`doc/bc_aoi21_fcepd.rst`).
+`benches/shared_parts.py` chose (the table stands in each rival's note). bc_aoi21_fcepd,
+bc_oai21_fcepd and bc_nor4_fcepd take the driver unchanged behind an AOI21, OAI21 and NOR4 logic unit,
+each sized by the series-stack rule; `benches/logic_units.py` sets their worst X edges and input
+capacitance beside the NAND3's (`doc/logic_units.rst`, in each gate's note). A gate's `hbt.py` may
+place one subcell more than once (bc_nor4_fcepd's pull-up unit) and order the row as it needs.
 
 `nabix check NAME` refuses to call sign-off while a cell of `signoff/hvlib.toml` has no views or views
 built from other sources, and names the cell. Otherwise its first line says that sign-off checks
@@ -62,28 +65,29 @@ definitions.
 `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` measures the drawn NAND3
 rivals on the extracted netlists: delay against load and supply, the toggle rate rail to rail and at
 own swing, supply and static current, the peak stress of every HBT beside the ratings of the kit's
-model card and process specification, and Q2's state after each fall. `nabix sweep aoi21` does the
-same for hv_aoi21_x2 and bc_aoi21_fcepd. The other inputs are held at every assignment under which
+model card and process specification, and Q2's state after each fall. `nabix sweep aoi21`, `oai21`
+and `nor4` do the same for each pair of a row cell and its FC-EPD gate. The other inputs are held at every assignment under which
 the switching input moves Y, read from the Verilog model, and the slowest assignment of each input
 is used past the 2.5 V, 0.2 pF point. It writes `build/sweep/CELL/CORNER.csv`, a plot page per corner
 in `build/sweep/plots/FAMILY/` and the summaries `reports/sweep.md` (nand3) and
-`reports/sweep_aoi21.md`, each with both rankings and the rerun. `--point` runs one delay point per
+`reports/sweep_FAMILY.md` for the others, each with both rankings and the rerun. `make sweep` runs
+the four families at once, as many as the cores hold at two ngspice sessions a family. `--point` runs one delay point per
 input and assignment and prints the figures, among them the levels that Y reaches 10 ns after each
-edge, as sign-off's benches `nand3_fcepd_point`, `aoi21_fcepd_point`, `nand3_conv_point` and
-`nand3_qc_point` do. Bad input (an unknown
+edge, as sign-off's benches `nand3_fcepd_point`, `aoi21_fcepd_point`, `oai21_fcepd_point`,
+`nor4_fcepd_point`, `nand3_conv_point` and `nand3_qc_point` do. Bad input (an unknown
 variant, corner or SPICE suffix, a falling `--vdd` range, a missing netlist or model card) ends with
 exit 2 and writes nothing. `doc/sweep.rst` gives the definitions; matplotlib draws the plots.
 
 `nabix report [FAMILY]` (default `nand3`) turns the sweep into one datasheet per rival and the
 study's answer. It reads `build/sweep/CELL/CORNER.csv`, the committed Liberty, LEF and CDL, and it
-simulates only the kit's cell of the same function at its own 1.2 V (sg13g2_nand3_1 or
-sg13g2_a21oi_1, the reference column) and, for NAND3, hv_inv_x1 held at each reduced-swing rival's
+simulates only the kit's cell of the same function at its own 1.2 V (sg13g2_nand3_1,
+sg13g2_a21oi_1, sg13g2_o21ai_1 or sg13g2_nor4_1, the reference column) and, for NAND3, hv_inv_x1 held at each reduced-swing rival's
 levels (the receiver's cost) and the settled static current of conv and QC. It writes
 `build/report/CELL.pdf` (one A4 page per rival), the same tables as text in
-`reports/datasheets/CELL.md`, and `reports/study.md` (nand3) or `reports/study_aoi21.md`. A missing sweep, Liberty, LEF or CDL ends it
+`reports/datasheets/CELL.md`, and `reports/study.md` (nand3) or `reports/study_FAMILY.md`. A missing sweep, Liberty, LEF or CDL ends it
 with exit 2, naming the file and the command that makes it, and a sweep whose build record or
 netlist is not the current one ends it with exit 1, naming the rival and `make sweep`. Nothing is
-written then. `make report` runs it for both families, and `doc/report.rst` gives the definitions.
+written then. `make report` runs it for every family, and `doc/report.rst` gives the definitions.
 
 ## State
 
@@ -110,10 +114,14 @@ check leaves three leakage states out, with the tests that stand in), and CI pri
 | hv_nand3_x1 | Y = !(A&B&C), rival 1a | 3.84 x 5.04 | 19.35 | lclayout |
 | hv_nand3_x4 | Y = !(A&B&C), rival 1b | 13.44 x 5.04 | 67.74 | klayout.db, because lclayout gave no clean layout |
 | hv_aoi21_x2 | Y = !((A1&A2)\|B) | 6.72 x 5.04 | 33.87 | lclayout |
+| hv_oai21_x2 | Y = !((A1\|A2)&B) | 6.72 x 5.04 | 33.87 | lclayout |
+| hv_nor4_x2 | Y = !(A\|B\|C\|D) | 8.64 x 5.04 | 43.55 | lclayout |
 | bc_nand3_conv | Y = !(A&B&C), rival 2, HBT block, Y from about Vbe to VDD - Vbe | 26.88 x 13.86 | 372.56 | lclayout subcells, npn13G2 PCells, wired in `hbt.py` |
 | bc_nand3_qc | Y = !(A&B&C), rival 3, HBT block, Y short of VDD | 24.00 x 13.86 | 332.64 | lclayout subcells, npn13G2 PCells, wired in `hbt.py` |
 | bc_nand3_fcepd | Y = !(A&B&C), rival 4, HBT block | 24.00 x 13.86 | 332.64 | lclayout subcells, npn13G2 PCells, wired in `hbt.py` |
 | bc_aoi21_fcepd | Y = !((A1&A2)\|B), FC-EPD on the shared driver, HBT block | 29.76 x 13.86 | 412.47 | lclayout subcells on a written placement, npn13G2 PCells, wired in `hbt.py` |
+| bc_oai21_fcepd | Y = !((A1\|A2)&B), FC-EPD on the shared driver, HBT block | 27.84 x 13.86 | 385.86 | lclayout subcells on a written placement, npn13G2 PCells, wired in `hbt.py` |
+| bc_nor4_fcepd | Y = !(A\|B\|C\|D), FC-EPD on the shared driver, HBT block | 53.28 x 13.86 | 738.46 | lclayout subcells on written placements (one placed three times), npn13G2 PCells, wired in `hbt.py` |
 
 Each BiCMOS block is sized for the toggle rate that it reports, within the same 20 um budget for its
 own devices (the sizing tables stand in the blocks' notes). The mean delay into 0.2 pF at 2.5 V,
@@ -124,8 +132,8 @@ with a smaller swing, because the delay is taken at 50% of VDD and Y of neither 
 
 Areas are sign-off's `CELL.area_um2` figures from `make test` on the commit that adds this table.
 The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the BiCMOS blocks in
-`doc/bc_nand3_conv.rst`, `doc/bc_nand3_qc.rst`, `doc/bc_nand3_fcepd.rst` and `doc/bc_aoi21_fcepd.rst`, and the review findings
-in `doc/design_review.rst`.
+`doc/bc_nand3_conv.rst`, `doc/bc_nand3_qc.rst`, `doc/bc_nand3_fcepd.rst`, `doc/bc_aoi21_fcepd.rst`,
+`doc/bc_oai21_fcepd.rst` and `doc/bc_nor4_fcepd.rst`, and the review findings in `doc/design_review.rst`.
 
 ## Study
 
