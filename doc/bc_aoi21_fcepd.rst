@@ -44,7 +44,7 @@ of that input then joins the stack's inner node to X, so B's nMOS must empty tha
 ``build/venv/bin/python benches/logic_units.py`` runs each logic unit on the schematic with the
 shared driver at typ, 2.5 V and 0.2 pF on Y. Every input rises and falls under every state of the
 other inputs that lets it move Y, and the edges of X and Y are timed from the input's 50% crossing.
-The run on commit 47c0312 gave:
+The run named in the table's first line gave:
 
 .. include:: logic_units.rst
 
