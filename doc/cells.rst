@@ -167,7 +167,10 @@ pMOS   Y, P, VDD, P, Y, VDD, Y
 
 The cell is 6.72 wide (14 sites), the same as hv_aoi21_x2 and the least width for twelve fingers on
 this template. ``placement.json`` holds this order, and lclayout routed it in about 6 s with no M1.d
-mending. The kit's ``sg13g2_o21ai_1`` is 2.40 x 3.78 (9.07 um2) on its thin-oxide row, and
+mending. At typ, 0.1 ns and 0.04 pF (the x2 typical load) the specify delays are 0.454, 0.470 and
+0.213 ns rising and 0.139, 0.147 and 0.136 ns falling for A1, A2 and B (``lib/nabix_hv_typ.lib`` of
+commit 1edf81c, from ``make views``). B alone lifts Y through one pMOS, so it rises twice as fast as
+A1 and A2 through two. The kit's ``sg13g2_o21ai_1`` is 2.40 x 3.78 (9.07 um2) on its thin-oxide row, and
 ``sky130_fd_sc_hvl__o21ai_1`` of the sky130 kit's high-voltage library is 3.36 x 4.07 (13.68 um2,
 from the LEF of the public sky130_fd_sc_hvl library, which is not installed here).
 
@@ -188,7 +191,11 @@ pMOS   VDD, N1A, N2A, N3A, Y, N3B, N2B, N1B, VDD
 =====  ====================================================================
 
 Eight columns and the half pitch at each end give 8.64 (18 sites). lclayout routed the written
-placement in about 8 s. The kit's ``sg13g2_nor4_1`` is 2.88 x 3.78 (10.89 um2). The sky130 kit's
+placement in about 8 s. At typ, 0.1 ns and 0.04 pF the specify delays are 0.893, 0.872, 0.813 and
+0.740 ns rising and 0.104, 0.104, 0.101 and 0.095 ns falling for A, B, C and D (the same Liberty).
+Four pMOS in series at two fingers make the rise eight times the fall, so the cell suits light loads
+only, and into the study's 0.2 pF its tpLH is 3.16 ns at typ (``nabix sweep hv_nor4_x2 --point``).
+The kit's ``sg13g2_nor4_1`` is 2.88 x 3.78 (10.89 um2). The sky130 kit's
 high-voltage library has no four-input NOR; its widest NOR, ``sky130_fd_sc_hvl__nor3_1``, is 3.36 x
 4.07 (13.68 um2).
 

@@ -6,7 +6,9 @@ from conftest import ROOT, read, texts
 PORTS = {"bc_nand3_fcepd": ["A", "B", "C", "Y", "VDD", "VSS"], "hv_buf_x4": ["A", "X", "VDD", "VSS"],
          "hv_fill": ["VDD", "VSS"], "hv_inv_x1": ["A", "Y", "VDD", "VSS"], "hv_nand2_x1": ["A", "B", "Y", "VDD", "VSS"],
          "hv_nand3_x1": ["A", "B", "C", "Y", "VDD", "VSS"], "hv_nand3_x4": ["A", "B", "C", "Y", "VDD", "VSS"],
-         "hv_tap": ["VDD", "VSS"], "hv_tie": ["HI", "LO", "VDD", "VSS"], "hv_aoi21_x2": ["A1", "A2", "B", "Y", "VDD", "VSS"]}
+         "hv_tap": ["VDD", "VSS"], "hv_tie": ["HI", "LO", "VDD", "VSS"], "hv_aoi21_x2": ["A1", "A2", "B", "Y", "VDD", "VSS"],
+         "hv_oai21_x2": ["A1", "A2", "B", "Y", "VDD", "VSS"], "hv_nor4_x2": ["A", "B", "C", "D", "Y", "VDD", "VSS"],
+         "bc_nor4_fcepd": ["A", "B", "C", "D", "Y", "VDD", "VSS"]}
 
 
 @pytest.fixture(scope="module")
@@ -20,8 +22,10 @@ def built():
 
 # row cells are labelled on Metal1; HBT blocks have signal pins on Metal2 at their lower edge and
 # supply stripes on Metal4, and name the inner nets that sign-off probes on Metal3, with no pin
-LEVEL = {"bc_nand3_fcepd": {"A": 10, "B": 10, "C": 10, "Y": 10, "VDD": 50, "VSS": 50, "X": 30, "NB2": 30, "F": 30}}
-NAMED = {"bc_nand3_fcepd": ["X", "NB2", "F"]}
+LEVEL = {"bc_nand3_fcepd": {"A": 10, "B": 10, "C": 10, "Y": 10, "VDD": 50, "VSS": 50, "X": 30, "NB2": 30, "F": 30},
+         "bc_nor4_fcepd": {"A": 10, "B": 10, "C": 10, "D": 10, "Y": 10, "VDD": 50, "VSS": 50, "X": 30, "NB2": 30,
+                           "F": 30}}
+NAMED = {"bc_nand3_fcepd": ["X", "NB2", "F"], "bc_nor4_fcepd": ["X", "NB2", "F"]}
 
 
 def level_of(cell, port):

@@ -213,8 +213,8 @@ def test_yosys_and_abc_read_the_liberty(corner, tmp_path):
     # ABC is called on its own, because Yosys hands it a cached SCL copy of a Liberty that it has converted
     # before, and ABC prints no summary of that
     found = subprocess.run(["yosys-abc", "-c", f"read_lib -w {library}"], cwd=tmp_path, capture_output=True, text=True)
-    # tap and fill have no output, and Y of conv and QC has a direction only
-    assert "has 9 cells (4 skipped: 0 seq; 0 tri-state; 4 no func" in found.stdout, found.stdout[-2000:]
+    # 17 cells: tap and fill have no output, and Y of conv and QC has a direction only
+    assert "has 13 cells (4 skipped: 0 seq; 0 tri-state; 4 no func" in found.stdout, found.stdout[-2000:]
 
 
 def test_hand_mapped_netlist_is_proved_equal(tmp_path):

@@ -21,7 +21,7 @@ def build(layout, top, parts, devices, tech, wiring, driver):
     # INPUTS AND X OF THE PULL-UP UNITS JOIN THE LOGIC UNIT'S
     for net, track in INPUT_TRACK.items():
         block.track(net, track, [(unit, net) for unit in UNITS], named=False)
-    block.track("X", driver.TRACK["X"], [(unit, "X") for unit in UNITS])
+    block.track("X", driver.TRACK["X"], [(unit, "X") for unit in UNITS], named=False)
 
     # THE LOGIC UNIT DRIVES X; THE DRIVER DOES THE REST
     driver.wire(block, "lu", ["A", "B", "C", "D"])

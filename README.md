@@ -190,11 +190,12 @@ sg13g2_a21oi_1 takes 1051 ps at its own 1.2 V on the same bench.
 `block/stream.py` from the DEF and the cells' own GDS. The site, row height, tracks, rail width and
 tap distance come from `build/gen/template.tcl`, which gen writes from the technology file. Three
 inverters and hv_nand3_x4 feed the three BiCMOS NAND3 blocks (bc_nand3_conv, bc_nand3_qc and
-bc_nand3_fcepd), which share their inputs, and hv_buf_x4 drives their C inputs. bc_aoi21_fcepd takes
-two of the inverted inputs on A1 and A2 and the buffer on B. Each block drives its own long net to an
-inverter at the right end of the die. hv_nand2_x1, hv_nand3_x1 (with one input on
-hv_tie's HI) and hv_aoi21_x2 (with B on its LO) drive ports of their own, so the block uses every row
-cell.
+bc_nand3_fcepd), which share their inputs, and hv_buf_x4 drives their C inputs. bc_aoi21_fcepd and
+bc_oai21_fcepd take two of the inverted inputs on A1 and A2 and the buffer on B, and bc_nor4_fcepd the
+three inverted inputs on A to C and hv_tie's LO on D (with the buffer there, Y could never rise). Each
+block drives its own long net to an inverter at the right end of the die. hv_nand2_x1, hv_nand3_x1
+(with one input on hv_tie's HI), hv_aoi21_x2 (with B on its LO), hv_oai21_x2 (with B on HI) and
+hv_nor4_x2 (with D on LO) drive ports of their own, so the block uses every row cell.
 
 | instance | long net | receiver | output port |
 |---|---|---|---|
@@ -202,6 +203,8 @@ cell.
 | u_qc | `qc_y` | u_recv_qc | out_qc |
 | u_fcepd | `fcepd_y` | u_recv_fcepd | out_fcepd |
 | u_aoi_fcepd | `aoi_fcepd_y` | u_recv_aoi_fcepd | out_aoi_fcepd |
+| u_oai_fcepd | `oai_fcepd_y` | u_recv_oai_fcepd | out_oai_fcepd |
+| u_nor4_fcepd | `nor4_fcepd_y` | u_recv_nor4_fcepd | out_nor4_fcepd |
 
 The floorplan is worked out from the LEF sizes in the database. The macros stand side by side at
 the left end of the core, 4.8 um apart because of their 2.4 um halos, and the core has as many rows
@@ -230,8 +233,9 @@ level is not the stated one.
 ## Dense block
 
 `make dense` shows the library on a netlist that Yosys and ABC map, not on instances listed in the
-Verilog. `block/dense.v` is a 4 x 4 bit multiplier, an 8-input priority encoder and a strapped
-revision code. `block/dense_synth.tcl` maps it with Yosys and ABC onto the cells of the committed typ
+Verilog. `block/dense.v` is a 4 x 4 bit multiplier, a compare of its operands, an 8-input priority
+encoder and a strapped revision code. ABC's area mapper chose hv_nor4_x2 for the encoder but no
+hv_oai21_x2 until the compare was added, and the routed check wants every row cell in the block. `block/dense_synth.tcl` maps it with Yosys and ABC onto the cells of the committed typ
 Liberty (ABC's area mapper, because the block is judged by how densely it packs, and `hilomap` for the
 straps). `block/dense_drive.tcl` places it loosely once and lets OpenROAD's `repair_design` size the
 output drivers for the study's 0.2 pF with 1 ns edges, which upsizes three hv_nand3_x1 to hv_nand3_x4
