@@ -98,12 +98,13 @@ def test_the_table_is_the_one_the_run_writes():
     assert (ROOT / "doc" / "logic_units.rst").read_text() == bench.table(rows, source)
 
 
-def test_the_aoi21_unit_keeps_within_a_seventh_of_the_nand3_unit():
+@pytest.mark.parametrize("unit", ["AOI21, as drawn", "OAI21, as drawn"])
+def test_the_unit_keeps_within_a_seventh_of_the_nand3_unit(unit):
     # the plan's mark for a logic unit sized by the series-stack rule, against the NAND3's worst X edges
     _, rows = bench.read_rows(bench.CSV)
     for figure in ("x_fall_ps", "x_rise_ps"):
         nand3 = bench.worst(rows, "NAND3, as drawn", figure)[figure]
-        assert bench.worst(rows, "AOI21, as drawn", figure)[figure] <= 1.15 * nand3, figure
+        assert bench.worst(rows, unit, figure)[figure] <= 1.15 * nand3, figure
 
 
 def test_b_next_to_x_is_faster_than_b_at_the_supply_end():
@@ -111,13 +112,6 @@ def test_b_next_to_x_is_faster_than_b_at_the_supply_end():
     drawn = bench.worst(rows, "AOI21, as drawn", "x_fall_ps")["x_fall_ps"]
     other = bench.worst(rows, "AOI21, B's pMOS at the VDD end (not drawn)", "x_fall_ps")["x_fall_ps"]
     assert other > 1.3 * drawn
-
-
-def test_the_oai21_unit_keeps_within_a_seventh_of_the_nand3_unit():
-    _, rows = bench.read_rows(bench.CSV)
-    for figure in ("x_fall_ps", "x_rise_ps"):
-        nand3 = bench.worst(rows, "NAND3, as drawn", figure)[figure]
-        assert bench.worst(rows, "OAI21, as drawn", figure)[figure] <= 1.15 * nand3, figure
 
 
 def test_b_next_to_x_is_faster_than_b_at_the_vss_end():

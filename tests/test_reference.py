@@ -203,31 +203,7 @@ def test_slowest_point_takes_the_largest_mean_in_either_order(order):
     assert reference.slowest_point(points)["side_text"] == "A1=1 A2=0"
 
 
-# THE KIT'S A21OI AGAINST THE KIT'S LIBERTY, AT EVERY SIDE (NGSPICE)
-def test_kit_a21oi_delays_agree_with_the_kit_liberty_at_each_side(tmp_path):
-    found = reference.reference_delays(tmp_path, "aoi21", log=lambda text: None)
-    liberty = reference.kit_liberty(family="aoi21")
-    assert found["cell"] == "sg13g2_a21oi_1" and found["runs"] == 5
-    assert [(point["pin"], point["side"]) for point in found["points"]] == written_sides()
-    by_side = {}
-    for point in found["points"]:
-        arc = reference.liberty_arc(liberty, point["pin"], point["side"])
-        condition = f", when {arc['condition']}" if arc["condition"] else ""
-        print(f"{point['pin']} ({point['side_text']}): tpLH {point['tplh_ps']:.0f} ps (Liberty "
-              f"{arc['cell_rise_ps']:.0f}{condition}), tpHL {point['tphl_ps']:.0f} ps (Liberty {arc['cell_fall_ps']:.0f})")
-        assert point["tplh_ps"] == pytest.approx(arc["cell_rise_ps"], rel=0.1)
-        assert point["tphl_ps"] == pytest.approx(arc["cell_fall_ps"], rel=0.1)
-        by_side[(point["pin"], point["side_text"])] = point
-
-    # B1 rises through both parallel pMOS with A1 and A2 low, and through one otherwise
-    assert by_side[("B1", "A1=0 A2=0")]["tplh_ps"] < 0.85 * by_side[("B1", "A1=1 A2=0")]["tplh_ps"]
-    for pin in ("A1", "A2", "B1"):
-        own = [point for point in found["points"] if point["pin"] == pin]
-        assert found["pins"][pin]["tpd_ps"] == max(point["tpd_ps"] for point in own)
-    assert found["tpd_ps"] == max(point["tpd_ps"] for point in found["points"])
-
-
-# THE KIT'S O21AI AND NOR4 AGAINST THE KIT'S LIBERTY, AT EVERY SIDE (NGSPICE)
+# THE KIT'S CELLS AGAINST THE KIT'S LIBERTY, AT EVERY SIDE (NGSPICE)
 def kit_points(family, folder):
     found = reference.reference_delays(folder, family, log=lambda text: None)
     liberty = reference.kit_liberty(family=family)
@@ -241,6 +217,20 @@ def kit_points(family, folder):
         by_side[(point["pin"], point["side_text"])] = (point, arc)
     assert found["tpd_ps"] == max(point["tpd_ps"] for point in found["points"])
     return found, by_side
+
+
+def test_kit_a21oi_delays_agree_with_the_kit_liberty_at_each_side(tmp_path):
+    found, by_side = kit_points("aoi21", tmp_path)
+    assert found["cell"] == "sg13g2_a21oi_1" and found["runs"] == 5
+    for key, (point, arc) in by_side.items():
+        assert point["tplh_ps"] == pytest.approx(arc["cell_rise_ps"], rel=0.1), key
+        assert point["tphl_ps"] == pytest.approx(arc["cell_fall_ps"], rel=0.1), key
+
+    # B1 rises through both parallel pMOS with A1 and A2 low, and through one otherwise
+    assert by_side[("B1", "A1=0 A2=0")][0]["tplh_ps"] < 0.85 * by_side[("B1", "A1=1 A2=0")][0]["tplh_ps"]
+    for pin in ("A1", "A2", "B1"):
+        own = [point for point in found["points"] if point["pin"] == pin]
+        assert found["pins"][pin]["tpd_ps"] == max(point["tpd_ps"] for point in own)
 
 
 def test_kit_o21ai_delays_agree_with_the_kit_liberty_at_each_side(tmp_path):
