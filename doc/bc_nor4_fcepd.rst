@@ -64,6 +64,65 @@ NAND3 unit, as drawn     104          157          371          230          13.
   typ Liberty (input wiring included), 2.4 to 2.7 times the NAND3 gate's, so the gate that drives a
   NOR4 input pays for its pMOS.
 
+Sign-off
+--------
+
+The gate passes drc, lvs, pex, lef, original, logic and liberty at typ and slow, and arcs at slow.
+At typ sign-off's arcs check cannot start the cell's runs: each starts from a DC operating point,
+and ngspice finds none in the states with B and D high and C low (gmin stepping, source stepping and
+the transient operating point all fail, after a NaN in the npn13G2 model's temperature function).
+The same solve fails in ``nabix lib``, which therefore takes every typ leakage state of this cell
+from the 2 us hold. The row ``hvlib:arcs:bc_nor4_fcepd/typ/run`` of ``signoff/pending`` keeps it
+open with a 'tool:' reason, and two tests in ``tests/test_models.py`` stand in: one delay of each edge
+of A at 0.1 ns and 0.2 pF from a run of our own against the typ Liberty within 5%, and the leakage of
+state 1101 at typ against the static bench within 5%.
+
+``signoff run signoff/hvlib.toml`` in CI on commit 226a9ae gave its rows:
+
+========================================  ==========  ==========  ===========================
+figure                                    typ         slow        bench
+========================================  ==========  ==========  ===========================
+worst static current of 16 states         0.175 nA    0.94 nA     ``nor4_fcepd_static``
+V(NB2) from 2 ns after Y falls            0.0001 mV   3.3 mV      ``nor4_fcepd_q2``
+V(NB2) through a 10 us high hold          83.3 mV     80.9 mV     ``nor4_fcepd_q2``
+mean delay of the sweep's point           400.4 ps    534.3 ps    ``nor4_fcepd_point``
+========================================  ==========  ==========  ===========================
+
+The Q2 bench starts with Y low (A high) and lets Y fall once through each input's nMOS alone, and Q2
+is not saturated 2 ns after any fall of the sweep's point. The fault
+``nor4_fcepd_driver_mn3_removed`` builds this gate with the shared driver's MN3 left out of its layout
+side and must fail lvs, and ``nor4_fcepd_driver_mn3_removed_q2_off_fall`` the row
+``nor4_fcepd_q2_off_fall``; both are caught, so the driver is judged in a second gate that places it.
+
+Sweep and study
+---------------
+
+``make study`` on commit 226a9ae swept the pair (``nabix sweep nor4``, 260 and 262 ngspice runs per
+corner and round) and wrote ``reports/sweep_nor4.md``, ``reports/study_nor4.md`` and both
+datasheets. At 2.5 V and 0.2 pF the slowest input of both cells is A, the pMOS at VDD's end of the
+stack:
+
+==========================================  ==================  ==================  ========
+figure                                      bc_nor4_fcepd       hv_nor4_x2          ratio
+                                            (typ / slow)        (typ / slow)        (typ)
+==========================================  ==================  ==================  ========
+toggle rate rail to rail at 2.0 V (MHz)     409.2 / 337         54.45 / 39.96       7.51
+toggle rate rail to rail at 2.5 V (MHz)     627.8 / 481.4       72.49 / 51.42       8.66
+toggle rate rail to rail at 3.3 V (MHz)     896.9 / 666.1       96.14 / 65          9.33
+tpLH / tpHL (ps)                            399 / 402 (typ)     3160 / 313 (typ)
+mean delay (ps)                             400 / 534           1736 / 2408         0.231
+energy per transition (pJ)                  2.210 / 2.248       0.701 / 0.694       3.15
+largest input capacitance (fF)              35.9 / 34.8         13.5 / 12.9         2.66
+area (um2)                                  738.46              43.55               17
+==========================================  ==================  ==================  ========
+
+The driver buys the most here: 7.5 to 10 times the toggle rate of hv_nor4_x2, whose four pMOS in
+series at two fingers give a tpLH of 3.2 ns into 0.2 pF, for 17 times the area, three times the
+energy and 2.7 times the input capacitance. It does not make the NOR4 as fast as the other FC-EPD gates (628
+against 800 to 830 MHz at typ and 2.5 V), because its logic unit's rise through four pMOS is the
+slowest X edge of the four units. The kit's sg13g2_nor4_1 takes 1486 ps at its own 1.2 V on the
+same bench.
+
 Layout
 ------
 

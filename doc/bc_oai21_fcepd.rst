@@ -53,6 +53,56 @@ and A2 high, X then falls through B in 113 ps rather than 99 ps and Y rises in 2
 231 ps. A1's and A2's edges get a little faster in that order, but the unit's worst Y rise goes from
 249 to 288 ps, so B stays next to X.
 
+Sign-off
+--------
+
+The gate passes drc, lvs, pex, lef, original, logic, liberty and arcs at typ and slow, and
+``nabix lib`` characterises it at both corners on the x4 load grid. ``signoff run
+signoff/hvlib.toml`` in CI on commit 226a9ae gave its rows, on the extracted netlist at each corner's
+own supply:
+
+========================================  ==========  ==========  ===========================
+figure                                    typ         slow        bench
+========================================  ==========  ==========  ===========================
+worst static current of 8 states          0.082 nA    0.58 nA     ``oai21_fcepd_static``
+V(NB2) from 2 ns after Y falls            0.0001 mV   2.7 mV      ``oai21_fcepd_q2``
+V(NB2) through a 10 us high hold          96.2 mV     95.6 mV     ``oai21_fcepd_q2``
+mean delay of the sweep's point           320.5 ps    438.9 ps    ``oai21_fcepd_point``
+========================================  ==========  ==========  ===========================
+
+The Q2 bench starts with Y low (A1 and B high) and lets Y fall once through each input: A1 with A2
+low, A2 with A1 low, and B alone with A2 high, so that B's nMOS next to X pulls X down. Q2 is not
+saturated 2 ns after any fall of the sweep's point (row ``oai21_fcepd_q2_after_fall``). Sign-off's
+arcs check leaves out the leakage states whose operating point lands on the latch's balance point
+(one at typ, two at slow), and ``test_held_leakage_of_fcepd_matches_the_static_bench`` holds state
+111 at slow to the static bench within 5% (``plan:tool:arcs_held_leakage`` in ``signoff/pending``).
+
+Sweep and study
+---------------
+
+``make study`` on commit 226a9ae swept the pair (``nabix sweep oai21``, both corners and a rerun,
+228 and 232 ngspice runs per corner and round) and wrote ``reports/sweep_oai21.md``,
+``reports/study_oai21.md`` and both datasheets. At 2.5 V and 0.2 pF on the extracted netlists, the
+slowest input of both cells is A2 with A1 low and B high:
+
+==========================================  ==================  ==================  ========
+figure                                      bc_oai21_fcepd      hv_oai21_x2         ratio
+                                            (typ / slow)        (typ / slow)        (typ)
+==========================================  ==================  ==================  ========
+toggle rate rail to rail at 2.0 V (MHz)     581.4 / 463.7       108.2 / 79.54       5.37
+toggle rate rail to rail at 2.5 V (MHz)     799.9 / 622.3       143.6 / 102.2       5.57
+toggle rate rail to rail at 3.3 V (MHz)     1093 / 844.9        185.6 / 128.8       5.89
+tpLH / tpHL (ps)                            255 / 386 (typ)     1613 / 472 (typ)
+mean delay (ps)                             320 / 439           1042 / 1465         0.307
+energy per transition (pJ)                  2.087 / 2.123       0.683 / 0.683       3.06
+area (um2)                                  385.86              33.87               11.4
+==========================================  ==================  ==================  ========
+
+The driver buys 5.4 to 6.6 times the toggle rate of the CMOS cell, whose two pMOS in series lift
+0.2 pF slowly, for 11.4 times the area and three times the energy per transition, as in the AOI21
+pair. The kit's sg13g2_o21ai_1 takes 1171 ps (A1 with A2 low and B1 high, its slowest) at its own
+1.2 V on the same bench.
+
 Layout
 ------
 
