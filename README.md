@@ -91,17 +91,19 @@ written then. `make report` runs it for every family, and `doc/report.rst` gives
 
 ## State
 
-`signoff run signoff/hvlib.toml` in CI on commit 2094613 ends `SIGNOFF OPEN`: drc, abutment, lvs,
-pex, lef, original, logic, liberty, arcs, rebuilt and faults (15 planted) pass for the thirteen cells
-at both corners, and routed passes for the test block with its four BiCMOS macros and every row cell.
-17 of the 25 spec rows pass at both corners: the static current of the five rivals, of hv_aoi21_x2
-and of bc_aoi21_fcepd, V(NB2) after a fall and through a long hold in both FC-EPD gates, Q2's state
-in the sweep's point of both, and the own levels of conv and QC, which are judged against their
-stated levels on Y. The other 8 are the next release's rows for hv_oai21_x2, hv_nor4_x2,
-bc_oai21_fcepd and bc_nor4_fcepd, whose cells are not drawn yet. `signoff run signoff/hvlib.toml
---only routed -D block=dense` passes for the dense block. What the project still owes stands in
-`signoff/pending` (the rest of the next release with its spec rows, and a row where sign-off's arcs
-check leaves three leakage states out, with the tests that stand in), and CI prints that list.
+`signoff run signoff/hvlib.toml` in CI on commit 226a9ae ends `SIGNOFF OPEN`: drc, abutment, lvs,
+pex, lef, original, logic, liberty, rebuilt and faults (17 planted) pass for the seventeen cells at
+both corners, and routed passes for the test block with its six BiCMOS macros and every row cell.
+arcs passes 435 of 436 items: sign-off cannot start bc_nor4_fcepd's runs at typ, because ngspice
+finds no operating point for it in some input states, and that item stands open with a 'tool:'
+reason and the tests that stand in (`doc/bc_nor4_fcepd.rst`). All 27 spec rows pass at both
+corners: the static current of the five NAND3 rivals and of the six cells of the three pairs (16
+states for the NOR4s), V(NB2) after a fall and through a long hold in all four FC-EPD gates, Q2's
+state in the sweep's point of each, and the own levels of conv and QC, which are judged against
+their stated levels on Y. `signoff run signoff/hvlib.toml --only routed -D block=dense` passes for
+the dense block. What the project still owes stands in `signoff/pending` (the corner set, the open
+arcs item, a row where sign-off's arcs check leaves leakage states out, and the stage budgets that
+are not met), and CI prints that list.
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
@@ -137,10 +139,11 @@ The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the BiC
 
 ## Study
 
-`make study` on commit 2094613 wrote `reports/sweep.md` (511 and 515 ngspice runs per corner and
-round, 1089 s), `reports/study.md` and the datasheets in `reports/datasheets/`, with the three
-BiCMOS rivals on the chosen HBT pair. The report runs 47 ngspice analyses (the kit's cell, the
-receiver and the settled currents) and took 13 s. The answer, by the rail-to-rail toggle rate into
+`make study` on commit 226a9ae wrote `reports/sweep.md` (511 and 515 ngspice runs per corner and
+round, 1126 s), `reports/study.md` and the datasheets in `reports/datasheets/`, with the three
+BiCMOS rivals on the chosen HBT pair. Its figures equal those of the sweep of commit 2094613. The
+report runs 47 ngspice analyses (the kit's cell, the receiver and the settled currents) and took
+14 s. The answer, by the rail-to-rail toggle rate into
 0.2 pF:
 
 | rival | typ, 2.0 V | typ, 2.5 V | typ, 3.3 V | slow, 2.5 V |
@@ -169,20 +172,33 @@ receiver and the settled currents) and took 13 s. The answer, by the rail-to-rai
   0.0094 nA.
 
 Q1's Vce passes the card's vce_max and the specification's BVCEO in every run of all three BiCMOS
-rivals and of bc_aoi21_fcepd at both corners, as each datasheet's HBT table counts.
+rivals and of the three FC-EPD gates at both corners, but one run of bc_nor4_fcepd at slow that stays
+under vce_max, as each datasheet's HBT table counts.
 
-The same `make study` swept the AOI21 pair (`reports/sweep_aoi21.md`, 230 and 234 ngspice runs per
-corner and round, 646 s) and wrote `reports/study_aoi21.md` and both datasheets. At 2.5 V and 0.2 pF
-the slowest input of both cells is A2 with A1 high and B low:
+The same `make study` swept the three pairs at once, beside the NAND3 rivals, and wrote
+`reports/sweep_FAMILY.md`, `reports/study_FAMILY.md` and the six datasheets (aoi21: 230 and 234
+ngspice runs per corner and round, 712 s; oai21: 228 and 232, 705 s; nor4: 260 and 262, 1187 s).
+At 2.5 V and 0.2 pF the slowest input is A2 with A1 high and B low in the AOI21 pair, A2 with A1 low
+and B high in the OAI21 pair, and A with the others low in the NOR4 pair:
 
 | cell | typ, 2.0 V | typ, 2.5 V | typ, 3.3 V | slow, 2.5 V | mean delay, typ / slow | energy per transition, typ | area |
 |---|---|---|---|---|---|---|---|
 | bc_aoi21_fcepd | 589.7 MHz | 828.2 MHz | 1129 MHz | 646.6 MHz | 313 / 428 ps | 2.085 pJ | 412.47 um2 |
 | hv_aoi21_x2 | 108.4 MHz | 144 MHz | 190.1 MHz | 102.4 MHz | 1039 / 1459 ps | 0.682 pJ | 33.87 um2 |
+| bc_oai21_fcepd | 581.4 MHz | 799.9 MHz | 1093 MHz | 622.3 MHz | 320 / 439 ps | 2.087 pJ | 385.86 um2 |
+| hv_oai21_x2 | 108.2 MHz | 143.6 MHz | 185.6 MHz | 102.2 MHz | 1042 / 1465 ps | 0.683 pJ | 33.87 um2 |
+| bc_nor4_fcepd | 409.2 MHz | 627.8 MHz | 896.9 MHz | 481.4 MHz | 400 / 534 ps | 2.210 pJ | 738.46 um2 |
+| hv_nor4_x2 | 54.45 MHz | 72.49 MHz | 96.14 MHz | 51.42 MHz | 1736 / 2408 ps | 0.701 pJ | 43.55 um2 |
 
-The driver gives the AOI21 5.4 to 6.7 times the CMOS cell's toggle rate at 12 times the area and
-three times the energy per transition, and it toggles as fast as the FC-EPD NAND3. The kit's
-sg13g2_a21oi_1 takes 1051 ps at its own 1.2 V on the same bench.
+- The driver gives the AOI21 5.4 to 6.7 times and the OAI21 5.4 to 6.6 times the CMOS cell's toggle
+  rate, at 12 and 11 times the area and three times the energy per transition, and both toggle
+  about as fast as the FC-EPD NAND3.
+- It buys the most in the NOR4, 7.5 to 10 times the rate of hv_nor4_x2, whose four pMOS in series
+  give a tpLH of 3.2 ns into 0.2 pF, for 17 times the area and 2.7 times the input capacitance. The
+  FC-EPD NOR4 is still the slowest of the FC-EPD gates (628 MHz at typ and 2.5 V), because the rise
+  of X through its four pMOS is the slowest logic-unit edge (`doc/bc_nor4_fcepd.rst`).
+- The kit's sg13g2_a21oi_1, sg13g2_o21ai_1 and sg13g2_nor4_1 take 1051, 1171 and 1486 ps at their
+  own 1.2 V on the same bench.
 
 ## Block
 
@@ -213,17 +229,15 @@ rows in one column, placed so that each A pin lies at least 250 um right of the 
 long net is therefore at least 250 um, and the die is no wider than that needs.
 
 OpenROAD and the streamer with `block/block.tcl` and `block/stream.py`, as `make block` runs them,
-on commit 993521c (11 s) gave:
+on commit 226a9ae (7 s in `make study`) gave:
 
 | figure | value |
 |---|---|
-| die | 377.76 x 30.24 um, four rows of HvSite |
-| cells | 1 each of bc_nand3_conv, bc_nand3_qc, bc_nand3_fcepd, bc_aoi21_fcepd, hv_buf_x4, hv_nand2_x1, hv_nand3_x1, hv_nand3_x4, hv_aoi21_x2 and hv_tie, 8 hv_inv_x1, 56 hv_tap, 1784 hv_fill |
-| routed length of `conv_y` | 357.72 um |
-| routed length of `qc_y` | 326.40 um |
-| routed length of `fcepd_y` | 300.68 um |
-| routed length of `aoi_fcepd_y` | 267.47 um |
-| detailed route DRC violations | 0 |
+| die | 429.6 x 40.32 um, six rows of HvSite |
+| cells | 1 each of the six BiCMOS blocks, hv_buf_x4, hv_nand2_x1, hv_nand3_x1, hv_nand3_x4, hv_aoi21_x2, hv_oai21_x2, hv_nor4_x2 and hv_tie, 10 hv_inv_x1, 101 hv_tap, 3035 hv_fill |
+| routed length of `conv_y`, `qc_y`, `fcepd_y` | 409.56, 377.87 and 349.88 um |
+| routed length of `aoi_fcepd_y`, `oai_fcepd_y`, `nor4_fcepd_y` | 319.31, 292.13 and 277.55 um |
+| detailed route DRC violations | 0 (an empty `route_drc.rpt`) |
 
 Sign-off's routed check passes on this block (DRC and LVS of its GDS, every row cell as drawn). The
 long nets load the macros with their wire and one inverter, far less than the 0.2 pF of the study.
@@ -234,23 +248,23 @@ level is not the stated one.
 
 `make dense` shows the library on a netlist that Yosys and ABC map, not on instances listed in the
 Verilog. `block/dense.v` is a 4 x 4 bit multiplier, a compare of its operands, an 8-input priority
-encoder and a strapped revision code. ABC's area mapper chose hv_nor4_x2 for the encoder but no
-hv_oai21_x2 until the compare was added, and the routed check wants every row cell in the block. `block/dense_synth.tcl` maps it with Yosys and ABC onto the cells of the committed typ
-Liberty (ABC's area mapper, because the block is judged by how densely it packs, and `hilomap` for the
-straps). `block/dense_drive.tcl` places it loosely once and lets OpenROAD's `repair_design` size the
-output drivers for the study's 0.2 pF with 1 ns edges, which upsizes three hv_nand3_x1 to hv_nand3_x4
-and inserts eleven hv_buf_x4. `block/dense.tcl` then places that netlist at 70% utilisation with the
+encoder and a strapped revision code. ABC's area mapper chose one hv_nor4_x2 but no hv_oai21_x2
+until the compare was added, and the routed check wants every row cell in the block.
+`block/dense_synth.tcl` maps it with Yosys and ABC onto the cells of the committed typ Liberty (ABC's
+area mapper, because the block is judged by how densely it packs, and `hilomap` for the straps). `block/dense_drive.tcl` places it loosely once and lets OpenROAD's `repair_design` size the
+output drivers for the study's 0.2 pF with 1 ns edges, which upsizes two hv_nand3_x1 to hv_nand3_x4
+and inserts thirteen hv_buf_x4. `block/dense.tcl` then places that netlist at 70% utilisation with the
 test block's tap policy and power grid, checks that no slew or load violation is left, routes and
 fills. `make test` runs it and `signoff run signoff/hvlib.toml --only routed -D block=dense`, which
 passes.
 
-`make dense` on commit 05fd25c gave:
+`make dense` on commit 226a9ae (CI, 18 s) gave:
 
 | figure | value |
 |---|---|
-| die | 68.035 x 68.035 um |
-| cells | 64 hv_nand2_x1, 31 hv_inv_x1, 24 hv_nand3_x1, 11 hv_buf_x4, 4 hv_aoi21_x2, 3 hv_nand3_x4, 2 hv_tie, 41 hv_tap, 217 hv_fill |
-| utilisation of the core | 74.2% by logic cells, 83.6% with the taps |
+| die | 70.48 x 70.48 um |
+| cells | 67 hv_nand2_x1, 30 hv_inv_x1, 24 hv_nand3_x1, 13 hv_buf_x4, 4 hv_aoi21_x2, 4 hv_oai21_x2, 2 hv_nand3_x4, 1 hv_nor4_x2, 2 hv_tie, 47 hv_tap, 295 hv_fill |
+| utilisation of the core | 70.9% by logic cells, 80.3% with the taps |
 | detailed route DRC violations | 0 |
 
 ## CI time
