@@ -271,29 +271,29 @@ passes.
 
 CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
 wall time of each stage. Measured in a fresh clone with `CI=true taskset -c 0,1 bash .ci/run` on
-commit 2094613. For its first 14 minutes `make study` ran in another clone on the other cores and
-was not pinned, so these times are on the high side:
+commit 2127ccc (the code of this release; later commits change docs and generated reports only),
+with nothing else on those two cores:
 
 | stage | wall time (s) | budget on 2 cores (s) |
 |---|---|---|
-| setup (venv, pip) | 68 | 180 |
-| gen, 13 cells | 137 | 120 |
-| extract, 13 cells | 32 | 120 |
-| lib, 2 corners, 1246 transient runs and 130 operating points in 60 ngspice sessions, 2 at once | 319 | 900 |
-| pytest, 608 tests, with one sweep point per corner | 435 | 300 |
-| block (OpenROAD and stream) | 8 | 300 |
-| signoff run, with routed and 15 faults | 1070 | 1200 |
-| dense block (Yosys, OpenROAD twice, stream) | 11 | 120 |
-| signoff run --only routed -D block=dense | 29 | 120 |
-| whole of .ci/run | 2109 | 3600 |
+| setup (venv, pip) | 52 | 180 |
+| gen, 17 cells | 144 | 120 |
+| extract, 17 cells | 23 | 120 |
+| lib, 2 corners, 2185 transient runs and 226 operating points in 87 ngspice sessions, 2 at once | 519 | 900 at six corners |
+| pytest, 709 tests and 2 listed misses | 395 | 300 |
+| block (OpenROAD and stream) | 6 | 300 |
+| signoff run, with routed and 17 faults | 846 | 1200 |
+| dense block (Yosys, OpenROAD twice, stream) | 12 | 120 |
+| signoff run --only routed -D block=dense | 15 | 120 |
+| whole of .ci/run | 2012 | 2400 (3600 is the limit) |
 
-gen and pytest are over their budgets. gen builds one cell more than before, the widest. pytest's
-slowest test builds every cell once more to compare the bytes, and the aoi21 family added about 100
-tests, among them delay points of both cells and the kit's sg13g2_a21oi_1 in ngspice. On commit
-87c6de3, with nothing else running, the whole of `.ci/run` took 1566 s with 12 cells and pytest 359 s
-with 501 tests. The stage times of this machine vary from run to run by up to a third.
+gen, lib and pytest are over their budgets, and each stands in `signoff/pending`. gen builds four
+cells more than before, and every FC-EPD block runs lclayout on the driver's subcells again. The lib
+stage takes 15.3 s a cell and corner, where the plan asks for 5.7 s before the corner set lands, and
+pytest gained about 100 tests for the new families. The stage times of this machine vary from run to
+run by up to a third.
 
-The whole sweep runs in `make study` only. `make study` in a fresh clone of commit 2094613, with
-4 lib jobs and a CI run on two of the cores for its last 14 minutes, took 1089 s for the nand3 sweep
-(one ngspice session per corner, budget 900 s), 646 s for the aoi21 sweep, 13 and 5 s for the two
-reports, 171 s for lib and 373 s for sign-off.
+The whole sweep runs in `make study` only. `make study JOBS=8` in a fresh clone of commit 226a9ae,
+on 8 cores with a CI run beside it for its first 30 minutes, took 2063 s. The four families' sweeps
+ran at once: nand3 1126 s (budget 900 s), aoi21 712 s, oai21 705 s and nor4 1187 s. The four reports
+took 14, 8, 5 and 6 s, lib 249 s and sign-off 303 s.
