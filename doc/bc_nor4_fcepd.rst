@@ -128,8 +128,9 @@ Layout
 
 The block is 53.28 x 13.86 um (738.46 um2, sign-off's area figure), the largest of the library,
 because its logic unit takes 32 pMOS fingers. lclayout found no routing for 32 pMOS columns with the
-nMOS in one cell (its router had not converged after 110 iterations), nor for 16 columns with the
-nMOS, so the logic unit is four subcells on written placements:
+nMOS in one cell (its router had not converged after 113 iterations, about 10 minutes, when the run
+was stopped), and for 16 columns with the nMOS it gave up after about 280 iterations, so the logic
+unit is four subcells on written placements:
 
 - ``lu``: two chains (A B C D D C B A, meeting at X) and the eight nMOS fingers under them, routed
   by lclayout in about 17 s;
