@@ -36,27 +36,17 @@ Logic unit
 By the series-stack rule each pMOS of the stack of four gets 4 x 3 um = 12 um. Each nMOS pulls X down
 alone, so the rule's 1 um would do for X itself, but the nMOS that turns on must also empty the inner
 nodes of every chain whose pMOS below it are still on (design review F1). We draw 3 um per input.
-``benches/logic_units.py`` runs the drawn unit and three that are not drawn, on the schematic with the
-shared driver at typ, 2.5 V and 0.2 pF on Y (the table stands in bc_oai21_fcepd's note and in
-``doc/logic_units.rst``, from the run named in its first line):
+``benches/logic_units.py`` runs the drawn unit and three that are not drawn (6 and 24 um of pMOS per
+input, 1 um of nMOS), on the schematic with the shared driver at typ, 2.5 V and 0.2 pF on Y, beside
+the NAND3, AOI21 and OAI21 units:
 
-=======================  ===========  ===========  ===========  ===========  ==================
-NOR4 logic unit          worst X      worst X      worst Y      worst Y      largest input
-                         fall (ps)    rise (ps)    fall (ps)    rise (ps)    capacitance (fF)
-=======================  ===========  ===========  ===========  ===========  ==================
-6 um pMOS, 3 um nMOS     83           341          342          518          19.7
-12 um pMOS, 3 um nMOS    129          279          396          427          31.8
-(drawn)
-24 um pMOS, 3 um nMOS    256          248          535          385          56.0
-12 um pMOS, 1 um nMOS    462          263          760          405          27.3
-NAND3 unit, as drawn     104          157          371          230          13.2
-=======================  ===========  ===========  ===========  ===========  ==================
+.. include:: logic_units.rst
 
 - The rise of X through four pMOS in series is the logic unit's cost, and the split between logic
   unit and driver does not remove it. At the drawn 12 um it is 1.78 times the NAND3 unit's, and
   twice the width buys only 11% (248 ps) for 1.8 times the input capacitance and a fall twice as
   slow, because the same nMOS must empty twice the inner-node charge.
-- With 1 um of nMOS X falls in 462 ps, as the review's probe found. At 3 um it falls in 129 ps,
+- With 1 um of nMOS X falls in 462 ps (the review's probe gave 429 ps). At 3 um it falls in 129 ps,
   24% slower than the NAND3 unit's 104 ps, so ``test_the_nor4_unit_falls_within_a_seventh_of_the_nand3_unit``
   is a listed miss. The fall is slowest through B, whose nMOS empties the inner nodes of the C and D
   pMOS that are still on.
