@@ -3,7 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nabix import lib, spice, sweep
+from nabix import locked, spice, sweep
 from nabix.session import Session
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,7 +58,7 @@ def measure(index, widths):
     folder = RUNS / f"candidate{index}"
     folder.mkdir(parents=True, exist_ok=True)
     dut = sweep.read_dut("bc_nand3_fcepd", netlist(sizes, folder), ROOT)
-    corners = lib.corners(ROOT)
+    corners = locked.corners(ROOT)
     found = {"index": index, "sizes": sizes, "total": sum(widths)}
     quiet = lambda text: None
 

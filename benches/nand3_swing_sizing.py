@@ -3,7 +3,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nabix import lib, spice, sweep
+from nabix import locked, spice, sweep
 from nabix.session import Session
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,7 +81,7 @@ def measure(cell, index, widths):
     folder = ROOT / "build" / "sizing" / cell / f"candidate{index}"
     folder.mkdir(parents=True, exist_ok=True)
     dut = sweep.read_dut(cell, netlist(cell, sizes, folder), ROOT)
-    corner = lib.corners(ROOT)["typ"]
+    corner = locked.corners(ROOT)["typ"]
     found = {"index": index, "sizes": sizes, "total": sum(widths)}
 
     with Session(folder / "typ") as session:

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nabix import lib, parts, spice, sweep
+from nabix import locked, parts, spice, sweep
 from nabix.session import Session
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,7 +36,7 @@ def measure(cell, nx):
     folder = RUNS / f"q1_{nx[0]}_q2_{nx[1]}" / cell
     folder.mkdir(parents=True, exist_ok=True)
     dut = sweep.read_dut(cell, schematic(cell, nx, folder), ROOT)
-    corner = lib.corners(ROOT)["typ"]
+    corner = locked.corners(ROOT)["typ"]
     with Session(folder / "typ") as session:
         bench = sweep.Bench(session, dut, sweep.models_of(corner), lambda text: None, f"{cell} {nx}")
         rows = [bench.delay_point(pin, VDD, LOAD_PF) for pin in dut.inputs]

@@ -4,7 +4,7 @@ import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
 from . import NabixError
-from .lib import DELAY_AT, SLEW_HIGH, SLEW_LOW, SLEWS, LOADS
+from .grid import DELAY_AT, SLEW_HIGH, SLEW_LOW, SLEWS, LOADS
 
 TABLES = {"rise": ("cell_rise", "rise_transition", "rise_power"), "fall": ("cell_fall", "fall_transition", "fall_power")}
 

@@ -5,9 +5,12 @@ from pathlib import Path
 import numpy
 from liberty.parser import LibertyParserError, parse_liberty
 
-from . import NabixError, UsageError, lib, sweep, text_of
-from .lib import (HELD_SUPPLY, HOLD_AVERAGE_NS, HOLD_STEP_NS, HOLD_US, POWER_UP_NS, Corner, header, read_cell,
-                  read_results, run_deck)
+from . import NabixError, UsageError, sweep, text_of
+from .cellmodel import Cell, read_cell
+from .locked import Corner
+from .decks import HELD_SUPPLY, HOLD_AVERAGE_NS, HOLD_STEP_NS, HOLD_US, POWER_UP_NS, header
+from .expression import Parser, evaluate
+from .ngspice import read_results, run_deck
 from .sweep import LEAD_NS, MAX_STEP_NS, RAMP_NS, WINDOW_NS, WINDOW_NS_PER_PF, Dut
 from .techfile import pdk_root
 
@@ -20,7 +23,7 @@ class KitCell:
     name: str
     ports: tuple                # as the kit's subcircuit lists them
     inputs: tuple
-    function: str               # Y in the Verilog syntax of lib.Parser
+    function: str               # Y in the Verilog syntax of Parser
     names: dict                 # our input: the kit's input
 
 
@@ -59,8 +62,8 @@ def kit_cell(family):
 
 def kit_model(kit):
     """The kit cell's logic as a cell model, from its function in KIT_CELLS."""
-    return lib.Cell(kit.name, [(p, "input") for p in kit.inputs] + [("Y", "output")], "", list(kit.inputs), "Y",
-                    expression=lib.Parser(kit.function).parse())
+    return Cell(kit.name, [(p, "input") for p in kit.inputs] + [("Y", "output")], "", list(kit.inputs), "Y",
+                    expression=Parser(kit.function).parse())
 
 
 def _kit_dut(kit, ports, netlist=None):
@@ -78,7 +81,7 @@ def kit_sides(kit):
 
 
 def same_function(kit, cell):
-    """True when the kit cell and our CELL (a lib.Cell) give the same Y in every state, by the names of KIT."""
+    """True when the kit cell and our CELL (a Cell) give the same Y in every state, by the names of KIT."""
     if sorted(kit.names) != sorted(cell.inputs) or sorted(kit.names.values()) != sorted(kit.inputs):
         return False
     model = kit_model(kit)
@@ -262,7 +265,7 @@ def _bilinear(library, table, transition, load, where):
 def _liberty_logic(text, where):
     """A Liberty function or when condition as an expression tree; * and + are Liberty's and and or."""
     try:
-        return lib.Parser(str(text).replace("*", "&").replace("+", "|")).parse()
+        return Parser(str(text).replace("*", "&").replace("+", "|")).parse()
     except ValueError as err:
         raise NabixError(f"{where}: cannot read {text!r} ({err})") from None
 
@@ -286,7 +289,7 @@ def kit_liberty(path=None, family="nand3"):
     output = _single(cell, "pin", "Y", path)
     model = kit_model(kit)
     function = _liberty_logic(_plain(output["function"]) or "", f"{path}: function of {kit.name} Y")
-    if any(lib.evaluate(function, state) != model.value(state) for state in model.states()):
+    if any(evaluate(function, state) != model.value(state) for state in model.states()):
         raise NabixError(f"{path}: {kit.name} Y is {_plain(output['function'])}, not {kit.function}")
     sides = kit_sides(kit)
 
@@ -323,7 +326,7 @@ def kit_liberty(path=None, family="nand3"):
                 continue
             condition = _liberty_logic(when, f"{path}: when of {kit.name} from {pin}")
             try:
-                held = [side for side in sides.get(pin, []) if lib.evaluate(condition, side)]
+                held = [side for side in sides.get(pin, []) if evaluate(condition, side)]
             except KeyError as err:
                 raise NabixError(f"{path}: when {when} of {kit.name} from {pin} reads {err.args[0]}, "
                                  "not another input") from None

@@ -8,7 +8,10 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import NabixError, UsageError, gen, lib, library, ratings, reference, text_of
+from . import NabixError, UsageError, gen, library, ratings, reference, text_of
+from .cellmodel import read_cell
+from .locked import corners as locked_corners
+from .expression import written
 from .reference import KIT_VDD
 from .spice import read_devices
 from .sweep import HBT_FIGURES, LOAD_SWEEP_VDD, LOADS_PF, STATED_HZ, Toggle, short_of_the_rails, slowest
@@ -122,7 +125,7 @@ def check_side(model, pin, text, where):
 
 
 def read_sweep(path, model):
-    """One sweep CSV of the cell MODEL (a lib.Cell): its runs, toggle rates, currents and HBT peaks; a garbled line
+    """One sweep CSV of the cell MODEL (a cellmodel.Cell): its runs, toggle rates, currents and HBT peaks; a garbled line
     fails, naming it."""
     path = Path(path)
     if not path.is_file():
@@ -345,7 +348,7 @@ def function_text(cell):
         body = f" {symbol} ".join(cell.inputs) if symbol else cell.inputs[0]
         inverted = cell.gate in ("nand", "nor", "not")
         return f"{cell.output} = {'!(' if inverted else '('}{body})"
-    return f"{cell.output} = {lib.written(cell.expression, top=True)}"
+    return f"{cell.output} = {written(cell.expression, top=True)}"
 
 
 def gather(family, root=".", log=print):
@@ -359,12 +362,12 @@ def gather(family, root=".", log=print):
         absent = [cell for cell in PAIRS[family] if cell not in cells]
         if absent:
             raise UsageError(f"{absent[0]}: not drawn, and the {family} study sets {' beside '.join(PAIRS[family])}")
-    corners = list(lib.corners(root))
+    corners = list(locked_corners(root))
     reference.kit_files()
     libraries = {corner: read_liberty(root / "lib" / f"nabix_hv_{corner}.lib") for corner in corners}
     rivals = []
     for cell in cells:
-        model = lib.read_cell(cell, root)
+        model = read_cell(cell, root)
         if not reference.same_function(kit, model):
             raise NabixError(f"{cell}: {function_text(model)} is not the function of the kit's {kit.name}, "
                              f"{kit.function} with {model.inputs} as {[kit.names.get(p) for p in model.inputs]}")
@@ -402,7 +405,7 @@ def gather(family, root=".", log=print):
 def simulate(rivals, corners, family="nand3", root=".", log=print):
     root = Path(root)
     folder = root / BUILD / "report" / "run"
-    known = lib.corners(root)
+    known = locked_corners(root)
     begun = clock.monotonic()
     found = {"reference": reference.reference_delays(folder / "reference", family, log=log),
              "kit_liberty": reference.kit_liberty(family=family)}

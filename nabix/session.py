@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 
 from . import NabixError
-from .lib import ERROR as DECK_ERROR, spiceinit
+from .ngspice import ERROR as DECK_ERROR, spiceinit
 
 DONE = "nabix-done"
 # the errors of a batch deck, and those that interactive commands (write, save) print

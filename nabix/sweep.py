@@ -9,8 +9,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import NabixError, UsageError, gen, library, ratings, text_of, waveform
-from .lib import (HELD_SUPPLY, HOLD_AVERAGE_NS, HOLD_LEAD_US, HOLD_STEP_NS, HOLD_US, OPTIONS, TYPICAL_SLEW,
-                  chosen_corners, corners, header, held_input, ramp_ns, read_cell)
+from .cellmodel import read_cell
+from .locked import chosen_corners
+from .decks import HELD_SUPPLY, HOLD_AVERAGE_NS, HOLD_LEAD_US, HOLD_STEP_NS, HOLD_US, OPTIONS, header, held_input, ramp_ns
+from .grid import TYPICAL_SLEW
 from .session import Session
 
 BUILD = Path("build")

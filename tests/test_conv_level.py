@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from nabix import lib, ratings, sweep, waveform
+from nabix import locked, ratings, sweep, waveform
 from nabix.session import Session
 from conftest import ROOT
 
@@ -48,7 +48,7 @@ def test_high_level_of_conv_is_vdd_less_the_vbe_of_q1s_current(tmp_path):
     netlist = EXTRACTED / "bc_nand3_conv.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} not found; make extract writes it")
-    corner = lib.corners(ROOT)["typ"]
+    corner = locked.corners(ROOT)["typ"]
     dut = sweep.read_dut("bc_nand3_conv", netlist, ROOT)
     q1 = next(h for h in dut.hbts if h.name == "Q1")
     assert q1.nx == 2

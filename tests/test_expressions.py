@@ -4,10 +4,10 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from nabix import NabixError, lib, libwriter
+from nabix import NabixError, cellmodel, decks, expression, grid, leakage, lib, libwriter, locked
 from conftest import ROOT
 
-TYP = lib.Corner("typ", "tt", 2.5, 25)
+TYP = locked.Corner("typ", "tt", 2.5, 25)
 
 
 def model(root, name, ports, body):
@@ -17,7 +17,7 @@ def model(root, name, ports, body):
     declarations = "".join(f"  {direction} {port};\n" for port, direction in ports.items())
     names = ", ".join(ports)
     (folder / f"{name}.v").write_text(f"module {name} ({names});\n{declarations}\n{body}\nendmodule\n")
-    return lib.read_cell(name, root)
+    return cellmodel.read_cell(name, root)
 
 
 AOI21 = {"A1": "input", "A2": "input", "B": "input", "Y": "output"}
@@ -25,7 +25,7 @@ AOI21 = {"A1": "input", "A2": "input", "B": "input", "Y": "output"}
 
 # EXPRESSIONS
 def test_aoi21_of_the_library():
-    cell = lib.read_cell("hv_aoi21_x2", ROOT)
+    cell = cellmodel.read_cell("hv_aoi21_x2", ROOT)
     assert cell.function() == "!((A1&A2)|B)" and cell.drive == "x2"
     assert cell.inputs == ["A1", "A2", "B"] and cell.output == "Y"
 
@@ -36,7 +36,7 @@ def test_expression_gives_function_arcs_and_drive(tmp_path):
     assert cell.sides("A1") == [({"A2": 1, "B": 0}, "negative_unate")]
     assert cell.sides("B") == [({"A1": 0, "A2": 0}, "negative_unate"), ({"A1": 0, "A2": 1}, "negative_unate"),
                                ({"A1": 1, "A2": 0}, "negative_unate")]
-    assert len(lib.arcs_of(cell)) == 5 and cell.drive == "x2"
+    assert len(cellmodel.arcs_of(cell)) == 5 and cell.drive == "x2"
 
 
 @pytest.mark.parametrize("source, written", [
@@ -50,9 +50,9 @@ def test_expression_gives_function_arcs_and_drive(tmp_path):
 def test_verilog_precedence_is_kept_in_the_liberty_text(tmp_path, source, written):
     cell = model(tmp_path, "t_x1", AOI21, f"  assign Y = {source};")
     assert cell.function() == written
-    again = lib.Parser(written).parse()
+    again = expression.Parser(written).parse()
     for state in cell.states():
-        assert lib.evaluate(again, state) == cell.value(state)
+        assert expression.evaluate(again, state) == cell.value(state)
 
 
 def test_exclusive_or_has_no_single_sense(tmp_path):
@@ -63,10 +63,10 @@ def test_exclusive_or_has_no_single_sense(tmp_path):
 
 
 def test_primitives_keep_their_function():
-    assert lib.read_cell("hv_inv_x1", ROOT).function() == "!A"
-    nand = lib.Cell("t", [], "nand", ["A", "B", "C"], "Y")
+    assert cellmodel.read_cell("hv_inv_x1", ROOT).function() == "!A"
+    nand = cellmodel.Cell("t", [], "nand", ["A", "B", "C"], "Y")
     assert nand.function() == "!(A&B&C)" and nand.sense("A") == "negative_unate"
-    assert lib.Cell("t", [], "or", ["A", "B"], "Y").function() == "(A|B)"
+    assert cellmodel.Cell("t", [], "or", ["A", "B"], "Y").function() == "(A|B)"
 
 
 @pytest.mark.parametrize("body, says", [
@@ -116,11 +116,11 @@ def test_drive_without_a_load_grid_is_refused(tmp_path, name):
 
 
 def test_x2_grid_lies_between_x1_and_x4():
-    for drive in lib.LOADS:
-        assert lib.TYPICAL_LOAD[drive] in lib.LOADS[drive]
-        assert lib.LOADS[drive] == sorted(lib.LOADS[drive])
-    assert max(lib.LOADS["x1"]) < max(lib.LOADS["x2"]) < max(lib.LOADS["x4"])
-    assert lib.TYPICAL_LOAD["x1"] < lib.TYPICAL_LOAD["x2"] < lib.TYPICAL_LOAD["x4"]
+    for drive in grid.LOADS:
+        assert grid.TYPICAL_LOAD[drive] in grid.LOADS[drive]
+        assert grid.LOADS[drive] == sorted(grid.LOADS[drive])
+    assert max(grid.LOADS["x1"]) < max(grid.LOADS["x2"]) < max(grid.LOADS["x4"])
+    assert grid.TYPICAL_LOAD["x1"] < grid.TYPICAL_LOAD["x2"] < grid.TYPICAL_LOAD["x4"]
 
 
 # TIE CELLS
@@ -128,7 +128,7 @@ TIE = {"HI": "output", "LO": "output"}
 
 
 def test_tie_of_the_library():
-    cell = lib.read_cell("hv_tie", ROOT)
+    cell = cellmodel.read_cell("hv_tie", ROOT)
     assert cell.constants == {"HI": 1, "LO": 0} and not cell.logic and cell.inputs == []
     assert cell.function("HI") == "1" and cell.function("LO") == "0"
 
@@ -153,30 +153,30 @@ def test_constant_on_a_cell_with_inputs_is_refused(tmp_path):
 @pytest.mark.parametrize("current, power", [(-0.9e-15, 0.0), (0.9e-15, 0.0), (-1.1e-15, 2.75e-15), (1.1e-15, -2.75e-15)])
 def test_tie_leakage_below_the_floor_is_zero(tmp_path, current, power):
     cell = model(tmp_path, "t_tie", TIE, "  assign HI = 1'b1;\n  assign LO = 1'b0;")
-    assert lib.tie_power(cell, TYP, {"i": current, "hi": 2.5, "lo": 0.0}, Path("t.sp")) == pytest.approx(power)
+    assert leakage.tie_power(cell, TYP, {"i": current, "hi": 2.5, "lo": 0.0}, Path("t.sp")) == pytest.approx(power)
 
 
 @pytest.mark.parametrize("hi, lo", [(2.44, 0.0), (2.5, 0.06)])
 def test_tie_output_off_its_rail_fails(tmp_path, hi, lo):
     cell = model(tmp_path, "t_tie", TIE, "  assign HI = 1'b1;\n  assign LO = 1'b0;")
     with pytest.raises(NabixError, match=r"t.sp: (HI is at 2.44 V, not at 2.5 V|LO is at 0.06 V, not at 0 V)"):
-        lib.tie_power(cell, TYP, {"i": 0.0, "hi": hi, "lo": lo}, Path("t.sp"))
+        leakage.tie_power(cell, TYP, {"i": 0.0, "hi": hi, "lo": lo}, Path("t.sp"))
 
 
 def test_tie_output_just_inside_its_rail_passes(tmp_path):
     cell = model(tmp_path, "t_tie", TIE, "  assign HI = 1'b1;\n  assign LO = 1'b0;")
-    assert lib.tie_power(cell, TYP, {"i": 0.0, "hi": 2.46, "lo": 0.04}, Path("t.sp")) == 0.0
+    assert leakage.tie_power(cell, TYP, {"i": 0.0, "hi": 2.46, "lo": 0.04}, Path("t.sp")) == 0.0
 
 
 def test_tie_deck_sets_no_node():
-    cell = lib.read_cell("hv_tie", ROOT)
-    deck = lib.tie_deck(cell, TYP, Path("t.spice"))
+    cell = cellmodel.read_cell("hv_tie", ROOT)
+    deck = decks.tie_deck(cell, TYP, Path("t.spice"))
     assert ".nodeset" not in deck and deck.count("\nop\n") == 1
     assert 'echo "nabix state 0 i=$&i(vvdd) hi=$&v(hi) lo=$&v(lo)"' in deck
 
 
 def test_tie_in_the_liberty_has_functions_and_no_arcs():
-    cell = lib.read_cell("hv_tie", ROOT)
+    cell = cellmodel.read_cell("hv_tie", ROOT)
     result = {"cell": cell, "corner": TYP, "area": 9.6768, "arcs": {}, "capacitance": {}, "leakage": [({}, 3e-12)]}
     library = parse_liberty(libwriter.library("t_lib", TYP, [result], "a test"))
     group = library.get_group("cell", "hv_tie")
@@ -189,7 +189,7 @@ def test_tie_in_the_liberty_has_functions_and_no_arcs():
 
 
 def test_tie_is_counted_as_one_operating_point():
-    cell = lib.read_cell("hv_tie", ROOT)
+    cell = cellmodel.read_cell("hv_tie", ROOT)
     assert lib.count_runs({"typ": [{"cell": cell}]}) == {"transient": 0, "op": 1, "sessions": 1}
 
 
@@ -197,7 +197,7 @@ def test_tie_is_counted_as_one_operating_point():
 def test_expression_cell_gets_its_grid_sense_and_function(tmp_path):
     cell = model(tmp_path, "t_xor2_x2", {"A": "input", "B": "input", "Y": "output"}, "  assign Y = A ^ B;")
     entries = {(edge, slew, load): {"delay": 1.0, "slew": 2.0, "energy": 3.0}
-               for edge, slew, load in itertools.product(("rise", "fall"), lib.SLEWS, lib.LOADS["x2"])}
+               for edge, slew, load in itertools.product(("rise", "fall"), grid.SLEWS, grid.LOADS["x2"])}
     result = {"cell": cell, "corner": TYP, "area": 5.0, "capacitance": {"A": (0.002, 0.002), "B": (0.002, 0.002)},
               "arcs": {pin: {"sense": cell.sense(pin), "entries": entries} for pin in "AB"},
               "leakage": [(state, 1e-12) for state in cell.states()]}

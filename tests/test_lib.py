@@ -3,46 +3,46 @@ from pathlib import Path
 
 import pytest
 
-from nabix import NabixError, UsageError, lib
+from nabix import NabixError, UsageError, cellmodel, decks, grid, leakage, lib, locked, ngspice
 from conftest import CASES, ROOT
 
-NAND3 = lib.read_cell("hv_nand3_x4", ROOT)
+NAND3 = cellmodel.read_cell("hv_nand3_x4", ROOT)
 
 
 # RESULT LINES OF A DECK
 def test_result_line_is_read():
-    values = lib.parse_values("nabix point 3 da=1.5E-10 qa=-2e-13", Path("d.sp"))
+    values = ngspice.parse_values("nabix point 3 da=1.5E-10 qa=-2e-13", Path("d.sp"))
     assert values == {"da": 1.5e-10, "qa": -2e-13}
 
 
 @pytest.mark.parametrize("line", ["nabix point 3 da= qa=1", "nabix point 3 da=abc", "nabix point 3 da=nan"])
 def test_garbled_result_fails_naming_the_deck(line):
     with pytest.raises(NabixError, match="d.sp: measure da"):
-        lib.parse_values(line, Path("d.sp"))
+        ngspice.parse_values(line, Path("d.sp"))
 
 
 def test_missing_point_fails():
     lines = ["nabix point 0 da=1", "nabix point 2 da=1"]
     with pytest.raises(NabixError, match="d.sp: no result for point 1 of 3"):
-        lib.read_points(lines, 3, Path("d.sp"))
+        ngspice.read_points(lines, 3, Path("d.sp"))
 
 
 def test_missing_state_fails():
     lines = ["nabix state 0 i=-1e-11 y=2.5", "nabix point 1 da=1"]
     with pytest.raises(NabixError, match="d.sp: no result for state 1 of 2"):
-        lib.read_results(lines, "state", 2, Path("d.sp"))
+        ngspice.read_results(lines, "state", 2, Path("d.sp"))
 
 
 def test_failed_measure_fails_the_session(tmp_path):
     deck = (CASES / "lib" / "failed_measure.sp").read_text()
     with pytest.raises(NabixError, match=r"failed_measure.sp: ngspice failed .*; see .*failed_measure.log"):
-        lib.run_deck(deck, tmp_path, "failed_measure")
+        ngspice.run_deck(deck, tmp_path, "failed_measure")
 
 
 def test_deck_that_does_not_parse_fails(tmp_path):
     deck = (CASES / "lib" / "no_model.sp").read_text()
     with pytest.raises(NabixError, match="no_model.sp: ngspice failed"):
-        lib.run_deck(deck, tmp_path, "no_model")
+        ngspice.run_deck(deck, tmp_path, "no_model")
 
 
 # CELLS, ARCS AND PICKS
@@ -53,19 +53,19 @@ def test_arcs_of_a_nand3():
 
 
 def test_arcs_of_other_gates():
-    nor = lib.Cell("t", [], "nor", ["A", "B"], "Y")
+    nor = cellmodel.Cell("t", [], "nor", ["A", "B"], "Y")
     assert nor.sides("B") == [({"A": 0}, "negative_unate")]
-    buffer = lib.Cell("t", [], "buf", ["A"], "X")
+    buffer = cellmodel.Cell("t", [], "buf", ["A"], "X")
     assert buffer.sides("A") == [({}, "positive_unate")] and buffer.function() == "A"
 
 
 def test_committed_buffer_reads_as_buf_on_the_x4_grid():
-    cell = lib.read_cell("hv_buf_x4", ROOT)
+    cell = cellmodel.read_cell("hv_buf_x4", ROOT)
     assert (cell.gate, cell.inputs, cell.output, cell.drive) == ("buf", ["A"], "X", "x4")
 
 
 def test_cell_without_logic_has_no_arcs():
-    tap = lib.read_cell("hv_tap", ROOT)
+    tap = cellmodel.read_cell("hv_tap", ROOT)
     assert tap.gate == "" and tap.inputs == []
 
 
@@ -74,7 +74,7 @@ def test_model_with_two_gates_is_refused(tmp_path):
     folder.mkdir(parents=True)
     shutil.copy(CASES / "lib" / "two_gates.v", folder / "hv_inv_x1.v")
     with pytest.raises(NabixError, match="hv_inv_x1.v: Y has 2 drivers"):
-        lib.read_cell("hv_inv_x1", tmp_path)
+        cellmodel.read_cell("hv_inv_x1", tmp_path)
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.2), (0.2, 0.3)])
@@ -95,8 +95,8 @@ def test_largest_capacitance_is_kept(first, second):
 
 # THE RULE OF THE VERILOG DELAYS
 def arc_table(rise_at, fall_at):
-    table = {(edge, slew, load): {"delay": 9.0} for edge in ("rise", "fall") for slew in lib.SLEWS
-             for load in lib.LOADS["x4"]}
+    table = {(edge, slew, load): {"delay": 9.0} for edge in ("rise", "fall") for slew in grid.SLEWS
+             for load in grid.LOADS["x4"]}
     table[("rise", 0.1, 0.2)]["delay"] = rise_at
     table[("fall", 0.1, 0.2)]["delay"] = fall_at
     return table
@@ -116,17 +116,17 @@ def test_specify_delay_without_its_entry_fails():
 
 # CORNERS AND INPUTS
 def test_corners_come_from_the_locked_specification():
-    corners = lib.corners(ROOT)
-    assert corners["typ"] == lib.Corner("typ", "tt", 2.5, 25.0)
-    assert corners["slow"] == lib.Corner("slow", "ss", 2.25, 125.0, "wcs", "wcs", "wcs")
-    assert ".lib " in lib.header(corners["slow"]) and "hbt_wcs" in lib.header(corners["slow"])
+    corners = locked.corners(ROOT)
+    assert corners["typ"] == locked.Corner("typ", "tt", 2.5, 25.0)
+    assert corners["slow"] == locked.Corner("slow", "ss", 2.25, 125.0, "wcs", "wcs", "wcs")
+    assert ".lib " in decks.header(corners["slow"]) and "hbt_wcs" in decks.header(corners["slow"])
 
 
 def test_corner_without_a_supply_fails(tmp_path):
     (tmp_path / "signoff").mkdir()
     shutil.copy(CASES / "lib" / "no_vdd.limits.toml", tmp_path / "signoff" / "hvlib.limits.toml")
     with pytest.raises(NabixError, match="corner typ lacks or garbles 'vdd'"):
-        lib.corners(tmp_path)
+        locked.corners(tmp_path)
 
 
 def test_unknown_corner_exits_2(tmp_path):
@@ -141,7 +141,7 @@ def test_missing_extracted_netlist_names_the_command(tmp_path):
 
 # LEAKAGE
 def test_leakage_deck_starts_each_state_from_its_rail():
-    deck = lib.leakage_deck(NAND3, lib.corners(ROOT)["typ"], Path("n.spice"), NAND3.states())
+    deck = decks.leakage_deck(NAND3, locked.corners(ROOT)["typ"], Path("n.spice"), NAND3.states())
     assert ".nodeset v(y)={ynode}" in deck and deck.count("\nop\n") == 8
     blocks = deck.split("reset\nop")
     # state 7 (all inputs high) drives Y low and state 6 drives it high
@@ -156,17 +156,17 @@ def fake_sessions(monkeypatch, solve_error, held):
         if name == "leakage":
             raise NabixError(f"{folder / 'leakage.sp'}: ngspice failed ({solve_error})")
         return held
-    monkeypatch.setattr(lib, "run_deck", run_deck)
-    monkeypatch.setattr(lib, "hold_deck", lambda *args: "")
+    monkeypatch.setattr(leakage, "run_deck", run_deck)
+    monkeypatch.setattr(leakage, "hold_deck", lambda *args: "")
 
 
 def test_unsolved_operating_point_takes_every_state_from_the_hold(monkeypatch, tmp_path):
-    corner = lib.corners(ROOT)["typ"]
+    corner = locked.corners(ROOT)["typ"]
     states = NAND3.states()
     held = [f"nabix state {k} i=-{k + 1}e-12 y={corner.vdd if NAND3.value(s) else 0}" for k, s in enumerate(states)]
     fake_sessions(monkeypatch, "Error: Transient op failed, timestep too small", held)
     said = []
-    powers, missed = lib.leakage(NAND3, corner, "n.spice", tmp_path, said.append)
+    powers, missed = leakage.leakage(NAND3, corner, "n.spice", tmp_path, said.append)
     assert missed == states
     assert [p for _, p in powers] == pytest.approx([(k + 1) * 1e-12 * corner.vdd for k in range(len(states))])
     assert "an operating point has no solution" in said[0]
@@ -175,4 +175,4 @@ def test_unsolved_operating_point_takes_every_state_from_the_hold(monkeypatch, t
 def test_other_ngspice_failure_of_the_solve_is_not_taken_for_a_latch(monkeypatch, tmp_path):
     fake_sessions(monkeypatch, "Error: unable to open n.spice", [])
     with pytest.raises(NabixError, match="unable to open"):
-        lib.leakage(NAND3, lib.corners(ROOT)["typ"], "n.spice", tmp_path, lambda text: None)
+        leakage.leakage(NAND3, locked.corners(ROOT)["typ"], "n.spice", tmp_path, lambda text: None)

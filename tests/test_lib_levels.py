@@ -4,12 +4,12 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from nabix import NabixError, lib, verilog
+from nabix import NabixError, cellmodel, decks, grid, leakage, lib, locked, verilog
 from conftest import CASES, ROOT
 
 PORTS = [("A", "input"), ("B", "input"), ("C", "input"), ("Y", "output"), ("VDD", "inout"), ("VSS", "inout")]
-CONV = lib.Cell("bc_nand3_conv", PORTS, "nand", ["A", "B", "C"], "Y")
-CORNERS = lib.corners(ROOT)
+CONV = cellmodel.Cell("bc_nand3_conv", PORTS, "nand", ["A", "B", "C"], "Y")
+CORNERS = locked.corners(ROOT)
 TYP, SLOW = CORNERS["typ"], CORNERS["slow"]
 SWING = CASES / "lib" / "swing"
 
@@ -35,8 +35,8 @@ def conv_entry(levels):
 ])
 def test_levels_are_read_at_each_corner(tmp_path, levels, typ, slow):
     config(tmp_path, conv_entry(levels))
-    assert lib.output_levels(CONV, TYP, tmp_path) == pytest.approx(typ)
-    assert lib.output_levels(CONV, SLOW, tmp_path) == pytest.approx(slow)
+    assert leakage.output_levels(CONV, TYP, tmp_path) == pytest.approx(typ)
+    assert leakage.output_levels(CONV, SLOW, tmp_path) == pytest.approx(slow)
 
 
 @pytest.mark.parametrize("levels, message", [
@@ -61,21 +61,21 @@ def test_levels_are_read_at_each_corner(tmp_path, levels, typ, slow):
 def test_garbled_levels_fail_naming_file_and_cell(tmp_path, levels, message):
     config(tmp_path, conv_entry(levels))
     with pytest.raises(NabixError, match=r"hvlib.toml: bc_nand3_conv: " + message):
-        lib.output_levels(CONV, TYP, tmp_path)
+        leakage.output_levels(CONV, TYP, tmp_path)
 
 
 def test_levels_that_hold_at_typ_only_fail_at_slow(tmp_path):
     config(tmp_path, conv_entry('{Y = [1.1, "vdd - 1.2"]}'))
-    assert lib.output_levels(CONV, TYP, tmp_path) == pytest.approx((1.1, 1.3))
+    assert leakage.output_levels(CONV, TYP, tmp_path) == pytest.approx((1.1, 1.3))
     with pytest.raises(NabixError, match=r"bc_nand3_conv: at slow the highest 0 of Y \(1.1 V\)"):
-        lib.output_levels(CONV, SLOW, tmp_path)
+        leakage.output_levels(CONV, SLOW, tmp_path)
 
 
 def test_levels_on_a_cell_without_output_fail(tmp_path):
     config(tmp_path, '[[cell]]\nname = "hv_tap"\nlevels = {Y = [0.95, 1.45]}\n')
-    tap = lib.Cell("hv_tap", [("VDD", "inout"), ("VSS", "inout")])
+    tap = cellmodel.Cell("hv_tap", [("VDD", "inout"), ("VSS", "inout")])
     with pytest.raises(NabixError, match="hv_tap: levels on Y, which is not the cell's output$"):
-        lib.output_levels(tap, TYP, tmp_path)
+        leakage.output_levels(tap, TYP, tmp_path)
 
 
 @pytest.mark.parametrize("body, message", [
@@ -86,7 +86,7 @@ def test_levels_on_a_cell_without_output_fail(tmp_path):
 def test_garbled_configuration_fails_naming_the_file(tmp_path, body, message):
     config(tmp_path, body)
     with pytest.raises(NabixError, match=message):
-        lib.output_levels(CONV, TYP, tmp_path)
+        leakage.output_levels(CONV, TYP, tmp_path)
 
 
 @pytest.mark.parametrize("body", [None, '[[cell]]\nname = "bc_nand3_fcepd"\nlevels = {Y = [0.95, 1.45]}\n',
@@ -94,25 +94,25 @@ def test_garbled_configuration_fails_naming_the_file(tmp_path, body, message):
 def test_cell_without_levels_has_none(tmp_path, body):
     if body is not None:
         config(tmp_path, body)
-    assert lib.output_levels(CONV, TYP, tmp_path) is None
+    assert leakage.output_levels(CONV, TYP, tmp_path) is None
 
 
 def test_committed_cells_have_no_levels():
     for name in ("hv_inv_x1", "hv_buf_x4", "hv_nand3_x1", "hv_nand3_x4", "bc_nand3_fcepd", "hv_tap"):
-        assert lib.output_levels(lib.read_cell(name, ROOT), TYP, ROOT) is None
+        assert leakage.output_levels(cellmodel.read_cell(name, ROOT), TYP, ROOT) is None
 
 
 # JUDGING AN OUTPUT AGAINST ITS LEVEL
 @pytest.mark.parametrize("value, bit, expect", [(0.95, 0, True), (0.9501, 0, False), (1.45, 1, True),
                                                 (1.4499, 1, False), (0.0, 1, False), (2.5, 0, False)])
 def test_output_is_judged_against_its_levels(value, bit, expect):
-    assert lib.at_level(value, bit, TYP, (0.95, 1.45)) is expect
+    assert leakage.at_level(value, bit, TYP, (0.95, 1.45)) is expect
 
 
 @pytest.mark.parametrize("value, bit, expect", [(0.05, 0, True), (0.0501, 0, False), (2.45, 1, True),
                                                 (2.4499, 1, False), (1.45, 1, False)])
 def test_output_without_levels_is_judged_against_its_rail(value, bit, expect):
-    assert lib.at_level(value, bit, TYP) is expect
+    assert leakage.at_level(value, bit, TYP) is expect
 
 
 # RUNS OF A CELL WITH A STATED SWING
@@ -127,15 +127,15 @@ def test_swing_cell_has_no_specify_delays():
 
 
 def test_swing_deck_measures_no_crossing():
-    point = lib.Point("A", {"B": 1, "C": 1}, "negative_unate", lib.TYPICAL_SLEW, lib.SWING_LOAD, lib.SWING_WINDOW_NS)
-    lines = lib.swing_lines(CONV, TYP, point, 0)
+    point = decks.Point("A", {"B": 1, "C": 1}, "negative_unate", grid.TYPICAL_SLEW, decks.SWING_LOAD, decks.SWING_WINDOW_NS)
+    lines = decks.swing_lines(CONV, TYP, point, 0)
     assert not [line for line in lines if " when " in line or " trig " in line]
     assert "alterparam cl=0.2p" in lines and "tran 1p 42.25n 0 0.2n" in lines
     assert "meas tran ya find v(y) at=22.124n" in lines and "meas tran yb find v(y) at=42.249n" in lines
 
 
 def test_every_side_state_of_a_pin_is_run_and_only_one_switches_a_nand3():
-    states = lib.side_states(CONV, "A")
+    states = cellmodel.side_states(CONV, "A")
     assert [state for state, _ in states] == [{"B": 0, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 0}, {"B": 1, "C": 1}]
     assert [sense for _, sense in states] == [None, None, None, "negative_unate"]
 
@@ -182,7 +182,7 @@ def test_a_switching_state_just_past_its_level_fails(monkeypatch, tmp_path):
 
 
 # REAL NGSPICE ON A BEHAVIOURAL NAND3 (0.6 V TO VDD - 0.6 V, 4, 5 AND 6 FF ON A, B, C, 1 GOHM LEAKAGE)
-SWING_CELL = lib.Cell("t_swing_nand3", PORTS, "nand", ["A", "B", "C"], "Y")
+SWING_CELL = cellmodel.Cell("t_swing_nand3", PORTS, "nand", ["A", "B", "C"], "Y")
 
 
 def test_capacitance_of_a_swing_cell(tmp_path):
@@ -201,7 +201,7 @@ def test_output_that_misses_its_level_fails_naming_the_deck(tmp_path):
 
 
 def test_leakage_of_a_swing_cell(tmp_path):
-    powers, held = lib.leakage(SWING_CELL, SLOW, SWING / "t_swing_nand3.spice", tmp_path, lambda text: None,
+    powers, held = leakage.leakage(SWING_CELL, SLOW, SWING / "t_swing_nand3.spice", tmp_path, lambda text: None,
                                (0.95, 1.35))
     assert held == [] and len(powers) == 8
     assert all(power == pytest.approx(2.25 ** 2 / 1e9, rel=0.01) for _, power in powers)
@@ -212,7 +212,7 @@ def test_leakage_state_outside_the_levels_fails_naming_the_state(tmp_path):
     log = []
     with pytest.raises(NabixError, match=r"held.sp: in state \{'A': 1, 'B': 1, 'C': 1\} Y is at 0.6 V at the end of "
                                          r"its hold, not at or below 0.59 V"):
-        lib.leakage(SWING_CELL, TYP, SWING / "t_swing_nand3.spice", tmp_path, log.append, (0.59, 1.6))
+        leakage.leakage(SWING_CELL, TYP, SWING / "t_swing_nand3.spice", tmp_path, log.append, (0.59, 1.6))
     assert len(log) == 1 and "{'A': 1, 'B': 1, 'C': 1} holds Y at 0.6 V" in log[0]
 
 

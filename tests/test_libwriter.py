@@ -3,7 +3,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from nabix import NabixError, libwriter
-from nabix.lib import LOADS, SLEWS, Cell, Corner
+from nabix.cellmodel import Cell
+from nabix.locked import Corner
+from nabix.grid import LOADS, SLEWS
 
 CORNER = Corner("typ", "tt", 2.5, 25)
 

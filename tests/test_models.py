@@ -6,7 +6,7 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from nabix import lib
+from nabix import decks, grid, locked, ngspice
 from conftest import CASES, ROOT
 
 # These tests read the views that make builds before pytest: lib/ and cells/ as committed, and
@@ -98,10 +98,10 @@ def test_leakage_of_nand3_x4_matches_a_dc_run(typ, tmp_path):
     models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
     deck = (CASES / "lib" / "leakage_nand3.sp").read_text().replace("{models}", models).replace("{netlist}", str(netlist))
     (tmp_path / "run.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(lib.spiceinit())
+    (tmp_path / ".spiceinit").write_text(ngspice.spiceinit())
     output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
     line = next(line for line in output.splitlines() if line.startswith("nabix state"))
-    values = lib.parse_values(line, tmp_path / "run.sp")
+    values = ngspice.parse_values(line, tmp_path / "run.sp")
     assert values["y"] < 0.01
     cell = typ.get_group("cell", "hv_nand3_x4")
     table = {g["when"].value: g["value"] for g in cell.get_groups("leakage_power")}
@@ -121,10 +121,10 @@ def test_leakage_of_nand3_x4_matches_a_dc_run(typ, tmp_path):
 def test_held_leakage_of_fcepd_matches_the_static_bench(tmp_path, cell, bench, corner, state, when):
     netlist = EXTRACTED / f"{cell}.spice"
     assert netlist.is_file(), "make extract writes build/extracted"
-    corner = lib.corners(ROOT)[corner]
+    corner = locked.corners(ROOT)[corner]
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{title}\n{lib.header(corner)}.include {netlist}\n{body}")
-    (tmp_path / ".spiceinit").write_text(lib.spiceinit())
+    (tmp_path / "run.sp").write_text(f"{title}\n{decks.header(corner)}.include {netlist}\n{body}")
+    (tmp_path / ".spiceinit").write_text(ngspice.spiceinit())
     output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
     found = re.search(rf"^i{state}\s+=\s+(\S+)", output, re.M)
     assert found, output[-2000:]
@@ -141,7 +141,7 @@ def test_nor4_fcepd_delays_at_typ_match_a_run_of_their_own(typ, tmp_path):
     spec = importlib.util.spec_from_file_location("logic_units", ROOT / "benches" / "logic_units.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    assert lib.TYPICAL_SLEW == 0.1
+    assert grid.TYPICAL_SLEW == 0.1
     [found] = bench.run("extracted", "bc_nor4_fcepd", EXTRACTED / "bc_nor4_fcepd.spice", tmp_path, ["A"])
     assert found["side"] == "B=0 C=0 D=0"
     assert entry(typ, "bc_nor4_fcepd", "A", "cell_fall", 0.1, 0.2) * 1e3 == pytest.approx(found["y_fall_ps"], rel=0.05)
@@ -157,16 +157,16 @@ def test_nor4_fcepd_delays_at_typ_match_a_run_of_their_own(typ, tmp_path):
 def test_leakage_of_qc_matches_a_long_hold(tmp_path, corner, state, hold_us, within):
     netlist = EXTRACTED / "bc_nand3_qc.spice"
     assert netlist.is_file(), "make extract writes build/extracted"
-    found = lib.corners(ROOT)[corner]
+    found = locked.corners(ROOT)[corner]
     inputs = "".join(f"v{pin} {pin} 0 {'pwl(0 0 100n {vdd})' if bit == '1' else '0'}\n"
                      for pin, bit in zip("abc", state))
-    deck = (f"* bc_nand3_qc held in state {state}\n{lib.header(found)}.include {netlist}\n"
+    deck = (f"* bc_nand3_qc held in state {state}\n{decks.header(found)}.include {netlist}\n"
             "xdut a b c y vdd vss bc_nand3_qc\nvvdd vdd 0 pwl(0 0 100n {vdd})\nvvss vss 0 0\ncl y 0 10f\n"
             f"{inputs}.control\ntran 10n {hold_us}u uic\n"
             f"meas tran held find i(vvdd) at={hold_us - 0.1:g}u\nmeas tran y find v(y) at={hold_us - 0.1:g}u\n"
             ".endc\n.end\n")
     (tmp_path / "run.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(lib.spiceinit())
+    (tmp_path / ".spiceinit").write_text(ngspice.spiceinit())
     output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
     held, y = (re.search(rf"^{name}\s+=\s+(\S+)", output, re.M) for name in ("held", "y"))
     assert held and y, output[-2000:]

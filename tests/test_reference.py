@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from nabix import NabixError, UsageError, lib, library, reference, sweep
+from nabix import NabixError, UsageError, cellmodel, library, locked, reference, sweep
 from conftest import CASES, ROOT
 
 SMALL_LIBERTY = CASES / "reference" / "nand3_1.lib"
@@ -31,7 +31,7 @@ def test_kit_nand3_delays_agree_with_the_kit_liberty(tmp_path):
 
 # THE RECEIVER: OPERATING POINT AGAINST A HOLD (NGSPICE)
 def test_receiver_operating_point_agrees_with_a_hold(tmp_path):
-    corner = lib.corners(ROOT)["typ"]
+    corner = locked.corners(ROOT)["typ"]
     low, high = reference.receiver(corner, VDD, [CONV_LOW, CONV_HIGH], tmp_path / "op", ROOT, log=lambda text: None)
     held = reference.receiver_hold(corner, VDD, CONV_LOW, tmp_path / "hold", ROOT)
     print(f"{CONV_LOW} V: {low['current_ua']:.4g} uA, Y at {low['y_v']:.4g} V (hold {held['current_ua']:.4g} uA, "
@@ -58,7 +58,7 @@ def test_missing_kit_files_are_named(tmp_path, monkeypatch):
 
 
 def test_missing_extracted_netlist_names_make_extract(project):
-    corner = lib.corners(project)["typ"]
+    corner = locked.corners(project)["typ"]
     folder = project / "run"
     with pytest.raises(UsageError, match=r"hv_inv_x1\.spice.*make extract"):
         reference.receiver(corner, VDD, [CONV_LOW], folder, project, log=lambda text: None)
@@ -69,7 +69,7 @@ def test_missing_extracted_netlist_names_make_extract(project):
 
 
 def test_settled_current_refuses_the_latch_and_other_cells(tmp_path):
-    corner = lib.corners(ROOT)["typ"]
+    corner = locked.corners(ROOT)["typ"]
     with pytest.raises(UsageError, match="latch"):
         reference.settled_current("bc_nand3_fcepd", corner, VDD, tmp_path, ROOT, log=lambda text: None)
     with pytest.raises(UsageError, match="bc_aoi21_fcepd: no operating point for its static current, because its Y "
@@ -156,22 +156,22 @@ def test_kit_cell_is_chosen_by_family():
 
 
 def test_kit_function_is_held_to_the_family_model():
-    assert reference.same_function(reference.kit_cell("aoi21"), lib.read_cell("hv_aoi21_x2", ROOT))
-    assert reference.same_function(reference.kit_cell("nand3"), lib.read_cell("hv_nand3_x4", ROOT))
-    assert not reference.same_function(reference.kit_cell("aoi21"), lib.read_cell("hv_nand3_x4", ROOT))
-    assert not reference.same_function(reference.kit_cell("nand3"), lib.read_cell("hv_aoi21_x2", ROOT))
+    assert reference.same_function(reference.kit_cell("aoi21"), cellmodel.read_cell("hv_aoi21_x2", ROOT))
+    assert reference.same_function(reference.kit_cell("nand3"), cellmodel.read_cell("hv_nand3_x4", ROOT))
+    assert not reference.same_function(reference.kit_cell("aoi21"), cellmodel.read_cell("hv_nand3_x4", ROOT))
+    assert not reference.same_function(reference.kit_cell("nand3"), cellmodel.read_cell("hv_aoi21_x2", ROOT))
 
 
 @pytest.mark.parametrize("family", ["oai21", "nor4"])
 def test_kit_function_of_oai21_and_nor4_is_held_to_both_cells(family):
     kit = reference.kit_cell(family)
     for cell in library.FAMILIES[family]:
-        assert reference.same_function(kit, lib.read_cell(cell, ROOT)), cell
+        assert reference.same_function(kit, cellmodel.read_cell(cell, ROOT)), cell
 
     # OAI21 and AOI21 share their input names, so only the function tells them apart
     other = {"oai21": "hv_aoi21_x2", "nor4": "hv_nand3_x1"}[family]
-    assert not reference.same_function(kit, lib.read_cell(other, ROOT))
-    assert not reference.same_function(reference.kit_cell("aoi21"), lib.read_cell("hv_oai21_x2", ROOT))
+    assert not reference.same_function(kit, cellmodel.read_cell(other, ROOT))
+    assert not reference.same_function(reference.kit_cell("aoi21"), cellmodel.read_cell("hv_oai21_x2", ROOT))
 
 
 @pytest.mark.parametrize("family", ["aoi21", "oai21", "nor4"])

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from nabix import NabixError, UsageError, gen, lib, library, ratings, report, spice, sweep, sweepout
+from nabix import NabixError, UsageError, cellmodel, gen, library, ratings, report, spice, sweep, sweepout
 from nabix.library import FAMILIES
 from conftest import CASES, ROOT, nabix
 
@@ -175,7 +175,7 @@ def test_garbled_sweep_is_refused_naming_it(study_root, garble, message):
     path = study_root / "build" / "sweep" / "bc_nand3_fcepd" / "typ.csv"
     path.write_text(garble(path.read_text()))
     with pytest.raises(NabixError, match=message):
-        report.read_sweep(path, lib.read_cell("bc_nand3_fcepd", study_root))
+        report.read_sweep(path, cellmodel.read_cell("bc_nand3_fcepd", study_root))
 
 
 def test_sweep_without_the_toggle_supplies_is_refused(study_root):
@@ -319,7 +319,7 @@ def test_garbled_side_is_refused_naming_the_line(study_root, side, message):
     line = garbled.splitlines().index(next(l for l in garbled.splitlines() if l.startswith(f"delay,A,{side},2.5,0.2,")))
     path.write_text(garbled)
     with pytest.raises(NabixError, match=rf"typ\.csv:{line + 1}: {message}"):
-        report.read_sweep(path, lib.read_cell("bc_nand3_fcepd", study_root))
+        report.read_sweep(path, cellmodel.read_cell("bc_nand3_fcepd", study_root))
 
 
 def test_sweep_without_the_side_column_is_refused_naming_it(study_root):
@@ -335,7 +335,7 @@ def test_static_current_with_a_side_is_refused(study_root):
     path = study_root / "build" / "sweep" / "hv_nand3_x1" / "typ.csv"
     path.write_text(path.read_text().replace("static current,,,2.5,", "static current,,A=1,2.5,", 1))
     with pytest.raises(NabixError, match=r"static current row with side 'A=1'"):
-        report.read_sweep(path, lib.read_cell("hv_nand3_x1", study_root))
+        report.read_sweep(path, cellmodel.read_cell("hv_nand3_x1", study_root))
 
 
 def test_second_delay_row_of_one_side_is_refused(study_root):
@@ -344,7 +344,7 @@ def test_second_delay_row_of_one_side_is_refused(study_root):
     first = next(line for line in lines if line.startswith("delay,A,B=1 C=1,2.5,0.2,"))
     path.write_text("\n".join(lines + [first]) + "\n")
     with pytest.raises(NabixError, match=r"a second delay row of A with B=1 C=1 at 2.5 V and 0.2 pF"):
-        report.read_sweep(path, lib.read_cell("hv_nand3_x1", study_root))
+        report.read_sweep(path, cellmodel.read_cell("hv_nand3_x1", study_root))
 
 
 # THE AOI21 PAIR FROM WRITTEN SWEEPS
@@ -651,7 +651,7 @@ def test_new_pair_refuses_a_side_that_does_not_sensitise(tmp_path, family, cell,
     lines[number - 1] = lines[number - 1].replace(row, f"delay,{pin},{side},", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(NabixError, match=rf"typ\.csv:{number}: {message}"):
-        report.read_sweep(path, lib.read_cell(cell, root))
+        report.read_sweep(path, cellmodel.read_cell(cell, root))
 
 
 def test_nor4_report_writes_its_own_study_beside_the_kit_nor4(tmp_path):

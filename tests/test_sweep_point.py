@@ -3,7 +3,7 @@ import re
 import pytest
 from liberty.parser import parse_liberty
 
-from nabix import lib, parts, sweep
+from nabix import locked, ngspice, parts, sweep
 from nabix.session import Session
 from conftest import ROOT, nabix
 
@@ -46,7 +46,7 @@ def test_one_point_agrees_with_the_liberty(corner):
 # CROSS-CHECKS AT ONE POINT: TYP, 2.5 V, 0.2 PF
 @pytest.fixture(scope="module")
 def fcepd(tmp_path_factory):
-    corner = lib.corners(ROOT)["typ"]
+    corner = locked.corners(ROOT)["typ"]
     dut = sweep.read_dut("bc_nand3_fcepd", EXTRACTED / "bc_nand3_fcepd.spice", ROOT)
     with Session(tmp_path_factory.mktemp("fcepd")) as session:
         bench = sweep.Bench(session, dut, sweep.models_of(corner), lambda text: None, "test")
@@ -134,7 +134,7 @@ def measured_deck(dut, corner, sides):
 
 @pytest.fixture(scope="module")
 def aoi21_b(tmp_path_factory):
-    corner = lib.corners(ROOT)["typ"]
+    corner = locked.corners(ROOT)["typ"]
     dut = sweep.read_dut("hv_aoi21_x2", EXTRACTED / "hv_aoi21_x2.spice", ROOT)
     sides = sweep.sides(dut, "B")
     with Session(tmp_path_factory.mktemp("aoi21")) as session:
@@ -142,7 +142,7 @@ def aoi21_b(tmp_path_factory):
         rows = [bench.delay_point("B", VDD, LOAD, side) for side in sides]
         session.close()
     folder = tmp_path_factory.mktemp("aoi21_measured")
-    found = lib.read_results(lib.run_deck(measured_deck(dut, corner, sides), folder, "measured"), "point", len(sides),
+    found = ngspice.read_results(ngspice.run_deck(measured_deck(dut, corner, sides), folder, "measured"), "point", len(sides),
                              folder / "measured.sp")
     return dut, rows, found
 
@@ -213,7 +213,7 @@ def test_nor4_point_agrees_with_a_second_simulation_of_its_slowest_input(tmp_pat
     # A's pMOS sits at VDD in both series chains, so its rise of Y charges every inner node of each chain
     pin = slowest.group(1)
     assert (pin, slowest.group(2)) == ("A", "B=0 C=0 D=0")
-    measured = lib.read_results(lib.run_deck(nor4_deck(lib.corners(ROOT)["typ"], pin), tmp_path, "measured"), "point",
+    measured = ngspice.read_results(ngspice.run_deck(nor4_deck(locked.corners(ROOT)["typ"], pin), tmp_path, "measured"), "point",
                                 1, tmp_path / "measured.sp")[0]
     assert figures["tplh_ps"] == pytest.approx(measured["lh"] * 1e12, rel=0.02)
     assert figures["tphl_ps"] == pytest.approx(measured["hl"] * 1e12, rel=0.02)
@@ -223,7 +223,7 @@ def test_nor4_point_agrees_with_a_second_simulation_of_its_slowest_input(tmp_pat
 # THE FC-EPD AOI21 FROM ITS OPERATING POINT: WITHOUT THE HINT ON Y, NO SOLUTION AT 2.7 V
 @pytest.mark.parametrize("vdd", [2.6, 2.7])
 def test_fcepd_aoi21_starts_from_y_low(tmp_path, vdd):
-    corner = lib.corners(ROOT)["typ"]
+    corner = locked.corners(ROOT)["typ"]
     dut = sweep.read_dut("bc_aoi21_fcepd", EXTRACTED / "bc_aoi21_fcepd.spice", ROOT)
     with Session(tmp_path) as session:
         bench = sweep.Bench(session, dut, sweep.models_of(corner), lambda text: None, "test")

@@ -6,7 +6,7 @@ import subprocess
 import pytest
 
 from nabix import ratings, sweep, sweepout
-from nabix.lib import Corner
+from nabix.locked import Corner
 from conftest import ROOT
 
 CARD = ratings.read_card("npn13G2", ROOT / "tests" / "fixtures" / "npn13g2_card.lib")
