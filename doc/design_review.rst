@@ -6,6 +6,8 @@ out of it (D1 to D12). A second reading of the plan added two cases (R1, R2), a 
 revised parts for lib, sweep, the spec rows and the other rivals found five more (E1 to E5), and a
 reading of the report, the next release's gates and the full corner set found five more (F1 to F5),
 and a reading of the rule that chooses Q1's and Q2's Nx, with a run of its 16 pairs, found two (G1, G2).
+A reading of the characterisation-cost study, the flip-flop and the corner run found five (H1 to H5),
+and the tolerance study itself one more (T1).
 These tables keep each finding with its fix and the test or run that shows it. A finding whose part
 is not built yet names that part, which stands in ``signoff/pending``.
 
@@ -328,3 +330,60 @@ Findings on the shared parts' run
        against 2), ``fcepd_mn3_removed`` (four entries, one of them on bc_aoi21_fcepd), the two
        ``nor4_fcepd_driver_mn3_removed`` entries on bc_nor4_fcepd and ``fcepd_fbi1_cut``, all on
        ``parts/fcepd_driver``
+
+
+Findings on characterisation cost, the flip-flop and the corner run
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - H1
+     - hv_dffr_x1 with six 5 x 5 constraint tables bisected to 1 ps takes 1200 to 1650 transients
+       a corner, and reltol 1e-3 alone moves a 105 ps entry by 1.8 ps, outside 1% or 1 ps
+     - high
+     - the tolerance bound is 1% or 1 ps, or no further than the setting before the study; the
+       flip-flop's constraint tables are 3 x 3, bracketed, within 400 transients a corner
+     - built in part: the tolerance study (``benches/tolerance.py``, its table in
+       ``doc/library.rst``, tests in ``tests/test_tolerance.py``) runs reltol 1e-3, which moves a delay
+       of hv_nand3_x4 by 4.6 ps, 2.6 times what is allowed, and stops at slow. The flip-flop's part comes with hv_dffr_x1
+       (``plan:cell:hv_dffr_x1`` in ``signoff/pending``)
+   * - H2
+     - ``make corners`` sweeping eleven variants at three corners cannot end within 60 minutes
+     - medium
+     - ``make study`` also sweeps 2.25 and 2.75 V and ``make corners`` reuses the typ and slow sweeps
+     - not built: comes with the corner set (``plan:release:corners``)
+   * - H3
+     - the half-setup fault, built as one cell, writes its Liberty to ``build/lib/part``, so sign-off
+       never sees it
+     - high
+     - the fault's build rewrites the copy's ``lib/`` from the measurements under ``build/lib/run``
+     - not built: comes with hv_dffr_x1 (``plan:fault:libwriter_halves_setup``)
+   * - H4
+     - removal has no CLK to Q edge to push out, and the RN pulse width is an RN to Q edge
+     - high
+     - removal is the least time at which Q stays within 10% of VDD of 0
+     - not built: comes with hv_dffr_x1
+   * - H5
+     - a scalar min_pulse_width holds at one slew only
+     - medium
+     - pulse widths are tables over the pin's own slew
+     - not built: comes with hv_dffr_x1
+   * - T1
+     - the tolerance bound asks 1% of every internal energy entry, but two tight references
+       (reltol 1e-5 with trtol 3, and reltol 3e-5 with trtol 1) lie 1.48 times that apart on one
+       entry (bc_aoi21_fcepd, 1 pF, typ), and any change to a run's timing moves some entry of a few
+       femtojoules by about 1% of itself; so every faster candidate misses on an energy entry, and
+       the setting before the study stays
+     - medium
+     - the bound is not widened; the lib stage's budget stands open as ``plan:budget:lib`` with its
+       figure. Integrating the charge on nodes of the circuit brings the energy entries within 1.10
+       of what is allowed (against 134 for ``meas integ``), which a later study may build on
+     - the tolerance study's table in ``doc/library.rst``
+

@@ -183,9 +183,65 @@ energy again. Besides that:
 Runs
 ----
 
-``nabix lib`` runs one ngspice session per cell and corner for the tables, after one for the
-estimate, and a cell with a stated swing has one session for its capacitance points instead. As
-many sessions run at once as ``--jobs`` allows (``make`` passes the number of cores it may use).
-Every session is single-threaded in its own folder under ``build/lib/run``, saves only what its
-measures read, and frees each plot after its point. Progress goes to stderr. Any ngspice error or
-missing measure stops the command with the deck's name, and is never a table entry.
+``nabix lib`` first runs, for each cell and corner, the estimate and the leakage solves in sessions
+of their own (the HBT blocks first), and a cell with a stated swing has one session for its
+capacitance points instead. Then each arc's table points (one input under one side state, 25
+points) run in a session of their own, the longest first by the estimate's seconds per transient,
+so that no core waits at the end on the last block's tables. As many sessions run at once as
+``--jobs`` allows (``make`` passes the number of cores it may use). Every session is
+single-threaded in its own folder under ``build/lib/run``, saves only what its measures read, and
+frees each plot after its point. Progress goes to stderr, and the last line gives the transients,
+operating points and sessions, and the seconds they took on one core. Any ngspice error or missing
+measure stops the command with the deck's name, and is never a table entry. One session an arc
+writes the same Liberty and Verilog as one session a cell: both corners were rebuilt byte for byte
+equal on the commit that split the sessions.
+
+Tolerance of the tables
+-----------------------
+
+``benches/tolerance.py`` characterises hv_nand3_x4 (75 table points) and bc_aoi21_fcepd (125) at
+typ and slow on their extracted netlists with each candidate setting in turn, and compares every
+delay, slew, internal energy and pin capacitance entry with a reference run. A delay or slew may lie
+1% or 1 ps from the reference, whichever is larger, and an energy or a capacitance 1%; where the
+setting before the study lies further from the reference at an entry, that distance is allowed
+there instead. The setting kept is the fastest that holds at every entry of both cells at both
+corners, and the setting before the study stays when none faster does. The table below is written
+by the bench, with each setting's seconds on one core (the sum of its sessions' wall times, seven
+sessions at once on an 8-core machine) and, for each kind of entry, the worst distance and its share
+of what is allowed.
+
+The reference runs at reltol 1e-5 with trtol 3 and a largest step of 0.1 ns, and integrates the
+supply's and the input's charge on nodes of the circuit. At reltol 1e-5 with trtol 1, ngspice stops
+on Q2 of bc_aoi21_fcepd (timestep too small, in the VBIC model) at the largest input transition,
+with every largest step and absolute tolerance that was tried, so trtol 3 is the tightest truncation
+setting with which every point runs. A second reference (reltol 3e-5, trtol 1, 0.1 ns) shows how far
+two tight settings lie apart: within 0.07 of the bound on delays, 0.13 on slews and 0.00 on
+capacitances, but 1.48 on one energy entry (bc_aoi21_fcepd, A1 rising at 0.2 ns and 1 pF at typ,
+417 against 423 fJ), because FC-EPD's output still creeps towards VDD at the end of its window and
+the two runs end their windows a few picoseconds apart.
+
+What the study found (the run below):
+
+- No candidate that loosens the solver holds. Each of trtol 2 and 3, reltol 3e-4 and the
+  trapezoidal method moves an energy entry by 2.4 to 20 times what is allowed, most of them a slew
+  by 1.3 to 1.9 times as well, and the trapezoidal method a capacitance by 6.2 times. trtol 7
+  (ngspice's default) and reltol 1e-3 stop on Q1 of bc_aoi21_fcepd at slow (timestep too small).
+- Internal energy decides every other candidate. The setting before the study integrates the supply's
+  charge over the points that ngspice stored (``meas integ``), and lies up to 134 times the bound
+  from the reference (0.76 against 0.33 fJ, hv_nand3_x4's B falling at 0.02 ns and 0.01 pF at slow)
+  because that sum misses the current between the points. Integrating the charge on a node of the
+  circuit cuts the largest miss to 1.10 of what is allowed (0.025 fJ on hv_nand3_x4's -2.3 fJ entry
+  for C falling at 0.2 ns and 0.05 pF at slow). Any change to a run's timing (a 40 ns estimate
+  window, windows per load, altering the sources instead of parsing the circuit again, the
+  estimate's points standing as entries) moves some energy entry by about 1% of itself, further than
+  the setting before the study at that entry: the best of them, charges on nodes with a 40 ns
+  estimate and altered sources, takes 224 s against 312 s and misses at the same -2.3 fJ entry. An
+  estimate point that stands as the 1 pF entry integrates over its 40 ns window, past the end of the
+  reference's window while FC-EPD's output still creeps, and lies up to 7% above the reference
+  (386 against 362 fJ at slow).
+- So no faster setting holds everywhere, and the setting before the study stays: gear, reltol 1e-4,
+  trtol 1, a largest step of 0.2 ns, one window a cell and corner from a 400 ns estimate, and
+  ``meas integ``. The Liberty and the Verilog models are those of the setting before the study, byte
+  for byte. The study does not run the sweep's figures, so the sweep keeps its own setting as well.
+
+.. include:: tolerance.rst

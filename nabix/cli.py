@@ -98,12 +98,12 @@ def run_lib(args, log):
     for path in written:
         log(f"nabix lib: {path}")
     log(f"nabix lib: {counts['transient']} transient runs and {counts['op']} operating points "
-        f"in {counts['sessions']} ngspice sessions")
+        f"in {counts['sessions']} ngspice sessions, {counts['seconds']:.0f} s of them on one core")
     return 0
 
 
 def run_sweep(args, log):
-    from . import sweep, sweepout
+    from . import locked, sweep, sweepout
 
     load = sweep.spice_number(args.load)
     if load <= 0:
@@ -117,7 +117,7 @@ def run_sweep(args, log):
     command = " ".join(["nabix sweep", args.name, "--load", args.load, "--vdd", args.vdd or "2.0:3.3", "--corners",
                         args.corners] + (["--repeat"] if args.repeat else []))
     family = library.family_of(args.name)
-    whole = args.name == family and sorted(names) == sorted(sweep.corners()) and len(supplies) > 1
+    whole = args.name == family and sorted(names) == sorted(locked.corners()) and len(supplies) > 1
     target = sweepout.summary_path(family, whole)
     for path in sweepout.write(command, ".", duts, missing, chosen, rounds, supplies, load_pf, target, family):
         log(f"nabix sweep: {path}")
@@ -130,13 +130,13 @@ def run_sweep(args, log):
 
 
 def run_point(args, names, load_pf, log):
-    from . import library, sweep
+    from . import library, locked, sweep
 
     cells = library.resolve(args.name)
     if len(cells) != 1:
         raise UsageError(f"--point takes one variant, not {args.name}")
     signoff = bool(os.environ.get("SIGNOFF_NETLIST"))
-    known = sweep.corners()
+    known = locked.corners()
     if signoff:
         corner = known.get(os.environ.get("SIGNOFF_CORNER", ""))
     else:

@@ -6,9 +6,10 @@ from .techfile import pdk_root
 
 # TRANSIENT SETTINGS
 LEAD_NS = 2.0                  # inputs hold still before the first edge
-ESTIMATE_NS = 400.0            # window of each edge in the first estimate
 MAX_STEP_NS = 0.2
 OPTIONS = "method=gear reltol=1e-4 trtol=1"
+
+INTEGRATOR_F = 1e-12           # a charge integrator's capacitor: 1 V is 1 pC
 
 # CELLS WITH A STATED SWING: ONE POINT PER ARC, FOR PIN CAPACITANCE ONLY
 SWING_LOAD = 0.2               # pF
@@ -21,21 +22,48 @@ HOLD_US = 2.0
 HOLD_AVERAGE_NS = 100.0
 HOLD_STEP_NS = 10.0
 
+
+
+@dataclass(frozen=True)
+class Settings:
+    """How the table points of a cell are run: the solver's options and largest step, and the windows.
+
+    windows "cell": one window for every point, 1.5 times the slowest settling of any arc at the largest slew and
+    load (one estimate point an arc, ESTIMATE windows) plus 1 ns. windows "load": each arc's own window at each
+    load, from two estimate points an arc at the largest slew (the smallest and the largest load), interpolated
+    in the load; the estimate points stand as those two table entries, and an estimate that has not settled
+    within its window is run again with windows of RETRY ns. With REUSE, the estimate points of "cell" windows
+    stand as table entries too. With ALTER, each point alters the sources and the load in place instead of
+    setting parameters and parsing the circuit again. charge "integ": the supply's and the input's charge are
+    integrals of their currents over the points that ngspice stored (meas integ); "node": they are integrated on
+    nodes of the circuit, under the solver's own error control."""
+    options: str = OPTIONS
+    max_step_ns: float = MAX_STEP_NS
+    windows: str = "cell"
+    estimate_ns: float = 400.0
+    retry_ns: float = 400.0
+    reuse: bool = False
+    alter: bool = False
+    charge: str = "integ"
+
+
 MODELS = [("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"), ("cornerRES.lib", "res_{res}"),
           ("cornerCAP.lib", "cap_{cap}"), ("cornerHBT.lib", "hbt_{hbt}"), ("cornerDIO.lib", "dio_{process}")]
 
 
-def header(corner):
+def header(corner, options=OPTIONS):
     models = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     lines = [f".lib {models / name} {section.format(**vars(corner))}" for name, section in MODELS]
     lines += [f".include {models / 'sg13g2_bondpad.lib'}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
-              f".option {OPTIONS}"]
+              f".option {options}"]
     return "\n".join(lines) + "\n"
 
 
 # DECKS
-def circuit(cell, corner, netlist):
-    """The cell in its testbench: an ideal supply, a straight ramp on each input, a load on the output."""
+def circuit(cell, corner, netlist, charges=False):
+    """The cell in its testbench: an ideal supply, a straight ramp on each input, a load on the output. With
+    CHARGES, the supply's charge and each input's are integrated on nodes of their own, which ngspice solves with
+    the circuit, each from 0 V at the operating point."""
     names = [p for p, _ in cell.ports]
     nodes = " ".join(n.lower() for n in names)
     params = ["ramp=0.1n", "cl=10f", "t1=1n", "t2=2n"] + [f"{p.lower()}0=0 {p.lower()}1=0" for p in cell.inputs]
@@ -46,6 +74,11 @@ def circuit(cell, corner, netlist):
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {low} {{t1}} {low} {{t1+ramp}} {high} {{t2}} {high} "
                      f"{{t2+ramp}} {low})")
     lines.append(f"cl {cell.output.lower()} 0 {{cl}}")
+    if charges:
+        sources = [("vdd", "-i(vvdd)")] + [(pin.lower(), f"i(v{pin.lower()})") for pin in cell.inputs]
+        for name, current in sources:
+            lines += [f"bnabix_q{name} 0 nabix_q{name} i={current}", f"cnabix_q{name} nabix_q{name} 0 {INTEGRATOR_F:g}"]
+        lines.append(".ic " + " ".join(f"v(nabix_q{name})=0" for name, _ in sources))
     return "\n".join(lines) + "\n"
 
 
@@ -71,27 +104,37 @@ def timeline(point):
     return t1, t2, t2 + ramp_ns(point.slew) + point.window
 
 
-def stimulus_lines(corner, point):
-    """Parameters and the transient of one point: the pin rises, then falls, under its side state."""
+def stimulus_lines(corner, point, max_step_ns=MAX_STEP_NS, alter=False):
+    """Parameters and the transient of one point: the pin rises, then falls, under its side state. With ALTER the
+    sources and the load are altered in place, and the circuit is not parsed again."""
     vdd = corner.vdd
     pin = point.pin.lower()
     t1, t2, end = timeline(point)
+    tran = f"tran 1p {end:.6g}n 0 {max_step_ns:g}n"
+    if alter:
+        ramp, start, fall = (float(f"{value:.6g}") * 1e-9 for value in (ramp_ns(point.slew), t1, t2))
+        levels = {pin: (0.0, vdd), **{side.lower(): (level * vdd, level * vdd) for side, level in point.side.items()}}
+        lines = []
+        for name, (low, high) in levels.items():
+            corners = zip((0.0, start, start + ramp, fall, fall + ramp), (low, low, high, high, low))
+            lines.append(f"alter @v{name}[pwl] = [ " + " ".join(f"{t:.12g} {v:g}" for t, v in corners) + " ]")
+        return lines + [f"alter cl = {float(f'{point.load:.6g}') * 1e-12:.12g}", tran]
     lines = [f"alterparam ramp={ramp_ns(point.slew):.6g}n", f"alterparam cl={point.load:.6g}p",
              f"alterparam t1={t1:.6g}n", f"alterparam t2={t2:.6g}n", f"alterparam {pin}0=0",
              f"alterparam {pin}1={vdd:g}"]
     for side, level in point.side.items():
         lines += [f"alterparam {side.lower()}0={level * vdd:g}", f"alterparam {side.lower()}1={level * vdd:g}"]
-    return lines + ["reset", f"tran 1p {end:.6g}n 0 {MAX_STEP_NS}n"]
+    return lines + ["reset", tran]
 
 
-def point_lines(cell, corner, point, index):
+def point_lines(cell, corner, point, index, max_step_ns=MAX_STEP_NS, alter=False, charges=False):
     """Control lines of one transient: the pin rises then falls, and both output edges are measured."""
     vdd = corner.vdd
     pin, out = point.pin.lower(), cell.output.lower()
     t1, t2, end = timeline(point)
     first = "rise" if point.sense == "positive_unate" else "fall"
     second = "fall" if first == "rise" else "rise"
-    lines = stimulus_lines(corner, point)
+    lines = stimulus_lines(corner, point, max_step_ns, alter)
 
     # each crossing is searched from its own input edge on, so that a glitch of the other edge is never taken
     def crossing(name, share, edge, start):
@@ -102,8 +145,16 @@ def point_lines(cell, corner, point, index):
                      f"targ v({out}) val={DELAY_AT * vdd:.6g} td={start:.6g}n {edge}=1")
         crossing(f"lo{label}", SLEW_LOW, edge, start)
         crossing(f"hi{label}", SLEW_HIGH, edge, start)
-        lines.append(f"meas tran q{label} integ i(vvdd) from={start:.6g}n to={stop:.6g}n")
-        lines.append(f"meas tran c{label} integ i(v{pin}) from={start:.6g}n to={stop:.6g}n")
+        if charges:
+            # the integrators' rise over the window; the sign of each is that of the current's integral
+            at = min(stop, end - 0.001)
+            for name, node, sign in (("q", "vdd", -1), ("c", pin, 1)):
+                lines += [f"meas tran {name}{label}0 find v(nabix_q{node}) at={start:.6g}n",
+                          f"meas tran {name}{label}1 find v(nabix_q{node}) at={at:.6g}n",
+                          f"let {name}{label} = {sign * INTEGRATOR_F:g} * ({name}{label}1 - {name}{label}0)"]
+        else:
+            lines.append(f"meas tran q{label} integ i(vvdd) from={start:.6g}n to={stop:.6g}n")
+            lines.append(f"meas tran c{label} integ i(v{pin}) from={start:.6g}n to={stop:.6g}n")
         lines.append(f"meas tran y{label} find v({out}) at={stop - 0.001:.6g}n")
         rail = (1 - SETTLED) if edge == "rise" else SETTLED
         crossing(f"s{label}", rail, edge, start)
@@ -189,10 +240,13 @@ def hold_deck(cell, corner, netlist, states):
     return "\n".join(lines) + "\n"
 
 
-def deck(cell, corner, netlist, control):
+def deck(cell, corner, netlist, control, options=OPTIONS, charges=False):
     saved = [f"v({p.lower()})" for p in cell.inputs + [cell.output]]
     saved += ["i(vvdd)"] + [f"i(v{p.lower()})" for p in cell.inputs]
-    return (f"* nabix lib: {cell.name} at {corner.name}\n{header(corner)}{circuit(cell, corner, netlist)}"
+    if charges:
+        saved += ["v(nabix_qvdd)"] + [f"v(nabix_q{p.lower()})" for p in cell.inputs]
+    return (f"* nabix lib: {cell.name} at {corner.name}\n{header(corner, options)}"
+            f"{circuit(cell, corner, netlist, charges)}"
             f".control\nset noaskquit\nsave {' '.join(saved)}\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 

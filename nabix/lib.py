@@ -1,32 +1,94 @@
 """Characterisation: the tables, pin capacitance and leakage of each cell at each corner, and the views from them."""
 import re
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import NabixError, library, libwriter, text_of, verilog
 from .cellmodel import arcs_of, read_cell, side_states
-from .locked import chosen_corners
-from .decks import ESTIMATE_NS, SWING_LOAD, SWING_WINDOW_NS, Point, deck, edges, point_lines, swing_lines, timeline
+from .decks import SWING_LOAD, SWING_WINDOW_NS, Point, Settings, deck, edges, point_lines, swing_lines, timeline
 from .grid import LOADS, SLEWS, TYPICAL_LOAD, TYPICAL_SLEW
 from .leakage import at_level, leakage, level_text, output_levels, settled, tie_leakage
+from .locked import chosen_corners
 from .ngspice import read_points, run_deck
 
 BUILD = Path("build")
 
+# THE TABLES' RUNS: THE SETTING THAT THE TOLERANCE STUDY KEPT (doc/library.rst, "Tolerance of the tables")
+KEPT = Settings()
+# THE STUDY'S REFERENCE: RELTOL 1E-5 WITH TRTOL 1 STOPS ON Q2 OF THE FC-EPD BLOCKS (TIMESTEP TOO SMALL), TRTOL 3 RUNS
+REFERENCE = Settings(options="method=gear reltol=1e-5 trtol=3", max_step_ns=0.1, estimate_ns=40.0, charge="node")
+MARGIN = 1.5                   # a window is 1.5 times the estimated settling plus 1 ns
+MARGIN_NS = 1.0
 
-def estimate_window(cell, corner, netlist, folder, log):
-    """Each edge's window: 1.5 times the slowest settling at the largest slew and load, plus 1 ns."""
-    points = [Point(pin, side, sense, max(SLEWS), max(LOADS[cell.drive]), ESTIMATE_NS) for pin, side, sense in arcs_of(cell)]
-    control = [line for k, p in enumerate(points) for line in point_lines(cell, corner, p, k)]
-    lines = run_deck(deck(cell, corner, netlist, control), folder, "estimate")
-    path = folder / "estimate.sp"
-    worst = 0.0
-    for point, values in zip(points, read_points(lines, len(points), path)):
-        t1, t2, _ = timeline(point)
-        worst = max(worst, values["sa"] - t1 * 1e-9, values["sb"] - t2 * 1e-9)
-    window = 1.5 * worst * 1e9 + 1.0
-    log(f"{cell.name} {corner.name}: window {window:.1f} ns per edge")
-    return window
+
+def session(tally, text, folder, name, progress=None):
+    """One ngspice session, its wall time and its transients added to TALLY."""
+    started = time.monotonic()
+    lines = run_deck(text, folder, name, progress)
+    tally["seconds"] += time.monotonic() - started
+    tally["sessions"] += 1
+    tally["transient"] += text.count("\ntran ")
+    return lines
+
+
+def new_tally():
+    return {"transient": 0, "op": 0, "sessions": 0, "seconds": 0.0}
+
+
+def settling(point, values):
+    """The later of the two edges' settling times of a point, in ns after its input edge starts."""
+    t1, t2, _ = timeline(point)
+    return max(values["sa"] * 1e9 - t1, values["sb"] * 1e9 - t2)
+
+
+def window_at(load, low, high, loads):
+    """The window at LOAD from the settling at the smallest (LOW) and largest (HIGH) load, interpolated in the
+    load; a settling that does not grow with the load holds at LOW."""
+    share = (load - loads[0]) / (loads[-1] - loads[0])
+    return MARGIN * (low + max(0.0, high - low) * share) + MARGIN_NS
+
+
+def estimate(cell, corner, netlist, folder, log, settings, tally):
+    """The first estimate: the windows of every table point, and the estimate points that stand as table
+    entries, as {(arc index, slew, load): (point, values)}."""
+    arcs = arcs_of(cell)
+    loads = LOADS[cell.drive]
+    wanted = [loads[-1]] if settings.windows == "cell" else [loads[0], loads[-1]]
+    charges = settings.charge == "node"
+
+    def run(window):
+        points = [Point(pin, side, sense, max(SLEWS), load, window) for pin, side, sense in arcs for load in wanted]
+        control = [line for k, p in enumerate(points)
+                   for line in point_lines(cell, corner, p, k, settings.max_step_ns, settings.alter, charges)]
+        lines = session(tally, deck(cell, corner, netlist, control, settings.options, charges), folder, "estimate")
+        return points, read_points(lines, len(points), folder / "estimate.sp")
+
+    try:
+        points, values = run(settings.estimate_ns)
+    except NabixError as err:
+        if settings.retry_ns <= settings.estimate_ns:
+            raise
+        log(f"{cell.name} {corner.name}: the estimate with {settings.estimate_ns:g} ns windows stopped ({err}), so it "
+            f"runs again with {settings.retry_ns:g} ns")
+        points, values = run(settings.retry_ns)
+    found = {}
+    for k, (point, got) in enumerate(zip(points, values)):
+        found[(k // len(wanted), point.slew, point.load)] = (point, got)
+    if settings.windows == "cell":
+        worst = max(settling(point, got) for point, got in found.values())
+        window = MARGIN * worst + MARGIN_NS
+        log(f"{cell.name} {corner.name}: window {window:.1f} ns per edge")
+        return ({(k, slew, load): window for k in range(len(arcs)) for slew in SLEWS for load in loads},
+                found if settings.reuse else {})
+    windows = {}
+    for k in range(len(arcs)):
+        low = settling(*found[(k, max(SLEWS), loads[0])])
+        high = settling(*found[(k, max(SLEWS), loads[-1])])
+        windows.update({(k, slew, load): window_at(load, low, high, loads) for slew in SLEWS for load in loads})
+    spans = sorted(windows.values())
+    log(f"{cell.name} {corner.name}: windows {spans[0]:.1f} to {spans[-1]:.1f} ns per edge")
+    return windows, found
 
 
 def keep_slowest(entries, key, entry):
@@ -63,71 +125,134 @@ def swing_capacitance(cell, corner, netlist, folder, levels):
     return {pin: tuple(sum(edge) / len(edge) for edge in zip(*found)) for pin, found in charges.items()}
 
 
-def characterise(cell, corner, netlist, folder, log, levels=None):
-    """Tables, pin capacitance and leakage of CELL at CORNER, from one ngspice session after a first estimate.
+class Characterisation:
+    """One cell at one corner: the first sessions (estimate, leakage, or all of a cell without tables), then one
+    session an arc, which may run on any core, then the tables from what they measured."""
+
+    def __init__(self, cell, corner, netlist, folder, log, levels=None, settings=KEPT):
+        self.cell, self.corner, self.netlist, self.folder, self.log = cell, corner, Path(netlist), Path(folder), log
+        self.levels, self.settings = levels, settings
+        self.result = {"cell": cell, "corner": corner, "arcs": {}, "capacitance": {}, "leakage": [], "levels": levels,
+                       "runs": new_tally()}
+        self.points, self.values, self.chunks, self.decks = [], {}, [], {}
+
+    @property
+    def tally(self):
+        return self.result["runs"]
+
+    def leak(self, levels=None):
+        self.result["leakage"], held = leakage(self.cell, self.corner, self.netlist, self.folder, self.log, levels)
+        self.tally["op"] += len(self.cell.states())
+        self.tally["sessions"] += 1
+        if held:
+            self.result["held"] = held
+            self.tally["transient"] += 1
+            self.tally["sessions"] += 1
+
+    def start(self):
+        """The first sessions; a cell without tables is done after them."""
+        cell, corner, netlist, folder = self.cell, self.corner, self.netlist, self.folder
+        if not cell.logic and not cell.constants:
+            return self
+        if not netlist.is_file():
+            raise NabixError(f"{netlist}: extracted netlist not found (signoff extract signoff/hvlib.toml {cell.name} writes it)")
+        started = time.monotonic()
+        if cell.constants:
+            self.result["leakage"] = [({}, tie_leakage(cell, corner, netlist, folder))]
+            self.tally.update(op=1, sessions=1, seconds=time.monotonic() - started)
+            return self
+        if self.levels:
+            self.log(f"{cell.name} {corner.name}: levels of {cell.output} at {self.levels[0]:g} and {self.levels[1]:g} V, "
+                     "so capacitance and leakage only")
+            self.result["capacitance"] = swing_capacitance(cell, corner, netlist, folder, self.levels)
+            points = len([s for pin in cell.inputs for s in side_states(cell, pin)])
+            self.tally.update(transient=points, sessions=1)
+            self.leak(self.levels)
+            self.tally["seconds"] = time.monotonic() - started
+            return self
+        windows, reused = estimate(cell, corner, netlist, folder, self.log, self.settings, self.tally)
+        for k, (pin, side, sense) in enumerate(arcs_of(cell)):
+            chunk = []
+            for slew in SLEWS:
+                for load in LOADS[cell.drive]:
+                    if (k, slew, load) in reused:
+                        point, got = reused[(k, slew, load)]
+                        self.values[len(self.points)] = got
+                        self.decks[len(self.points)] = folder / "estimate.sp"
+                    else:
+                        point = Point(pin, side, sense, slew, load, windows[(k, slew, load)])
+                        chunk.append(len(self.points))
+                    self.points.append(point)
+            self.chunks.append(chunk)
+        leak_started = time.monotonic()
+        self.leak()
+        self.tally["seconds"] += time.monotonic() - leak_started
+        return self
+
+    def run_chunk(self, k):
+        """The table points of arc K, in a session of their own."""
+        indices = self.chunks[k]
+        if not indices:
+            return
+        total = sum(len(c) for c in self.chunks)
+        done = sum(len(c) for c in self.chunks[:k])
+        control = [line for n, index in enumerate(indices)
+                   for line in point_lines(self.cell, self.corner, self.points[index], n, self.settings.max_step_ns,
+                                           self.settings.alter, self.settings.charge == "node")]
+
+        def progress(line):
+            words = line.split()
+            if words[1] == "point":
+                self.log(f"{self.cell.name} {self.corner.name}: point {done + int(words[2]) + 1} of {total}")
+
+        name = f"tables{k}"
+        text = deck(self.cell, self.corner, self.netlist, control, self.settings.options, self.settings.charge == "node")
+        lines = session(self.tally, text, self.folder, name, progress)
+        for index, got in zip(indices, read_points(lines, len(indices), self.folder / f"{name}.sp")):
+            self.values[index] = got
+            self.decks[index] = self.folder / f"{name}.sp"
+
+    def finish(self):
+        """The tables from every point's values: the slowest side state at each entry, the pin capacitance at the
+        typical slew and load."""
+        if not self.points:
+            return self.result
+        cell, corner, result = self.cell, self.corner, self.result
+        leak_of = {tuple(sorted(s.items())): p for s, p in result["leakage"]}
+        vdd = corner.vdd
+        for index, point in enumerate(self.points):
+            got = self.values[index]
+            path = self.decks[index]
+            first, second = edges(point)
+            t1, t2, end = (value * 1e-9 for value in timeline(point))
+            spans = {"a": (t1, t2), "b": (t2, end)}
+            arc = result["arcs"].setdefault(point.pin, {"sense": cell.sense(point.pin), "entries": {}})
+            for label, edge, pin_level in (("a", first, 1), ("b", second, 0)):
+                rail = vdd if edge == "rise" else 0.0
+                if not settled(got[f"y{label}"], rail, corner):
+                    raise NabixError(f"{path}: {cell.output} has not settled by the end of a {point.window:.1f} ns window "
+                                     f"(pin {point.pin}, {point.slew} ns, {point.load} pF)")
+                state = tuple(sorted({**point.side, point.pin: pin_level}.items()))
+                start, stop = spans[label]
+                energy = -got[f"q{label}"] * vdd - leak_of[state] * (stop - start)
+                if edge == "rise":
+                    energy -= point.load * 1e-12 * vdd ** 2
+                entry = {"delay": got[f"d{label}"] * 1e9, "slew": abs(got[f"hi{label}"] - got[f"lo{label}"]) * 1e9,
+                         "energy": energy * 1e12}
+                keep_slowest(arc["entries"], (edge, point.slew, point.load), entry)
+            if point.slew == TYPICAL_SLEW and point.load == TYPICAL_LOAD[cell.drive]:
+                keep_largest(result["capacitance"], point.pin, (-got["ca"] / vdd * 1e12, got["cb"] / vdd * 1e12))
+        return result
+
+
+def characterise(cell, corner, netlist, folder, log, levels=None, settings=KEPT):
+    """Tables, pin capacitance and leakage of CELL at CORNER, one session after another.
 
     A cell with LEVELS (highest 0, lowest 1 of its output) gets pin capacitance and leakage only."""
-    result = {"cell": cell, "corner": corner, "arcs": {}, "capacitance": {}, "leakage": [], "levels": levels}
-    if not cell.logic and not cell.constants:
-        return result
-    if not Path(netlist).is_file():
-        raise NabixError(f"{netlist}: extracted netlist not found (signoff extract signoff/hvlib.toml {cell.name} writes it)")
-    if cell.constants:
-        result["leakage"] = [({}, tie_leakage(cell, corner, netlist, folder))]
-        return result
-    if levels:
-        log(f"{cell.name} {corner.name}: levels of {cell.output} at {levels[0]:g} and {levels[1]:g} V, so capacitance "
-            f"and leakage only")
-        result["capacitance"] = swing_capacitance(cell, corner, netlist, folder, levels)
-        result["leakage"], held = leakage(cell, corner, netlist, folder, log, levels)
-        if held:
-            result["held"] = held
-        return result
-    window = estimate_window(cell, corner, netlist, folder, log)
-
-    points = [Point(pin, side, sense, slew, load, window) for pin, side, sense in arcs_of(cell)
-              for slew in SLEWS for load in LOADS[cell.drive]]
-    control = [line for k, p in enumerate(points) for line in point_lines(cell, corner, p, k)]
-    total = len(points)
-
-    def progress(line):
-        words = line.split()
-        if words[1] == "point":
-            log(f"{cell.name} {corner.name}: point {int(words[2]) + 1} of {total}")
-
-    path = folder / "tables.sp"
-    lines = run_deck(deck(cell, corner, netlist, control), folder, "tables", progress)
-    values = read_points(lines, total, path)
-
-    # LEAKAGE PER INPUT STATE, WITH THE OUTPUT AT ITS RAIL
-    result["leakage"], held = leakage(cell, corner, netlist, folder, log)
-    if held:
-        result["held"] = held
-    leak_of = {tuple(sorted(s.items())): p for s, p in result["leakage"]}
-
-    # TABLES, THE SLOWEST SIDE STATE AT EACH ENTRY
-    vdd = corner.vdd
-    for point, got in zip(points, values):
-        first, second = edges(point)
-        t1, t2, end = (value * 1e-9 for value in timeline(point))
-        spans = {"a": (t1, t2), "b": (t2, end)}
-        arc = result["arcs"].setdefault(point.pin, {"sense": cell.sense(point.pin), "entries": {}})
-        for label, edge, pin_level in (("a", first, 1), ("b", second, 0)):
-            rail = vdd if edge == "rise" else 0.0
-            if not settled(got[f"y{label}"], rail, corner):
-                raise NabixError(f"{path}: {cell.output} has not settled by the end of a {point.window:.1f} ns window "
-                                 f"(pin {point.pin}, {point.slew} ns, {point.load} pF)")
-            state = tuple(sorted({**point.side, point.pin: pin_level}.items()))
-            start, stop = spans[label]
-            energy = -got[f"q{label}"] * vdd - leak_of[state] * (stop - start)
-            if edge == "rise":
-                energy -= point.load * 1e-12 * vdd ** 2
-            entry = {"delay": got[f"d{label}"] * 1e9, "slew": abs(got[f"hi{label}"] - got[f"lo{label}"]) * 1e9,
-                     "energy": energy * 1e12}
-            keep_slowest(arc["entries"], (edge, point.slew, point.load), entry)
-        if point.slew == TYPICAL_SLEW and point.load == TYPICAL_LOAD[cell.drive]:
-            keep_largest(result["capacitance"], point.pin, (-got["ca"] / vdd * 1e12, got["cb"] / vdd * 1e12))
-    return result
+    job = Characterisation(cell, corner, netlist, folder, log, levels, settings).start()
+    for k in range(len(job.chunks)):
+        job.run_chunk(k)
+    return job.finish()
 
 
 def area(cell, build):
@@ -139,24 +264,40 @@ def area(cell, build):
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
-def characterise_all(names, corner_names, root=".", build=None, jobs=1, log=print):
-    """Every cell at every corner, JOBS ngspice sessions at once; returns {corner: [result per cell]}."""
+def longest_first(jobs):
+    """Every arc's session of JOBS (started characterisations), the longest first: its points times the seconds
+    per transient of its cell's first sessions."""
+    chunks = [(job, k) for job in jobs for k in range(len(job.chunks)) if job.chunks[k]]
+
+    def cost(chunk):
+        job, k = chunk
+        return len(job.chunks[k]) * job.tally["seconds"] / max(1, job.tally["transient"])
+
+    return sorted(chunks, key=cost, reverse=True)
+
+
+def characterise_all(names, corner_names, root=".", build=None, jobs=1, log=print, settings=KEPT):
+    """Every cell at every corner, JOBS ngspice sessions at once; returns {corner: [result per cell]}.
+
+    The first sessions of every cell run first, the HBT blocks' first; then every arc's session, the longest
+    first by the estimate's time per point, so that no core waits on the last block's tables."""
     root = Path(root)
     build = Path(build) if build else root / BUILD
     cells = [read_cell(name, root) for name in names]
     tasks = [(cell, corner) for corner in chosen_corners(corner_names, root) for cell in cells]
     levels = {(cell.name, corner.name): output_levels(cell, corner, root) for cell, corner in tasks}
-
-    def one(task):
-        cell, corner = task
-        netlist = (build / "extracted" / f"{cell.name}.spice").absolute()
-        folder = build / "lib" / "run" / cell.name / corner.name
-        result = characterise(cell, corner, netlist, folder, log, levels[(cell.name, corner.name)])
-        result["area"] = area(cell.name, build)
-        return result
-
+    jobs_of = [Characterisation(cell, corner, (build / "extracted" / f"{cell.name}.spice").absolute(),
+                                build / "lib" / "run" / cell.name / corner.name, log, levels[(cell.name, corner.name)],
+                                settings) for cell, corner in tasks]
+    first = sorted(jobs_of, key=lambda job: (not job.cell.name.startswith("bc_"), -len(job.cell.inputs)))
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        results = list(pool.map(one, tasks))
+        list(pool.map(Characterisation.start, first))
+        list(pool.map(lambda chunk: chunk[0].run_chunk(chunk[1]), longest_first(jobs_of)))
+    results = []
+    for job in jobs_of:
+        result = job.finish()
+        result["area"] = area(job.cell.name, build)
+        results.append(result)
     return {c: [r for r in results if r["corner"].name == c] for c in corner_names}
 
 
@@ -181,34 +322,20 @@ def specify_delays(result):
 
 
 def count_runs(results):
-    counts = {"transient": 0, "op": 0, "sessions": 0}
+    """Transients, operating points, sessions and their seconds on one core, over every cell and corner."""
+    counts = {"transient": 0, "op": 0, "sessions": 0, "seconds": 0.0}
     for per_corner in results.values():
         for result in per_corner:
-            cell = result["cell"]
-            if cell.constants:
-                counts["op"] += 1
-                counts["sessions"] += 1
-            if not cell.logic:
-                continue
-            arcs = len(arcs_of(cell))
-            if result.get("levels"):
-                counts["transient"] += len(cell.inputs) * 2 ** (len(cell.inputs) - 1)
-                counts["sessions"] += 2
-            else:
-                counts["transient"] += arcs * (1 + len(SLEWS) * len(LOADS[cell.drive]))
-                counts["sessions"] += 3
-            counts["op"] += len(cell.states())
-            if result.get("held"):
-                counts["transient"] += 1
-                counts["sessions"] += 1
+            for key in counts:
+                counts[key] += result.get("runs", {}).get(key, 0)
     return counts
 
 
-def build_views(names, corner_names, root=".", build=None, jobs=1, log=print):
+def build_views(names, corner_names, root=".", build=None, jobs=1, log=print, settings=KEPT):
     """Characterise NAMES and write build/lib/*.lib and build/verilog/*.v; returns the paths and run counts."""
     root = Path(root)
     build = Path(build) if build else root / BUILD
-    results = characterise_all(names, corner_names, root, build, jobs, log)
+    results = characterise_all(names, corner_names, root, build, jobs, log, settings)
     # a library of fewer than every cell lands apart, so that make views can never commit it as the library
     folder = build / "lib"
     if sorted(names) != library.cells(root):

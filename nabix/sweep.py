@@ -632,21 +632,26 @@ def sources_of(cell, netlist, root):
 
 
 def sweep(name, corner_names, supplies, load_pf, repeat=False, root=".", log=print):
-    """Every corner in its own session, in parallel; with REPEAT, every corner again in fresh sessions."""
+    """Every corner in its own session, all at once; with REPEAT, every corner again in fresh sessions of their
+    own, at the same time as the first round's."""
     root = Path(root)
     duts, chosen, missing = check_inputs(name, corner_names, root)
     family = library.family_of(name, root)
+    count = 2 if repeat else 1
+    tasks = [(round_index, corner) for round_index in range(count) for corner in chosen]
+
+    def one(task):
+        round_index, corner = task
+        folder = root / BUILD / "sweep" / "run" / family / f"round{round_index + 1}" / corner.name
+        return run_corner(duts, corner, supplies, load_pf, folder, log)
+
+    with ThreadPoolExecutor(len(tasks)) as pool:
+        done = list(pool.map(one, tasks))
     rounds = []
-    for round_index in range(2 if repeat else 1):
-        folder = root / BUILD / "sweep" / "run" / family / f"round{round_index + 1}"
-
-        def one(corner, folder=folder):
-            return run_corner(duts, corner, supplies, load_pf, folder / corner.name, log)
-
-        with ThreadPoolExecutor(len(chosen)) as pool:
-            done = list(pool.map(one, chosen))
-        rounds.append({corner.name: result for corner, (result, _) in zip(chosen, done)})
-        rounds[-1]["_sessions"] = [session for _, session in done]
+    for round_index in range(count):
+        found = [(corner, got) for (k, corner), got in zip(tasks, done) if k == round_index]
+        rounds.append({corner.name: result for corner, (result, _) in found})
+        rounds[-1]["_sessions"] = [session for _, (_, session) in found]
     return duts, chosen, missing, rounds
 
 

@@ -122,9 +122,9 @@ def test_lclayout_on_path_is_never_taken(monkeypatch, tmp_path):
 
 
 # GEN ALL AND FAMILIES
-# the HBT block is left out of these copies because its build is the slow one
+# the HBT blocks are left out of these copies because their builds are the slow ones
 def test_gen_all_reports_the_failed_cell_and_builds_the_rest(project):
-    for cell in BICMOS:
+    for cell in [c for c in library.cells(project) if c.startswith("bc_")]:
         shutil.rmtree(project / "cells" / cell)
     put(project, "draw_raises/layout.py", "hv_fill")
     cells = library.cells(project)

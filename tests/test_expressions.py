@@ -188,9 +188,13 @@ def test_tie_in_the_liberty_has_functions_and_no_arcs():
     assert library.get_groups("lu_table_template") == []
 
 
-def test_tie_is_counted_as_one_operating_point():
+def test_tie_is_counted_as_one_operating_point(monkeypatch, tmp_path):
     cell = cellmodel.read_cell("hv_tie", ROOT)
-    assert lib.count_runs({"typ": [{"cell": cell}]}) == {"transient": 0, "op": 1, "sessions": 1}
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("* stand-in\n")
+    monkeypatch.setattr(lib, "tie_leakage", lambda *args: 0.0)
+    job = lib.Characterisation(cell, locked.corners(ROOT)["typ"], netlist, tmp_path, lambda text: None).start()
+    assert {k: job.tally[k] for k in ("transient", "op", "sessions")} == {"transient": 0, "op": 1, "sessions": 1}
 
 
 # THE LIBERTY OF AN EXPRESSION CELL

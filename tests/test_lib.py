@@ -176,3 +176,122 @@ def test_other_ngspice_failure_of_the_solve_is_not_taken_for_a_latch(monkeypatch
     fake_sessions(monkeypatch, "Error: unable to open n.spice", [])
     with pytest.raises(NabixError, match="unable to open"):
         leakage.leakage(NAND3, locked.corners(ROOT)["typ"], "n.spice", tmp_path, lambda text: None)
+
+
+# WINDOWS FROM THE ESTIMATE
+def test_settling_is_the_later_edge_after_its_own_input_edge():
+    point = decks.Point("A", {"B": 1, "C": 1}, "negative_unate", 0.5, 1.0, 10.0)
+    t1, t2, _ = decks.timeline(point)
+    assert lib.settling(point, {"sa": (t1 + 3.0) * 1e-9, "sb": (t2 + 4.0) * 1e-9}) == pytest.approx(4.0)
+    assert lib.settling(point, {"sa": (t1 + 5.0) * 1e-9, "sb": (t2 + 4.0) * 1e-9}) == pytest.approx(5.0)
+
+
+def test_window_grows_with_the_load_between_its_two_estimates():
+    loads = grid.LOADS["x4"]
+    assert lib.window_at(loads[0], 2.0, 6.0, loads) == pytest.approx(1.5 * 2.0 + 1.0)
+    assert lib.window_at(loads[-1], 2.0, 6.0, loads) == pytest.approx(1.5 * 6.0 + 1.0)
+    # 0.5 pF lies 49/99 of the way from 0.01 to 1 pF
+    assert lib.window_at(0.5, 2.0, 6.0, loads) == pytest.approx(1.5 * (2.0 + 4.0 * 49 / 99) + 1.0)
+
+
+def test_a_settling_that_falls_with_the_load_holds_at_the_smallest_loads():
+    loads = grid.LOADS["x4"]
+    assert lib.window_at(loads[-1], 6.0, 2.0, loads) == pytest.approx(1.5 * 6.0 + 1.0)
+
+
+def fake_estimate(monkeypatch, settle_ns, fail_first=False):
+    """The estimate deck answered with each point settling SETTLE_NS(point) after its input edge."""
+    calls = []
+
+    def session(tally, text, folder, name, progress=None):
+        calls.append(text)
+        if fail_first and len(calls) == 1:
+            raise NabixError(f"{folder / 'estimate.sp'}: ngspice failed (meas tran sa when v(y)=0.025 failed!)")
+        points = [line for line in text.splitlines() if line.startswith("alterparam cl=")]
+        starts = [float(line.split("=")[1].rstrip("n")) for line in text.splitlines() if line.startswith("alterparam t2=")]
+        lines = []
+        for k, (load, t2) in enumerate(zip(points, starts)):
+            settle = settle_ns(float(load.split("=")[1].rstrip("p")))
+            lines.append(f"nabix point {k} sa={(decks.LEAD_NS + settle) * 1e-9} sb={(t2 + settle) * 1e-9} da=1")
+        return lines
+
+    monkeypatch.setattr(lib, "session", session)
+    return calls
+
+
+def test_windows_by_load_come_from_two_estimate_points_an_arc(monkeypatch, tmp_path):
+    calls = fake_estimate(monkeypatch, lambda load: 2.0 + 4.0 * load)
+    said = []
+    settings = decks.Settings(windows="load", estimate_ns=40.0)
+    windows, reused = lib.estimate(NAND3, locked.corners(ROOT)["typ"], "n.spice", tmp_path, said.append, settings,
+                                   lib.new_tally())
+    assert len(calls) == 1 and calls[0].count("\ntran ") == 3 * 2
+    assert sorted(reused) == [(k, 0.5, load) for k in range(3) for load in (0.01, 1.0)]
+    assert windows[(1, 0.02, 1.0)] == pytest.approx(1.5 * 6.0 + 1.0)
+    assert windows[(2, 0.5, 0.01)] == pytest.approx(1.5 * 2.04 + 1.0)
+    assert "windows 4.1 to 10.0 ns per edge" in said[0]
+
+
+def test_one_window_for_the_cell_from_its_slowest_arc(monkeypatch, tmp_path):
+    fake_estimate(monkeypatch, lambda load: 7.0)
+    windows, reused = lib.estimate(NAND3, locked.corners(ROOT)["typ"], "n.spice", tmp_path, lambda text: None,
+                                   decks.Settings(), lib.new_tally())
+    assert reused == {} and len(windows) == 75
+    assert list(windows.values()) == pytest.approx([1.5 * 7.0 + 1.0] * 75)
+
+
+def test_an_estimate_that_stops_runs_again_with_the_long_window(monkeypatch, tmp_path):
+    calls = fake_estimate(monkeypatch, lambda load: 2.0, fail_first=True)
+    said = []
+    settings = decks.Settings(windows="load", estimate_ns=40.0)
+    lib.estimate(NAND3, locked.corners(ROOT)["typ"], "n.spice", tmp_path, said.append, settings, lib.new_tally())
+    assert len(calls) == 2 and "alterparam t2=" in calls[1]
+    assert "runs again with 400 ns" in said[0]
+
+
+def test_an_estimate_with_no_longer_window_to_try_fails(monkeypatch, tmp_path):
+    fake_estimate(monkeypatch, lambda load: 2.0, fail_first=True)
+    with pytest.raises(NabixError, match="failed!"):
+        lib.estimate(NAND3, locked.corners(ROOT)["typ"], "n.spice", tmp_path, lambda text: None, decks.Settings(),
+                     lib.new_tally())
+
+
+# NO POINT RUN TWICE, AND THE LONGEST SESSIONS FIRST
+def started(monkeypatch, tmp_path, settings):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("* stand-in\n")
+    fake_estimate(monkeypatch, lambda load: 2.0)
+    monkeypatch.setattr(lib, "leakage", lambda *args: ([], []))
+    return lib.Characterisation(NAND3, locked.corners(ROOT)["typ"], netlist, tmp_path, lambda text: None, None,
+                                settings).start()
+
+
+def test_estimate_points_stand_as_table_entries_and_are_not_run_again(monkeypatch, tmp_path):
+    job = started(monkeypatch, tmp_path, decks.Settings(windows="load", estimate_ns=40.0))
+    chunked = [index for chunk in job.chunks for index in chunk]
+    assert len(job.points) == 3 * 25 and len(chunked) == 3 * 23 and len(set(chunked)) == len(chunked)
+    assert sorted(set(range(75)) - set(chunked)) == sorted(job.values)
+    assert {(job.points[k].slew, job.points[k].load) for k in job.values} == {(0.5, 0.01), (0.5, 1.0)}
+
+
+def test_with_one_window_for_the_cell_every_point_runs(monkeypatch, tmp_path):
+    job = started(monkeypatch, tmp_path, decks.Settings())
+    assert [len(chunk) for chunk in job.chunks] == [25, 25, 25] and job.values == {}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_longest_session_runs_first_in_either_order(monkeypatch, tmp_path, order):
+    slow = started(monkeypatch, tmp_path / "slow", decks.Settings())
+    quick = started(monkeypatch, tmp_path / "quick", decks.Settings())
+    slow.tally.update(seconds=30.0, transient=3)
+    quick.tally.update(seconds=3.0, transient=3)
+    quick.chunks[0] = quick.chunks[0][:5]
+    found = lib.longest_first([slow, quick][::order])
+    assert [job for job, _ in found[:3]] == [slow] * 3 and found[-1] == (quick, 0)
+
+
+def test_runs_are_counted_over_every_cell_and_corner():
+    results = {"typ": [{"runs": {"transient": 75, "op": 8, "sessions": 5, "seconds": 20.0}}],
+               "slow": [{"runs": {"transient": 3, "op": 8, "sessions": 2, "seconds": 1.5}}, {}]}
+    assert lib.count_runs(results) == {"transient": 78, "op": 16, "sessions": 7, "seconds": 21.5}

@@ -116,10 +116,15 @@ def test_output_without_levels_is_judged_against_its_rail(value, bit, expect):
 
 
 # RUNS OF A CELL WITH A STATED SWING
-def test_count_of_runs_of_a_swing_cell():
-    results = {"typ": [{"cell": CONV, "levels": (0.95, 1.45)}],
-               "slow": [{"cell": CONV, "levels": (0.95, 1.35), "held": [{"A": 1, "B": 1, "C": 1}]}]}
-    assert lib.count_runs(results) == {"transient": 12 + 12 + 1, "op": 16, "sessions": 2 + 3}
+@pytest.mark.parametrize("held, transients, sessions", [([], 12, 2), ([{"A": 1, "B": 1, "C": 1}], 12 + 1, 3)])
+def test_count_of_runs_of_a_swing_cell(monkeypatch, tmp_path, held, transients, sessions):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("* stand-in\n")
+    monkeypatch.setattr(lib, "swing_capacitance", lambda *args: {})
+    monkeypatch.setattr(lib, "leakage", lambda *args: ([], held))
+    job = lib.Characterisation(CONV, TYP, netlist, tmp_path, lambda text: None, (0.95, 1.45)).start()
+    assert job.chunks == [] and {k: job.tally[k] for k in ("transient", "op", "sessions")} == {
+        "transient": transients, "op": 8, "sessions": sessions}
 
 
 def test_swing_cell_has_no_specify_delays():
@@ -227,7 +232,7 @@ def test_swing_cell_from_configuration_to_views(tmp_path):
         shutil.copy(SWING / f"t_swing_nand3.{suffix}", tmp_path / "build" / kind)
 
     written, counts = lib.build_views(["t_swing_nand3"], ["typ", "slow"], tmp_path, log=lambda text: None)
-    assert counts == {"transient": 24, "op": 16, "sessions": 4}
+    assert {k: counts[k] for k in ("transient", "op", "sessions")} == {"transient": 24, "op": 16, "sessions": 4}
     for corner in ("typ", "slow"):
         cell = parse_liberty((tmp_path / "build" / "lib" / f"nabix_hv_{corner}.lib").read_text()).get_group(
             "cell", "t_swing_nand3")

@@ -36,7 +36,9 @@ were built from. `gen all` goes on past a failed cell, names it, and exits 1. Th
 port directions must equal the CDL's PININFO. gen never writes into `cells/`: the placement that
 lclayout used lands in `build/placements/CELL/`, and `make placements` copies a new one into the
 cell's folder, where sign-off's rebuilt check holds the committed copy to the built one. `make views`
-likewise copies the built LEF into `lef/`.
+likewise copies the built LEF into `lef/`, and records the SHA-256 of every built GDS and LEF in
+`reports/views.sha256`; `tests/test_gen.py` holds the gen stage's views to those digests, so a gen that
+does not give the same bytes twice fails without a second build in pytest.
 
 The FC-EPD driver (Q1, Q2, the base drive of Q2 and both feedback inverters) is one shared part in
 `parts/fcepd_driver`, with its schematic, its two lclayout subcells, its HBTs' Nx and its wiring. An
