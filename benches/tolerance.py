@@ -33,7 +33,7 @@ CSV = ROOT / "reports" / "tolerance.csv"
 TABLE = ROOT / "doc" / "tolerance.rst"
 CELLS = ["hv_nand3_x4", "bc_aoi21_fcepd"]
 CORNERS = ["typ", "slow"]
-JOBS = 7
+JOBS = 4
 SHARE = 0.01                   # of the reference entry
 FLOOR_PS = 1.0                 # a delay or slew may also be 1 ps off
 TIMES = ("delay", "slew")
@@ -156,7 +156,7 @@ def record_of(name, cell_name, corner_name):
 
 
 def measure():
-    """Every setting on both cells at both corners: the first sessions of each, then every arc's session, the
+    """Every setting on both cells at both corners: the first sessions of each, then every table session, the
     longest first, JOBS at once; each session runs on one core. Returns the rows of the table."""
     tasks = [(name, cell, corner) for name in CANDIDATES for cell in CELLS for corner in CORNERS]
     found = {task: record_of(*task) for task in tasks}

@@ -185,16 +185,19 @@ Runs
 
 ``nabix lib`` first runs, for each cell and corner, the estimate and the leakage solves in sessions
 of their own (the HBT blocks first), and a cell with a stated swing has one session for its
-capacitance points instead. Then each arc's table points (one input under one side state, 25
-points) run in a session of their own, the longest first by the estimate's seconds per transient,
-so that no core waits at the end on the last block's tables. As many sessions run at once as
-``--jobs`` allows (``make`` passes the number of cores it may use). Every session is
-single-threaded in its own folder under ``build/lib/run``, saves only what its measures read, and
-frees each plot after its point. Progress goes to stderr, and the last line gives the transients,
-operating points and sessions, and the seconds they took on one core. Any ngspice error or missing
-measure stops the command with the deck's name, and is never a table entry. One session an arc
-writes the same Liberty and Verilog as one session a cell: both corners were rebuilt byte for byte
-equal on the commit that split the sessions.
+capacitance points instead. Then each cell and corner's table points run in one session, the
+longest first by the estimate's seconds per transient, so that no core waits at the end on the last
+block's tables. As many sessions run at once as ``--jobs`` allows (``make`` passes the number of
+cores it may use). Every session is single-threaded in its own folder under ``build/lib/run``, saves
+only what its measures read, and frees each plot after its point. Progress goes to stderr, and the
+last line gives the transients, operating points and sessions, and the seconds they took on one
+core. Any ngspice error or missing measure stops the command with the deck's name, and is never a
+table entry.
+
+The table points of a cell stay in one session because a point's figures depend a little on the
+points run before it in its session: with a session for each arc, the first point of each of
+bc_oai21_fcepd's arcs at slow moved in the fourth digit (a delay of 328.142 ps became 327.944 ps),
+while the other cells' Liberty stayed byte for byte equal.
 
 Tolerance of the tables
 -----------------------

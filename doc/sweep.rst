@@ -153,7 +153,7 @@ ranking with its swing. Every rival is also ranked by its toggle rate at own swi
 with its levels beside each rate. In both lists a rate given as greater than the upper bound ranks
 above every rate found, a rival without a rate ranks last, and equal rates share a place.
 ``reports/sweep.md`` and ``reports/study.md`` give both lists by the same rule. ``--repeat`` runs
-every corner again in fresh sessions, and the summary states whether both rankings and every toggle
+every corner again in fresh sessions of their own, beside the first round's, and the summary states whether both rankings and every toggle
 figure held, and where the corners rank the rivals differently.
 
 Supply current
@@ -232,7 +232,8 @@ A sweep of fewer rivals, corners or supplies writes its summary to ``build/sweep
 (``build/sweep/summary_FAMILY.md`` for a family other than nand3) instead, so that it never replaces
 the committed one. Rankings, the rerun comparison and the out-of-rating list are made per family.
 ``make sweep`` runs the whole sweep of every family (nand3, aoi21, oai21 and nor4), each with
-``--repeat``, as many families at once as half of ``JOBS`` allows, and prints the wall time of each.
+``--repeat``, as many families at once as a quarter of ``JOBS`` allows (each takes four sessions at
+once), and prints the wall time of each.
 The summaries give the ngspice runs and each session's peak memory.
 The commit is the checkout's, marked "with uncommitted changes" where a tracked file outside
 ``reports/`` differs from it. A summary that an earlier family's sweep has just written under

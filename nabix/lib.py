@@ -126,8 +126,8 @@ def swing_capacitance(cell, corner, netlist, folder, levels):
 
 
 class Characterisation:
-    """One cell at one corner: the first sessions (estimate, leakage, or all of a cell without tables), then one
-    session an arc, which may run on any core, then the tables from what they measured."""
+    """One cell at one corner: the first sessions (estimate, leakage, or all of a cell without tables), then the
+    session of its table points, which may run on any core, then the tables from what they measured."""
 
     def __init__(self, cell, corner, netlist, folder, log, levels=None, settings=KEPT):
         self.cell, self.corner, self.netlist, self.folder, self.log = cell, corner, Path(netlist), Path(folder), log
@@ -171,8 +171,11 @@ class Characterisation:
             self.tally["seconds"] = time.monotonic() - started
             return self
         windows, reused = estimate(cell, corner, netlist, folder, self.log, self.settings, self.tally)
+        # one session for every table point of the cell and corner: a point's figures depend a little on the
+        # points before it in its session (bc_oai21_fcepd's first point of each arc at slow moves in the fourth
+        # digit when each arc has a session of its own), so the sessions stay those of the Liberty as committed
+        chunk = []
         for k, (pin, side, sense) in enumerate(arcs_of(cell)):
-            chunk = []
             for slew in SLEWS:
                 for load in LOADS[cell.drive]:
                     if (k, slew, load) in reused:
@@ -183,14 +186,14 @@ class Characterisation:
                         point = Point(pin, side, sense, slew, load, windows[(k, slew, load)])
                         chunk.append(len(self.points))
                     self.points.append(point)
-            self.chunks.append(chunk)
+        self.chunks.append(chunk)
         leak_started = time.monotonic()
         self.leak()
         self.tally["seconds"] += time.monotonic() - leak_started
         return self
 
     def run_chunk(self, k):
-        """The table points of arc K, in a session of their own."""
+        """The table points of chunk K (there is one, every point of the cell and corner), in a session of its own."""
         indices = self.chunks[k]
         if not indices:
             return
@@ -205,7 +208,7 @@ class Characterisation:
             if words[1] == "point":
                 self.log(f"{self.cell.name} {self.corner.name}: point {done + int(words[2]) + 1} of {total}")
 
-        name = f"tables{k}"
+        name = "tables" if k == 0 else f"tables{k}"
         text = deck(self.cell, self.corner, self.netlist, control, self.settings.options, self.settings.charge == "node")
         lines = session(self.tally, text, self.folder, name, progress)
         for index, got in zip(indices, read_points(lines, len(indices), self.folder / f"{name}.sp")):
@@ -265,7 +268,7 @@ def area(cell, build):
 
 
 def longest_first(jobs):
-    """Every arc's session of JOBS (started characterisations), the longest first: its points times the seconds
+    """Every table session of JOBS (started characterisations), the longest first: its points times the seconds
     per transient of its cell's first sessions."""
     chunks = [(job, k) for job in jobs for k in range(len(job.chunks)) if job.chunks[k]]
 
@@ -279,8 +282,8 @@ def longest_first(jobs):
 def characterise_all(names, corner_names, root=".", build=None, jobs=1, log=print, settings=KEPT):
     """Every cell at every corner, JOBS ngspice sessions at once; returns {corner: [result per cell]}.
 
-    The first sessions of every cell run first, the HBT blocks' first; then every arc's session, the longest
-    first by the estimate's time per point, so that no core waits on the last block's tables."""
+    The first sessions of every cell run first, the HBT blocks' first; then every cell's table session, the
+    longest first by the estimate's time per point, so that no core waits on the last block's tables."""
     root = Path(root)
     build = Path(build) if build else root / BUILD
     cells = [read_cell(name, root) for name in names]

@@ -277,18 +277,20 @@ def test_estimate_points_stand_as_table_entries_and_are_not_run_again(monkeypatc
 
 def test_with_one_window_for_the_cell_every_point_runs(monkeypatch, tmp_path):
     job = started(monkeypatch, tmp_path, decks.Settings())
-    assert [len(chunk) for chunk in job.chunks] == [25, 25, 25] and job.values == {}
+    assert [len(chunk) for chunk in job.chunks] == [75] and job.values == {}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_longest_session_runs_first_in_either_order(monkeypatch, tmp_path, order):
     slow = started(monkeypatch, tmp_path / "slow", decks.Settings())
     quick = started(monkeypatch, tmp_path / "quick", decks.Settings())
+    few = started(monkeypatch, tmp_path / "few", decks.Settings())
     slow.tally.update(seconds=30.0, transient=3)
     quick.tally.update(seconds=3.0, transient=3)
-    quick.chunks[0] = quick.chunks[0][:5]
-    found = lib.longest_first([slow, quick][::order])
-    assert [job for job, _ in found[:3]] == [slow] * 3 and found[-1] == (quick, 0)
+    few.tally.update(seconds=30.0, transient=3)
+    few.chunks[0] = few.chunks[0][:5]
+    # 75 points at 10 s, 5 at 10 s and 75 at 1 s a transient
+    assert lib.longest_first([slow, quick, few][::order]) == [(slow, 0), (quick, 0), (few, 0)]
 
 
 def test_runs_are_counted_over_every_cell_and_corner():

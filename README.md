@@ -62,7 +62,19 @@ Verilog models with their specify delays in `build/verilog/`. `make views` copie
 and `cells/CELL/`. A run of fewer than every cell writes its Liberty to `build/lib/part/` instead, so
 that `make views` never commits a partial library. The characteriser uses ngspice and the kit's models, liberty-parser for the
 Liberty text and numpy for its tables. `doc/library.rst` gives the thresholds, grids and
-definitions.
+definitions. Its parts are split by job: the cell model that lib, sweep and report read
+(`nabix/cellmodel.py`, with the expression reader in `nabix/expression.py`), the locked corners
+(`nabix/locked.py`), the grid and thresholds (`nabix/grid.py`, read by the characteriser and the
+Liberty writer), deck writing (`nabix/decks.py`), running and reading ngspice (`nabix/ngspice.py`),
+leakage and levels (`nabix/leakage.py`), the characterisation (`nabix/lib.py`) and the Liberty writer
+(`nabix/libwriter.py`), and no two of them import each other. Each cell's estimate and leakage run
+first, then each cell's table points in a session of their own, the longest first.
+
+`benches/tolerance.py` is the tolerance study of those runs: it characterises hv_nand3_x4 and
+bc_aoi21_fcepd at typ and slow with each candidate setting and compares every delay, slew, internal
+energy and capacitance entry with a tight reference, and `doc/library.rst` holds its table and what
+it found. No faster setting stayed within 1% or 1 ps of the reference (or no further than the
+setting before the study) at every entry, so that setting stays, and the Liberty is unchanged.
 
 `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` measures the drawn NAND3
 rivals on the extracted netlists: delay against load and supply, the toggle rate rail to rail and at
@@ -72,8 +84,9 @@ and `nor4` do the same for each pair of a row cell and its FC-EPD gate. The othe
 the switching input moves Y, read from the Verilog model, and the slowest assignment of each input
 is used past the 2.5 V, 0.2 pF point. It writes `build/sweep/CELL/CORNER.csv`, a plot page per corner
 in `build/sweep/plots/FAMILY/` and the summaries `reports/sweep.md` (nand3) and
-`reports/sweep_FAMILY.md` for the others, each with both rankings and the rerun. `make sweep` runs
-the four families at once, as many as the cores hold at two ngspice sessions a family. `--point` runs one delay point per
+`reports/sweep_FAMILY.md` for the others, each with both rankings and the rerun. `--repeat` runs the
+rerun's round in sessions of its own beside the first, so a family takes four sessions at once, and
+`make sweep` runs as many families at once as the cores hold at four sessions a family. `--point` runs one delay point per
 input and assignment and prints the figures, among them the levels that Y reaches 10 ns after each
 edge, as sign-off's benches `nand3_fcepd_point`, `aoi21_fcepd_point`, `oai21_fcepd_point`,
 `nor4_fcepd_point`, `nand3_conv_point` and `nand3_qc_point` do. Bad input (an unknown
@@ -104,8 +117,8 @@ states for the NOR4s), V(NB2) after a fall and through a long hold in all four F
 state in the sweep's point of each, and the own levels of conv and QC, which are judged against
 their stated levels on Y. `signoff run signoff/hvlib.toml --only routed -D block=dense` passes for
 the dense block. What the project still owes stands in `signoff/pending` (the corner set, the open
-arcs item, a row where sign-off's arcs check leaves leakage states out, and the stage budgets that
-are not met), and CI prints that list.
+arcs item, a row where sign-off's arcs check leaves leakage states out, the plan's later cells and
+faults, and the stage budgets that are not met), and CI prints that list.
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
