@@ -37,9 +37,9 @@ def new_tally():
 
 
 def settling(point, values):
-    """The later of the two edges' settling times of a point, in ns after its input edge starts."""
+    """The later of the two edges' settling times of a point, in seconds after its input edge starts."""
     t1, t2, _ = timeline(point)
-    return max(values["sa"] * 1e9 - t1, values["sb"] * 1e9 - t2)
+    return max(values["sa"] - t1 * 1e-9, values["sb"] - t2 * 1e-9)
 
 
 def window_at(load, low, high, loads):
@@ -76,15 +76,16 @@ def estimate(cell, corner, netlist, folder, log, settings, tally):
     for k, (point, got) in enumerate(zip(points, values)):
         found[(k // len(wanted), point.slew, point.load)] = (point, got)
     if settings.windows == "cell":
+        # in this order of operations, so that the window is the one of the Liberty as committed to the last bit
         worst = max(settling(point, got) for point, got in found.values())
-        window = MARGIN * worst + MARGIN_NS
+        window = MARGIN * worst * 1e9 + MARGIN_NS
         log(f"{cell.name} {corner.name}: window {window:.1f} ns per edge")
         return ({(k, slew, load): window for k in range(len(arcs)) for slew in SLEWS for load in loads},
                 found if settings.reuse else {})
     windows = {}
     for k in range(len(arcs)):
-        low = settling(*found[(k, max(SLEWS), loads[0])])
-        high = settling(*found[(k, max(SLEWS), loads[-1])])
+        low = settling(*found[(k, max(SLEWS), loads[0])]) * 1e9
+        high = settling(*found[(k, max(SLEWS), loads[-1])]) * 1e9
         windows.update({(k, slew, load): window_at(load, low, high, loads) for slew in SLEWS for load in loads})
     spans = sorted(windows.values())
     log(f"{cell.name} {corner.name}: windows {spans[0]:.1f} to {spans[-1]:.1f} ns per edge")

@@ -182,8 +182,8 @@ def test_other_ngspice_failure_of_the_solve_is_not_taken_for_a_latch(monkeypatch
 def test_settling_is_the_later_edge_after_its_own_input_edge():
     point = decks.Point("A", {"B": 1, "C": 1}, "negative_unate", 0.5, 1.0, 10.0)
     t1, t2, _ = decks.timeline(point)
-    assert lib.settling(point, {"sa": (t1 + 3.0) * 1e-9, "sb": (t2 + 4.0) * 1e-9}) == pytest.approx(4.0)
-    assert lib.settling(point, {"sa": (t1 + 5.0) * 1e-9, "sb": (t2 + 4.0) * 1e-9}) == pytest.approx(5.0)
+    assert lib.settling(point, {"sa": (t1 + 3.0) * 1e-9, "sb": (t2 + 4.0) * 1e-9}) == pytest.approx(4.0e-9)
+    assert lib.settling(point, {"sa": (t1 + 5.0) * 1e-9, "sb": (t2 + 4.0) * 1e-9}) == pytest.approx(5.0e-9)
 
 
 def test_window_grows_with_the_load_between_its_two_estimates():
