@@ -194,10 +194,11 @@ last line gives the transients, operating points and sessions, and the seconds t
 core. Any ngspice error or missing measure stops the command with the deck's name, and is never a
 table entry.
 
-The table points of a cell stay in one session because a point's figures depend a little on the
-points run before it in its session: with a session for each arc, the first point of each of
-bc_oai21_fcepd's arcs at slow moved in the fourth digit (a delay of 328.142 ps became 327.944 ps),
-while the other cells' Liberty stayed byte for byte equal.
+Both corners' Liberty and the Verilog models rebuilt byte for byte equal with this order of
+sessions (``nabix lib all --corners typ,slow --jobs 4`` on commit 6517c18). A window computed from
+the same estimate in another order of floating-point operations moved bc_oai21_fcepd's t2 at slow by
+0.1 ps, and with it some entries of its tables in the fourth digit (a delay of 328.142 ps became
+327.944 ps), so the window is computed as before.
 
 Tolerance of the tables
 -----------------------

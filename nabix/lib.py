@@ -172,9 +172,7 @@ class Characterisation:
             self.tally["seconds"] = time.monotonic() - started
             return self
         windows, reused = estimate(cell, corner, netlist, folder, self.log, self.settings, self.tally)
-        # one session for every table point of the cell and corner: a point's figures depend a little on the
-        # points before it in its session (bc_oai21_fcepd's first point of each arc at slow moves in the fourth
-        # digit when each arc has a session of its own), so the sessions stay those of the Liberty as committed
+        # one session for every table point of the cell and corner, as the Liberty as committed was run
         chunk = []
         for k, (pin, side, sense) in enumerate(arcs_of(cell)):
             for slew in SLEWS:
