@@ -210,9 +210,12 @@ delay, slew, internal energy and pin capacitance entry with a reference run. A d
 setting before the study lies further from the reference at an entry, that distance is allowed
 there instead. The setting kept is the fastest that holds at every entry of both cells at both
 corners, and the setting before the study stays when none faster does. The table below is written
-by the bench, with each setting's seconds on one core (the sum of its sessions' wall times, seven
-sessions at once on an 8-core machine) and, for each kind of entry, the worst distance and its share
-of what is allowed.
+by the bench (its run on commit dee1915 with the window arithmetic of 6517c18, marked dirty in the
+table's first line), with each setting's seconds on one core and, for each kind of entry, the worst
+distance and its share of what is allowed. The seconds are the sum of the setting's sessions' wall
+times, four sessions at once on four cores of an 8-core machine with other runs on the other four,
+so they vary from run to run by up to a fifth: an earlier run of the same settings gave 224 s where
+this one gives 271 s.
 
 The reference runs at reltol 1e-5 with trtol 3 and a largest step of 0.1 ns, and integrates the
 supply's and the input's charge on nodes of the circuit. At reltol 1e-5 with trtol 1, ngspice stops
@@ -238,8 +241,9 @@ What the study found (the run below):
   for C falling at 0.2 ns and 0.05 pF at slow). Any change to a run's timing (a 40 ns estimate
   window, windows per load, altering the sources instead of parsing the circuit again, the
   estimate's points standing as entries) moves some energy entry by about 1% of itself, further than
-  the setting before the study at that entry: the best of them, charges on nodes with a 40 ns
-  estimate and altered sources, takes 224 s against 312 s and misses at the same -2.3 fJ entry. An
+  the setting before the study at that entry: the fastest of them that leaves the solver as it was,
+  charges on nodes with windows per load and altered sources, takes 226 s against 311 s and misses
+  by 1.40. An
   estimate point that stands as the 1 pF entry integrates over its 40 ns window, past the end of the
   reference's window while FC-EPD's output still creeps, and lies up to 7% above the reference
   (386 against 362 fJ at slow).
