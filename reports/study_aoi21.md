@@ -15,16 +15,16 @@ At 2.5 V and 0.2 pF unless a row says otherwise. The kit's sg13g2_a21oi_1 runs a
 
 | figure | hv_aoi21_x2 | bc_aoi21_fcepd | bc_aoi21_fcepd / hv_aoi21_x2 | sg13g2_a21oi_1 (1.2 V, typ) | run |
 |---|---|---|---|---|---|
-| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | A2 (A1=1 B1=0) | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| tpLH (ps) | 1606 | 246 | 0.153 | 1222 | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| tpHL (ps) | 472 | 379 | 0.804 | 879 | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| mean delay (ps) | 1039 | 313 | 0.301 | 1051 | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| toggle rate rail to rail at 2 V | 108.4 MHz | 589.7 MHz | 5.44 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| toggle rate rail to rail at 2.5 V | 144 MHz | 828.2 MHz | 5.75 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| toggle rate rail to rail at 3.3 V | 190.1 MHz | 1129 MHz | 5.94 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| energy per transition (pJ) | 0.682 | 2.085 | 3.06 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| supply current at 50 MHz (uA) | 27.2 | 83.4 | 3.06 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| static current, worst state held 2 us (nA) | 0.0372 | 0.0638 | 1.71 | not run | `make sweep` on 226a9ae4a8fe, typ |
+| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | A2 (A1=1 B1=0) | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| tpLH (ps) | 1606 | 246 | 0.153 | 1222 | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| tpHL (ps) | 472 | 379 | 0.804 | 879 | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| mean delay (ps) | 1039 | 313 | 0.301 | 1051 | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| toggle rate rail to rail at 2 V | 108.4 MHz | 589.7 MHz | 5.44 | not run | `make sweep` on ae1dfaf30a94, typ |
+| toggle rate rail to rail at 2.5 V | 144 MHz | 828.2 MHz | 5.75 | not run | `make sweep` on ae1dfaf30a94, typ |
+| toggle rate rail to rail at 3.3 V | 190.1 MHz | 1129 MHz | 5.94 | not run | `make sweep` on ae1dfaf30a94, typ |
+| energy per transition (pJ) | 0.682 | 2.085 | 3.06 | not run | `make sweep` on ae1dfaf30a94, typ |
+| supply current at 50 MHz (uA) | 27.2 | 83.4 | 3.06 | not run | `make sweep` on ae1dfaf30a94, typ |
+| static current, worst state held 2 us (nA) | 0.0372 | 0.0638 | 1.71 | not run | `make sweep` on ae1dfaf30a94, typ |
 | largest input capacitance (pF) | 0.0124 | 0.0186 | 1.51 | 0.0030 | lib/nabix_hv_typ.lib; kit typ Liberty |
 | area (um2) | 33.87 | 412.47 | 12.2 | 9.07 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef; kit typ Liberty |
 
@@ -34,16 +34,16 @@ At 2.5 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_aoi21_x2 | bc_aoi21_fcepd | bc_aoi21_fcepd / hv_aoi21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make sweep` on 226a9ae4a8fe, slow |
-| tpLH (ps) | 2226 | 322 | 0.145 | `make sweep` on 226a9ae4a8fe, slow |
-| tpHL (ps) | 693 | 534 | 0.77 | `make sweep` on 226a9ae4a8fe, slow |
-| mean delay (ps) | 1459 | 428 | 0.293 | `make sweep` on 226a9ae4a8fe, slow |
-| toggle rate rail to rail at 2 V | 79.74 MHz | 482 MHz | 6.04 | `make sweep` on 226a9ae4a8fe, slow |
-| toggle rate rail to rail at 2.5 V | 102.4 MHz | 646.6 MHz | 6.31 | `make sweep` on 226a9ae4a8fe, slow |
-| toggle rate rail to rail at 3.3 V | 129.1 MHz | 868.3 MHz | 6.73 | `make sweep` on 226a9ae4a8fe, slow |
-| energy per transition (pJ) | 0.683 | 2.121 | 3.11 | `make sweep` on 226a9ae4a8fe, slow |
-| supply current at 50 MHz (uA) | 27.2 | 84.8 | 3.12 | `make sweep` on 226a9ae4a8fe, slow |
-| static current, worst state held 2 us (nA) | 0.132 | 0.652 | 4.95 | `make sweep` on 226a9ae4a8fe, slow |
+| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make sweep` on ae1dfaf30a94, slow |
+| tpLH (ps) | 2226 | 322 | 0.145 | `make sweep` on ae1dfaf30a94, slow |
+| tpHL (ps) | 693 | 534 | 0.77 | `make sweep` on ae1dfaf30a94, slow |
+| mean delay (ps) | 1459 | 428 | 0.293 | `make sweep` on ae1dfaf30a94, slow |
+| toggle rate rail to rail at 2 V | 79.74 MHz | 482 MHz | 6.04 | `make sweep` on ae1dfaf30a94, slow |
+| toggle rate rail to rail at 2.5 V | 102.4 MHz | 646.6 MHz | 6.31 | `make sweep` on ae1dfaf30a94, slow |
+| toggle rate rail to rail at 3.3 V | 129.1 MHz | 868.3 MHz | 6.73 | `make sweep` on ae1dfaf30a94, slow |
+| energy per transition (pJ) | 0.683 | 2.121 | 3.11 | `make sweep` on ae1dfaf30a94, slow |
+| supply current at 50 MHz (uA) | 27.2 | 84.8 | 3.12 | `make sweep` on ae1dfaf30a94, slow |
+| static current, worst state held 2 us (nA) | 0.132 | 0.652 | 4.95 | `make sweep` on ae1dfaf30a94, slow |
 | largest input capacitance (pF) | 0.0118 | 0.0178 | 1.51 | lib/nabix_hv_slow.lib |
 | area (um2) | 33.87 | 412.47 | 12.2 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef |
 

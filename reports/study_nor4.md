@@ -15,16 +15,16 @@ At 2.5 V and 0.2 pF unless a row says otherwise. The kit's sg13g2_nor4_1 runs at
 
 | figure | hv_nor4_x2 | bc_nor4_fcepd | bc_nor4_fcepd / hv_nor4_x2 | sg13g2_nor4_1 (1.2 V, typ) | run |
 |---|---|---|---|---|---|
-| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | A (B=0 C=0 D=0) | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| tpLH (ps) | 3160 | 399 | 0.126 | 2475 | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| tpHL (ps) | 313 | 402 | 1.28 | 498 | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| mean delay (ps) | 1736 | 400 | 0.231 | 1486 | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| toggle rate rail to rail at 2 V | 54.45 MHz | 409.2 MHz | 7.51 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| toggle rate rail to rail at 2.5 V | 72.49 MHz | 627.8 MHz | 8.66 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| toggle rate rail to rail at 3.3 V | 96.14 MHz | 896.9 MHz | 9.33 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| energy per transition (pJ) | 0.701 | 2.210 | 3.15 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| supply current at 50 MHz (uA) | 27.6 | 88.4 | 3.2 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| static current, worst state held 2 us (nA) | 0.042 | 0.177 | 4.21 | not run | `make sweep` on 226a9ae4a8fe, typ |
+| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | A (B=0 C=0 D=0) | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| tpLH (ps) | 3160 | 399 | 0.126 | 2475 | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| tpHL (ps) | 313 | 402 | 1.28 | 498 | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| mean delay (ps) | 1736 | 400 | 0.231 | 1486 | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| toggle rate rail to rail at 2 V | 54.45 MHz | 409.2 MHz | 7.51 | not run | `make sweep` on ae1dfaf30a94, typ |
+| toggle rate rail to rail at 2.5 V | 72.49 MHz | 627.8 MHz | 8.66 | not run | `make sweep` on ae1dfaf30a94, typ |
+| toggle rate rail to rail at 3.3 V | 96.14 MHz | 896.9 MHz | 9.33 | not run | `make sweep` on ae1dfaf30a94, typ |
+| energy per transition (pJ) | 0.701 | 2.210 | 3.15 | not run | `make sweep` on ae1dfaf30a94, typ |
+| supply current at 50 MHz (uA) | 27.6 | 88.4 | 3.2 | not run | `make sweep` on ae1dfaf30a94, typ |
+| static current, worst state held 2 us (nA) | 0.042 | 0.177 | 4.21 | not run | `make sweep` on ae1dfaf30a94, typ |
 | largest input capacitance (pF) | 0.0135 | 0.0359 | 2.66 | 0.0030 | lib/nabix_hv_typ.lib; kit typ Liberty |
 | area (um2) | 43.55 | 738.46 | 17 | 10.89 | lef/hv_nor4_x2.lef; lef/bc_nor4_fcepd.lef; kit typ Liberty |
 
@@ -34,16 +34,16 @@ At 2.5 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_nor4_x2 | bc_nor4_fcepd | bc_nor4_fcepd / hv_nor4_x2 | run |
 |---|---|---|---|---|
-| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make sweep` on 226a9ae4a8fe, slow |
-| tpLH (ps) | 4396 | 518 | 0.118 | `make sweep` on 226a9ae4a8fe, slow |
-| tpHL (ps) | 419 | 551 | 1.31 | `make sweep` on 226a9ae4a8fe, slow |
-| mean delay (ps) | 2408 | 534 | 0.222 | `make sweep` on 226a9ae4a8fe, slow |
-| toggle rate rail to rail at 2 V | 39.96 MHz | 337 MHz | 8.43 | `make sweep` on 226a9ae4a8fe, slow |
-| toggle rate rail to rail at 2.5 V | 51.42 MHz | 481.4 MHz | 9.36 | `make sweep` on 226a9ae4a8fe, slow |
-| toggle rate rail to rail at 3.3 V | 65 MHz | 666.1 MHz | 10.2 | `make sweep` on 226a9ae4a8fe, slow |
-| energy per transition (pJ) | 0.694 | 2.248 | 3.24 | `make sweep` on 226a9ae4a8fe, slow |
-| supply current at 50 MHz (uA) | 25.8 | 89.9 | 3.48 | `make sweep` on 226a9ae4a8fe, slow |
-| static current, worst state held 2 us (nA) | 0.144 | 0.968 | 6.72 | `make sweep` on 226a9ae4a8fe, slow |
+| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make sweep` on ae1dfaf30a94, slow |
+| tpLH (ps) | 4396 | 518 | 0.118 | `make sweep` on ae1dfaf30a94, slow |
+| tpHL (ps) | 419 | 551 | 1.31 | `make sweep` on ae1dfaf30a94, slow |
+| mean delay (ps) | 2408 | 534 | 0.222 | `make sweep` on ae1dfaf30a94, slow |
+| toggle rate rail to rail at 2 V | 39.96 MHz | 337 MHz | 8.43 | `make sweep` on ae1dfaf30a94, slow |
+| toggle rate rail to rail at 2.5 V | 51.42 MHz | 481.4 MHz | 9.36 | `make sweep` on ae1dfaf30a94, slow |
+| toggle rate rail to rail at 3.3 V | 65 MHz | 666.1 MHz | 10.2 | `make sweep` on ae1dfaf30a94, slow |
+| energy per transition (pJ) | 0.694 | 2.248 | 3.24 | `make sweep` on ae1dfaf30a94, slow |
+| supply current at 50 MHz (uA) | 25.8 | 89.9 | 3.48 | `make sweep` on ae1dfaf30a94, slow |
+| static current, worst state held 2 us (nA) | 0.144 | 0.968 | 6.72 | `make sweep` on ae1dfaf30a94, slow |
 | largest input capacitance (pF) | 0.0129 | 0.0348 | 2.69 | lib/nabix_hv_slow.lib |
 | area (um2) | 43.55 | 738.46 | 17 | lef/hv_nor4_x2.lef; lef/bc_nor4_fcepd.lef |
 

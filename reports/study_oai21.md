@@ -15,16 +15,16 @@ At 2.5 V and 0.2 pF unless a row says otherwise. The kit's sg13g2_o21ai_1 runs a
 
 | figure | hv_oai21_x2 | bc_oai21_fcepd | bc_oai21_fcepd / hv_oai21_x2 | sg13g2_o21ai_1 (1.2 V, typ) | run |
 |---|---|---|---|---|---|
-| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | A1 (A2=0 B1=1) | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| tpLH (ps) | 1613 | 255 | 0.158 | 1457 | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| tpHL (ps) | 472 | 386 | 0.818 | 885 | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| mean delay (ps) | 1042 | 320 | 0.307 | 1171 | `make sweep` on 226a9ae4a8fe, typ; `nabix report`, kit netlist at 1.2 V |
-| toggle rate rail to rail at 2 V | 108.2 MHz | 581.4 MHz | 5.37 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| toggle rate rail to rail at 2.5 V | 143.6 MHz | 799.9 MHz | 5.57 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| toggle rate rail to rail at 3.3 V | 185.6 MHz | 1093 MHz | 5.89 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| energy per transition (pJ) | 0.683 | 2.087 | 3.06 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| supply current at 50 MHz (uA) | 27.2 | 83.5 | 3.07 | not run | `make sweep` on 226a9ae4a8fe, typ |
-| static current, worst state held 2 us (nA) | 0.0683 | 0.0828 | 1.21 | not run | `make sweep` on 226a9ae4a8fe, typ |
+| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | A1 (A2=0 B1=1) | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| tpLH (ps) | 1613 | 255 | 0.158 | 1457 | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| tpHL (ps) | 472 | 386 | 0.818 | 885 | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| mean delay (ps) | 1042 | 320 | 0.307 | 1171 | `make sweep` on ae1dfaf30a94, typ; `nabix report`, kit netlist at 1.2 V |
+| toggle rate rail to rail at 2 V | 108.2 MHz | 581.4 MHz | 5.37 | not run | `make sweep` on ae1dfaf30a94, typ |
+| toggle rate rail to rail at 2.5 V | 143.6 MHz | 799.9 MHz | 5.57 | not run | `make sweep` on ae1dfaf30a94, typ |
+| toggle rate rail to rail at 3.3 V | 185.6 MHz | 1093 MHz | 5.89 | not run | `make sweep` on ae1dfaf30a94, typ |
+| energy per transition (pJ) | 0.683 | 2.087 | 3.06 | not run | `make sweep` on ae1dfaf30a94, typ |
+| supply current at 50 MHz (uA) | 27.2 | 83.5 | 3.07 | not run | `make sweep` on ae1dfaf30a94, typ |
+| static current, worst state held 2 us (nA) | 0.0683 | 0.0828 | 1.21 | not run | `make sweep` on ae1dfaf30a94, typ |
 | largest input capacitance (pF) | 0.0123 | 0.0196 | 1.6 | 0.0034 | lib/nabix_hv_typ.lib; kit typ Liberty |
 | area (um2) | 33.87 | 385.86 | 11.4 | 9.07 | lef/hv_oai21_x2.lef; lef/bc_oai21_fcepd.lef; kit typ Liberty |
 
@@ -34,16 +34,16 @@ At 2.5 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_oai21_x2 | bc_oai21_fcepd | bc_oai21_fcepd / hv_oai21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make sweep` on 226a9ae4a8fe, slow |
-| tpLH (ps) | 2237 | 335 | 0.15 | `make sweep` on 226a9ae4a8fe, slow |
-| tpHL (ps) | 693 | 543 | 0.785 | `make sweep` on 226a9ae4a8fe, slow |
-| mean delay (ps) | 1465 | 439 | 0.3 | `make sweep` on 226a9ae4a8fe, slow |
-| toggle rate rail to rail at 2 V | 79.54 MHz | 463.7 MHz | 5.83 | `make sweep` on 226a9ae4a8fe, slow |
-| toggle rate rail to rail at 2.5 V | 102.2 MHz | 622.3 MHz | 6.09 | `make sweep` on 226a9ae4a8fe, slow |
-| toggle rate rail to rail at 3.3 V | 128.8 MHz | 844.9 MHz | 6.56 | `make sweep` on 226a9ae4a8fe, slow |
-| energy per transition (pJ) | 0.683 | 2.123 | 3.11 | `make sweep` on 226a9ae4a8fe, slow |
-| supply current at 50 MHz (uA) | 27.2 | 84.9 | 3.12 | `make sweep` on 226a9ae4a8fe, slow |
-| static current, worst state held 2 us (nA) | 0.13 | 0.596 | 4.56 | `make sweep` on 226a9ae4a8fe, slow |
+| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make sweep` on ae1dfaf30a94, slow |
+| tpLH (ps) | 2237 | 335 | 0.15 | `make sweep` on ae1dfaf30a94, slow |
+| tpHL (ps) | 693 | 543 | 0.785 | `make sweep` on ae1dfaf30a94, slow |
+| mean delay (ps) | 1465 | 439 | 0.3 | `make sweep` on ae1dfaf30a94, slow |
+| toggle rate rail to rail at 2 V | 79.54 MHz | 463.7 MHz | 5.83 | `make sweep` on ae1dfaf30a94, slow |
+| toggle rate rail to rail at 2.5 V | 102.2 MHz | 622.3 MHz | 6.09 | `make sweep` on ae1dfaf30a94, slow |
+| toggle rate rail to rail at 3.3 V | 128.8 MHz | 844.9 MHz | 6.56 | `make sweep` on ae1dfaf30a94, slow |
+| energy per transition (pJ) | 0.683 | 2.123 | 3.11 | `make sweep` on ae1dfaf30a94, slow |
+| supply current at 50 MHz (uA) | 27.2 | 84.9 | 3.12 | `make sweep` on ae1dfaf30a94, slow |
+| static current, worst state held 2 us (nA) | 0.13 | 0.596 | 4.56 | `make sweep` on ae1dfaf30a94, slow |
 | largest input capacitance (pF) | 0.0117 | 0.0188 | 1.61 | lib/nabix_hv_slow.lib |
 | area (um2) | 33.87 | 385.86 | 11.4 | lef/hv_oai21_x2.lef; lef/bc_oai21_fcepd.lef |
 

@@ -1,6 +1,6 @@
 # NAND3 sweep
 
-Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit 226a9ae4a8fe, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp while the other inputs hold an assignment, read from the Verilog model, under which the input alone moves Y. Every assignment runs at 2.5 V and 0.2 pF, each input keeps its slowest one at every other point, and the slowest input gives each figure.
+Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit ae1dfaf30a94, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp while the other inputs hold an assignment, read from the Verilog model, under which the input alone moves Y. Every assignment runs at 2.5 V and 0.2 pF, each input keeps its slowest one at every other point, and the slowest input gives each figure.
 
 Rivals swept: hv_nand3_x1, hv_nand3_x4, bc_nand3_conv, bc_nand3_qc, bc_nand3_fcepd.
 
@@ -127,10 +127,10 @@ The corners rank the rivals differently:
 
 | round | corner | ngspice runs | wall time (s) | peak memory (MB) | memory first / last point (MB) |
 |---|---|---|---|---|---|
-| 1 | typ | 511 | 646 | 104 | 21 / 26 |
-| 1 | slow | 515 | 604 | 104 | 21 / 24 |
-| 2 | typ | 511 | 467 | 108 | 21 / 23 |
-| 2 | slow | 515 | 473 | 108 | 21 / 26 |
+| 1 | typ | 511 | 514 | 102 | 20 / 22 |
+| 1 | slow | 515 | 503 | 102 | 20 / 23 |
+| 2 | typ | 511 | 517 | 102 | 20 / 22 |
+| 2 | slow | 515 | 506 | 102 | 21 / 23 |
 
 Runs that ngspice stopped, each run once more with a largest step 0.578 times as long:
 

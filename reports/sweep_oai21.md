@@ -1,6 +1,6 @@
 # OAI21 sweep
 
-Written by `nabix sweep oai21 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit 226a9ae4a8fe, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp while the other inputs hold an assignment, read from the Verilog model, under which the input alone moves Y. Every assignment runs at 2.5 V and 0.2 pF, each input keeps its slowest one at every other point, and the slowest input gives each figure.
+Written by `nabix sweep oai21 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit ae1dfaf30a94, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp while the other inputs hold an assignment, read from the Verilog model, under which the input alone moves Y. Every assignment runs at 2.5 V and 0.2 pF, each input keeps its slowest one at every other point, and the slowest input gives each figure.
 
 Rivals swept: hv_oai21_x2, bc_oai21_fcepd.
 
@@ -77,10 +77,10 @@ The corners rank the rivals alike at every toggle supply.
 
 | round | corner | ngspice runs | wall time (s) | peak memory (MB) | memory first / last point (MB) |
 |---|---|---|---|---|---|
-| 1 | typ | 228 | 422 | 104 | 21 / 23 |
-| 1 | slow | 232 | 422 | 104 | 21 / 23 |
-| 2 | typ | 228 | 278 | 106 | 21 / 23 |
-| 2 | slow | 232 | 266 | 106 | 21 / 23 |
+| 1 | typ | 228 | 257 | 101 | 21 / 23 |
+| 1 | slow | 232 | 244 | 101 | 21 / 23 |
+| 2 | typ | 228 | 234 | 101 | 22 / 23 |
+| 2 | slow | 232 | 230 | 101 | 22 / 23 |
 
 Runs that ngspice stopped, each run once more with a largest step 0.578 times as long:
 
