@@ -154,11 +154,11 @@ The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the BiC
 
 ## Study
 
-`make study` on commit 226a9ae wrote `reports/sweep.md` (511 and 515 ngspice runs per corner and
-round, 1126 s), `reports/study.md` and the datasheets in `reports/datasheets/`, with the three
-BiCMOS rivals on the chosen HBT pair. Its figures equal those of the sweep of commit 2094613. The
-report runs 47 ngspice analyses (the kit's cell, the receiver and the settled currents) and took
-14 s. The answer, by the rail-to-rail toggle rate into
+`make study JOBS=4` on commit ae1dfaf wrote `reports/sweep.md` (511 and 515 ngspice runs per corner
+and round, both rounds at once, 524 s), `reports/study.md` and the datasheets in
+`reports/datasheets/`, with the three BiCMOS rivals on the chosen HBT pair. Every figure equals that
+of the sweep of commit 226a9ae, which equalled the sweep of commit 2094613. The report runs 47
+ngspice analyses (the kit's cell, the receiver and the settled currents) and took 12 s. The answer, by the rail-to-rail toggle rate into
 0.2 pF:
 
 | rival | typ, 2.0 V | typ, 2.5 V | typ, 3.3 V | slow, 2.5 V |
@@ -190,9 +190,10 @@ Q1's Vce passes the card's vce_max and the specification's BVCEO in every run of
 rivals and of the three FC-EPD gates at both corners, but one run of bc_nor4_fcepd at slow that stays
 under vce_max, as each datasheet's HBT table counts.
 
-The same `make study` swept the three pairs at once, beside the NAND3 rivals, and wrote
-`reports/sweep_FAMILY.md`, `reports/study_FAMILY.md` and the six datasheets (aoi21: 230 and 234
-ngspice runs per corner and round, 712 s; oai21: 228 and 232, 705 s; nor4: 260 and 262, 1187 s).
+The same `make study` swept the three pairs after the NAND3 rivals, one family at a time on its
+four sessions, and wrote `reports/sweep_FAMILY.md`, `reports/study_FAMILY.md` and the six datasheets
+(aoi21: 230 and 234 ngspice runs per corner and round, 278 s; oai21: 228 and 232, 261 s; nor4: 260
+and 262, 440 s).
 At 2.5 V and 0.2 pF the slowest input is A2 with A1 high and B low in the AOI21 pair, A2 with A1 low
 and B high in the OAI21 pair, and A with the others low in the NOR4 pair:
 
@@ -285,30 +286,38 @@ passes.
 ## CI time
 
 CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
-wall time of each stage. Measured in a fresh clone with `CI=true taskset -c 0,1 bash .ci/run` on
-commit 2127ccc (the code of this release; later commits change docs and generated reports only),
-with nothing else on those two cores:
+wall time of each stage. Measured in fresh clones with `CI=true taskset -c 0,1 bash .ci/run`: on
+commit 20fd797 with nothing else on the machine, and on commit ffa2dc8 (the same code) with `make
+study` on four other cores beside it. Later commits change docs and generated reports only.
 
-| stage | wall time (s) | budget on 2 cores (s) |
-|---|---|---|
-| setup (venv, pip) | 52 | 180 |
-| gen, 17 cells | 144 | 120 |
-| extract, 17 cells | 23 | 120 |
-| lib, 2 corners, 2185 transient runs and 226 operating points in 87 ngspice sessions, 2 at once | 519 | 900 at six corners |
-| pytest, 709 tests and 2 listed misses | 395 | 300 |
-| block (OpenROAD and stream) | 6 | 300 |
-| signoff run, with routed and 17 faults | 846 | 1200 |
-| dense block (Yosys, OpenROAD twice, stream) | 12 | 120 |
-| signoff run --only routed -D block=dense | 15 | 120 |
-| whole of .ci/run | 2012 | 2400 (3600 is the limit) |
+| stage | 20fd797, quiet (s) | ffa2dc8, beside make study (s) | budget on 2 cores (s) |
+|---|---|---|---|
+| setup (venv, pip) | 62 | 70 | 180 |
+| gen, 17 cells | 153 | 188 | 120 |
+| extract, 17 cells | 32 | 35 | 120 |
+| lib, 2 corners, 2185 transient runs and 226 operating points in 87 ngspice sessions, 2 at once | 556 (1108 s on one core) | 719 (1434 s on one core) | 900 at six corners |
+| pytest, 751 tests and 2 listed misses | 316 | 293 | 300 |
+| block (OpenROAD and stream) | 9 | 9 | 300 |
+| signoff run, with routed and 17 faults | 1380 | 1045 | 1200 |
+| dense block (Yosys, OpenROAD twice, stream) | 15 | 22 | 120 |
+| signoff run --only routed -D block=dense | 23 | 22 | 120 |
+| whole of .ci/run | 2546 | 2403 | 2400 (3600 is the limit) |
 
-gen, lib and pytest are over their budgets, and each stands in `signoff/pending`. gen builds four
-cells more than before, and every FC-EPD block runs lclayout on the driver's subcells again. The lib
-stage takes 15.3 s a cell and corner, where the plan asks for 5.7 s before the corner set lands, and
-pytest gained about 100 tests for the new families. The stage times of this machine vary from run to
-run by up to a third.
+gen, lib, pytest, sign-off and the whole run are over their budgets in at least one of the two runs,
+and each stands in `signoff/pending` with its figures. The stage times of this machine vary from
+run to run by up to a third: sign-off took 846 s on commit 2127ccc with the same checks. The lib
+stage runs the same sessions as before this release, because the tolerance study kept the setting
+before it (`doc/library.rst`), and `nabix lib all --corners typ,slow --jobs 2`, run side by side
+under `taskset` with the tolerance study on four other cores, took 720 s on commit 6517c18 against
+699 s on commit 49358f9, the split before any change of the runs. pytest no longer builds every cell
+a second time: `tests/test_gen.py` holds the gen stage's views to the digests that `make views`
+records, and the test of `gen all` past a failed cell leaves out every HBT block.
 
-The whole sweep runs in `make study` only. `make study JOBS=8` in a fresh clone of commit 226a9ae,
-on 8 cores with a CI run beside it for its first 30 minutes, took 2063 s. The four families' sweeps
-ran at once: nand3 1126 s (budget 900 s), aoi21 712 s, oai21 705 s and nor4 1187 s. The four reports
-took 14, 8, 5 and 6 s, lib 249 s and sign-off 303 s.
+The whole sweep runs in `make study` only. `make study JOBS=4` in a fresh clone of commit ae1dfaf,
+on four cores (`taskset -c 4-7`) with a CI run on two other cores beside it, took 2639 s against the
+30 minutes of the plan: set-up 75 s, gen 214 s, extract 35 s, the sweeps one family at a time at
+four sessions each, with the rerun's round beside the first (nand3 524 s against its 900 s, aoi21
+278 s, oai21 261 s, nor4 440 s), the four reports 12, 5, 7 and 6 s, block 7 s, lib 284 s and
+sign-off 491 s. The nand3 sweep took 1126 s on commit 226a9ae, when its rerun waited for the first
+round. The sweeps alone take 1503 s of the four cores, so `make study` stays over its budget and
+stands in `signoff/pending`.
