@@ -172,20 +172,19 @@ def measure():
 
     def guarded(work):
         """Run WORK of a job; a setting whose run stops is a miss of that setting, never of the study."""
-        def run(item):
-            job = item if isinstance(item, lib.Characterisation) else item[0]
+        def run(job):
             if job in failed:
                 return
             try:
-                work(item)
+                work(job)
             except NabixError as err:
                 failed[job] = str(err)
         return run
 
     with ThreadPoolExecutor(JOBS) as pool:
         list(pool.map(guarded(lib.Characterisation.start), jobs.values()))
-        chunks = lib.longest_first([job for job in jobs.values() if job not in failed])
-        list(pool.map(guarded(lambda chunk: chunk[0].run_chunk(chunk[1])), chunks))
+        tables = lib.longest_first([job for job in jobs.values() if job not in failed])
+        list(pool.map(guarded(lib.Characterisation.run_tables), tables))
     for task, job in jobs.items():
         if job in failed:
             found[task] = {"settings": asdict(CANDIDATES[task[0]]), "runs": job.tally, "stopped": failed[job]}

@@ -23,16 +23,15 @@ HOLD_AVERAGE_NS = 100.0
 HOLD_STEP_NS = 10.0
 
 
-
 @dataclass(frozen=True)
 class Settings:
     """How the table points of a cell are run: the solver's options and largest step, and the windows.
 
     windows "cell": one window for every point, 1.5 times the slowest settling of any arc at the largest slew and
-    load (one estimate point an arc, ESTIMATE windows) plus 1 ns. windows "load": each arc's own window at each
+    load (one estimate point an arc, windows of ESTIMATE_NS) plus 1 ns. windows "load": each arc's own window at each
     load, from two estimate points an arc at the largest slew (the smallest and the largest load), interpolated
     in the load; the estimate points stand as those two table entries, and an estimate that has not settled
-    within its window is run again with windows of RETRY ns. With REUSE, the estimate points of "cell" windows
+    within its window is run again with windows of RETRY_NS, in either mode. With REUSE, the estimate points of "cell" windows
     stand as table entries too. With ALTER, each point alters the sources and the load in place instead of
     setting parameters and parsing the circuit again. charge "integ": the supply's and the input's charge are
     integrals of their currents over the points that ngspice stored (meas integ); "node": they are integrated on

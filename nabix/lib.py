@@ -135,7 +135,8 @@ class Characterisation:
         self.levels, self.settings = levels, settings
         self.result = {"cell": cell, "corner": corner, "arcs": {}, "capacitance": {}, "leakage": [], "levels": levels,
                        "runs": new_tally()}
-        self.points, self.values, self.chunks, self.decks = [], {}, [], {}
+        self.points, self.values, self.decks = [], {}, {}
+        self.to_run = []               # the points that the table session runs; the others came with the estimate
 
     @property
     def tally(self):
@@ -173,7 +174,6 @@ class Characterisation:
             return self
         windows, reused = estimate(cell, corner, netlist, folder, self.log, self.settings, self.tally)
         # one session for every table point of the cell and corner, as the Liberty as committed was run
-        chunk = []
         for k, (pin, side, sense) in enumerate(arcs_of(cell)):
             for slew in SLEWS:
                 for load in LOADS[cell.drive]:
@@ -183,36 +183,32 @@ class Characterisation:
                         self.decks[len(self.points)] = folder / "estimate.sp"
                     else:
                         point = Point(pin, side, sense, slew, load, windows[(k, slew, load)])
-                        chunk.append(len(self.points))
+                        self.to_run.append(len(self.points))
                     self.points.append(point)
-        self.chunks.append(chunk)
         leak_started = time.monotonic()
         self.leak()
         self.tally["seconds"] += time.monotonic() - leak_started
         return self
 
-    def run_chunk(self, k):
-        """The table points of chunk K (there is one, every point of the cell and corner), in a session of its own."""
-        indices = self.chunks[k]
-        if not indices:
+    def run_tables(self):
+        """The table points that the estimate did not run, in one session."""
+        if not self.to_run:
             return
-        total = sum(len(c) for c in self.chunks)
-        done = sum(len(c) for c in self.chunks[:k])
-        control = [line for n, index in enumerate(indices)
+        total = len(self.to_run)
+        control = [line for n, index in enumerate(self.to_run)
                    for line in point_lines(self.cell, self.corner, self.points[index], n, self.settings.max_step_ns,
                                            self.settings.alter, self.settings.charge == "node")]
 
         def progress(line):
             words = line.split()
             if words[1] == "point":
-                self.log(f"{self.cell.name} {self.corner.name}: point {done + int(words[2]) + 1} of {total}")
+                self.log(f"{self.cell.name} {self.corner.name}: point {int(words[2]) + 1} of {total}")
 
-        name = "tables" if k == 0 else f"tables{k}"
         text = deck(self.cell, self.corner, self.netlist, control, self.settings.options, self.settings.charge == "node")
-        lines = session(self.tally, text, self.folder, name, progress)
-        for index, got in zip(indices, read_points(lines, len(indices), self.folder / f"{name}.sp")):
+        lines = session(self.tally, text, self.folder, "tables", progress)
+        for index, got in zip(self.to_run, read_points(lines, total, self.folder / "tables.sp")):
             self.values[index] = got
-            self.decks[index] = self.folder / f"{name}.sp"
+            self.decks[index] = self.folder / "tables.sp"
 
     def finish(self):
         """The tables from every point's values: the slowest side state at each entry, the pin capacitance at the
@@ -252,8 +248,7 @@ def characterise(cell, corner, netlist, folder, log, levels=None, settings=KEPT)
 
     A cell with LEVELS (highest 0, lowest 1 of its output) gets pin capacitance and leakage only."""
     job = Characterisation(cell, corner, netlist, folder, log, levels, settings).start()
-    for k in range(len(job.chunks)):
-        job.run_chunk(k)
+    job.run_tables()
     return job.finish()
 
 
@@ -267,15 +262,10 @@ def area(cell, build):
 
 
 def longest_first(jobs):
-    """Every table session of JOBS (started characterisations), the longest first: its points times the seconds
-    per transient of its cell's first sessions."""
-    chunks = [(job, k) for job in jobs for k in range(len(job.chunks)) if job.chunks[k]]
-
-    def cost(chunk):
-        job, k = chunk
-        return len(job.chunks[k]) * job.tally["seconds"] / max(1, job.tally["transient"])
-
-    return sorted(chunks, key=cost, reverse=True)
+    """The started characterisations JOBS that have a table session, the longest first: its points times the
+    seconds per transient of the cell's first sessions."""
+    return sorted([job for job in jobs if job.to_run],
+                  key=lambda job: len(job.to_run) * job.tally["seconds"] / max(1, job.tally["transient"]), reverse=True)
 
 
 def characterise_all(names, corner_names, root=".", build=None, jobs=1, log=print, settings=KEPT):
@@ -294,7 +284,7 @@ def characterise_all(names, corner_names, root=".", build=None, jobs=1, log=prin
     first = sorted(jobs_of, key=lambda job: (not job.cell.name.startswith("bc_"), -len(job.cell.inputs)))
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         list(pool.map(Characterisation.start, first))
-        list(pool.map(lambda chunk: chunk[0].run_chunk(chunk[1]), longest_first(jobs_of)))
+        list(pool.map(Characterisation.run_tables, longest_first(jobs_of)))
     results = []
     for job in jobs_of:
         result = job.finish()

@@ -269,15 +269,14 @@ def started(monkeypatch, tmp_path, settings):
 
 def test_estimate_points_stand_as_table_entries_and_are_not_run_again(monkeypatch, tmp_path):
     job = started(monkeypatch, tmp_path, decks.Settings(windows="load", estimate_ns=40.0))
-    chunked = [index for chunk in job.chunks for index in chunk]
-    assert len(job.points) == 3 * 25 and len(chunked) == 3 * 23 and len(set(chunked)) == len(chunked)
-    assert sorted(set(range(75)) - set(chunked)) == sorted(job.values)
+    assert len(job.points) == 3 * 25 and len(job.to_run) == 3 * 23 and len(set(job.to_run)) == len(job.to_run)
+    assert sorted(set(range(75)) - set(job.to_run)) == sorted(job.values)
     assert {(job.points[k].slew, job.points[k].load) for k in job.values} == {(0.5, 0.01), (0.5, 1.0)}
 
 
 def test_with_one_window_for_the_cell_every_point_runs(monkeypatch, tmp_path):
     job = started(monkeypatch, tmp_path, decks.Settings())
-    assert [len(chunk) for chunk in job.chunks] == [75] and job.values == {}
+    assert job.to_run == list(range(75)) and job.values == {}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -288,12 +287,47 @@ def test_the_longest_session_runs_first_in_either_order(monkeypatch, tmp_path, o
     slow.tally.update(seconds=30.0, transient=3)
     quick.tally.update(seconds=3.0, transient=3)
     few.tally.update(seconds=30.0, transient=3)
-    few.chunks[0] = few.chunks[0][:5]
-    # 75 points at 10 s, 5 at 10 s and 75 at 1 s a transient
-    assert lib.longest_first([slow, quick, few][::order]) == [(slow, 0), (quick, 0), (few, 0)]
+    few.to_run = few.to_run[:5]
+    done = started(monkeypatch, tmp_path / "done", decks.Settings())
+    done.to_run = []
+    # 75 points at 10 s, 5 at 10 s and 75 at 1 s a transient; a cell whose points all came with the estimate has none
+    assert lib.longest_first([slow, quick, done, few][::order]) == [slow, quick, few]
 
 
 def test_runs_are_counted_over_every_cell_and_corner():
     results = {"typ": [{"runs": {"transient": 75, "op": 8, "sessions": 5, "seconds": 20.0}}],
                "slow": [{"runs": {"transient": 3, "op": 8, "sessions": 2, "seconds": 1.5}}, {}]}
     assert lib.count_runs(results) == {"transient": 78, "op": 16, "sessions": 7, "seconds": 21.5}
+
+
+# THE STUDY'S OTHER WAYS OF RUNNING A POINT
+POINT = decks.Point("A", {"B": 1, "C": 1}, "negative_unate", 0.1, 0.2, 5.0)
+
+
+def test_altered_sources_take_the_corners_of_the_parameterised_ramp():
+    corner = locked.corners(ROOT)["typ"]
+    t1, t2, end = decks.timeline(POINT)
+    ramp = decks.ramp_ns(0.1)
+    altered = decks.stimulus_lines(corner, POINT, alter=True)
+    assert "reset" not in altered and altered[-1] == decks.stimulus_lines(corner, POINT)[-1]
+    pwl = {line.split()[1]: [float(x) for x in line.split("[")[-1].rstrip(" ]").split()] for line in altered[:-2]}
+    times = [0.0, t1, t1 + ramp, t2, t2 + ramp]
+    assert pwl["@va[pwl]"][0::2] == pytest.approx([t * 1e-9 for t in times], rel=1e-6)
+    assert pwl["@va[pwl]"][1::2] == [0, 0, 2.5, 2.5, 0] and pwl["@vb[pwl]"][1::2] == [2.5] * 5
+    assert altered[-2] == "alter cl = 2e-13"
+
+
+def test_charges_on_nodes_integrate_the_supply_and_each_input_from_zero():
+    text = decks.circuit(NAND3, locked.corners(ROOT)["typ"], Path("n.spice"), charges=True)
+    assert "bnabix_qvdd 0 nabix_qvdd i=-i(vvdd)" in text and "bnabix_qa 0 nabix_qa i=i(va)" in text
+    assert ".ic v(nabix_qvdd)=0 v(nabix_qa)=0 v(nabix_qb)=0 v(nabix_qc)=0" in text
+    assert "nabix_q" not in decks.circuit(NAND3, locked.corners(ROOT)["typ"], Path("n.spice"))
+
+
+def test_charges_on_nodes_keep_the_sign_of_the_integrals():
+    lines = decks.point_lines(NAND3, locked.corners(ROOT)["typ"], POINT, 0, charges=True)
+    # the supply's node integrates -i(vvdd), so its rise is the negative of integ i(vvdd); the input's is i(va)
+    assert "let qa = -1e-12 * (qa1 - qa0)" in lines and "let cb = 1e-12 * (cb1 - cb0)" in lines
+    assert not any("integ" in line for line in lines)
+    _, _, end = decks.timeline(POINT)
+    assert f"meas tran qb1 find v(nabix_qvdd) at={end - 0.001:.6g}n" in lines

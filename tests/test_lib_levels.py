@@ -123,7 +123,7 @@ def test_count_of_runs_of_a_swing_cell(monkeypatch, tmp_path, held, transients, 
     monkeypatch.setattr(lib, "swing_capacitance", lambda *args: {})
     monkeypatch.setattr(lib, "leakage", lambda *args: ([], held))
     job = lib.Characterisation(CONV, TYP, netlist, tmp_path, lambda text: None, (0.95, 1.45)).start()
-    assert job.chunks == [] and {k: job.tally[k] for k in ("transient", "op", "sessions")} == {
+    assert job.to_run == [] and {k: job.tally[k] for k in ("transient", "op", "sessions")} == {
         "transient": transients, "op": 8, "sessions": sessions}
 
 
