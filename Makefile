@@ -7,13 +7,18 @@ NABIX := $(VENV)/bin/nabix
 PYTEST := $(VENV)/bin/pytest
 TECH := tech/sg13g2_hv.py
 CONFIG := signoff/hvlib.toml
+CORNERS_CONFIG := signoff/hvlib_corners.toml
+# CI signs off the corners of signoff/hvlib.limits.toml and characterises those of both locked files
+CORNERS := typ,slow
+ALL_CORNERS := typ,slow,fast,typ_3v3,slow_3v3,fast_3v3
 CELLS := $(notdir $(wildcard cells/*))
 
 # STAGE TIMER: prints the wall time of a recipe line and keeps its exit code
 timed = start=$$(date +%s); $(2); rc=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s$(3)"; exit $$rc
 
-.PHONY: all study test venv gen cell views placements extract lib sweep report block dense signoff signoff-dense pytest \
-	pending clean check-lef check-gen check-lib check-sweep check-ratings check-report
+.PHONY: all study corners test venv gen cell views placements extract lib sweep sweep-fast report report-corners block \
+	dense signoff signoff-dense signoff-corners pytest pending clean check-lef check-gen check-lib check-sweep \
+	check-ratings check-report
 
 all: study
 
@@ -56,12 +61,13 @@ build/extract.done: build/gen.done
 
 extract: build/extract.done
 
-# both locked corners on the extracted netlists, one ngspice session per cell and corner at a time on each core;
-# the progress lines go to build/lib.log
+# every corner of both locked files on the extracted netlists, because a committed Liberty file that CI does not
+# rebuild goes stale unseen; one ngspice session per cell and corner at a time on each core, progress lines in
+# build/lib.log
 JOBS ?= $(shell nproc)
-build/lib.done: build/extract.done signoff/hvlib.limits.toml
+build/lib.done: build/extract.done signoff/hvlib.limits.toml signoff/hvlib_corners.limits.toml
 	@rm -f $@
-	@$(call timed,lib,$(NABIX) lib all --corners typ$(comma)slow --jobs $(JOBS) 2> build/lib.log && touch $@ || { grep -v ': point ' build/lib.log | tail -20; false; },$(comma) $(JOBS) jobs)
+	@$(call timed,lib,$(NABIX) lib all --corners $(ALL_CORNERS) --jobs $(JOBS) 2> build/lib.log && touch $@ || { grep -v ': point ' build/lib.log | tail -20; false; },$(comma) $(JOBS) jobs)
 	@grep -E '^nabix lib: [0-9]' build/lib.log | sed 's/^/  /'
 
 lib: build/lib.done
@@ -107,7 +113,17 @@ sweep: build/extract.done
 	@$(MAKE) --no-print-directory -j$(SWEEPS) $(addprefix sweep-,$(FAMILIES))
 
 sweep-%: build/extract.done
-	@$(call timed,sweep $*,$(NABIX) sweep $* --load 0.2p --vdd 2.0:3.3 --corners typ$(comma)slow --repeat 2> build/sweep_$*.log || { tail -20 build/sweep_$*.log; false; })
+	@$(call timed,sweep $*,$(NABIX) sweep $* --load 0.2p --vdd 2.0:3.3 --corners $(CORNERS) --repeat $(MISSING) 2> build/sweep_$*.log || { tail -20 build/sweep_$*.log; false; })
+	@grep -E '^nabix sweep: .* runs again' build/sweep_$*.log | sed 's/^/  /' || true
+
+# the fast corner's sweep, one session a family; typ_3v3, slow_3v3 and fast_3v3 share the models and temperature of
+# typ, slow and fast, and the sweep runs their supplies too
+sweep-fast: build/extract.done
+	@$(MAKE) --no-print-directory -j$(JOBS) $(addprefix sweep-fast-,$(FAMILIES))
+
+sweep-fast-%: build/extract.done
+	@$(call timed,sweep $* fast,$(NABIX) sweep $* --load 0.2p --vdd 2.0:3.3 --corners fast --missing 2> build/sweep_$*_fast.log || { tail -20 build/sweep_$*_fast.log; false; })
+	@grep -E '^nabix sweep: .* runs again' build/sweep_$*_fast.log | sed 's/^/  /' || true
 
 # the datasheets and the study of each family, from its sweep and the committed Liberty, LEF and CDL; it refuses a
 # sweep of other views
@@ -120,6 +136,24 @@ report-%: venv
 study: sweep
 	@$(MAKE) --no-print-directory report
 	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pending
+
+# THE FULL CORNER SET: Liberty at all six, the typ and slow sweeps of make study where they are still current, the
+# fast sweep, the datasheets at six corners in reports/corners and sign-off at six corners
+report-corners: $(addprefix report-corners-,$(FAMILIES))
+
+report-corners-%: venv
+	@$(call timed,report $* corners,$(NABIX) report $* --corners $(ALL_CORNERS) 2> build/report_$*_corners.log || { tail -20 build/report_$*_corners.log; false; })
+	@grep -E 'ngspice analyses' build/report_$*_corners.log | sed 's/^/  /'
+
+signoff-corners: gen block lib
+	@$(call timed,signoff corners,signoff run $(CORNERS_CONFIG))
+
+corners: lib
+	@$(MAKE) --no-print-directory sweep MISSING=--missing
+	@$(MAKE) --no-print-directory sweep-fast
+	@$(MAKE) --no-print-directory report-corners
+	@$(MAKE) --no-print-directory signoff-corners
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -26,11 +26,50 @@ sweep's summary is. The datasheets of every family share ``reports/datasheets``.
 files name the sweep that they were made from. ``make study`` runs the report after the sweep, and
 ``make report`` runs it alone.
 
+Corners
+-------
+
+``nabix report FAMILY --corners NAMES`` reads any of the locked corners of
+``signoff/hvlib.limits.toml`` and ``signoff/hvlib_corners.limits.toml`` (typ and slow unless
+given). Each corner's column is read at that corner's own supply and 0.2 pF, and its header states
+the supply, for example ``slow (2.25 V)``. This holds for the delay, the energy, both toggle rates,
+the static current and the rivals' own levels. The receiver and the settled currents run at the
+corner's own supply and models as well. The columns stand in the order of the locked files,
+whatever the order given.
+
+The sweep runs its own range of supplies at each corner it sweeps, so a 3.3 V corner is read from
+the sweep of the corner with its models and temperature: typ_3v3 from typ's sweep at 3.3 V,
+slow_3v3 from slow's at 3.0 V and fast_3v3 from fast's at 3.3 V. ``make sweep`` sweeps typ and slow
+twice, and ``make corners`` sweeps fast once. A refusal of a missing or stale sweep names the one of
+these that makes it, and so does a sweep without a delay, toggle or static-current row at a corner's
+own supply. The rerun is compared at each swept corner that has one, and every rival must have it
+there. The study names the swept corners without a rerun.
+
+A few figures are defined at one supply, so they stay there at every corner, with one column per
+swept corner, and each says its supply:
+
+- the delay against load, at 2.5 V
+- the toggle rates at 2.0, 2.5 and 3.3 V
+- every side of every input, at 2.5 V and 0.2 pF, the one point where the sweep runs them all
+- the supply current at 50 MHz, at 2.5 V
+- the comparison with the paper, at its 2.5 V
+
+The corner set decides where the text goes, so that a partial set never lands in ``reports/``:
+
+=========================  =======================================================================
+corners                    datasheets and study
+=========================  =======================================================================
+typ and slow (CI's pair)   ``reports/datasheets/CELL.md``, ``reports/study*.md``
+all six                    ``reports/corners/datasheets/CELL.md``, ``reports/corners/study*.md``
+any other set              the same names under ``build/report/corners/``
+=========================  =======================================================================
+
+The PDF pages stay in ``build/report`` for every set.
+
 Datasheet
 ---------
 
-Every corner's column is read at 2.5 V and 0.2 pF, the paper's comparison point, on the slowest
-input. The full corner set will add columns at each corner's own supply.
+The figures of each corner are those of the slowest input at the corner's own supply.
 
 The sweep holds the inputs that do not switch at an assignment under which the switched input alone
 moves Y (its side), read from the cell's Verilog model. At 2.5 V and 0.2 pF every side of every
@@ -44,8 +83,10 @@ and B high), and its B has three (A1 and A2 at 01, 10 and 11).
 figure                                 definition
 =====================================  =========================================================
 tpLH, tpHL, mean delay                 50% of VDD at the input to 50% at Y, 100 ps (10-90%) ramp
-toggle rate rail to rail, own swing    the sweep's searches at 2.0, 2.5 and 3.3 V, with own levels
-mean supply current                    the slowest input toggling at 50 MHz, 4 judged cycles
+toggle rate rail to rail, own swing    the sweep's searches at the corner's own supply, and at 2.0,
+                                       2.5 and 3.3 V, with own levels
+mean supply current                    the slowest input toggling at 50 MHz and 2.5 V, 4 judged
+                                       cycles
 energy per transition                  VDD charge of one fall and one rise at the delay point,
                                        times VDD, halved
 static current, held                   worst of the input states (8, or 16 for NOR4), each held
@@ -135,9 +176,10 @@ Pair studies
 ------------
 
 The studies of the AOI21, OAI21 and NOR4 pairs set the FC-EPD gate beside the static CMOS cell at
-typ and slow, at 2.5 V and 0.2 pF, with the family's kit cell at 1.2 V in the typ table. Each table
-gives the slowest input and side of each cell, tpLH, tpHL, the mean delay, the rail-to-rail toggle
-rate at 2.0, 2.5 and 3.3 V, the energy per transition, the supply current at 50 MHz, the static
+each chosen corner, at its own supply and 0.2 pF, with the family's kit cell at 1.2 V in the first
+table. Each table gives the slowest input and side of each cell, tpLH, tpHL, the mean delay, the
+rail-to-rail toggle rate at 2.0, 2.5 and 3.3 V and at the corner's own supply, the energy per
+transition, the supply current at 50 MHz and 2.5 V, the static
 current, the largest input capacitance and the area, each with the run that made it. The two cells
 of a pair need not share their slowest input or side, and each names its own. The ratio column is
 the gate's figure over the CMOS cell's. It is empty where either figure is missing, and for a toggle
@@ -169,9 +211,10 @@ have no latch. FC-EPD has one (FBI1 and FBI2), so its figure is the held one onl
 Receiver
 --------
 
-A reduced swing costs the gate that receives it. The receiver is hv_inv_x1 (extracted), at 2.5 V
-and each corner's models, with its input held at a rival's own low or high level, and at the rails
-for comparison. Its static VDD current and output come from an operating point.
+A reduced swing costs the gate that receives it. The receiver is hv_inv_x1 (extracted), at each
+corner's own supply and models, with its input held at a rival's own low or high level at that
+supply, and at the rails for comparison. Its static VDD current and output come from an operating
+point.
 
 Stale or garbled input
 ----------------------
@@ -183,7 +226,7 @@ side that does not sensitise its input, and a second delay row of one input and 
 are refused, naming the file and line.
 
 A sweep CSV records the digest of the build record (``build/gds/CELL.sources.json``) and of the
-extracted netlist that it ran on. The report refuses the sweep, naming the rival and ``make
-sweep``, when either differs from the current file or when the build is older than the cell's
-sources. A missing sweep, Liberty, LEF or CDL ends the report with exit 2, naming the file and the
+extracted netlist that it ran on. The report refuses the sweep, naming the rival and the command
+that sweeps its corner, when either differs from the current file or when the build is older than
+the cell's sources. A missing sweep, Liberty, LEF or CDL ends the report with exit 2, naming the file and the
 command that makes it, and nothing is written.

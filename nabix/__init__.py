@@ -9,6 +9,10 @@ class NabixError(Exception):
     exit_code = 1
 
 
+class Unsettled(NabixError):
+    """A cell whose output does not settle at a corner: it is left out of that corner's Liberty."""
+
+
 class UsageError(NabixError):
     """An unknown name, corner, kit or option."""
 

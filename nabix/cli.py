@@ -20,23 +20,31 @@ def build_parser():
     gen.add_argument("name", help="a cell, a variant, a family (nand3) or all")
     gen.add_argument("--tech", default="tech/sg13g2_hv.py", help="technology and template file")
 
-    lib = commands.add_parser("lib", help="Liberty at the locked corners, and the Verilog specify delays")
+    lib = commands.add_parser("lib", help="Liberty at locked corners, and the Verilog specify delays")
     lib.add_argument("name", nargs="?", default="all", help="a cell, a variant, a family (nand3) or all")
-    lib.add_argument("--corners", default="typ,slow", help="locked corners, with commas between them")
+    lib.add_argument("--corners", default="typ,slow", help="locked corners of either locked file, with commas between them")
     lib.add_argument("--jobs", type=int, default=1, help="ngspice sessions at once")
 
     sweep = commands.add_parser("sweep", help="delay, toggle rate, supply current and HBT stress of a family's rivals")
     sweep.add_argument("name", help=f"a family ({', '.join(library.FAMILIES)}) or one of its variants")
     sweep.add_argument("--load", default="0.2p", help="load of the supply sweep and the toggle rate (SPICE suffix)")
     sweep.add_argument("--vdd", help="supply range LOW:HIGH by 0.1 V (default 2.0:3.3), or one supply with --point")
-    sweep.add_argument("--corners", default="typ,slow", help="locked corners, with commas between them")
+    sweep.add_argument("--corners", default="typ,slow",
+                       help="locked corners of either locked file, with commas between them, each the first of its "
+                            "models and temperature (typ, slow, fast)")
     sweep.add_argument("--repeat", action="store_true", help="rerun every corner in fresh sessions and compare")
+    sweep.add_argument("--missing", action="store_true",
+                       help="sweep only if a rival's CSV at a corner (or its rerun) is missing, stale or short of a "
+                            "supply")
     sweep.add_argument("--point", action="store_true",
                        help="one delay point per input and assignment of the other inputs, printed as the worst "
                             "figures (the sign-off bench)")
 
     report = commands.add_parser("report", help="a datasheet per rival beside the kit's cell, and the study")
     report.add_argument("name", nargs="?", default="nand3", help=f"a family ({', '.join(library.FAMILIES)})")
+    report.add_argument("--corners", default="typ,slow",
+                        help="locked corners of either locked file, with commas between them; each is read at its "
+                             "own supply")
 
     check = commands.add_parser("check", help="the kit's DRC and LVS by signoff, passed through")
     check.add_argument("name", help="a cell, a variant, a family (nand3) or all")
@@ -98,7 +106,8 @@ def run_lib(args, log):
     for path in written:
         log(f"nabix lib: {path}")
     log(f"nabix lib: {counts['transient']} transient runs and {counts['op']} operating points "
-        f"in {counts['sessions']} ngspice sessions, {counts['seconds']:.0f} s of them on one core")
+        f"in {counts['sessions']} ngspice sessions, {counts['seconds']:.0f} s of them on one core" +
+        (f"; {counts['retried']} sessions ran again after a timestep too small" if counts["retried"] else ""))
     return 0
 
 
@@ -112,12 +121,21 @@ def run_sweep(args, log):
     names = [c for c in args.corners.split(",") if c]
     if args.point:
         return run_point(args, names, load_pf, log)
-    supplies = sweep.supply_range(args.vdd or "2.0:3.3")
+    supplies = sweep.with_corner_supplies(sweep.supply_range(args.vdd or "2.0:3.3"))
+    if args.missing:
+        from . import reuse
+
+        reasons = reuse.reasons_to_sweep(args.name, names, supplies, load_pf, args.repeat)
+        if not reasons:
+            print(f"nabix sweep: {args.name} at {args.corners}: every CSV is current, so the sweep stands")
+            return 0
+        log(f"nabix sweep: {args.name} at {args.corners} runs again, because {reasons[0]}" +
+            (f" (and {len(reasons) - 1} more)" if len(reasons) > 1 else ""))
     duts, chosen, missing, rounds = sweep.sweep(args.name, names, supplies, load_pf, args.repeat, log=log)
     command = " ".join(["nabix sweep", args.name, "--load", args.load, "--vdd", args.vdd or "2.0:3.3", "--corners",
                         args.corners] + (["--repeat"] if args.repeat else []))
     family = library.family_of(args.name)
-    whole = args.name == family and sorted(names) == sorted(locked.corners()) and len(supplies) > 1
+    whole = args.name == family and sorted(names) == sorted(locked.corners(full=False)) and len(supplies) > 1
     target = sweepout.summary_path(family, whole)
     for path in sweepout.write(command, ".", duts, missing, chosen, rounds, supplies, load_pf, target, family):
         log(f"nabix sweep: {path}")
@@ -162,7 +180,8 @@ def run_point(args, names, load_pf, log):
 def run_report(args, log):
     from . import report
 
-    for path in report.report(args.name, ".", log=log):
+    names = [c for c in args.corners.split(",") if c]
+    for path in report.report(args.name, ".", log=log, corner_names=names):
         log(f"nabix report: {path}")
     return 0
 

@@ -1,13 +1,32 @@
 """The ngspice decks of characterisation: the cell in its bench, the points of its tables, its held states."""
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
+from . import NabixError, text_of
 from .grid import DELAY_AT, SETTLED, SLEW_HIGH, SLEW_LOW, TYPICAL_SLEW
 from .techfile import pdk_root
+
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "hvlib.toml"
+
+
+def shared_options(config=CONFIG):
+    """The solver options of the configuration's [spice] table, which sign-off adds to each of its runs."""
+    try:
+        options = tomllib.loads(text_of(Path(config)))["spice"]["options"]
+    except tomllib.TOMLDecodeError as err:
+        raise NabixError(f"{config}: {err}") from None
+    except (KeyError, TypeError):
+        raise NabixError(f"{config}: no [spice] options, which nabix runs with as sign-off does") from None
+    if not isinstance(options, str) or not options.strip():
+        raise NabixError(f"{config}: [spice] options is {options!r}, not a list of options")
+    return options.strip()
+
 
 # TRANSIENT SETTINGS
 LEAD_NS = 2.0                  # inputs hold still before the first edge
 MAX_STEP_NS = 0.2
-OPTIONS = "method=gear reltol=1e-4 trtol=1"
+OPTIONS = f"method=gear reltol=1e-4 {shared_options()}"
 
 INTEGRATOR_F = 1e-12           # a charge integrator's capacitor: 1 V is 1 pC
 
@@ -21,6 +40,7 @@ HOLD_LEAD_US = 1.0
 HOLD_US = 2.0
 HOLD_AVERAGE_NS = 100.0
 HOLD_STEP_NS = 10.0
+HOLD_POINTS = 2000             # time points a held state may take; one that needs more does not settle
 
 
 @dataclass(frozen=True)
@@ -219,6 +239,10 @@ def held_input(levels):
 HELD_SUPPLY = f"pwl(0 0 {POWER_UP_NS:g}n {{vdd}})"
 
 
+def hold_points(states):
+    return HOLD_POINTS * (len(states) + 1)
+
+
 def hold_deck(cell, corner, netlist, states):
     """One transient that powers up from 0 V, holds each input state for 2 us after a lead in the last one,
     and reads the VDD current over the last 100 ns of each hold."""
@@ -230,7 +254,10 @@ def hold_deck(cell, corner, netlist, states):
     for pin in cell.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {held_input([state[pin] for state in states])}")
     stop = HOLD_LEAD_US + len(states) * HOLD_US
-    lines += [".control", "set noaskquit", f"save i(vvdd) v({out})", f"tran 1n {stop:g}u 0 {HOLD_STEP_NS:g}n uic"]
+    # an output that rings through its holds would take hours, so the run stops at a count of time points
+    lines += [".control", "set noaskquit", f"save i(vvdd) v({out})", f"stop after {hold_points(states)}",
+              f"tran 1n {stop:g}u 0 {HOLD_STEP_NS:g}n uic", "let nabix_n = length(time)",
+              "let nabix_end = time[nabix_n - 1]", 'echo "nabix ended points=$&nabix_n time=$&nabix_end"']
     for k in range(len(states)):
         end = HOLD_LEAD_US + (k + 1) * HOLD_US
         lines += [f"meas tran i{k} avg i(vvdd) from={end - HOLD_AVERAGE_NS * 1e-3:g}u to={end:g}u",

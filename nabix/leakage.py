@@ -4,8 +4,8 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import NabixError, text_of
-from .decks import hold_deck, leakage_deck, tie_deck
+from . import NabixError, Unsettled, text_of
+from .decks import HOLD_LEAD_US, HOLD_US, hold_deck, hold_points, leakage_deck, tie_deck
 from .grid import SETTLED
 from .ngspice import UNSOLVED, read_results, run_deck
 
@@ -91,12 +91,20 @@ def settled(value, rail, corner):
     return abs(value - rail) <= SETTLED * corner.vdd * 2
 
 
-def leakage(cell, corner, netlist, folder, log, levels=None):
-    """Leakage power of each input state, and the states taken from a hold because their solve missed."""
+def leakage(cell, corner, netlist, folder, log, levels=None, reruns=None):
+    """Leakage power of each input state, and the states taken from a hold because their solve missed; a session
+    that ran again is added to the list RERUNS."""
     states = cell.states()
     bits = [cell.value(state) for state in states]
+
+    def run(text, name):
+        lines = run_deck(text, folder, name, log=log)
+        if reruns is not None:
+            reruns.extend(line for line in lines if line.startswith("nabix retried "))
+        return lines
+
     try:
-        leaks = read_results(run_deck(leakage_deck(cell, corner, netlist, states, levels), folder, "leakage"),
+        leaks = read_results(run(leakage_deck(cell, corner, netlist, states, levels), "leakage"),
                              "state", len(states), folder / "leakage.sp")
         missed = [k for k, bit in enumerate(bits) if not at_level(leaks[k]["y"], bit, corner, levels)]
     except NabixError as err:
@@ -108,8 +116,11 @@ def leakage(cell, corner, netlist, folder, log, levels=None):
         leaks, missed = None, list(range(len(states)))
     if missed:
         # FC-EPD's latch: the solve of state 111 at slow lands on its balance point even from Y at 0 V
-        held = read_results(run_deck(hold_deck(cell, corner, netlist, states), folder, "held"), "state",
-                            len(states), folder / "held.sp")
+        try:
+            lines = run(hold_deck(cell, corner, netlist, states), "held")
+        except NabixError as err:
+            raise unsettled(cell, corner, folder, states) or err from None
+        held = read_results(lines, "state", len(states), folder / "held.sp")
         for k in missed if leaks else []:
             log(f"{cell.name} {corner.name}: the operating point of state {states[k]} holds {cell.output} at "
                 f"{leaks[k]['y']:.3g} V, so its leakage comes from a 2 us hold")
@@ -121,6 +132,24 @@ def leakage(cell, corner, netlist, folder, log, levels=None):
                              f"at the end of its hold, not {level_text(bits[index], corner, levels)}")
         powers.append((state, -leaks[index]["i"] * corner.vdd))
     return powers, [states[k] for k in missed]
+
+
+def unsettled(cell, corner, folder, states):
+    """The finding of a hold that stopped at its count of time points, read from its log, or None."""
+    log = folder / "held.log"
+    found = re.search(r"^nabix ended points=(\S+) time=(\S+)", log.read_text() if log.is_file() else "", re.M)
+    if not found:
+        return None
+    stop = HOLD_LEAD_US + len(states) * HOLD_US
+    try:
+        points, reached = int(float(found.group(1))), float(found.group(2)) * 1e6
+    except ValueError:
+        return None
+    if points < hold_points(states) or reached >= stop * (1 - 1e-9):
+        return None
+    state = states[min(len(states) - 1, max(0, int((reached - HOLD_LEAD_US) // HOLD_US)))]
+    return Unsettled(f"{cell.name} at {corner.name}: {cell.output} does not settle in state {state}: the hold took "
+                     f"its {points} time points by {reached:.4g} us of {stop:g} us ({log})")
 
 
 def tie_power(cell, corner, values, path):

@@ -4,7 +4,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import NabixError, library, libwriter, text_of, verilog
+from . import NabixError, Unsettled, library, libwriter, text_of, verilog
 from .cellmodel import arcs_of, read_cell, side_states
 from .decks import SWING_LOAD, SWING_WINDOW_NS, Point, Settings, deck, edges, point_lines, swing_lines, timeline
 from .grid import LOADS, SLEWS, TYPICAL_LOAD, TYPICAL_SLEW
@@ -22,18 +22,20 @@ MARGIN = 1.5                   # a window is 1.5 times the estimated settling pl
 MARGIN_NS = 1.0
 
 
-def session(tally, text, folder, name, progress=None):
-    """One ngspice session, its wall time and its transients added to TALLY."""
+def session(tally, text, folder, name, progress=None, log=None):
+    """One ngspice session, its wall time and its transients added to TALLY; a rerun counts twice."""
     started = time.monotonic()
-    lines = run_deck(text, folder, name, progress)
+    lines = run_deck(text, folder, name, progress, log)
+    retried = any(line.startswith("nabix retried ") for line in lines)
     tally["seconds"] += time.monotonic() - started
-    tally["sessions"] += 1
-    tally["transient"] += text.count("\ntran ")
+    tally["sessions"] += 1 + retried
+    tally["retried"] += retried
+    tally["transient"] += text.count("\ntran ") * (1 + retried)
     return lines
 
 
 def new_tally():
-    return {"transient": 0, "op": 0, "sessions": 0, "seconds": 0.0}
+    return {"transient": 0, "op": 0, "sessions": 0, "seconds": 0.0, "retried": 0}
 
 
 def settling(point, values):
@@ -61,7 +63,8 @@ def estimate(cell, corner, netlist, folder, log, settings, tally):
         points = [Point(pin, side, sense, max(SLEWS), load, window) for pin, side, sense in arcs for load in wanted]
         control = [line for k, p in enumerate(points)
                    for line in point_lines(cell, corner, p, k, settings.max_step_ns, settings.alter, charges)]
-        lines = session(tally, deck(cell, corner, netlist, control, settings.options, charges), folder, "estimate")
+        lines = session(tally, deck(cell, corner, netlist, control, settings.options, charges), folder, "estimate",
+                        log=log)
         return points, read_points(lines, len(points), folder / "estimate.sp")
 
     try:
@@ -143,9 +146,12 @@ class Characterisation:
         return self.result["runs"]
 
     def leak(self, levels=None):
-        self.result["leakage"], held = leakage(self.cell, self.corner, self.netlist, self.folder, self.log, levels)
+        reruns = []
+        self.result["leakage"], held = leakage(self.cell, self.corner, self.netlist, self.folder, self.log, levels,
+                                               reruns)
         self.tally["op"] += len(self.cell.states())
-        self.tally["sessions"] += 1
+        self.tally["sessions"] += 1 + len(reruns)
+        self.tally["retried"] += len(reruns)
         if held:
             self.result["held"] = held
             self.tally["transient"] += 1
@@ -205,7 +211,7 @@ class Characterisation:
                 self.log(f"{self.cell.name} {self.corner.name}: point {int(words[2]) + 1} of {total}")
 
         text = deck(self.cell, self.corner, self.netlist, control, self.settings.options, self.settings.charge == "node")
-        lines = session(self.tally, text, self.folder, "tables", progress)
+        lines = session(self.tally, text, self.folder, "tables", progress, self.log)
         for index, got in zip(self.to_run, read_points(lines, total, self.folder / "tables.sp")):
             self.values[index] = got
             self.decks[index] = self.folder / "tables.sp"
@@ -268,8 +274,10 @@ def longest_first(jobs):
                   key=lambda job: len(job.to_run) * job.tally["seconds"] / max(1, job.tally["transient"]), reverse=True)
 
 
-def characterise_all(names, corner_names, root=".", build=None, jobs=1, log=print, settings=KEPT):
-    """Every cell at every corner, JOBS ngspice sessions at once; returns {corner: [result per cell]}.
+def characterise_all(names, corner_names, root=".", build=None, jobs=1, log=print, settings=KEPT, findings=None):
+    """Every cell at every corner, JOBS ngspice sessions at once; returns {corner: [result per cell]}. A cell whose
+    output does not settle at a corner is left out there, with the finding in FINDINGS[corner][cell]; without
+    FINDINGS, such a cell fails the run.
 
     The first sessions of every cell run first, the HBT blocks' first; then every cell's table session, the
     longest first by the estimate's time per point, so that no core waits on the last block's tables."""
@@ -282,14 +290,29 @@ def characterise_all(names, corner_names, root=".", build=None, jobs=1, log=prin
                                 build / "lib" / "run" / cell.name / corner.name, log, levels[(cell.name, corner.name)],
                                 settings) for cell, corner in tasks]
     first = sorted(jobs_of, key=lambda job: (not job.cell.name.startswith("bc_"), -len(job.cell.inputs)))
+    left_out = {}
+
+    def start(job):
+        try:
+            job.start()
+        except Unsettled as finding:
+            # a measured finding, not a failed run: the cell's output rings at this corner
+            left_out[(job.cell.name, job.corner.name)] = str(finding)
+            log(f"nabix lib: {job.cell.name} is left out of the {job.corner.name} Liberty, because {finding}")
+
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        list(pool.map(Characterisation.start, first))
-        list(pool.map(Characterisation.run_tables, longest_first(jobs_of)))
+        list(pool.map(start, first))
+        kept = [job for job in jobs_of if (job.cell.name, job.corner.name) not in left_out]
+        list(pool.map(Characterisation.run_tables, longest_first(kept)))
     results = []
-    for job in jobs_of:
+    for job in kept:
         result = job.finish()
         result["area"] = area(job.cell.name, build)
         results.append(result)
+    if left_out and findings is None:
+        raise Unsettled("; ".join(left_out.values()))
+    for (cell, corner), finding in left_out.items():
+        findings.setdefault(corner, {})[cell] = finding
     return {c: [r for r in results if r["corner"].name == c] for c in corner_names}
 
 
@@ -315,7 +338,7 @@ def specify_delays(result):
 
 def count_runs(results):
     """Transients, operating points, sessions and their seconds on one core, over every cell and corner."""
-    counts = {"transient": 0, "op": 0, "sessions": 0, "seconds": 0.0}
+    counts = {"transient": 0, "op": 0, "sessions": 0, "seconds": 0.0, "retried": 0}
     for per_corner in results.values():
         for result in per_corner:
             for key in counts:
@@ -327,18 +350,20 @@ def build_views(names, corner_names, root=".", build=None, jobs=1, log=print, se
     """Characterise NAMES and write build/lib/*.lib and build/verilog/*.v; returns the paths and run counts."""
     root = Path(root)
     build = Path(build) if build else root / BUILD
-    results = characterise_all(names, corner_names, root, build, jobs, log, settings)
+    findings = {}
+    results = characterise_all(names, corner_names, root, build, jobs, log, settings, findings)
     # a library of fewer than every cell lands apart, so that make views can never commit it as the library
     folder = build / "lib"
     if sorted(names) != library.cells(root):
         folder = folder / "part"
         log(f"nabix lib: not every cell, so the Liberty goes to {folder}")
     written = []
+    known = {corner.name: corner for corner in chosen_corners(corner_names, root)}
     for corner_name, per_corner in results.items():
-        corner = per_corner[0]["corner"]
+        corner = known[corner_name]
         source = f"the extracted netlists at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)"
         path = folder / f"{library_name(corner_name)}.lib"
-        text = libwriter.library(library_name(corner_name), corner, per_corner, source)
+        text = libwriter.library(library_name(corner_name), corner, per_corner, source, findings.get(corner_name))
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         written.append(path)

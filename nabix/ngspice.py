@@ -21,8 +21,44 @@ def spiceinit():
     return "\n".join(["set num_threads=1"] + [f"osdi {path}" for path in models]) + "\n"
 
 
-def run_deck(text, folder, name, progress=None):
-    """One ngspice session in FOLDER; returns the nabix lines of its output, or fails naming the deck."""
+# The npn13G2 model can stop a run on a timestep too small at 3.0 V and above (Q1 in an FC-EPD gate's fall, at the
+# kit's default chgtol), so such a session runs once more with a tighter charge tolerance. Runs that pass stay as
+# they are: the tighter tolerance costs about 40% more time.
+RETRY_OPTION = "chgtol=1e-15"
+STOPPED = re.compile(r"timestep too small", re.I)
+
+
+def run_deck(text, folder, name, progress=None, log=None):
+    """One ngspice session in FOLDER; returns the nabix lines of its output, or fails naming the deck. A session that
+    stops on a timestep too small runs once more with RETRY_OPTION, said through LOG."""
+    try:
+        return run_once(text, folder, name, progress)
+    except NabixError as err:
+        # an operating point that is not found stays a failure: its callers hold the states instead
+        if not STOPPED.search(str(err)) or UNSOLVED.search(str(err)):
+            raise
+        first = err
+    retried = with_option(text, RETRY_OPTION)
+    if retried is None:
+        raise first
+    (folder / f"{name}.log").rename(folder / f"{name}.stopped.log")
+    if log:
+        log(f"{folder / name}.sp stopped on a timestep too small, so it runs again with {RETRY_OPTION} "
+            f"(the first run's log is {name}.stopped.log)")
+    return run_once(retried, folder, name, progress) + [f"nabix retried {name} {RETRY_OPTION}"]
+
+
+def with_option(text, option):
+    """TEXT with OPTION added to its first .option line, or None for a deck without one."""
+    lines = text.split("\n")
+    for k, line in enumerate(lines):
+        if line.lower().startswith(".option"):
+            lines[k] = f"{line} {option}"
+            return "\n".join(lines)
+    return None
+
+
+def run_once(text, folder, name, progress=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     path = folder / f"{name}.sp"

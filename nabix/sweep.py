@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import NabixError, UsageError, gen, library, ratings, text_of, waveform
+from . import NabixError, UsageError, gen, library, locked, ratings, text_of, waveform
 from .cellmodel import read_cell
 from .locked import chosen_corners
 from .decks import HELD_SUPPLY, HOLD_AVERAGE_NS, HOLD_LEAD_US, HOLD_STEP_NS, HOLD_US, OPTIONS, header, held_input, ramp_ns
@@ -100,8 +100,16 @@ def supply_range(text):
     return [round(low + k * VDD_STEP, 6) for k in range(count + 1)]
 
 
-def toggle_supplies(supplies):
-    return sorted({supplies[0], supplies[-1]} | ({LOAD_SWEEP_VDD} if supplies[0] <= LOAD_SWEEP_VDD <= supplies[-1] else set()))
+def toggle_supplies(supplies, served=()):
+    """The ends of the range and 2.5 V, with the supplies of the corners that the swept corner serves."""
+    inside = {vdd for vdd in (LOAD_SWEEP_VDD, *served) if supplies[0] <= vdd <= supplies[-1]}
+    return sorted({supplies[0], supplies[-1]} | inside)
+
+
+def with_corner_supplies(supplies, root="."):
+    """The range with every locked corner's own supply inside it (2.25 and 2.75 V fall between its steps)."""
+    inside = {round(c.vdd, 6) for c in locked.corners(root).values() if supplies[0] <= c.vdd <= supplies[-1]}
+    return sorted(set(supplies) | inside)
 
 
 # THE CELL UNDER TEST
@@ -501,8 +509,9 @@ def slowest(rows):
     return max(rows, key=lambda r: (r["tpd_ps"] is None, r["tpd_ps"] or 0.0))
 
 
-def measure(bench, supplies, load_pf):
-    """Every figure of the sweep for one variant at one corner; returns the figures by kind."""
+def measure(bench, supplies, load_pf, served=()):
+    """Every figure of the sweep for one variant at one corner, with the toggle rate and static current at the
+    SERVED corners' supplies too; returns the figures by kind."""
     dut = bench.dut
     points = {}
 
@@ -529,7 +538,7 @@ def measure(bench, supplies, load_pf):
         delays(vdd, load_pf)
 
     toggles = {}
-    for vdd in toggle_supplies(supplies):
+    for vdd in toggle_supplies(supplies, served):
         worst = slowest(delays(vdd, load_pf))
         own = slowest(delays(vdd, OWN_LEVEL_LOAD_PF))
         high, low = own["own_high"], own["own_low"]
@@ -555,7 +564,7 @@ def measure(bench, supplies, load_pf):
 
     stated = slowest(delays(STATED_VDD, load_pf))
     supply = bench.supply_current(stated["pin"], STATED_VDD, load_pf, STATED_HZ, stated["held"])
-    static = {vdd: bench.static_current(vdd, load_pf) for vdd in toggle_supplies(supplies)}
+    static = {vdd: bench.static_current(vdd, load_pf) for vdd in toggle_supplies(supplies, served)}
     return {"points": points, "toggles": toggles, "supply": supply, "static": static, "sides": chosen}
 
 
@@ -581,7 +590,7 @@ def models_of(corner):
     return header(corner).rstrip("\n")
 
 
-def run_corner(duts, corner, supplies, load_pf, folder, log):
+def run_corner(duts, corner, supplies, load_pf, folder, log, served=()):
     """One ngspice session for every variant at CORNER; returns results by cell and the session's figures."""
     begun = clock.monotonic()
     results = {}
@@ -589,7 +598,7 @@ def run_corner(duts, corner, supplies, load_pf, folder, log):
     with Session(folder) as session:
         for dut in duts:
             bench = Bench(session, dut, models_of(corner), log, f"{dut.cell} {corner.name}")
-            results[dut.cell] = measure(bench, supplies, load_pf)
+            results[dut.cell] = measure(bench, supplies, load_pf, served)
             results[dut.cell]["rows"] = bench.rows
             results[dut.cell]["runs"] = bench.runs
             results[dut.cell]["retried"] = bench.retried
@@ -611,6 +620,11 @@ def check_inputs(name, corner_names, root):
     if not rivals:
         raise UsageError(f"{name}: no rival of the {family} family is drawn")
     chosen = chosen_corners(corner_names, root)
+    for corner in chosen:
+        swept = locked.swept_corner(corner.name, root)
+        if swept != corner.name:
+            raise UsageError(f"{corner.name} shares the models and temperature of {swept}, whose sweep serves it (the "
+                             f"sweep runs its own supplies); sweep {swept}")
     duts = []
     for cell in rivals:
         netlist = Path(root) / BUILD / "extracted" / f"{cell}.spice"
@@ -643,7 +657,7 @@ def sweep(name, corner_names, supplies, load_pf, repeat=False, root=".", log=pri
     def one(task):
         round_index, corner = task
         folder = root / BUILD / "sweep" / "run" / family / f"round{round_index + 1}" / corner.name
-        return run_corner(duts, corner, supplies, load_pf, folder, log)
+        return run_corner(duts, corner, supplies, load_pf, folder, log, locked.own_supplies(corner.name, root))
 
     with ThreadPoolExecutor(len(tasks)) as pool:
         done = list(pool.map(one, tasks))

@@ -51,9 +51,12 @@ def compare_corners(round_results, corners, cells):
     differences = []
     first = corners[0]
     for other in corners[1:]:
+        # a corner's own supplies are toggled there alone, so only the supplies of both are compared
         for vdd, kinds in found[first].items():
+            if vdd not in found[other]:
+                continue
             for kind, order in kinds.items():
-                other_order = found[other].get(vdd, {}).get(kind, [])
+                other_order = found[other][vdd].get(kind, [])
                 if [name for _, name in order] != [name for _, name in other_order]:
                     differences.append(f"at {vdd:g} V, {kind}, {first} ranks {ranking_text(order)} and {other} ranks "
                                        f"{ranking_text(other_order) or 'none'}")

@@ -130,8 +130,8 @@ def test_corner_without_a_supply_fails(tmp_path):
 
 
 def test_unknown_corner_exits_2(tmp_path):
-    with pytest.raises(UsageError, match="unknown corner fast"):
-        lib.characterise_all(["hv_inv_x1"], ["fast"], ROOT, tmp_path)
+    with pytest.raises(UsageError, match=r"unknown corner typical \(known: typ, slow, fast, typ_3v3, slow_3v3, fast_3v3\)"):
+        lib.characterise_all(["hv_inv_x1"], ["typical"], ROOT, tmp_path)
 
 
 def test_missing_extracted_netlist_names_the_command(tmp_path):
@@ -152,7 +152,7 @@ def test_leakage_deck_starts_each_state_from_its_rail():
 
 # LEAKAGE OF A LATCH WHOSE OPERATING POINT HAS NO SOLUTION
 def fake_sessions(monkeypatch, solve_error, held):
-    def run_deck(text, folder, name, progress=None):
+    def run_deck(text, folder, name, progress=None, log=None):
         if name == "leakage":
             raise NabixError(f"{folder / 'leakage.sp'}: ngspice failed ({solve_error})")
         return held
@@ -203,7 +203,7 @@ def fake_estimate(monkeypatch, settle_ns, fail_first=False):
     """The estimate deck answered with each point settling SETTLE_NS(point) after its input edge."""
     calls = []
 
-    def session(tally, text, folder, name, progress=None):
+    def session(tally, text, folder, name, progress=None, log=None):
         calls.append(text)
         if fail_first and len(calls) == 1:
             raise NabixError(f"{folder / 'estimate.sp'}: ngspice failed (meas tran sa when v(y)=0.025 failed!)")
@@ -297,7 +297,7 @@ def test_the_longest_session_runs_first_in_either_order(monkeypatch, tmp_path, o
 def test_runs_are_counted_over_every_cell_and_corner():
     results = {"typ": [{"runs": {"transient": 75, "op": 8, "sessions": 5, "seconds": 20.0}}],
                "slow": [{"runs": {"transient": 3, "op": 8, "sessions": 2, "seconds": 1.5}}, {}]}
-    assert lib.count_runs(results) == {"transient": 78, "op": 16, "sessions": 7, "seconds": 21.5}
+    assert lib.count_runs(results) == {"transient": 78, "op": 16, "sessions": 7, "seconds": 21.5, "retried": 0}
 
 
 # THE STUDY'S OTHER WAYS OF RUNNING A POINT

@@ -227,6 +227,7 @@ def test_swing_cell_from_configuration_to_views(tmp_path):
     (tmp_path / "signoff").mkdir()
     shutil.copy(SWING / "hvlib.toml", tmp_path / "signoff")
     shutil.copy(ROOT / "signoff" / "hvlib.limits.toml", tmp_path / "signoff")
+    shutil.copy(ROOT / "signoff" / "hvlib_corners.limits.toml", tmp_path / "signoff")
     for kind, suffix in (("extracted", "spice"), ("lef", "lef")):
         (tmp_path / "build" / kind).mkdir(parents=True)
         shutil.copy(SWING / f"t_swing_nand3.{suffix}", tmp_path / "build" / kind)

@@ -12,12 +12,17 @@ from conftest import CASES, ROOT, nabix
 
 CARD = ratings.read_card("npn13G2", ROOT / "tests" / "fixtures" / "npn13g2_card.lib")
 RIVALS = FAMILIES["nand3"]
-SUPPLIES = [round(2.0 + 0.1 * k, 1) for k in range(14)]
+SUPPLIES = sorted({round(2.0 + 0.1 * k, 1) for k in range(14)} | {2.25, 2.75})
 
 # RATES AND LEVELS OF THE MADE-UP SWEEP AT 2.5 V: (rails MHz, own MHz, own low, own high, mean delay ps)
 FIGURES = {"hv_nand3_x1": (150, 150, 0.0, 2.5, 1380), "hv_nand3_x4": (480, 480, 0.0, 2.5, 420),
            "bc_nand3_conv": (None, 850, 0.58, 1.86, 190), "bc_nand3_qc": (None, 230, 0.24, 1.86, 400),
            "bc_nand3_fcepd": (760, 760, 0.0, 2.5, 380)}
+
+# EACH SWEPT CORNER: ITS SCALE ON DELAY AND RATE, AND THE SUPPLIES OF ITS TOGGLE AND STATIC ROWS
+SCALES = {"typ": 1.0, "slow": 0.7, "fast": 1.3}
+TOGGLED = {"typ": (2.0, 2.5, 3.3), "slow": (2.0, 2.25, 2.5, 3.0, 3.3), "fast": (2.0, 2.5, 2.75, 3.3)}
+FULL_SET = ["typ", "slow", "fast", "typ_3v3", "slow_3v3", "fast_3v3"]
 
 
 def nand3_side(inputs, pin):
@@ -34,7 +39,9 @@ def dut_of(cell, root):
     return found
 
 
-def made_up(cell, scale=1.0, figures=None):
+def made_up(cell, scale=1.0, figures=None, toggled=TOGGLED["typ"]):
+    """A sweep whose delay and rates follow the supply and SCALE, and whose static current grows with the supply
+    and falls with SCALE, so that a figure read at another supply or corner shows."""
     rails, own, low, high, tpd = (figures or FIGURES)[cell]
     peaks = {"vce": 2.6, "vbe": 0.9, "vbe_rev": 1.2, "vcb": 1.0, "ic": 5e-3}
     hbt = {"Q1": dict(peaks), "Q2": {**peaks, "vce": 1.5}} if cell.startswith("bc_") else {}
@@ -48,20 +55,24 @@ def made_up(cell, scale=1.0, figures=None):
 
     rows = [delay(pin, 2.5, load) for load in sweep.LOADS_PF for pin in "ABC"]
     rows += [delay(pin, vdd, 0.2) for vdd in SUPPLIES if vdd != 2.5 for pin in "ABC"]
-    states = [{"state": f"{k:03b}", "current_na": 0.1 + k * 0.01, "y": 2.5} for k in range(8)]
     rows += [{"kind": "supply current", "pin": "C", "side": "A=1 B=1", "held": {"A": 1, "B": 1}, "vdd": 2.5,
               "load_pf": 0.2, "freq_mhz": 50.0, "current_ua": 30.0,
               "hbt": hbt, "over": over}]
-    rows += [{"kind": "static current", "vdd": vdd, "load_pf": 0.2, "current_ua": 1.7e-4, "states": states,
-              "hbt": hbt, "over": over} for vdd in (2.0, 2.5, 3.3)]
+    for vdd in toggled:
+        leak = (vdd / 2.5) ** 2 / scale
+        states = [{"state": f"{k:03b}", "current_na": (0.1 + k * 0.01) * leak, "y": vdd} for k in range(8)]
+        rows.append({"kind": "static current", "vdd": vdd, "load_pf": 0.2, "current_ua": 1.7e-4 * leak,
+                     "states": states, "hbt": hbt, "over": over})
 
-    def toggle(rate):
+    def toggle(rate, vdd):
         if rate is None:
             return sweep.Toggle(reason="misses at the lower bound 10 MHz")
-        return sweep.Toggle(rate_hz=rate * 1e6 * scale)
+        return sweep.Toggle(rate_hz=rate * 1e6 * scale * vdd / 2.5)
 
-    toggles = {vdd: {"pin": "C", "side": "A=1 B=1", "rails": toggle(rails), "own": toggle(own), "own_low": low,
-                     "own_high": high * vdd / 2.5 if high == 2.5 else high, "load_pf": 0.2} for vdd in (2.0, 2.5, 3.3)}
+    # a full swing follows the supply, and a reduced one keeps its low level and stays 0.64 V below VDD
+    toggles = {vdd: {"pin": "C", "side": "A=1 B=1", "rails": toggle(rails, vdd), "own": toggle(own, vdd),
+                     "own_low": low, "own_high": vdd if high == 2.5 else round(vdd - 0.64, 6), "load_pf": 0.2}
+               for vdd in toggled}
     return {"rows": rows, "toggles": toggles}
 
 
@@ -85,13 +96,25 @@ def write_sweep(root, cell, corner, result, rerun=False):
     return path
 
 
+def sweep_corner(root, corner, rerun=False, cells=RIVALS):
+    for cell in cells:
+        write_sweep(root, cell, corner, made_up(cell, SCALES[corner], toggled=TOGGLED[corner]), rerun=rerun)
+
+
 def made_up_study(root):
     for part in ("cells", "tech", "signoff", "lib", "lef"):
         shutil.copytree(ROOT / part, root / part)
     for cell in RIVALS:
         current_build(root, cell)
-        for corner, scale in (("typ", 1.0), ("slow", 0.7)):
-            write_sweep(root, cell, corner, made_up(cell, scale))
+    for corner in ("typ", "slow"):
+        sweep_corner(root, corner)
+    return root
+
+
+def full_set_liberty(root):
+    """The Liberty of the four corners that the full set adds, copied from typ's."""
+    for corner in FULL_SET[2:]:
+        shutil.copy(root / "lib" / "nabix_hv_typ.lib", root / "lib" / f"nabix_hv_{corner}.lib")
     return root
 
 
@@ -103,8 +126,8 @@ def study_root(tmp_path):
 @pytest.fixture(scope="module")
 def gathered(tmp_path_factory):
     """The made-up study as read once, for the tests that only read it."""
-    rivals, corners = report.gather("nand3", made_up_study(tmp_path_factory.mktemp("study")), log=lambda text: None)
-    return with_receiver(rivals, corners), corners
+    rivals, columns = report.gather("nand3", made_up_study(tmp_path_factory.mktemp("study")), log=lambda text: None)
+    return with_receiver(rivals, columns), columns
 
 
 def simulated():
@@ -116,22 +139,28 @@ def simulated():
     return {"reference": reference, "kit_liberty": kit, "runs": 40}
 
 
-def with_receiver(rivals, corners):
-    for rival in rivals:
-        for corner in corners:
-            levels = {0.0: 0.0, 2.5: 0.0, 0.58: 0.73, 1.86: 0.45, 0.24: 0.01}
-            rival.receiver[corner] = {level: {"input_v": level, "current_ua": current, "y_v": 2.5 if level < 1 else 0.0}
-                                      for level, current in levels.items()}
+def with_receiver(rivals, columns):
+    """Stand-ins for the receiver and the settled currents: the receiver draws LEVEL * (VDD - LEVEL) uA."""
+    for column in columns:
+        points = {level: {"input_v": level, "current_ua": level * (column.vdd - level),
+                          "y_v": column.vdd if level < column.vdd / 2 else 0.0}
+                  for level in report.receiver_levels(rivals, column)}
+        for rival in rivals:
+            rival.receiver[column.name] = points
             if rival.cell in report.SETTLED_RIVALS:
-                rival.settled[corner] = {"states": {f"{k:03b}": 0.1 for k in range(8)}, "worst_na": 0.1,
-                                         "worst_state": "000"}
+                rival.settled[column.name] = {"states": {f"{k:03b}": 0.1 for k in range(8)}, "worst_na": 0.1,
+                                              "worst_state": "000"}
     return rivals
+
+
+def names(columns):
+    return [c.name for c in columns]
 
 
 # INPUTS
 def test_current_sweep_is_read(gathered):
-    rivals, corners = gathered
-    assert corners == ["typ", "slow"] and [r.cell for r in rivals] == RIVALS
+    rivals, columns = gathered
+    assert names(columns) == ["typ", "slow"] and [r.cell for r in rivals] == RIVALS
     fcepd = rivals[-1].sweeps["typ"]
     assert fcepd.sources["commit"] == "abc123def456"
     assert fcepd.toggle(2.5)["rails"].rate_hz == pytest.approx(760e6)
@@ -142,9 +171,12 @@ def test_current_sweep_is_read(gathered):
     assert items[("vce_max", "Q1")] == fcepd.runs and items[("vce_max", "Q2")] == 0
 
 
+@pytest.mark.parametrize("corners, command", [(["typ", "slow"], "make sweep"), (["fast"], "make corners")])
 @pytest.mark.parametrize("change", ["record", "netlist", "source"])
-def test_sweep_of_other_views_is_refused(study_root, change):
+def test_sweep_of_other_views_is_refused(study_root, change, corners, command):
     cell = "bc_nand3_qc"
+    if "fast" in corners:
+        sweep_corner(full_set_liberty(study_root), "fast")
     if change == "record":
         path = study_root / "build" / "gds" / f"{cell}.sources.json"
         path.write_text(path.read_text() + "\n")
@@ -154,8 +186,9 @@ def test_sweep_of_other_views_is_refused(study_root, change):
         path = study_root / "cells" / cell / f"{cell}.cdl"
         path.write_text(path.read_text() + "* changed\n")
     with pytest.raises(NabixError) as caught:
-        report.gather("nand3", study_root, log=lambda text: None)
-    assert str(caught.value).startswith(f"{cell}: ") and "make sweep" in str(caught.value)
+        report.gather("nand3", study_root, log=lambda text: None, corner_names=corners)
+    message = str(caught.value)
+    assert message.startswith(f"{cell}: ") and message.endswith(f"; {command} sweeps the current views")
 
 
 def test_missing_sweep_names_the_file_and_make_sweep(study_root):
@@ -222,6 +255,178 @@ def test_unknown_family_is_refused(study_root):
         report.report("nokit", study_root, log=lambda text: None)
 
 
+# CORNERS, EACH AT ITS OWN SUPPLY
+def test_slow_column_is_read_at_its_own_supply(gathered):
+    rivals, columns = gathered
+    x4 = next(r for r in rivals if r.cell == "hv_nand3_x4")
+    text = report.datasheet(x4, columns, simulated(), ["abc123def456"])
+    assert "| figure | typ (2.5 V) | slow (2.25 V) | sg13g2_nand3_1 (1.2 V, typ) |" in text
+    # slow's 2.25 V rows: input C at 420 ps * 0.7 * 1.1 * 2.5 / 2.25, where the 2.5 V rows give 323 ps
+    assert "| mean delay (ps) | 462 | 359 | 934 |" in text
+    # 480 MHz * 0.7 * 2.25 / 2.5, where 2.5 V gives 336 MHz
+    assert "| toggle rate rail to rail | 480 MHz | 302.4 MHz | not run |" in text
+    # 0.6 pC * 2.25 V / 2, and 0.17 nA * (2.25 / 2.5) ** 2 / 0.7, where 2.5 V gives 0.243 nA
+    assert "| energy per transition (pJ) | 0.750 | 0.675 | not run |" in text
+    assert "| worst static current, each state held 2 us (nA) | 0.17 | 0.197 | not run |" in text
+    assert "| 111 | 0.17 | 0.197 |" in text
+    # the fixed supplies stay and say so
+    assert "| mean supply current at 50 MHz and 2.5 V (uA) | 30.0 | 30.0 | not run |" in text
+    assert "| toggle rate rail to rail at 2.5 V | 480 MHz | 336 MHz |" in text
+    assert "Mean delay of the slowest input at 2.5 V at every corner (ps)." in text
+
+    study = report.study(rivals, columns, simulated(), ["abc123def456"], ROOT)
+    assert ("### slow (2.25 V)\n\n- Ranking by rail-to-rail toggle rate at 2.25 V: 1. bc_nand3_fcepd (478.8 MHz), "
+            "2. hv_nand3_x4 (302.4 MHz), 3. hv_nand3_x1 (94.5 MHz); not ranked") in study
+    # conventional BiCMOS stops 0.64 V below the supply, so 1.61 V at 2.25 V
+    assert "| input of hv_inv_x1 at 2.25 V | level (V) | VDD current | output (V) |" in study
+    assert "| bc_nand3_conv own high | 1.61 | 1.03 uA | 0.00 |" in study
+    assert "| VDD | 2.25 | 0 pA | 0.00 |" in study
+    assert "- slow (2.25 V): 1. bc_nand3_conv (163 ps), 2. bc_nand3_fcepd (325 ps)" in study
+    # the paper's point stays at 2.5 V: 190 and 380 ps * 0.7 * 1.1
+    assert "- slow: conventional 146 ps, FC-EPD 293 ps" in study
+
+
+def test_receiver_and_settled_currents_run_at_the_corner_own_supply_and_models(study_root, monkeypatch):
+    calls = []
+
+    def receiver(corner, vdd, levels, folder, root, log):
+        calls.append(("hv_inv_x1", corner.process, corner.temp, vdd, levels))
+        return [{"input_v": level, "current_ua": 0.0, "y_v": 0.0} for level in levels]
+
+    def settled(cell, corner, vdd, folder, root, log):
+        calls.append((cell, corner.process, corner.temp, vdd))
+        return {"states": {}, "worst_na": 0.0, "worst_state": "000"}
+
+    monkeypatch.setattr(report.reference, "reference_delays", lambda folder, family, log: simulated()["reference"])
+    monkeypatch.setattr(report.reference, "kit_liberty", lambda family: simulated()["kit_liberty"])
+    monkeypatch.setattr(report.reference, "receiver", receiver)
+    monkeypatch.setattr(report.reference, "settled_current", settled)
+    rivals, columns = report.gather("nand3", study_root, log=lambda text: None, corner_names=["slow"])
+    report.simulate(rivals, columns, "nand3", study_root, log=lambda text: None)
+    # both rails, then the own levels of conventional and QC BiCMOS at 2.25 V
+    assert calls == [("hv_inv_x1", "ss", 125.0, 2.25, [0.0, 2.25, 0.58, 1.61, 0.24, 1.61]),
+                     ("bc_nand3_conv", "ss", 125.0, 2.25), ("bc_nand3_qc", "ss", 125.0, 2.25)]
+
+
+def test_typ_3v3_is_read_from_the_sweep_of_typ_at_3v3(study_root):
+    full_set_liberty(study_root)
+    rivals, columns = report.gather("nand3", study_root, log=lambda text: None, corner_names=["typ_3v3"])
+    assert [(c.name, c.swept, c.vdd, str(c.liberty)) for c in columns] == [
+        ("typ_3v3", "typ", 3.3, "lib/nabix_hv_typ_3v3.lib")]
+    fcepd = rivals[-1]
+    assert list(fcepd.sweeps) == ["typ"] and fcepd.sweeps["typ"].path.name == "typ.csv"
+    text = report.datasheet(fcepd, columns, simulated(), ["abc123def456"])
+    # typ's 3.3 V rows: 760 MHz * 3.3 / 2.5, and input C at 380 ps * 1.1 * 2.5 / 3.3
+    assert "| figure | typ_3v3 (3.3 V) | sg13g2_nand3_1 (1.2 V, typ) |" in text
+    assert "| toggle rate rail to rail | 1003 MHz | not run |" in text
+    assert "| mean delay (ps) | 317 | 934 |" in text
+    assert "| energy per transition (pJ) | 0.990 | not run |" in text
+
+
+@pytest.mark.parametrize("chosen, folder", [
+    (["slow", "typ"], "reports"),
+    (list(reversed(FULL_SET)), "reports/corners"),
+    (["typ", "fast"], "build/report/corners"),
+    (["typ"], "build/report/corners"),
+])
+def test_report_folder_follows_the_corner_set(study_root, monkeypatch, chosen, folder):
+    full_set_liberty(study_root)
+    sweep_corner(study_root, "fast")
+
+    def stand_in(rivals, columns, family, root, log):
+        with_receiver(rivals, columns)
+        return {**simulated(), "seconds": 0.0}
+
+    monkeypatch.setattr(report, "simulate", stand_in)
+    monkeypatch.setattr(report, "pages", lambda *args: [])
+    written = report.report("nand3", study_root, log=lambda text: None, corner_names=chosen)
+    assert written == [study_root / folder / "datasheets" / f"{cell}.md" for cell in RIVALS] + [
+        study_root / folder / "study.md"]
+    assert all(path.is_file() for path in written)
+    reports = study_root / "reports"
+    assert sorted(p.relative_to(study_root).as_posix() for p in study_root.glob("reports/**/*.md")) == sorted(
+        p.relative_to(study_root).as_posix() for p in written if reports in p.parents)
+    # the columns follow the locked files' order, whatever the order given
+    headings = re.findall(r"^### (\S+) \(", (study_root / folder / "study.md").read_text(), re.M)
+    assert headings[:len(chosen)] == [c for c in FULL_SET if c in chosen]
+
+
+@pytest.mark.parametrize("chosen, message", [
+    (["typ", "tt"], r"unknown corner tt \(known: typ, slow, fast, typ_3v3, slow_3v3, fast_3v3\)"),
+    (["typ", "typ"], r"corner typ given twice"),
+    ([], r"no corner given"),
+])
+def test_unknown_corner_exits_2_before_anything_runs(study_root, chosen, message):
+    with pytest.raises(UsageError, match=message) as caught:
+        report.report("nand3", study_root, log=lambda text: None, corner_names=chosen)
+    assert caught.value.exit_code == 2
+    assert not (study_root / "reports").exists() and not (study_root / "build" / "report").exists()
+
+
+def test_unknown_corner_exits_2_through_the_command_line(project):
+    done = nabix(project, "report", "--corners", "typ,tt")
+    assert done.returncode == 2
+    assert "unknown corner tt (known: typ, slow, fast, typ_3v3, slow_3v3, fast_3v3)" in done.stderr
+
+
+@pytest.mark.parametrize("corner, swept, command", [
+    ("fast", "fast", "make corners"), ("fast_3v3", "fast", "make corners"), ("slow", "slow", "make sweep"),
+    ("slow_3v3", "slow", "make sweep"),
+])
+def test_missing_sweep_names_the_command_that_makes_it(study_root, corner, swept, command):
+    full_set_liberty(study_root)
+    if swept == "fast":
+        sweep_corner(study_root, "fast")
+    (study_root / "build" / "sweep" / "hv_nand3_x4" / f"{swept}.csv").unlink()
+    with pytest.raises(UsageError, match=rf"hv_nand3_x4/{swept}\.csv: sweep not found; {command} writes it"):
+        report.gather("nand3", study_root, log=lambda text: None, corner_names=["typ", corner])
+
+
+@pytest.mark.parametrize("corner, vdd, kind, message, command", [
+    ("slow", "2.25", "toggle rate", "no toggle rate at 2.25 V", "make sweep"),
+    ("slow", "2.25", "static", "no static current at 2.25 V", "make sweep"),
+    ("slow", "2.25", "delay", "no delay point at 2.25 V and 0.2 pF", "make sweep"),
+    ("slow_3v3", "3", "toggle rate", "no toggle rate at 3 V", "make sweep"),
+    ("fast", "2.75", "static", "no static current at 2.75 V", "make corners"),
+])
+def test_sweep_without_the_corner_own_supply_is_refused_naming_it(study_root, corner, vdd, kind, message, command):
+    full_set_liberty(study_root)
+    swept = corner.removesuffix("_3v3")
+    if swept == "fast":
+        sweep_corner(study_root, "fast")
+    path = study_root / "build" / "sweep" / "bc_nand3_qc" / f"{swept}.csv"
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines if not (line.startswith(kind) and line.split(",")[3] == vdd)]
+    assert len(kept) < len(lines)
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(NabixError, match=rf"bc_nand3_qc/{swept}\.csv: {message}; {command} writes it"):
+        report.gather("nand3", study_root, log=lambda text: None, corner_names=[corner])
+
+
+@pytest.mark.parametrize("corner, how", [("slow", "make sweep"), ("fast", "nabix sweep nand3 --corners fast --repeat")])
+@pytest.mark.parametrize("having", [RIVALS[0], RIVALS[-1]])
+def test_rerun_of_one_rival_alone_is_refused_in_either_order(study_root, having, corner, how):
+    if corner == "fast":
+        sweep_corner(full_set_liberty(study_root), "fast")
+    sweep_corner(study_root, corner, rerun=True, cells=[having])
+    lacking = next(cell for cell in RIVALS if cell != having)
+    with pytest.raises(NabixError, match=rf"^{lacking}: no rerun at {corner}, where {having} has one; {how} reruns "
+                                         r"every rival there$"):
+        report.gather("nand3", study_root, log=lambda text: None, corner_names=["typ", corner])
+
+
+def test_corner_swept_once_is_named_beside_the_rerun(study_root):
+    full_set_liberty(study_root)
+    sweep_corner(study_root, "fast")
+    for corner in ("typ", "slow"):
+        sweep_corner(study_root, corner, rerun=True)
+    rivals, columns = report.gather("nand3", study_root, log=lambda text: None, corner_names=["typ", "slow", "fast"])
+    text = report.study(with_receiver(rivals, columns), columns, simulated(), ["abc123def456"], study_root)
+    assert "gave both rankings and every toggle figure again at typ and slow." in text
+    assert "The sweep at fast was not rerun, so no rerun is compared there (`make corners` sweeps fast once)." in text
+    assert "(`make sweep` and `make corners`)" in text
+
+
 # CDL AND LEF
 def test_devices_are_read_from_the_cdl():
     devices = {d["name"]: d for d in spice.read_devices(ROOT / "cells" / "bc_nand3_fcepd" / "bc_nand3_fcepd.cdl",
@@ -249,13 +454,14 @@ def test_area_is_the_lef_size():
 
 # THE STUDY'S TEXT
 def test_study_answers_rail_to_rail_first_and_lists_the_reduced_swings(gathered):
-    rivals, corners = gathered
-    text = report.study(rivals, corners, simulated(), ["abc123def456"])
+    rivals, columns = gathered
+    text = report.study(rivals, columns, simulated(), ["abc123def456"], ROOT)
     assert ("- Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_nand3_fcepd (760 MHz), 2. hv_nand3_x4 (480 MHz), "
             "3. hv_nand3_x1 (150 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.58 to 1.86 V), "
             "bc_nand3_qc (Y swings from 0.24 to 1.86 V).") in text
     assert "- By toggle rate at own swing at 2.5 V: 1. bc_nand3_conv (850 MHz, 0.58 to 1.86 V)" in text
-    assert "| bc_nand3_conv own low | 0.58 | 0.73 uA | 2.50 |" in text
+    # 0.58 V into the receiver at 2.5 V, so 0.58 * 1.92 uA
+    assert "| bc_nand3_conv own low | 0.58 | 1.11 uA | 2.50 |" in text
     assert text.index("## The answer") < text.index("## Toggle rate at own swing") < text.index("## Mean delay")
     assert "Generated by `nabix report` from the sweep of commit abc123def456" in text
     assert "The sweep was not rerun" in text
@@ -265,39 +471,39 @@ def test_study_answers_rail_to_rail_first_and_lists_the_reduced_swings(gathered)
 
 def test_rerun_that_differs_is_named(study_root):
     for cell in RIVALS:
-        for corner, scale in (("typ", 1.0), ("slow", 0.7)):
-            write_sweep(study_root, cell, corner, made_up(cell, scale * (1.1 if cell == "hv_nand3_x4" else 1.0)),
-                        rerun=True)
-    rivals, corners = report.gather("nand3", study_root, log=lambda text: None)
-    text = report.study(with_receiver(rivals, corners), corners, simulated(), ["abc123def456"])
+        for corner in ("typ", "slow"):
+            scale = SCALES[corner] * (1.1 if cell == "hv_nand3_x4" else 1.0)
+            write_sweep(study_root, cell, corner, made_up(cell, scale, toggled=TOGGLED[corner]), rerun=True)
+    rivals, columns = report.gather("nand3", study_root, log=lambda text: None)
+    text = report.study(with_receiver(rivals, columns), columns, simulated(), ["abc123def456"], study_root)
     assert "hv_nand3_x4 at typ, 2.5 V, rails: 480 MHz then 528 MHz" in text
 
 
 def test_paper_comparison_gives_the_sense_of_the_difference(gathered):
-    rivals, corners = gathered
-    text = report.study(rivals, corners, simulated(), ["abc123def456"])
+    rivals, columns = gathered
+    text = report.study(rivals, columns, simulated(), ["abc123def456"], ROOT)
     # FC-EPD's 380 ps (slowest input, C, 10% above the mean) against conventional's 190 ps: twice, not 35% less
     assert "- typ: conventional 209 ps, FC-EPD 418 ps, so FC-EPD's delay is 100% above conventional's." in text
 
 
 @pytest.mark.parametrize("order", [RIVALS, list(reversed(RIVALS))])
 def test_delay_ranking_puts_the_fastest_first_in_either_order(gathered, order):
-    rivals, _ = gathered
+    rivals, columns = gathered
     by_cell = {r.cell: r for r in rivals}
-    ranked = report.delay_ranking([by_cell[c] for c in order], "typ")
+    ranked = report.delay_ranking([by_cell[c] for c in order], columns[0])
     assert [cell for _, cell, _ in ranked] == ["bc_nand3_conv", "bc_nand3_fcepd", "bc_nand3_qc", "hv_nand3_x4",
                                                 "hv_nand3_x1"]
 
 
 def test_datasheet_sets_the_kit_cell_beside_each_corner(gathered):
-    rivals, corners = gathered
-    text = report.datasheet(rivals[2], corners, simulated(), ["abc123def456"])
-    assert "| figure | typ | slow | sg13g2_nand3_1 (1.2 V, typ) |" in text
+    rivals, columns = gathered
+    text = report.datasheet(rivals[2], columns, simulated(), ["abc123def456"])
+    assert "| figure | typ (2.5 V) | slow (2.25 V) | sg13g2_nand3_1 (1.2 V, typ) |" in text
     assert "| toggle rate rail to rail at 2.5 V | none (Y swings from 0.58 to 1.86 V) |" in text
     assert "| area (um2) | 372.56 | 372.56 | 9.07 |" in text
     assert "no wiring parasitics" in text
     assert "| XQ2 | npn13G2 | Y NB2 VSS VSS | | | | 2 |" in text
-    assert "settled at typ (nA)" in text
+    assert "settled at typ, 2.5 V (nA)" in text
     assert "| other inputs of the slowest input | A=1 B=1 | A=1 B=1 | A=1 B=1 |" in text
 
 
@@ -412,8 +618,8 @@ def kit_simulated():
 
 
 def test_aoi21_pair_is_read_from_the_written_sweeps(pair_root):
-    rivals, corners = report.gather("aoi21", pair_root, log=lambda text: None)
-    assert [r.cell for r in rivals] == PAIR and corners == ["typ", "slow"]
+    rivals, columns = report.gather("aoi21", pair_root, log=lambda text: None)
+    assert [r.cell for r in rivals] == PAIR and names(columns) == ["typ", "slow"]
     gate = rivals[1].sweeps["typ"].delay(2.5, 0.2)
     assert (gate["pin"], gate["side_text"]) == ("B", "A1=1 A2=0")
     # at every other point each input keeps its slowest side alone
@@ -422,8 +628,8 @@ def test_aoi21_pair_is_read_from_the_written_sweeps(pair_root):
 
 
 def test_aoi21_study_sets_the_gate_beside_the_cmos_cell(pair_root):
-    rivals, corners = report.gather("aoi21", pair_root, log=lambda text: None)
-    text = report.pair_study("aoi21", rivals, corners, kit_simulated())
+    rivals, columns = report.gather("aoi21", pair_root, log=lambda text: None)
+    text = report.pair_study("aoi21", rivals, columns, kit_simulated(), pair_root)
     typ = text[text.index("## typ"):text.index("## slow")]
     slow = text[text.index("## slow"):text.index("## Definitions")]
     run = "`make sweep` on abc123def456, typ"
@@ -437,7 +643,7 @@ def test_aoi21_study_sets_the_gate_beside_the_cmos_cell(pair_root):
     # 800 MHz against 400 MHz; 1.6 and 0.5 pC times 2.5 V, halved; 60 against 20 uA; 0.08 against 0.1 nA
     assert f"| toggle rate rail to rail at 2.5 V | 400 MHz | 800 MHz | 2 | not run | {run} |" in typ
     assert "| energy per transition (pJ) | 0.625 | 2.000 | 3.2 | not run |" in typ
-    assert "| supply current at 50 MHz (uA) | 20.0 | 60.0 | 3 | not run |" in typ
+    assert "| supply current at 50 MHz and 2.5 V (uA) | 20.0 | 60.0 | 3 | not run |" in typ
     assert "| static current, worst state held 2 us (nA) | 0.1 | 0.08 | 0.8 | not run |" in typ
     # 24.00 x 13.86 um over 6.72 x 5.04 um, and 0.018 pF over hv_aoi21_x2's 0.0124 pF in the committed Liberty
     assert ("| area (um2) | 33.87 | 332.64 | 9.82 | 9.07 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef; "
@@ -448,10 +654,16 @@ def test_aoi21_study_sets_the_gate_beside_the_cmos_cell(pair_root):
     assert (f"| largest input capacitance (pF) | {max(capacitance.values()):.4f} | 0.0180 | "
             f"{0.018 / max(capacitance.values()):.3g} | 0.0028 | lib/nabix_hv_typ.lib; kit typ Liberty |") in typ
 
-    # slow: 1.4 times the delays and 0.75 times the rates of typ for both, so the ratios hold; no kit column
-    assert "| tpLH (ps) | 896 | 434 | 0.484 | `make sweep` on abc123def456, slow |" in slow
+    # slow at its own 2.25 V: 1.5 times the delays, 0.8 times the rates and charge and 1.25 times the static current
+    # of the case's 2.5 V rows (1.4 times the delays and 0.75 times the rates of typ) for both, so the ratios hold;
+    # the sweep's 2.0, 2.5 and 3.3 V stand beside them, and there is no kit column
+    assert "| tpLH (ps) | 1344 | 651 | 0.484 | `make sweep` on abc123def456, slow |" in slow
+    assert "| toggle rate rail to rail at 2.25 V | 240 MHz | 480 MHz | 2 |" in slow
     assert "| toggle rate rail to rail at 3.3 V | 375 MHz | 825 MHz | 2.2 |" in slow
+    assert "| energy per transition (pJ) | 0.450 | 1.440 | 3.2 |" in slow
+    assert "| static current, worst state held 2 us (nA) | 0.125 | 0.1 | 0.8 |" in slow
     assert "sg13g2_a21oi_1" not in slow
+    assert "- slow, 2.25 V: bc_aoi21_fcepd toggles rail to rail at 480 MHz against 240 MHz (2 times)" in text
     assert ("- typ, 2.5 V: bc_aoi21_fcepd toggles rail to rail at 800 MHz against 400 MHz (2 times), with a mean "
             "delay of 220 ps against 440 ps (0.5 times). It takes 9.82 times the area, 3.2 times the energy") in text
     assert text.startswith("# AOI21 study\n\nGenerated by `nabix report aoi21`")
@@ -459,9 +671,9 @@ def test_aoi21_study_sets_the_gate_beside_the_cmos_cell(pair_root):
 
 
 def test_aoi21_datasheet_names_the_slowest_input_and_side(pair_root):
-    rivals, corners = report.gather("aoi21", pair_root, log=lambda text: None)
-    text = report.datasheet(rivals[1], corners, kit_simulated(), ["abc123def456"])
-    assert "| figure | typ | slow | sg13g2_a21oi_1 (1.2 V, typ) |" in text
+    rivals, columns = report.gather("aoi21", pair_root, log=lambda text: None)
+    text = report.datasheet(rivals[1], columns, kit_simulated(), ["abc123def456"])
+    assert "| figure | typ (2.5 V) | slow (2.25 V) | sg13g2_a21oi_1 (1.2 V, typ) |" in text
     assert "| slowest input | B | B | A2 |" in text
     assert "| other inputs of the slowest input | A1=1 A2=0 | A1=1 A2=0 | A1=1 B1=0 |" in text
     assert "| B | A1=0 A2=0 | 250 / 110 / 180 | 350 / 154 / 252 |" in text
@@ -542,10 +754,10 @@ def study_tables(text):
 
 def test_oai21_and_nor4_pairs_are_read_with_the_slowest_side_of_each(new_pair):
     family, root = new_pair
-    rivals, corners = report.gather(family, root, log=lambda text: None)
-    assert [r.cell for r in rivals] == list(report.PAIRS[family]) and corners == ["typ", "slow"]
+    rivals, columns = report.gather(family, root, log=lambda text: None)
+    assert [r.cell for r in rivals] == list(report.PAIRS[family]) and names(columns) == ["typ", "slow"]
     slowest = {r.cell: (r.sweeps[c].delay(2.5, 0.2)["pin"], r.sweeps[c].delay(2.5, 0.2)["side_text"])
-               for r in rivals for c in corners}
+               for r in rivals for c in ("typ", "slow")}
     if family == "oai21":
         assert slowest == {"hv_oai21_x2": ("A2", "A1=0 B=1"), "bc_oai21_fcepd": ("B", "A1=1 A2=0")}
         assert [(r["pin"], r["side_text"]) for r in rivals[1].sweeps["typ"].delays if r["vdd"] == 3.3] == [
@@ -557,8 +769,8 @@ def test_oai21_and_nor4_pairs_are_read_with_the_slowest_side_of_each(new_pair):
 
 def test_oai21_study_sets_the_gate_beside_the_cmos_cell(tmp_path):
     root = pair_case("oai21", tmp_path)
-    rivals, corners = report.gather("oai21", root, log=lambda text: None)
-    text = report.pair_study("oai21", rivals, corners, kit_stand_in("oai21"))
+    rivals, columns = report.gather("oai21", root, log=lambda text: None)
+    text = report.pair_study("oai21", rivals, columns, kit_stand_in("oai21"), root)
     typ, slow = study_tables(text)
     run = "`make sweep` on abc123def456, typ"
 
@@ -571,15 +783,15 @@ def test_oai21_study_sets_the_gate_beside_the_cmos_cell(tmp_path):
     # 800 against 140 MHz; 1.6 and 0.5 pC times 2.5 V, halved; 60 against 20 uA; 0.08 against 0.1 nA
     assert f"| toggle rate rail to rail at 2.5 V | 140 MHz | 800 MHz | 5.71 | not run | {run} |" in typ
     assert "| energy per transition (pJ) | 0.625 | 2.000 | 3.2 | not run |" in typ
-    assert "| supply current at 50 MHz (uA) | 20.0 | 60.0 | 3 | not run |" in typ
+    assert "| supply current at 50 MHz and 2.5 V (uA) | 20.0 | 60.0 | 3 | not run |" in typ
     assert "| static current, worst state held 2 us (nA) | 0.1 | 0.08 | 0.8 | not run |" in typ
     # 27.84 x 13.86 um over 6.72 x 5.04 um; 0.015 over 0.0062 pF, from the case's Liberty groups
     assert ("| area (um2) | 33.87 | 385.86 | 11.4 | 9.07 | lef/hv_oai21_x2.lef; lef/bc_oai21_fcepd.lef; "
             "kit typ Liberty |") in typ
     assert "| largest input capacitance (pF) | 0.0062 | 0.0150 | 2.42 | 0.0034 | lib/nabix_hv_typ.lib; kit typ" in typ
 
-    # slow: 1.4 times the delays and 0.75 times the rates of typ, so the ratios hold
-    assert "| tpLH (ps) | 1400 | 476 | 0.34 | `make sweep` on abc123def456, slow |" in slow
+    # slow at its own 2.25 V: 1.5 times the delays of the case's 2.5 V rows (1.4 times typ's), so the ratios hold
+    assert "| tpLH (ps) | 2100 | 714 | 0.34 | `make sweep` on abc123def456, slow |" in slow
     assert "| toggle rate rail to rail at 3.3 V | 135 MHz | 825 MHz | 6.11 |" in slow
     assert "sg13g2_o21ai_1" not in slow
     assert text.startswith("# OAI21 study\n\nGenerated by `nabix report oai21` from the sweeps of hv_oai21_x2 and "
@@ -589,8 +801,8 @@ def test_oai21_study_sets_the_gate_beside_the_cmos_cell(tmp_path):
 
 def test_nor4_study_sets_the_gate_beside_the_cmos_cell(tmp_path):
     root = pair_case("nor4", tmp_path)
-    rivals, corners = report.gather("nor4", root, log=lambda text: None)
-    text = report.pair_study("nor4", rivals, corners, kit_stand_in("nor4"))
+    rivals, columns = report.gather("nor4", root, log=lambda text: None)
+    text = report.pair_study("nor4", rivals, columns, kit_stand_in("nor4"), root)
     typ, slow = study_tables(text)
     run = "`make sweep` on abc123def456, typ"
 
@@ -604,13 +816,13 @@ def test_nor4_study_sets_the_gate_beside_the_cmos_cell(tmp_path):
     assert f"| toggle rate rail to rail at 2.5 V | 65 MHz | 700 MHz | 10.8 | not run | {run} |" in typ
     assert "| toggle rate rail to rail at 2 V | 50 MHz | 500 MHz | 10 |" in typ
     assert "| energy per transition (pJ) | 0.700 | 2.250 | 3.21 | not run |" in typ
-    assert "| supply current at 50 MHz (uA) | 18.0 | 64.0 | 3.56 | not run |" in typ
+    assert "| supply current at 50 MHz and 2.5 V (uA) | 18.0 | 64.0 | 3.56 | not run |" in typ
     assert "| static current, worst state held 2 us (nA) | 0.2 | 0.12 | 0.6 | not run |" in typ
     # 53.28 x 13.86 um over 8.64 x 5.04 um; 0.0213 over 0.006 pF
     assert "| area (um2) | 43.55 | 738.46 | 17 | 10.89 |" in typ
     assert "| largest input capacitance (pF) | 0.0060 | 0.0213 | 3.55 | 0.0030 |" in typ
 
-    assert "| mean delay (ps) | 1610 | 434 | 0.27 | `make sweep` on abc123def456, slow |" in slow
+    assert "| mean delay (ps) | 2415 | 651 | 0.27 | `make sweep` on abc123def456, slow |" in slow
     assert "| toggle rate rail to rail at 2.5 V | 48.75 MHz | 525 MHz | 10.8 |" in slow
     assert text.startswith("# NOR4 study\n\nGenerated by `nabix report nor4`")
 
@@ -625,13 +837,13 @@ def test_nor4_study_sets_the_gate_beside_the_cmos_cell(tmp_path):
                                  "| XQ2 | npn13G2 |"]),
     ("nor4", "bc_nor4_fcepd", ["| slowest input | D | D | A |", "| other inputs of the slowest input | A=0 B=0 C=0 | "
                                "A=0 B=0 C=0 | B=0 C=0 D=0 |", "| C | A=0 B=0 D=0 | 420 / 180 / 300 | 588 / 252 / 420 |",
-                               "Each input state from 0000 to 1111 (A B C D)", "| 1111 | 0.12 | 0.12 |",
+                               "Each input state from 0000 to 1111 (A B C D)", "| 1111 | 0.12 | 0.15 |",
                                "| A | input | 0.0210 | 0.0210 |"]),
 ])
 def test_new_datasheets_name_the_slowest_input_and_side(tmp_path, family, cell, rows):
     root = pair_case(family, tmp_path)
-    rivals, corners = report.gather(family, root, log=lambda text: None)
-    text = report.datasheet(next(r for r in rivals if r.cell == cell), corners, kit_stand_in(family), ["abc123def456"])
+    rivals, columns = report.gather(family, root, log=lambda text: None)
+    text = report.datasheet(next(r for r in rivals if r.cell == cell), columns, kit_stand_in(family), ["abc123def456"])
     for row in rows:
         assert row in text
 

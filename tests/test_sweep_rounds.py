@@ -11,9 +11,10 @@ def fake_sweep(monkeypatch, parties):
     corners = [locked.corners(ROOT)[name] for name in ("typ", "slow")]
     monkeypatch.setattr(sweep, "check_inputs", lambda name, corner_names, root: (["dut"], corners, []))
     monkeypatch.setattr(sweep.library, "family_of", lambda name, root: "nand3")
+    monkeypatch.setattr(sweep.locked, "own_supplies", lambda name, root: [])
     barrier = threading.Barrier(parties, timeout=10)
 
-    def run_corner(duts, corner, supplies, load_pf, folder, log):
+    def run_corner(duts, corner, supplies, load_pf, folder, log, served=()):
         barrier.wait()
         return {"cell": {"folder": folder.parent.name}}, {"corner": corner.name}
 
@@ -39,7 +40,7 @@ def test_without_a_rerun_there_is_one_round(monkeypatch, tmp_path):
 def test_a_round_that_fails_fails_the_sweep(monkeypatch, tmp_path):
     fake_sweep(monkeypatch, 1)
 
-    def broken(duts, corner, supplies, load_pf, folder, log):
+    def broken(duts, corner, supplies, load_pf, folder, log, served=()):
         raise sweep.NabixError(f"{folder}: ngspice failed")
 
     monkeypatch.setattr(sweep, "run_corner", broken)
