@@ -10,7 +10,7 @@ from .decks import SWING_LOAD, SWING_WINDOW_NS, Point, Settings, deck, edges, po
 from .grid import LOADS, SLEWS, TYPICAL_LOAD, TYPICAL_SLEW
 from .leakage import at_level, leakage, level_text, output_levels, settled, tie_leakage
 from .locked import chosen_corners
-from .ngspice import read_points, run_deck
+from .ngspice import RETRY_OPTION, parse_values, read_points, run_deck
 
 BUILD = Path("build")
 
@@ -22,16 +22,56 @@ MARGIN = 1.5                   # a window is 1.5 times the estimated settling pl
 MARGIN_NS = 1.0
 
 
-def session(tally, text, folder, name, progress=None, log=None):
+def session(tally, text, folder, name, progress=None, log=None, partial=False):
     """One ngspice session, its wall time and its transients added to TALLY; a rerun counts twice."""
     started = time.monotonic()
-    lines = run_deck(text, folder, name, progress, log)
+    lines = run_deck(text, folder, name, progress, log, partial)
     retried = any(line.startswith("nabix retried ") for line in lines)
     tally["seconds"] += time.monotonic() - started
     tally["sessions"] += 1 + retried
     tally["retried"] += retried
     tally["transient"] += text.count("\ntran ") * (1 + retried)
     return lines
+
+
+def point_session(tally, cell, corner, netlist, points, settings, folder, name, progress=None, log=None):
+    """The transients of POINTS in one session, their values in order. A transient that stops on a timestep too
+    small runs again in a session of its own points with RETRY_OPTION; anything else that fails stops the run."""
+    charges = settings.charge == "node"
+
+    def text_of_points(indices, options):
+        control = [line for k in indices for line in point_lines(cell, corner, points[k], k, settings.max_step_ns,
+                                                                  settings.alter, charges)]
+        return deck(cell, corner, netlist, control, options, charges)
+
+    path = folder / f"{name}.sp"
+    lines = session(tally, text_of_points(range(len(points)), settings.options), folder, name, progress, log, True)
+    if lines[-1] != f"nabix stopped {name}":
+        return read_points(lines, len(points), path)
+    values, stopped = {}, []
+    for line in lines[:-1]:
+        words = line.split()
+        if len(words) > 2 and words[1] == "point":
+            try:
+                values[int(words[2])] = parse_values(line, path)
+            except NabixError:
+                stopped.append(int(words[2]))
+    if not stopped:
+        raise NabixError(f"{path}: ngspice stopped on a timestep too small, but every point has its values; see "
+                         f"{folder / name}.log")
+    if log:
+        log(f"{cell.name} {corner.name}: {len(stopped)} of {len(points)} points of {path} stopped on a timestep too "
+            f"small, so they run again with {RETRY_OPTION}")
+    retried = session(tally, text_of_points(stopped, f"{settings.options} {RETRY_OPTION}"), folder, f"{name}.retry")
+    for line in retried:
+        words = line.split()
+        if len(words) > 2 and words[1] == "point":
+            values[int(words[2])] = parse_values(line, folder / f"{name}.retry.sp")
+    tally["retried"] += 1
+    missing = [k for k in range(len(points)) if k not in values]
+    if missing:
+        raise NabixError(f"{path}: no result for point {missing[0]} of {len(points)}")
+    return [values[k] for k in range(len(points))]
 
 
 def new_tally():
@@ -61,11 +101,7 @@ def estimate(cell, corner, netlist, folder, log, settings, tally):
 
     def run(window):
         points = [Point(pin, side, sense, max(SLEWS), load, window) for pin, side, sense in arcs for load in wanted]
-        control = [line for k, p in enumerate(points)
-                   for line in point_lines(cell, corner, p, k, settings.max_step_ns, settings.alter, charges)]
-        lines = session(tally, deck(cell, corner, netlist, control, settings.options, charges), folder, "estimate",
-                        log=log)
-        return points, read_points(lines, len(points), folder / "estimate.sp")
+        return points, point_session(tally, cell, corner, netlist, points, settings, folder, "estimate", log=log)
 
     try:
         points, values = run(settings.estimate_ns)
@@ -201,18 +237,15 @@ class Characterisation:
         if not self.to_run:
             return
         total = len(self.to_run)
-        control = [line for n, index in enumerate(self.to_run)
-                   for line in point_lines(self.cell, self.corner, self.points[index], n, self.settings.max_step_ns,
-                                           self.settings.alter, self.settings.charge == "node")]
 
         def progress(line):
             words = line.split()
             if words[1] == "point":
                 self.log(f"{self.cell.name} {self.corner.name}: point {int(words[2]) + 1} of {total}")
 
-        text = deck(self.cell, self.corner, self.netlist, control, self.settings.options, self.settings.charge == "node")
-        lines = session(self.tally, text, self.folder, "tables", progress, self.log)
-        for index, got in zip(self.to_run, read_points(lines, total, self.folder / "tables.sp")):
+        found = point_session(self.tally, self.cell, self.corner, self.netlist, [self.points[k] for k in self.to_run],
+                              self.settings, self.folder, "tables", progress, self.log)
+        for index, got in zip(self.to_run, found):
             self.values[index] = got
             self.decks[index] = self.folder / "tables.sp"
 

@@ -28,9 +28,10 @@ RETRY_OPTION = "chgtol=1e-15"
 STOPPED = re.compile(r"timestep too small", re.I)
 
 
-def run_deck(text, folder, name, progress=None, log=None):
+def run_deck(text, folder, name, progress=None, log=None, partial=False):
     """One ngspice session in FOLDER; returns the nabix lines of its output, or fails naming the deck. A session that
-    stops on a timestep too small runs once more with RETRY_OPTION, said through LOG."""
+    stops on a timestep too small runs once more with RETRY_OPTION, said through LOG; with PARTIAL it returns its
+    lines instead, ending in 'nabix stopped NAME', so that the caller runs again only the transients that stopped."""
     try:
         return run_once(text, folder, name, progress)
     except NabixError as err:
@@ -38,6 +39,9 @@ def run_deck(text, folder, name, progress=None, log=None):
         if not STOPPED.search(str(err)) or UNSOLVED.search(str(err)):
             raise
         first = err
+    if partial:
+        log_text = (folder / f"{name}.log").read_text()
+        return [line.strip() for line in log_text.splitlines() if line.startswith("nabix ")] + [f"nabix stopped {name}"]
     retried = with_option(text, RETRY_OPTION)
     if retried is None:
         raise first

@@ -302,8 +302,16 @@ def read_liberty(path):
         raise NabixError(f"{path}: not a Liberty file ({str(err).splitlines()[0][:120]})") from None
 
 
+def left_out(path):
+    """The cells that a Liberty of nabix lib leaves out, with the finding that its header gives for each."""
+    text = text_of(Path(path)) if Path(path).is_file() else ""
+    return dict(re.findall(r"Left out: (\w+), because (.*?)(?=\. Left out: |\";)", text))
+
+
 def pin_capacitance(library_group, path, cell, pins):
-    """Capacitance of each input of CELL in a parsed Liberty, in pF."""
+    """Capacitance of each input of CELL in a parsed Liberty, in pF; none for a cell that its header leaves out."""
+    if cell in left_out(path):
+        return {}
     try:
         group = library_group.get_group("cell", cell)
     except Exception:
@@ -404,6 +412,12 @@ class Rival:
 
     def reduced(self, column):
         return reaches_no_rail(self.own(column), column.vdd)
+
+
+def largest_capacitance(rival, corner):
+    """The largest input capacitance at CORNER as a table entry; a cell left out of that Liberty says so."""
+    found = rival.capacitance[corner]
+    return f"{max(found.values()):.4f}" if found else "left out of the Liberty"
 
 
 def reaches_no_rail(entry, vdd):
@@ -581,7 +595,8 @@ def datasheet(rival, columns, simulated, sweep_commits):
                                                                   for c in columns) + " |",
               "|---|---|" + "---|" * len(columns)]
     for port, direction in rival.ports:
-        caps = [f"{rival.capacitance[c.name][port]:.4f}" if port in rival.capacitance[c.name] else "" for c in columns]
+        caps = [f"{rival.capacitance[c.name][port]:.4f}" if port in rival.capacitance[c.name] else
+                ("left out" if port in rival.inputs else "") for c in columns]
         lines.append(f"| {port} | {direction} | " + " | ".join(caps) + " |")
     lines += ["", "Input capacitance comes from each corner's Liberty, at that corner's own supply. The benches drive "
               "the inputs with ideal ramps, so a wide input stage costs nothing in the delay figures.", ""]
@@ -620,7 +635,7 @@ def datasheet(rival, columns, simulated, sweep_commits):
         row("worst settled static current, operating point (nA)",
             [f"{rival.settled[c.name]['worst_na']:.3g} (state {rival.settled[c.name]['worst_state']})"
              for c in columns])
-    row("largest input capacitance (pF)", [f"{max(rival.capacitance[c.name].values()):.4f}" for c in columns],
+    row("largest input capacitance (pF)", [largest_capacitance(rival, c.name) for c in columns],
         f"{max(p['capacitance_pf'] for p in kit['pins'].values()):.4f}")
     row("area (um2)", [f"{rival.area:.2f}" for _ in columns], f"{kit['area_um2']:.2f}")
     pin = reference_delays["slowest"]
@@ -806,7 +821,7 @@ def study(rivals, columns, simulated, sweep_commits, root="."):
     for rival in rivals:
         sweep = rival.sweep(first)
         settled = f"{rival.settled[first.name]['worst_na']:.3g}" if rival.settled else "same as held"
-        lines.append(f"| {rival.cell} | {rival.area:.2f} | {max(rival.capacitance[first.name].values()):.4f} | "
+        lines.append(f"| {rival.cell} | {rival.area:.2f} | {largest_capacitance(rival, first.name)} | "
                      f"{energy_pj(sweep.delay(first.vdd, STUDY_LOAD_PF), first.vdd):.3f} | "
                      f"{sweep.supply['current_ua']:.1f} | {sweep.worst_static(first.vdd)['worst_na']:.3g} | "
                      f"{settled} |")
@@ -973,8 +988,9 @@ def pair_figures(rival, column):
     found[f"{supply_label('supply current')} (uA)"] = (f"{current:.1f}", current, run)
     static = sweep.worst_static(column.vdd)["worst_na"]
     found["static current, worst state held 2 us (nA)"] = (f"{static:.3g}", static, run)
-    capacitance = max(rival.capacitance[column.name].values())
-    found["largest input capacitance (pF)"] = (f"{capacitance:.4f}", capacitance, str(column.liberty))
+    capacitance = max(rival.capacitance[column.name].values(), default=None)
+    found["largest input capacitance (pF)"] = (largest_capacitance(rival, column.name), capacitance,
+                                               str(column.liberty))
     found["area (um2)"] = (f"{rival.area:.2f}", rival.area, f"lef/{rival.cell}.lef")
     return found
 
@@ -1114,7 +1130,7 @@ def pages(rivals, columns, simulated, folder):
             rows.append(["static, settled (nA)"] + [f"{rival.settled[c.name]['worst_na']:.3g}" for c in columns]
                         + ["not run"])
         kit = simulated["kit_liberty"]
-        rows.append(["input capacitance (pF)"] + [f"{max(rival.capacitance[c.name].values()):.4f}" for c in columns]
+        rows.append(["input capacitance (pF)"] + [largest_capacitance(rival, c.name) for c in columns]
                     + [f"{max(p['capacitance_pf'] for p in kit['pins'].values()):.4f}"])
         rows.append(["area (um2)"] + [f"{rival.area:.2f}" for _ in columns] + [f"{kit['area_um2']:.2f}"])
         kit_head = f"{reference_delays['cell']} {KIT_VDD:g} V"

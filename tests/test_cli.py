@@ -72,9 +72,9 @@ def test_variant_and_family_names(project):
 
 
 def test_lib_with_an_unknown_corner_exits_2_and_writes_nothing(project):
-    result = nabix(project, "lib", "hv_inv_x1", "--corners", "typ,fast")
+    result = nabix(project, "lib", "hv_inv_x1", "--corners", "typ,fast_2v5")
     assert result.returncode == 2
-    assert "unknown corner fast (known: typ, slow)" in result.stderr
+    assert "unknown corner fast_2v5 (known: typ, slow, fast, typ_3v3, slow_3v3, fast_3v3)" in result.stderr
     assert not (project / "build").exists()
 
 

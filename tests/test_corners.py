@@ -6,7 +6,7 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from nabix import NabixError, decks, grid, library, locked, reuse, sweep
+from nabix import NabixError, Unsettled, cellmodel, decks, grid, leakage, lib, library, libwriter, locked, ngspice, report, reuse, sweep
 from conftest import ROOT, nabix
 from test_report import current_build, made_up, write_sweep
 
@@ -271,3 +271,191 @@ def test_inverter_fall_at_each_new_corner_matches_a_run_of_its_own(corner, tmp_p
     assert fall_ns == pytest.approx(liberty_entry(corner, "hv_inv_x1", "cell_fall", slew, load), rel=0.03)
     # the two edges differ by more than the tolerance, so a swapped edge shows
     assert abs(rise_ns - fall_ns) > 0.1 * fall_ns
+
+
+# A SESSION THAT STOPS ON A TIMESTEP TOO SMALL RUNS ONCE MORE WITH A TIGHTER CHARGE TOLERANCE
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 2.56e-09: trouble with xdut.xq1"
+
+
+def fake_runs(monkeypatch, answers):
+    """ngspice answered in turn by ANSWERS: a list of lines, or an error text; returns the decks it was given."""
+    given = []
+
+    def run_once(text, folder, name, progress=None):
+        given.append(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text("log\n")
+        answer = answers[len(given) - 1]
+        if isinstance(answer, str):
+            raise NabixError(f"{folder / name}.sp: ngspice failed ({answer})")
+        return answer
+
+    monkeypatch.setattr(ngspice, "run_once", run_once)
+    return given
+
+
+def test_option_joins_the_first_option_line():
+    assert ngspice.with_option("* t\n.option reltol=1e-4\n.option seed=1\n", "chgtol=1e-15") == \
+        "* t\n.option reltol=1e-4 chgtol=1e-15\n.option seed=1\n"
+    assert ngspice.with_option("* t\n.tran 1n 2n\n", "chgtol=1e-15") is None
+
+
+def test_stopped_session_runs_again_with_the_tighter_tolerance(monkeypatch, tmp_path):
+    given = fake_runs(monkeypatch, [STOPPED, ["nabix point 0 d=1"]])
+    said = []
+    lines = ngspice.run_deck("* t\n.option reltol=1e-4\n", tmp_path, "tables", log=said.append)
+    assert lines == ["nabix point 0 d=1", "nabix retried tables chgtol=1e-15"]
+    assert ".option reltol=1e-4 chgtol=1e-15" in given[1] and "chgtol" not in given[0]
+    assert "stopped on a timestep too small" in said[0] and (tmp_path / "tables.stopped.log").is_file()
+
+
+@pytest.mark.parametrize("answers", [[STOPPED, STOPPED], ["Error: Transient op failed, timestep too small"],
+                                     ["meas tran sa failed!"]])
+def test_second_stop_an_unsolved_point_or_another_error_fails(monkeypatch, tmp_path, answers):
+    given = fake_runs(monkeypatch, answers)
+    with pytest.raises(NabixError, match="ngspice failed"):
+        ngspice.run_deck("* t\n.option reltol=1e-4\n", tmp_path, "tables")
+    assert len(given) == len(answers)
+
+
+def test_rerun_counts_as_a_second_session(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [STOPPED, ["nabix point 0 d=1"]])
+    tally = lib.new_tally()
+    lib.session(tally, "* t\n.option reltol=1e-4\ntran 1p 2n\n", tmp_path, "tables")
+    assert (tally["sessions"], tally["transient"], tally["retried"]) == (2, 2, 1)
+
+
+# AN OUTPUT THAT RINGS THROUGH ITS HOLDS: THE HOLD STOPS AT ITS COUNT AND THE CELL IS LEFT OUT
+NOR4 = cellmodel.read_cell("bc_nor4_fcepd", ROOT)
+NAND3 = cellmodel.read_cell("hv_nand3_x4", ROOT)
+
+
+def held_log(folder, points, reached_us):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "held.log").write_text(f"nabix ended points={points} time={reached_us * 1e-6:g}\n")
+
+
+def test_hold_deck_stops_at_its_count():
+    deck = decks.hold_deck(NOR4, locked.corners(ROOT)["slow_3v3"], "n.spice", NOR4.states())
+    assert f"stop after {decks.HOLD_POINTS * 17}" in deck and 'echo "nabix ended points=' in deck
+
+
+def test_hold_that_stopped_at_its_count_is_unsettled(tmp_path):
+    corner, states = locked.corners(ROOT)["slow_3v3"], NOR4.states()
+    held_log(tmp_path, decks.hold_points(states), 3.596)
+    finding = leakage.unsettled(NOR4, corner, tmp_path, states)
+    assert isinstance(finding, Unsettled)
+    assert f"Y does not settle in state {states[1]}: the hold took its 34000 time points by 3.596 us of 33 us" in \
+        str(finding)
+
+
+@pytest.mark.parametrize("points, reached", [(33999, 3.596), (34000, 33.0)])
+def test_hold_short_of_its_count_or_at_its_end_is_no_finding(tmp_path, points, reached):
+    held_log(tmp_path, points, reached)
+    assert leakage.unsettled(NOR4, locked.corners(ROOT)["slow_3v3"], tmp_path, NOR4.states()) is None
+
+
+@pytest.mark.parametrize("text", ["", "nabix ended points=many time=3u\n", "nabix state 0 i=1 y=0\n"])
+def test_missing_or_garbled_end_of_a_hold_is_no_finding(tmp_path, text):
+    (tmp_path / "held.log").write_text(text)
+    assert leakage.unsettled(NOR4, locked.corners(ROOT)["slow_3v3"], tmp_path, NOR4.states()) is None
+    assert leakage.unsettled(NOR4, locked.corners(ROOT)["slow_3v3"], tmp_path / "none", NOR4.states()) is None
+
+
+def fake_characterisations(monkeypatch, unsettled_cells):
+    def start(self):
+        if self.cell.name in unsettled_cells:
+            raise Unsettled(f"{self.cell.name} at {self.corner.name}: Y does not settle")
+        return self
+
+    monkeypatch.setattr(lib.Characterisation, "start", start)
+    monkeypatch.setattr(lib.Characterisation, "run_tables", lambda self: None)
+    monkeypatch.setattr(lib.Characterisation, "finish", lambda self: self.result)
+    monkeypatch.setattr(lib, "area", lambda cell, build: 1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unsettled_cell_is_left_out_of_its_corner_alone(monkeypatch, tmp_path, order):
+    fake_characterisations(monkeypatch, {"bc_nor4_fcepd"})
+    findings = {}
+    names = ["hv_inv_x1", "bc_nor4_fcepd"][::order]
+    results = lib.characterise_all(names, ["slow_3v3"], ROOT, tmp_path, log=lambda text: None, findings=findings)
+    assert [r["cell"].name for r in results["slow_3v3"]] == ["hv_inv_x1"]
+    assert findings == {"slow_3v3": {"bc_nor4_fcepd": "bc_nor4_fcepd at slow_3v3: Y does not settle"}}
+
+
+def test_unsettled_cell_fails_a_run_that_keeps_no_findings(monkeypatch, tmp_path):
+    fake_characterisations(monkeypatch, {"bc_nor4_fcepd"})
+    with pytest.raises(Unsettled, match="bc_nor4_fcepd at slow_3v3"):
+        lib.characterise_all(["hv_inv_x1", "bc_nor4_fcepd"], ["slow_3v3"], ROOT, tmp_path, log=lambda text: None)
+
+
+def test_liberty_names_each_cell_it_leaves_out_and_the_report_reads_them(tmp_path):
+    corner = locked.corners(ROOT)["slow_3v3"]
+    findings = {"bc_nor4_fcepd": "Y does not settle in state 0001", "bc_aoi21_fcepd": "Y does not settle in state 101"}
+    text = libwriter.library("nabix_hv_slow_3v3", corner, [], "test", findings)
+    assert "Left out: bc_aoi21_fcepd, because Y does not settle in state 101. Left out: bc_nor4_fcepd" in text
+    path = tmp_path / "nabix_hv_slow_3v3.lib"
+    path.write_text(text)
+    assert report.left_out(path) == findings
+    assert report.pin_capacitance(None, path, "bc_nor4_fcepd", ["A"]) == {}
+    with pytest.raises(NabixError, match="no cell hv_inv_x1"):
+        report.pin_capacitance(parse_liberty(text), path, "hv_inv_x1", ["A"])
+
+
+# A TABLE POINT THAT STOPS RUNS AGAIN ALONE
+POINTS = [decks.Point("A", {"B": 1, "C": 1}, "negative_unate", slew, 0.2, 5.0) for slew in (0.02, 0.1, 0.5)]
+VALUES = "da=1e-10 loa=1 hia=2 qa=-1e-12 ca=1e-14 ya=0 sa=3 db=1e-10 lob=4 hib=5 qb=-1e-12 cb=1e-14 yb=2.5 sb=6"
+
+
+def fake_point_sessions(monkeypatch, answers):
+    given = []
+
+    def session(tally, text, folder, name, progress=None, log=None, partial=False):
+        given.append((name, text, partial))
+        answer = answers[len(given) - 1]
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    monkeypatch.setattr(lib, "session", session)
+    return given
+
+
+def test_stopped_point_alone_runs_again(monkeypatch, tmp_path):
+    empty = "da= loa= hia= qa=-1e-14 ca=1e-14 ya= sa= db= lob= hib= qb=0 cb=0 yb= sb="
+    given = fake_point_sessions(monkeypatch, [
+        [f"nabix point 0 {VALUES}", f"nabix point 1 {empty}", f"nabix point 2 {VALUES}", "nabix stopped tables"],
+        [f"nabix point 1 {VALUES.replace('da=1e-10', 'da=2e-10')}"]])
+    said, tally = [], lib.new_tally()
+    values = lib.point_session(tally, NAND3, locked.corners(ROOT)["typ_3v3"], "n.spice", POINTS, lib.KEPT, tmp_path,
+                               "tables", log=said.append)
+    assert [v["da"] for v in values] == [1e-10, 2e-10, 1e-10]
+    assert given[0][2] and not given[1][2] and given[1][0] == "tables.retry"
+    assert "chgtol=1e-15" in given[1][1] and "chgtol" not in given[0][1]
+    assert given[1][1].count("\ntran ") == 1 and 'echo "nabix point 1 ' in given[1][1]
+    assert "1 of 3 points" in said[0] and tally["retried"] == 1
+
+
+def test_stop_with_every_point_measured_fails(monkeypatch, tmp_path):
+    fake_point_sessions(monkeypatch, [[f"nabix point {k} {VALUES}" for k in range(3)] + ["nabix stopped tables"]])
+    with pytest.raises(NabixError, match="every point has its values"):
+        lib.point_session(lib.new_tally(), NAND3, locked.corners(ROOT)["typ"], "n.spice", POINTS, lib.KEPT, tmp_path,
+                          "tables")
+
+
+def test_point_that_stops_again_fails(monkeypatch, tmp_path):
+    empty = "da= loa= hia= qa= ca= ya= sa= db= lob= hib= qb= cb= yb= sb="
+    fake_point_sessions(monkeypatch, [
+        [f"nabix point 0 {VALUES}", f"nabix point 1 {VALUES}", f"nabix point 2 {empty}", "nabix stopped tables"],
+        NabixError("tables.retry.sp: ngspice failed (Timestep too small)")])
+    with pytest.raises(NabixError, match="tables.retry.sp: ngspice failed"):
+        lib.point_session(lib.new_tally(), NAND3, locked.corners(ROOT)["typ"], "n.spice", POINTS, lib.KEPT, tmp_path,
+                          "tables")
+
+
+def test_session_that_runs_through_is_read_as_before(monkeypatch, tmp_path):
+    given = fake_point_sessions(monkeypatch, [[f"nabix point {k} {VALUES}" for k in range(3)]])
+    values = lib.point_session(lib.new_tally(), NAND3, locked.corners(ROOT)["typ"], "n.spice", POINTS, lib.KEPT,
+                               tmp_path, "tables")
+    assert len(values) == 3 and len(given) == 1

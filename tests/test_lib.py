@@ -203,7 +203,7 @@ def fake_estimate(monkeypatch, settle_ns, fail_first=False):
     """The estimate deck answered with each point settling SETTLE_NS(point) after its input edge."""
     calls = []
 
-    def session(tally, text, folder, name, progress=None, log=None):
+    def session(tally, text, folder, name, progress=None, log=None, partial=False):
         calls.append(text)
         if fail_first and len(calls) == 1:
             raise NabixError(f"{folder / 'estimate.sp'}: ngspice failed (meas tran sa when v(y)=0.025 failed!)")
