@@ -7,7 +7,7 @@ revised parts for lib, sweep, the spec rows and the other rivals found five more
 reading of the report, the next release's gates and the full corner set found five more (F1 to F5),
 and a reading of the rule that chooses Q1's and Q2's Nx, with a run of its 16 pairs, found two (G1, G2).
 A reading of the characterisation-cost study, the flip-flop and the corner run found five (H1 to H5),
-and the tolerance study itself one more (T1).
+the tolerance study itself one more (T1), and the first runs at the full corner set two (C1, C2).
 These tables keep each finding with its fix and the test or run that shows it. A finding whose part
 is not built yet names that part, which stands in ``signoff/pending``.
 
@@ -260,20 +260,22 @@ Findings on the report, the next release's gates and the full corner set
      - high
      - CI characterises all six corners and one ``[[rebuilt]]`` entry compares every
        ``lib/*.lib``; sign-off in CI judges typ and slow, and ``make corners`` all six
-     - in part: the ``[[rebuilt]]`` entry already compares every ``lib/*.lib`` with
-       ``build/lib/*.lib``, so a change in the shared driver that leaves a typ or slow file old fails
-       in CI, and two more entries compare the flat CDL of each gate that places the driver and the
-       driver's placement with gen's; the four extra corners come with ``make corners``
-       (``plan:release:corners``)
+     - built: ``make lib`` characterises all six corners in CI and the ``[[rebuilt]]`` entry compares
+       every ``lib/*.lib`` with ``build/lib/*.lib``; ``signoff/hvlib_corners.toml`` names the four
+       extra files, and ``tests/test_corners.py`` (``test_every_locked_corner_has_its_committed_liberty``,
+       ``test_corner_without_a_liberty_file_fails``) holds the corner table to them
    * - F3
      - the sweep takes its supply from ``--vdd``, so typ and typ_3v3 give the same sweep, and no
        corner is swept at 2.25, 2.75 or 3.6 V
      - high
      - ``make corners`` sweeps typ, slow and fast once each, with 2.25 and 2.75 V added to the
        supplies, and each datasheet column is read at its corner's own supply, which it states
-     - in part: ``nabix report`` reads every corner's column at 2.5 V and says so in each
-       datasheet's first paragraph; the columns at each corner's own supply come with
-       ``make corners`` (``plan:release:corners``)
+     - built: the sweep adds every locked corner's supply inside its range and finds the toggle
+       rate and static current at the supplies of the corners it serves; ``nabix report`` reads each
+       column at its corner's own supply, which the header states
+       (``test_slow_column_is_read_at_its_own_supply``, ``test_typ_3v3_is_read_from_the_sweep_of_typ_at_3v3``
+       in ``tests/test_report.py``, ``test_toggle_supplies_add_the_served_corners_inside_the_range``
+       in ``tests/test_corners.py``)
    * - F4
      - at 3.6 V and -40 C the npn13G2 model stops the static, Q2 and NOR4 edge benches, V(NB2)
        through the hold comes within 2 mV of its limit, and Q1's Vcb passes BVCBO from about 3.3 V
@@ -282,17 +284,20 @@ Findings on the report, the next release's gates and the full corner set
      - fast_3v3 stays at 3.3 V; one point of every bench and of the sweep runs at each new corner
        before the corner set lands, and a run that still stops is a listed miss that names the
        device and the time
-     - in part: the locked corner file sets fast_3v3 at 3.3 V; the runs at each new corner come
-       with ``make corners`` (``plan:release:corners``)
+     - built: one point of every bench and of the sweep's point ran at each new corner
+       (``signoff sim signoff/hvlib_corners.toml BENCH --corner NAME``). With the kit's default trtol
+       the npn13G2 model stopped five of them at 3.0 and 3.3 V (Q2 at an input edge in the FC-EPD
+       AOI21 and OAI21 static benches, Q1 after a fall in the AOI21 and NOR4 Q2 benches), so
+       ``signoff/hvlib.toml`` sets ``trtol=1`` for every run, sign-off's and nabix's, and all ran
+       through; nabix runs a transient that still stops again with ``chgtol=1e-15`` (C2)
    * - F5
      - pending rows keyed ``hvlib:`` do not cover the run named ``hvlib_corners``, so
        ``make corners`` ends FAIL where the rows are listed
      - medium
      - rows for both runs are keyed ``hvlib*:``, and a miss at an extra corner alone
        ``hvlib_corners:``
-     - not built: the rows are keyed again when ``signoff/hvlib_corners.toml`` is written
-       (``plan:release:corners``); until then only ``hvlib`` runs, and its rows are keyed
-       ``hvlib:``
+     - built: the open arcs row of bc_nor4_fcepd at typ is keyed ``hvlib*:``, and the rows of the
+       full set alone ``hvlib_corners:``; ``make corners`` ends OPEN with them
 
 Findings on the shared parts' run
 ---------------------------------
@@ -358,7 +363,9 @@ Findings on characterisation cost, the flip-flop and the corner run
      - ``make corners`` sweeping eleven variants at three corners cannot end within 60 minutes
      - medium
      - ``make study`` also sweeps 2.25 and 2.75 V and ``make corners`` reuses the typ and slow sweeps
-     - not built: comes with the corner set (``plan:release:corners``)
+     - built: ``nabix sweep --missing`` lets a current sweep stand (``test_current_sweep_stands`` and
+       the cases beside it in ``tests/test_corners.py``), and ``make corners`` sweeps fast once; its
+       time stands in the README
    * - H3
      - the half-setup fault, built as one cell, writes its Liberty to ``build/lib/part``, so sign-off
        never sees it
@@ -386,4 +393,28 @@ Findings on characterisation cost, the flip-flop and the corner run
        figure. Integrating the charge on nodes of the circuit brings the energy entries within 1.10
        of what is allowed (against 134 for ``meas integ``), which a later study may build on
      - the tolerance study's table in ``doc/library.rst``
+   * - C1
+     - at slow_3v3 (ss, 3.0 V, 125 C) the FC-EPD gates ring into 10 fF where Y should stay low: the
+       hold of bc_nor4_fcepd in state 0001 swings Y between 0.04 and 2.85 V, and bc_aoi21_fcepd and
+       bc_oai21_fcepd draw about 0.59 mA from VDD in their Y-low states, so the 10 fF column of their
+       tables has no settled value. With 20, 50, 100 or 200 fF the same hold of bc_nor4_fcepd settles,
+       and every spec row, all at 0.2 pF, holds at slow_3v3
+     - high
+     - not fixed in this release. ``nabix lib`` stops a hold at 2,000 time points per state and
+       leaves a cell whose hold stops there out of that corner's Liberty, naming the state in the
+       header; the cells stand in ``signoff/pending`` under ``hvlib_corners:`` until the driver's
+       feedback is damped for a light load
+     - ``tests/test_corners.py`` (``test_hold_that_stopped_at_its_count_is_unsettled``,
+       ``test_unsettled_cell_is_left_out_of_its_corner_alone``); the header of
+       ``lib/nabix_hv_slow_3v3.lib``
+   * - C2
+     - at 3.0 and 3.3 V the npn13G2 model stops single transients on a timestep too small (Q1 in the
+       fall of an FC-EPD gate's largest slew and load at typ_3v3 and fast_3v3, Q2 at an input edge in
+       the static benches) at the kit's default trtol and chgtol
+     - medium
+     - ``trtol=1`` for every run in ``signoff/hvlib.toml``; a transient of nabix that still stops
+       runs again alone with ``chgtol=1e-15``, and the others keep their values, so typ and slow are
+       unchanged
+     - ``tests/test_corners.py`` (``test_stopped_point_alone_runs_again`` and the cases beside it);
+       the lib stage's log
 

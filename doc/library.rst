@@ -2,19 +2,29 @@ Library views
 =============
 
 ``nabix lib`` characterises every cell on the netlist that ``signoff extract`` writes
-(``build/extracted/CELL.spice``), with the kit's models at the two locked corners, and writes one
-Liberty file per corner and the Verilog models with their delays. ``make views`` copies them to
-``lib/`` and ``cells/CELL/``, where sign-off's rebuilt check holds them to the built ones.
+(``build/extracted/CELL.spice``), with the kit's models at the corners of both locked files, and
+writes one Liberty file per corner and the Verilog models with their delays. ``make views`` copies
+them to ``lib/`` and ``cells/CELL/``, where sign-off's rebuilt check holds them to the built ones.
 
-=====  =======  ======  =====  ============================================
-corner process  VDD     temp   resistors, capacitors, HBTs
-=====  =======  ======  =====  ============================================
-typ    tt       2.5 V   25 C   typical
-slow   ss       2.25 V  125 C  worst case (``res_wcs``, ``cap_wcs``, ``hbt_wcs``)
-=====  =======  ======  =====  ============================================
+========  =======  ======  =====  ============================================
+corner    process  VDD     temp   resistors, capacitors, HBTs
+========  =======  ======  =====  ============================================
+typ       tt       2.5 V   25 C   typical
+slow      ss       2.25 V  125 C  worst case (``res_wcs``, ``cap_wcs``, ``hbt_wcs``)
+fast      ff       2.75 V  -40 C  best case (``res_bcs``, ``cap_bcs``, ``hbt_bcs``)
+typ_3v3   tt       3.3 V   25 C   typical
+slow_3v3  ss       3.0 V   125 C  worst case
+fast_3v3  ff       3.3 V   -40 C  best case
+========  =======  ======  =====  ============================================
 
-The corners are read from the locked specification, so the characteriser and sign-off cannot
-disagree on them.
+typ and slow stand in ``signoff/hvlib.limits.toml`` and the other four in
+``signoff/hvlib_corners.limits.toml``. Both files are locked, so the characteriser and sign-off
+cannot disagree on them, and a corner name that neither file holds ends ``nabix lib`` with exit 2.
+CI characterises all six, because a committed Liberty file that CI does not rebuild goes stale
+unseen, and its sign-off judges typ and slow. ``make corners`` signs off all six.
+
+Every run takes the solver options of ``signoff/hvlib.toml``'s ``[spice]`` table (``trtol=1``), which
+sign-off adds to each of its own runs, after ``method=gear reltol=1e-4``.
 
 Functions
 ---------
@@ -193,6 +203,22 @@ only what its measures read, and frees each plot after its point. Progress goes 
 last line gives the transients, operating points and sessions, and the seconds they took on one
 core. Any ngspice error or missing measure stops the command with the deck's name, and is never a
 table entry.
+
+At 3.0 V and above the npn13G2 model can stop a transient on a timestep too small (Q1 during Y's
+fall, at the kit's default charge tolerance of 1e-14 C). A table or estimate point that stops runs
+again, alone with the other stopped points, in a session of its own with ``chgtol=1e-15``, and the
+points that ran through keep their values, so a corner at which nothing stops gives the same
+Liberty as before. The tighter tolerance costs about 40% more time, which is why it is not set for
+every run. A leakage or hold session that stops runs again whole with it. An operating point that
+is not found is not run again, because the hold that takes its place needs no solve. The log names
+each such run, and the last line counts them.
+
+A held state whose output rings takes many times the time points of one that settles, so a hold
+stops after 2,000 time points per state. A cell whose hold stops there does not settle at that
+corner: it is left out of that corner's Liberty, whose header names it with the state and the time
+where the hold stopped, and the log says so. This is a finding about the cell, and sign-off's
+liberty and arcs checks at that corner fail on it until the cell is changed. Any other failure still
+stops the command.
 
 Both corners' Liberty and the Verilog models rebuilt byte for byte equal with this order of
 sessions (``nabix lib all --corners typ,slow --jobs 4`` on commit 6517c18). A window computed from

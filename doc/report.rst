@@ -66,6 +66,10 @@ any other set              the same names under ``build/report/corners/``
 
 The PDF pages stay in ``build/report`` for every set.
 
+A cell that ``nabix lib`` leaves out of a corner's Liberty, because its output does not settle there,
+has no input capacitance at that corner, and its datasheet says "left out of the Liberty" in that
+column. The Liberty's header gives the reason.
+
 Datasheet
 ---------
 

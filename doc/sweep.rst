@@ -12,15 +12,26 @@ search can choose each frequency from the last result. Each run saves only the n
 writes them to a raw file that nabix reads, and destroys its plot, so memory stays flat over the
 points. The session's peak memory and its memory after the first and the last run are printed.
 
-=====  =======  =====  ============================================
-corner process  temp   resistors, capacitors, HBTs
-=====  =======  =====  ============================================
-typ    tt       25 C   typical (``res_typ``, ``cap_typ``, ``hbt_typ``)
-slow   ss       125 C  worst case (``res_wcs``, ``cap_wcs``, ``hbt_wcs``)
-=====  =======  =====  ============================================
+======  =======  =====  ==================================================  ===============================
+corner  process  temp   resistors, capacitors, HBTs                         serves
+======  =======  =====  ==================================================  ===============================
+typ     tt       25 C   typical (``res_typ``, ``cap_typ``, ``hbt_typ``)     typ (2.5 V), typ_3v3 (3.3 V)
+slow    ss       125 C  worst case (``res_wcs``, ``cap_wcs``, ``hbt_wcs``)  slow (2.25 V), slow_3v3 (3.0 V)
+fast    ff       -40 C  best case (``res_bcs``, ``cap_bcs``, ``hbt_bcs``)   fast (2.75 V), fast_3v3 (3.3 V)
+======  =======  =====  ==================================================  ===============================
 
-The corners come from the locked specification, as for ``nabix lib``. The sweep sets its own supply
-at each point, so the corner's own VDD is not used.
+The corners come from the two locked files, as for ``nabix lib``. The sweep sets its own supply at
+each point, so a corner of the full set that shares the models and temperature of typ, slow or fast
+is served by that corner's sweep, read at its own supply, and the sweep refuses it by name with
+exit 2. The supply sweep adds every locked corner's own supply inside its range (2.25 and 2.75 V,
+which fall between the 0.1 V steps), and the toggle rate and the static current are found at the
+supplies of the corners that the swept corner serves as well as at 2.0, 2.5 and 3.3 V. ``make
+study`` sweeps typ and slow with the rerun, and ``make corners`` adds fast, once.
+
+``--missing`` sweeps only if some rival's CSV at a chosen corner (or its rerun, with ``--repeat``) is
+missing, was made on other views, or lacks a point of the supplies; otherwise it says that the sweep
+stands and runs nothing. ``make corners`` sweeps with it, so that the sweeps of a current ``make
+study`` are reused.
 
 Every run uses Gear integration with ``reltol=1e-4``, because the trapezoidal rule rings on the HBT
 currents over long holds and a looser tolerance stopped ngspice with "timestep too small" on Q1 at
@@ -124,7 +135,8 @@ Toggle rate
 
 The toggle rate is the highest input frequency at which Y settles within 10% of VDD of each rail in
 every judged cycle. Y is read at the end of each half period, where the next input edge starts.
-It is found on the slowest input under its slowest assignment at 0.2 pF and at 2.0, 2.5 and 3.3 V.
+It is found on the slowest input under its slowest assignment at 0.2 pF and at 2.0, 2.5 and 3.3 V,
+and at the own supplies of the corners that the swept corner serves.
 A run has 2 unjudged and 4 judged cycles with a 50% duty input, and its largest time step is 0.0237
 of the period, a step that never divides the period, because a step that lands on a PULSE corner
 stopped ngspice at an edge.

@@ -91,9 +91,10 @@ def settled(value, rail, corner):
     return abs(value - rail) <= SETTLED * corner.vdd * 2
 
 
-def leakage(cell, corner, netlist, folder, log, levels=None, reruns=None):
+def leakage(cell, corner, netlist, folder, log, levels=None, reruns=None, hold=False):
     """Leakage power of each input state, and the states taken from a hold because their solve missed; a session
-    that ran again is added to the list RERUNS."""
+    that ran again is added to the list RERUNS. With HOLD the states are held even when every solve lands, so that
+    an output that rings is found; the solves' values stand then."""
     states = cell.states()
     bits = [cell.value(state) for state in states]
 
@@ -114,7 +115,7 @@ def leakage(cell, corner, netlist, folder, log, levels=None, reruns=None):
         log(f"{cell.name} {corner.name}: an operating point has no solution ({err}), so the leakage of every "
             "state comes from a 2 us hold")
         leaks, missed = None, list(range(len(states)))
-    if missed:
+    if missed or hold:
         # FC-EPD's latch: the solve of state 111 at slow lands on its balance point even from Y at 0 V
         try:
             lines = run(hold_deck(cell, corner, netlist, states), "held")

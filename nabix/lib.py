@@ -183,13 +183,17 @@ class Characterisation:
 
     def leak(self, levels=None):
         reruns = []
+        # an HBT block is held through its states whatever its solves found, because a light load can make its
+        # output ring where the solve and the tables' windows see it settled (bc_nand3_fcepd at slow_3v3)
+        block = self.cell.name.startswith("bc_")
         self.result["leakage"], held = leakage(self.cell, self.corner, self.netlist, self.folder, self.log, levels,
-                                               reruns)
+                                               reruns, hold=block)
         self.tally["op"] += len(self.cell.states())
         self.tally["sessions"] += 1 + len(reruns)
         self.tally["retried"] += len(reruns)
         if held:
             self.result["held"] = held
+        if held or block:
             self.tally["transient"] += 1
             self.tally["sessions"] += 1
 

@@ -13,8 +13,10 @@ def reasons_to_sweep(name, corner_names, supplies, load_pf, repeat=False, root="
     from .report import read_sweep, refuse_stale
 
     root = Path(root)
+    signed_off = locked.corners(root, full=False)
     reasons = []
     for corner in locked.chosen_corners(corner_names, root):
+        command = "make sweep" if corner.name in signed_off else "make corners"
         served = locked.own_supplies(corner.name, root)
         for cell in library.resolve(name, root):
             model = read_cell(cell, root)
@@ -23,7 +25,7 @@ def reasons_to_sweep(name, corner_names, supplies, load_pf, repeat=False, root="
                 paths.append(paths[0].with_suffix(".rerun.csv"))
             for path in paths:
                 try:
-                    found = read_sweep(path, model)
+                    found = read_sweep(path, model, command)
                     refuse_stale(cell, found, root)
                     for vdd in supplies:
                         found.delay(vdd, load_pf)

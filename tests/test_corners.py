@@ -207,7 +207,7 @@ def test_sweep_short_of_a_corner_supply_runs_again(swept):
 def test_missing_rerun_or_corner_runs_again(swept):
     assert reuse.reasons_to_sweep("nand3", ["slow"], SUPPLIES, 0.2, repeat=True, root=swept)
     reasons = reuse.reasons_to_sweep("nand3", ["fast"], SUPPLIES, 0.2, root=swept)
-    assert len(reasons) == len(sweep_cells()) and all("sweep not found" in r for r in reasons)
+    assert len(reasons) == len(sweep_cells()) and all("sweep not found; make corners" in r for r in reasons)
 
 
 def test_garbled_sweep_runs_again(swept):
@@ -459,3 +459,39 @@ def test_session_that_runs_through_is_read_as_before(monkeypatch, tmp_path):
     values = lib.point_session(lib.new_tally(), NAND3, locked.corners(ROOT)["typ"], "n.spice", POINTS, lib.KEPT,
                                tmp_path, "tables")
     assert len(values) == 3 and len(given) == 1
+
+
+# AN HBT BLOCK IS HELD THROUGH ITS STATES EVEN WHERE EVERY SOLVE LANDS
+def fake_leakage_runs(monkeypatch, held_lines, held_error=None):
+    ran = []
+    corner = locked.corners(ROOT)["slow_3v3"]
+
+    def run_deck(text, folder, name, progress=None, log=None):
+        ran.append(name)
+        if name == "leakage":
+            return [f"nabix state {k} i=-{k + 1}e-12 y={corner.vdd if NAND3.value(s) else 0}"
+                    for k, s in enumerate(NAND3.states())]
+        if held_error:
+            held_log(folder, decks.hold_points(NAND3.states()), 3.0)
+            raise NabixError(held_error)
+        return held_lines
+
+    monkeypatch.setattr(leakage, "run_deck", run_deck)
+    return ran, corner
+
+
+def test_held_block_keeps_the_values_of_its_solves(monkeypatch, tmp_path):
+    held = [f"nabix state {k} i=-5e-9 y=1.0" for k in range(len(NAND3.states()))]
+    ran, corner = fake_leakage_runs(monkeypatch, held)
+    powers, missed = leakage.leakage(NAND3, corner, "n.spice", tmp_path, lambda text: None, hold=True)
+    assert ran == ["leakage", "held"] and missed == []
+    assert powers[0][1] == pytest.approx(1e-12 * corner.vdd)
+    ran.clear()
+    leakage.leakage(NAND3, corner, "n.spice", tmp_path, lambda text: None)
+    assert ran == ["leakage"]
+
+
+def test_held_block_that_rings_is_unsettled_though_its_solves_land(monkeypatch, tmp_path):
+    _, corner = fake_leakage_runs(monkeypatch, [], "held.sp: ngspice failed (meas tran y7 failed!)")
+    with pytest.raises(Unsettled, match="Y does not settle in state"):
+        leakage.leakage(NAND3, corner, "n.spice", tmp_path, lambda text: None, hold=True)

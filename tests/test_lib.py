@@ -262,7 +262,7 @@ def started(monkeypatch, tmp_path, settings):
     netlist = tmp_path / "n.spice"
     netlist.write_text("* stand-in\n")
     fake_estimate(monkeypatch, lambda load: 2.0)
-    monkeypatch.setattr(lib, "leakage", lambda *args: ([], []))
+    monkeypatch.setattr(lib, "leakage", lambda *args, **kwargs: ([], []))
     return lib.Characterisation(NAND3, locked.corners(ROOT)["typ"], netlist, tmp_path, lambda text: None, None,
                                 settings).start()
 

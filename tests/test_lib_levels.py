@@ -115,13 +115,13 @@ def test_output_without_levels_is_judged_against_its_rail(value, bit, expect):
     assert leakage.at_level(value, bit, TYP) is expect
 
 
-# RUNS OF A CELL WITH A STATED SWING
-@pytest.mark.parametrize("held, transients, sessions", [([], 12, 2), ([{"A": 1, "B": 1, "C": 1}], 12 + 1, 3)])
+# RUNS OF A CELL WITH A STATED SWING: AN HBT BLOCK IS HELD THROUGH ITS STATES WHETHER OR NOT A SOLVE MISSED
+@pytest.mark.parametrize("held, transients, sessions", [([], 12 + 1, 3), ([{"A": 1, "B": 1, "C": 1}], 12 + 1, 3)])
 def test_count_of_runs_of_a_swing_cell(monkeypatch, tmp_path, held, transients, sessions):
     netlist = tmp_path / "n.spice"
     netlist.write_text("* stand-in\n")
     monkeypatch.setattr(lib, "swing_capacitance", lambda *args: {})
-    monkeypatch.setattr(lib, "leakage", lambda *args: ([], held))
+    monkeypatch.setattr(lib, "leakage", lambda *args, **kwargs: ([], held))
     job = lib.Characterisation(CONV, TYP, netlist, tmp_path, lambda text: None, (0.95, 1.45)).start()
     assert job.to_run == [] and {k: job.tally[k] for k in ("transient", "op", "sessions")} == {
         "transient": transients, "op": 8, "sessions": sessions}

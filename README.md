@@ -15,11 +15,14 @@ On a machine with the tools below, these two commands do all the set-up (a Pytho
     make study    # build every cell, extract it, sweep the NAND3, AOI21, OAI21 and NOR4 rivals, write the reports, and run sign-off
     make test     # what CI runs: pytest, a rebuild of every cell from source, and sign-off
 
+`make corners` adds the full corner set after `make study`: the fast sweep, the datasheets at all six
+corners and sign-off at all six (see Corners below).
+
 The machine must provide:
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off: `signoff run signoff/hvlib.toml` judges drc, abutment, lvs, pex, lef, original, logic, the spec rows and the faults. Only a last line of `SIGNOFF PASS` is signed off. |
+| `signoff` | the project's sign-off: `signoff run signoff/hvlib.toml` judges drc, abutment, lvs, pex, lef, original, logic, the spec rows and the faults at typ and slow, and `signoff run signoff/hvlib_corners.toml` the same at all six corners. Only a last line of `SIGNOFF PASS` is signed off. |
 | ngspice, Magic, Netgen, KLayout | called by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | rules, models and PCells |
 | Python 3.12 or newer (`/usr/bin/python3` unless `PYTHON` says otherwise), make | the build; lclayout's routing repeats only from 3.12 on |
@@ -58,7 +61,12 @@ passes its output and exit code through. nabix finds the project's root from any
 
 `nabix lib [NAME] --corners typ,slow --jobs N` characterises the cells on the netlists of `signoff
 extract`, with N ngspice sessions at once, and writes `build/lib/nabix_hv_CORNER.lib` and the
-Verilog models with their specify delays in `build/verilog/`. `make views` copies both into `lib/`
+Verilog models with their specify delays in `build/verilog/`. Its corners are those of the two locked
+files, typ and slow in `signoff/hvlib.limits.toml` and fast, typ_3v3, slow_3v3 and fast_3v3 in
+`signoff/hvlib_corners.limits.toml`; `make lib` runs all six, and an unknown name exits 2 with the
+known ones. A transient that the npn13G2 model stops on a timestep too small (at 3.0 V and above)
+runs again alone with a tighter charge tolerance, and a cell whose output rings in a held state is
+left out of that corner's Liberty, whose header says why (`doc/library.rst`). `make views` copies both into `lib/`
 and `cells/CELL/`. A run of fewer than every cell writes its Liberty to `build/lib/part/` instead, so
 that `make views` never commits a partial library. The characteriser uses ngspice and the kit's models, liberty-parser for the
 Liberty text and numpy for its tables. `doc/library.rst` gives the thresholds, grids and
@@ -89,12 +97,17 @@ rerun's round in sessions of its own beside the first, so a family takes four se
 `make sweep` runs as many families at once as the cores hold at four sessions a family. `--point` runs one delay point per
 input and assignment and prints the figures, among them the levels that Y reaches 10 ns after each
 edge, as sign-off's benches `nand3_fcepd_point`, `aoi21_fcepd_point`, `oai21_fcepd_point`,
-`nor4_fcepd_point`, `nand3_conv_point` and `nand3_qc_point` do. Bad input (an unknown
+`nor4_fcepd_point`, `nand3_conv_point` and `nand3_qc_point` do. The supply sweep adds the own supply of
+every locked corner inside its range (2.25 and 2.75 V), and the toggle rate and static current are
+also found at the supplies of the corners that the swept corner serves: slow serves slow_3v3 at
+3.0 V, typ serves typ_3v3 and fast serves fast_3v3, because they share models and temperature. A
+served corner is refused by name. `--missing` runs only if some rival's CSV is missing, stale or
+short of a supply. Bad input (an unknown
 variant, corner or SPICE suffix, a falling `--vdd` range, a missing netlist or model card) ends with
 exit 2 and writes nothing. `doc/sweep.rst` gives the definitions; matplotlib draws the plots.
 
-`nabix report [FAMILY]` (default `nand3`) turns the sweep into one datasheet per rival and the
-study's answer. It reads `build/sweep/CELL/CORNER.csv`, the committed Liberty, LEF and CDL, and it
+`nabix report [FAMILY] [--corners typ,slow]` (default `nand3`) turns the sweep into one datasheet per
+rival and the study's answer, each corner's column read at that corner's own supply. It reads `build/sweep/CELL/CORNER.csv`, the committed Liberty, LEF and CDL, and it
 simulates only the kit's cell of the same function at its own 1.2 V (sg13g2_nand3_1,
 sg13g2_a21oi_1, sg13g2_o21ai_1 or sg13g2_nor4_1, the reference column) and, for NAND3, hv_inv_x1 held at each reduced-swing rival's
 levels (the receiver's cost) and the settled static current of conv and QC. It writes
