@@ -400,7 +400,7 @@ Findings on characterisation cost, the flip-flop and the corner run
        tables has no settled value. With 20, 50, 100 or 200 fF the same hold of bc_nor4_fcepd settles,
        and every spec row, all at 0.2 pF, holds at slow_3v3
      - high
-     - not fixed in this release. ``nabix lib`` stops a hold at 2,000 time points per state and
+     - not fixed in this release. ``nabix lib`` stops a hold at 1,000 time points per state and
        leaves a cell whose hold stops there out of that corner's Liberty, naming the state in the
        header; the cells stand in ``signoff/pending`` under ``hvlib_corners:`` until the driver's
        feedback is damped for a light load

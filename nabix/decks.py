@@ -40,7 +40,7 @@ HOLD_LEAD_US = 1.0
 HOLD_US = 2.0
 HOLD_AVERAGE_NS = 100.0
 HOLD_STEP_NS = 10.0
-HOLD_POINTS = 2000             # time points a held state may take; one that needs more does not settle
+HOLD_POINTS = 1000             # time points a held state may take (a settling one takes under 300)
 
 
 @dataclass(frozen=True)

@@ -345,11 +345,11 @@ def test_hold_that_stopped_at_its_count_is_unsettled(tmp_path):
     held_log(tmp_path, decks.hold_points(states), 3.596)
     finding = leakage.unsettled(NOR4, corner, tmp_path, states)
     assert isinstance(finding, Unsettled)
-    assert f"Y does not settle in state {states[1]}: the hold took its 34000 time points by 3.596 us of 33 us" in \
+    assert f"Y does not settle in state {states[1]}: the hold took its 17000 time points by 3.596 us of 33 us" in \
         str(finding)
 
 
-@pytest.mark.parametrize("points, reached", [(33999, 3.596), (34000, 33.0)])
+@pytest.mark.parametrize("points, reached", [(16999, 3.596), (17000, 33.0)])
 def test_hold_short_of_its_count_or_at_its_end_is_no_finding(tmp_path, points, reached):
     held_log(tmp_path, points, reached)
     assert leakage.unsettled(NOR4, locked.corners(ROOT)["slow_3v3"], tmp_path, NOR4.states()) is None
