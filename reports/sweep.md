@@ -1,6 +1,6 @@
 # NAND3 sweep
 
-Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit ae1dfaf30a94, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp while the other inputs hold an assignment, read from the Verilog model, under which the input alone moves Y. Every assignment runs at 2.5 V and 0.2 pF, each input keeps its slowest one at every other point, and the slowest input gives each figure.
+Written by `nabix sweep nand3 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit 01cb86c39530, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp while the other inputs hold an assignment, read from the Verilog model, under which the input alone moves Y. Every assignment runs at 2.5 V and 0.2 pF, each input keeps its slowest one at every other point, and the slowest input gives each figure.
 
 Rivals swept: hv_nand3_x1, hv_nand3_x4, bc_nand3_conv, bc_nand3_qc, bc_nand3_fcepd.
 
@@ -23,18 +23,22 @@ Rivals swept: hv_nand3_x1, hv_nand3_x4, bc_nand3_conv, bc_nand3_qc, bc_nand3_fce
 
 ## slow (ss, 125 C)
 
-| rival | tpLH / tpHL / mean at 2.5 V, 0.2 pF (ps), slowest input | toggle rate at 2 V | toggle rate at 2.5 V | toggle rate at 3.3 V | supply current at 50 MHz, 2.5 V (uA) | worst static current (nA) |
-|---|---|---|---|---|---|---|
-| hv_nand3_x1 | 2161 / 1814 / 1987, C with A=1 B=1 | 84.19 MHz; own swing 85.47 MHz (0.01 to 1.99 V); C with A=1 B=1 | 107.4 MHz; own swing 107.8 MHz (0.00 to 2.50 V); C with A=1 B=1 | 131.3 MHz; own swing 131.4 MHz (0.00 to 3.30 V); C with A=1 B=1 | 26.1, C with A=1 B=1 | 0.0702 at 2 V, 0.0762 at 2.5 V, 0.0861 at 3.3 V |
-| hv_nand3_x4 | 661 / 530 / 595, A with B=1 C=1 | 288 MHz; own swing 288 MHz (0.00 to 2.00 V); A with B=1 C=1 | 357.7 MHz; own swing 357.7 MHz (0.00 to 2.50 V); A with B=1 C=1 | 435.5 MHz; own swing 435.6 MHz (0.00 to 3.30 V); A with B=1 C=1 | 29.8, A with B=1 C=1 | 0.28 at 2 V, 0.304 at 2.5 V, 0.343 at 3.3 V |
-| bc_nand3_conv | 387 / 122 / 255, C with A=1 B=1 | none (Y swings from 0.49 to 1.50 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.556 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 342.5 MHz (0.49 to 1.50 V); C with A=1 B=1 | none (Y swings from 0.43 to 2.00 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.056 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 613.6 MHz (0.43 to 2.00 V); C with A=1 B=1 | none (Y swings from 0.38 to 2.80 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.857 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 929.2 MHz (0.38 to 2.80 V); C with A=1 B=1 | 31.9, C with A=1 B=1 | 4.33 at 2 V, 4.33 at 2.5 V, 4.42 at 3.3 V |
-| bc_nand3_qc | 465 / 504 / 484, C with A=1 B=1 | none (Y swings from 0.09 to 1.50 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.557 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 120.3 MHz (0.09 to 1.50 V); C with A=1 B=1 | none (Y swings from 0.03 to 2.00 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.058 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 268.2 MHz (0.03 to 2.00 V); C with A=1 B=1 | none (Y swings from 0.05 to 2.80 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.858 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 522.3 MHz (0.05 to 2.80 V); C with A=1 B=1 | 63.0, C with A=1 B=1 | 4.24 at 2 V, 4.25 at 2.5 V, 4.28 at 3.3 V |
-| bc_nand3_fcepd | 320 / 577 / 449, C with A=1 B=1 | 476.1 MHz; own swing 476 MHz (0.00 to 2.00 V); C with A=1 B=1 | 652.6 MHz; own swing 652.5 MHz (0.00 to 2.50 V); C with A=1 B=1 | 875.9 MHz; own swing 857.6 MHz (0.00 to 3.30 V); C with A=1 B=1 | 85.1, C with A=1 B=1 | 0.509 at 2 V, 0.543 at 2.5 V, 0.6 at 3.3 V |
+| rival | tpLH / tpHL / mean at 2.5 V, 0.2 pF (ps), slowest input | toggle rate at 2 V | toggle rate at 2.25 V | toggle rate at 2.5 V | toggle rate at 3 V | toggle rate at 3.3 V | supply current at 50 MHz, 2.5 V (uA) | worst static current (nA) |
+|---|---|---|---|---|---|---|---|---|
+| hv_nand3_x1 | 2161 / 1814 / 1987, C with A=1 B=1 | 84.19 MHz; own swing 85.47 MHz (0.01 to 1.99 V); C with A=1 B=1 | 96.57 MHz; own swing 97.21 MHz (0.00 to 2.24 V); C with A=1 B=1 | 107.4 MHz; own swing 107.8 MHz (0.00 to 2.50 V); C with A=1 B=1 | 122.7 MHz; own swing 122.8 MHz (0.00 to 3.00 V); C with A=1 B=1 | 131.3 MHz; own swing 131.4 MHz (0.00 to 3.30 V); C with A=1 B=1 | 26.1, C with A=1 B=1 | 0.0702 at 2 V, 0.0732 at 2.25 V, 0.0762 at 2.5 V, 0.0822 at 3 V, 0.0861 at 3.3 V |
+| hv_nand3_x4 | 661 / 530 / 595, A with B=1 C=1 | 288 MHz; own swing 288 MHz (0.00 to 2.00 V); A with B=1 C=1 | 322.4 MHz; own swing 322.4 MHz (0.00 to 2.25 V); A with B=1 C=1 | 357.7 MHz; own swing 357.7 MHz (0.00 to 2.50 V); A with B=1 C=1 | 407.5 MHz; own swing 407.5 MHz (0.00 to 3.00 V); A with B=1 C=1 | 435.5 MHz; own swing 435.6 MHz (0.00 to 3.30 V); A with B=1 C=1 | 29.8, A with B=1 C=1 | 0.28 at 2 V, 0.292 at 2.25 V, 0.304 at 2.5 V, 0.328 at 3 V, 0.343 at 3.3 V |
+| bc_nand3_conv | 387 / 122 / 255, C with A=1 B=1 | none (Y swings from 0.49 to 1.50 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.556 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 342.5 MHz (0.49 to 1.50 V); C with A=1 B=1 | none (Y swings from 0.47 to 1.75 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.807 V at 251.000 ns, below 2.025 V (2.250 V less 0.225 V)); own swing 549.8 MHz (0.47 to 1.75 V); B with A=1 C=1 | none (Y swings from 0.43 to 2.00 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.056 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 613.6 MHz (0.43 to 2.00 V); C with A=1 B=1 | none (Y swings from 0.37 to 2.50 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.556 V at 251.000 ns, below 2.700 V (3.000 V less 0.300 V)); own swing 839.5 MHz (0.37 to 2.50 V); C with A=1 B=1 | none (Y swings from 0.38 to 2.80 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.857 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 929.2 MHz (0.38 to 2.80 V); C with A=1 B=1 | 31.9, C with A=1 B=1 | 4.33 at 2 V, 4.33 at 2.25 V, 4.33 at 2.5 V, 4.38 at 3 V, 4.42 at 3.3 V |
+| bc_nand3_qc | 465 / 504 / 484, C with A=1 B=1 | none (Y swings from 0.09 to 1.50 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.557 V at 251.000 ns, below 1.800 V (2.000 V less 0.200 V)); own swing 120.3 MHz (0.09 to 1.50 V); C with A=1 B=1 | none (Y swings from 0.04 to 1.75 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 1.807 V at 251.000 ns, below 2.025 V (2.250 V less 0.225 V)); own swing 185.9 MHz (0.04 to 1.75 V); C with A=1 B=1 | none (Y swings from 0.03 to 2.00 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.058 V at 251.000 ns, below 2.250 V (2.500 V less 0.250 V)); own swing 268.2 MHz (0.03 to 2.00 V); C with A=1 B=1 | none (Y swings from 0.03 to 2.50 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.558 V at 251.000 ns, below 2.700 V (3.000 V less 0.300 V)); own swing 440.9 MHz (0.03 to 2.50 V); C with A=1 B=1 | none (Y swings from 0.05 to 2.80 V 10 ns after the edges, short of the rails; misses at the lower bound 10 MHz: Y is 2.858 V at 251.000 ns, below 2.970 V (3.300 V less 0.330 V)); own swing 522.3 MHz (0.05 to 2.80 V); C with A=1 B=1 | 63.0, C with A=1 B=1 | 4.24 at 2 V, 4.24 at 2.25 V, 4.25 at 2.5 V, 4.27 at 3 V, 4.28 at 3.3 V |
+| bc_nand3_fcepd | 320 / 577 / 449, C with A=1 B=1 | 476.1 MHz; own swing 476 MHz (0.00 to 2.00 V); C with A=1 B=1 | 574.5 MHz; own swing 574.4 MHz (0.00 to 2.25 V); C with A=1 B=1 | 652.6 MHz; own swing 652.5 MHz (0.00 to 2.50 V); C with A=1 B=1 | 795.3 MHz; own swing 795.2 MHz (0.00 to 3.00 V); C with A=1 B=1 | 875.9 MHz; own swing 857.6 MHz (0.00 to 3.30 V); C with A=1 B=1 | 85.1, C with A=1 B=1 | 0.509 at 2 V, 0.526 at 2.25 V, 0.543 at 2.5 V, 0.577 at 3 V, 0.6 at 3.3 V |
 
 - Ranking by rail-to-rail toggle rate at 2 V: 1. bc_nand3_fcepd (476.1 MHz), 2. hv_nand3_x4 (288 MHz), 3. hv_nand3_x1 (84.19 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.49 to 1.50 V), bc_nand3_qc (Y swings from 0.09 to 1.50 V).
 - By toggle rate at own swing at 2 V: 1. bc_nand3_fcepd (476 MHz, 0.00 to 2.00 V), 2. bc_nand3_conv (342.5 MHz, 0.49 to 1.50 V), 3. hv_nand3_x4 (288 MHz, 0.00 to 2.00 V), 4. bc_nand3_qc (120.3 MHz, 0.09 to 1.50 V), 5. hv_nand3_x1 (85.47 MHz, 0.01 to 1.99 V).
+- Ranking by rail-to-rail toggle rate at 2.25 V: 1. bc_nand3_fcepd (574.5 MHz), 2. hv_nand3_x4 (322.4 MHz), 3. hv_nand3_x1 (96.57 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.47 to 1.75 V), bc_nand3_qc (Y swings from 0.04 to 1.75 V).
+- By toggle rate at own swing at 2.25 V: 1. bc_nand3_fcepd (574.4 MHz, 0.00 to 2.25 V), 2. bc_nand3_conv (549.8 MHz, 0.47 to 1.75 V), 3. hv_nand3_x4 (322.4 MHz, 0.00 to 2.25 V), 4. bc_nand3_qc (185.9 MHz, 0.04 to 1.75 V), 5. hv_nand3_x1 (97.21 MHz, 0.00 to 2.24 V).
 - Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_nand3_fcepd (652.6 MHz), 2. hv_nand3_x4 (357.7 MHz), 3. hv_nand3_x1 (107.4 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.43 to 2.00 V), bc_nand3_qc (Y swings from 0.03 to 2.00 V).
 - By toggle rate at own swing at 2.5 V: 1. bc_nand3_fcepd (652.5 MHz, 0.00 to 2.50 V), 2. bc_nand3_conv (613.6 MHz, 0.43 to 2.00 V), 3. hv_nand3_x4 (357.7 MHz, 0.00 to 2.50 V), 4. bc_nand3_qc (268.2 MHz, 0.03 to 2.00 V), 5. hv_nand3_x1 (107.8 MHz, 0.00 to 2.50 V).
+- Ranking by rail-to-rail toggle rate at 3 V: 1. bc_nand3_fcepd (795.3 MHz), 2. hv_nand3_x4 (407.5 MHz), 3. hv_nand3_x1 (122.7 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.37 to 2.50 V), bc_nand3_qc (Y swings from 0.03 to 2.50 V).
+- By toggle rate at own swing at 3 V: 1. bc_nand3_conv (839.5 MHz, 0.37 to 2.50 V), 2. bc_nand3_fcepd (795.2 MHz, 0.00 to 3.00 V), 3. bc_nand3_qc (440.9 MHz, 0.03 to 2.50 V), 4. hv_nand3_x4 (407.5 MHz, 0.00 to 3.00 V), 5. hv_nand3_x1 (122.8 MHz, 0.00 to 3.00 V).
 - Ranking by rail-to-rail toggle rate at 3.3 V: 1. bc_nand3_fcepd (875.9 MHz), 2. hv_nand3_x4 (435.5 MHz), 3. hv_nand3_x1 (131.3 MHz); not ranked, because Y stops short of a rail or has no rate: bc_nand3_conv (Y swings from 0.38 to 2.80 V), bc_nand3_qc (Y swings from 0.05 to 2.80 V).
 - By toggle rate at own swing at 3.3 V: 1. bc_nand3_conv (929.2 MHz, 0.38 to 2.80 V), 2. bc_nand3_fcepd (857.6 MHz, 0.00 to 3.30 V), 3. bc_nand3_qc (522.3 MHz, 0.05 to 2.80 V), 4. hv_nand3_x4 (435.6 MHz, 0.00 to 3.30 V), 5. hv_nand3_x1 (131.4 MHz, 0.00 to 3.30 V).
 
@@ -59,60 +63,60 @@ Each HBT's peak figures over every run are set beside the ratings of its model c
 
 - hv_nand3_x1 at typ: no HBT.
 - hv_nand3_x4 at typ: no HBT.
-- bc_nand3_conv at typ: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 87 of 87 runs, worst 3.42 V: every run.
-- bc_nand3_conv at typ: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 87 of 87 runs, worst 3.42 V: every run.
-- bc_nand3_conv at typ: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 1 of 87 runs, worst 1.16 V: delay: 2.5 V 1 pF (A).
-- bc_nand3_conv at typ: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 26 of 87 runs, worst 14.9 mA: delay: 2.5 V 0.5 pF (A, B), 2.5 V 1 pF (all 3), 3 V 0.2 pF (A, C), 3.1 V 0.2 pF (A, C), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 3.3 V (all 9); static current: 2.5 V, 3.3 V.
-- bc_nand3_conv at typ: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 66 of 87 runs, worst 2.85 V: every run except delay: 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (A, B), 2.2 V 0.2 pF (A, B); toggle: C 2 V (all 10), C 2.5 V (3000 MHz, 1945 MHz), C 3.3 V (3000 MHz); static current: 2 V.
-- bc_nand3_conv at typ: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 81 of 87 runs, worst 2.85 V: every run except delay: 2 V 0.2 pF (A, B); toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz, 1945 MHz), C 3.3 V (3000 MHz).
-- bc_nand3_conv at typ: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 36 of 87 runs, worst 18.9 mA: delay: 2.5 V 0.5 pF (all 3), 2.5 V 1 pF (all 3), 2.6 V 0.2 pF (C), 2.7 V 0.2 pF (C), 2.8 V 0.2 pF (all 3), 2.9 V 0.2 pF (all 3), 3 V 0.2 pF (all 3), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 3.3 V (all 9); static current: 3.3 V.
-- bc_nand3_qc at typ: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 88 of 88 runs, worst 3.31 V: every run.
-- bc_nand3_qc at typ: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 88 of 88 runs, worst 3.31 V: every run.
-- bc_nand3_qc at typ: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 84 of 88 runs, worst 1.85 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz), C 3.3 V (3000 MHz, 2809 MHz).
-- bc_nand3_qc at typ: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 60 of 88 runs, worst 19.7 mA: every run except delay: 2.5 V 0.05 pF (all 3), 2.5 V 0.1 pF (C), 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3); toggle: C 2 V (all 10), C 2.5 V (3000 MHz, 1227 MHz), C 3.3 V (3000 MHz, 2809 MHz); static current: 2 V.
-- bc_nand3_qc at typ: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 65 of 88 runs, worst 2.86 V: every run except delay: 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3); toggle: C 2 V (all 10), C 2.5 V (3000 MHz), C 3.3 V (3000 MHz, 2809 MHz); static current: 2 V.
-- bc_nand3_qc at typ: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 73 of 88 runs, worst 2.86 V: every run except delay: 2 V 0.2 pF (all 3); toggle: C 2 V (3000 MHz, 76.49 MHz, 306 MHz, 153 MHz, 108.2 MHz, 90.96 MHz, 99.19 MHz, 94.99 MHz, 97.07 MHz), C 2.5 V (3000 MHz), C 3.3 V (3000 MHz, 2809 MHz).
-- bc_nand3_qc at typ: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 53 of 88 runs, worst 15 mA: every run except delay: 2.5 V 0.05 pF (all 3), 2.5 V 0.1 pF (B, C), 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3), 2.3 V 0.2 pF (all 3), 2.4 V 0.2 pF (B, C); toggle: C 2 V (all 10), C 2.5 V (10 MHz, 3000 MHz, 1227 MHz), C 3.3 V (3000 MHz, 2809 MHz); static current: 2 V.
-- bc_nand3_fcepd at typ: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 112 of 112 runs, worst 3.31 V: every run.
-- bc_nand3_fcepd at typ: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 112 of 112 runs, worst 3.31 V: every run.
-- bc_nand3_fcepd at typ: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 110 of 112 runs, worst 3.18 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
-- bc_nand3_fcepd at typ: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 56 of 112 runs, worst 19.4 mA: delay: 2.5 V 0.5 pF (A, B), 2.5 V 1 pF (all 3), 2.9 V 0.2 pF (A), 3 V 0.2 pF (A), 3.1 V 0.2 pF (A), 3.2 V 0.2 pF (A), 3.3 V 0.2 pF (A, B); toggle: C 2 V (913.7 MHz, 456.8 MHz, 646.1 MHz, 543.3 MHz, 592.4 MHz, 618.7 MHz, 605.4 MHz, 913.6 MHz, 456.8 MHz, 646 MHz, 543.3 MHz, 592.4 MHz, 618.7 MHz, 605.4 MHz), C 2.5 V (1489 MHz, 744.7 MHz, 1053 MHz, 885.6 MHz, 812.1 MHz, 848.1 MHz, 829.9 MHz, 1489 MHz, 744.7 MHz, 1053 MHz, 885.6 MHz, 812.1 MHz, 848.1 MHz, 829.9 MHz), C 3.3 V (3000 MHz, 2293 MHz, 1147 MHz, 810.7 MHz, 964.1 MHz, 1051 MHz, 1098 MHz, 1122 MHz, 2293 MHz, 1147 MHz, 810.7 MHz, 964.1 MHz, 1051 MHz, 1098 MHz, 1122 MHz); static current: 2.5 V, 3.3 V.
-- bc_nand3_fcepd at typ: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 110 of 112 runs, worst 3.3 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
-- bc_nand3_fcepd at typ: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 110 of 112 runs, worst 3.3 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
-- bc_nand3_fcepd at typ: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 77 of 112 runs, worst 18.7 mA: every run except delay: 2.5 V 0.05 pF (all 3), 2.5 V 0.1 pF (all 3), 2.5 V 0.2 pF (all 3), 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3), 2.3 V 0.2 pF (all 3), 2.4 V 0.2 pF (all 3); toggle: C 2 V (10 MHz, 3000 MHz, 228.4 MHz, 228.4 MHz), C 2.5 V (10 MHz, 3000 MHz, 372.4 MHz, 372.4 MHz); supply current: C 2.5 V (50 MHz); static current: 2 V, 2.5 V.
+- bc_nand3_conv at typ: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 93 of 93 runs, worst 3.42 V: every run.
+- bc_nand3_conv at typ: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 93 of 93 runs, worst 3.42 V: every run.
+- bc_nand3_conv at typ: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 1 of 93 runs, worst 1.16 V: delay: 2.5 V 1 pF (A).
+- bc_nand3_conv at typ: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 26 of 93 runs, worst 14.9 mA: delay: 2.5 V 0.5 pF (A, B), 2.5 V 1 pF (all 3), 3 V 0.2 pF (A, C), 3.1 V 0.2 pF (A, C), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 3.3 V (all 9); static current: 2.5 V, 3.3 V.
+- bc_nand3_conv at typ: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 72 of 93 runs, worst 2.85 V: every run except delay: 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (A, B), 2.2 V 0.2 pF (A, B); toggle: C 2 V (all 10), C 2.5 V (3000 MHz, 1945 MHz), C 3.3 V (3000 MHz); static current: 2 V.
+- bc_nand3_conv at typ: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 87 of 93 runs, worst 2.85 V: every run except delay: 2 V 0.2 pF (A, B); toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz, 1945 MHz), C 3.3 V (3000 MHz).
+- bc_nand3_conv at typ: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 39 of 93 runs, worst 18.9 mA: delay: 2.5 V 0.5 pF (all 3), 2.5 V 1 pF (all 3), 2.6 V 0.2 pF (C), 2.7 V 0.2 pF (C), 2.75 V 0.2 pF (all 3), 2.8 V 0.2 pF (all 3), 2.9 V 0.2 pF (all 3), 3 V 0.2 pF (all 3), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 3.3 V (all 9); static current: 3.3 V.
+- bc_nand3_qc at typ: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 94 of 94 runs, worst 3.31 V: every run.
+- bc_nand3_qc at typ: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 94 of 94 runs, worst 3.31 V: every run.
+- bc_nand3_qc at typ: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 90 of 94 runs, worst 1.85 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz), C 3.3 V (3000 MHz, 2809 MHz).
+- bc_nand3_qc at typ: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 65 of 94 runs, worst 19.7 mA: every run except delay: 2.5 V 0.05 pF (all 3), 2.5 V 0.1 pF (C), 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3), 2.25 V 0.2 pF (C); toggle: C 2 V (all 10), C 2.5 V (3000 MHz, 1227 MHz), C 3.3 V (3000 MHz, 2809 MHz); static current: 2 V.
+- bc_nand3_qc at typ: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 71 of 94 runs, worst 2.86 V: every run except delay: 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3); toggle: C 2 V (all 10), C 2.5 V (3000 MHz), C 3.3 V (3000 MHz, 2809 MHz); static current: 2 V.
+- bc_nand3_qc at typ: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 79 of 94 runs, worst 2.86 V: every run except delay: 2 V 0.2 pF (all 3); toggle: C 2 V (3000 MHz, 76.49 MHz, 306 MHz, 153 MHz, 108.2 MHz, 90.96 MHz, 99.19 MHz, 94.99 MHz, 97.07 MHz), C 2.5 V (3000 MHz), C 3.3 V (3000 MHz, 2809 MHz).
+- bc_nand3_qc at typ: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 56 of 94 runs, worst 15 mA: every run except delay: 2.5 V 0.05 pF (all 3), 2.5 V 0.1 pF (B, C), 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3), 2.25 V 0.2 pF (all 3), 2.3 V 0.2 pF (all 3), 2.4 V 0.2 pF (B, C); toggle: C 2 V (all 10), C 2.5 V (10 MHz, 3000 MHz, 1227 MHz), C 3.3 V (3000 MHz, 2809 MHz); static current: 2 V.
+- bc_nand3_fcepd at typ: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 118 of 118 runs, worst 3.31 V: every run.
+- bc_nand3_fcepd at typ: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 118 of 118 runs, worst 3.31 V: every run.
+- bc_nand3_fcepd at typ: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 116 of 118 runs, worst 3.18 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
+- bc_nand3_fcepd at typ: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 56 of 118 runs, worst 19.4 mA: delay: 2.5 V 0.5 pF (A, B), 2.5 V 1 pF (all 3), 2.9 V 0.2 pF (A), 3 V 0.2 pF (A), 3.1 V 0.2 pF (A), 3.2 V 0.2 pF (A), 3.3 V 0.2 pF (A, B); toggle: C 2 V (913.7 MHz, 456.8 MHz, 646.1 MHz, 543.3 MHz, 592.4 MHz, 618.7 MHz, 605.4 MHz, 913.6 MHz, 456.8 MHz, 646 MHz, 543.3 MHz, 592.4 MHz, 618.7 MHz, 605.4 MHz), C 2.5 V (1489 MHz, 744.7 MHz, 1053 MHz, 885.6 MHz, 812.1 MHz, 848.1 MHz, 829.9 MHz, 1489 MHz, 744.7 MHz, 1053 MHz, 885.6 MHz, 812.1 MHz, 848.1 MHz, 829.9 MHz), C 3.3 V (3000 MHz, 2293 MHz, 1147 MHz, 810.7 MHz, 964.1 MHz, 1051 MHz, 1098 MHz, 1122 MHz, 2293 MHz, 1147 MHz, 810.7 MHz, 964.1 MHz, 1051 MHz, 1098 MHz, 1122 MHz); static current: 2.5 V, 3.3 V.
+- bc_nand3_fcepd at typ: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 116 of 118 runs, worst 3.3 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
+- bc_nand3_fcepd at typ: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 116 of 118 runs, worst 3.3 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
+- bc_nand3_fcepd at typ: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 80 of 118 runs, worst 18.7 mA: every run except delay: 2.5 V 0.05 pF (all 3), 2.5 V 0.1 pF (all 3), 2.5 V 0.2 pF (all 3), 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3), 2.25 V 0.2 pF (all 3), 2.3 V 0.2 pF (all 3), 2.4 V 0.2 pF (all 3); toggle: C 2 V (10 MHz, 3000 MHz, 228.4 MHz, 228.4 MHz), C 2.5 V (10 MHz, 3000 MHz, 372.4 MHz, 372.4 MHz); supply current: C 2.5 V (50 MHz); static current: 2 V, 2.5 V.
 - hv_nand3_x1 at slow: no HBT.
 - hv_nand3_x4 at slow: no HBT.
-- bc_nand3_conv at slow: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 88 of 88 runs, worst 3.41 V: every run.
-- bc_nand3_conv at slow: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 88 of 88 runs, worst 3.41 V: every run.
-- bc_nand3_conv at slow: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 1 of 88 runs, worst 1.13 V: delay: 2.5 V 1 pF (A).
-- bc_nand3_conv at slow: Q1 vcb past BVCBO 3.8 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 1 of 88 runs, worst 3.84 V: static current: 3.3 V.
-- bc_nand3_conv at slow: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 20 of 88 runs, worst 10.9 mA: delay: 2.5 V 1 pF (all 3), 3 V 0.2 pF (C), 3.1 V 0.2 pF (C), 3.2 V 0.2 pF (A, C), 3.3 V 0.2 pF (A, C); toggle: C 3.3 V (10 MHz, 529.1 MHz, 2116 MHz, 1058 MHz, 748.3 MHz, 889.8 MHz, 970.4 MHz, 929.2 MHz, 949.6 MHz); static current: 2.5 V, 3.3 V.
-- bc_nand3_conv at slow: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 83 of 88 runs, worst 3.03 V: every run except delay: 2 V 0.2 pF (A, B); toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz), C 3.3 V (3000 MHz).
-- bc_nand3_conv at slow: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 85 of 88 runs, worst 3.03 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz), C 3.3 V (3000 MHz).
-- bc_nand3_conv at slow: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 25 of 88 runs, worst 15.3 mA: delay: 2.5 V 1 pF (A, B), 2.7 V 0.2 pF (C), 2.8 V 0.2 pF (C), 2.9 V 0.2 pF (C), 3 V 0.2 pF (C), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 3.3 V (10 MHz, 529.1 MHz, 2116 MHz, 1058 MHz, 748.3 MHz, 889.8 MHz, 970.4 MHz, 929.2 MHz, 949.6 MHz); static current: 3.3 V.
-- bc_nand3_qc at slow: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 88 of 88 runs, worst 3.31 V: every run.
-- bc_nand3_qc at slow: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 88 of 88 runs, worst 3.31 V: every run.
-- bc_nand3_qc at slow: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 85 of 88 runs, worst 1.81 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz), C 3.3 V (3000 MHz).
-- bc_nand3_qc at slow: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 27 of 88 runs, worst 11.9 mA: delay: 2.5 V 1 pF (all 3), 2.8 V 0.2 pF (A), 2.9 V 0.2 pF (A), 3 V 0.2 pF (A, B), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 3.3 V (10 MHz, 261.1 MHz, 1045 MHz, 522.3 MHz, 738.6 MHz, 621.1 MHz, 569.5 MHz, 545.4 MHz, 533.7 MHz); static current: 2.5 V, 3.3 V.
-- bc_nand3_qc at slow: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 73 of 88 runs, worst 3.06 V: every run except delay: 2 V 0.2 pF (all 3); toggle: C 2 V (all 10), C 2.5 V (3000 MHz), C 3.3 V (3000 MHz).
-- bc_nand3_qc at slow: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 85 of 88 runs, worst 3.06 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz), C 3.3 V (3000 MHz).
-- bc_nand3_qc at slow: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 24 of 88 runs, worst 9.78 mA: delay: 2.5 V 0.5 pF (all 3), 2.5 V 1 pF (all 3), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 3.3 V (10 MHz, 261.1 MHz, 522.3 MHz, 738.6 MHz, 621.1 MHz, 569.5 MHz, 545.4 MHz, 533.7 MHz); static current: 3.3 V.
-- bc_nand3_fcepd at slow: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 112 of 112 runs, worst 3.31 V: every run.
-- bc_nand3_fcepd at slow: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 112 of 112 runs, worst 3.31 V: every run.
-- bc_nand3_fcepd at slow: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 110 of 112 runs, worst 3.14 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
-- bc_nand3_fcepd at slow: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 36 of 112 runs, worst 12 mA: delay: 2.5 V 1 pF (all 3), 3.2 V 0.2 pF (A), 3.3 V 0.2 pF (A); toggle: C 2.5 V (1146 MHz, 573.1 MHz, 810.5 MHz, 681.5 MHz, 625 MHz, 652.6 MHz, 666.9 MHz, 1146 MHz, 573 MHz, 810.3 MHz, 681.4 MHz, 624.8 MHz, 652.5 MHz, 666.8 MHz), C 3.3 V (3000 MHz, 561.1 MHz, 1297 MHz, 853.3 MHz, 1052 MHz, 947.5 MHz, 899.2 MHz, 875.9 MHz, 565 MHz, 1302 MHz, 857.6 MHz, 1057 MHz, 952 MHz, 903.6 MHz, 880.3 MHz); static current: 2.5 V, 3.3 V.
-- bc_nand3_fcepd at slow: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 110 of 112 runs, worst 3.3 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
-- bc_nand3_fcepd at slow: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 110 of 112 runs, worst 3.3 V: every run except toggle: C 2 V (3000 MHz), C 2.5 V (3000 MHz).
-- bc_nand3_fcepd at slow: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 45 of 112 runs, worst 10.2 mA: delay: 2.5 V 1 pF (all 3), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 2.5 V (1146 MHz, 573.1 MHz, 810.5 MHz, 681.5 MHz, 625 MHz, 652.6 MHz, 666.9 MHz, 1146 MHz, 573 MHz, 810.3 MHz, 681.4 MHz, 624.8 MHz, 652.5 MHz, 666.8 MHz), C 3.3 V (all 18); static current: 3.3 V.
+- bc_nand3_conv at slow: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 116 of 116 runs, worst 3.41 V: every run.
+- bc_nand3_conv at slow: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 116 of 116 runs, worst 3.41 V: every run.
+- bc_nand3_conv at slow: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 1 of 116 runs, worst 1.13 V: delay: 2.5 V 1 pF (A).
+- bc_nand3_conv at slow: Q1 vcb past BVCBO 3.8 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 1 of 116 runs, worst 3.84 V: static current: 3.3 V.
+- bc_nand3_conv at slow: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 29 of 116 runs, worst 10.9 mA: delay: 2.5 V 1 pF (all 3), 3 V 0.2 pF (C), 3.1 V 0.2 pF (C), 3.2 V 0.2 pF (A, C), 3.3 V 0.2 pF (A, C); toggle: C 3 V (10 MHz, 467.8 MHz, 935.5 MHz, 661.5 MHz, 786.7 MHz, 857.9 MHz, 821.5 MHz, 839.5 MHz), C 3.3 V (10 MHz, 529.1 MHz, 2116 MHz, 1058 MHz, 748.3 MHz, 889.8 MHz, 970.4 MHz, 929.2 MHz, 949.6 MHz); static current: 2.5 V, 3 V, 3.3 V.
+- bc_nand3_conv at slow: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 108 of 116 runs, worst 3.03 V: every run except delay: 2 V 0.2 pF (A, B); toggle: C 2 V (3000 MHz), B 2.25 V (3000 MHz, 1199 MHz), C 2.5 V (3000 MHz), C 3 V (3000 MHz), C 3.3 V (3000 MHz).
+- bc_nand3_conv at slow: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 111 of 116 runs, worst 3.03 V: every run except toggle: C 2 V (3000 MHz), B 2.25 V (3000 MHz), C 2.5 V (3000 MHz), C 3 V (3000 MHz), C 3.3 V (3000 MHz).
+- bc_nand3_conv at slow: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 36 of 116 runs, worst 15.3 mA: delay: 2.5 V 1 pF (A, B), 2.7 V 0.2 pF (C), 2.75 V 0.2 pF (C), 2.8 V 0.2 pF (C), 2.9 V 0.2 pF (C), 3 V 0.2 pF (C), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 3 V (10 MHz, 467.8 MHz, 1871 MHz, 935.5 MHz, 661.5 MHz, 786.7 MHz, 857.9 MHz, 821.5 MHz, 839.5 MHz), C 3.3 V (10 MHz, 529.1 MHz, 2116 MHz, 1058 MHz, 748.3 MHz, 889.8 MHz, 970.4 MHz, 929.2 MHz, 949.6 MHz); static current: 3 V, 3.3 V.
+- bc_nand3_qc at slow: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 116 of 116 runs, worst 3.31 V: every run.
+- bc_nand3_qc at slow: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 116 of 116 runs, worst 3.31 V: every run.
+- bc_nand3_qc at slow: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 111 of 116 runs, worst 1.81 V: every run except toggle: C 2 V (3000 MHz), C 2.25 V (3000 MHz), C 2.5 V (3000 MHz), C 3 V (3000 MHz), C 3.3 V (3000 MHz).
+- bc_nand3_qc at slow: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 28 of 116 runs, worst 11.9 mA: delay: 2.5 V 1 pF (all 3), 2.8 V 0.2 pF (A), 2.9 V 0.2 pF (A), 3 V 0.2 pF (A, B), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 3.3 V (10 MHz, 261.1 MHz, 1045 MHz, 522.3 MHz, 738.6 MHz, 621.1 MHz, 569.5 MHz, 545.4 MHz, 533.7 MHz); static current: 2.5 V, 3 V, 3.3 V.
+- bc_nand3_qc at slow: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 99 of 116 runs, worst 3.06 V: every run except delay: 2 V 0.2 pF (all 3); toggle: C 2 V (all 10), C 2.25 V (3000 MHz), C 2.5 V (3000 MHz), C 3 V (3000 MHz), C 3.3 V (3000 MHz).
+- bc_nand3_qc at slow: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 111 of 116 runs, worst 3.06 V: every run except toggle: C 2 V (3000 MHz), C 2.25 V (3000 MHz), C 2.5 V (3000 MHz), C 3 V (3000 MHz), C 3.3 V (3000 MHz).
+- bc_nand3_qc at slow: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 25 of 116 runs, worst 9.78 mA: delay: 2.5 V 0.5 pF (all 3), 2.5 V 1 pF (all 3), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 3.3 V (10 MHz, 261.1 MHz, 522.3 MHz, 738.6 MHz, 621.1 MHz, 569.5 MHz, 545.4 MHz, 533.7 MHz); static current: 3 V, 3.3 V.
+- bc_nand3_fcepd at slow: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 156 of 156 runs, worst 3.31 V: every run.
+- bc_nand3_fcepd at slow: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 156 of 156 runs, worst 3.31 V: every run.
+- bc_nand3_fcepd at slow: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 152 of 156 runs, worst 3.14 V: every run except toggle: C 2 V (3000 MHz), C 2.25 V (3000 MHz), C 2.5 V (3000 MHz), C 3 V (3000 MHz).
+- bc_nand3_fcepd at slow: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 51 of 156 runs, worst 12 mA: delay: 2.5 V 1 pF (all 3), 3.2 V 0.2 pF (A), 3.3 V 0.2 pF (A); toggle: C 2.5 V (1146 MHz, 573.1 MHz, 810.5 MHz, 681.5 MHz, 625 MHz, 652.6 MHz, 666.9 MHz, 1146 MHz, 573 MHz, 810.3 MHz, 681.4 MHz, 624.8 MHz, 652.5 MHz, 666.8 MHz), C 3 V (1523 MHz, 761.6 MHz, 1077 MHz, 905.7 MHz, 830.5 MHz, 795.3 MHz, 812.7 MHz, 1523 MHz, 761.5 MHz, 1077 MHz, 905.6 MHz, 830.4 MHz, 795.2 MHz, 812.6 MHz), C 3.3 V (3000 MHz, 561.1 MHz, 1297 MHz, 853.3 MHz, 1052 MHz, 947.5 MHz, 899.2 MHz, 875.9 MHz, 565 MHz, 1302 MHz, 857.6 MHz, 1057 MHz, 952 MHz, 903.6 MHz, 880.3 MHz); static current: 2.5 V, 3 V, 3.3 V.
+- bc_nand3_fcepd at slow: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 152 of 156 runs, worst 3.3 V: every run except toggle: C 2 V (3000 MHz), C 2.25 V (3000 MHz), C 2.5 V (3000 MHz), C 3 V (3000 MHz).
+- bc_nand3_fcepd at slow: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 152 of 156 runs, worst 3.3 V: every run except toggle: C 2 V (3000 MHz), C 2.25 V (3000 MHz), C 2.5 V (3000 MHz), C 3 V (3000 MHz).
+- bc_nand3_fcepd at slow: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 59 of 156 runs, worst 10.2 mA: delay: 2.5 V 1 pF (all 3), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: C 2.5 V (1146 MHz, 573.1 MHz, 810.5 MHz, 681.5 MHz, 625 MHz, 652.6 MHz, 666.9 MHz, 1146 MHz, 573 MHz, 810.3 MHz, 681.4 MHz, 624.8 MHz, 652.5 MHz, 666.8 MHz), C 3 V (1523 MHz, 761.6 MHz, 1077 MHz, 905.7 MHz, 830.5 MHz, 795.3 MHz, 812.7 MHz, 1523 MHz, 761.5 MHz, 1077 MHz, 905.6 MHz, 830.4 MHz, 795.2 MHz, 812.6 MHz), C 3.3 V (all 18); static current: 3.3 V.
 
 ## Q2 after each fall
 
-- bc_nand3_conv at typ: Q2 saturated 2 ns after Y falls through 50% in 30 of 54 falls, highest V(NB2) then 645 mV.
-- bc_nand3_qc at typ: Q2 saturated 2 ns after Y falls through 50% in 54 of 54 falls, highest V(NB2) then 775 mV.
-- bc_nand3_fcepd at typ: Q2 saturated 2 ns after Y falls through 50% in 0 of 54 falls, highest V(NB2) then 2 mV.
-- bc_nand3_conv at slow: Q2 saturated 2 ns after Y falls through 50% in 12 of 54 falls, highest V(NB2) then 575 mV.
-- bc_nand3_qc at slow: Q2 saturated 2 ns after Y falls through 50% in 54 of 54 falls, highest V(NB2) then 645 mV.
-- bc_nand3_fcepd at slow: Q2 saturated 2 ns after Y falls through 50% in 0 of 54 falls, highest V(NB2) then 60 mV.
+- bc_nand3_conv at typ: Q2 saturated 2 ns after Y falls through 50% in 33 of 60 falls, highest V(NB2) then 645 mV.
+- bc_nand3_qc at typ: Q2 saturated 2 ns after Y falls through 50% in 60 of 60 falls, highest V(NB2) then 775 mV.
+- bc_nand3_fcepd at typ: Q2 saturated 2 ns after Y falls through 50% in 0 of 60 falls, highest V(NB2) then 2 mV.
+- bc_nand3_conv at slow: Q2 saturated 2 ns after Y falls through 50% in 13 of 60 falls, highest V(NB2) then 575 mV.
+- bc_nand3_qc at slow: Q2 saturated 2 ns after Y falls through 50% in 60 of 60 falls, highest V(NB2) then 645 mV.
+- bc_nand3_fcepd at slow: Q2 saturated 2 ns after Y falls through 50% in 0 of 60 falls, highest V(NB2) then 60 mV.
 
 ## Rerun and corners
 
@@ -127,10 +131,10 @@ The corners rank the rivals differently:
 
 | round | corner | ngspice runs | wall time (s) | peak memory (MB) | memory first / last point (MB) |
 |---|---|---|---|---|---|
-| 1 | typ | 511 | 514 | 102 | 20 / 22 |
-| 1 | slow | 515 | 503 | 102 | 20 / 23 |
-| 2 | typ | 511 | 517 | 102 | 20 / 22 |
-| 2 | slow | 515 | 506 | 102 | 21 / 23 |
+| 1 | typ | 541 | 581 | 100 | 21 / 23 |
+| 1 | slow | 703 | 792 | 100 | 21 / 27 |
+| 2 | typ | 541 | 590 | 100 | 21 / 24 |
+| 2 | slow | 703 | 774 | 100 | 22 / 27 |
 
 Runs that ngspice stopped, each run once more with a largest step 0.578 times as long:
 

@@ -1,6 +1,6 @@
 # OAI21 sweep
 
-Written by `nabix sweep oai21 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit ae1dfaf30a94, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp while the other inputs hold an assignment, read from the Verilog model, under which the input alone moves Y. Every assignment runs at 2.5 V and 0.2 pF, each input keeps its slowest one at every other point, and the slowest input gives each figure.
+Written by `nabix sweep oai21 --load 0.2p --vdd 2.0:3.3 --corners typ,slow --repeat` at commit 01cb86c39530, on the netlists that `signoff extract` writes. Inputs switch through a 100 ps (10-90%) ramp while the other inputs hold an assignment, read from the Verilog model, under which the input alone moves Y. Every assignment runs at 2.5 V and 0.2 pF, each input keeps its slowest one at every other point, and the slowest input gives each figure.
 
 Rivals swept: hv_oai21_x2, bc_oai21_fcepd.
 
@@ -20,15 +20,19 @@ Rivals swept: hv_oai21_x2, bc_oai21_fcepd.
 
 ## slow (ss, 125 C)
 
-| rival | tpLH / tpHL / mean at 2.5 V, 0.2 pF (ps), slowest input | toggle rate at 2 V | toggle rate at 2.5 V | toggle rate at 3.3 V | supply current at 50 MHz, 2.5 V (uA) | worst static current (nA) |
-|---|---|---|---|---|---|---|
-| hv_oai21_x2 | 2237 / 693 / 1465, A2 with A1=0 B=1 | 79.54 MHz; own swing 80.97 MHz (0.00 to 1.98 V); A2 with A1=0 B=1 | 102.2 MHz; own swing 102.6 MHz (0.00 to 2.50 V); A2 with A1=0 B=1 | 128.8 MHz; own swing 128.9 MHz (0.00 to 3.30 V); A2 with A1=0 B=1 | 27.2, A2 with A1=0 B=1 | 0.121 at 2 V, 0.13 at 2.5 V, 0.146 at 3.3 V |
-| bc_oai21_fcepd | 335 / 543 / 439, A2 with A1=0 B=1 | 463.7 MHz; own swing 463.5 MHz (0.00 to 2.00 V); A2 with A1=0 B=1 | 622.3 MHz; own swing 622.2 MHz (0.00 to 2.50 V); A2 with A1=0 B=1 | 844.9 MHz; own swing 851.9 MHz (0.00 to 3.30 V); A2 with A1=0 B=1 | 84.9, A2 with A1=0 B=1 | 0.559 at 2 V, 0.596 at 2.5 V, 0.658 at 3.3 V |
+| rival | tpLH / tpHL / mean at 2.5 V, 0.2 pF (ps), slowest input | toggle rate at 2 V | toggle rate at 2.25 V | toggle rate at 2.5 V | toggle rate at 3 V | toggle rate at 3.3 V | supply current at 50 MHz, 2.5 V (uA) | worst static current (nA) |
+|---|---|---|---|---|---|---|---|---|
+| hv_oai21_x2 | 2237 / 693 / 1465, A2 with A1=0 B=1 | 79.54 MHz; own swing 80.97 MHz (0.00 to 1.98 V); A2 with A1=0 B=1 | 91.51 MHz; own swing 92.22 MHz (0.00 to 2.24 V); A2 with A1=0 B=1 | 102.2 MHz; own swing 102.6 MHz (0.00 to 2.50 V); A2 with A1=0 B=1 | 119.9 MHz; own swing 120 MHz (0.00 to 3.00 V); A2 with A1=0 B=1 | 128.8 MHz; own swing 128.9 MHz (0.00 to 3.30 V); A2 with A1=0 B=1 | 27.2, A2 with A1=0 B=1 | 0.121 at 2 V, 0.126 at 2.25 V, 0.13 at 2.5 V, 0.14 at 3 V, 0.146 at 3.3 V |
+| bc_oai21_fcepd | 335 / 543 / 439, A2 with A1=0 B=1 | 463.7 MHz; own swing 463.5 MHz (0.00 to 2.00 V); A2 with A1=0 B=1 | 547.8 MHz; own swing 547.7 MHz (0.00 to 2.25 V); A2 with A1=0 B=1 | 622.3 MHz; own swing 622.2 MHz (0.00 to 2.50 V); A2 with A1=0 B=1 | 776.7 MHz; own swing 776.6 MHz (0.00 to 3.00 V); A2 with A1=0 B=1 | 844.9 MHz; own swing 851.9 MHz (0.00 to 3.30 V); A2 with A1=0 B=1 | 84.9, A2 with A1=0 B=1 | 0.559 at 2 V, 0.577 at 2.25 V, 0.596 at 2.5 V, 0.634 at 3 V, 0.658 at 3.3 V |
 
 - Ranking by rail-to-rail toggle rate at 2 V: 1. bc_oai21_fcepd (463.7 MHz), 2. hv_oai21_x2 (79.54 MHz).
 - By toggle rate at own swing at 2 V: 1. bc_oai21_fcepd (463.5 MHz, 0.00 to 2.00 V), 2. hv_oai21_x2 (80.97 MHz, 0.00 to 1.98 V).
+- Ranking by rail-to-rail toggle rate at 2.25 V: 1. bc_oai21_fcepd (547.8 MHz), 2. hv_oai21_x2 (91.51 MHz).
+- By toggle rate at own swing at 2.25 V: 1. bc_oai21_fcepd (547.7 MHz, 0.00 to 2.25 V), 2. hv_oai21_x2 (92.22 MHz, 0.00 to 2.24 V).
 - Ranking by rail-to-rail toggle rate at 2.5 V: 1. bc_oai21_fcepd (622.3 MHz), 2. hv_oai21_x2 (102.2 MHz).
 - By toggle rate at own swing at 2.5 V: 1. bc_oai21_fcepd (622.2 MHz, 0.00 to 2.50 V), 2. hv_oai21_x2 (102.6 MHz, 0.00 to 2.50 V).
+- Ranking by rail-to-rail toggle rate at 3 V: 1. bc_oai21_fcepd (776.7 MHz), 2. hv_oai21_x2 (119.9 MHz).
+- By toggle rate at own swing at 3 V: 1. bc_oai21_fcepd (776.6 MHz, 0.00 to 3.00 V), 2. hv_oai21_x2 (120 MHz, 0.00 to 3.00 V).
 - Ranking by rail-to-rail toggle rate at 3.3 V: 1. bc_oai21_fcepd (844.9 MHz), 2. hv_oai21_x2 (128.8 MHz).
 - By toggle rate at own swing at 3.3 V: 1. bc_oai21_fcepd (851.9 MHz, 0.00 to 3.30 V), 2. hv_oai21_x2 (128.9 MHz, 0.00 to 3.30 V).
 
@@ -46,26 +50,26 @@ Mean delay at 2.5 V and 0.2 pF under each assignment of the other inputs; the fi
 Each HBT's peak figures over every run are set beside the ratings of its model card and the breakdown voltages of the SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2). Every run past a rating stands in the CSV.
 
 - hv_oai21_x2 at typ: no HBT.
-- bc_oai21_fcepd at typ: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 114 of 114 runs, worst 3.31 V: every run.
-- bc_oai21_fcepd at typ: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 114 of 114 runs, worst 3.31 V: every run.
-- bc_oai21_fcepd at typ: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 112 of 114 runs, worst 3.27 V: every run except toggle: A2 2 V (3000 MHz), A2 2.5 V (3000 MHz).
-- bc_oai21_fcepd at typ: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 58 of 114 runs, worst 19.2 mA: every run except delay: 2.5 V 0.2 pF (all 5), 2.5 V 0.05 pF (all 3), 2.5 V 0.1 pF (all 3), 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3), 2.3 V 0.2 pF (all 3), 2.4 V 0.2 pF (all 3), 2.6 V 0.2 pF (all 3), 2.7 V 0.2 pF (all 3), 2.8 V 0.2 pF (all 3), 2.9 V 0.2 pF (all 3), 3 V 0.2 pF (A1, A2), 3.1 V 0.2 pF (A1, A2), 3.2 V 0.2 pF (A1, A2); toggle: A2 2 V (10 MHz, 3000 MHz, 224.2 MHz, 224.2 MHz), A2 2.5 V (10 MHz, 3000 MHz, 366.7 MHz, 366.7 MHz), A2 3.3 V (570.6 MHz, 570.6 MHz); supply current: A2 2.5 V (50 MHz); static current: 2 V.
-- bc_oai21_fcepd at typ: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 112 of 114 runs, worst 3.3 V: every run except toggle: A2 2 V (3000 MHz), A2 2.5 V (3000 MHz).
-- bc_oai21_fcepd at typ: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 112 of 114 runs, worst 3.3 V: every run except toggle: A2 2 V (3000 MHz), A2 2.5 V (3000 MHz).
-- bc_oai21_fcepd at typ: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 87 of 114 runs, worst 18.5 mA: every run except delay: 2.5 V 0.05 pF (all 3), 2.5 V 0.1 pF (all 3), 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3), 2.3 V 0.2 pF (all 3), 2.4 V 0.2 pF (all 3); toggle: A2 2 V (10 MHz, 3000 MHz, 224.2 MHz, 224.2 MHz), A2 2.5 V (3000 MHz); static current: 2 V.
+- bc_oai21_fcepd at typ: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 120 of 120 runs, worst 3.31 V: every run.
+- bc_oai21_fcepd at typ: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 120 of 120 runs, worst 3.31 V: every run.
+- bc_oai21_fcepd at typ: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 118 of 120 runs, worst 3.27 V: every run except toggle: A2 2 V (3000 MHz), A2 2.5 V (3000 MHz).
+- bc_oai21_fcepd at typ: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 58 of 120 runs, worst 19.2 mA: delay: 2.5 V 0.5 pF (all 3), 2.5 V 1 pF (all 3), 3 V 0.2 pF (B), 3.1 V 0.2 pF (B), 3.2 V 0.2 pF (B), 3.3 V 0.2 pF (all 3); toggle: A2 2 V (896.7 MHz, 448.4 MHz, 634.1 MHz, 533.2 MHz, 581.4 MHz, 607.2 MHz, 594.2 MHz, 896.7 MHz, 448.3 MHz, 634.1 MHz, 533.2 MHz, 581.4 MHz, 607.2 MHz, 594.2 MHz), A2 2.5 V (1467 MHz, 733.5 MHz, 1037 MHz, 872.3 MHz, 799.9 MHz, 835.3 MHz, 817.4 MHz, 1467 MHz, 733.5 MHz, 1037 MHz, 872.3 MHz, 799.9 MHz, 835.3 MHz, 817.4 MHz), A2 3.3 V (10 MHz, 3000 MHz, 2282 MHz, 1141 MHz, 806.9 MHz, 959.6 MHz, 1046 MHz, 1093 MHz, 1117 MHz, 2282 MHz, 1141 MHz, 806.9 MHz, 959.6 MHz, 1046 MHz, 1093 MHz, 1117 MHz); static current: 2.5 V, 3.3 V.
+- bc_oai21_fcepd at typ: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 118 of 120 runs, worst 3.3 V: every run except toggle: A2 2 V (3000 MHz), A2 2.5 V (3000 MHz).
+- bc_oai21_fcepd at typ: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 118 of 120 runs, worst 3.3 V: every run except toggle: A2 2 V (3000 MHz), A2 2.5 V (3000 MHz).
+- bc_oai21_fcepd at typ: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 90 of 120 runs, worst 18.5 mA: every run except delay: 2.5 V 0.05 pF (all 3), 2.5 V 0.1 pF (all 3), 2 V 0.2 pF (all 3), 2.1 V 0.2 pF (all 3), 2.2 V 0.2 pF (all 3), 2.25 V 0.2 pF (all 3), 2.3 V 0.2 pF (all 3), 2.4 V 0.2 pF (all 3); toggle: A2 2 V (10 MHz, 3000 MHz, 224.2 MHz, 224.2 MHz), A2 2.5 V (3000 MHz); static current: 2 V.
 - hv_oai21_x2 at slow: no HBT.
-- bc_oai21_fcepd at slow: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 114 of 114 runs, worst 3.31 V: every run.
-- bc_oai21_fcepd at slow: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 114 of 114 runs, worst 3.31 V: every run.
-- bc_oai21_fcepd at slow: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 112 of 114 runs, worst 3.26 V: every run except toggle: A2 2 V (3000 MHz), A2 2.5 V (3000 MHz).
-- bc_oai21_fcepd at slow: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 35 of 114 runs, worst 10.8 mA: delay: 2.5 V 1 pF (all 3), 3.2 V 0.2 pF (B), 3.3 V 0.2 pF (B); toggle: A2 2.5 V (1117 MHz, 558.4 MHz, 789.7 MHz, 664.1 MHz, 609 MHz, 635.9 MHz, 622.3 MHz, 1117 MHz, 558.3 MHz, 789.6 MHz, 663.9 MHz, 608.8 MHz, 635.8 MHz, 622.2 MHz), A2 3.3 V (3000 MHz, 592.5 MHz, 1333 MHz, 888.8 MHz, 725.7 MHz, 803.1 MHz, 844.9 MHz, 866.6 MHz, 598.8 MHz, 1340 MHz, 895.9 MHz, 732.4 MHz, 810.1 MHz, 851.9 MHz, 873.6 MHz); static current: 3.3 V.
-- bc_oai21_fcepd at slow: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 112 of 114 runs, worst 3.31 V: every run except toggle: A2 2 V (3000 MHz), A2 2.5 V (3000 MHz).
-- bc_oai21_fcepd at slow: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 112 of 114 runs, worst 3.31 V: every run except toggle: A2 2 V (3000 MHz), A2 2.5 V (3000 MHz).
-- bc_oai21_fcepd at slow: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 43 of 114 runs, worst 10.5 mA: delay: 2.5 V 1 pF (all 3), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: A2 2.5 V (1117 MHz, 789.7 MHz, 664.1 MHz, 609 MHz, 635.9 MHz, 622.3 MHz, 1117 MHz, 789.6 MHz, 663.9 MHz, 608.8 MHz, 635.8 MHz, 622.2 MHz), A2 3.3 V (all 18); static current: 3.3 V.
+- bc_oai21_fcepd at slow: Q1 vce past vce_max 1.6 V (npn13G2 model card) in 158 of 158 runs, worst 3.31 V: every run.
+- bc_oai21_fcepd at slow: Q1 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 158 of 158 runs, worst 3.31 V: every run.
+- bc_oai21_fcepd at slow: Q1 vbe_rev past BVEBO 1 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 156 of 158 runs, worst 3.26 V: every run except toggle: A2 2 V (3000 MHz), A2 2.5 V (3000 MHz).
+- bc_oai21_fcepd at slow: Q1 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 50 of 158 runs, worst 10.8 mA: delay: 2.5 V 1 pF (all 3), 3.2 V 0.2 pF (B), 3.3 V 0.2 pF (B); toggle: A2 2.5 V (1117 MHz, 558.4 MHz, 789.7 MHz, 664.1 MHz, 609 MHz, 635.9 MHz, 622.3 MHz, 1117 MHz, 558.3 MHz, 789.6 MHz, 663.9 MHz, 608.8 MHz, 635.8 MHz, 622.2 MHz), A2 3 V (1488 MHz, 743.8 MHz, 1052 MHz, 884.5 MHz, 811.1 MHz, 776.7 MHz, 793.7 MHz, 1487 MHz, 743.7 MHz, 1052 MHz, 884.4 MHz, 811 MHz, 776.6 MHz, 793.6 MHz), A2 3.3 V (3000 MHz, 592.5 MHz, 1333 MHz, 888.8 MHz, 725.7 MHz, 803.1 MHz, 844.9 MHz, 866.6 MHz, 598.8 MHz, 1340 MHz, 895.9 MHz, 732.4 MHz, 810.1 MHz, 851.9 MHz, 873.6 MHz); static current: 3 V, 3.3 V.
+- bc_oai21_fcepd at slow: Q2 vce past vce_max 1.6 V (npn13G2 model card) in 155 of 158 runs, worst 3.31 V: every run except toggle: A2 2 V (3000 MHz), A2 2.25 V (3000 MHz), A2 2.5 V (3000 MHz).
+- bc_oai21_fcepd at slow: Q2 vce past BVCEO 1.4 V (SG13G2 Process Specification, Rev. 1.2, section 3.1 (npn13g2)) in 155 of 158 runs, worst 3.31 V: every run except toggle: A2 2 V (3000 MHz), A2 2.25 V (3000 MHz), A2 2.5 V (3000 MHz).
+- bc_oai21_fcepd at slow: Q2 ic past valid Ic 6 mA (npn13G2 model card, valid range of 3 mA x Nx) in 57 of 158 runs, worst 10.5 mA: delay: 2.5 V 1 pF (all 3), 3.1 V 0.2 pF (all 3), 3.2 V 0.2 pF (all 3), 3.3 V 0.2 pF (all 3); toggle: A2 2.5 V (1117 MHz, 789.7 MHz, 664.1 MHz, 609 MHz, 635.9 MHz, 622.3 MHz, 1117 MHz, 789.6 MHz, 663.9 MHz, 608.8 MHz, 635.8 MHz, 622.2 MHz), A2 3 V (1488 MHz, 743.8 MHz, 1052 MHz, 884.5 MHz, 811.1 MHz, 776.7 MHz, 793.7 MHz, 1487 MHz, 743.7 MHz, 1052 MHz, 884.4 MHz, 811 MHz, 776.6 MHz, 793.6 MHz), A2 3.3 V (all 18); static current: 3.3 V.
 
 ## Q2 after each fall
 
-- bc_oai21_fcepd at typ: Q2 saturated 2 ns after Y falls through 50% in 0 of 56 falls, highest V(NB2) then 1 mV.
-- bc_oai21_fcepd at slow: Q2 saturated 2 ns after Y falls through 50% in 0 of 56 falls, highest V(NB2) then 27 mV.
+- bc_oai21_fcepd at typ: Q2 saturated 2 ns after Y falls through 50% in 0 of 62 falls, highest V(NB2) then 1 mV.
+- bc_oai21_fcepd at slow: Q2 saturated 2 ns after Y falls through 50% in 0 of 62 falls, highest V(NB2) then 27 mV.
 
 ## Rerun and corners
 
@@ -77,10 +81,10 @@ The corners rank the rivals alike at every toggle supply.
 
 | round | corner | ngspice runs | wall time (s) | peak memory (MB) | memory first / last point (MB) |
 |---|---|---|---|---|---|
-| 1 | typ | 228 | 257 | 101 | 21 / 23 |
-| 1 | slow | 232 | 244 | 101 | 21 / 23 |
-| 2 | typ | 228 | 234 | 101 | 22 / 23 |
-| 2 | slow | 232 | 230 | 101 | 22 / 23 |
+| 1 | typ | 240 | 300 | 100 | 21 / 23 |
+| 1 | slow | 320 | 404 | 100 | 21 / 24 |
+| 2 | typ | 240 | 289 | 100 | 21 / 23 |
+| 2 | slow | 320 | 400 | 100 | 21 / 24 |
 
 Runs that ngspice stopped, each run once more with a largest step 0.578 times as long:
 
