@@ -82,7 +82,7 @@ def test_energy_per_transition_is_the_load_charge_and_the_internal_energy(typ):
 def test_settled_current_equals_the_liberty_leakage_at_typ(typ, cell):
     # both are operating points at 2.5 V and typ, the Liberty's with Y set to its rail first
     rows = datasheet_rows(cell)
-    column = rows["state"].index("settled at typ (nA)")
+    column = rows["state"].index("settled at typ, 2.5 V (nA)")
     settled = {state: float(values[column]) for state, values in rows.items() if re.fullmatch(r"[01]{3}", state)}
     assert len(settled) == 8
     for group in typ.get_group("cell", cell).get_groups("leakage_power"):
@@ -204,8 +204,11 @@ equiv_status -assert
 """
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_yosys_and_abc_read_the_liberty(corner, tmp_path):
+# 17 cells: tap and fill have no output, and Y of conv and QC has a direction only; slow_3v3 leaves out the four
+# FC-EPD gates, whose output rings there into 10 fF
+@pytest.mark.parametrize("corner, cells", [("typ", 13), ("slow", 13), ("fast", 13), ("typ_3v3", 13), ("slow_3v3", 9),
+                                           ("fast_3v3", 13)])
+def test_yosys_and_abc_read_the_liberty(corner, cells, tmp_path):
     library = ROOT / "lib" / f"nabix_hv_{corner}.lib"
     result = yosys(f"read_liberty -lib {library}\n", tmp_path)
     assert result.returncode == 0, (tmp_path / "yosys.log").read_text()[-2000:]
@@ -213,8 +216,7 @@ def test_yosys_and_abc_read_the_liberty(corner, tmp_path):
     # ABC is called on its own, because Yosys hands it a cached SCL copy of a Liberty that it has converted
     # before, and ABC prints no summary of that
     found = subprocess.run(["yosys-abc", "-c", f"read_lib -w {library}"], cwd=tmp_path, capture_output=True, text=True)
-    # 17 cells: tap and fill have no output, and Y of conv and QC has a direction only
-    assert "has 13 cells (4 skipped: 0 seq; 0 tri-state; 4 no func" in found.stdout, found.stdout[-2000:]
+    assert f"has {cells} cells (4 skipped: 0 seq; 0 tri-state; 4 no func" in found.stdout, found.stdout[-2000:]
 
 
 def test_hand_mapped_netlist_is_proved_equal(tmp_path):
