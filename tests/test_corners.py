@@ -242,7 +242,7 @@ vss vss 0 0
 va a 0 pwl(0 0 2n 0 {rise_end}n {vdd})
 cl y 0 {load}p
 .option method=gear reltol=1e-5 trtol=1
-.tran 1p 12n
+.tran 5p 12n
 .meas tran tphl trig v(a) val={half} rise=1 targ v(y) val={half} fall=1
 .end
 """
@@ -495,3 +495,49 @@ def test_held_block_that_rings_is_unsettled_though_its_solves_land(monkeypatch, 
     _, corner = fake_leakage_runs(monkeypatch, [], "held.sp: ngspice failed (meas tran y7 failed!)")
     with pytest.raises(Unsettled, match="Y does not settle in state"):
         leakage.leakage(NAND3, corner, "n.spice", tmp_path, lambda text: None, hold=True)
+
+
+# SIGN-OFF CANNOT START BC_NOR4_FCEPD'S ARCS AT TYP_3V3, SO ONE DELAY OF EACH EDGE IS HELD HERE
+NOR4_DECK = """* bc_nor4_fcepd A to Y at typ_3v3, B, C and D low
+.lib {models}/cornerMOShv.lib mos_tt
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerHBT.lib hbt_typ
+.lib {models}/cornerDIO.lib dio_tt
+.temp 25
+.include {netlist}
+xdut a b c d y vdd vss bc_nor4_fcepd
+vdd vdd 0 {vdd}
+vss vss 0 0
+vb b 0 0
+vc c 0 0
+vd d 0 0
+va a 0 pwl(0 0 2n 0 2.125n {vdd} 12n {vdd} 12.125n 0)
+cl y 0 0.2p
+.option method=gear reltol=1e-4 trtol=1
+.tran 10p 22n
+.meas tran tphl trig v(a) val={half} rise=1 targ v(y) val={half} fall=1
+.meas tran tplh trig v(a) val={half} fall=1 targ v(y) val={half} rise=1
+.end
+"""
+
+
+def test_nor4_fcepd_delays_at_typ_3v3_match_a_run_of_their_own(tmp_path):
+    netlist = EXTRACTED / "bc_nor4_fcepd.spice"
+    assert netlist.is_file(), "make extract writes build/extracted"
+    corner = locked.corners(ROOT)["typ_3v3"]
+    models = decks.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    (tmp_path / "nor4.sp").write_text(NOR4_DECK.format(models=models, netlist=netlist, vdd=corner.vdd,
+                                                        half=corner.vdd / 2))
+    (tmp_path / ".spiceinit").write_text(ngspice.spiceinit())
+    result = subprocess.run(["ngspice", "-b", "nor4.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    found = {name: re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.M) for name in ("tphl", "tplh")}
+    assert all(found.values()), result.stdout[-2000:] + result.stderr[-2000:]
+    library = parse_liberty((ROOT / "lib" / "nabix_hv_typ_3v3.lib").read_text())
+    [timing] = [t for t in library.get_group("cell", "bc_nor4_fcepd").get_group("pin", "Y").get_groups("timing")
+                if t["related_pin"].value == "A"]
+    for name, table in (("tphl", "cell_fall"), ("tplh", "cell_rise")):
+        group = next(t for t in timing.groups if t.group_name == table)
+        i, j = list(group.get_array("index_1")[0]).index(0.1), list(group.get_array("index_2")[0]).index(0.2)
+        assert float(found[name].group(1)) * 1e9 == pytest.approx(group.get_array("values")[i][j], rel=0.05), name

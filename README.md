@@ -229,6 +229,69 @@ and B high in the OAI21 pair, and A with the others low in the NOR4 pair:
 - The kit's sg13g2_a21oi_1, sg13g2_o21ai_1 and sg13g2_nor4_1 take 1051, 1171 and 1486 ps at their
   own 1.2 V on the same bench.
 
+## Corners
+
+The full corner set adds fast, typ_3v3, slow_3v3 and fast_3v3 to typ and slow. Every cell has a
+Liberty file at all six, which CI rebuilds and compares; CI signs off typ and slow, and `make
+corners` signs off all six with `signoff run signoff/hvlib_corners.toml`, which includes
+`signoff/hvlib.toml` and the second locked file. `make corners` characterises the six corners if the
+views changed, lets the typ and slow sweeps of a current `make study` stand (`nabix sweep
+--missing`), sweeps fast once, writes the datasheets and studies at all six corners to
+`reports/corners/` with each column at its corner's own supply, and runs that sign-off. typ_3v3,
+slow_3v3 and fast_3v3 share the models and temperature of typ, slow and fast, so they are read from
+those sweeps at 3.3, 3.0 and 3.3 V.
+
+Before the corner set landed, one point of every bench and of `nabix sweep --point` ran at each new
+corner (`signoff sim signoff/hvlib_corners.toml BENCH --corner NAME`, 25 benches). With the kit's
+default trtol, the npn13G2 model stopped five of them on a timestep too small: Q2 at an input edge in
+the static benches of bc_aoi21_fcepd (typ_3v3 at 3.0 us, slow_3v3 at 7.0 us) and bc_oai21_fcepd
+(slow_3v3 at 15.0 us), and Q1 after a fall in the Q2 benches of bc_aoi21_fcepd and bc_nor4_fcepd at
+slow_3v3 (62 and 23 ns). `signoff/hvlib.toml` therefore sets `trtol=1` for every run, sign-off's
+and nabix's (nabix already ran with it), and all 150 runs at the six corners then ran through and met
+their rows. In `nabix lib` a few transients at typ_3v3 and fast_3v3 still stop (Q1 in the largest
+slew and load of an FC-EPD gate); they run again alone with `chgtol=1e-15` (finding C2 in
+`doc/design_review.rst`).
+
+V(NB2) through the 10 us high hold grows with VDD. Its worst over the four FC-EPD gates, from the
+sign-off below, leaves this margin to the locked 300 mV:
+
+| corner | VDD | worst V(NB2) through the hold | gate | margin |
+|---|---|---|---|---|
+| typ | 2.5 V | 120.2 mV | bc_nand3_fcepd | 179.8 mV |
+| slow | 2.25 V | 116.3 mV | bc_nand3_fcepd | 183.7 mV |
+| fast | 2.75 V | 130.5 mV | bc_nand3_fcepd | 169.5 mV |
+| typ_3v3 | 3.3 V | 187.7 mV | bc_nand3_fcepd | 112.3 mV |
+| slow_3v3 | 3.0 V | 180.5 mV | bc_nand3_fcepd | 119.5 mV |
+| fast_3v3 | 3.3 V | 174.7 mV | bc_nand3_fcepd | 125.3 mV |
+
+At slow_3v3 (ss, 3.0 V, 125 C) the four FC-EPD gates do not settle into 10 fF where Y should be
+low: the hold of bc_nor4_fcepd in state 0001 swings Y between 0.04 and 2.85 V, and the holds of the
+other three stop at their count of time points. With 20 fF or more the same hold of bc_nor4_fcepd
+settles, and every spec row, all at 0.2 pF, holds there. `nabix lib` leaves the four gates out of
+`lib/nabix_hv_slow_3v3.lib`, whose header names each state, and sign-off's logic check at slow_3v3
+(no load on Y) finds bc_aoi21_fcepd's and bc_oai21_fcepd's Y near 2.2 V where it should be low,
+and cannot run bc_nor4_fcepd. This is finding C1, stated and not fixed in this release; it stands in
+`signoff/pending`.
+
+The study's two NAND3 rivals at each corner's own supply, into 0.2 pF (`make corners` on a clone
+of commit e33a5ee, with the sweeps of commit 01cb86c; the static current is sign-off's spec row, the
+worst of the eight states held 2 us):
+
+| corner | VDD | bc_nand3_fcepd rail to rail | hv_nand3_x4 rail to rail | bc_nand3_fcepd static | hv_nand3_x4 static |
+|---|---|---|---|---|---|
+| typ | 2.5 V | 829.9 MHz | 476.9 MHz | 0.0955 nA | 0.169 nA |
+| slow | 2.25 V | 574.5 MHz | 322.4 MHz | 0.526 nA | 0.292 nA |
+| fast | 2.75 V | 1065 MHz | 683.5 MHz | 0.0770 nA | 0.131 nA |
+| typ_3v3 | 3.3 V | 1098 MHz | 620.1 MHz | 0.0959 nA | 0.164 nA |
+| slow_3v3 | 3.0 V | 795.3 MHz | 407.5 MHz | 0.577 nA | 0.328 nA |
+| fast_3v3 | 3.3 V | 1296 MHz | 794.6 MHz | 0.0780 nA | 0.129 nA |
+
+bc_nand3_fcepd toggles fastest rail to rail at every corner, and the rail-to-rail ranking is the
+same at all six: bc_nand3_fcepd, hv_nand3_x4, hv_nand3_x1, with conv and QC short of a rail. At own
+swing the corners order conv, QC and the static rivals differently (`reports/corners/study.md`).
+
+@@VERDICT@@
+
 ## Block
 
 `make block` runs OpenROAD on `block/block.v` with `block/block.tcl` and streams the GDS with
