@@ -297,7 +297,8 @@ Findings on the report, the next release's gates and the full corner set
      - rows for both runs are keyed ``hvlib*:``, and a miss at an extra corner alone
        ``hvlib_corners:``
      - built: the open arcs row of bc_nor4_fcepd at typ is keyed ``hvlib*:``, and the rows of the
-       full set alone ``hvlib_corners:``; ``make corners`` ends OPEN with them
+       full set alone ``hvlib_corners:``, each written from the first ``make corners`` (README,
+       Corners)
 
 Findings on the shared parts' run
 ---------------------------------

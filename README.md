@@ -119,9 +119,9 @@ written then. `make report` runs it for every family, and `doc/report.rst` gives
 
 ## State
 
-`signoff run signoff/hvlib.toml` in CI on commit 226a9ae ends `SIGNOFF OPEN`: drc, abutment, lvs,
-pex, lef, original, logic, liberty, rebuilt and faults (17 planted) pass for the seventeen cells at
-both corners, and routed passes for the test block with its six BiCMOS macros and every row cell.
+`signoff run signoff/hvlib.toml` in CI on commit e33a5ee ends `SIGNOFF OPEN`: drc, abutment, lvs,
+pex, lef, original, logic, liberty, rebuilt (the Liberty of all six corners) and faults (17 planted)
+pass for the seventeen cells at typ and slow, and routed passes for the test block with its six BiCMOS macros and every row cell.
 arcs passes 435 of 436 items: sign-off cannot start bc_nor4_fcepd's runs at typ, because ngspice
 finds no operating point for it in some input states, and that item stands open with a 'tool:'
 reason and the tests that stand in (`doc/bc_nor4_fcepd.rst`). All 27 spec rows pass at both
@@ -129,9 +129,10 @@ corners: the static current of the five NAND3 rivals and of the six cells of the
 states for the NOR4s), V(NB2) after a fall and through a long hold in all four FC-EPD gates, Q2's
 state in the sweep's point of each, and the own levels of conv and QC, which are judged against
 their stated levels on Y. `signoff run signoff/hvlib.toml --only routed -D block=dense` passes for
-the dense block. What the project still owes stands in `signoff/pending` (the corner set, the open
-arcs item, a row where sign-off's arcs check leaves leakage states out, the plan's later cells and
-faults, and the stage budgets that are not met), and CI prints that list.
+the dense block. What the project still owes stands in `signoff/pending` (the open arcs item, a row
+where sign-off's arcs check leaves leakage states out, the FC-EPD gates' ringing at slow_3v3 and the
+other misses of the full corner set, the plan's later cells and faults, and the stage budgets that
+are not met), and CI prints that list. `make corners` signs off all six corners (see Corners).
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
@@ -167,20 +168,22 @@ The template is in `doc/template.rst`, the row cells in `doc/cells.rst`, the BiC
 
 ## Study
 
-`make study JOBS=4` on commit ae1dfaf wrote `reports/sweep.md` (511 and 515 ngspice runs per corner
-and round, both rounds at once, 524 s), `reports/study.md` and the datasheets in
-`reports/datasheets/`, with the three BiCMOS rivals on the chosen HBT pair. Every figure equals that
-of the sweep of commit 226a9ae, which equalled the sweep of commit 2094613. The report runs 47
-ngspice analyses (the kit's cell, the receiver and the settled currents) and took 12 s. The answer, by the rail-to-rail toggle rate into
-0.2 pF:
+`make study JOBS=6` on a clone of commit 01cb86c (the report and sign-off on cd5ef27, whose changes
+touch neither) wrote `reports/sweep.md` (541 and 703 ngspice runs at typ and slow in each round, both
+rounds at once, 798 s), `reports/study.md` and the datasheets in `reports/datasheets/`, with the three
+BiCMOS rivals on the chosen HBT pair. The sweep now adds 2.25 and 2.75 V to its supplies and finds the
+toggle rate and static current at slow's 2.25 V and slow_3v3's 3.0 V too, and each datasheet column is
+read at its corner's own supply (slow at 2.25 V). Every figure at 2.0, 2.5 and 3.3 V equals that of
+the sweep of commit ae1dfaf. The report runs 47 ngspice analyses (the kit's cell, the receiver and
+the settled currents) and took 15 s. The answer, by the rail-to-rail toggle rate into 0.2 pF:
 
-| rival | typ, 2.0 V | typ, 2.5 V | typ, 3.3 V | slow, 2.5 V |
-|---|---|---|---|---|
-| bc_nand3_fcepd | 605.4 MHz | 829.9 MHz | 1098 MHz | 652.6 MHz |
-| hv_nand3_x4 | 373.5 MHz | 476.9 MHz | 620.1 MHz | 357.7 MHz |
-| hv_nand3_x1 | 111.9 MHz | 147.6 MHz | 192.7 MHz | 107.4 MHz |
-| bc_nand3_conv | none, Y 0.62 to 1.36 V | none, Y 0.51 to 1.86 V | none, Y 0.28 to 2.66 V | none, Y 0.43 to 2.00 V |
-| bc_nand3_qc | none, Y 0.23 to 1.36 V | none, Y 0.01 to 1.86 V | none, Y 0.01 to 2.67 V | none, Y 0.03 to 2.00 V |
+| rival | typ, 2.0 V | typ, 2.5 V | typ, 3.3 V | slow, 2.5 V | slow, 2.25 V |
+|---|---|---|---|---|---|
+| bc_nand3_fcepd | 605.4 MHz | 829.9 MHz | 1098 MHz | 652.6 MHz | 574.5 MHz |
+| hv_nand3_x4 | 373.5 MHz | 476.9 MHz | 620.1 MHz | 357.7 MHz | 322.4 MHz |
+| hv_nand3_x1 | 111.9 MHz | 147.6 MHz | 192.7 MHz | 107.4 MHz | 96.57 MHz |
+| bc_nand3_conv | none, Y 0.62 to 1.36 V | none, Y 0.51 to 1.86 V | none, Y 0.28 to 2.66 V | none, Y 0.43 to 2.00 V | none, Y 0.47 to 1.75 V |
+| bc_nand3_qc | none, Y 0.23 to 1.36 V | none, Y 0.01 to 1.86 V | none, Y 0.01 to 2.67 V | none, Y 0.03 to 2.00 V | none, Y 0.04 to 1.75 V |
 
 - bc_nand3_fcepd toggles fastest rail to rail at every supply and both corners, and the ranking held
   in the rerun. Conv and QC stop short of VDD, so they are not ranked there. With Q2 at two emitters
@@ -205,12 +208,13 @@ under vce_max, as each datasheet's HBT table counts.
 
 The same `make study` swept the three pairs after the NAND3 rivals, one family at a time on its
 four sessions, and wrote `reports/sweep_FAMILY.md`, `reports/study_FAMILY.md` and the six datasheets
-(aoi21: 230 and 234 ngspice runs per corner and round, 278 s; oai21: 228 and 232, 261 s; nor4: 260
-and 262, 440 s).
+(aoi21: 242 and 322 ngspice runs at typ and slow in each round, 440 s; oai21: 240 and 320, 410 s;
+nor4: 276 and 354, 739 s). The table gives the figures at 2.5 V, which equal the sweep of commit
+ae1dfaf; the datasheets read slow at its own 2.25 V.
 At 2.5 V and 0.2 pF the slowest input is A2 with A1 high and B low in the AOI21 pair, A2 with A1 low
 and B high in the OAI21 pair, and A with the others low in the NOR4 pair:
 
-| cell | typ, 2.0 V | typ, 2.5 V | typ, 3.3 V | slow, 2.5 V | mean delay, typ / slow | energy per transition, typ | area |
+| cell | typ, 2.0 V | typ, 2.5 V | typ, 3.3 V | slow, 2.5 V | mean delay at 2.5 V, typ / slow | energy per transition, typ | area |
 |---|---|---|---|---|---|---|---|
 | bc_aoi21_fcepd | 589.7 MHz | 828.2 MHz | 1129 MHz | 646.6 MHz | 313 / 428 ps | 2.085 pJ | 412.47 um2 |
 | hv_aoi21_x2 | 108.4 MHz | 144 MHz | 190.1 MHz | 102.4 MHz | 1039 / 1459 ps | 0.682 pJ | 33.87 um2 |
@@ -290,7 +294,16 @@ bc_nand3_fcepd toggles fastest rail to rail at every corner, and the rail-to-rai
 same at all six: bc_nand3_fcepd, hv_nand3_x4, hv_nand3_x1, with conv and QC short of a rail. At own
 swing the corners order conv, QC and the static rivals differently (`reports/corners/study.md`).
 
-@@VERDICT@@
+`make corners JOBS=6` on a clone of commit e33a5ee (`signoff run signoff/hvlib_corners.toml`, 1,592 s)
+judged all six corners: lock, lef, original, rebuilt (60 items), liberty (480), pex, lvs, drc,
+abutment, routed and spec (all 27 rows at every corner) pass, and the 17 faults are all caught. It
+ended `SIGNOFF FAIL` on logic (174 of 177) and arcs (1,253 of 1,259), because the full set's rows
+were not yet in `signoff/pending`: the FC-EPD gates at slow_3v3 (C1), two leakage entries at typ_3v3
+that nabix takes from a 2 us hold which has not settled (the AOI21's 209.4 pW against 40.57 pW at
+sign-off's operating point), two slew entries of B's rise at fast and fast_3v3 (+6.5% and +17.4%, not
+investigated yet), and bc_nor4_fcepd's runs at typ_3v3, which sign-off cannot start as at typ. Each
+now stands in `signoff/pending` with its figure. Sign-off's liberty check passes although the
+slow_3v3 Liberty leaves the four FC-EPD gates out, and its arcs check only notes them.
 
 ## Block
 
@@ -363,37 +376,49 @@ passes.
 
 CI (`.ci/run`) installs what is missing, sets an empty HOME and calls `make test`, which prints the
 wall time of each stage. Measured in fresh clones with `CI=true taskset -c 0,1 bash .ci/run`: on
-commit 20fd797 with nothing else on the machine, and on commit ffa2dc8 (the same code) with `make
-study` on four other cores beside it. Later commits change docs and generated reports only.
+commit e33a5ee, the first with Liberty at six corners, beside `make study`'s sign-off and `make
+corners` on other cores, and on commit 20fd797 (two corners) with nothing else on the machine.
+Later commits change tests, docs, reports and `signoff/pending` only.
 
-| stage | 20fd797, quiet (s) | ffa2dc8, beside make study (s) | budget on 2 cores (s) |
+| stage | e33a5ee, six corners (s) | 20fd797, two corners (s) | budget on 2 cores (s) |
 |---|---|---|---|
-| setup (venv, pip) | 62 | 70 | 180 |
-| gen, 17 cells | 153 | 188 | 120 |
-| extract, 17 cells | 32 | 35 | 120 |
-| lib, 2 corners, 2185 transient runs and 226 operating points in 87 ngspice sessions, 2 at once | 556 (1108 s on one core) | 719 (1434 s on one core) | 900 at six corners |
-| pytest, 751 tests and 2 listed misses | 316 | 293 | 300 |
+| setup (venv, pip) | 60 | 62 | 180 |
+| gen, 17 cells | 208 | 153 | 120 |
+| extract, 17 cells | 32 | 32 | 120 |
+| lib | 1923 at six corners: 6147 transient runs and 638 operating points in 276 ngspice sessions, 3627 s on one core, 10 sessions run again after a timestep too small | 556 at typ and slow: 2185 transient runs and 226 operating points in 87 sessions, 1108 s on one core | 900 at six corners |
+| pytest | 306 (839 tests and 2 listed misses) | 316 (751 tests) | 300 |
 | block (OpenROAD and stream) | 9 | 9 | 300 |
-| signoff run, with routed and 17 faults | 1380 | 1045 | 1200 |
-| dense block (Yosys, OpenROAD twice, stream) | 15 | 22 | 120 |
-| signoff run --only routed -D block=dense | 23 | 22 | 120 |
-| whole of .ci/run | 2546 | 2403 | 2400 (3600 is the limit) |
+| signoff run, with routed and 17 faults | 1202 | 1380 | 1200 |
+| dense block (Yosys, OpenROAD twice, stream) | 16 | 15 | 120 |
+| signoff run --only routed -D block=dense | 26 | 23 | 120 |
+| whole of .ci/run | 3782 | 2546 | 2400 (3600 is the limit) |
 
-gen, lib, pytest, sign-off and the whole run are over their budgets in at least one of the two runs,
-and each stands in `signoff/pending` with its figures. The stage times of this machine vary from
-run to run by up to a third: sign-off took 846 s on commit 2127ccc with the same checks. The lib
-stage runs the same sessions as before this release, because the tolerance study kept the setting
-before it (`doc/library.rst`), and `nabix lib all --corners typ,slow --jobs 2`, run side by side
-under `taskset` with the tolerance study on four other cores, took 720 s on commit 6517c18 against
-699 s on commit 49358f9, the split before any change of the runs. pytest no longer builds every cell
-a second time: `tests/test_gen.py` holds the gen stage's views to the digests that `make views`
-records, and the test of `gen all` past a failed cell leaves out every HBT block.
+With the four extra corners CI takes 63 minutes on 2 cores, over the 60 that are its limit, and the
+lib stage alone is more than twice its budget; both stand in `signoff/pending` with gen, pytest and
+sign-off. The lib stage at six corners costs about three times the two corners of before, because
+the extra corners cost as much per corner as typ and slow (about 600 s on one core each), the HBT
+blocks are now held through their states at every corner, and the FC-EPD gates' holds at slow_3v3
+run to their count. The stage times of this machine vary from run to run by up to a third. gen and
+extract run one cell at a time, and pytest keeps about one core busy (in a minute of its run the
+second core was 20% busy, while sign-off kept both at 99%), so the second core stands idle for much of
+those stages; running pytest beside sign-off and gen's cells two at a time would take back some of
+that, and has not been tried.
 
-The whole sweep runs in `make study` only. `make study JOBS=4` in a fresh clone of commit ae1dfaf,
-on four cores (`taskset -c 4-7`) with a CI run on two other cores beside it, took 2639 s against the
-30 minutes of the plan: set-up 75 s, gen 214 s, extract 35 s, the sweeps one family at a time at
-four sessions each, with the rerun's round beside the first (nand3 524 s against its 900 s, aoi21
-278 s, oai21 261 s, nor4 440 s), the four reports 12, 5, 7 and 6 s, block 7 s, lib 284 s and
-sign-off 491 s. The nand3 sweep took 1126 s on commit 226a9ae, when its rerun waited for the first
-round. The sweeps alone take 1503 s of the four cores, so `make study` stays over its budget and
-stands in `signoff/pending`.
+The whole sweep runs in `make study` only. `make study JOBS=6` on a clone of commit 01cb86c (the
+clone moved to cd5ef27 before its lib stage), not pinned and beside other runs (the fast sweeps on
+four sessions, a lib run of six corners), took: set-up 67 s, gen 205 s, extract 35 s, the sweeps one
+family at a time at four sessions each with the rerun's round beside the first (nand3 798 s, aoi21
+440 s, oai21 410 s, nor4 739 s), the four reports 17, 7, 8 and 7 s, block 10 s, lib at six corners
+741 s on six jobs and sign-off 469 s. The sweeps grew by a third over those of commit ae1dfaf (nand3
+524 s then), because slow now finds its toggle rate at 2.25 and 3.0 V too, so `make study` stays over
+its 30 minutes and stands in `signoff/pending`.
+
+`make corners` after that `make study`, on two cores (`taskset -c 2,3 make corners JOBS=2` in a fresh
+clone of commit 21c4722 with the study's build copied in, the fast sweeps left out, and CI's pinned
+run on two other cores beside it for its first 30 minutes): the typ and slow sweeps stood (2 s a
+family), the fast sweeps took 1,194 s at two families at a time (nand3 535 s, aoi21 290 s, oai21
+316 s, nor4 588 s), the reports at six corners 23, 6, 7 and 9 s and block 7 s, and the six-corner
+sign-off @@CORNERS_PIN@@. On six cores of this machine, not pinned, the same sign-off took 1,592 s.
+From nothing, `make study JOBS=6` and then `make corners JOBS=6` in one clone took about 65 minutes
+for the first and 27 for the second (the fast sweeps ran beside the study's, and stood when `make
+corners` ran).
