@@ -1,5 +1,4 @@
-"""Whether a family's committed-to-build sweep at some corners can stand, so that make corners sweeps only what is
-missing."""
+"""Whether the sweep of a family at some corners can stand, so that make corners sweeps only what is missing."""
 from pathlib import Path
 
 from . import NabixError, library, locked

@@ -416,9 +416,12 @@ its 30 minutes and stands in `signoff/pending`.
 `make corners` after that `make study`, on two cores (`taskset -c 2,3 make corners JOBS=2` in a fresh
 clone of commit 21c4722 with the study's build copied in, the fast sweeps left out, and CI's pinned
 run on two other cores beside it for its first 30 minutes): the typ and slow sweeps stood (2 s a
-family), the fast sweeps took 1,194 s at two families at a time (nand3 535 s, aoi21 290 s, oai21
+family), the fast sweeps took 1,118 s at two families at a time (nand3 535 s, aoi21 290 s, oai21
 316 s, nor4 588 s), the reports at six corners 23, 6, 7 and 9 s and block 7 s, and the six-corner
-sign-off @@CORNERS_PIN@@. On six cores of this machine, not pinned, the same sign-off took 1,592 s.
+sign-off had not ended when the hour was up: it had judged every check but the faults (logic 707 s,
+spec 1,133 s and arcs 2,252 s, each PASS or OPEN with the rows of the full set), so `make corners`
+misses its 60 minutes on two cores and stands in `signoff/pending`. On six cores of this machine,
+not pinned, the same sign-off took 1,592 s.
 From nothing, `make study JOBS=6` and then `make corners JOBS=6` in one clone took about 65 minutes
 for the first and 27 for the second (the fast sweeps ran beside the study's, and stood when `make
 corners` ran).
