@@ -541,3 +541,25 @@ def test_nor4_fcepd_delays_at_typ_3v3_match_a_run_of_their_own(tmp_path):
         group = next(t for t in timing.groups if t.group_name == table)
         i, j = list(group.get_array("index_1")[0]).index(0.1), list(group.get_array("index_2")[0]).index(0.2)
         assert float(found[name].group(1)) * 1e9 == pytest.approx(group.get_array("values")[i][j], rel=0.05), name
+
+
+# SIGN-OFF TAKES ONE SIDE OF B'S ARC, THE LIBERTY THE SLOWEST: THE SIDE SIGN-OFF RUNS, RUN HERE, AGAINST ITS FIGURE
+@pytest.mark.parametrize("cell, corner, side, slew, load, signoff_ps", [
+    ("bc_oai21_fcepd", "fast", {"A1": 1, "A2": 0}, 0.2, 0.05, 232.1),
+    ("bc_aoi21_fcepd", "fast_3v3", {"A1": 0, "A2": 1}, 0.1, 0.01, 159.5)])
+def test_rise_slew_of_the_side_that_signoff_runs_matches_it(tmp_path, cell, corner, side, slew, load, signoff_ps):
+    netlist = EXTRACTED / f"{cell}.spice"
+    assert netlist.is_file(), "make extract writes build/extracted"
+    model, found = cellmodel.read_cell(cell, ROOT), locked.corners(ROOT)[corner]
+    point = decks.Point("B", side, model.sense("B"), slew, load, 20.0)
+    text = decks.deck(model, found, netlist, decks.point_lines(model, found, point, 0))
+    [values] = ngspice.read_points(ngspice.run_deck(text, tmp_path, "side"), 1, tmp_path / "side.sp")
+    rise_ps = abs(values["hib"] - values["lob"]) * 1e12
+    assert rise_ps == pytest.approx(signoff_ps, rel=0.02)
+    library = parse_liberty((ROOT / "lib" / f"nabix_hv_{corner}.lib").read_text())
+    [timing] = [t for t in library.get_group("cell", cell).get_group("pin", "Y").get_groups("timing")
+                if t["related_pin"].value == "B"]
+    table = next(t for t in timing.groups if t.group_name == "rise_transition")
+    i, j = list(table.get_array("index_1")[0]).index(slew), list(table.get_array("index_2")[0]).index(load)
+    # the Liberty's arc has no when, so it holds the slowest side, which is slower than this one here
+    assert table.get_array("values")[i][j] * 1e3 > 1.05 * rise_ps

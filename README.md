@@ -300,9 +300,10 @@ abutment, routed and spec (all 27 rows at every corner) pass, and the 17 faults 
 ended `SIGNOFF FAIL` on logic (174 of 177) and arcs (1,253 of 1,259), because the full set's rows
 were not yet in `signoff/pending`: the FC-EPD gates at slow_3v3 (C1), two leakage entries at typ_3v3
 that nabix takes from a 2 us hold which has not settled (the AOI21's 209.4 pW against 40.57 pW at
-sign-off's operating point), two slew entries of B's rise at fast and fast_3v3 (+6.5% and +17.4%, not
-investigated yet), and bc_nor4_fcepd's runs at typ_3v3, which sign-off cannot start as at typ. Each
-now stands in `signoff/pending` with its figure. Sign-off's liberty check passes although the
+sign-off's operating point), two slew entries of B's rise at fast and fast_3v3 (+17.4% and +6.5%),
+where the Liberty's arc holds the slowest side of A1 and A2 and sign-off runs another (nabix's run of
+that side gives sign-off's figure), and bc_nor4_fcepd's runs at typ_3v3, which sign-off cannot start
+as at typ. Each now stands in `signoff/pending` with its figure. Sign-off's liberty check passes although the
 slow_3v3 Liberty leaves the four FC-EPD gates out, and its arcs check only notes them.
 
 ## Block
