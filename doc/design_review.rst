@@ -398,8 +398,8 @@ Findings on characterisation cost, the flip-flop and the corner run
      - at slow_3v3 (ss, 3.0 V, 125 C) the FC-EPD gates ring into 10 fF where Y should stay low: the
        hold of bc_nor4_fcepd in state 0001 swings Y between 0.04 and 2.85 V, and bc_aoi21_fcepd and
        bc_oai21_fcepd draw about 0.59 mA from VDD in their Y-low states, so the 10 fF column of their
-       tables has no settled value. With 20, 50, 100 or 200 fF the same hold of bc_nor4_fcepd settles,
-       and every spec row, all at 0.2 pF, holds at slow_3v3
+       tables has no settled value. With 20, 50, 100 or 200 fF the same hold of bc_nor4_fcepd settled
+       through state 0001 (runs to 5 us), and every spec row, all at 0.2 pF, holds at slow_3v3
      - high
      - not fixed in this release. ``nabix lib`` stops a hold at 1,000 time points per state and
        leaves a cell whose hold stops there out of that corner's Liberty, naming the state in the

@@ -270,8 +270,8 @@ sign-off below, leaves this margin to the locked 300 mV:
 
 At slow_3v3 (ss, 3.0 V, 125 C) the four FC-EPD gates do not settle into 10 fF where Y should be
 low: the hold of bc_nor4_fcepd in state 0001 swings Y between 0.04 and 2.85 V, and the holds of the
-other three stop at their count of time points. With 20 fF or more the same hold of bc_nor4_fcepd
-settles, and every spec row, all at 0.2 pF, holds there. `nabix lib` leaves the four gates out of
+other three stop at their count of time points. With 20, 50, 100 or 200 fF instead, bc_nor4_fcepd
+settled through state 0001 (runs to 5 us), and every spec row, all at 0.2 pF, holds there. `nabix lib` leaves the four gates out of
 `lib/nabix_hv_slow_3v3.lib`, whose header names each state, and sign-off's logic check at slow_3v3
 (no load on Y) finds bc_aoi21_fcepd's and bc_oai21_fcepd's Y near 2.2 V where it should be low,
 and cannot run bc_nor4_fcepd. This is finding C1, stated and not fixed in this release; it stands in
@@ -303,8 +303,8 @@ that nabix takes from a 2 us hold which has not settled (the AOI21's 209.4 pW ag
 sign-off's operating point), two slew entries of B's rise at fast and fast_3v3 (+17.4% and +6.5%),
 where the Liberty's arc holds the slowest side of A1 and A2 and sign-off runs another (nabix's run of
 that side gives sign-off's figure), and bc_nor4_fcepd's runs at typ_3v3, which sign-off cannot start
-as at typ. Each now stands in `signoff/pending` with its figure. Sign-off's liberty check passes although the
-slow_3v3 Liberty leaves the four FC-EPD gates out, and its arcs check only notes them.
+as at typ. Each now stands in `signoff/pending` with its figure. Sign-off's liberty check passes
+although the slow_3v3 Liberty leaves the four FC-EPD gates out, and its arcs check only notes them.
 
 ## Block
 
