@@ -18,7 +18,7 @@ timed = start=$$(date +%s); $(2); rc=$$?; echo "stage $(1): $$(( $$(date +%s) - 
 
 .PHONY: all study corners test venv gen cell views placements extract lib sweep sweep-fast report report-corners block \
 	dense signoff signoff-dense signoff-corners pytest pending clean check-lef check-gen check-lib check-sweep \
-	check-ratings check-report
+	check-ratings check-report check-light
 
 all: study
 
@@ -179,3 +179,6 @@ check-ratings: venv
 
 check-report: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_ranking.py tests/test_report.py
+
+check-light: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_light.py
