@@ -7,7 +7,8 @@ revised parts for lib, sweep, the spec rows and the other rivals found five more
 reading of the report, the next release's gates and the full corner set found five more (F1 to F5),
 and a reading of the rule that chooses Q1's and Q2's Nx, with a run of its 16 pairs, found two (G1, G2).
 A reading of the characterisation-cost study, the flip-flop and the corner run found five (H1 to H5),
-the tolerance study itself one more (T1), and the first runs at the full corner set two (C1, C2).
+the tolerance study itself one more (T1), the first runs at the full corner set two (C1, C2), and
+the light-load benches one (C3).
 These tables keep each finding with its fix and the test or run that shows it. A finding whose part
 is not built yet names that part, which stands in ``signoff/pending``.
 
@@ -401,13 +402,13 @@ Findings on characterisation cost, the flip-flop and the corner run
        tables has no settled value. With 20, 50, 100 or 200 fF the same hold of bc_nor4_fcepd settled
        through state 0001 (runs to 5 us), and every spec row, all at 0.2 pF, holds at slow_3v3
      - high
-     - not fixed in this release. ``nabix lib`` stops a hold at 1,000 time points per state and
-       leaves a cell whose hold stops there out of that corner's Liberty, naming the state in the
-       header; the cells stand in ``signoff/pending`` under ``hvlib_corners:`` until the driver's
-       feedback is damped for a light load
-     - ``tests/test_corners.py`` (``test_hold_that_stopped_at_its_count_is_unsettled``,
-       ``test_unsettled_cell_is_left_out_of_its_corner_alone``); the header of
-       ``lib/nabix_hv_slow_3v3.lib``
+     - fixed: FBI1's pMOS and FBI2's nMOS of the shared driver are 0.78 um (19.68 um of differing
+       devices), so F turns FBI2's pMOS off sooner after Y falls and FBI2's nMOS holds Y low meanwhile
+       (``doc/bc_nand3_fcepd.rst``, Light loads)
+     - the light-load rows of all four gates at every corner (C3), and the Liberty of every corner,
+       which holds all four gates; ``nabix lib`` still leaves a cell whose hold stops at its count out
+       of that corner's Liberty (``test_hold_that_stopped_at_its_count_is_unsettled``,
+       ``test_unsettled_cell_is_left_out_of_its_corner_alone`` in ``tests/test_corners.py``)
    * - C2
      - at 3.0 and 3.3 V the npn13G2 model stops single transients on a timestep too small (Q1 in the
        fall of an FC-EPD gate's largest slew and load at typ_3v3 and fast_3v3, Q2 at an input edge in
@@ -418,4 +419,9 @@ Findings on characterisation cost, the flip-flop and the corner run
        unchanged
      - ``tests/test_corners.py`` (``test_stopped_point_alone_runs_again`` and the cases beside it);
        the lib stage's log
-
+   * - C3
+     - Y rang where it should be low with no load at typ, fast, typ_3v3 and fast_3v3, and with up to
+       40 fF at typ_3v3, in a race that step bounds above 1 ps skip
+     - high
+     - C1's fix; the light-load benches step at 1 ps
+     - the light-load rows; fault ``fcepd_fbi_narrow``

@@ -36,7 +36,7 @@ MACRO bc_nand3_fcepd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 20.060 0.000 20.260 0.420 ;
+        RECT 11.900 0.000 12.100 0.420 ;
     END
   END Y
   PIN VDD
@@ -65,17 +65,15 @@ MACRO bc_nand3_fcepd
       RECT 22.720 0.570 22.880 2.220 ;
       RECT 3.230 0.810 7.330 0.970 ;
       RECT 11.870 0.810 19.810 0.970 ;
-      RECT 20.510 1.030 21.680 1.180 ;
-      RECT 12.400 1.180 21.680 1.190 ;
-      RECT 12.400 1.190 12.560 4.640 ;
-      RECT 12.560 1.190 20.720 1.340 ;
-      RECT 21.520 1.190 21.680 4.430 ;
-      RECT 20.080 1.550 20.240 2.795 ;
+      RECT 20.080 0.810 21.200 0.970 ;
+      RECT 20.080 0.970 20.240 2.010 ;
+      RECT 21.040 0.970 21.200 3.910 ;
+      RECT 20.560 1.240 20.720 4.640 ;
       RECT 9.040 1.960 9.200 2.795 ;
       RECT 2.270 2.010 8.290 2.170 ;
-      RECT 12.830 2.010 20.080 2.170 ;
+      RECT 11.920 2.010 12.080 2.795 ;
+      RECT 12.080 2.010 20.290 2.170 ;
       RECT 4.240 2.170 4.400 2.795 ;
-      RECT 12.880 2.170 13.040 5.110 ;
       RECT 4.720 2.390 4.880 2.795 ;
       RECT 5.680 2.390 5.840 2.795 ;
       RECT 6.640 2.390 6.800 3.280 ;
@@ -83,10 +81,10 @@ MACRO bc_nand3_fcepd
       RECT 9.520 2.390 9.680 2.795 ;
       RECT 10.480 2.390 10.640 2.795 ;
       RECT 2.750 2.440 3.970 2.600 ;
-      RECT 13.310 2.440 19.330 2.600 ;
+      RECT 12.350 2.440 20.560 2.600 ;
       RECT 2.800 2.600 2.960 2.795 ;
       RECT 3.760 2.600 3.920 3.490 ;
-      RECT 19.120 2.600 19.280 2.795 ;
+      RECT 12.400 2.600 12.560 2.795 ;
       RECT 2.775 2.795 2.985 3.085 ;
       RECT 4.215 2.795 4.425 3.085 ;
       RECT 4.695 2.795 4.905 3.085 ;
@@ -94,8 +92,8 @@ MACRO bc_nand3_fcepd
       RECT 9.015 2.795 9.225 3.085 ;
       RECT 9.495 2.795 9.705 3.085 ;
       RECT 10.455 2.795 10.665 3.085 ;
-      RECT 19.095 2.795 19.305 3.085 ;
-      RECT 20.055 2.795 20.265 3.085 ;
+      RECT 11.895 2.795 12.105 3.085 ;
+      RECT 12.375 2.795 12.585 3.085 ;
       RECT 2.800 3.085 2.960 3.490 ;
       RECT 4.240 3.085 4.400 4.280 ;
       RECT 4.720 3.085 4.880 3.700 ;
@@ -103,16 +101,16 @@ MACRO bc_nand3_fcepd
       RECT 9.040 3.085 9.200 4.540 ;
       RECT 9.520 3.085 9.680 3.910 ;
       RECT 10.480 3.085 10.640 4.170 ;
-      RECT 19.120 3.085 19.280 4.430 ;
-      RECT 20.080 3.085 20.240 3.700 ;
+      RECT 11.920 3.085 12.080 4.430 ;
+      RECT 12.400 3.085 12.560 3.910 ;
       RECT 5.630 3.280 6.850 3.440 ;
+      RECT 20.080 3.650 20.240 4.590 ;
       RECT 4.720 3.700 7.600 3.860 ;
-      RECT 20.030 3.700 21.250 3.860 ;
       RECT 1.120 3.840 1.280 5.310 ;
       RECT 22.720 3.840 22.880 5.310 ;
       RECT 4.400 4.120 6.370 4.280 ;
       RECT 10.430 4.170 10.690 4.330 ;
-      RECT 19.120 4.430 21.680 4.590 ;
+      RECT 11.920 4.430 20.080 4.590 ;
       RECT 2.270 4.540 8.290 4.700 ;
       RECT 8.990 4.540 10.960 4.700 ;
       RECT 10.960 4.540 11.120 4.900 ;
@@ -123,7 +121,7 @@ MACRO bc_nand3_fcepd
       RECT 19.550 4.910 21.730 5.070 ;
       RECT 3.280 5.070 3.440 5.310 ;
       RECT 10.000 5.070 10.160 5.310 ;
-      RECT 19.600 5.070 19.760 5.310 ;
+      RECT 21.520 5.070 21.680 5.310 ;
       RECT 0.480 5.310 23.520 5.610 ;
       RECT 1.530 5.610 1.830 6.240 ;
       RECT 7.680 5.610 7.980 6.240 ;
@@ -144,13 +142,13 @@ MACRO bc_nand3_fcepd
       RECT 2.780 0.420 2.980 3.085 ;
       RECT 4.700 0.420 4.900 3.085 ;
       RECT 5.660 0.420 5.860 3.085 ;
-      RECT 20.060 0.420 20.260 3.925 ;
+      RECT 11.900 0.420 12.100 3.925 ;
       RECT 4.220 1.115 4.420 8.255 ;
       RECT 10.460 1.115 10.660 3.085 ;
       RECT 9.020 1.535 9.220 3.085 ;
-      RECT 12.380 1.535 12.580 8.255 ;
+      RECT 12.860 1.535 13.060 8.255 ;
       RECT 9.500 1.955 9.700 3.085 ;
-      RECT 19.100 1.955 19.300 3.085 ;
+      RECT 12.380 1.955 12.580 3.085 ;
       RECT 9.180 3.635 9.380 10.635 ;
       RECT 22.940 5.315 23.140 9.385 ;
       RECT 2.905 8.465 6.605 10.020 ;
@@ -164,9 +162,9 @@ MACRO bc_nand3_fcepd
       RECT 13.905 10.390 14.250 10.590 ;
     LAYER Metal3 ;
       RECT 4.175 1.160 10.705 1.360 ;
-      RECT 8.975 1.580 12.625 1.780 ;
-      RECT 9.455 2.000 19.345 2.200 ;
-      RECT 9.135 3.680 20.305 3.880 ;
+      RECT 8.975 1.580 13.105 1.780 ;
+      RECT 9.455 2.000 12.625 2.200 ;
+      RECT 9.135 3.680 12.145 3.880 ;
       RECT 22.595 6.320 23.485 6.520 ;
       RECT 5.905 9.095 6.105 9.140 ;
       RECT 5.860 9.140 6.150 9.340 ;

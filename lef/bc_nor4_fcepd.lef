@@ -44,7 +44,7 @@ MACRO bc_nor4_fcepd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.460 0.000 10.660 0.420 ;
+        RECT 2.300 0.000 2.500 0.420 ;
     END
   END Y
   PIN VDD
@@ -80,12 +80,10 @@ MACRO bc_nor4_fcepd
       RECT 50.800 0.570 50.960 1.020 ;
       RECT 52.000 0.570 52.160 2.220 ;
       RECT 2.270 0.810 10.210 0.970 ;
-      RECT 10.910 1.030 12.080 1.180 ;
-      RECT 2.800 1.180 12.080 1.190 ;
-      RECT 2.800 1.190 2.960 4.640 ;
-      RECT 2.960 1.190 11.120 1.340 ;
-      RECT 11.920 1.190 12.080 4.430 ;
-      RECT 10.480 1.550 10.640 2.795 ;
+      RECT 10.480 0.810 11.600 0.970 ;
+      RECT 10.480 0.970 10.640 2.010 ;
+      RECT 11.440 0.970 11.600 3.910 ;
+      RECT 10.960 1.240 11.120 4.640 ;
       RECT 28.175 1.575 28.465 1.785 ;
       RECT 38.255 1.575 38.545 1.785 ;
       RECT 46.895 1.575 47.185 1.785 ;
@@ -98,7 +96,8 @@ MACRO bc_nor4_fcepd
       RECT 46.760 1.600 46.895 1.760 ;
       RECT 47.185 1.600 47.325 1.760 ;
       RECT 12.880 1.960 13.040 2.795 ;
-      RECT 3.230 2.010 10.480 2.170 ;
+      RECT 2.320 2.010 2.480 2.795 ;
+      RECT 2.480 2.010 10.690 2.170 ;
       RECT 16.240 2.020 22.960 2.180 ;
       RECT 22.960 2.020 23.120 3.490 ;
       RECT 24.880 2.020 31.600 2.180 ;
@@ -107,7 +106,6 @@ MACRO bc_nor4_fcepd
       RECT 41.680 2.020 41.840 2.650 ;
       RECT 43.600 2.020 50.320 2.180 ;
       RECT 50.320 2.020 50.480 2.650 ;
-      RECT 3.280 2.170 3.440 5.110 ;
       RECT 16.240 2.180 16.400 2.795 ;
       RECT 24.880 2.180 25.040 2.375 ;
       RECT 34.960 2.180 35.120 2.375 ;
@@ -138,13 +136,13 @@ MACRO bc_nor4_fcepd
       RECT 27.695 2.415 27.985 2.625 ;
       RECT 37.775 2.415 38.065 2.625 ;
       RECT 46.415 2.415 46.705 2.625 ;
-      RECT 3.710 2.440 9.730 2.600 ;
+      RECT 2.750 2.440 10.960 2.600 ;
       RECT 27.985 2.440 28.930 2.600 ;
       RECT 38.065 2.440 39.010 2.600 ;
       RECT 46.705 2.440 47.650 2.600 ;
-      RECT 9.520 2.600 9.680 2.795 ;
-      RECT 9.495 2.795 9.705 3.085 ;
-      RECT 10.455 2.795 10.665 3.085 ;
+      RECT 2.800 2.600 2.960 2.795 ;
+      RECT 2.295 2.795 2.505 3.085 ;
+      RECT 2.775 2.795 2.985 3.085 ;
       RECT 12.855 2.795 13.065 3.085 ;
       RECT 13.335 2.795 13.545 3.085 ;
       RECT 14.295 2.795 14.505 3.085 ;
@@ -165,8 +163,8 @@ MACRO bc_nor4_fcepd
       RECT 28.655 3.020 28.945 3.045 ;
       RECT 38.735 3.020 39.025 3.045 ;
       RECT 47.375 3.020 47.665 3.045 ;
-      RECT 9.520 3.085 9.680 4.430 ;
-      RECT 10.480 3.085 10.640 3.700 ;
+      RECT 2.320 3.085 2.480 4.430 ;
+      RECT 2.800 3.085 2.960 3.910 ;
       RECT 12.880 3.085 13.040 4.540 ;
       RECT 13.360 3.085 13.520 3.910 ;
       RECT 14.320 3.085 14.480 4.170 ;
@@ -182,14 +180,14 @@ MACRO bc_nor4_fcepd
       RECT 25.840 3.280 30.640 3.440 ;
       RECT 35.920 3.280 40.720 3.440 ;
       RECT 44.560 3.280 49.360 3.440 ;
-      RECT 10.430 3.700 11.650 3.860 ;
+      RECT 10.480 3.650 10.640 4.590 ;
       RECT 18.160 3.700 21.040 3.860 ;
       RECT 1.120 3.840 1.280 5.310 ;
       RECT 33.280 3.840 33.440 5.310 ;
       RECT 52.000 3.840 52.160 5.310 ;
       RECT 17.200 4.120 22.000 4.280 ;
       RECT 14.270 4.170 14.530 4.330 ;
-      RECT 9.520 4.430 12.080 4.590 ;
+      RECT 2.320 4.430 10.480 4.590 ;
       RECT 12.830 4.540 14.800 4.700 ;
       RECT 14.800 4.540 14.960 4.900 ;
       RECT 15.920 4.540 22.690 4.700 ;
@@ -197,7 +195,7 @@ MACRO bc_nor4_fcepd
       RECT 9.950 4.910 12.130 5.070 ;
       RECT 13.790 4.910 14.050 5.070 ;
       RECT 15.710 4.910 23.650 5.070 ;
-      RECT 10.000 5.070 10.160 5.310 ;
+      RECT 11.920 5.070 12.080 5.310 ;
       RECT 13.840 5.070 14.000 5.310 ;
       RECT 21.520 5.070 21.680 5.310 ;
       RECT 0.480 5.310 52.800 5.610 ;
@@ -217,7 +215,7 @@ MACRO bc_nor4_fcepd
       RECT 11.955 10.270 15.655 10.710 ;
     LAYER Metal2 ;
       RECT 0.860 0.275 1.060 13.565 ;
-      RECT 10.460 0.420 10.660 3.925 ;
+      RECT 2.300 0.420 2.500 3.925 ;
       RECT 16.220 0.420 16.420 3.085 ;
       RECT 17.180 0.420 17.380 3.505 ;
       RECT 18.140 0.420 18.340 4.345 ;
@@ -229,7 +227,7 @@ MACRO bc_nor4_fcepd
       RECT 14.300 1.115 14.500 3.085 ;
       RECT 15.740 1.115 15.940 3.085 ;
       RECT 12.860 1.535 13.060 8.255 ;
-      RECT 9.500 1.955 9.700 3.085 ;
+      RECT 2.780 1.955 2.980 3.085 ;
       RECT 13.340 1.955 13.540 3.085 ;
       RECT 24.815 2.270 25.105 2.770 ;
       RECT 34.895 2.270 35.185 2.770 ;
@@ -257,10 +255,10 @@ MACRO bc_nor4_fcepd
     LAYER Metal3 ;
       RECT 6.095 1.160 47.185 1.360 ;
       RECT 12.600 1.580 13.320 1.780 ;
-      RECT 9.455 2.000 13.585 2.200 ;
+      RECT 2.735 2.000 13.585 2.200 ;
       RECT 16.175 2.420 43.825 2.620 ;
       RECT 17.135 3.260 44.785 3.460 ;
-      RECT 9.135 3.680 10.705 3.880 ;
+      RECT 2.255 3.680 9.425 3.880 ;
       RECT 18.095 4.100 47.665 4.300 ;
       RECT 19.055 4.940 46.705 5.140 ;
       RECT 51.875 6.320 52.765 6.520 ;

@@ -36,7 +36,7 @@ MACRO bc_oai21_fcepd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 23.900 0.000 24.100 0.420 ;
+        RECT 15.740 0.000 15.940 0.420 ;
     END
   END Y
   PIN VDD
@@ -66,21 +66,19 @@ MACRO bc_oai21_fcepd
       RECT 19.600 0.570 19.760 0.810 ;
       RECT 26.560 0.570 26.720 2.220 ;
       RECT 15.710 0.810 23.650 0.970 ;
-      RECT 24.350 1.030 25.520 1.180 ;
-      RECT 16.240 1.180 25.520 1.190 ;
-      RECT 16.240 1.190 16.400 4.640 ;
-      RECT 16.400 1.190 24.560 1.340 ;
-      RECT 25.360 1.190 25.520 4.430 ;
-      RECT 23.920 1.550 24.080 2.795 ;
+      RECT 23.920 0.810 25.040 0.970 ;
+      RECT 23.920 0.970 24.080 2.010 ;
+      RECT 24.880 0.970 25.040 3.910 ;
+      RECT 24.400 1.240 24.560 4.640 ;
       RECT 2.270 1.600 11.920 1.760 ;
       RECT 11.920 1.600 12.080 2.795 ;
       RECT 12.880 1.960 13.040 2.795 ;
-      RECT 16.670 2.010 23.920 2.170 ;
+      RECT 15.760 2.010 15.920 2.795 ;
+      RECT 15.920 2.010 24.130 2.170 ;
       RECT 4.720 2.020 7.600 2.180 ;
       RECT 7.600 2.020 7.760 2.440 ;
       RECT 8.560 2.020 10.000 2.180 ;
       RECT 10.000 2.020 10.160 2.795 ;
-      RECT 16.720 2.170 16.880 5.110 ;
       RECT 4.720 2.180 4.880 2.440 ;
       RECT 8.560 2.180 8.720 2.440 ;
       RECT 2.800 2.390 2.960 2.860 ;
@@ -92,10 +90,10 @@ MACRO bc_oai21_fcepd
       RECT 3.710 2.440 4.930 2.600 ;
       RECT 5.630 2.440 6.850 2.600 ;
       RECT 7.550 2.440 8.770 2.600 ;
-      RECT 17.150 2.440 23.170 2.600 ;
+      RECT 16.190 2.440 24.400 2.600 ;
       RECT 5.680 2.600 5.840 2.795 ;
       RECT 6.640 2.600 6.800 2.860 ;
-      RECT 22.960 2.600 23.120 2.795 ;
+      RECT 16.240 2.600 16.400 2.795 ;
       RECT 5.655 2.795 5.865 3.085 ;
       RECT 9.975 2.795 10.185 3.085 ;
       RECT 10.455 2.795 10.665 3.085 ;
@@ -103,8 +101,8 @@ MACRO bc_oai21_fcepd
       RECT 12.855 2.795 13.065 3.085 ;
       RECT 13.335 2.795 13.545 3.085 ;
       RECT 14.295 2.795 14.505 3.085 ;
-      RECT 22.935 2.795 23.145 3.085 ;
-      RECT 23.895 2.795 24.105 3.085 ;
+      RECT 15.735 2.795 15.945 3.085 ;
+      RECT 16.215 2.795 16.425 3.085 ;
       RECT 2.800 2.860 5.655 3.020 ;
       RECT 6.640 2.860 9.520 3.020 ;
       RECT 6.640 3.020 6.800 3.490 ;
@@ -114,18 +112,18 @@ MACRO bc_oai21_fcepd
       RECT 12.880 3.085 13.040 4.540 ;
       RECT 13.360 3.085 13.520 3.910 ;
       RECT 14.320 3.085 14.480 4.170 ;
-      RECT 22.960 3.085 23.120 4.430 ;
-      RECT 23.920 3.085 24.080 3.700 ;
+      RECT 15.760 3.085 15.920 4.430 ;
+      RECT 16.240 3.085 16.400 3.910 ;
       RECT 7.550 3.280 8.770 3.440 ;
       RECT 10.430 3.280 11.650 3.440 ;
       RECT 8.560 3.440 8.720 3.700 ;
+      RECT 23.920 3.650 24.080 4.590 ;
       RECT 8.560 3.700 10.000 3.860 ;
-      RECT 23.870 3.700 25.090 3.860 ;
       RECT 10.910 3.710 11.920 3.870 ;
       RECT 1.120 3.840 1.280 5.310 ;
       RECT 26.560 3.840 26.720 5.310 ;
       RECT 14.270 4.170 14.530 4.330 ;
-      RECT 22.960 4.430 25.520 4.590 ;
+      RECT 15.760 4.430 23.920 4.590 ;
       RECT 6.110 4.540 10.000 4.700 ;
       RECT 10.000 4.540 10.160 4.910 ;
       RECT 12.830 4.540 14.800 4.700 ;
@@ -137,7 +135,7 @@ MACRO bc_oai21_fcepd
       RECT 23.390 4.910 25.570 5.070 ;
       RECT 9.040 5.070 9.200 5.310 ;
       RECT 13.840 5.070 14.000 5.310 ;
-      RECT 23.440 5.070 23.600 5.310 ;
+      RECT 25.360 5.070 25.520 5.310 ;
       RECT 0.480 5.310 27.360 5.610 ;
       RECT 1.530 5.610 1.830 6.240 ;
       RECT 7.680 5.610 7.980 6.240 ;
@@ -158,13 +156,13 @@ MACRO bc_oai21_fcepd
       RECT 5.660 0.420 5.860 3.085 ;
       RECT 9.980 0.420 10.180 3.085 ;
       RECT 10.460 0.420 10.660 3.085 ;
-      RECT 23.900 0.420 24.100 3.925 ;
+      RECT 15.740 0.420 15.940 3.925 ;
       RECT 6.140 1.115 6.340 8.255 ;
       RECT 11.900 1.115 12.100 3.085 ;
       RECT 14.300 1.115 14.500 3.085 ;
       RECT 12.860 1.535 13.060 8.255 ;
       RECT 13.340 1.955 13.540 3.085 ;
-      RECT 22.940 1.955 23.140 3.085 ;
+      RECT 16.220 1.955 16.420 3.085 ;
       RECT 9.180 3.635 9.380 10.635 ;
       RECT 26.780 5.315 26.980 9.385 ;
       RECT 2.905 8.465 6.605 10.020 ;
@@ -179,8 +177,8 @@ MACRO bc_oai21_fcepd
     LAYER Metal3 ;
       RECT 6.095 1.160 14.545 1.360 ;
       RECT 12.600 1.580 13.320 1.780 ;
-      RECT 13.295 2.000 23.185 2.200 ;
-      RECT 9.135 3.680 24.145 3.880 ;
+      RECT 13.295 2.000 16.465 2.200 ;
+      RECT 9.135 3.680 15.985 3.880 ;
       RECT 26.435 6.320 27.325 6.520 ;
       RECT 5.905 9.095 6.105 9.140 ;
       RECT 5.860 9.140 6.150 9.340 ;

@@ -19,9 +19,9 @@ module bc_aoi21_fcepd (A1, A2, B, Y
 
   // specify delays written by nabix lib from lib/nabix_hv_typ.lib
   specify
-    (A1 => Y) = (0.2103, 0.3755);
-    (A2 => Y) = (0.2461, 0.3817);
-    (B => Y) = (0.2178, 0.3768);
+    (A1 => Y) = (0.2107, 0.3759);
+    (A2 => Y) = (0.2463, 0.3820);
+    (B => Y) = (0.2183, 0.3772);
   endspecify
 endmodule
 `endcelldefine

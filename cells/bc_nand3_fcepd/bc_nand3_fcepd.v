@@ -19,9 +19,9 @@ module bc_nand3_fcepd (A, B, C, Y
 
   // specify delays written by nabix lib from lib/nabix_hv_typ.lib
   specify
-    (A => Y) = (0.1759, 0.3857);
-    (B => Y) = (0.2196, 0.4056);
-    (C => Y) = (0.2475, 0.4126);
+    (A => Y) = (0.1761, 0.3879);
+    (B => Y) = (0.2199, 0.4078);
+    (C => Y) = (0.2478, 0.4148);
   endspecify
 endmodule
 `endcelldefine

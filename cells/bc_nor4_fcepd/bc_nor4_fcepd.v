@@ -20,10 +20,10 @@ module bc_nor4_fcepd (A, B, C, D, Y
 
   // specify delays written by nabix lib from lib/nabix_hv_typ.lib
   specify
-    (A => Y) = (0.3972, 0.4035);
-    (B => Y) = (0.3693, 0.3941);
-    (C => Y) = (0.3215, 0.3761);
-    (D => Y) = (0.2487, 0.3457);
+    (A => Y) = (0.4007, 0.4037);
+    (B => Y) = (0.3730, 0.3943);
+    (C => Y) = (0.3251, 0.3764);
+    (D => Y) = (0.2521, 0.3457);
   endspecify
 endmodule
 `endcelldefine

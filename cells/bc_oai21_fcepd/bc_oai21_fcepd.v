@@ -19,9 +19,9 @@ module bc_oai21_fcepd (A1, A2, B, Y
 
   // specify delays written by nabix lib from lib/nabix_hv_typ.lib
   specify
-    (A1 => Y) = (0.2329, 0.3662);
-    (A2 => Y) = (0.2548, 0.3897);
-    (B => Y) = (0.2259, 0.3726);
+    (A1 => Y) = (0.2334, 0.3665);
+    (A2 => Y) = (0.2552, 0.3901);
+    (B => Y) = (0.2268, 0.3730);
   endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ MP2 NB2 F N3 VDD sg13_hv_pmos m=1 w=1.5u l=450.00n ng=1
 MN3 NB2 F VSS VSS sg13_hv_nmos m=1 w=1.04u l=450.00n ng=1
 MN2 NB2 X VSS VSS sg13_hv_nmos m=1 w=0.52u l=450.00n ng=1
 * FEEDBACK INVERTERS FBI1 AND FBI2
-MF1P F Y VDD VDD sg13_hv_pmos m=1 w=0.52u l=450.00n ng=1
+MF1P F Y VDD VDD sg13_hv_pmos m=1 w=0.78u l=450.00n ng=1
 MF1N F Y VSS VSS sg13_hv_nmos m=1 w=1.56u l=450.00n ng=2
 MF2P Y F VDD VDD sg13_hv_pmos m=1 w=12u l=450.00n ng=8
-MF2N Y F VSS VSS sg13_hv_nmos m=1 w=0.31u l=450.00n ng=1
+MF2N Y F VSS VSS sg13_hv_nmos m=1 w=0.78u l=450.00n ng=1
 .ENDS

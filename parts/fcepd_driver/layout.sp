@@ -11,7 +11,7 @@ MN2 NB2 X VSS VSS nmos W=0.52u L=0.45u
 
 * FEEDBACK INVERTERS: FBI1 makes F from Y, FBI2 finishes the rise of Y from F in eight fingers
 .subckt fcepd_driver_fb Y F VDD VSS
-MF1P F Y VDD VDD pmos W=0.52u L=0.45u
+MF1P F Y VDD VDD pmos W=0.78u L=0.45u
 MF1NA F Y VSS VSS nmos W=0.78u L=0.45u
 MF1NB F Y VSS VSS nmos W=0.78u L=0.45u
 MF2PA Y F VDD VDD pmos W=1.5u L=0.45u
@@ -22,5 +22,5 @@ MF2PE Y F VDD VDD pmos W=1.5u L=0.45u
 MF2PF Y F VDD VDD pmos W=1.5u L=0.45u
 MF2PG Y F VDD VDD pmos W=1.5u L=0.45u
 MF2PH Y F VDD VDD pmos W=1.5u L=0.45u
-MF2N Y F VSS VSS nmos W=0.31u L=0.45u
+MF2N Y F VSS VSS nmos W=0.78u L=0.45u
 .ends

@@ -129,10 +129,12 @@ corners: the static current of the five NAND3 rivals and of the six cells of the
 states for the NOR4s), V(NB2) after a fall and through a long hold in all four FC-EPD gates, Q2's
 state in the sweep's point of each, and the own levels of conv and QC, which are judged against
 their stated levels on Y. `signoff run signoff/hvlib.toml --only routed -D block=dense` passes for
-the dense block. What the project still owes stands in `signoff/pending` (the open arcs item, a row
-where sign-off's arcs check leaves leakage states out, the FC-EPD gates' ringing at slow_3v3 and the
-other misses of the full corner set, the plan's later cells and faults, and the stage budgets that
-are not met), and CI prints that list. `make corners` signs off all six corners (see Corners).
+the dense block. The light-load repair added the eight light-load rows of the FC-EPD gates (35 spec
+rows in all) and two faults (19 in all), `fcepd_fbi_narrow` on the driver and
+`light_keeps_the_least_ringing` on the light-load reader; see Corners. What the project still owes
+stands in `signoff/pending` (the open arcs items, a row where sign-off's arcs check leaves leakage
+states out, the other misses of the full corner set, the plan's later cells and faults, and the
+stage budgets that are not met), and CI prints that list. `make corners` signs off all six corners (see Corners).
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
@@ -261,50 +263,54 @@ sign-off below, leaves this margin to the locked 300 mV:
 
 | corner | VDD | worst V(NB2) through the hold | gate | margin |
 |---|---|---|---|---|
-| typ | 2.5 V | 120.2 mV | bc_nand3_fcepd | 179.8 mV |
-| slow | 2.25 V | 116.3 mV | bc_nand3_fcepd | 183.7 mV |
-| fast | 2.75 V | 130.5 mV | bc_nand3_fcepd | 169.5 mV |
-| typ_3v3 | 3.3 V | 187.7 mV | bc_nand3_fcepd | 112.3 mV |
-| slow_3v3 | 3.0 V | 180.5 mV | bc_nand3_fcepd | 119.5 mV |
-| fast_3v3 | 3.3 V | 174.7 mV | bc_nand3_fcepd | 125.3 mV |
+| typ | 2.5 V | 121.6 mV | bc_nand3_fcepd | 178.4 mV |
+| slow | 2.25 V | 117.3 mV | bc_nand3_fcepd | 182.7 mV |
+| fast | 2.75 V | 132.2 mV | bc_nand3_fcepd | 167.8 mV |
+| typ_3v3 | 3.3 V | 189.3 mV | bc_nand3_fcepd | 110.7 mV |
+| slow_3v3 | 3.0 V | 181.7 mV | bc_nand3_fcepd | 118.3 mV |
+| fast_3v3 | 3.3 V | 176.5 mV | bc_nand3_fcepd | 123.5 mV |
 
-At slow_3v3 (ss, 3.0 V, 125 C) the four FC-EPD gates do not settle into 10 fF where Y should be
-low: the hold of bc_nor4_fcepd in state 0001 swings Y between 0.04 and 2.85 V, and the holds of the
-other three stop at their count of time points. With 20, 50, 100 or 200 fF instead, bc_nor4_fcepd
-settled through state 0001 (runs to 5 us), and every spec row, all at 0.2 pF, holds there. `nabix lib` leaves the four gates out of
-`lib/nabix_hv_slow_3v3.lib`, whose header names each state, and sign-off's logic check at slow_3v3
-(no load on Y) finds bc_aoi21_fcepd's and bc_oai21_fcepd's Y near 2.2 V where it should be low,
-and cannot run bc_nor4_fcepd. This is finding C1, stated and not fixed in this release; it stands in
-`signoff/pending`.
+Each FC-EPD gate holds its rail after every arc with nothing, 10 fF, 20 fF, 50 fF and 0.2 pF on Y at
+all six corners: the light-load benches (`nand3_fcepd_light` and the three beside it) run every
+edge at a 1 ps step bound, because the feedback race that made the gates ring with the earlier
+driver lasts well under a nanosecond, and then hold each state 2 us. In the six-corner sign-off
+below the worst peak-to-peak of Y is 14.8 mV (bc_nor4_fcepd at slow, the tail of its fall into
+0.2 pF) against 50 mV, and the worst distance from the rail 0.061% of VDD against 10%. FBI1's pMOS
+and FBI2's nMOS in the shared driver are 0.78 um for this (`doc/bc_nand3_fcepd.rst`, Light loads),
+and every corner's Liberty holds all four gates.
 
-The study's two NAND3 rivals at each corner's own supply, into 0.2 pF (`make corners` on a clone
-of commit e33a5ee, with the sweeps of commit 01cb86c; the static current is sign-off's spec row, the
-worst of the eight states held 2 us):
+The study's two NAND3 rivals at each corner's own supply, into 0.2 pF (`make study` and `make
+corners` on the working tree of the light-load repair, whose sources are those of the commit that
+brings it; the static current is sign-off's spec row, the worst of the eight states held 2 us, from
+`signoff sim signoff/hvlib_corners.toml nand3_fcepd_static nand3_x4_static` on the same tree):
 
 | corner | VDD | bc_nand3_fcepd rail to rail | hv_nand3_x4 rail to rail | bc_nand3_fcepd static | hv_nand3_x4 static |
 |---|---|---|---|---|---|
-| typ | 2.5 V | 829.9 MHz | 476.9 MHz | 0.0955 nA | 0.169 nA |
-| slow | 2.25 V | 574.5 MHz | 322.4 MHz | 0.526 nA | 0.292 nA |
-| fast | 2.75 V | 1065 MHz | 683.5 MHz | 0.0770 nA | 0.131 nA |
-| typ_3v3 | 3.3 V | 1098 MHz | 620.1 MHz | 0.0959 nA | 0.164 nA |
-| slow_3v3 | 3.0 V | 795.3 MHz | 407.5 MHz | 0.577 nA | 0.328 nA |
-| fast_3v3 | 3.3 V | 1296 MHz | 794.6 MHz | 0.0780 nA | 0.129 nA |
+| typ | 2.5 V | 816.2 MHz | 476.9 MHz | 0.0957 nA | 0.169 nA |
+| slow | 2.25 V | 553.7 MHz | 322.4 MHz | 0.526 nA | 0.292 nA |
+| fast | 2.75 V | 1117 MHz | 683.5 MHz | 0.0772 nA | 0.131 nA |
+| typ_3v3 | 3.3 V | 1126 MHz | 620.1 MHz | 0.0963 nA | 0.164 nA |
+| slow_3v3 | 3.0 V | 781.4 MHz | 407.5 MHz | 0.577 nA | 0.328 nA |
+| fast_3v3 | 3.3 V | 1448 MHz | 794.6 MHz | 0.0783 nA | 0.129 nA |
 
 bc_nand3_fcepd toggles fastest rail to rail at every corner, and the rail-to-rail ranking is the
 same at all six: bc_nand3_fcepd, hv_nand3_x4, hv_nand3_x1, with conv and QC short of a rail. At own
 swing the corners order conv, QC and the static rivals differently (`reports/corners/study.md`).
 
-`make corners JOBS=6` on a clone of commit e33a5ee (`signoff run signoff/hvlib_corners.toml`, 1,592 s)
-judged all six corners: lock, lef, original, rebuilt (60 items), liberty (480), pex, lvs, drc,
-abutment, routed and spec (all 27 rows at every corner) pass, and the 17 faults are all caught. It
-ended `SIGNOFF FAIL` on logic (174 of 177) and arcs (1,253 of 1,259), because the full set's rows
-were not yet in `signoff/pending`: the FC-EPD gates at slow_3v3 (C1), two leakage entries at typ_3v3
-that nabix takes from a 2 us hold which has not settled (the AOI21's 209.4 pW against 40.57 pW at
-sign-off's operating point), two slew entries of B's rise at fast and fast_3v3 (+17.4% and +6.5%),
-where the Liberty's arc holds the slowest side of A1 and A2 and sign-off runs another (nabix's run of
-that side gives sign-off's figure), and bc_nor4_fcepd's runs at typ_3v3, which sign-off cannot start
-as at typ. Each now stands in `signoff/pending` with its figure. Sign-off's liberty check passes
-although the slow_3v3 Liberty leaves the four FC-EPD gates out, and its arcs check only notes them.
+`signoff run signoff/hvlib_corners.toml` on the working tree of the light-load repair (`make
+signoff-corners`, 3,595 s on eight cores beside other runs) judged all six corners: lock, lef,
+original, rebuilt (60 items), liberty (500), pex, lvs, drc, abutment and routed pass, and so do the
+light-load rows at every corner. Its logic check found nothing under the three C1 rows, which are
+removed. Its arcs check failed on the items of `signoff/pending` and on one more of the same kind
+(B's rise slew of bc_aoi21_fcepd at typ_3v3, +5.3%, where sign-off runs another side of the arc than
+the Liberty holds), now a row of its own. Spec failed on bc_nor4_fcepd's Q2 bench at fast_3v3, whose
+operating point ngspice could not find, and three faults were not caught: that Q2 row,
+`fcepd_fbi1_cut`, whose static bench stopped on a timestep too small in Q2, and `fcepd_fbi_narrow`,
+whose ringing run at slow_3v3 passed sign-off's 30 minutes. The Q2 bench of bc_nor4_fcepd now starts
+from 0 V with every input low and the static bench of bc_nand3_fcepd runs with `chgtol=1e-15`;
+`signoff sim signoff/hvlib_corners.toml nor4_fcepd_q2 nand3_fcepd_static` then met both benches'
+rows at all six corners, and the light bench of bc_nand3_fcepd may run 90 minutes. The whole
+six-corner sign-off has not been run again since these three changes.
 
 ## Block
 

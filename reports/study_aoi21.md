@@ -6,8 +6,8 @@ bc_aoi21_fcepd has hv_aoi21_x2's function, computed by a CMOS logic unit on node
 
 ## What the driver buys, and what it costs
 
-- typ, 2.5 V: bc_aoi21_fcepd toggles rail to rail at 828.2 MHz against 144 MHz (5.75 times), with a mean delay of 313 ps against 1039 ps (0.301 times). It takes 12.2 times the area, 3.06 times the energy per transition, 1.51 times the input capacitance and 1.71 times the static current.
-- slow, 2.25 V: bc_aoi21_fcepd toggles rail to rail at 569.5 MHz against 91.78 MHz (6.2 times), with a mean delay of 508 ps against 1659 ps (0.306 times). It takes 12.2 times the area, 3.09 times the energy per transition, 1.51 times the input capacitance and 4.95 times the static current.
+- typ, 2.5 V: bc_aoi21_fcepd toggles rail to rail at 798.5 MHz against 144 MHz (5.55 times), with a mean delay of 313 ps against 1039 ps (0.301 times). It takes 12.2 times the area, 2.63 times the energy per transition, 1.5 times the input capacitance and 1.71 times the static current.
+- slow, 2.25 V: bc_aoi21_fcepd toggles rail to rail at 537.2 MHz against 91.78 MHz (5.85 times), with a mean delay of 509 ps against 1659 ps (0.307 times). It takes 12.2 times the area, 2.66 times the energy per transition, 1.51 times the input capacitance and 4.95 times the static current.
 
 ## typ (2.5 V)
 
@@ -15,17 +15,17 @@ At the corner's own 2.5 V and 0.2 pF unless a row says otherwise. The kit's sg13
 
 | figure | hv_aoi21_x2 | bc_aoi21_fcepd | bc_aoi21_fcepd / hv_aoi21_x2 | sg13g2_a21oi_1 (1.2 V, typ) | run |
 |---|---|---|---|---|---|
-| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | A2 (A1=1 B1=0) | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| tpLH (ps) | 1606 | 246 | 0.153 | 1222 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| tpHL (ps) | 472 | 379 | 0.804 | 879 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| mean delay (ps) | 1039 | 313 | 0.301 | 1051 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| toggle rate rail to rail at 2 V | 108.4 MHz | 589.7 MHz | 5.44 | not run | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 2.5 V | 144 MHz | 828.2 MHz | 5.75 | not run | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 3.3 V | 190.1 MHz | 1129 MHz | 5.94 | not run | `make sweep` on 01cb86c39530, typ |
-| energy per transition (pJ) | 0.682 | 2.085 | 3.06 | not run | `make sweep` on 01cb86c39530, typ |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 83.4 | 3.06 | not run | `make sweep` on 01cb86c39530, typ |
-| static current, worst state held 2 us (nA) | 0.0372 | 0.0638 | 1.71 | not run | `make sweep` on 01cb86c39530, typ |
-| largest input capacitance (pF) | 0.0124 | 0.0186 | 1.51 | 0.0030 | lib/nabix_hv_typ.lib; kit typ Liberty |
+| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | A2 (A1=1 B1=0) | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpLH (ps) | 1606 | 247 | 0.154 | 1222 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpHL (ps) | 472 | 380 | 0.805 | 879 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| mean delay (ps) | 1039 | 313 | 0.301 | 1051 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| toggle rate rail to rail at 2 V | 108.4 MHz | 532.4 MHz | 4.91 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2.5 V | 144 MHz | 798.5 MHz | 5.55 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 3.3 V | 190.1 MHz | 1135 MHz | 5.97 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| energy per transition (pJ) | 0.682 | 1.797 | 2.63 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 71.9 | 2.64 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| static current, worst state held 2 us (nA) | 0.0372 | 0.0638 | 1.71 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| largest input capacitance (pF) | 0.0124 | 0.0186 | 1.5 | 0.0030 | lib/nabix_hv_typ.lib; kit typ Liberty |
 | area (um2) | 33.87 | 412.47 | 12.2 | 9.07 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef; kit typ Liberty |
 
 ## slow (2.25 V)
@@ -34,17 +34,17 @@ At the corner's own 2.25 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_aoi21_x2 | bc_aoi21_fcepd | bc_aoi21_fcepd / hv_aoi21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make sweep` on 01cb86c39530, slow |
-| tpLH (ps) | 2526 | 377 | 0.149 | `make sweep` on 01cb86c39530, slow |
-| tpHL (ps) | 791 | 640 | 0.809 | `make sweep` on 01cb86c39530, slow |
-| mean delay (ps) | 1659 | 508 | 0.306 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2 V | 79.74 MHz | 482 MHz | 6.04 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2.25 V | 91.78 MHz | 569.5 MHz | 6.2 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2.5 V | 102.4 MHz | 646.6 MHz | 6.31 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 3.3 V | 129.1 MHz | 868.3 MHz | 6.73 | `make sweep` on 01cb86c39530, slow |
-| energy per transition (pJ) | 0.552 | 1.706 | 3.09 | `make sweep` on 01cb86c39530, slow |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 84.8 | 3.12 | `make sweep` on 01cb86c39530, slow |
-| static current, worst state held 2 us (nA) | 0.128 | 0.634 | 4.95 | `make sweep` on 01cb86c39530, slow |
+| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpLH (ps) | 2526 | 378 | 0.15 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpHL (ps) | 791 | 640 | 0.809 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| mean delay (ps) | 1659 | 509 | 0.307 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2 V | 79.74 MHz | 444.7 MHz | 5.58 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.25 V | 91.78 MHz | 537.2 MHz | 5.85 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.5 V | 102.4 MHz | 623.8 MHz | 6.09 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3.3 V | 129.1 MHz | 865.7 MHz | 6.71 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| energy per transition (pJ) | 0.552 | 1.467 | 2.66 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 72.5 | 2.66 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| static current, worst state held 2 us (nA) | 0.128 | 0.634 | 4.95 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
 | largest input capacitance (pF) | 0.0118 | 0.0178 | 1.51 | lib/nabix_hv_slow.lib |
 | area (um2) | 33.87 | 412.47 | 12.2 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef |
 

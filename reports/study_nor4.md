@@ -6,8 +6,8 @@ bc_nor4_fcepd has hv_nor4_x2's function, computed by a CMOS logic unit on node X
 
 ## What the driver buys, and what it costs
 
-- typ, 2.5 V: bc_nor4_fcepd toggles rail to rail at 627.8 MHz against 72.49 MHz (8.66 times), with a mean delay of 400 ps against 1736 ps (0.231 times). It takes 17 times the area, 3.15 times the energy per transition, 2.66 times the input capacitance and 4.21 times the static current.
-- slow, 2.25 V: bc_nor4_fcepd toggles rail to rail at 410 MHz against 46.03 MHz (8.91 times), with a mean delay of 634 ps against 2729 ps (0.232 times). It takes 17 times the area, 3.25 times the energy per transition, 2.69 times the input capacitance and 6.73 times the static current.
+- typ, 2.5 V: bc_nor4_fcepd toggles rail to rail at 556.9 MHz against 72.49 MHz (7.68 times), with a mean delay of 402 ps against 1736 ps (0.232 times). It takes 17 times the area, 2.83 times the energy per transition, 2.66 times the input capacitance and 4.21 times the static current.
+- slow, 2.25 V: bc_nor4_fcepd toggles rail to rail at 363.2 MHz against 46.03 MHz (7.89 times), with a mean delay of 637 ps against 2729 ps (0.234 times). It takes 17 times the area, 2.91 times the energy per transition, 2.69 times the input capacitance and 6.73 times the static current.
 
 ## typ (2.5 V)
 
@@ -15,16 +15,16 @@ At the corner's own 2.5 V and 0.2 pF unless a row says otherwise. The kit's sg13
 
 | figure | hv_nor4_x2 | bc_nor4_fcepd | bc_nor4_fcepd / hv_nor4_x2 | sg13g2_nor4_1 (1.2 V, typ) | run |
 |---|---|---|---|---|---|
-| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | A (B=0 C=0 D=0) | `make sweep` on cd5ef27538b6, typ; `nabix report`, kit netlist at 1.2 V |
-| tpLH (ps) | 3160 | 399 | 0.126 | 2475 | `make sweep` on cd5ef27538b6, typ; `nabix report`, kit netlist at 1.2 V |
-| tpHL (ps) | 313 | 402 | 1.28 | 498 | `make sweep` on cd5ef27538b6, typ; `nabix report`, kit netlist at 1.2 V |
-| mean delay (ps) | 1736 | 400 | 0.231 | 1486 | `make sweep` on cd5ef27538b6, typ; `nabix report`, kit netlist at 1.2 V |
-| toggle rate rail to rail at 2 V | 54.45 MHz | 409.2 MHz | 7.51 | not run | `make sweep` on cd5ef27538b6, typ |
-| toggle rate rail to rail at 2.5 V | 72.49 MHz | 627.8 MHz | 8.66 | not run | `make sweep` on cd5ef27538b6, typ |
-| toggle rate rail to rail at 3.3 V | 96.14 MHz | 896.9 MHz | 9.33 | not run | `make sweep` on cd5ef27538b6, typ |
-| energy per transition (pJ) | 0.701 | 2.210 | 3.15 | not run | `make sweep` on cd5ef27538b6, typ |
-| supply current at 50 MHz and 2.5 V (uA) | 27.6 | 88.4 | 3.2 | not run | `make sweep` on cd5ef27538b6, typ |
-| static current, worst state held 2 us (nA) | 0.042 | 0.177 | 4.21 | not run | `make sweep` on cd5ef27538b6, typ |
+| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | A (B=0 C=0 D=0) | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpLH (ps) | 3160 | 402 | 0.127 | 2475 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpHL (ps) | 313 | 402 | 1.29 | 498 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| mean delay (ps) | 1736 | 402 | 0.232 | 1486 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| toggle rate rail to rail at 2 V | 54.45 MHz | 346.5 MHz | 6.36 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2.5 V | 72.49 MHz | 556.9 MHz | 7.68 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 3.3 V | 96.14 MHz | 848.2 MHz | 8.82 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| energy per transition (pJ) | 0.701 | 1.986 | 2.83 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| supply current at 50 MHz and 2.5 V (uA) | 27.6 | 79.4 | 2.88 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| static current, worst state held 2 us (nA) | 0.042 | 0.177 | 4.21 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
 | largest input capacitance (pF) | 0.0135 | 0.0359 | 2.66 | 0.0030 | lib/nabix_hv_typ.lib; kit typ Liberty |
 | area (um2) | 43.55 | 738.46 | 17 | 10.89 | lef/hv_nor4_x2.lef; lef/bc_nor4_fcepd.lef; kit typ Liberty |
 
@@ -34,18 +34,18 @@ At the corner's own 2.25 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_nor4_x2 | bc_nor4_fcepd | bc_nor4_fcepd / hv_nor4_x2 | run |
 |---|---|---|---|---|
-| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make sweep` on cd5ef27538b6, slow |
-| tpLH (ps) | 4998 | 613 | 0.123 | `make sweep` on cd5ef27538b6, slow |
-| tpHL (ps) | 460 | 655 | 1.42 | `make sweep` on cd5ef27538b6, slow |
-| mean delay (ps) | 2729 | 634 | 0.232 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 2 V | 39.96 MHz | 337 MHz | 8.43 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 2.25 V | 46.03 MHz | 410 MHz | 8.91 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 2.5 V | 51.42 MHz | 481.4 MHz | 9.36 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 3.3 V | 65 MHz | 666.1 MHz | 10.2 | `make sweep` on cd5ef27538b6, slow |
-| energy per transition (pJ) | 0.557 | 1.806 | 3.25 | `make sweep` on cd5ef27538b6, slow |
-| supply current at 50 MHz and 2.5 V (uA) | 25.8 | 89.9 | 3.48 | `make sweep` on cd5ef27538b6, slow |
-| static current, worst state held 2 us (nA) | 0.139 | 0.939 | 6.73 | `make sweep` on cd5ef27538b6, slow |
-| largest input capacitance (pF) | 0.0129 | 0.0348 | 2.69 | lib/nabix_hv_slow.lib |
+| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpLH (ps) | 4998 | 619 | 0.124 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpHL (ps) | 460 | 656 | 1.43 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| mean delay (ps) | 2729 | 637 | 0.234 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2 V | 39.96 MHz | 279.5 MHz | 7 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.25 V | 46.03 MHz | 363.2 MHz | 7.89 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.5 V | 51.42 MHz | 436.3 MHz | 8.48 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3.3 V | 65 MHz | 630.2 MHz | 9.7 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| energy per transition (pJ) | 0.557 | 1.621 | 2.91 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| supply current at 50 MHz and 2.5 V (uA) | 25.8 | 80.1 | 3.11 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| static current, worst state held 2 us (nA) | 0.139 | 0.939 | 6.73 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| largest input capacitance (pF) | 0.0129 | 0.0347 | 2.69 | lib/nabix_hv_slow.lib |
 | area (um2) | 43.55 | 738.46 | 17 | lef/hv_nor4_x2.lef; lef/bc_nor4_fcepd.lef |
 
 ## Definitions

@@ -6,8 +6,8 @@ bc_oai21_fcepd has hv_oai21_x2's function, computed by a CMOS logic unit on node
 
 ## What the driver buys, and what it costs
 
-- typ, 2.5 V: bc_oai21_fcepd toggles rail to rail at 799.9 MHz against 143.6 MHz (5.57 times), with a mean delay of 320 ps against 1042 ps (0.307 times). It takes 11.4 times the area, 3.06 times the energy per transition, 1.6 times the input capacitance and 1.21 times the static current.
-- slow, 2.25 V: bc_oai21_fcepd toggles rail to rail at 547.8 MHz against 91.51 MHz (5.99 times), with a mean delay of 521 ps against 1664 ps (0.313 times). It takes 11.4 times the area, 3.09 times the energy per transition, 1.61 times the input capacitance and 4.59 times the static current.
+- typ, 2.5 V: bc_oai21_fcepd toggles rail to rail at 770.9 MHz against 143.6 MHz (5.37 times), with a mean delay of 321 ps against 1042 ps (0.308 times). It takes 11.4 times the area, 2.64 times the energy per transition, 1.6 times the input capacitance and 1.21 times the static current.
+- slow, 2.25 V: bc_oai21_fcepd toggles rail to rail at 517 MHz against 91.51 MHz (5.65 times), with a mean delay of 522 ps against 1664 ps (0.314 times). It takes 11.4 times the area, 2.66 times the energy per transition, 1.61 times the input capacitance and 4.59 times the static current.
 
 ## typ (2.5 V)
 
@@ -15,16 +15,16 @@ At the corner's own 2.5 V and 0.2 pF unless a row says otherwise. The kit's sg13
 
 | figure | hv_oai21_x2 | bc_oai21_fcepd | bc_oai21_fcepd / hv_oai21_x2 | sg13g2_o21ai_1 (1.2 V, typ) | run |
 |---|---|---|---|---|---|
-| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | A1 (A2=0 B1=1) | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| tpLH (ps) | 1613 | 255 | 0.158 | 1457 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| tpHL (ps) | 472 | 386 | 0.818 | 885 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| mean delay (ps) | 1042 | 320 | 0.307 | 1171 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| toggle rate rail to rail at 2 V | 108.2 MHz | 581.4 MHz | 5.37 | not run | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 2.5 V | 143.6 MHz | 799.9 MHz | 5.57 | not run | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 3.3 V | 185.6 MHz | 1093 MHz | 5.89 | not run | `make sweep` on 01cb86c39530, typ |
-| energy per transition (pJ) | 0.683 | 2.087 | 3.06 | not run | `make sweep` on 01cb86c39530, typ |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 83.5 | 3.07 | not run | `make sweep` on 01cb86c39530, typ |
-| static current, worst state held 2 us (nA) | 0.0683 | 0.0828 | 1.21 | not run | `make sweep` on 01cb86c39530, typ |
+| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | A1 (A2=0 B1=1) | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpLH (ps) | 1613 | 255 | 0.158 | 1457 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpHL (ps) | 472 | 386 | 0.819 | 885 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| mean delay (ps) | 1042 | 321 | 0.308 | 1171 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| toggle rate rail to rail at 2 V | 108.2 MHz | 513.7 MHz | 4.75 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2.5 V | 143.6 MHz | 770.9 MHz | 5.37 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 3.3 V | 185.6 MHz | 1122 MHz | 6.05 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| energy per transition (pJ) | 0.683 | 1.800 | 2.64 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 72.0 | 2.64 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| static current, worst state held 2 us (nA) | 0.0683 | 0.0829 | 1.21 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
 | largest input capacitance (pF) | 0.0123 | 0.0196 | 1.6 | 0.0034 | lib/nabix_hv_typ.lib; kit typ Liberty |
 | area (um2) | 33.87 | 385.86 | 11.4 | 9.07 | lef/hv_oai21_x2.lef; lef/bc_oai21_fcepd.lef; kit typ Liberty |
 
@@ -34,17 +34,17 @@ At the corner's own 2.25 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_oai21_x2 | bc_oai21_fcepd | bc_oai21_fcepd / hv_oai21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make sweep` on 01cb86c39530, slow |
-| tpLH (ps) | 2538 | 393 | 0.155 | `make sweep` on 01cb86c39530, slow |
-| tpHL (ps) | 790 | 650 | 0.823 | `make sweep` on 01cb86c39530, slow |
-| mean delay (ps) | 1664 | 521 | 0.313 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2 V | 79.54 MHz | 463.7 MHz | 5.83 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2.25 V | 91.51 MHz | 547.8 MHz | 5.99 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2.5 V | 102.2 MHz | 622.3 MHz | 6.09 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 3.3 V | 128.8 MHz | 844.9 MHz | 6.56 | `make sweep` on 01cb86c39530, slow |
-| energy per transition (pJ) | 0.553 | 1.708 | 3.09 | `make sweep` on 01cb86c39530, slow |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 84.9 | 3.12 | `make sweep` on 01cb86c39530, slow |
-| static current, worst state held 2 us (nA) | 0.126 | 0.577 | 4.59 | `make sweep` on 01cb86c39530, slow |
+| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpLH (ps) | 2538 | 394 | 0.155 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpHL (ps) | 790 | 651 | 0.824 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| mean delay (ps) | 1664 | 522 | 0.314 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2 V | 79.54 MHz | 428.7 MHz | 5.39 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.25 V | 91.51 MHz | 517 MHz | 5.65 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.5 V | 102.2 MHz | 600.3 MHz | 5.88 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3.3 V | 128.8 MHz | 835.2 MHz | 6.49 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| energy per transition (pJ) | 0.553 | 1.469 | 2.66 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 72.6 | 2.67 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| static current, worst state held 2 us (nA) | 0.126 | 0.577 | 4.59 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
 | largest input capacitance (pF) | 0.0117 | 0.0188 | 1.61 | lib/nabix_hv_slow.lib |
 | area (um2) | 33.87 | 385.86 | 11.4 | lef/hv_oai21_x2.lef; lef/bc_oai21_fcepd.lef |
 

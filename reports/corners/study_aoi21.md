@@ -6,12 +6,12 @@ bc_aoi21_fcepd has hv_aoi21_x2's function, computed by a CMOS logic unit on node
 
 ## What the driver buys, and what it costs
 
-- typ, 2.5 V: bc_aoi21_fcepd toggles rail to rail at 828.2 MHz against 144 MHz (5.75 times), with a mean delay of 313 ps against 1039 ps (0.301 times). It takes 12.2 times the area, 3.06 times the energy per transition, 1.51 times the input capacitance and 1.71 times the static current.
-- slow, 2.25 V: bc_aoi21_fcepd toggles rail to rail at 569.5 MHz against 91.78 MHz (6.2 times), with a mean delay of 508 ps against 1659 ps (0.306 times). It takes 12.2 times the area, 3.09 times the energy per transition, 1.51 times the input capacitance and 4.95 times the static current.
-- fast, 2.75 V: bc_aoi21_fcepd toggles rail to rail at 1076 MHz against 210.7 MHz (5.11 times), with a mean delay of 205 ps against 697 ps (0.294 times). It takes 12.2 times the area, 3.1 times the energy per transition, 1.5 times the input capacitance and 1.69 times the static current.
-- typ_3v3, 3.3 V: bc_aoi21_fcepd toggles rail to rail at 1129 MHz against 190.1 MHz (5.94 times), with a mean delay of 208 ps against 774 ps (0.268 times). It takes 12.2 times the area, 3.16 times the energy per transition, 1.5 times the input capacitance and 1.77 times the static current.
-- slow_3v3, 3 V: bc_aoi21_fcepd toggles rail to rail at 788.4 MHz against 120.2 MHz (6.56 times), with a mean delay of 321 ps against 1207 ps (0.266 times). It takes 12.2 times the area, 3.14 times the energy per transition, none times the input capacitance and 4.95 times the static current.
-- fast_3v3, 3.3 V: bc_aoi21_fcepd toggles rail to rail at 1295 MHz against 254.4 MHz (5.09 times), with a mean delay of 160 ps against 580 ps (0.276 times). It takes 12.2 times the area, 3.18 times the energy per transition, 1.5 times the input capacitance and 1.85 times the static current.
+- typ, 2.5 V: bc_aoi21_fcepd toggles rail to rail at 798.5 MHz against 144 MHz (5.55 times), with a mean delay of 313 ps against 1039 ps (0.301 times). It takes 12.2 times the area, 2.63 times the energy per transition, 1.5 times the input capacitance and 1.71 times the static current.
+- slow, 2.25 V: bc_aoi21_fcepd toggles rail to rail at 537.2 MHz against 91.78 MHz (5.85 times), with a mean delay of 509 ps against 1659 ps (0.307 times). It takes 12.2 times the area, 2.66 times the energy per transition, 1.51 times the input capacitance and 4.95 times the static current.
+- fast, 2.75 V: bc_aoi21_fcepd toggles rail to rail at 1131 MHz against 210.7 MHz (5.37 times), with a mean delay of 205 ps against 697 ps (0.294 times). It takes 12.2 times the area, 2.67 times the energy per transition, 1.5 times the input capacitance and 1.69 times the static current.
+- typ_3v3, 3.3 V: bc_aoi21_fcepd toggles rail to rail at 1135 MHz against 190.1 MHz (5.97 times), with a mean delay of 208 ps against 774 ps (0.269 times). It takes 12.2 times the area, 2.68 times the energy per transition, 1.5 times the input capacitance and 1.77 times the static current.
+- slow_3v3, 3 V: bc_aoi21_fcepd toggles rail to rail at 775.8 MHz against 120.2 MHz (6.45 times), with a mean delay of 322 ps against 1207 ps (0.267 times). It takes 12.2 times the area, 2.66 times the energy per transition, 1.51 times the input capacitance and 4.95 times the static current.
+- fast_3v3, 3.3 V: bc_aoi21_fcepd toggles rail to rail at 1419 MHz against 254.4 MHz (5.58 times), with a mean delay of 160 ps against 580 ps (0.277 times). It takes 12.2 times the area, 2.71 times the energy per transition, 1.49 times the input capacitance and 1.85 times the static current.
 
 ## typ (2.5 V)
 
@@ -19,17 +19,17 @@ At the corner's own 2.5 V and 0.2 pF unless a row says otherwise. The kit's sg13
 
 | figure | hv_aoi21_x2 | bc_aoi21_fcepd | bc_aoi21_fcepd / hv_aoi21_x2 | sg13g2_a21oi_1 (1.2 V, typ) | run |
 |---|---|---|---|---|---|
-| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | A2 (A1=1 B1=0) | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| tpLH (ps) | 1606 | 246 | 0.153 | 1222 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| tpHL (ps) | 472 | 379 | 0.804 | 879 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| mean delay (ps) | 1039 | 313 | 0.301 | 1051 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| toggle rate rail to rail at 2 V | 108.4 MHz | 589.7 MHz | 5.44 | not run | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 2.5 V | 144 MHz | 828.2 MHz | 5.75 | not run | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 3.3 V | 190.1 MHz | 1129 MHz | 5.94 | not run | `make sweep` on 01cb86c39530, typ |
-| energy per transition (pJ) | 0.682 | 2.085 | 3.06 | not run | `make sweep` on 01cb86c39530, typ |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 83.4 | 3.06 | not run | `make sweep` on 01cb86c39530, typ |
-| static current, worst state held 2 us (nA) | 0.0372 | 0.0638 | 1.71 | not run | `make sweep` on 01cb86c39530, typ |
-| largest input capacitance (pF) | 0.0124 | 0.0186 | 1.51 | 0.0030 | lib/nabix_hv_typ.lib; kit typ Liberty |
+| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | A2 (A1=1 B1=0) | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpLH (ps) | 1606 | 247 | 0.154 | 1222 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpHL (ps) | 472 | 380 | 0.805 | 879 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| mean delay (ps) | 1039 | 313 | 0.301 | 1051 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| toggle rate rail to rail at 2 V | 108.4 MHz | 532.4 MHz | 4.91 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2.5 V | 144 MHz | 798.5 MHz | 5.55 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 3.3 V | 190.1 MHz | 1135 MHz | 5.97 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| energy per transition (pJ) | 0.682 | 1.797 | 2.63 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 71.9 | 2.64 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| static current, worst state held 2 us (nA) | 0.0372 | 0.0638 | 1.71 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| largest input capacitance (pF) | 0.0124 | 0.0186 | 1.5 | 0.0030 | lib/nabix_hv_typ.lib; kit typ Liberty |
 | area (um2) | 33.87 | 412.47 | 12.2 | 9.07 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef; kit typ Liberty |
 
 ## slow (2.25 V)
@@ -38,17 +38,17 @@ At the corner's own 2.25 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_aoi21_x2 | bc_aoi21_fcepd | bc_aoi21_fcepd / hv_aoi21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make sweep` on 01cb86c39530, slow |
-| tpLH (ps) | 2526 | 377 | 0.149 | `make sweep` on 01cb86c39530, slow |
-| tpHL (ps) | 791 | 640 | 0.809 | `make sweep` on 01cb86c39530, slow |
-| mean delay (ps) | 1659 | 508 | 0.306 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2 V | 79.74 MHz | 482 MHz | 6.04 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2.25 V | 91.78 MHz | 569.5 MHz | 6.2 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2.5 V | 102.4 MHz | 646.6 MHz | 6.31 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 3.3 V | 129.1 MHz | 868.3 MHz | 6.73 | `make sweep` on 01cb86c39530, slow |
-| energy per transition (pJ) | 0.552 | 1.706 | 3.09 | `make sweep` on 01cb86c39530, slow |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 84.8 | 3.12 | `make sweep` on 01cb86c39530, slow |
-| static current, worst state held 2 us (nA) | 0.128 | 0.634 | 4.95 | `make sweep` on 01cb86c39530, slow |
+| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpLH (ps) | 2526 | 378 | 0.15 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpHL (ps) | 791 | 640 | 0.809 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| mean delay (ps) | 1659 | 509 | 0.307 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2 V | 79.74 MHz | 444.7 MHz | 5.58 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.25 V | 91.78 MHz | 537.2 MHz | 5.85 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.5 V | 102.4 MHz | 623.8 MHz | 6.09 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3.3 V | 129.1 MHz | 865.7 MHz | 6.71 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| energy per transition (pJ) | 0.552 | 1.467 | 2.66 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 72.5 | 2.66 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| static current, worst state held 2 us (nA) | 0.128 | 0.634 | 4.95 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
 | largest input capacitance (pF) | 0.0118 | 0.0178 | 1.51 | lib/nabix_hv_slow.lib |
 | area (um2) | 33.87 | 412.47 | 12.2 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef |
 
@@ -58,17 +58,17 @@ At the corner's own 2.75 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_aoi21_x2 | bc_aoi21_fcepd | bc_aoi21_fcepd / hv_aoi21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make corners` on 01cb86c39530, fast |
-| tpLH (ps) | 1069 | 167 | 0.157 | `make corners` on 01cb86c39530, fast |
-| tpHL (ps) | 326 | 243 | 0.745 | `make corners` on 01cb86c39530, fast |
-| mean delay (ps) | 697 | 205 | 0.294 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2 V | 143.8 MHz | 693.6 MHz | 4.82 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2.5 V | 189.2 MHz | 974.9 MHz | 5.15 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2.75 V | 210.7 MHz | 1076 MHz | 5.11 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 3.3 V | 254.4 MHz | 1295 MHz | 5.09 | `make corners` on 01cb86c39530, fast |
-| energy per transition (pJ) | 0.826 | 2.563 | 3.1 | `make corners` on 01cb86c39530, fast |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 83.5 | 3.07 | `make corners` on 01cb86c39530, fast |
-| static current, worst state held 2 us (nA) | 0.0285 | 0.0483 | 1.69 | `make corners` on 01cb86c39530, fast |
+| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpLH (ps) | 1069 | 168 | 0.157 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpHL (ps) | 326 | 243 | 0.745 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| mean delay (ps) | 697 | 205 | 0.294 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2 V | 143.8 MHz | 625.6 MHz | 4.35 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2.5 V | 189.2 MHz | 981.7 MHz | 5.19 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2.75 V | 210.7 MHz | 1131 MHz | 5.37 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 3.3 V | 254.4 MHz | 1419 MHz | 5.58 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| energy per transition (pJ) | 0.826 | 2.205 | 2.67 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 72.3 | 2.65 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| static current, worst state held 2 us (nA) | 0.0285 | 0.0482 | 1.69 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
 | largest input capacitance (pF) | 0.0131 | 0.0196 | 1.5 | lib/nabix_hv_fast.lib |
 | area (um2) | 33.87 | 412.47 | 12.2 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef |
 
@@ -78,16 +78,16 @@ At the corner's own 3.3 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_aoi21_x2 | bc_aoi21_fcepd | bc_aoi21_fcepd / hv_aoi21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make sweep` on 01cb86c39530, typ |
-| tpLH (ps) | 1174 | 164 | 0.14 | `make sweep` on 01cb86c39530, typ |
-| tpHL (ps) | 374 | 251 | 0.672 | `make sweep` on 01cb86c39530, typ |
-| mean delay (ps) | 774 | 208 | 0.268 | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 2 V | 108.4 MHz | 589.7 MHz | 5.44 | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 2.5 V | 144 MHz | 828.2 MHz | 5.75 | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 3.3 V | 190.1 MHz | 1129 MHz | 5.94 | `make sweep` on 01cb86c39530, typ |
-| energy per transition (pJ) | 1.192 | 3.762 | 3.16 | `make sweep` on 01cb86c39530, typ |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 83.4 | 3.06 | `make sweep` on 01cb86c39530, typ |
-| static current, worst state held 2 us (nA) | 0.0359 | 0.0636 | 1.77 | `make sweep` on 01cb86c39530, typ |
+| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| tpLH (ps) | 1174 | 165 | 0.14 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| tpHL (ps) | 374 | 251 | 0.673 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| mean delay (ps) | 774 | 208 | 0.269 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2 V | 108.4 MHz | 532.4 MHz | 4.91 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2.5 V | 144 MHz | 798.5 MHz | 5.55 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 3.3 V | 190.1 MHz | 1135 MHz | 5.97 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| energy per transition (pJ) | 1.192 | 3.192 | 2.68 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 71.9 | 2.64 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| static current, worst state held 2 us (nA) | 0.0359 | 0.0635 | 1.77 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
 | largest input capacitance (pF) | 0.0129 | 0.0193 | 1.5 | lib/nabix_hv_typ_3v3.lib |
 | area (um2) | 33.87 | 412.47 | 12.2 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef |
 
@@ -97,18 +97,18 @@ At the corner's own 3 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_aoi21_x2 | bc_aoi21_fcepd | bc_aoi21_fcepd / hv_aoi21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make sweep` on 01cb86c39530, slow |
-| tpLH (ps) | 1844 | 248 | 0.134 | `make sweep` on 01cb86c39530, slow |
-| tpHL (ps) | 571 | 395 | 0.692 | `make sweep` on 01cb86c39530, slow |
-| mean delay (ps) | 1207 | 321 | 0.266 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2 V | 79.74 MHz | 482 MHz | 6.04 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2.5 V | 102.4 MHz | 646.6 MHz | 6.31 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 3 V | 120.2 MHz | 788.4 MHz | 6.56 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 3.3 V | 129.1 MHz | 868.3 MHz | 6.73 | `make sweep` on 01cb86c39530, slow |
-| energy per transition (pJ) | 0.985 | 3.098 | 3.14 | `make sweep` on 01cb86c39530, slow |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 84.8 | 3.12 | `make sweep` on 01cb86c39530, slow |
-| static current, worst state held 2 us (nA) | 0.139 | 0.69 | 4.95 | `make sweep` on 01cb86c39530, slow |
-| largest input capacitance (pF) | 0.0123 | left out of the Liberty | none | lib/nabix_hv_slow_3v3.lib |
+| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpLH (ps) | 1844 | 248 | 0.135 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpHL (ps) | 571 | 396 | 0.693 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| mean delay (ps) | 1207 | 322 | 0.267 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2 V | 79.74 MHz | 444.7 MHz | 5.58 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.5 V | 102.4 MHz | 623.8 MHz | 6.09 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3 V | 120.2 MHz | 775.8 MHz | 6.45 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3.3 V | 129.1 MHz | 865.7 MHz | 6.71 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| energy per transition (pJ) | 0.985 | 2.621 | 2.66 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 72.5 | 2.66 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| static current, worst state held 2 us (nA) | 0.139 | 0.69 | 4.95 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| largest input capacitance (pF) | 0.0123 | 0.0185 | 1.51 | lib/nabix_hv_slow_3v3.lib |
 | area (um2) | 33.87 | 412.47 | 12.2 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef |
 
 ## fast_3v3 (3.3 V)
@@ -117,17 +117,17 @@ At the corner's own 3.3 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_aoi21_x2 | bc_aoi21_fcepd | bc_aoi21_fcepd / hv_aoi21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make corners` on 01cb86c39530, fast |
-| tpLH (ps) | 870 | 129 | 0.149 | `make corners` on 01cb86c39530, fast |
-| tpHL (ps) | 289 | 191 | 0.66 | `make corners` on 01cb86c39530, fast |
-| mean delay (ps) | 580 | 160 | 0.276 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2 V | 143.8 MHz | 693.6 MHz | 4.82 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2.5 V | 189.2 MHz | 974.9 MHz | 5.15 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 3.3 V | 254.4 MHz | 1295 MHz | 5.09 | `make corners` on 01cb86c39530, fast |
-| energy per transition (pJ) | 1.192 | 3.794 | 3.18 | `make corners` on 01cb86c39530, fast |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 83.5 | 3.07 | `make corners` on 01cb86c39530, fast |
-| static current, worst state held 2 us (nA) | 0.0277 | 0.0514 | 1.85 | `make corners` on 01cb86c39530, fast |
-| largest input capacitance (pF) | 0.0134 | 0.0200 | 1.5 | lib/nabix_hv_fast_3v3.lib |
+| slowest input | A2 (A1=1 B=0) | A2 (A1=1 B=0) |  | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpLH (ps) | 870 | 129 | 0.149 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpHL (ps) | 289 | 191 | 0.661 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| mean delay (ps) | 580 | 160 | 0.277 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2 V | 143.8 MHz | 625.6 MHz | 4.35 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2.5 V | 189.2 MHz | 981.7 MHz | 5.19 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 3.3 V | 254.4 MHz | 1419 MHz | 5.58 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| energy per transition (pJ) | 1.192 | 3.230 | 2.71 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 72.3 | 2.65 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| static current, worst state held 2 us (nA) | 0.0277 | 0.0513 | 1.85 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| largest input capacitance (pF) | 0.0134 | 0.0200 | 1.49 | lib/nabix_hv_fast_3v3.lib |
 | area (um2) | 33.87 | 412.47 | 12.2 | lef/hv_aoi21_x2.lef; lef/bc_aoi21_fcepd.lef |
 
 ## Definitions

@@ -6,12 +6,12 @@ bc_nor4_fcepd has hv_nor4_x2's function, computed by a CMOS logic unit on node X
 
 ## What the driver buys, and what it costs
 
-- typ, 2.5 V: bc_nor4_fcepd toggles rail to rail at 627.8 MHz against 72.49 MHz (8.66 times), with a mean delay of 400 ps against 1736 ps (0.231 times). It takes 17 times the area, 3.15 times the energy per transition, 2.66 times the input capacitance and 4.21 times the static current.
-- slow, 2.25 V: bc_nor4_fcepd toggles rail to rail at 410 MHz against 46.03 MHz (8.91 times), with a mean delay of 634 ps against 2729 ps (0.232 times). It takes 17 times the area, 3.25 times the energy per transition, 2.69 times the input capacitance and 6.73 times the static current.
-- fast, 2.75 V: bc_nor4_fcepd toggles rail to rail at 897.2 MHz against 109.1 MHz (8.23 times), with a mean delay of 268 ps against 1158 ps (0.231 times). It takes 17 times the area, 3.2 times the energy per transition, 2.64 times the input capacitance and 4.33 times the static current.
-- typ_3v3, 3.3 V: bc_nor4_fcepd toggles rail to rail at 896.9 MHz against 96.14 MHz (9.33 times), with a mean delay of 267 ps against 1277 ps (0.209 times). It takes 17 times the area, 3.25 times the energy per transition, 2.65 times the input capacitance and 4.31 times the static current.
-- slow_3v3, 3 V: bc_nor4_fcepd toggles rail to rail at 602.7 MHz against 60.49 MHz (9.96 times), with a mean delay of 405 ps against 1995 ps (0.203 times). It takes 17 times the area, 3.26 times the energy per transition, none times the input capacitance and 6.7 times the static current.
-- fast_3v3, 3.3 V: bc_nor4_fcepd toggles rail to rail at 1095 MHz against 131.9 MHz (8.3 times), with a mean delay of 209 ps against 949 ps (0.221 times). It takes 17 times the area, 3.28 times the energy per transition, 2.63 times the input capacitance and 4.52 times the static current.
+- typ, 2.5 V: bc_nor4_fcepd toggles rail to rail at 556.9 MHz against 72.49 MHz (7.68 times), with a mean delay of 402 ps against 1736 ps (0.232 times). It takes 17 times the area, 2.83 times the energy per transition, 2.66 times the input capacitance and 4.21 times the static current.
+- slow, 2.25 V: bc_nor4_fcepd toggles rail to rail at 363.2 MHz against 46.03 MHz (7.89 times), with a mean delay of 637 ps against 2729 ps (0.234 times). It takes 17 times the area, 2.91 times the energy per transition, 2.69 times the input capacitance and 6.73 times the static current.
+- fast, 2.75 V: bc_nor4_fcepd toggles rail to rail at 830.3 MHz against 109.1 MHz (7.61 times), with a mean delay of 269 ps against 1158 ps (0.232 times). It takes 17 times the area, 2.86 times the energy per transition, 2.64 times the input capacitance and 4.33 times the static current.
+- typ_3v3, 3.3 V: bc_nor4_fcepd toggles rail to rail at 848.2 MHz against 96.14 MHz (8.82 times), with a mean delay of 268 ps against 1277 ps (0.21 times). It takes 17 times the area, 2.87 times the energy per transition, 2.65 times the input capacitance and 4.31 times the static current.
+- slow_3v3, 3 V: bc_nor4_fcepd toggles rail to rail at 569.9 MHz against 60.49 MHz (9.42 times), with a mean delay of 407 ps against 1995 ps (0.204 times). It takes 17 times the area, 2.87 times the energy per transition, 2.68 times the input capacitance and 6.7 times the static current.
+- fast_3v3, 3.3 V: bc_nor4_fcepd toggles rail to rail at 1081 MHz against 131.9 MHz (8.2 times), with a mean delay of 210 ps against 949 ps (0.221 times). It takes 17 times the area, 2.9 times the energy per transition, 2.63 times the input capacitance and 4.52 times the static current.
 
 ## typ (2.5 V)
 
@@ -19,16 +19,16 @@ At the corner's own 2.5 V and 0.2 pF unless a row says otherwise. The kit's sg13
 
 | figure | hv_nor4_x2 | bc_nor4_fcepd | bc_nor4_fcepd / hv_nor4_x2 | sg13g2_nor4_1 (1.2 V, typ) | run |
 |---|---|---|---|---|---|
-| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | A (B=0 C=0 D=0) | `make sweep` on cd5ef27538b6, typ; `nabix report`, kit netlist at 1.2 V |
-| tpLH (ps) | 3160 | 399 | 0.126 | 2475 | `make sweep` on cd5ef27538b6, typ; `nabix report`, kit netlist at 1.2 V |
-| tpHL (ps) | 313 | 402 | 1.28 | 498 | `make sweep` on cd5ef27538b6, typ; `nabix report`, kit netlist at 1.2 V |
-| mean delay (ps) | 1736 | 400 | 0.231 | 1486 | `make sweep` on cd5ef27538b6, typ; `nabix report`, kit netlist at 1.2 V |
-| toggle rate rail to rail at 2 V | 54.45 MHz | 409.2 MHz | 7.51 | not run | `make sweep` on cd5ef27538b6, typ |
-| toggle rate rail to rail at 2.5 V | 72.49 MHz | 627.8 MHz | 8.66 | not run | `make sweep` on cd5ef27538b6, typ |
-| toggle rate rail to rail at 3.3 V | 96.14 MHz | 896.9 MHz | 9.33 | not run | `make sweep` on cd5ef27538b6, typ |
-| energy per transition (pJ) | 0.701 | 2.210 | 3.15 | not run | `make sweep` on cd5ef27538b6, typ |
-| supply current at 50 MHz and 2.5 V (uA) | 27.6 | 88.4 | 3.2 | not run | `make sweep` on cd5ef27538b6, typ |
-| static current, worst state held 2 us (nA) | 0.042 | 0.177 | 4.21 | not run | `make sweep` on cd5ef27538b6, typ |
+| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | A (B=0 C=0 D=0) | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpLH (ps) | 3160 | 402 | 0.127 | 2475 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpHL (ps) | 313 | 402 | 1.29 | 498 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| mean delay (ps) | 1736 | 402 | 0.232 | 1486 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| toggle rate rail to rail at 2 V | 54.45 MHz | 346.5 MHz | 6.36 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2.5 V | 72.49 MHz | 556.9 MHz | 7.68 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 3.3 V | 96.14 MHz | 848.2 MHz | 8.82 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| energy per transition (pJ) | 0.701 | 1.986 | 2.83 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| supply current at 50 MHz and 2.5 V (uA) | 27.6 | 79.4 | 2.88 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| static current, worst state held 2 us (nA) | 0.042 | 0.177 | 4.21 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
 | largest input capacitance (pF) | 0.0135 | 0.0359 | 2.66 | 0.0030 | lib/nabix_hv_typ.lib; kit typ Liberty |
 | area (um2) | 43.55 | 738.46 | 17 | 10.89 | lef/hv_nor4_x2.lef; lef/bc_nor4_fcepd.lef; kit typ Liberty |
 
@@ -38,18 +38,18 @@ At the corner's own 2.25 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_nor4_x2 | bc_nor4_fcepd | bc_nor4_fcepd / hv_nor4_x2 | run |
 |---|---|---|---|---|
-| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make sweep` on cd5ef27538b6, slow |
-| tpLH (ps) | 4998 | 613 | 0.123 | `make sweep` on cd5ef27538b6, slow |
-| tpHL (ps) | 460 | 655 | 1.42 | `make sweep` on cd5ef27538b6, slow |
-| mean delay (ps) | 2729 | 634 | 0.232 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 2 V | 39.96 MHz | 337 MHz | 8.43 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 2.25 V | 46.03 MHz | 410 MHz | 8.91 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 2.5 V | 51.42 MHz | 481.4 MHz | 9.36 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 3.3 V | 65 MHz | 666.1 MHz | 10.2 | `make sweep` on cd5ef27538b6, slow |
-| energy per transition (pJ) | 0.557 | 1.806 | 3.25 | `make sweep` on cd5ef27538b6, slow |
-| supply current at 50 MHz and 2.5 V (uA) | 25.8 | 89.9 | 3.48 | `make sweep` on cd5ef27538b6, slow |
-| static current, worst state held 2 us (nA) | 0.139 | 0.939 | 6.73 | `make sweep` on cd5ef27538b6, slow |
-| largest input capacitance (pF) | 0.0129 | 0.0348 | 2.69 | lib/nabix_hv_slow.lib |
+| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpLH (ps) | 4998 | 619 | 0.124 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpHL (ps) | 460 | 656 | 1.43 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| mean delay (ps) | 2729 | 637 | 0.234 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2 V | 39.96 MHz | 279.5 MHz | 7 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.25 V | 46.03 MHz | 363.2 MHz | 7.89 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.5 V | 51.42 MHz | 436.3 MHz | 8.48 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3.3 V | 65 MHz | 630.2 MHz | 9.7 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| energy per transition (pJ) | 0.557 | 1.621 | 2.91 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| supply current at 50 MHz and 2.5 V (uA) | 25.8 | 80.1 | 3.11 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| static current, worst state held 2 us (nA) | 0.139 | 0.939 | 6.73 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| largest input capacitance (pF) | 0.0129 | 0.0347 | 2.69 | lib/nabix_hv_slow.lib |
 | area (um2) | 43.55 | 738.46 | 17 | lef/hv_nor4_x2.lef; lef/bc_nor4_fcepd.lef |
 
 ## fast (2.75 V)
@@ -58,17 +58,17 @@ At the corner's own 2.75 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_nor4_x2 | bc_nor4_fcepd | bc_nor4_fcepd / hv_nor4_x2 | run |
 |---|---|---|---|---|
-| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make corners` on 01cb86c39530, fast |
-| tpLH (ps) | 2084 | 268 | 0.128 | `make corners` on 01cb86c39530, fast |
-| tpHL (ps) | 233 | 268 | 1.15 | `make corners` on 01cb86c39530, fast |
-| mean delay (ps) | 1158 | 268 | 0.231 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2 V | 72.44 MHz | 495.5 MHz | 6.84 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2.5 V | 97.66 MHz | 781.4 MHz | 8 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2.75 V | 109.1 MHz | 897.2 MHz | 8.23 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 3.3 V | 131.9 MHz | 1095 MHz | 8.3 | `make corners` on 01cb86c39530, fast |
-| energy per transition (pJ) | 0.851 | 2.719 | 3.2 | `make corners` on 01cb86c39530, fast |
-| supply current at 50 MHz and 2.5 V (uA) | 28.0 | 88.5 | 3.16 | `make corners` on 01cb86c39530, fast |
-| static current, worst state held 2 us (nA) | 0.0291 | 0.126 | 4.33 | `make corners` on 01cb86c39530, fast |
+| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpLH (ps) | 2084 | 270 | 0.129 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpHL (ps) | 233 | 268 | 1.15 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| mean delay (ps) | 1158 | 269 | 0.232 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2 V | 72.44 MHz | 438 MHz | 6.05 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2.5 V | 97.66 MHz | 707.9 MHz | 7.25 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2.75 V | 109.1 MHz | 830.3 MHz | 7.61 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 3.3 V | 131.9 MHz | 1081 MHz | 8.2 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| energy per transition (pJ) | 0.851 | 2.435 | 2.86 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| supply current at 50 MHz and 2.5 V (uA) | 28.0 | 79.9 | 2.85 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| static current, worst state held 2 us (nA) | 0.0291 | 0.126 | 4.33 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
 | largest input capacitance (pF) | 0.0142 | 0.0374 | 2.64 | lib/nabix_hv_fast.lib |
 | area (um2) | 43.55 | 738.46 | 17 | lef/hv_nor4_x2.lef; lef/bc_nor4_fcepd.lef |
 
@@ -78,16 +78,16 @@ At the corner's own 3.3 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_nor4_x2 | bc_nor4_fcepd | bc_nor4_fcepd / hv_nor4_x2 | run |
 |---|---|---|---|---|
-| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make sweep` on cd5ef27538b6, typ |
-| tpLH (ps) | 2293 | 258 | 0.113 | `make sweep` on cd5ef27538b6, typ |
-| tpHL (ps) | 261 | 276 | 1.06 | `make sweep` on cd5ef27538b6, typ |
-| mean delay (ps) | 1277 | 267 | 0.209 | `make sweep` on cd5ef27538b6, typ |
-| toggle rate rail to rail at 2 V | 54.45 MHz | 409.2 MHz | 7.51 | `make sweep` on cd5ef27538b6, typ |
-| toggle rate rail to rail at 2.5 V | 72.49 MHz | 627.8 MHz | 8.66 | `make sweep` on cd5ef27538b6, typ |
-| toggle rate rail to rail at 3.3 V | 96.14 MHz | 896.9 MHz | 9.33 | `make sweep` on cd5ef27538b6, typ |
-| energy per transition (pJ) | 1.227 | 3.990 | 3.25 | `make sweep` on cd5ef27538b6, typ |
-| supply current at 50 MHz and 2.5 V (uA) | 27.6 | 88.4 | 3.2 | `make sweep` on cd5ef27538b6, typ |
-| static current, worst state held 2 us (nA) | 0.0389 | 0.168 | 4.31 | `make sweep` on cd5ef27538b6, typ |
+| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| tpLH (ps) | 2293 | 260 | 0.114 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| tpHL (ps) | 261 | 276 | 1.06 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| mean delay (ps) | 1277 | 268 | 0.21 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2 V | 54.45 MHz | 346.5 MHz | 6.36 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2.5 V | 72.49 MHz | 556.9 MHz | 7.68 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 3.3 V | 96.14 MHz | 848.2 MHz | 8.82 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| energy per transition (pJ) | 1.227 | 3.524 | 2.87 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| supply current at 50 MHz and 2.5 V (uA) | 27.6 | 79.4 | 2.88 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| static current, worst state held 2 us (nA) | 0.0389 | 0.168 | 4.31 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
 | largest input capacitance (pF) | 0.0140 | 0.0371 | 2.65 | lib/nabix_hv_typ_3v3.lib |
 | area (um2) | 43.55 | 738.46 | 17 | lef/hv_nor4_x2.lef; lef/bc_nor4_fcepd.lef |
 
@@ -97,18 +97,18 @@ At the corner's own 3 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_nor4_x2 | bc_nor4_fcepd | bc_nor4_fcepd / hv_nor4_x2 | run |
 |---|---|---|---|---|
-| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make sweep` on cd5ef27538b6, slow |
-| tpLH (ps) | 3627 | 396 | 0.109 | `make sweep` on cd5ef27538b6, slow |
-| tpHL (ps) | 363 | 414 | 1.14 | `make sweep` on cd5ef27538b6, slow |
-| mean delay (ps) | 1995 | 405 | 0.203 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 2 V | 39.96 MHz | 337 MHz | 8.43 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 2.5 V | 51.42 MHz | 481.4 MHz | 9.36 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 3 V | 60.49 MHz | 602.7 MHz | 9.96 | `make sweep` on cd5ef27538b6, slow |
-| toggle rate rail to rail at 3.3 V | 65 MHz | 666.1 MHz | 10.2 | `make sweep` on cd5ef27538b6, slow |
-| energy per transition (pJ) | 1.009 | 3.287 | 3.26 | `make sweep` on cd5ef27538b6, slow |
-| supply current at 50 MHz and 2.5 V (uA) | 25.8 | 89.9 | 3.48 | `make sweep` on cd5ef27538b6, slow |
-| static current, worst state held 2 us (nA) | 0.153 | 1.03 | 6.7 | `make sweep` on cd5ef27538b6, slow |
-| largest input capacitance (pF) | 0.0134 | left out of the Liberty | none | lib/nabix_hv_slow_3v3.lib |
+| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpLH (ps) | 3627 | 399 | 0.11 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpHL (ps) | 363 | 414 | 1.14 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| mean delay (ps) | 1995 | 407 | 0.204 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2 V | 39.96 MHz | 279.5 MHz | 7 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.5 V | 51.42 MHz | 436.3 MHz | 8.48 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3 V | 60.49 MHz | 569.9 MHz | 9.42 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3.3 V | 65 MHz | 630.2 MHz | 9.7 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| energy per transition (pJ) | 1.009 | 2.897 | 2.87 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| supply current at 50 MHz and 2.5 V (uA) | 25.8 | 80.1 | 3.11 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| static current, worst state held 2 us (nA) | 0.153 | 1.03 | 6.7 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| largest input capacitance (pF) | 0.0134 | 0.0359 | 2.68 | lib/nabix_hv_slow_3v3.lib |
 | area (um2) | 43.55 | 738.46 | 17 | lef/hv_nor4_x2.lef; lef/bc_nor4_fcepd.lef |
 
 ## fast_3v3 (3.3 V)
@@ -117,16 +117,16 @@ At the corner's own 3.3 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_nor4_x2 | bc_nor4_fcepd | bc_nor4_fcepd / hv_nor4_x2 | run |
 |---|---|---|---|---|
-| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make corners` on 01cb86c39530, fast |
-| tpLH (ps) | 1686 | 201 | 0.119 | `make corners` on 01cb86c39530, fast |
-| tpHL (ps) | 213 | 218 | 1.02 | `make corners` on 01cb86c39530, fast |
-| mean delay (ps) | 949 | 209 | 0.221 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2 V | 72.44 MHz | 495.5 MHz | 6.84 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2.5 V | 97.66 MHz | 781.4 MHz | 8 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 3.3 V | 131.9 MHz | 1095 MHz | 8.3 | `make corners` on 01cb86c39530, fast |
-| energy per transition (pJ) | 1.228 | 4.026 | 3.28 | `make corners` on 01cb86c39530, fast |
-| supply current at 50 MHz and 2.5 V (uA) | 28.0 | 88.5 | 3.16 | `make corners` on 01cb86c39530, fast |
-| static current, worst state held 2 us (nA) | 0.0277 | 0.125 | 4.52 | `make corners` on 01cb86c39530, fast |
+| slowest input | A (B=0 C=0 D=0) | A (B=0 C=0 D=0) |  | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpLH (ps) | 1686 | 202 | 0.12 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpHL (ps) | 213 | 218 | 1.02 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| mean delay (ps) | 949 | 210 | 0.221 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2 V | 72.44 MHz | 438 MHz | 6.05 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2.5 V | 97.66 MHz | 707.9 MHz | 7.25 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 3.3 V | 131.9 MHz | 1081 MHz | 8.2 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| energy per transition (pJ) | 1.228 | 3.563 | 2.9 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| supply current at 50 MHz and 2.5 V (uA) | 28.0 | 79.9 | 2.85 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| static current, worst state held 2 us (nA) | 0.0277 | 0.125 | 4.52 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
 | largest input capacitance (pF) | 0.0145 | 0.0381 | 2.63 | lib/nabix_hv_fast_3v3.lib |
 | area (um2) | 43.55 | 738.46 | 17 | lef/hv_nor4_x2.lef; lef/bc_nor4_fcepd.lef |
 

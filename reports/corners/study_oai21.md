@@ -6,12 +6,12 @@ bc_oai21_fcepd has hv_oai21_x2's function, computed by a CMOS logic unit on node
 
 ## What the driver buys, and what it costs
 
-- typ, 2.5 V: bc_oai21_fcepd toggles rail to rail at 799.9 MHz against 143.6 MHz (5.57 times), with a mean delay of 320 ps against 1042 ps (0.307 times). It takes 11.4 times the area, 3.06 times the energy per transition, 1.6 times the input capacitance and 1.21 times the static current.
-- slow, 2.25 V: bc_oai21_fcepd toggles rail to rail at 547.8 MHz against 91.51 MHz (5.99 times), with a mean delay of 521 ps against 1664 ps (0.313 times). It takes 11.4 times the area, 3.09 times the energy per transition, 1.61 times the input capacitance and 4.59 times the static current.
-- fast, 2.75 V: bc_oai21_fcepd toggles rail to rail at 1065 MHz against 210.5 MHz (5.06 times), with a mean delay of 209 ps against 699 ps (0.299 times). It takes 11.4 times the area, 3.1 times the energy per transition, 1.59 times the input capacitance and 1.29 times the static current.
-- typ_3v3, 3.3 V: bc_oai21_fcepd toggles rail to rail at 1093 MHz against 185.6 MHz (5.89 times), with a mean delay of 212 ps against 776 ps (0.273 times). It takes 11.4 times the area, 3.15 times the energy per transition, 1.59 times the input capacitance and 1.31 times the static current.
-- slow_3v3, 3 V: bc_oai21_fcepd toggles rail to rail at 776.7 MHz against 119.9 MHz (6.48 times), with a mean delay of 329 ps against 1211 ps (0.272 times). It takes 11.4 times the area, 3.14 times the energy per transition, none times the input capacitance and 4.52 times the static current.
-- fast_3v3, 3.3 V: bc_oai21_fcepd toggles rail to rail at 1282 MHz against 253.3 MHz (5.06 times), with a mean delay of 163 ps against 581 ps (0.281 times). It takes 11.4 times the area, 3.18 times the energy per transition, 1.58 times the input capacitance and 1.34 times the static current.
+- typ, 2.5 V: bc_oai21_fcepd toggles rail to rail at 770.9 MHz against 143.6 MHz (5.37 times), with a mean delay of 321 ps against 1042 ps (0.308 times). It takes 11.4 times the area, 2.64 times the energy per transition, 1.6 times the input capacitance and 1.21 times the static current.
+- slow, 2.25 V: bc_oai21_fcepd toggles rail to rail at 517 MHz against 91.51 MHz (5.65 times), with a mean delay of 522 ps against 1664 ps (0.314 times). It takes 11.4 times the area, 2.66 times the energy per transition, 1.61 times the input capacitance and 4.59 times the static current.
+- fast, 2.75 V: bc_oai21_fcepd toggles rail to rail at 1095 MHz against 210.5 MHz (5.2 times), with a mean delay of 210 ps against 699 ps (0.3 times). It takes 11.4 times the area, 2.67 times the energy per transition, 1.59 times the input capacitance and 1.29 times the static current.
+- typ_3v3, 3.3 V: bc_oai21_fcepd toggles rail to rail at 1122 MHz against 185.6 MHz (6.05 times), with a mean delay of 213 ps against 776 ps (0.274 times). It takes 11.4 times the area, 2.68 times the energy per transition, 1.59 times the input capacitance and 1.31 times the static current.
+- slow_3v3, 3 V: bc_oai21_fcepd toggles rail to rail at 763.9 MHz against 119.9 MHz (6.37 times), with a mean delay of 330 ps against 1211 ps (0.273 times). It takes 11.4 times the area, 2.66 times the energy per transition, 1.6 times the input capacitance and 4.52 times the static current.
+- fast_3v3, 3.3 V: bc_oai21_fcepd toggles rail to rail at 1405 MHz against 253.3 MHz (5.55 times), with a mean delay of 163 ps against 581 ps (0.281 times). It takes 11.4 times the area, 2.71 times the energy per transition, 1.58 times the input capacitance and 1.34 times the static current.
 
 ## typ (2.5 V)
 
@@ -19,16 +19,16 @@ At the corner's own 2.5 V and 0.2 pF unless a row says otherwise. The kit's sg13
 
 | figure | hv_oai21_x2 | bc_oai21_fcepd | bc_oai21_fcepd / hv_oai21_x2 | sg13g2_o21ai_1 (1.2 V, typ) | run |
 |---|---|---|---|---|---|
-| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | A1 (A2=0 B1=1) | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| tpLH (ps) | 1613 | 255 | 0.158 | 1457 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| tpHL (ps) | 472 | 386 | 0.818 | 885 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| mean delay (ps) | 1042 | 320 | 0.307 | 1171 | `make sweep` on 01cb86c39530, typ; `nabix report`, kit netlist at 1.2 V |
-| toggle rate rail to rail at 2 V | 108.2 MHz | 581.4 MHz | 5.37 | not run | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 2.5 V | 143.6 MHz | 799.9 MHz | 5.57 | not run | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 3.3 V | 185.6 MHz | 1093 MHz | 5.89 | not run | `make sweep` on 01cb86c39530, typ |
-| energy per transition (pJ) | 0.683 | 2.087 | 3.06 | not run | `make sweep` on 01cb86c39530, typ |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 83.5 | 3.07 | not run | `make sweep` on 01cb86c39530, typ |
-| static current, worst state held 2 us (nA) | 0.0683 | 0.0828 | 1.21 | not run | `make sweep` on 01cb86c39530, typ |
+| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | A1 (A2=0 B1=1) | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpLH (ps) | 1613 | 255 | 0.158 | 1457 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| tpHL (ps) | 472 | 386 | 0.819 | 885 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| mean delay (ps) | 1042 | 321 | 0.308 | 1171 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ; `nabix report`, kit netlist at 1.2 V |
+| toggle rate rail to rail at 2 V | 108.2 MHz | 513.7 MHz | 4.75 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2.5 V | 143.6 MHz | 770.9 MHz | 5.37 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 3.3 V | 185.6 MHz | 1122 MHz | 6.05 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| energy per transition (pJ) | 0.683 | 1.800 | 2.64 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 72.0 | 2.64 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| static current, worst state held 2 us (nA) | 0.0683 | 0.0829 | 1.21 | not run | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
 | largest input capacitance (pF) | 0.0123 | 0.0196 | 1.6 | 0.0034 | lib/nabix_hv_typ.lib; kit typ Liberty |
 | area (um2) | 33.87 | 385.86 | 11.4 | 9.07 | lef/hv_oai21_x2.lef; lef/bc_oai21_fcepd.lef; kit typ Liberty |
 
@@ -38,17 +38,17 @@ At the corner's own 2.25 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_oai21_x2 | bc_oai21_fcepd | bc_oai21_fcepd / hv_oai21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make sweep` on 01cb86c39530, slow |
-| tpLH (ps) | 2538 | 393 | 0.155 | `make sweep` on 01cb86c39530, slow |
-| tpHL (ps) | 790 | 650 | 0.823 | `make sweep` on 01cb86c39530, slow |
-| mean delay (ps) | 1664 | 521 | 0.313 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2 V | 79.54 MHz | 463.7 MHz | 5.83 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2.25 V | 91.51 MHz | 547.8 MHz | 5.99 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2.5 V | 102.2 MHz | 622.3 MHz | 6.09 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 3.3 V | 128.8 MHz | 844.9 MHz | 6.56 | `make sweep` on 01cb86c39530, slow |
-| energy per transition (pJ) | 0.553 | 1.708 | 3.09 | `make sweep` on 01cb86c39530, slow |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 84.9 | 3.12 | `make sweep` on 01cb86c39530, slow |
-| static current, worst state held 2 us (nA) | 0.126 | 0.577 | 4.59 | `make sweep` on 01cb86c39530, slow |
+| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpLH (ps) | 2538 | 394 | 0.155 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpHL (ps) | 790 | 651 | 0.824 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| mean delay (ps) | 1664 | 522 | 0.314 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2 V | 79.54 MHz | 428.7 MHz | 5.39 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.25 V | 91.51 MHz | 517 MHz | 5.65 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.5 V | 102.2 MHz | 600.3 MHz | 5.88 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3.3 V | 128.8 MHz | 835.2 MHz | 6.49 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| energy per transition (pJ) | 0.553 | 1.469 | 2.66 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 72.6 | 2.67 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| static current, worst state held 2 us (nA) | 0.126 | 0.577 | 4.59 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
 | largest input capacitance (pF) | 0.0117 | 0.0188 | 1.61 | lib/nabix_hv_slow.lib |
 | area (um2) | 33.87 | 385.86 | 11.4 | lef/hv_oai21_x2.lef; lef/bc_oai21_fcepd.lef |
 
@@ -58,17 +58,17 @@ At the corner's own 2.75 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_oai21_x2 | bc_oai21_fcepd | bc_oai21_fcepd / hv_oai21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make corners` on 01cb86c39530, fast |
-| tpLH (ps) | 1072 | 172 | 0.16 | `make corners` on 01cb86c39530, fast |
-| tpHL (ps) | 326 | 247 | 0.758 | `make corners` on 01cb86c39530, fast |
-| mean delay (ps) | 699 | 209 | 0.299 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2 V | 143.5 MHz | 685.5 MHz | 4.78 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2.5 V | 188.6 MHz | 964.9 MHz | 5.12 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2.75 V | 210.5 MHz | 1065 MHz | 5.06 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 3.3 V | 253.3 MHz | 1282 MHz | 5.06 | `make corners` on 01cb86c39530, fast |
-| energy per transition (pJ) | 0.827 | 2.565 | 3.1 | `make corners` on 01cb86c39530, fast |
-| supply current at 50 MHz and 2.5 V (uA) | 27.3 | 83.5 | 3.06 | `make corners` on 01cb86c39530, fast |
-| static current, worst state held 2 us (nA) | 0.0522 | 0.0674 | 1.29 | `make corners` on 01cb86c39530, fast |
+| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpLH (ps) | 1072 | 172 | 0.16 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpHL (ps) | 326 | 247 | 0.758 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| mean delay (ps) | 699 | 210 | 0.3 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2 V | 143.5 MHz | 618.1 MHz | 4.31 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2.5 V | 188.6 MHz | 950.4 MHz | 5.04 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2.75 V | 210.5 MHz | 1095 MHz | 5.2 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 3.3 V | 253.3 MHz | 1405 MHz | 5.55 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| energy per transition (pJ) | 0.827 | 2.207 | 2.67 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| supply current at 50 MHz and 2.5 V (uA) | 27.3 | 72.3 | 2.65 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| static current, worst state held 2 us (nA) | 0.0522 | 0.0675 | 1.29 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
 | largest input capacitance (pF) | 0.0130 | 0.0206 | 1.59 | lib/nabix_hv_fast.lib |
 | area (um2) | 33.87 | 385.86 | 11.4 | lef/hv_oai21_x2.lef; lef/bc_oai21_fcepd.lef |
 
@@ -78,16 +78,16 @@ At the corner's own 3.3 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_oai21_x2 | bc_oai21_fcepd | bc_oai21_fcepd / hv_oai21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make sweep` on 01cb86c39530, typ |
-| tpLH (ps) | 1179 | 169 | 0.143 | `make sweep` on 01cb86c39530, typ |
-| tpHL (ps) | 374 | 256 | 0.684 | `make sweep` on 01cb86c39530, typ |
-| mean delay (ps) | 776 | 212 | 0.273 | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 2 V | 108.2 MHz | 581.4 MHz | 5.37 | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 2.5 V | 143.6 MHz | 799.9 MHz | 5.57 | `make sweep` on 01cb86c39530, typ |
-| toggle rate rail to rail at 3.3 V | 185.6 MHz | 1093 MHz | 5.89 | `make sweep` on 01cb86c39530, typ |
-| energy per transition (pJ) | 1.193 | 3.764 | 3.15 | `make sweep` on 01cb86c39530, typ |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 83.5 | 3.07 | `make sweep` on 01cb86c39530, typ |
-| static current, worst state held 2 us (nA) | 0.0655 | 0.0857 | 1.31 | `make sweep` on 01cb86c39530, typ |
+| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| tpLH (ps) | 1179 | 169 | 0.143 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| tpHL (ps) | 374 | 256 | 0.685 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| mean delay (ps) | 776 | 213 | 0.274 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2 V | 108.2 MHz | 513.7 MHz | 4.75 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 2.5 V | 143.6 MHz | 770.9 MHz | 5.37 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| toggle rate rail to rail at 3.3 V | 185.6 MHz | 1122 MHz | 6.05 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| energy per transition (pJ) | 1.193 | 3.196 | 2.68 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 72.0 | 2.64 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
+| static current, worst state held 2 us (nA) | 0.0655 | 0.0858 | 1.31 | `make sweep` on b4cf39ef2339, with uncommitted changes, typ |
 | largest input capacitance (pF) | 0.0128 | 0.0203 | 1.59 | lib/nabix_hv_typ_3v3.lib |
 | area (um2) | 33.87 | 385.86 | 11.4 | lef/hv_oai21_x2.lef; lef/bc_oai21_fcepd.lef |
 
@@ -97,18 +97,18 @@ At the corner's own 3 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_oai21_x2 | bc_oai21_fcepd | bc_oai21_fcepd / hv_oai21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make sweep` on 01cb86c39530, slow |
-| tpLH (ps) | 1851 | 256 | 0.138 | `make sweep` on 01cb86c39530, slow |
-| tpHL (ps) | 571 | 403 | 0.705 | `make sweep` on 01cb86c39530, slow |
-| mean delay (ps) | 1211 | 329 | 0.272 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2 V | 79.54 MHz | 463.7 MHz | 5.83 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 2.5 V | 102.2 MHz | 622.3 MHz | 6.09 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 3 V | 119.9 MHz | 776.7 MHz | 6.48 | `make sweep` on 01cb86c39530, slow |
-| toggle rate rail to rail at 3.3 V | 128.8 MHz | 844.9 MHz | 6.56 | `make sweep` on 01cb86c39530, slow |
-| energy per transition (pJ) | 0.986 | 3.101 | 3.14 | `make sweep` on 01cb86c39530, slow |
-| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 84.9 | 3.12 | `make sweep` on 01cb86c39530, slow |
-| static current, worst state held 2 us (nA) | 0.14 | 0.634 | 4.52 | `make sweep` on 01cb86c39530, slow |
-| largest input capacitance (pF) | 0.0122 | left out of the Liberty | none | lib/nabix_hv_slow_3v3.lib |
+| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpLH (ps) | 1851 | 257 | 0.139 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| tpHL (ps) | 571 | 403 | 0.706 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| mean delay (ps) | 1211 | 330 | 0.273 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2 V | 79.54 MHz | 428.7 MHz | 5.39 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 2.5 V | 102.2 MHz | 600.3 MHz | 5.88 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3 V | 119.9 MHz | 763.9 MHz | 6.37 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| toggle rate rail to rail at 3.3 V | 128.8 MHz | 835.2 MHz | 6.49 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| energy per transition (pJ) | 0.986 | 2.625 | 2.66 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| supply current at 50 MHz and 2.5 V (uA) | 27.2 | 72.6 | 2.67 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| static current, worst state held 2 us (nA) | 0.14 | 0.633 | 4.52 | `make sweep` on b4cf39ef2339, with uncommitted changes, slow |
+| largest input capacitance (pF) | 0.0122 | 0.0196 | 1.6 | lib/nabix_hv_slow_3v3.lib |
 | area (um2) | 33.87 | 385.86 | 11.4 | lef/hv_oai21_x2.lef; lef/bc_oai21_fcepd.lef |
 
 ## fast_3v3 (3.3 V)
@@ -117,17 +117,17 @@ At the corner's own 3.3 V and 0.2 pF unless a row says otherwise.
 
 | figure | hv_oai21_x2 | bc_oai21_fcepd | bc_oai21_fcepd / hv_oai21_x2 | run |
 |---|---|---|---|---|
-| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make corners` on 01cb86c39530, fast |
-| tpLH (ps) | 873 | 132 | 0.152 | `make corners` on 01cb86c39530, fast |
-| tpHL (ps) | 290 | 194 | 0.67 | `make corners` on 01cb86c39530, fast |
-| mean delay (ps) | 581 | 163 | 0.281 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2 V | 143.5 MHz | 685.5 MHz | 4.78 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 2.5 V | 188.6 MHz | 964.9 MHz | 5.12 | `make corners` on 01cb86c39530, fast |
-| toggle rate rail to rail at 3.3 V | 253.3 MHz | 1282 MHz | 5.06 | `make corners` on 01cb86c39530, fast |
-| energy per transition (pJ) | 1.194 | 3.797 | 3.18 | `make corners` on 01cb86c39530, fast |
-| supply current at 50 MHz and 2.5 V (uA) | 27.3 | 83.5 | 3.06 | `make corners` on 01cb86c39530, fast |
-| static current, worst state held 2 us (nA) | 0.0564 | 0.0754 | 1.34 | `make corners` on 01cb86c39530, fast |
-| largest input capacitance (pF) | 0.0133 | 0.0211 | 1.58 | lib/nabix_hv_fast_3v3.lib |
+| slowest input | A2 (A1=0 B=1) | A2 (A1=0 B=1) |  | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpLH (ps) | 873 | 132 | 0.152 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| tpHL (ps) | 290 | 195 | 0.671 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| mean delay (ps) | 581 | 163 | 0.281 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2 V | 143.5 MHz | 618.1 MHz | 4.31 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 2.5 V | 188.6 MHz | 950.4 MHz | 5.04 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| toggle rate rail to rail at 3.3 V | 253.3 MHz | 1405 MHz | 5.55 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| energy per transition (pJ) | 1.194 | 3.234 | 2.71 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| supply current at 50 MHz and 2.5 V (uA) | 27.3 | 72.3 | 2.65 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| static current, worst state held 2 us (nA) | 0.0564 | 0.0755 | 1.34 | `make corners` on b4cf39ef2339, with uncommitted changes, fast |
+| largest input capacitance (pF) | 0.0133 | 0.0210 | 1.58 | lib/nabix_hv_fast_3v3.lib |
 | area (um2) | 33.87 | 385.86 | 11.4 | lef/hv_oai21_x2.lef; lef/bc_oai21_fcepd.lef |
 
 ## Definitions
