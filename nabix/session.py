@@ -57,15 +57,18 @@ class Session:
             raise NabixError(f"{what}: ngspice failed ({bad[0][:160]}); see {self.log.name}")
         return output
 
-    def sample_memory(self):
+    def status_kb(self, key):
         status = Path(f"/proc/{self.process.pid}/status")
         try:
-            found = [int(line.split()[1]) for line in status.read_text().splitlines() if line.startswith("VmRSS:")]
+            found = [int(line.split()[1]) for line in status.read_text().splitlines() if line.startswith(f"{key}:")]
         except OSError as err:
             raise NabixError(f"cannot read the memory of ngspice ({err.strerror})") from None
         if not found:
-            raise NabixError(f"{status} has no VmRSS line")
-        self.resident.append(found[0])
+            raise NabixError(f"{status} has no {key} line")
+        return found[0]
+
+    def sample_memory(self):
+        self.resident.append(self.status_kb("VmRSS"))
 
     def transient(self, setup, stop_ns, step_ns, vectors, what, uic=False):
         """One transient after SETUP (alterparam lines); returns {vector: array} with 'time', then frees the plot."""
@@ -80,7 +83,10 @@ class Session:
 
     def close(self):
         """Quit ngspice and return its peak resident memory in kB."""
+        # The peak is read before quitting, because the rusage of a child counts the parent's memory
+        # from before the exec as well.
         if self.process.poll() is None:
+            self.peak_kb = self.status_kb("VmHWM")
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.close()
@@ -88,10 +94,9 @@ class Session:
                 pass
             for line in self.process.stdout:
                 self.log.write(line)
-        _, status, usage = os.wait4(self.process.pid, 0)
+        _, status, _ = os.wait4(self.process.pid, 0)
         self.process.returncode = os.waitstatus_to_exitcode(status)
         self.log.close()
-        self.peak_kb = usage.ru_maxrss
         return self.peak_kb
 
     def __enter__(self):

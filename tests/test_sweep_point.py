@@ -233,6 +233,16 @@ def test_fcepd_aoi21_starts_from_y_low(tmp_path, vdd):
 
 
 # MEMORY OF A LONG SESSION
+def test_peak_memory_is_ngspice_own_and_not_its_parent(tmp_path):
+    (tmp_path / "rc.cir").write_text("rc\nv1 a 0 1\nr1 a 0 1k\n.end\n")
+    ballast = bytearray(300 * 1024 * 1024)
+    ballast[::4096] = b"\x01" * len(ballast[::4096])
+    with Session(tmp_path) as session:
+        session.run(["source rc.cir"], "load")
+        peak = session.close()
+    assert len(ballast) and 0 < peak < 200 * 1024
+
+
 def test_memory_stays_flat_over_200_points(tmp_path):
     (tmp_path / "rc.cir").write_text("rc\n.param r=1k\nv1 a 0 pulse(0 1 1n 0.1n 0.1n 5n 10n)\nr1 a b {r}\nc1 b 0 1p\n.end\n")
     with Session(tmp_path) as session:
