@@ -36,13 +36,12 @@ VB B 0 PWL(0 0 'e3' 0 'e3+tramp' {vdd} 'e4' {vdd} 'e4+tramp' 0 'e6' 0 'e6+tramp'
 * same edges then run again with 2 us holds at the 10 ns bound of nabix lib's holds, and with the tighter
 * charge tolerance that keeps the npn13G2 model from stopping on a timestep too small at 3.0 V and above
 * (finding C2). nabix light reads both runs.
-.param bound=1p
-.csparam tstop='e12+high' fine_bound='bound'
+.csparam tstop='e12+high'
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&tstop 0 $&fine_bound uic
+tran 1p $&tstop 0 1p uic
 wrdata light_fine.txt v(A1) v(A2) v(B) v(VDD) v(Y0) v(Y10) v(Y20) v(Y50) v(Y200)
 alterparam low=2u
 alterparam high=2u

@@ -15,8 +15,8 @@ VB B 0 PWL(0 0 100n {vdd} 1u {vdd} '1u+tramp' 0 5u 0 '5u+tramp' {vdd} 9u {vdd} '
 VC C 0 PWL(0 0 100n {vdd} 1u {vdd} '1u+tramp' 0 3u 0 '3u+tramp' {vdd} 5u {vdd} '5u+tramp' 0 7u 0 '7u+tramp' {vdd}
 + 9u {vdd} '9u+tramp' 0 11u 0 '11u+tramp' {vdd} 13u {vdd} '13u+tramp' 0 15u 0 '15u+tramp' {vdd})
 
-* The npn13G2 model can stop a hold on a timestep too small where F floats, so the charge tolerance is
-* tighter than the kit's (finding C2)
+* The npn13G2 model stopped a hold on a timestep too small in Q2 with FBI1's output cut (the fault
+* fcepd_fbi1_cut), so the charge tolerance is tighter than the kit's (finding C2)
 .option method=gear reltol=1e-4 chgtol=1e-15
 .tran 1n 17u 0 10n uic
 

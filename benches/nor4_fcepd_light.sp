@@ -33,13 +33,12 @@ VD D 0 PWL(0 0 'e7' 0 'e7+tramp' {vdd} 'e8' {vdd} 'e8+tramp' 0)
 * same edges then run again with 2 us holds at the 10 ns bound of nabix lib's holds, and with the tighter
 * charge tolerance that keeps the npn13G2 model from stopping on a timestep too small at 3.0 V and above
 * (finding C2). nabix light reads both runs.
-.param bound=1p
-.csparam tstop='e8+high' fine_bound='bound'
+.csparam tstop='e8+high'
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&tstop 0 $&fine_bound uic
+tran 1p $&tstop 0 1p uic
 wrdata light_fine.txt v(A) v(B) v(C) v(D) v(VDD) v(Y0) v(Y10) v(Y20) v(Y50) v(Y200)
 alterparam low=2u
 alterparam high=2u

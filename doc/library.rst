@@ -216,10 +216,11 @@ each such run, and the last line counts them.
 A held state whose output rings takes many times the time points of one that settles, so a hold
 stops after 1,000 time points per state, where one that settles takes under 300. Every HBT block is
 held through its states at every corner, even where each solve lands, because a light load can make
-an output ring after the tables' windows end, and the solves' values stay the leakage. A cell whose hold stops at its count does not settle at that corner: it is left
-out of that corner's Liberty, whose header names it with the state and the time where the hold
-stopped, and the log says so. This is a finding about the cell, and sign-off's liberty and arcs
-checks at that corner fail on it until the cell is changed. Any other failure still
+an output ring after the tables' windows end, and the solves' values stay the leakage. A cell whose
+hold stops at its count does not settle at that corner: it is left out of that corner's Liberty,
+whose header names it with the state and the time where the hold stopped, and the log says so.
+This is a finding about the cell, and sign-off's liberty and arcs checks at that corner fail on it
+until the cell is changed. Any other failure still
 stops the command.
 
 Both corners' Liberty and the Verilog models rebuilt byte for byte equal with this order of

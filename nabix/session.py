@@ -69,6 +69,7 @@ class Session:
 
     def sample_memory(self):
         self.resident.append(self.status_kb("VmRSS"))
+        self.peak_kb = max(self.peak_kb, self.status_kb("VmHWM"))
 
     def transient(self, setup, stop_ns, step_ns, vectors, what, uic=False):
         """One transient after SETUP (alterparam lines); returns {vector: array} with 'time', then frees the plot."""
@@ -86,7 +87,7 @@ class Session:
         # The peak is read before quitting, because the rusage of a child counts the parent's memory
         # from before the exec as well.
         if self.process.poll() is None:
-            self.peak_kb = self.status_kb("VmHWM")
+            self.peak_kb = max(self.peak_kb, self.status_kb("VmHWM"))
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.close()

@@ -108,9 +108,9 @@ def test_leakage_of_nand3_x4_matches_a_dc_run(typ, tmp_path):
     assert table["A&B&C"] == pytest.approx(-values["i"] * 2.5 * 1e12, rel=0.01)
 
 
-# Sign-off leaves these entries out, because its operating point lands on the latch's balance point (Y
-# near 0.85 V in the AOI21 at slow) or, for the NOR4 at typ, finds no solution; the static bench holds the
-# same state in a deck of its own, with 0.2 pF on Y.
+# Sign-off leaves entries of these cells out where its operating point lands on the latch's balance point
+# or, for the NOR4 at typ, finds no solution; the static bench holds the same state in a deck of its own,
+# with 0.2 pF on Y.
 @pytest.mark.parametrize("cell, bench, corner, state, when", [
     ("bc_nand3_fcepd", "nand3_fcepd_static", "slow", "111", "A&B&C"),
     # listed misses: with FBI1's pMOS and FBI2's nMOS at 0.78 um these solves land on the rail, so the Liberty
