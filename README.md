@@ -279,10 +279,12 @@ below the worst peak-to-peak of Y is 14.8 mV (bc_nor4_fcepd at slow, the tail of
 and FBI2's nMOS in the shared driver are 0.78 um for this (`doc/bc_nand3_fcepd.rst`, Light loads),
 and every corner's Liberty holds all four gates.
 
-The study's two NAND3 rivals at each corner's own supply, into 0.2 pF (`make study` and `make
-corners` on the working tree of the light-load repair, whose sources are those of the commit that
-brings it; the static current is sign-off's spec row, the worst of the eight states held 2 us, from
-`signoff sim signoff/hvlib_corners.toml nand3_fcepd_static nand3_x4_static` on the same tree):
+The study's two NAND3 rivals at each corner's own supply, into 0.2 pF (`make sweep`, `make
+sweep-fast` and `make report-corners` on the working tree of the light-load repair, whose cells and
+driver are those of commit 91accf7; the static current is sign-off's spec row, the worst of the eight
+states held 2 us, for bc_nand3_fcepd from `signoff sim signoff/hvlib_corners.toml
+nand3_fcepd_static` with its bench as committed and for hv_nand3_x4 from the six-corner sign-off
+below):
 
 | corner | VDD | bc_nand3_fcepd rail to rail | hv_nand3_x4 rail to rail | bc_nand3_fcepd static | hv_nand3_x4 static |
 |---|---|---|---|---|---|
