@@ -29,6 +29,11 @@ driver       fcepd_driver  as in the part     X to Y
 
 All MOS devices have L = 0.45 um and fingers of 1.5 um, the template's finger height.
 
+The gate is characterised and meant for input transitions up to 0.5 ns (Library views, Tables),
+and its Liberty sets no limit above that. With a straight ramp of 100 ns at fast_3v3, on B with A1
+low and A2 high and on A1 with A2 high and B low, Y crossed 50% once on both edges, into 10 fF and
+into 0.2 pF; the run is named there.
+
 Logic unit
 ----------
 

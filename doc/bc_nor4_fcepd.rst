@@ -30,6 +30,11 @@ driver         fcepd_driver  as in the part             X to Y
 The four pMOS in series are eight chains of one 1.5 um finger per input (12 um per input), drawn as
 they stand in the schematic, so that the chains' inner nodes need no contact.
 
+The gate is characterised and meant for input transitions up to 0.5 ns (Library views, Tables),
+and its Liberty sets no limit above that. With a straight ramp of 100 ns on A, the other inputs low
+and 10 fF on Y, at fast_3v3, Y falls, rises back to VDD and falls again within 0.8 ns; into 0.2 pF
+it falls once. Drive its inputs from a cell whose output transition is within 0.5 ns in the Liberty.
+
 Logic unit
 ----------
 

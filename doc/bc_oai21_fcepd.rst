@@ -31,6 +31,11 @@ All MOS devices have L = 0.45 um and fingers of 1.5 um, the template's finger he
 stack of A1 and A2 is four chains of one finger each (6 um per input), drawn as they stand in the
 schematic, so that their inner nodes PA to PD need no contact.
 
+The gate is characterised and meant for input transitions up to 0.5 ns (Library views, Tables),
+and its Liberty sets no limit above that. With a straight ramp of 100 ns at fast_3v3, on B with A1
+high and A2 low and on A1 with A2 low and B high, Y crossed 50% once on both edges, into 10 fF and
+into 0.2 pF; the run is named there.
+
 Logic unit
 ----------
 

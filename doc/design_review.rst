@@ -7,8 +7,8 @@ revised parts for lib, sweep, the spec rows and the other rivals found five more
 reading of the report, the next release's gates and the full corner set found five more (F1 to F5),
 and a reading of the rule that chooses Q1's and Q2's Nx, with a run of its 16 pairs, found two (G1, G2).
 A reading of the characterisation-cost study, the flip-flop and the corner run found five (H1 to H5),
-the tolerance study itself one more (T1), the first runs at the full corner set two (C1, C2), and
-the light-load benches one (C3).
+the tolerance study itself one more (T1), the first runs at the full corner set two (C1, C2), the
+light-load benches one (C3), and runs with slow input edges one (C4).
 These tables keep each finding with its fix and the test or run that shows it. A finding whose part
 is not built yet names that part, which stands in ``signoff/pending``.
 
@@ -425,3 +425,14 @@ Findings on characterisation cost, the flip-flop and the corner run
      - high
      - C1's fix; the light-load benches step at 1 ps
      - the light-load rows; fault ``fcepd_fbi_narrow``
+   * - C4
+     - the Liberty indexes input transitions up to 0.5 ns and sets no ``max_transition``, and a
+       straight 100 ns ramp on A of bc_nor4_fcepd (the other inputs low, 10 fF on Y) makes Y fall,
+       rise back to VDD and fall again within 0.8 ns at fast_3v3 (within 0.9 ns at typ_3v3); into
+       0.2 pF, at typ, and in the other three FC-EPD gates at fast_3v3, Y crosses 50% once
+     - medium
+     - open: the documents say that the FC-EPD gates are characterised and meant for input
+       transitions up to 0.5 ns (Library views, Tables); no bench with slow input edges and no
+       ``max_transition`` are built yet (``plan:review:C4`` in ``signoff/pending``)
+     - ngspice runs on the extracted netlists of commit d71832b, named in Library views, Tables; no
+       bench in the repository

@@ -78,6 +78,18 @@ of hv_aoi21_x2 and bc_aoi21_fcepd has three (A1 A2 at 00, 01 and 10), as B of th
 01, 10 and 11). Each input of a NOR4 has one state, the other three low. A pin that switches the output one way in some
 states and the other way in others gets ``timing_sense : non_unate``.
 
+The FC-EPD gates are characterised and meant for input transitions up to 0.5 ns, the largest index.
+The Liberty sets no ``max_transition``, so a flow does not flag a slower net at their inputs. With a
+straight ramp of 100 ns from 0 to VDD (80 ns from 10% to 90%) on A, B = C = D low and 10 fF on Y,
+bc_nor4_fcepd's Y falls, rises back to VDD and falls again within 0.8 ns at fast_3v3; into 0.2 pF it
+falls once. bc_nand3_fcepd (C, with A = B = 1), bc_aoi21_fcepd (B with A1 low and A2 high, A1 with A2
+high and B low) and bc_oai21_fcepd (B with A1 high and A2 low, A1 with A2 low and B high) cross 50%
+once on both edges, into 10 fF and 0.2 pF, at fast_3v3. These runs were made with ngspice at a 1 ps
+step bound on the extracted netlists of commit d71832b; no bench in the repository holds them. At a
+5 ps bound the same bc_nor4_fcepd run gives three crossings within 0.9 ns at typ_3v3 and one at typ
+(2.5 V). A net slower than 0.5 ns, such as one from a pad or an RC filter, should reach an FC-EPD
+input through a cell whose output transition at that net's load is within 0.5 ns in the Liberty.
+
 Each edge has a window of its own, taken from a first estimate at the largest transition and load:
 1.5 times the time the slowest edge needs to settle within 1% of VDD, plus 1 ns. The output must
 have settled within 2% of its rail by the end of each window, or the cell fails. FC-EPD's rising

@@ -24,7 +24,7 @@ row height                 5.04    12 Metal1 tracks of 0.42; holds two 1.50 fing
 gate pitch                 0.96    Cnt.a + 2 Cnt.f + Gat.a3 = 0.83                        0.13
 gate length                0.45    Gat.a3 (nMOS, 0.45) and Gat.a4 (pMOS, 0.40)            0 and 0.05
 rail width (Metal1)        0.30    widest rail that keeps M1.b (0.18) rather than M1.e    0.01
-                                   (0.22, over 0.30) to a wire on the first track at 0.42
+                                   (0.22, over 0.30) to a wire on the first track (0.42)
 Activ to rail centre       0.32    a 0.26 contact pad at 0.47 stays 0.19 off the rail     0.01
                                    (M1.b); gate ends of flipped rows 0.28 apart (Gat.b)   0.10
 finger width               1.50    row height; lclayout needs W x 1e-6 / 1e-9 to come     --

@@ -133,8 +133,9 @@ the dense block. The light-load repair added the eight light-load rows of the FC
 rows in all) and two faults (19 in all), `fcepd_fbi_narrow` on the driver and
 `light_keeps_the_least_ringing` on the light-load reader; see Corners. What the project still owes
 stands in `signoff/pending` (the open arcs items, a row where sign-off's arcs check leaves leakage
-states out, the other misses of the full corner set, the plan's later cells and faults, and the
-stage budgets that are not met), and CI prints that list. `make corners` signs off all six corners (see Corners).
+states out, the other misses of the full corner set, the design review's open finding C4 on slow
+input edges of the FC-EPD gates, the plan's later cells and faults, and the stage budgets that are
+not met), and CI prints that list. `make corners` signs off all six corners (see Corners).
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
