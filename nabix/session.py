@@ -95,17 +95,23 @@ class Session:
                 pass
             for line in self.process.stdout:
                 self.log.write(line)
-        _, status, _ = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.process.wait()
         self.log.close()
+        if not self.peak_kb:
+            raise NabixError(f"ngspice ended before its memory was read; see {self.log.name}")
         return self.peak_kb
 
     def __enter__(self):
         return self
 
-    def __exit__(self, *exc):
+    def __exit__(self, kind, *_):
         if self.process.returncode is None:
-            self.close()
+            try:
+                self.close()
+            except NabixError:
+                # the error that left the block is the one to report
+                if kind is None:
+                    raise
 
 
 def read_raw(path, what):

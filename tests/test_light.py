@@ -276,6 +276,7 @@ def run_deck(tmp_path, gate, **ring_of):
     cell = read_cell(f"bc_{gate}_fcepd", ROOT)
     title, rest = (ROOT / "benches" / f"{gate}_fcepd_light.sp").read_text().split("\n", 1)
     # the stand-in has no race to resolve, so a coarser bound keeps the test short
+    assert rest.count("$&tstop 0 1p uic") == 1
     rest = rest.replace("$&tstop 0 1p uic", "$&tstop 0 20p uic")
     (tmp_path / "run.sp").write_text("\n".join([title, f".param vdd={VDD:g}", stand_in(cell, **ring_of), rest]))
     subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)

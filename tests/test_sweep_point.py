@@ -3,7 +3,7 @@ import re
 import pytest
 from liberty.parser import parse_liberty
 
-from nabix import locked, ngspice, parts, sweep
+from nabix import NabixError, locked, ngspice, parts, sweep
 from nabix.session import Session
 from conftest import ROOT, nabix
 
@@ -241,6 +241,21 @@ def test_peak_memory_is_ngspice_own_and_not_its_parent(tmp_path):
         session.run(["source rc.cir"], "load")
         peak = session.close()
     assert len(ballast) and 0 < peak < 200 * 1024
+
+
+def test_session_that_ends_before_its_memory_is_read_fails(tmp_path):
+    session = Session(tmp_path)
+    with pytest.raises(NabixError, match="ended before the run finished"):
+        session.run(["quit"], "quitting")
+    session.process.wait()
+    with pytest.raises(NabixError, match="ended before its memory was read"):
+        session.close()
+
+
+def test_error_in_a_session_is_not_hidden_by_its_memory(tmp_path):
+    with pytest.raises(NabixError, match="ended before the run finished"):
+        with Session(tmp_path) as session:
+            session.run(["quit"], "quitting")
 
 
 def test_memory_stays_flat_over_200_points(tmp_path):
