@@ -135,7 +135,7 @@ rows in all) and two faults (19 in all), `fcepd_fbi_narrow` on the driver and
 stands in `signoff/pending` (the open arcs items, a row where sign-off's arcs check leaves leakage
 states out, the other misses of the full corner set, the design review's open finding C4 on slow
 input edges of the FC-EPD gates, the plan's later cells and faults, and the stage budgets that are
-not met), and CI prints that list. `make corners` signs off all six corners (see Corners).
+not met), and CI prints that list. `make corners` runs sign-off at all six corners (see Corners).
 
 | cell | function | size (um) | area (um2) | layout |
 |---|---|---|---|---|
@@ -312,8 +312,17 @@ operating point ngspice could not find, and three faults were not caught: that Q
 whose ringing run at slow_3v3 passed sign-off's 30 minutes. The Q2 bench of bc_nor4_fcepd now starts
 from 0 V with every input low and the static bench of bc_nand3_fcepd runs with `chgtol=1e-15`;
 `signoff sim signoff/hvlib_corners.toml nor4_fcepd_q2 nand3_fcepd_static` then met both benches'
-rows at all six corners, and the light bench of bc_nand3_fcepd may run 90 minutes. The whole
-six-corner sign-off has not been run again since these three changes.
+rows at all six corners, and the light bench of bc_nand3_fcepd may run 90 minutes.
+
+`signoff run signoff/hvlib_corners.toml -j 6` on a clean clone of commit f51c97d, after its CI had
+built it, ran again with these changes (4,718 s on eight cores, not pinned). Lock, original, lef,
+rebuilt (60), lvs, liberty (500), pex, routed, drc, abutment and logic (181) pass, spec passes all
+35 rows at all six corners, and arcs (1,337 of 1,344) fails only on the items of `signoff/pending`.
+It ended `SIGNOFF FAIL` on faults, 18 of 19 caught: `fcepd_fbi_narrow`, whose faulted gate rings,
+did not end within the 60 minutes that sign-off gives a fault, because the 2 us holds of
+`nand3_fcepd_light` at slow_3v3 had not ended after 83 minutes of one core, when the orphaned
+ngspice was killed (the 1 ps run of the same deck ended in 3 minutes). CI's sign-off at typ and
+slow catches that fault. It stands in `signoff/pending` as `hvlib_corners:faults:fcepd_fbi_narrow`.
 
 ## Block
 
